@@ -1,0 +1,163 @@
+outbuf block bench
+* Schematic outbuf driving 100 fF. The tank is a 4.1 GHz differential sine of
+* 0.8 V peak through 150 ohm each side, and the taps and the reference are
+* full-swing pulses through 100 ohm. Each tap gets its own transient.
+
+.param select1=0
+.param select0=0
+.param enable=1
+.param powerdown=0
+
+vsupply vdd_block 0 {vdd}
+
+* CONTROLS AND BIAS
+ven en 0 {enable*vdd}
+vpd pd 0 {powerdown*vdd}
+vsel1 sel1 0 {select1*vdd}
+vsel0 sel0 0 {select0*vdd}
+ibias 0 ibias 20u
+
+* TANK
+vtankp tank_p 0 dc {vdd/2} ac 1 sin({vdd/2} 0.4 4.1e9)
+vtankn tank_n 0 dc {vdd/2} ac 1 180 sin({vdd/2} -0.4 4.1e9)
+rtankp tank_p vcop_source 150
+rtankn tank_n vcon 150
+vprobe vcop_source vcop 0
+
+* TAPS AND REFERENCE
+vclk2 clk2_source 0 pulse(0 {vdd} 0.1n 30p 30p {0.5/2.05e9-30p} {1/2.05e9})
+vclk1 clk1_source 0 pulse(0 {vdd} 0.1n 30p 30p {0.5/1.025e9-30p} {1/1.025e9})
+vref ref_source 0 pulse(0 {vdd} 0.1n 30p 30p {4e-9-30p} 8e-9)
+rclk2 clk2_source clk2g 100
+rclk1 clk1_source clk1g 100
+rref ref_source ref 100
+
+* DEVICE UNDER TEST
+xbuffer vcop vcon clk2g clk1g ref sel1 sel0 en out ibias pd vdd_block 0 outbuf
+cout out 0 100f $ off-macro load
+
+.options method=trap
+
+.control
+let tstart = 12n
+let tstep = 2p
+
+* ONE TRANSIENT PER TAP
+let rates = vector(4)
+let rates[0] = 4.1e9
+let rates[1] = 2.05e9
+let rates[2] = 1.025e9
+let rates[3] = 125e6
+let spans = vector(4)
+let spans[0] = 20n
+let spans[1] = 20n
+let spans[2] = 20n
+let spans[3] = 40n
+let code = 0
+while code < 4
+  if code = 0
+    alterparam select1=0
+    alterparam select0=0
+  end
+  if code = 1
+    alterparam select1=0
+    alterparam select0=1
+  end
+  if code = 2
+    alterparam select1=1
+    alterparam select0=0
+  end
+  if code = 3
+    alterparam select1=1
+    alterparam select0=1
+  end
+  reset
+  let rate = rates[code]
+  let cycles = floor(spans[code] * rate + 0.5)
+  let tstop = tstart + cycles / rate
+  let tsim = tstop + 0.2n
+  tran $&tstep $&tsim 0 $&tstep
+
+  let supply = v(vdd_block)[0]
+  let low = 0.2 * supply
+  let mid = 0.5 * supply
+  let high = 0.8 * supply
+
+  * CYCLES THAT CROSS BOTH LEVELS
+  let window = (time ge tstart) and (time lt tstop)
+  let points = length(time)
+  let above_high = v(out) gt high
+  let below_low = v(out) lt low
+  let window_steps = window[1,points-1]
+  let rises = ((above_high[1,points-1] - above_high[0,points-2]) gt 0.5) * window_steps
+  let falls = ((below_low[1,points-1] - below_low[0,points-2]) gt 0.5) * window_steps
+  let rise_count = mean(rises) * (points - 1)
+  let fall_count = mean(falls) * (points - 1)
+  let counted = rise_count
+  if fall_count < rise_count
+    let counted = fall_count
+  end
+  let missed = abs(cycles - counted)
+
+  * DUTY CYCLE
+  let above_mid = v(out) gt mid
+  meas tran high_time integ above_mid from=$&tstart to=$&tstop
+  let duty = 100 * high_time / (tstop - tstart)
+
+  if code = 0
+    let power = 0 - i(vsupply) * supply
+    meas tran supply_power avg power from=$&tstart to=$&tstop
+    meas tran rise_start when v(out)=$&low rise=1 td=$&tstart
+    meas tran rise_end when v(out)=$&high rise=1 td=$&rise_start
+    meas tran fall_start when v(out)=$&high fall=1 td=$&tstart
+    meas tran fall_end when v(out)=$&low fall=1 td=$&fall_start
+    let edge_ps = 1e12 * max(rise_end - rise_start, fall_end - fall_start)
+    let power_mw = 1e3 * supply_power
+    echo "missed_4g = $&missed"
+    echo "duty_4g_pct = $&duty"
+    echo "power_mw = $&power_mw"
+    echo "edge_ps = $&edge_ps"
+  end
+  if code = 1
+    echo "missed_2g = $&missed"
+    echo "duty_2g_pct = $&duty"
+  end
+  if code = 2
+    echo "missed_1g = $&missed"
+    echo "duty_1g_pct = $&duty"
+  end
+  if code = 3
+    echo "missed_ref = $&missed"
+    echo "duty_ref_pct = $&duty"
+  end
+  setplot const
+  let code = code + 1
+end
+
+* DISABLED AND POWERED DOWN
+alterparam select1=0
+alterparam select0=0
+alterparam enable=0
+reset
+tran $&tstep 6n 0 $&tstep
+meas tran disabled_peak max v(out) from=2n to=6n
+let disabled_out_mv = 1e3 * disabled_peak
+echo "disabled_out_mv = $&disabled_out_mv"
+alterparam enable=1
+alterparam powerdown=1
+reset
+tran $&tstep 6n 0 $&tstep
+meas tran powerdown_peak max v(out) from=2n to=6n
+meas tran powerdown_supply avg i(vsupply) from=2n to=6n
+let powerdown_out_mv = 1e3 * powerdown_peak
+let powerdown_ua = 1e6 * abs(powerdown_supply)
+echo "powerdown_out_mv = $&powerdown_out_mv"
+echo "powerdown_ua = $&powerdown_ua"
+
+* INPUT CAPACITANCE
+ac lin 1 4.1e9 4.1e9
+let admittance = i(vprobe) / v(vcop)
+let input_ff = 1e15 * imag(admittance) / (2 * pi * real(frequency))
+echo "input_ff = $&input_ff"
+.endc
+.end

@@ -1,0 +1,188 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+from measure import edges, wave  # noqa: E402
+
+ROOT = os.getcwd()
+RUN_DIR = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+START_GHZ = 3.0
+STOP_GHZ = 6.0
+STEP_GHZ = 0.25
+CURRENT_GHZ = 4.0
+
+AMPLITUDE = 0.4  # each side, the smallest tank swing
+SOURCE_OHMS = 150
+RELEASE = 2e-9
+TAP64_PERIODS = 3
+
+
+class BenchError(Exception):
+    pass
+
+
+def deck_text(freq, data_path):
+    period = 1 / freq
+    step = period / 50
+    # The stop time sits half a step off the step grid, because a final step of almost zero
+    # at an exact multiple aborts the run with a time step too small.
+    stop = RELEASE + (64 * TAP64_PERIODS + 16) * period + step / 2
+    half = VDD / 2
+    return f"""Divide chain at {freq / 1e9:.2f} GHz
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/blocks/divider.spice
+
+* SUPPLIES
+vdiv vdiv 0 {{vdd}}
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+
+* TANK DRIVE
+vtp tp 0 sin({half} {AMPLITUDE} {freq} 0 0 0)
+vtn tn 0 sin({half} {AMPLITUDE} {freq} 0 0 180)
+rtp tp inp {SOURCE_OHMS}
+rtn tn inn {SOURCE_OHMS}
+
+* RESET
+vrst rsts 0 pwl(0 {{vdd}} {RELEASE} {{vdd}} {RELEASE + 50e-12} 0)
+rrst rsts rst 100
+
+* DIVIDER AND BIAS
+xbias nc_cp nc_opamp nc_vco ibias nc_out vcm pd vdd 0 bias
+xdiv inp inn rst clk2g clk1g tap32 tap64 ibias pd vdiv 0 divider
+
+* LOADS
+* Each output sees an input of the next block as one kit inverter plus its route.
+xlp32 l32 tap32 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ PFD input
+xln32 l32 tap32 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PFD input
+cw32 tap32 0 10f $ wire load estimate, route to the PFD
+xlp64 l64 tap64 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ logic clock pin
+xln64 l64 tap64 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ logic clock pin
+cw64 tap64 0 10f $ wire load estimate, route to the logic
+xlp2g l2g clk2g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input
+xln2g l2g clk2g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mux input
+cw2g clk2g 0 10f $ wire load estimate, route to the mux
+xlp1g l1g clk1g vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mux input
+xln1g l1g clk1g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mux input
+cw1g clk1g 0 10f $ wire load estimate, route to the mux
+
+* The prescaler is symmetric, so its metastable state is a solution of the operating point.
+* A set master latch at time zero stands in for the noise that starts it on silicon.
+.ic v(xdiv.xscl.mp)={VDD} v(xdiv.xscl.mn)={VDD - 0.5:.3f}
+
+.options method=trap
+.control
+tran {step:.4e} {stop:.6e} 0 {step:.4e}
+linearize v(inp) v(inn) v(rst) v(tap32) v(tap64) i(vdiv)
+wrdata {data_path} v(inp) v(inn) v(rst) v(tap32) v(tap64) i(vdiv)
+.endc
+.end
+"""
+
+
+def simulate(freq):
+    tag = f"div_{freq / 1e9:.2f}ghz"
+    deck_path = os.path.join(RUN_DIR, tag + ".sp")
+    data_path = os.path.join(RUN_DIR, tag + ".txt")
+    log_path = os.path.join(RUN_DIR, tag + ".log")
+    with open(deck_path, "w") as handle:
+        handle.write(deck_text(freq, data_path))
+    if os.path.exists(data_path):
+        os.remove(data_path)
+
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path], cwd=RUN_DIR, stdout=log, stderr=subprocess.STDOUT)
+    with open(log_path) as log:
+        text = log.read()
+    if result.returncode != 0 or "Fatal" in text or "simulation interrupted" in text.lower():
+        raise BenchError(f"ngspice failed at {freq / 1e9:.2f} GHz, see {log_path}")
+    try:
+        return wave.read_wrdata(data_path)
+    except ValueError as error:
+        raise BenchError(f"no waveform at {freq / 1e9:.2f} GHz: {error}") from None
+
+
+def check(freq, data):
+    """Return (divides, release cycles, divider current in A, reason)."""
+    time, inp, inn, rst, tap32, tap64, current = data
+    half = VDD / 2
+    input_rises = edges.crossings(time, inp - inn, 0.0, "rise")
+    release = edges.crossings(time, rst, half, "fall")
+    if len(release) != 1:
+        raise BenchError(f"reset has {len(release)} falling edges at {freq / 1e9:.2f} GHz")
+    release = release[0]
+    supply = -float(np.mean(current[time > release]))
+
+    # RESET STATE
+    held = time < release
+    if tap32[held][-1] < 0.9 * VDD or tap64[held][-1] < 0.9 * VDD:
+        return False, None, supply, "tap32 or tap64 not held high by rst"
+
+    # EDGE COUNTS
+    rises32 = edges.crossings(time, tap32, half, "rise")
+    rises64 = edges.crossings(time, tap64, half, "rise")
+    rises32 = rises32[rises32 > release]
+    rises64 = rises64[rises64 > release]
+    if len(rises32) < 2 * TAP64_PERIODS or len(rises64) < TAP64_PERIODS:
+        return False, None, supply, f"{len(rises32)} tap32 and {len(rises64)} tap64 edges after release"
+    release_cycles = int(np.count_nonzero((input_rises > release) & (input_rises <= rises32[0])))
+    for rises, ratio in ((rises32, 32), (rises64, 64)):
+        counts = np.histogram(input_rises, bins=rises)[0]
+        if np.any(counts != ratio):
+            return False, release_cycles, supply, f"/{ratio} periods hold {sorted(set(counts.tolist()))} input cycles"
+    return True, release_cycles, supply, ""
+
+
+def run(ghz, figures):
+    divides, cycles, supply, reason = check(ghz * 1e9, simulate(ghz * 1e9))
+    verdict = "divides" if divides else "fails, " + reason
+    print(f"# {ghz:.2f} GHz: {verdict}, release after {cycles} cycles, {supply * 1e3:.3f} mA", flush=True)
+    if abs(ghz - CURRENT_GHZ) < 1e-9:
+        figures[CURRENT_GHZ] = (cycles, supply)
+    return divides, cycles, supply
+
+
+def main():
+    with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+
+    steps = int(round((STOP_GHZ - START_GHZ) / STEP_GHZ))
+    sweep = [START_GHZ + index * STEP_GHZ for index in range(steps + 1)]
+    fmax = None
+    figures = {}
+    for ghz in sweep:
+        divides, cycles, supply = run(ghz, figures)
+        if not divides:
+            break
+        fmax = ghz
+    if fmax is None:
+        print(f"the chain does not divide correctly at {START_GHZ:.2f} GHz", file=sys.stderr)
+        return 1
+
+    if CURRENT_GHZ not in figures:
+        run(CURRENT_GHZ, figures)
+    release_cycles, divider_current = figures[CURRENT_GHZ]
+
+    if release_cycles is None:
+        print(f"no valid run at {CURRENT_GHZ:.2f} GHz for release_cycles and divider_ma", file=sys.stderr)
+        return 1
+    print(f"fmax_ghz = {fmax:.2f}")
+    print(f"release_cycles = {release_cycles}")
+    print(f"divider_ma = {divider_current * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except BenchError as error:
+        print(error, file=sys.stderr)
+        sys.exit(1)

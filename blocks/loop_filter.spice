@@ -1,0 +1,25 @@
+.subckt loop_filter main aux vcm hold vctrl ibias pd vdd vss
+
+* ADDER
+xamp aux main out ibias pd vdd vss opamp
+
+* INTEGRATOR
+xc2a main out sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72 $ four units make C2 = 2.85 pF
+xc2b main out sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72
+xc2c main out sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72
+xc2d main out sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72
+xmhold out hold main vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3 k in hold at ss_hot, 0.4 fF of channel charge
+
+* PROPORTIONAL PATH
+xr1 aux vcm vss sky130_fd_pr__res_high_po w=1 l=102 $ R1 = 33.5 k, same width as the bias reference resistor so I R1 tracks
+xc1 aux vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C1 = 0.30 pF
+
+* OUTPUT POLE
+xr4 out vctrl vss sky130_fd_pr__res_high_po w=1 l=14.3 $ R4 = 5 k
+xc4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ C4 = 1 pF
+
+cwmain main vss 20f $ wire load estimate, pump outputs to the op-amp
+cwaux aux vss 20f $ wire load estimate, pump outputs to R1 and C1
+cwout vctrl vss 30f $ wire load estimate, run to the varactor
+
+.ends loop_filter

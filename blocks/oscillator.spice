@@ -1,0 +1,11 @@
+.subckt oscillator a b vctrl band3 band2 band1 band0 ibias pd vdd vss
+
+xcoil a b ct vss coil
+xcore a b ibias pd vdd vss vco_core
+xvaractor a b vctrl vdd vss varactor
+xbank a b band3 band2 band1 band0 vdd vss cap_bank
+
+* WIRE LOAD ESTIMATE
+cwa a vss 10f
+cwb b vss 10f
+.ends oscillator

@@ -1,0 +1,93 @@
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("time and signal must be one-dimensional")
+    if len(t) != len(v):
+        raise ValueError(f"time has {len(t)} samples but the signal has {len(v)}")
+    if len(t) < 2:
+        raise ValueError("at least two samples are needed")
+    if np.isnan(t).any() or np.isnan(v).any():
+        raise ValueError("time or signal contains NaN")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("time must increase")
+    return t, v
+
+
+def _window(times, t_start, t_stop):
+    if t_start is not None:
+        times = times[times >= t_start]
+    if t_stop is not None:
+        times = times[times <= t_stop]
+    return times
+
+
+def crossings(t, v, level, edge="rise"):
+    """Linear-interpolated times where v crosses level.
+
+    A sample exactly at level counts as high, so a signal that touches the
+    level from below gives a rise and a fall at the same instant.
+    """
+    if edge not in EDGES:
+        raise ValueError(f"edge must be one of {EDGES}, not {edge!r}")
+    t, v = _checked(t, v)
+    if not np.isfinite(level):
+        raise ValueError("level must be finite")
+
+    above = v >= level
+    offset = v - level
+    result = []
+    if edge in ("rise", "both"):
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+        result.append(index)
+    if edge in ("fall", "both"):
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+        result.append(index)
+    index = np.sort(np.concatenate(result))
+
+    fraction = -offset[index] / (offset[index + 1] - offset[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def duty_cycle(t, v, level, t_start=None, t_stop=None):
+    """High time over period, in percent, over whole cycles in the window."""
+    rises = _window(crossings(t, v, level, "rise"), t_start, t_stop)
+    falls = _window(crossings(t, v, level, "fall"), t_start, t_stop)
+    if len(rises) < 2:
+        raise ValueError(f"duty cycle needs two rising crossings of {level} in the window, found {len(rises)}")
+
+    high = 0.0
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if len(inside) != 1:
+            raise ValueError(f"{len(inside)} falling crossings between rises at {first:.6e} s and {second:.6e} s")
+        high += inside[0] - first
+    return 100.0 * high / (rises[-1] - rises[0])
+
+
+def full_swing_cycles(t, v, low, high, t_start=None, t_stop=None):
+    """Count cycles in the window that go above high and come back below low."""
+    t, v = _checked(t, v)
+    if not low < high:
+        raise ValueError(f"low ({low}) must be below high ({high})")
+    inside = np.ones(len(t), dtype=bool)
+    if t_start is not None:
+        inside &= t >= t_start
+    if t_stop is not None:
+        inside &= t <= t_stop
+
+    count = 0
+    state = None
+    for value in v[inside]:
+        if value <= low:
+            if state == "high":
+                count += 1
+            state = "low"
+        elif value >= high and state == "low":
+            state = "high"
+    return count
