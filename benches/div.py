@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 
@@ -20,7 +21,7 @@ CURRENT_GHZ = 4.0
 
 AMPLITUDE = 0.4  # each side, the smallest tank swing
 SOURCE_OHMS = 150
-RELEASE = 2e-9
+RELEASE = 3e-9
 TAP64_PERIODS = 3
 
 
@@ -28,12 +29,13 @@ class BenchError(Exception):
     pass
 
 
-def deck_text(freq, data_path):
+def timing(freq):
     period = 1 / freq
-    step = period / 50
-    # The stop time sits half a step off the step grid, because a final step of almost zero
-    # at an exact multiple aborts the run with a time step too small.
-    stop = RELEASE + (64 * TAP64_PERIODS + 16) * period + step / 2
+    return period / 50, RELEASE + (64 * TAP64_PERIODS + 48) * period
+
+
+def deck_text(freq, data_path):
+    step, stop = timing(freq)
     half = VDD / 2
     return f"""Divide chain at {freq / 1e9:.2f} GHz
 .include {HEADER}
@@ -75,12 +77,12 @@ xln1g l1g clk1g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2
 cw1g clk1g 0 10f $ wire load estimate, route to the mux
 
 * The prescaler is symmetric, so its metastable state is a solution of the operating point.
-* A set master latch at time zero stands in for the noise that starts it on silicon.
-.ic v(xdiv.xscl.mp)={VDD} v(xdiv.xscl.mn)={VDD - 0.5:.3f}
+* Setting both latches at time zero stands in for the noise that starts it on silicon.
+.ic v(xdiv.xscl.mp)={VDD:.3f} v(xdiv.xscl.mn)={VDD - 0.5:.3f} v(xdiv.xscl.sp)={VDD - 0.5:.3f} v(xdiv.xscl.sn)={VDD:.3f}
 
 .options method=trap
 .control
-tran {step:.4e} {stop:.6e} 0 {step:.4e}
+tran {step:.6e} {stop:.6e} 0 {step:.6e}
 linearize v(inp) v(inn) v(rst) v(tap32) v(tap64) i(vdiv)
 wrdata {data_path} v(inp) v(inn) v(rst) v(tap32) v(tap64) i(vdiv)
 .endc
@@ -93,6 +95,7 @@ def simulate(freq):
     deck_path = os.path.join(RUN_DIR, tag + ".sp")
     data_path = os.path.join(RUN_DIR, tag + ".txt")
     log_path = os.path.join(RUN_DIR, tag + ".log")
+    step, stop = timing(freq)
     with open(deck_path, "w") as handle:
         handle.write(deck_text(freq, data_path))
     if os.path.exists(data_path):
@@ -100,14 +103,22 @@ def simulate(freq):
 
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path], cwd=RUN_DIR, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
+    with open(log_path, errors="replace") as log:
         text = log.read()
-    if result.returncode != 0 or "Fatal" in text or "simulation interrupted" in text.lower():
+
+    # ngspice can end a complete run with a time step too small on the very last point. That
+    # run is kept, and any other abort fails the bench.
+    abort = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
+    last_point_only = abort is not None and abs(float(abort.group(1)) - stop) < step
+    if "Fatal" in text or (abort and not last_point_only) or (result.returncode != 0 and not last_point_only):
         raise BenchError(f"ngspice failed at {freq / 1e9:.2f} GHz, see {log_path}")
     try:
-        return wave.read_wrdata(data_path)
+        data = wave.read_wrdata(data_path)
     except ValueError as error:
         raise BenchError(f"no waveform at {freq / 1e9:.2f} GHz: {error}") from None
+    if data[0][-1] < stop - 2 * step:
+        raise BenchError(f"the run at {freq / 1e9:.2f} GHz ends at {data[0][-1]:.4e} s, before {stop:.4e} s")
+    return data
 
 
 def check(freq, data):
@@ -126,18 +137,22 @@ def check(freq, data):
     if tap32[held][-1] < 0.9 * VDD or tap64[held][-1] < 0.9 * VDD:
         return False, None, supply, "tap32 or tap64 not held high by rst"
 
-    # EDGE COUNTS
+    # PERIODS
     rises32 = edges.crossings(time, tap32, half, "rise")
     rises64 = edges.crossings(time, tap64, half, "rise")
     rises32 = rises32[rises32 > release]
     rises64 = rises64[rises64 > release]
+    release_cycles = None
+    if len(rises32):
+        release_cycles = int(np.count_nonzero((input_rises > release) & (input_rises <= rises32[0])))
     if len(rises32) < 2 * TAP64_PERIODS or len(rises64) < TAP64_PERIODS:
-        return False, None, supply, f"{len(rises32)} tap32 and {len(rises64)} tap64 edges after release"
-    release_cycles = int(np.count_nonzero((input_rises > release) & (input_rises <= rises32[0])))
+        return False, release_cycles, supply, f"{len(rises32)} tap32 and {len(rises64)} tap64 edges after release"
+    # A tap edge can land on an input edge, so each period is timed against the ideal input
+    # period instead of counting input edges between tap edges.
     for rises, ratio in ((rises32, 32), (rises64, 64)):
-        counts = np.histogram(input_rises, bins=rises)[0]
-        if np.any(counts != ratio):
-            return False, release_cycles, supply, f"/{ratio} periods hold {sorted(set(counts.tolist()))} input cycles"
+        cycles = np.diff(rises) * freq
+        if np.any(np.abs(cycles - ratio) > 0.5):
+            return False, release_cycles, supply, f"/{ratio} periods span {cycles.min():.2f} to {cycles.max():.2f} cycles"
     return True, release_cycles, supply, ""
 
 

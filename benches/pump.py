@@ -11,6 +11,11 @@ HOLD_SETTLE_CYCLES = 4
 HOLD_FB_PERIOD = bench.PERIOD * 1.01
 COMPLIANCE_TOLERANCE = 0.01
 
+# The compliance ramp is slow enough that the output capacitance draws about 0.2% of the slice current.
+RAMP_SPAN = 0.6
+RAMP_START = 50e-9
+RAMP_TIME = 2.4e-6
+
 CURRENT_DECK = """
 * SUPPLY AND BIAS
 vdd vdd 0 {{vdd}}
@@ -25,50 +30,61 @@ vtrim1 trim1 0 0
 vtrim0 trim0 0 0
 xpumpbias ib_cp trim2 trim1 trim0 vcm vbp vbpc vbn vbnc dump pd vdd 0 cp_bias
 
-* SWITCH STATES
-vup up 0 0
-vupb upb 0 {{vdd}}
-vdn dn 0 0
-vdnb dnb 0 {{vdd}}
+* SLICES
+* Every slice has its own inputs and output. Idle slices have both switches on,
+* so only one slice at a time steers its other half into dump.
+{slices}
 
-* OUTPUTS HELD AT VCM
-xmain up upb dn dnb main dump vbp vbpc vbn vbnc vdd 0 cp
-vmain main vcm 0
-{aux}
-vaux aux vcm 0
-
+.options method=trap klu
 .control
-op
-alter vup dc={high}
-alter vupb dc=0
-op
-let main_source = i(vmain)
-let aux_source = i(vaux)
-alter vup dc=0
-alter vupb dc={high}
-alter vdn dc={high}
-alter vdnb dc=0
-op
-let main_sink = -i(vmain)
-let aux_sink = -i(vaux)
-print main_source main_sink aux_source aux_sink
-dc vmain -0.6 0.6 0.005
-wrdata sink.txt -i(vmain)
-alter vdn dc=0
-alter vdnb dc={high}
-alter vup dc={high}
-alter vupb dc=0
-dc vmain -0.6 0.6 0.005
-wrdata source.txt i(vmain)
+{steps}
 .endc
 .end
 """
 
+SLICE = """vup{k} up{k} 0 {high}
+vupb{k} upb{k} 0 0
+vdn{k} dn{k} 0 {high}
+vdnb{k} dnb{k} 0 0
+x{name} up{k} upb{k} dn{k} dnb{k} out{k} dump vbp vbpc vbn vbnc vdd 0 cp
+vout{k} out{k} vcm {ramp}"""
+
+STATE = """alter vup{k} dc={up}
+alter vupb{k} dc={upb}
+alter vdn{k} dc={dn}
+alter vdnb{k} dc={dnb}"""
+
+
+def current_deck():
+    """Deck measuring each slice alone at vcm, then a compliance ramp on slice 0 (source) and 1 (sink)."""
+    ramp = (f"pwl(0 0 {RAMP_START:.3e} 0 {RAMP_START + RAMP_TIME / 2:.3e} {-RAMP_SPAN} "
+            f"{RAMP_START + RAMP_TIME:.3e} {RAMP_SPAN})")
+    names = ["main"] + [f"aux{k}" for k in range(1, bench.AUX_SLICES + 1)]
+    slices = [SLICE.format(k=k, name=name, high=bench.VDD, ramp=ramp if k < 2 else 0) for k, name in enumerate(names)]
+
+    def state(k, up, dn):
+        high = bench.VDD
+        return STATE.format(k=k, up=up * high, upb=(1 - up) * high, dn=dn * high, dnb=(1 - dn) * high)
+
+    steps = []
+    for k in range(len(names)):
+        for kind, up, dn, sign in (("source", 1, 0, ""), ("sink", 0, 1, "-")):
+            steps += [state(k, up, dn), "op", f"let current = {sign}i(vout{k})", f'echo "{kind}{k} = $&current"']
+        steps.append(state(k, 1, 1))
+    steps += [state(0, 1, 0), state(1, 0, 1), f"tran 1n {RAMP_START + RAMP_TIME:.3e}", "set wr_singlescale",
+              "let offset = v(out0) - v(vcm)", "let sink = 0 - i(vout1)",
+              "wrdata compliance.txt offset i(vout0) sink"]
+    text = CURRENT_DECK.format(slices="\n".join(slices), steps="\n".join(steps))
+    return bench.header("pump currents at vcm", ()) + text
+
+
+# Nothing integrates in hold and vctrl is quasi-static, so a loose time
+# tolerance is used to keep 1,056 cycles within a few minutes.
 HOLD_TAIL = """
-.options method=trap
+.options method=trap klu trtol=20
 .control
 set wr_singlescale
-tran 100p {stop:.6e}
+tran 1n {stop:.6e}
 wrdata hold.txt v(vctrl) v(vcm)
 .endc
 .end
@@ -83,9 +99,8 @@ def value(report, name):
     raise ValueError(f"{name} missing from the current run")
 
 
-def compliance(name):
+def compliance(offset, current):
     """Offsets below and above VCM over which a slice stays within tolerance of its VCM current."""
-    offset, current = bench.data(name)
     at_vcm = np.interp(0.0, offset, current)
     inside = np.abs(current / at_vcm - 1) <= COMPLIANCE_TOLERANCE
     centre = int(np.argmin(np.abs(offset)))
@@ -101,17 +116,17 @@ def main():
     bench.prepare()
 
     # PUMP CURRENTS AT VCM
-    report = bench.simulate("currents", bench.header("pump currents at vcm", ()) +
-                            CURRENT_DECK.format(aux=bench.aux_slices(), high=bench.VDD))
-    main_source = value(report, "main_source")
-    main_sink = value(report, "main_sink")
-    aux_source = value(report, "aux_source")
-    aux_sink = value(report, "aux_sink")
-    for current in (main_source, main_sink, aux_source, aux_sink):
-        if current <= 0:
-            raise ValueError("a pump current at vcm has the wrong sign")
-    sink_down, sink_up = compliance("sink.txt")
-    source_down, source_up = compliance("source.txt")
+    report = bench.simulate("currents", current_deck())
+    source = [value(report, f"source{k}") for k in range(1 + bench.AUX_SLICES)]
+    sink = [value(report, f"sink{k}") for k in range(1 + bench.AUX_SLICES)]
+    if min(source + sink) <= 0:
+        raise ValueError("a slice current at vcm has the wrong sign")
+    main_source, main_sink = source[0], sink[0]
+    aux_source, aux_sink = sum(source[1:]), sum(sink[1:])
+    time, offset, source_ramp, sink_ramp = bench.data("compliance.txt")
+    ramp = time >= RAMP_START + RAMP_TIME / 2
+    source_down, source_up = compliance(offset[ramp], source_ramp[ramp])
+    sink_down, sink_up = compliance(offset[ramp], sink_ramp[ramp])
 
     # ZERO-CHARGE SKEW
     bench.simulate("delay", bench.calibration_deck())
@@ -120,10 +135,11 @@ def main():
     zero, slope, zeros = bench.zero_charge_skew()
 
     # HOLD
-    ref_edges = bench.PERIOD * (1 + np.arange(HOLD_CYCLES)) + bench.EDGE / 2
-    fb_edges = ref_edges[0] + HOLD_FB_PERIOD * np.arange(HOLD_CYCLES)
-    stop = ref_edges[-1] + bench.PERIOD
-    text = bench.header("pump hold") + bench.core(bench.fb_pwl(fb_edges, stop), "{vdd}")
+    stop = bench.PERIOD * (HOLD_CYCLES + 1)
+    high = HOLD_FB_PERIOD / 2 - bench.EDGE
+    fb_source = (f"vfb fb_source 0 pulse({{vdd}} 0 {bench.PERIOD - bench.EDGE}s {bench.EDGE}s {bench.EDGE}s "
+                 f"{high}s {HOLD_FB_PERIOD}s)")
+    text = bench.header("pump hold") + bench.core(fb_source, "{vdd}")
     bench.simulate("hold", text + HOLD_TAIL.format(stop=stop))
     time, vctrl, vcm = bench.data("hold.txt")
     window = time >= bench.PERIOD * (1 + HOLD_SETTLE_CYCLES)

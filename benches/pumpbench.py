@@ -26,6 +26,11 @@ SWEEP_STEP = 4e-12
 SWEEP_SPAN = 80e-12
 SAMPLE_LEAD = 1e-9
 
+# Hold is released before the first reference edge. The operating point is
+# found in hold, where C2 is shorted and the op-amp follows R1, because with
+# C2 open at DC the op-amp would start at a rail.
+RELEASE = "pwl(0 {vdd} 4n {vdd} 4.1n 0)"
+
 CORE = """
 * SUPPLY AND BIAS
 vdd vdd 0 {{vdd}}
@@ -84,8 +89,8 @@ xmva vctrl gate vctrl 0 sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=30 ad=13.05 as=13.
 xmvb vctrl gate vctrl 0 sky130_fd_pr__nfet_01v8 w=90 l=0.5 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3 $ varactor of the oscillator"""
 
 
-def aux_slices():
-    return "\n".join(f"xaux{k} up upb dn dnb aux dump vbp vbpc vbn vbnc vdd 0 cp" for k in range(1, AUX_SLICES + 1))
+def aux_slices(inputs="up upb dn dnb"):
+    return "\n".join(f"xaux{k} {inputs} aux dump vbp vbpc vbn vbnc vdd 0 cp" for k in range(1, AUX_SLICES + 1))
 
 
 def ref_pulse():
@@ -98,7 +103,8 @@ def fb_pwl(rise_times, t_stop):
     points = [(0.0, VDD)]
     for start in rise_times:
         points += [(start - EDGE, VDD), (start, 0.0), (start + PERIOD / 2 - EDGE, 0.0), (start + PERIOD / 2, VDD)]
-    points.append((t_stop, VDD))
+    if t_stop > points[-1][0]:
+        points.append((t_stop, VDD))
     text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
     return f"vfb fb_source 0 pwl({text})"
 
@@ -152,10 +158,10 @@ def calibration_deck(cycles=4):
     t_stop = ref_edges[-1] + PERIOD / 2
     text = header("pump path delays") + core(fb_pwl(ref_edges, t_stop), "{vdd}")
     text += f"""
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
-tran 10p {t_stop:.6e}
+tran 200p {t_stop:.6e}
 wrdata delay.txt v(ref) v(fb)
 .endc
 .end
@@ -173,17 +179,17 @@ def path_offset():
     return float(np.mean(fb_times[1:] - ref_times[1:]))
 
 
-def sweep_deck(offset, centre=0.0, title="pump skew sweep"):
+def sweep_deck(offset, centre=0.0, title="pump skew sweep", vctrl_load=None):
     """Ramp the pin skew around centre, given the pin offset of aligned sources."""
     skews = sweep_skews() + centre - offset
     ref_edges = PERIOD * (1 + np.arange(len(skews))) + EDGE / 2
     t_stop = ref_edges[-1] + PERIOD
-    text = header(title) + core(fb_pwl(ref_edges + skews, t_stop), 0)
+    text = header(title) + core(fb_pwl(ref_edges + skews, t_stop), RELEASE, vctrl_load=vctrl_load)
     text += f"""
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
-tran 10p {t_stop:.6e}
+tran 200p {t_stop:.6e}
 wrdata sweep.txt v(ref) v(fb) v(xfilter.out) v(main) v(aux) v(vctrl) v(vcm)
 .endc
 .end

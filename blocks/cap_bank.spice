@@ -1,71 +1,76 @@
 .subckt cap_bank a b band3 band2 band1 band0 vdd vss
 
+* A band bit of 1 takes its units out, so the frequency rises with the code.
+* Each switch node is biased from the bit through 40 kohm, to 0 V when the
+* switch is on and to vdd when it is off, which keeps the off junctions reversed.
+
 * BIT 3
-xmip3 gate3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xmin3 gate3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xmbp3 bias3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xmbn3 bias3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xca3_0 a pa3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca3_1 a pa3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca3_2 a pa3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca3_3 a pa3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca3_4 a pa3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca3_5 a pa3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca3_6 a pa3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca3_7 a pa3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb3_0 b pb3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb3_1 b pb3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb3_2 b pb3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb3_3 b pb3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb3_4 b pb3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb3_5 b pb3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb3_6 b pb3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb3_7 b pb3 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xmsw3 pa3 gate3 pb3 vss sky130_fd_pr__nfet_01v8 w=68 l=0.15 nf=16 ad=9.86 as=11.09 pd=72.64 ps=81.72 $ Q of 40 at 4 GHz
+xmgp3 gate3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate inverter, static
+xmgn3 gate3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch gate inverter, static
+xmbp3 bias3 gate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ node bias inverter, static
+xmbn3 bias3 gate3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ node bias inverter, static
+xca3_0 a pa3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca3_1 a pa3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca3_2 a pa3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca3_3 a pa3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca3_4 a pa3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca3_5 a pa3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca3_6 a pa3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca3_7 a pa3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb3_0 b pb3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb3_1 b pb3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb3_2 b pb3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb3_3 b pb3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb3_4 b pb3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb3_5 b pb3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb3_6 b pb3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb3_7 b pb3 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xmsw3 pa3 gate3 pb3 vss sky130_fd_pr__nfet_01v8 w=448 l=0.15 nf=56 ad=64.96 as=67.28 pd=464.2 ps=480.8 $ 8x the bit 0 switch
 xrpa3 pa3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrpb3 pb3 bias3 vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * BIT 2
-xmip2 gate2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xmin2 gate2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xmbp2 bias2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xmbn2 bias2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xca2_0 a pa2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca2_1 a pa2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca2_2 a pa2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca2_3 a pa2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb2_0 b pb2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb2_1 b pb2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb2_2 b pb2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb2_3 b pb2 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xmsw2 pa2 gate2 pb2 vss sky130_fd_pr__nfet_01v8 w=34 l=0.15 nf=8 ad=4.93 as=6.162 pd=36.32 ps=45.4 $ Q of 40 at 4 GHz
+xmgp2 gate2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate inverter, static
+xmgn2 gate2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch gate inverter, static
+xmbp2 bias2 gate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ node bias inverter, static
+xmbn2 bias2 gate2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ node bias inverter, static
+xca2_0 a pa2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca2_1 a pa2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca2_2 a pa2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca2_3 a pa2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb2_0 b pb2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb2_1 b pb2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb2_2 b pb2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb2_3 b pb2 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xmsw2 pa2 gate2 pb2 vss sky130_fd_pr__nfet_01v8 w=224 l=0.15 nf=28 ad=32.48 as=34.8 pd=232.1 ps=248.7 $ 4x the bit 0 switch
 xrpa2 pa2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrpb2 pb2 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * BIT 1
-xmip1 gate1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xmin1 gate1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xmbp1 bias1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xmbn1 bias1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xca1_0 a pa1 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xca1_1 a pa1 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb1_0 b pb1 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb1_1 b pb1 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xmsw1 pa1 gate1 pb1 vss sky130_fd_pr__nfet_01v8 w=17 l=0.15 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24 $ Q of 40 at 4 GHz
+xmgp1 gate1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate inverter, static
+xmgn1 gate1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch gate inverter, static
+xmbp1 bias1 gate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ node bias inverter, static
+xmbn1 bias1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ node bias inverter, static
+xca1_0 a pa1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xca1_1 a pa1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb1_0 b pb1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb1_1 b pb1 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xmsw1 pa1 gate1 pb1 vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=14 ad=16.24 as=18.56 pd=116.1 ps=132.6 $ 2x the bit 0 switch
 xrpa1 pa1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrpb1 pb1 bias1 vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * BIT 0
-xmip0 gate0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xmin0 gate0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xmbp0 bias0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static inverter
-xmbn0 bias0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static inverter
-xca0_0 a pa0 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xcb0_0 b pb0 sky130_fd_pr__cap_mim_m3_1 w=5.8 l=5.8
-xmsw0 pa0 gate0 pb0 vss sky130_fd_pr__nfet_01v8 w=8.5 l=0.15 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16 $ Q of 40 at 4 GHz
+xmgp0 gate0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch gate inverter, static
+xmgn0 gate0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ switch gate inverter, static
+xmbp0 bias0 gate0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ node bias inverter, static
+xmbn0 bias0 gate0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ node bias inverter, static
+xca0_0 a pa0 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xcb0_0 b pb0 sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
+xmsw0 pa0 gate0 pb0 vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ switch Q above 40 at 4 GHz at ss_hot
 xrpa0 pa0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
 xrpb0 pb0 bias0 vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * FIXED PART
-xcfix0 a b sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
+* Sets the band 8 centre near 4.0 GHz at tt. Changing it moves every band.
+xcfix0 a b sky130_fd_pr__cap_mim_m3_1 w=10.8 l=10.8
 .ends cap_bank

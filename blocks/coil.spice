@@ -2,9 +2,9 @@
 
 * WINDING
 la a na {0.6n*coil_l_scale}
-ra na ct 1.508
+ra na ct 1.44
 lb ct nb {0.6n*coil_l_scale}
-rb nb b 1.508
+rb nb b 1.44
 
 * SUBSTRATE
 csa a sa 45f

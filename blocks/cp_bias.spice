@@ -38,10 +38,10 @@ xmnq1 nqs vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.
 * REPLICA SLICE
 xmrp1 rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same as the slice
 xmrp2 rpc vbpc rps vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same as the slice
-xmrpo rep vss rpc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the slice, held on
-xmrpd dump vdd rpc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the slice, held off
-xmrno rep vdd rnc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the slice, held on
-xmrnd dump vss rnc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the slice, held off
+xmrpo rep vss rpc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the slice, held on
+xmrpd dump vdd rpc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the slice, held off
+xmrno rep vdd rnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the slice, held on
+xmrnd dump vss rnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the slice, held off
 xmrn2 rnc vbnc rns vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as the slice
 xmrn1 rns vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as the slice
 xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole of the replica loop, about 1 pF
@@ -56,11 +56,11 @@ xmpc vbn ada vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 xmnc vbn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ half the tail, cancels the correction at balance
 
 * DUMP BUFFER
-xmdt dts ibias vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ tail, 10 units
-xmda dda vcm dts vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ input pair
-xmdb dump dump dts vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ input pair, unity feedback
-xmpda dda dda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-xmpdb dump dda vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+xmdt dts ibias vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ tail, 120 units, covers the 96 uA that one PFD output alone steers to dump
+xmda dda vcm dts vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ input pair
+xmdb dump dump dts vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ input pair, unity feedback
+xmpda dda dda vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ mirror load, carries up to 120 uA
+xmpdb dump dda vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ mirror load, carries up to 120 uA
 xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ holds dump through the steering edges, about 1 pF
 
 * POWER DOWN

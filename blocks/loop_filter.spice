@@ -8,10 +8,10 @@ xc2a main out sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72 $ four units make C2 = 
 xc2b main out sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72
 xc2c main out sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72
 xc2d main out sky130_fd_pr__cap_mim_m3_1 w=18.72 l=18.72
-xmhold out hold main vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 3 k in hold at ss_hot, 0.4 fF of channel charge
+xmhold out hold main vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 4.8 k at ss_hot, so C2 empties in under 100 ns
 
 * PROPORTIONAL PATH
-xr1 aux vcm vss sky130_fd_pr__res_high_po w=1 l=102 $ R1 = 33.5 k, same width as the bias reference resistor so I R1 tracks
+xr1 aux vcm vss sky130_fd_pr__res_high_po w=1 l=98.5 $ 33.0 k at 0.9 V, the vcm buffer adds about 0.5 k to make R1 = 33.5 k
 xc1 aux vss sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ C1 = 0.30 pF
 
 * OUTPUT POLE

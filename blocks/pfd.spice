@@ -1,6 +1,7 @@
 .subckt pfd ref fb hold up upb dn dnb lockwin vdd vss
 
 * REF FLIP-FLOP
+* Dynamic: up_b floats high while ref is low, and up_arm floats while ref is high.
 xmp_up_reset up_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm precharge, 4 ns available
 xmp_up_clock up_arm ref up_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm precharge, 4 ns available
 xmn_up_reset up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ disarm inside the reset delay
@@ -40,7 +41,8 @@ xmp_dn_out dn dn_inv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 xmn_dn_outb dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 ps edge into 30 fF of pump switches
 xmp_dn_outb dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 ps edge into 30 fF of pump switches
 
-* RESET DELAY
+* RESET AND HOLD
+* No delay stages are added: the loop through both NANDs and a flip-flop gives about 230 ps at tt.
 xmn_botha both_b up_int both_pd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detects UP and DN
 xmn_bothb both_pd dn_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detects UP and DN
 xmp_botha both_b up_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detects UP and DN
@@ -59,6 +61,9 @@ xmn_dummy fb_dummy fb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145
 xmp_dummy fb_dummy fb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ loads fb like the capture clock loads ref
 
 * PHASE ERROR WIDTH
+* UP and DN overlap for the reset delay, so only the time when exactly one is high is timed.
+* The capacitor is an nfet gate because MIM moves with the resistor over the corners, and the
+* detector trips near vdd - |Vtp|, which is earlier at ss_hot and later at ff_cold.
 xmn_single_up single_b up_int single_up vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down while UP alone is high
 xmn_single_upx single_up dn_inv vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down while UP alone is high
 xmn_single_dn single_b dn_int single_dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls down while DN alone is high
@@ -67,12 +72,12 @@ xmp_single_both single_both up_inv vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf
 xmp_single_bothx single_b dn_inv single_both vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores while both are high
 xmp_single_none single_none up_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores while both are low
 xmp_single_nonex single_b dn_int single_none vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ restores while both are low
-xr_slow single_b slow vss sky130_fd_pr__res_high_po w=0.35 l=4 $ RC sets the 400 ps window
-xcslow slow vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2 $ RC sets the 400 ps window
-xmp_widea wide_pu single_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ threshold near mid-supply
-xmp_wideb wide slow wide_pu vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ threshold near mid-supply
-xmn_widea wide single_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near mid-supply
-xmn_wideb wide slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ threshold near mid-supply
+xr_slow single_b slow vss sky130_fd_pr__res_xhigh_po w=0.35 l=1.8 $ sets the 400 ps window with the gate capacitor
+xmn_slow_cap vss slow vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=2 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ gate capacitor, steadier than MIM over the corners
+xmp_wide_single wide_pu single_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes the threshold device
+xmp_wide_slow wide slow wide_pu vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns on at vdd - |Vtp|, tracks the RC corner
+xmn_wide_single wide single_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ ends wide with the error pulse
+xmn_wide_slow wide slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, keeps the threshold near vdd - |Vtp|
 
 * WIDTH FLAG
 xmp_flaga flag_pu clear vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ latch, set by wide
@@ -85,6 +90,7 @@ xmn_flag_ba flag_b wide vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.
 xmn_flag_bb flag_b flag vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ set side takes short wide pulses
 
 * CAPTURE CLOCK AND CLEAR PULSE
+* The clear pulse starts three stages after the capture clock to hold the flag past the capture.
 xmn_capture_b capture_b capture vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ second clock phase
 xmp_capture_b capture_b capture vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second clock phase
 xmn_chain3 chain3 capture_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clear pulse timing

@@ -43,11 +43,11 @@ xmhsp sn sp hds vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0
 xmhsn sp sn hds vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=17.16 $ hold pair, loop gain above 1 at 125 C
 
 * CML TO CMOS, OUTP
-xcop sn acp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against 5 fF of gate
+xcop sn acp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against 10 fF of gate
 xrfp sbp acp vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, sets the inverter at its own trip point
 xmhp hvp pd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ header, cuts the bias current in power-down
-xmspp sbp acp hvp vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ self-biased inverter, gain about 5 at its trip point
-xmspn sbp acp vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ self-biased inverter, gain about 5 at its trip point
+xmspp sbp acp hvp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ self-biased inverter, gain about 5 at its trip point
+xmspn sbp acp vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ self-biased inverter, gain about 5 at its trip point
 xmzp sbp pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the inverter low in power-down
 xmip1p ivp sbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the edge
 xmip1n ivp sbp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the edge
@@ -55,11 +55,11 @@ xmip2p outp ivp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 
 xmip2n outp ivp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a TSPC clock and the mux, about 15 fF
 
 * CML TO CMOS, OUTN
-xcon sp acn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF against 5 fF of gate
+xcon sp acn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against 10 fF of gate
 xrfn sbn acn vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, sets the inverter at its own trip point
 xmhn hvn pd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ header, cuts the bias current in power-down
-xmsnp sbn acn hvn vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ self-biased inverter, gain about 5 at its trip point
-xmsnn sbn acn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ self-biased inverter, gain about 5 at its trip point
+xmsnp sbn acn hvn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ self-biased inverter, gain about 5 at its trip point
+xmsnn sbn acn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ self-biased inverter, gain about 5 at its trip point
 xmzn sbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the inverter low in power-down
 xmin1p ivn sbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the edge
 xmin1n ivn sbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the edge

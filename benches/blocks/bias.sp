@@ -19,7 +19,7 @@ vdiv ibdiv 0 0.6
 vout ibout 0 0.6
 ikick vcm 0 dc 0 ac 1 pulse(0 120u 200n 50p 50p 1n 1)
 idrain 0 vcm pulse(0 120u 600n 50p 50p 1n 1)
-xr1 proportional vcm vss sky130_fd_pr__res_high_po w=1 l=102 $ R1 and C1 as in the loop filter
+xr1 proportional vcm vss sky130_fd_pr__res_high_po w=1 l=98.5 $ R1 and C1 as in the loop filter
 xc1 proportional 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 ipump 0 proportional pulse(0 120u 1u 50p 50p 1n 1)
 
@@ -80,7 +80,7 @@ meas ac vcm_zout_ohm find impedance at=2meg
 
 * PULSE AND START-UP
 * The sense diode shares the ib_cp output with its twin, so it settles at half of ib_cp.
-tran 20p 1.6u
+tran 10p 1.6u
 let fall = 1000 * (const.quiet - v(vcm))
 let rise = 1000 * (v(vcm) - const.quiet)
 meas tran vcm_fall_mv max fall from=199n to=590n

@@ -19,9 +19,9 @@ xmsph sph sph 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16
 
 * FILTERS
 * Three copies take the main path, the auxiliary path and both together. The pump
-* currents are AC sources in the UP direction: the main pump sinks from main and the
-* auxiliary pump sources five times as much into aux. 10 G from vctrl to main gives
-* the integrator a DC operating point and moves its pole to about 6 Hz.
+* currents are AC sources in the UP direction, so the main pump sinks from main and
+* the auxiliary pump sources five times as much into aux. 10 G from vctrl to main
+* gives the integrator a DC operating point and moves its pole to about 6 Hz.
 xmain mainm auxm vcmm 0 ctlm ibmain pd vdd 0 loop_filter
 xaux maina auxa vcma 0 ctla ibaux pd vdd 0 loop_filter
 xboth mainb auxb vcmb 0 ctlb ibboth pd vdd 0 loop_filter
@@ -64,8 +64,8 @@ echo "hold_offset_mv = $&hold_offset_mv"
 
 * TRANSIMPEDANCE
 * Zero where the combined response lags the auxiliary path alone by 45 degrees.
-* The ratio cancels the op-amp and the R4 C4 pole, so what is left is the zero over
-* the integrator: 1 + s R1 (C1 + 5 C2) over s 5 R1 C2.
+* The ratio cancels the op-amp and the R4 C4 pole and leaves
+* (1 + s R1 (C1 + 5 C2)) / (s 5 R1 C2).
 ac dec 50 1k 100meg
 let lag = cph(v(ctlb)) - cph(v(ctla))
 let kilohertz = frequency / 1e3

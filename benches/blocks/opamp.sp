@@ -1,17 +1,20 @@
 Op-amp open loop, offset, input range and output swing
 
-* SUPPLIES
+* SUPPLIES AND BIAS
+* The bias block feeds every copy, so ibias follows VCM over the resistor corner as it
+* does in the loop. Its own supply keeps its current out of current_ua.
 vddo vddo 0 {vdd}
 vddf vddf 0 {vdd}
 vdds vdds 0 {vdd}
+vddb vddb 0 {vdd}
 vpd pd 0 0
-vcm vcm 0 {vdd/2}
+xbias ibspare ibo ibf ibs ibspare vcm pd vddb 0 bias
+xmspare ibspare ibspare 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the two spare outputs
 
 * OPEN LOOP IN THE FILTER LOAD
 * The inverting input is driven through 1 F while 1 G closes the loop at DC, so the
 * output sits at vcm and the AC response is open loop. C2 returns to a replica of the
 * inverting input node instead of the driven one, so the output sees its filter load.
-ibo vddo ibo 20u
 xopen vcm inno outo ibo pd vddo 0 opamp
 rdco outo inno 1g
 cdco inno stimo 1
@@ -27,7 +30,6 @@ xc4o ctlo 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcvo ctlo 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ varactor stand-in, 0.3 pF
 
 * UNITY FOLLOWER AT VCM
-ibf vddf ibf 20u
 xfollow vcm outf outf ibf pd vddf 0 opamp
 xr4f outf ctlf 0 sky130_fd_pr__res_high_po w=1 l=14.3
 xc4f ctlf 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -37,7 +39,6 @@ xcvf ctlf 0 sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * The DC loop closes through a level shift of vshift, so the output settles at
 * vins - vshift. Moving vins with vshift sweeps the input common mode at a fixed
 * output, and moving vshift alone sweeps the output.
-ibs vdds ibs 20u
 vins ins 0 {vdd/2}
 xsweep ins inns outs ibs pd vdds 0 opamp
 eshift shifted 0 outs 0 1
@@ -52,7 +53,7 @@ xc4s ctls 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 set units=degrees
 setplot const
 let mid = 0
-let floor = 0
+let floor = 60
 
 * OPERATING POINT
 op
@@ -74,7 +75,6 @@ meas ac gain_db find gdb at=10
 meas ac gbw_mhz find megahertz when gdb=0
 meas ac phase_margin_deg find margin when gdb=0
 meas ac gain_margin_db find headroom when gph=-180
-let const.floor = 60
 
 * INPUT RANGE AND SWING
 * Each point is an op point and one AC frequency. A range ends at the last point
@@ -88,7 +88,6 @@ let swing_low_v = mid
 let swing_high_v = mid
 let step = 0.025
 
-setplot const
 let level = mid
 let going = 1
 while going > 0

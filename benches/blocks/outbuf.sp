@@ -1,6 +1,6 @@
 outbuf block bench
-* Schematic outbuf driving 100 fF. The tank is a 4.1 GHz differential sine of
-* 0.8 V peak through 150 ohm each side, and the taps and the reference are
+* Schematic outbuf driving 100 fF. The tank is a 4.1 GHz sine of 0.8 V peak
+* differential through 150 ohm each side, and the taps and the reference are
 * full-swing pulses through 100 ohm. Each tap gets its own transient.
 
 .param select1=0

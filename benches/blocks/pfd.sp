@@ -1,7 +1,4 @@
 pfd block bench
-* Schematic pfd at 125 MHz. Every case is a separate detector on the same
-* reference, with fb from its own source. The two ramps move fb by 20 ps a
-* cycle to find the lock window threshold.
 
 vsupply vdd 0 {vdd}
 
@@ -33,8 +30,9 @@ vfb_lead fb_lead 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
 vfb_lag300 fb_lag300 0 pulse(0 {vdd} 2.3n 50p 50p 3.95n 8n)
 vfb_lead300 fb_lead300 0 pulse(0 {vdd} 1.7n 50p 50p 3.95n 8n)
 vfb_zero fb_zero 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
-vfb_ramp_lag fb_ramp_lag 0 pulse(0 {vdd} 2.22n 50p 50p 3.95n 8.02n)
-vfb_ramp_lead fb_ramp_lead 0 pulse(0 {vdd} 1.78n 50p 50p 3.95n 7.98n)
+* The ramps move fb by 25 ps a cycle to find the lock window threshold.
+vfb_ramp_lag fb_ramp_lag 0 pulse(0 {vdd} 2.22n 50p 50p 3.95n 8.025n)
+vfb_ramp_lead fb_ramp_lead 0 pulse(0 {vdd} 1.78n 50p 50p 3.95n 7.975n)
 vhold_off hold_off 0 0
 vhold_on hold_on 0 {vdd}
 
@@ -71,12 +69,9 @@ meas tran dnb_off_s when v(xzero.dnb)=$&mid rise=4
 let up_width_ps = 1e12 * up_zero_s
 let dn_width_ps = 1e12 * dn_zero_s
 let reset_delay_ps = 1e12 * max(reset_lag_s, reset_lead_s)
-let skews = vector(4)
-let skews[0] = abs(up_on_s - upb_on_s)
-let skews[1] = abs(up_off_s - upb_off_s)
-let skews[2] = abs(dn_on_s - dnb_on_s)
-let skews[3] = abs(dn_off_s - dnb_off_s)
-let complement_skew_ps = 1e12 * max(skews)
+let up_skew = max(abs(up_on_s - upb_on_s), abs(up_off_s - upb_off_s))
+let dn_skew = max(abs(dn_on_s - dnb_on_s), abs(dn_off_s - dnb_off_s))
+let complement_skew_ps = 1e12 * max(up_skew, dn_skew)
 
 * PULSES IN HOLD
 let points = length(time)
@@ -86,10 +81,17 @@ let up_steps = abs(up_high[1,points-1] - up_high[0,points-2])
 let dn_steps = abs(dn_high[1,points-1] - dn_high[0,points-2])
 let hold_pulses = mean(up_steps + dn_steps) * (points - 1) / 2
 
+echo "up_width_ps = $&up_width_ps"
+echo "dn_width_ps = $&dn_width_ps"
+echo "reset_delay_ps = $&reset_delay_ps"
+echo "complement_skew_ps = $&complement_skew_ps"
+echo "hold_pulses = $&hold_pulses"
+
 * LOCK WINDOW SAMPLES
 * lockwin is read 1.5 ns after each reference edge from the fourth on, and
 * the first capture flip-flop one cycle later gives each ramp cycle's decision.
-linearize v(xlag.lockwin) v(xlead.lockwin) v(xlag300.lockwin) v(xlead300.lockwin) v(xramp_lag.xdetector.first) v(xramp_lead.xdetector.first)
+linearize v(vdd) v(xlag.lockwin) v(xlead.lockwin) v(xlag300.lockwin) v(xlead300.lockwin) v(xramp_lag.xdetector.first) v(xramp_lead.xdetector.first)
+let mid = 0.5 * v(vdd)[0]
 let step = time[1] - time[0]
 let lockwin_miss_lag = 0
 let lockwin_miss_lead = 0
@@ -104,7 +106,7 @@ while cycle < 17
 end
 
 * THRESHOLD FROM THE RAMPS
-* Cycle k of a ramp has a phase error of 220 ps + 20 ps * k. The threshold is
+* Cycle k of a ramp has a phase error of 220 ps + 25 ps * k. The threshold is
 * taken halfway between the last narrow and the first wide cycle, from cycle 2.
 let lag_first = 0
 let lead_first = 0
@@ -132,20 +134,15 @@ while cycle < 16
   let cycle = cycle + 1
 end
 
-echo "up_width_ps = $&up_width_ps"
-echo "dn_width_ps = $&dn_width_ps"
-echo "reset_delay_ps = $&reset_delay_ps"
-echo "complement_skew_ps = $&complement_skew_ps"
 echo "lockwin_miss_lead = $&lockwin_miss_lead"
 echo "lockwin_miss_lag = $&lockwin_miss_lag"
 echo "lockwin_false_300 = $&lockwin_false_300"
-echo "hold_pulses = $&hold_pulses"
 
 * A ramp that never turns wide, turns wide in its first counted cycle or
 * turns back to narrow gives no threshold, and the figures are left out.
 if (lag_first > 2) & (lead_first > 2) & (lag_order = 0) & (lead_order = 0)
-  let threshold_lag_ps = 220 + 20 * (lag_first - 0.5)
-  let threshold_lead_ps = 220 + 20 * (lead_first - 0.5)
+  let threshold_lag_ps = 220 + 25 * (lag_first - 0.5)
+  let threshold_lead_ps = 220 + 25 * (lead_first - 0.5)
   let threshold_ps = (threshold_lag_ps + threshold_lead_ps) / 2
   echo "threshold_ps = $&threshold_ps"
   echo "threshold_lag_ps = $&threshold_lag_ps"

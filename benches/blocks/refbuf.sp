@@ -1,6 +1,4 @@
 refbuf block bench
-* Schematic refbuf at 125 MHz with the real PFD on out. pd is raised for
-* four reference cycles, from 35 ns to 67 ns.
 
 vsupply vdd 0 {vdd}
 

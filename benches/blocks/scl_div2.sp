@@ -23,8 +23,8 @@ xln lmux outp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 cw outp 0 13f $ wire load estimate, first stage and route to the mux
 
 * The latches are symmetric, so the operating point sits at their metastable state.
-* Setting the master at time zero stands in for the noise that starts them on silicon.
-.ic v(xdut.mp)=1.7 v(xdut.mn)=1.2
+* Setting both latches at time zero stands in for the noise that starts them on silicon.
+.ic v(xdut.mp)=1.7 v(xdut.mn)=1.2 v(xdut.sp)=1.2 v(xdut.sn)=1.7
 
 .options method=trap
 .control

@@ -19,6 +19,8 @@ ikick a b pulse(0 1m 10p 10p 10p 100p 1)
 
 * SMALL-SIGNAL COPIES
 * The same core and tank, and the tank alone, each driven by 1 A differential.
+* The centre tap of the lone tank is held at the running common mode, since
+* nothing else gives its nodes a DC path.
 xcoil_full fa fb fct 0 coil
 xvar_full fa fb vctrl vdd 0 varactor
 xbank_full fa fb 0 0 0 0 vdd 0 cap_bank
@@ -28,6 +30,7 @@ xcoil_tank ta tb tct 0 coil
 xvar_tank ta tb vctrl vdd 0 varactor
 xbank_tank ta tb 0 0 0 0 vdd 0 cap_bank
 iac_tank tb ta dc 0 ac 1
+vct tct 0 0.65
 
 .options method=trap
 .control

@@ -93,7 +93,7 @@ def block_files(units):
             files += [BLOCKS / f"{name}.spice" for name in names]
         else:
             files.append(SCAFFOLD / f"{names[0]}.spice")
-    files.append(SCAFFOLD / "swavelo_analog.spice")
+    files.append(BLOCKS / "swavelo_analog.spice")
     missing = [str(path) for path in files if not path.exists()]
     if missing:
         raise LoopError("missing block files: " + ", ".join(missing))
@@ -157,13 +157,13 @@ def deck(options, files, vdd, stop, reference_edge, title):
         f"+ v(xtop.xfilter.{output})={options.vctrl:.4f} v(xtop.vctrl)={options.vctrl:.4f}",
         "",
         ".options method=trap",
-        ".save v(ref_source) v(xtop.ref_pfd) v(tap32) v(xtop.vctrl)",
+        ".save v(ref_source) v(xtop.ref) v(tap32) v(xtop.vctrl)",
         f".tran 1p {stop:.6e} 0 {options.max_step_ps * 1e-12:.6e}",
         ".control",
         "run",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata loop.txt v(ref_source) v(xtop.ref_pfd) v(tap32) v(xtop.vctrl)",
+        "wrdata loop.txt v(ref_source) v(xtop.ref) v(tap32) v(xtop.vctrl)",
         ".endc",
         ".end",
     ]

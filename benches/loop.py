@@ -1,0 +1,349 @@
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, ROOT)
+from measure import edges, frequency, phase, settling, wave  # noqa: E402
+
+RUN_DIR = os.environ["SIGNOFF_DIR"]
+HEADER = os.environ["SIGNOFF_HEADER"]
+NETLIST = os.environ["SIGNOFF_NETLIST"]
+VDD = float(os.environ["SIGNOFF_VDD"])
+VCM = VDD / 2
+
+PARENTS = ["loop_filter", "oscillator", "divider", "swavelo_analog"]
+
+F_REF = 125e6
+T_REF = 1 / F_REF
+N = 32
+F_TARGET = N * F_REF
+TRIM_CODE = 4
+START_OFFSET = 0.6e-9
+LAST_CYCLES = 32
+SETTLE_TOLERANCE = 50e-12
+
+# Tuning runs
+TUNE_STOP = 9e-9
+TUNE_MEASURE = 5e-9
+TUNE_DELTA = 0.15
+BAND_GUESS = 8
+MIN_SWING = 0.15
+
+# Lock runs
+T_RELEASE = 10e-9
+LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.0")) * 1e-6
+STEP = 5e-12
+HOLD_RUN = 60e-9
+POWER_WINDOW = 200e-9
+DUTY_WINDOW = 100e-9
+WORKERS = 3
+
+COMMON = """.include {header}
+.include {netlist}
+{parents}
+.options method=trap klu
+"""
+
+TUNE_DECK = """loop bench, oscillator tuning at band {band} and {vctrl:.4f} V
+{common}
+vdd vdd 0 {vdd}
+vpd pd 0 0
+xbias ib_cp ib_opamp ib_vco ib_div ib_out vcm pd vdd 0 bias
+xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump bias diode
+xmop ib_opamp ib_opamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ op-amp bias diode
+
+* CONTROL VOLTAGE THROUGH R4 AND C4
+vset vset 0 {vctrl:.4f}
+xr4 vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=14.3
+xc4 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+
+{band_sources}
+xosc tankp tankn vctrl band3 band2 band1 band0 ib_vco pd vdd 0 oscillator
+xdiv tankp tankn vdd clk2g clk1g tap32 tap64 ib_div pd vdd 0 divider
+xout tankp tankn clk2g clk1g 0 0 0 vdd clk_out ib_out pd vdd 0 outbuf
+cload clk_out 0 100f
+
+* START-UP KICK
+ikick tankp tankn pulse(0 1m 10p 10p 10p 100p 1)
+.ic v(tankp)={tank_cm} v(tankn)={tank_cm}
+
+.control
+set wr_singlescale
+tran {step} {stop} {measure_from} {step}
+wrdata {data} v(tankp) v(tankn)
+.endc
+.end
+"""
+
+TOP_DECK = """loop bench, {title}
+{common}
+vdd vdd 0 {vdd}
+vpd pdsrc 0 0
+rpd pdsrc pd 200
+vhold holdsrc 0 pwl(0 {vdd} {hold_end} {vdd} {hold_fall} {hold_after})
+rhold holdsrc hold 200
+vdivrst divrstsrc 0 pwl(0 {vdd} {t_release} {vdd} {release_fall} 0)
+rdivrst divrstsrc div_rst 200
+{band_sources}
+{trim_sources}
+vsel1 sel1 0 0
+vsel0 sel0 0 0
+ven out_en 0 {vdd}
+
+* REFERENCE THROUGH 50 OHM
+vref refsrc 0 {reference}
+rref refsrc ref_in 50
+
+xdut ref_in hold div_rst pd band3 band2 band1 band0 trim2 trim1 trim0 sel1 sel0 out_en clk_out ref_clk tap32 tap64 lockwin vdd 0 swavelo_analog
+cload clk_out 0 100f
+
+* START-UP KICK AND PRESET
+* Hold is high only at the operating point and for the first 100 ps, which resets
+* the detector and barely touches the preset charge on C2.
+ikick xdut.tankp xdut.tankn pulse(0 1m 10p 10p 10p 100p 1)
+.ic v(xdut.tankp)={tank_cm} v(xdut.tankn)={tank_cm} v(xdut.xfilter.out)={vctrl:.4f} v(xdut.vctrl)={vctrl:.4f}
+
+.control
+set wr_singlescale
+save {saves}
+tran {step} {stop} 0 {step}
+wrdata {data} {saves}
+.endc
+.end
+"""
+
+
+def band_sources(band):
+    lines = []
+    for bit in range(4):
+        level = VDD if (band >> bit) & 1 else 0
+        lines.append(f"vband{bit} band{bit} 0 {level}")
+    return "\n".join(lines)
+
+
+def trim_sources(code):
+    return "\n".join(f"vtrim{bit} trim{bit} 0 {VDD if (code >> bit) & 1 else 0}" for bit in range(3))
+
+
+def common():
+    parents = "\n".join(f".include {ROOT}/blocks/{name}.spice" for name in PARENTS)
+    return COMMON.format(header=HEADER, netlist=NETLIST, parents=parents)
+
+
+def simulate(name, text):
+    path = os.path.join(RUN_DIR, name + ".sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(RUN_DIR, name + ".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=RUN_DIR, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    if result.returncode != 0 or "Error" in output or "aborted" in output:
+        raise RuntimeError(f"ngspice failed on {path}, see {log}")
+    return output
+
+
+# OSCILLATOR TUNING AT THIS CORNER
+
+def tuned_frequency(band, vctrl):
+    name = f"tune_{band}_{vctrl * 1000:.0f}"
+    data = name + ".txt"
+    simulate(name, TUNE_DECK.format(band=band, vctrl=vctrl, common=common(), vdd=VDD,
+                                    band_sources=band_sources(band), tank_cm=VCM * 0.75,
+                                    step=STEP, stop=TUNE_STOP, measure_from=TUNE_MEASURE / 2, data=data))
+    time, positive, negative = wave.read_wrdata(os.path.join(RUN_DIR, data))
+    tank = positive - negative
+    window = time >= TUNE_MEASURE
+    swing = 0.5 * (tank[window].max() - tank[window].min())
+    if swing < MIN_SWING:
+        raise RuntimeError(f"band {band} at {vctrl:.3f} V does not oscillate ({swing:.3f} V peak)")
+    return frequency.mean_frequency(time, tank, 0.0, t_start=TUNE_MEASURE)
+
+
+def choose_preset():
+    """Band nearest the target at VCM, then the control voltage for the target."""
+    at_vcm = {}
+    band = BAND_GUESS
+    while band not in at_vcm:
+        at_vcm[band] = tuned_frequency(band, VCM)
+        step = at_vcm[band] * 0.01
+        guess = band + int(round((F_TARGET - at_vcm[band]) / step))
+        band = min(15, max(0, guess))
+        if band in at_vcm:
+            break
+    nearest = min(at_vcm, key=lambda b: abs(at_vcm[b] - F_TARGET))
+    for neighbour in (nearest - 1, nearest + 1):
+        if 0 <= neighbour <= 15 and neighbour not in at_vcm:
+            # The neighbour on the target's side decides between the two.
+            if (at_vcm[nearest] - F_TARGET) * (neighbour - nearest) < 0:
+                at_vcm[neighbour] = tuned_frequency(neighbour, VCM)
+    band = min(at_vcm, key=lambda b: abs(at_vcm[b] - F_TARGET))
+
+    low = tuned_frequency(band, VCM - TUNE_DELTA)
+    high = tuned_frequency(band, VCM + TUNE_DELTA)
+    if high <= low:
+        raise RuntimeError(f"band {band} tunes the wrong way ({low / 1e9:.4f} to {high / 1e9:.4f} GHz)")
+    volts = np.array([VCM - TUNE_DELTA, VCM, VCM + TUNE_DELTA])
+    freqs = np.array([low, at_vcm[band], high])
+    slope = (high - low) / (2 * TUNE_DELTA)
+    if F_TARGET < low:
+        vctrl = VCM - TUNE_DELTA - (low - F_TARGET) / slope
+    elif F_TARGET > high:
+        vctrl = VCM + TUNE_DELTA + (F_TARGET - high) / slope
+    else:
+        vctrl = float(np.interp(F_TARGET, freqs, volts))
+    return band, vctrl, slope, at_vcm
+
+
+# TOP-LEVEL RUNS
+
+SAVES = "v(xdut.ref) v(tap32) v(tap64) v(clk_out) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp) v(xdut.tankn) i(vdd)"
+
+
+def top_run(name, band, vctrl, stop, reference, hold_after=0.0, title="lock run"):
+    data = name + ".txt"
+    simulate(name, TOP_DECK.format(
+        title=title, common=common(), vdd=VDD, hold_end=100e-12, hold_fall=150e-12,
+        hold_after=hold_after, t_release=T_RELEASE, release_fall=T_RELEASE + 50e-12,
+        band_sources=band_sources(band), trim_sources=trim_sources(TRIM_CODE), reference=reference,
+        tank_cm=VCM * 0.75, vctrl=vctrl, saves=SAVES, step=STEP, stop=stop, data=data))
+    columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
+    names = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
+    return dict(zip(names, columns))
+
+
+def reference_source(first_edge):
+    return f"pulse(0 {VDD} {first_edge:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e})"
+
+
+def first_feedback_edge(band, vctrl):
+    """Time of the first feedback edge after release, with the reference held low."""
+    run = top_run("align", band, vctrl, T_RELEASE + 12e-9, "0", title="alignment")
+    rises = edges.crossings(run["time"], run["fb"], VDD / 2, "rise")
+    rises = rises[rises > T_RELEASE]
+    if len(rises) == 0:
+        raise RuntimeError("the divider gave no feedback edge after release")
+    return float(rises[0])
+
+
+def reference_delay():
+    """Delay of the reference buffer from the 50 ohm source to the detector input."""
+    run_name = "refdelay"
+    text = f"""loop bench, reference buffer delay
+{common()}
+vdd vdd 0 {VDD}
+vpd pd 0 0
+vref refsrc 0 {reference_source(2e-9)}
+rref refsrc ref_in 50
+xrefbuf ref_in ref ref_clk pd vdd 0 refbuf
+cpfd ref 0 8f $ detector input and wire
+.control
+set wr_singlescale
+tran {STEP} 12n 0 {STEP}
+wrdata {run_name}.txt v(refsrc) v(ref)
+.endc
+.end
+"""
+    simulate(run_name, text)
+    time, source, buffered = wave.read_wrdata(os.path.join(RUN_DIR, run_name + ".txt"))
+    start = edges.crossings(time, source, VDD / 2, "rise")[0]
+    arrive = edges.crossings(time, buffered, VDD / 2, "rise")
+    arrive = arrive[arrive > start]
+    if len(arrive) == 0:
+        raise RuntimeError("the reference buffer passed no edge")
+    return float(arrive[0] - start)
+
+
+def judge_lock(run, label):
+    time = run["time"]
+    ref_edges = edges.crossings(time, run["ref"], VDD / 2, "rise")
+    fb_edges = edges.crossings(time, run["fb"], VDD / 2, "rise")
+    fb_edges = fb_edges[fb_edges > T_RELEASE]
+    times, errors = phase.phase_errors(ref_edges, fb_edges)
+    np.savetxt(os.path.join(RUN_DIR, f"phase_{label}.csv"), np.column_stack([times, errors]),
+               delimiter=",", header="time_s,error_s", comments="")
+
+    end = time[-1]
+    last_start = end - LAST_CYCLES * T_REF
+    figures = {
+        "start_phase_error_ps": abs(errors[0]) * 1e12,
+        "phase_error_ps": phase.worst_over_last(errors, LAST_CYCLES) * 1e12,
+        "settle_us": settling.settle_time(times, errors, SETTLE_TOLERANCE, t0=times[0]) * 1e6,
+    }
+
+    proportional = run["aux"] - run["vcm"]
+    after = time > T_RELEASE
+    figures["prop_up_mv"] = max(0.0, float(proportional[after].max())) * 1e3
+    figures["prop_down_mv"] = max(0.0, float(-proportional[after].min())) * 1e3
+
+    tank = run["tankp"] - run["tankn"]
+    figures["f_lock_ghz"] = frequency.mean_frequency(time, tank, 0.0, t_start=last_start) / 1e9
+
+    expected = int(round((end - last_start) * F_TARGET))
+    counted = edges.full_swing_cycles(time, run["out"], 0.2 * VDD, 0.8 * VDD, last_start, end)
+    figures["out_missed_cycles"] = abs(expected - counted)
+    figures["out_duty_pct"] = edges.duty_cycle(time, run["out"], VDD / 2, end - DUTY_WINDOW, end)
+
+    window = time >= end - POWER_WINDOW
+    figures["power_mw"] = -float(np.trapezoid(run["supply"][window], time[window])) \
+        / (time[window][-1] - time[window][0]) * VDD * 1e3
+    return figures
+
+
+def hold_tap64(band, f_vcm):
+    """Missing tap64 edges with hold high, since the band search counts them in hold."""
+    run = top_run("hold", band, VCM, T_RELEASE + HOLD_RUN, "0", hold_after=VDD, title="tap64 in hold")
+    start = T_RELEASE + HOLD_RUN / 3
+    rises = edges.crossings(run["time"], run["tap64"], VDD / 2, "rise")
+    counted = int(np.count_nonzero(rises > start))
+    expected = int(np.floor((run["time"][-1] - start) * f_vcm / 64))
+    return max(0, expected - counted)
+
+
+def main():
+    os.makedirs(RUN_DIR, exist_ok=True)
+    with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
+
+    band, vctrl, slope, at_vcm = choose_preset()
+    print(f"band_preset = {band}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {slope / 1e6:.2f}")
+
+    delay = reference_delay()
+    fb_first = first_feedback_edge(band, vctrl)
+    starts = {"early": fb_first - START_OFFSET - delay, "late": fb_first + START_OFFSET - delay}
+    stop = T_RELEASE + LOCK_LENGTH
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        jobs = {label: pool.submit(top_run, f"lock_{label}", band, vctrl, stop, reference_source(first),
+                                   title=f"lock from a {label} reference")
+                for label, first in starts.items()}
+        missing = pool.submit(hold_tap64, band, at_vcm[band])
+        runs = {label: job.result() for label, job in jobs.items()}
+        print(f"hold_tap64_missing = {missing.result()}")
+
+    results = {label: judge_lock(run, label) for label, run in runs.items()}
+    for label in ("early", "late"):
+        figures = results[label]
+        for name in ("start_phase_error_ps", "phase_error_ps", "out_missed_cycles"):
+            print(f"{name} = {figures[name]:.3f}")
+        print(f"prop_up_{label}_mv = {figures['prop_up_mv']:.1f}")
+        print(f"prop_down_{label}_mv = {figures['prop_down_mv']:.1f}")
+        print(f"f_lock_{label}_ghz = {figures['f_lock_ghz']:.5f}")
+    print(f"settle_us = {max(r['settle_us'] for r in results.values()):.3f}")
+    print(f"power_mw = {results['early']['power_mw']:.3f}")
+    print(f"out_duty_pct = {results['early']['out_duty_pct']:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner. The table keeps each fault that was shown, what was changed, and the test or run that covers it now. A case whose test belongs to work that is not built yet names that work, and stands in signoff/pending until it lands.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - The bandwidth rows first read as the closed-loop bandwidth. The planned loop crosses unity gain at 2.05 MHz with 65 degrees, and its closed-loop -3 dB point is 3.28 MHz, so bandwidth_high failed at every corner.
+     - high
+     - Loop bandwidth is the open-loop unity-gain frequency (Kan thesis, section 3.4). The closed-loop -3 dB frequency is reported beside it as a stretch row.
+     - Model bench, with its measurement tested on an analytic type-2 loop. Not built yet (model).
+   * - DR-2
+     - With only C2 shorted in hold, the detector and the auxiliary path kept running and formed a type-1 loop that pulled nearby bands to exactly 512 counts, so the search could end a band away.
+     - high
+     - The detector has a hold input that keeps both flip-flops reset, so both pumps steer to dump and vctrl stays at VCM.
+     - Row hold_offset (pump bench, 1,056 cycles in hold with the feedback 1% off). The logic case with the target 0.45 step from a band centre comes with the logic.
+   * - DR-3
+     - UP sourced into the integrator's inverting input, which lowers vctrl, while Kvco is positive with the gate of the nfet varactor on the tank. The loop ran to a rail.
+     - high
+     - One sign chain for every block and the model: Kvco > 0, and on UP the main pump sinks from the inverting input while the auxiliary pump sources into R1 || C1. The main slice takes the detector's UP on its dn inputs.
+     - Row lock_typical (loop bench at tt), since a loop of the wrong sign cannot lock, and the vco bench's Kvco sign. The ten-cycle check with the reference advanced by 200 ps comes with the model's split run.
+   * - DR-4
+     - At the first sizing the proportional node moved 0.5 V per ns, so a 1 ns start clipped the pumps and a single-pair op-amp input, and the clipped response would differ from a linear model by about 24%.
+     - high
+     - Complementary op-amp input pair, pump compliance of VCM +- 0.35 V budgeted at ss_hot, lock runs started at +-0.6 ns, agreement judged at a 0.25 ns step.
+     - The loop bench prints the proportional node's extremes for both starts (prop_up_early_mv, prop_down_early_mv and the late pair). The agree bench is not built yet (model).
+   * - DR-5
+     - The four-step search never counted band 0 and could judge a band by another band's count.
+     - high
+     - Every count is kept, the two bracketing bands are judged on their own counts, and band 0 gets one more 512-cycle count.
+     - Logic bench cases and the model's lock time at 121.9 MHz. Not built yet (logic, model).
+   * - DR-6
+     - A stopped or missing reference froze the logic with lock high.
+     - medium
+     - ref_watchdog in the tap64 domain, reset by rst_n alone.
+     - Logic bench cases with the reference stopped in lock and absent from reset. Not built yet (logic).
+   * - DR-7
+     - A trim indexed by band read Kvco at the corners wrongly, and the gain budget left out the supply and half a trim step, so the crossover reached 2.54 MHz at ff_cold.
+     - high
+     - The trim is indexed by the search's final count error, with geometric codes of 1.104, and the gain budget is +-18% with the supply.
+     - Rows bandwidth_low, bandwidth_high and phase_margin at every corner and reference. Not built yet (model).
+   * - DR-8
+     - At ss_hot the band step grows about 19% while the varactor's reach grows about 1%, so a band found at VCM could need more than the varactor's reach, and vctrl pinned at a rail.
+     - high
+     - The varactor reaches at least 1.1 local band steps on each side of VCM at every corner, and the /32 chain restarts on the reference edge at which the loop is released.
+     - Row varactor_half_span (vco bench, every corner). The model's cold start at ss_hot with eight release phases comes with the model.
+   * - DR-9
+     - The area claim held only against a passive filter driven at the auxiliary current.
+     - medium
+     - The datasheet counts C1, C4 and the compensation capacitor and prints both area ratios.
+     - Stretch rows filter_area_ratio and filter_area_ratio_same_current (model bench) with a unit test against a hand-computed pair. Not built yet (model, datasheet).
+
+Second review of the plan
+-------------------------
+
+These cases were found by reading the plan and the specification after the first loop was planned. Each line says what holds now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 30
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2-1
+     - The band search counts tap64 while hold keeps the /32 chain in reset, so tap64 never toggles, every window counts 0 and the search ends at band 0 with cal_fail. The watchdog on tap64 is dead as well.
+     - high
+     - The TSPC chain has its own reset input (div_rst on the analog top), separate from hold. The logic pulses it just before the loop is released.
+     - The loop bench counts tap64 with hold high on transistors (hold_tap64_missing, own row tap64_in_hold). The logic and model parts come with that work.
+   * - R2-2
+     - lockwin was cleared by the reference edge on which the logic samples it, so a steady 1 ns error could read as lock, and a logic clock at reference/2 saw only every other cycle.
+     - high
+     - The detector stores each cycle's width decision and presents the last two cycles' decisions together, changing only after the falling reference edge.
+     - pfd block bench with steady 1 ns errors of both signs (own rows lockwin_lead and lockwin_lag). The lock detector's use of it comes with the logic.
+   * - R2-3
+     - No binding row judged clk_out, so a macro whose output dropped pulses at ss_hot and 4.10 GHz could pass.
+     - high
+     - The output buffer was sized for 4.10 GHz at ss_hot into 100 fF.
+     - The loop bench counts full-swing clk_out cycles in lock at every corner (own row clk_out_cycles), and the outbuf block bench runs 4.10 GHz and the 2.0 and 1.0 GHz taps at every corner (own rows).
+   * - R2-4
+     - Power-down stopped the reference that clocks the logic and cfg_clk, so a register write could not leave power-down.
+     - medium
+     - refbuf has a second output (ref_clk) for the logic clock and cfg_clk that pd never stops. pd gates only the branch to the detector.
+     - refbuf block bench counts ref_clk edges in power-down (own row ref_clk_in_power_down). The register test that enters and leaves power-down comes with the logic.

@@ -20,13 +20,13 @@ The scaffold closes the Swavelo loop on behavioural stand-ins before the transis
 Some limits of the stand-ins should be kept in mind:
 
 - The behavioural cp_bias encodes the pump current as 48 uA per volt on vbn (and below vdd on vbp). These are not real gate voltages, so cp and cp_bias must be swapped together.
-- The oscillator stand-in replaces coil, vco_core, varactor and cap_bank at once, and the divider stand-in replaces scl_div2 and both parts of the TSPC chain. They are swapped as whole units.
+- The oscillator stand-in replaces coil, vco_core, varactor and cap_bank at once, and the divider stand-in replaces scl_div2 and the five tspc_div2 stages. They are swapped as whole units.
 - The XSPICE bridges sample at the simulator's time points, so every PFD and divider edge carries up to one time step (5 ps at most) of quantization. This sets the residual error of about 1 ps seen in lock.
 - The mux select is static, so the glitch-free switching of the real outbuf is not modelled.
 
 ## Loop script
 
-benches/scaffold/loop.py builds the deck from the scaffold top (benches/scaffold/swavelo_analog.spice) and takes every unit named in `--transistor` from blocks/, the rest from the scaffold. The units are refbuf, pfd, cp, cp_bias, opamp, loop_filter, oscillator, divider, outbuf and bias. A transistor oscillator brings in its parent and its four leaves, and a transistor divider its parent with scl_div2 and tspc_div2.
+benches/scaffold/loop.py builds the deck from the transistor top (blocks/swavelo_analog.spice), which only connects blocks, and takes every unit named in `--transistor` from blocks/, the rest from the scaffold. The units are refbuf, pfd, cp, cp_bias, opamp, loop_filter, oscillator, divider, outbuf and bias. A transistor oscillator brings in its parent and its four leaves, and a transistor divider its parent with scl_div2 and tspc_div2.
 
 The deck holds the divider with div_rst for the first 10 ns while the oscillator starts, with band 8, trim code 4, select 0 and out_en high. The integrator is preset by .ic on main and aux (vdd/2), on the op-amp output inside loop_filter (its name is read from the loop_filter file in use) and on vctrl (`--vctrl`, default 0.9 V).
 
@@ -57,6 +57,16 @@ python3 benches/scaffold/loop.py --start late
 | late | -600.1 | 0.71 | 0.456 | 0.9000 | 327.4 + 3.2 probe |
 
 Both starts lock. The error crosses zero after about 0.15 us and overshoots to about 71 ps of the other sign at 0.28 us, then decays with the zero at 0.33 MHz. The two starts mirror each other within 2 ps, which shows that the sign chain and the pump match of the stand-ins are right.
+
+Three more runs, all started early, check the preset, the supply and the first swap:
+
+| Run | phase_error_ps | settle_us | vctrl at the end (V) | ngspice CPU (s) |
+|---|---|---|---|---|
+| `--band 9 --vctrl 0.4172 --us 1.5` (tt header) | 12.07 | 0.736 | 0.4163 | 149.0 |
+| `--header /work/hdr/ss_hot.spice` (3 us) | 0.81 | 0.464 | 0.9000 | 303.3 |
+| `--transistor loop_filter --us 1.5` (tt header) | 8.32 | 0.464 | 0.8993 | 165.2 |
+
+With band 9 the lock point sits at 0.42 V, where the tanh reach leaves about 56 MHz/V. The preset held the first feedback edge at the same time as in band 8, and the loop settled, more slowly because of the lower gain. Its 12 ps is the tail of a 1.5 us run, not a static error. The ss_hot header changes only the supply for the stand-ins, so that run checks the vdd scaling and says nothing about the transistor corners. The last run takes blocks/loop_filter.spice (kit passives and hold switch) around the behavioural op-amp. It locks with the same settling time, and its 8 ps is again the tail of a 1.5 us run.
 
 ## Design failures
 

@@ -1,0 +1,51 @@
+# Loop filter
+
+The loop filter is the dual-path active filter of the architecture. The main pump drives the inverting input (main) of the op-amp, which integrates onto C2. The auxiliary pump drives R1 and C1 at the non-inverting input (aux), and R1 returns to vcm. The op-amp output carries the sum of both paths and reaches vctrl through R4, with C4 to ground. The block is a parent and contains only the opamp leaf and PDK passives.
+
+| Element | Value | Device |
+|---|---|---|
+| C2 | 2.85 pF | four cap_mim_m3_1 of 18.72 x 18.72 um, main to the op-amp output |
+| R1 | 33.0 kohm, 33.5 kohm with the vcm buffer | res_high_po w = 1 um, l = 98.5 um, aux to vcm |
+| C1 | 0.30 pF | cap_mim_m3_1 12.1 x 12.1 um, aux to vss |
+| R4 | 5 kohm | res_high_po w = 1 um, l = 14.3 um |
+| C4 | 1.0 pF | cap_mim_m3_1 22.21 x 22.21 um, vctrl to vss |
+| Hold switch | nfet_01v8 4 / 0.15 um, two fingers | across C2, gate on hold |
+| Wire loads | 20 fF on main and aux, 30 fF on vctrl | estimates |
+
+The res_high_po sheet in this PDK is about 330 ohm per square at w = 1 um, and every resistor length was set from a simulated value. R1 uses the same width as the reference resistor in the bias block, so that the pump current times R1 does not follow the resistor corner. The vcm buffer has about 0.5 kohm of output impedance at tt, which adds to R1 in the proportional path. We shortened R1 by that amount.
+
+## Hold
+
+When hold is high the switch shorts C2 and the op-amp becomes a follower of aux, which sits at vcm through R1. The switch gate is at vdd and both of its ends are near vcm, so it has little overdrive. Its on-resistance at vcm is 2.6 kohm at tt, 4.8 kohm at ss_hot and 0.8 kohm at ff_cold (DC runs of the device alone). With C2 at ss_hot that is a 15 ns time constant, so a 0.6 V charge on C2 falls below 10 mV within 70 ns, well inside the 32 reference cycles that the search allows before a window. The channel holds about 1 fF, so the charge injected at release moves vctrl by well under 1 mV.
+
+## Bench
+
+benches/blocks/loop_filter.sp drives three copies of the schematic with AC currents in the UP direction. The main pump sinks 1 A from main in the first copy, the auxiliary pump sources 1 A into aux in the second, and the third takes both with the auxiliary current five times the main one. Each copy has its own bias block, because the auxiliary current returns through vcm and a shared buffer would couple the copies. A 10 Gohm resistor from vctrl to main gives the integrator a DC operating point. The pump drains are stood in by 20 fF on main and 0.1 pF on aux, and the varactor by 0.3 pF on vctrl.
+
+The zero is read where the combined transimpedance lags the auxiliary path by 45 degrees. The ratio of the two cancels the op-amp and the R4 C4 pole and leaves (1 + s R1 (C1 + 5 C2)) / (s 5 R1 C2), so the reading needs no correction for the other poles. C2 and R1 are read from the magnitudes at 10 kHz. A fourth copy sits in hold for the DC offset and is released at 100 ns to show the injection step.
+
+Results of the schematic, loop_filter_bench:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| zero_khz | 323.8 | 240.3 | 439.2 |
+| c2_pf | 2.85 | 3.21 | 2.51 |
+| r1_kohm (with vcm) | 33.50 | 40.07 | 28.03 |
+| hold_offset_mv | 0.013 | 0.019 | 0.012 |
+| release_step_mv | 0.19 | 0.15 | 0.23 |
+
+The expected zero at tt is 1 / (2 pi R1 (C1 + 5 C2)) = 326 kHz with the ideal C1. The measured 324 kHz is slightly lower because the aux node also carries the pump drains, the wire and the op-amp input, about 0.2 pF in all. The spread between corners follows the PDK, which moves res_high_po and cap_mim_m3_1 together. R1 C2 is 27% low at ff_cold, slightly beyond the 25% that the phase margin budget of the architecture allows for.
+
+We also ran the deck outside signoff at the two crossings of the corners. With ss devices at 1.71 V and -40 C the zero was at 262 kHz and the hold offset 0.004 mV. With ff devices at 1.71 V and 125 C the zero was at 399 kHz and the hold offset 0.046 mV.
+
+## Design failures
+
+- The first hold switch was 1 / 0.15 um. A DC run showed 22 kohm at ss_hot, which with C2 gives a 72 ns time constant and about 300 ns to settle within 10 mV, longer than the 256 ns before a search window. The switch is now 4 um wide.
+- The first C2 units were sized for half of C2 each, so the four made 5.7 pF and the first tt run read the zero at 131 kHz. The unit is now 18.72 um square.
+- In the first bench the three copies shared one bias block. The AC currents of the other copies returned through vcm and R1 read 58.6 kohm. Every copy now has its own bias.
+- The same run showed that the first vcm buffer, a five-transistor amplifier, had about 1.7 kohm of output impedance, which added 5% to R1. The buffer was redesigned (see the bias note) and R1 shortened for the remaining 0.5 kohm.
+- ngspice stopped with "timestep too small" exactly at the end of the release transient whenever a maximum step was given to tran. The bench gives no maximum step and sets method=trap in the deck.
+
+## Open items
+
+- The switch leakage in lock and the noise of R1, R4 and the op-amp are left to the pump bench and the noise budget.
