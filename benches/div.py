@@ -31,7 +31,7 @@ class BenchError(Exception):
 
 def timing(freq):
     period = 1 / freq
-    return period / 50, RELEASE + (64 * TAP64_PERIODS + 48) * period
+    return period / 50, RELEASE + (64 * TAP64_PERIODS + 24) * period
 
 
 def deck_text(freq, data_path):

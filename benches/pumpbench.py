@@ -197,8 +197,9 @@ wrdata sweep.txt v(ref) v(fb) v(xfilter.out) v(main) v(aux) v(vctrl) v(vcm)
     return text
 
 
-def zero_charge_skew():
-    """Skew at the PFD pins where the charge into C2 per cycle is zero, and the slope."""
+def zero_charge_skew(offset, centre=0.0):
+    """Skew at the PFD pins where the charge into C2 per cycle is zero, the slope, the
+    zeros of both ramps, and the mean pin skew minus source skew over the sweep."""
     time, ref, fb, out, main, aux, vctrl, vcm = data("sweep.txt")
     level = VDD / 2
     ref_times = edges.crossings(time, ref, level, "rise")
@@ -209,6 +210,7 @@ def zero_charge_skew():
     ref_times = ref_times[:count]
     fb_times = fb_times[:count]
     skew = fb_times - ref_times
+    pin_offset = float(np.mean(skew - (sweep_skews() + centre - offset)))
 
     c2_volts = np.interp(ref_times - SAMPLE_LEAD, time, out - main)
     charge_step = np.diff(c2_volts)
@@ -230,4 +232,4 @@ def zero_charge_skew():
             raise ValueError(f"zero-charge skew {zero * 1e12:.1f} ps lies outside the swept range")
         zeros.append(zero)
         slopes.append(slope)
-    return float(np.mean(zeros)), float(np.mean(slopes)), zeros
+    return float(np.mean(zeros)), float(np.mean(slopes)), zeros, pin_offset

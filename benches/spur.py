@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 import pumpbench as bench  # noqa: E402
-from measure import frequency  # noqa: E402
+from measure import edges, frequency  # noqa: E402
 
 F_REF = 1 / bench.PERIOD
 LOCK_CYCLES = 40
@@ -28,7 +28,7 @@ LOCK_TAIL = """
 .options method=trap klu
 .control
 set wr_singlescale
-tran 100p {stop:.6e}
+tran 20p {stop:.6e}
 wrdata lock.txt v(ref) v(fb) v(vctrl)
 .endc
 .end
@@ -117,15 +117,21 @@ def main():
     bench.simulate("delay", bench.calibration_deck())
     offset = bench.path_offset()
     bench.simulate("sweep", bench.sweep_deck(offset, title="spur skew sweep", vctrl_load=load))
-    zero, _, _ = bench.zero_charge_skew()
+    zero, _, _, pin_offset = bench.zero_charge_skew(offset)
 
     # LOCK AT THAT SKEW
     ref_edges = bench.PERIOD * (1 + np.arange(LOCK_CYCLES)) + bench.EDGE / 2
     stop = ref_edges[-1] + bench.PERIOD / 2
-    fb_source = bench.fb_pwl(ref_edges + zero - offset, stop)
+    fb_source = bench.fb_pwl(ref_edges + zero - pin_offset, stop)
     text = bench.header("spur lock") + bench.core(fb_source, bench.RELEASE, vctrl_load=load)
     bench.simulate("lock", text + LOCK_TAIL.format(stop=stop))
     time, ref, fb, vctrl = bench.data("lock.txt")
+    ref_times = edges.crossings(time, ref, bench.VDD / 2, "rise")
+    fb_times = edges.crossings(time, fb, bench.VDD / 2, "rise")
+    count = min(len(ref_times), len(fb_times))
+    if count < LOCK_CYCLES - 1:
+        raise ValueError(f"lock run shows {len(ref_times)} reference and {len(fb_times)} feedback edges")
+    lock_skew = float(np.mean(fb_times[count // 2:count] - ref_times[count // 2:count]))
     t_stop = ref_edges[-1] - bench.PERIOD / 2
     ripple = ripple_amplitude(time, vctrl, t_stop - RIPPLE_CYCLES * bench.PERIOD, t_stop)
 
@@ -147,6 +153,7 @@ def main():
     print(f"ripple_mv = {ripple * 1e3:.4f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"zero_charge_skew_ps = {zero * 1e12:.2f}")
+    print(f"lock_skew_ps = {lock_skew * 1e12:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 .subckt pfd ref fb hold up upb dn dnb lockwin vdd vss
 
 * REF FLIP-FLOP
-* Dynamic: up_b floats high while ref is low, and up_arm floats while ref is high.
+* up_b floats high while ref is low and up_arm floats while ref is high (likewise on the fb side).
+* Both are refreshed every cycle. A stopped reference is left to the logic watchdog.
 xmp_up_reset up_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm precharge, 4 ns available
 xmp_up_clock up_arm ref up_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm precharge, 4 ns available
 xmn_up_reset up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ disarm inside the reset delay
@@ -42,7 +43,8 @@ xmn_dn_outb dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 
 xmp_dn_outb dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 ps edge into 30 fF of pump switches
 
 * RESET AND HOLD
-* No delay stages are added: the loop through both NANDs and a flip-flop gives about 230 ps at tt.
+* No delay stages are added, because the path through both NANDs and a flip-flop already
+* gives about 230 ps at tt.
 xmn_botha both_b up_int both_pd vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detects UP and DN
 xmn_bothb both_pd dn_int vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detects UP and DN
 xmp_botha both_b up_int vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ detects UP and DN

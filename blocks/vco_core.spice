@@ -12,11 +12,12 @@ xmcopy pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 
 xmpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same 4 um finger as the tail
 
 * TAIL
-* L = 0.35 um because a minimum-length tail lost a third of its current when
-* the tank swing squeezed its drain to 0.3 V in band 0.
+* L = 0.35 um because at minimum length the tail current moved by up to a third
+* between bands, as the tank swing changed its drain voltage.
 xmtail tail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=900 l=0.35 nf=225 ad=131.1 as=131.1 pd=969.5 ps=969.5 $ 75x the diode, about 4 mA at tt
 
 * CROSS-COUPLED PAIRS
+* The pfet pair sits in its own well tied to the tail, to avoid body effect at 1.71 V.
 xmpa a b tail tail sky130_fd_pr__pfet_01v8 w=440 l=0.15 nf=88 ad=63.8 as=65.25 pd=465.5 ps=476.1 $ start-up gain of 3 at ss_hot with the nfet pair
 xmpb b a tail tail sky130_fd_pr__pfet_01v8 w=440 l=0.15 nf=88 ad=63.8 as=65.25 pd=465.5 ps=476.1 $ matches xmpa
 xmna a b vss vss sky130_fd_pr__nfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.1 ps=158.7 $ sets the tank common mode near 0.63 V

@@ -42,7 +42,8 @@ let fall_delay_ps = 1e12 * out_fall_delay
 let ref_clk_fall_delay_ps = 1e12 * clock_fall_delay
 
 * EDGE COUNTS WHILE PD IS HIGH
-let window = (time gt 36n) and (time lt 67n)
+* The window opens and closes while ref_in is low, so that it adds no edges of its own.
+let window = (time gt 38n) and (time lt 64n)
 let points = length(time)
 let out_high = (v(out) gt mid) * window
 let clock_high = (v(ref_clk) gt mid) * window

@@ -31,7 +31,7 @@ Results of the schematic, bias_bench:
 | compliance_pct, 0.5 to 0.9 V | 1.27 | 1.39 | 1.22 |
 | vcm_zout_ohm at 2 MHz | 531 | 726 | 378 |
 | vcm_step_mv, 120 uA for 1 ns | 4.32 | 4.45 | 4.22 |
-| vcm_r1_step_mv, same through R1 and C1 | 2.27 | 2.29 | 2.24 |
+| vcm_r1_step_mv, same through R1 and C1 | 2.30 | 2.33 | 2.27 |
 | startup_ns | 237 | 584 | 86 |
 | current_ua, without the outputs | 254 | 206 | 317 |
 | pd_current_ua | 0.001 | 0.039 | 0.0001 |

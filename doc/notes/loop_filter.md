@@ -1,6 +1,6 @@
 # Loop filter
 
-The loop filter is the dual-path active filter of the architecture. The main pump drives the inverting input (main) of the op-amp, which integrates onto C2. The auxiliary pump drives R1 and C1 at the non-inverting input (aux), and R1 returns to vcm. The op-amp output carries the sum of both paths and reaches vctrl through R4, with C4 to ground. The block is a parent and contains only the opamp leaf and PDK passives.
+The loop filter is the dual-path active filter of the architecture. The main pump drives the inverting input (main) of the op-amp, which integrates onto C2. The auxiliary pump drives R1 and C1 at the non-inverting input (aux), and R1 returns to vcm. The op-amp output carries the sum of both paths and reaches vctrl through R4, with C4 to ground. The block is a parent and contains only the opamp leaf and PDK devices.
 
 | Element | Value | Device |
 |---|---|---|
@@ -16,7 +16,7 @@ The res_high_po sheet in this PDK is about 330 ohm per square at w = 1 um, and e
 
 ## Hold
 
-When hold is high the switch shorts C2 and the op-amp becomes a follower of aux, which sits at vcm through R1. The switch gate is at vdd and both of its ends are near vcm, so it has little overdrive. Its on-resistance at vcm is 2.6 kohm at tt, 4.8 kohm at ss_hot and 0.8 kohm at ff_cold (DC runs of the device alone). With C2 at ss_hot that is a 15 ns time constant, so a 0.6 V charge on C2 falls below 10 mV within 70 ns, well inside the 32 reference cycles that the search allows before a window. The channel holds about 1 fF, so the charge injected at release moves vctrl by well under 1 mV.
+When hold is high the switch shorts C2 and the op-amp becomes a follower of aux, which sits at vcm through R1. The switch gate is at vdd and both of its ends are near vcm, so it has little overdrive. Its on-resistance at vcm is 2.6 kohm at tt, 4.8 kohm at ss_hot and 0.8 kohm at ff_cold (DC runs of the device alone). With C2 at ss_hot that is a 15 ns time constant, so a 0.6 V charge on C2 falls below 10 mV within 70 ns, well inside the 32 reference cycles that the search allows before a window. The channel holds about 1 fF, and the charge injected at release moves vctrl by under 1 mV in the bench.
 
 ## Bench
 
@@ -28,22 +28,22 @@ Results of the schematic, loop_filter_bench:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| zero_khz | 323.8 | 240.3 | 439.2 |
+| zero_khz | 323.5 | 240.1 | 438.9 |
 | c2_pf | 2.85 | 3.21 | 2.51 |
-| r1_kohm (with vcm) | 33.50 | 40.07 | 28.03 |
-| hold_offset_mv | 0.013 | 0.019 | 0.012 |
-| release_step_mv | 0.19 | 0.15 | 0.23 |
+| r1_kohm (with vcm) | 33.53 | 40.10 | 28.05 |
+| hold_offset_mv | 0.013 | 0.020 | 0.012 |
+| release_step_mv | 0.76 | 0.64 | 0.95 |
 
 The expected zero at tt is 1 / (2 pi R1 (C1 + 5 C2)) = 326 kHz with the ideal C1. The measured 324 kHz is slightly lower because the aux node also carries the pump drains, the wire and the op-amp input, about 0.2 pF in all. The spread between corners follows the PDK, which moves res_high_po and cap_mim_m3_1 together. R1 C2 is 27% low at ff_cold, slightly beyond the 25% that the phase margin budget of the architecture allows for.
 
-We also ran the deck outside signoff at the two crossings of the corners. With ss devices at 1.71 V and -40 C the zero was at 262 kHz and the hold offset 0.004 mV. With ff devices at 1.71 V and 125 C the zero was at 399 kHz and the hold offset 0.046 mV.
+We also ran the deck outside signoff at the two crossings of the corners. With ss devices at 1.71 V and -40 C the zero was at 262 kHz, the hold offset 0.004 mV and the release step 0.57 mV. With ff devices at 1.71 V and 125 C they were 399 kHz, 0.046 mV and 0.91 mV.
 
 ## Design failures
 
 - The first hold switch was 1 / 0.15 um. A DC run showed 22 kohm at ss_hot, which with C2 gives a 72 ns time constant and about 300 ns to settle within 10 mV, longer than the 256 ns before a search window. The switch is now 4 um wide.
 - The first C2 units were sized for half of C2 each, so the four made 5.7 pF and the first tt run read the zero at 131 kHz. The unit is now 18.72 um square.
 - In the first bench the three copies shared one bias block. The AC currents of the other copies returned through vcm and R1 read 58.6 kohm. Every copy now has its own bias.
-- The same run showed that the first vcm buffer, a five-transistor amplifier, had about 1.7 kohm of output impedance, which added 5% to R1. The buffer was redesigned (see the bias note) and R1 shortened for the remaining 0.5 kohm.
+- With separate bias blocks the next tt run read R1 as 35.2 kohm against about 33.5 kohm for the resistor alone. The first vcm buffer, a five-transistor amplifier, added about 1.7 kohm, or 5% of R1. The buffer was redesigned (see the bias note) and R1 shortened for the remaining 0.5 kohm.
 - ngspice stopped with "timestep too small" exactly at the end of the release transient whenever a maximum step was given to tran. The bench gives no maximum step and sets method=trap in the deck.
 
 ## Open items

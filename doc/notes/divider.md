@@ -1,0 +1,66 @@
+# Divider
+
+The feedback divider is an SCL divide-by-2 (scl_div2) followed by five TSPC divide-by-2 stages (tspc_div2). The SCL output is the 2.0 GHz tap, the first TSPC output is the 1.0 GHz tap, the fourth gives tap32 for the PFD and the fifth gives tap64 for the band search. The parent (divider) only connects these leaves and adds wire load estimates.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | tank, 0.8 to 1.5 V peak differential |
+| rst | input | holds the TSPC chain with every output high, never tied to hold |
+| clk2g | output | oscillator / 2, CMOS |
+| clk1g | output | oscillator / 4, CMOS |
+| tap32 | output | oscillator / 32, to the PFD |
+| tap64 | output | oscillator / 64, to the logic |
+| ibias | input | 20 µA from the bias block |
+| pd | input | 1 turns the SCL stage off |
+
+## scl_div2
+
+The two latches are conventional: 1 kΩ res_high_po loads, 8 µm clock, track and hold pairs, and a 0.5 mA tail each, mirrored 50:1 from the 20 µA ibias diode. The single-ended latch swing is about 0.5 V.
+
+The inputs are AC coupled through 200 fF MIM capacitors with 10 kΩ to a bias node. The tank common mode depends on the oscillator tail, the corner and the band, and with the clock pairs on a fixed bias the tails keep their headroom at 1.71 V. The bias is an nfet Vgs plus 20 µA in 20 kΩ, so it tracks the clock pair threshold and leaves about 0.3 V on the tails at every corner. The coupling network adds about 7.8 kΩ differential in parallel with the tank, a few percent of its loss.
+
+Each latch output drives a self-biased inverter (40 kΩ feedback) through a 100 fF MIM capacitor, followed by two inverters. The output stage has its own trip point as its bias, so the duty cycle does not depend on the latch common mode. pd pulls the mirror gate to vss, opens the inverter headers and parks the inverters low, so outp and outn go low and the block draws under 25 nA at every corner.
+
+The latches are symmetric, so the operating point is their metastable state and a simulation that starts there can sit in it. Every bench sets both latches with `.ic` at time zero. Any deck that contains the SCL (the loop bench too) needs the same, because otherwise the start depends on numerical noise.
+
+## tspc_div2
+
+The stage is the usual positive-edge TSPC flip-flop with its inverting output fed back to its input, followed by two inverters. rst opens the precharge path with a series pfet and pulls the precharged node low, which drives the internal output high through its pull-up whatever the clock does. The stage therefore resets with its clock stopped in either state, which the chain needs, because the stages after the first see a clock held high by the stage before. After rst falls, the first rising clock edge takes out low.
+
+Chained this way, tap32 first rises on the 16th rising clk2g edge after release. That edge comes 30 to 32 oscillator cycles after rst falls, depending on the phase of the free-running SCL, and tap32 follows it by the latency of the chain. At 4 GHz and tt the SCL adds 0.11 ns and the four TSPC stages 0.79 ns, so the first tap32 rise comes 33 to 36 oscillator cycles after release instead of 32. The loop release has to allow for that latency.
+
+## Results
+
+All figures are from the schematic. The div bench drives the chain with 0.4 V peak on each side through 150 Ω, the smallest tank swing, with the bias block supplying ibias. Each output is loaded with a kit inverter of the next block's input size and 10 fF of route. A frequency passes when every tap32 period spans 32 input periods and every tap64 period 64, within half an input period, over six tap32 and three tap64 periods after release.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| div.fmax_ghz (swept 3.0 to 6.0 GHz) | 6.00 | 6.00 | 6.00 |
+| div.release_cycles at 4 GHz | 34 | 34 | 33 |
+| div.divider_ma at 4 GHz | 1.480 | 1.243 | 1.782 |
+| scl_div2_bench period at 4 GHz (ps) | 499.8 | 500.1 | 499.9 |
+| scl_div2_bench period at 5 GHz (ps) | 399.8 | 400.1 | 399.8 |
+| scl_div2_bench output swing (V) | 1.89 | 1.78 | 1.98 |
+| scl_div2_bench latch swing (mV peak differential) | 513 | 450 | 550 |
+| scl_div2_bench current (mA) | 1.357 | 1.123 | 1.655 |
+| tspc_div2_bench period at 2.5 GHz (ps) | 800 | 800 | 800 |
+| tspc_div2_bench out during reset (V) | 1.799 | 1.709 | 1.890 |
+| tspc_div2_bench first edge after release (ps) | 101 | 136 | 81 |
+
+The divider current follows the bias block's current, which is VCM over a res_high_po resistor, so it is lowest at ss_hot.
+
+## Design failures
+
+- A DC-coupled converter (source followers into a mirror-loaded pair) was tried first. The followers dropped the 1.55 V latch level to 0.59 V at tt and left the converter tail at 2 mV. We replaced it with the AC-coupled self-biased inverters.
+- res_high_po measures about 350 Ω/sq in the kit models, not 2 kΩ/sq, so a resistor divider for the clock bias drew 100 µA. The bias is now the Vgs plus IR stack at 20 µA.
+- At ff_cold the kit's nfet model stops with "u0 at current temperature is not positive" for w=6 and w=7 with nf=2 at l=0.15, and for w=6 with nf=3 at l=0.5. The latch pairs use w=8 with nf=2.
+- At ss_hot the latches stayed at their metastable point with a 5 µm hold pair. We widened the hold pair to 8 µm and set both latches at time zero in every bench. With only the master set, the AC-coupled output stage needed up to 4 ns to settle after the kick.
+- At ss_hot and 6 GHz the first TSPC stage stopped because clk2g reached only 1.17 V. Doubling the self-biased inverter (3 µm pfet, 1.5 µm nfet) and the coupling capacitor (100 fF) moved the ss_hot limit from 5.75 GHz to beyond 6.0 GHz for 0.07 mA.
+- In the div bench, counting input edges between tap32 edges failed at tt and 3.5 GHz because the tap32 edges fell within 1 ps of input edges. Each tap period is now timed against the ideal input period.
+- ngspice can end a complete run with "timestep too small" at the stop time. The div bench accepts that case only when the abort is on the last point and the waveform reaches the stop time.
+
+## Open items
+
+- The loads are kit inverters of the PFD and mux input size. The real pfd and outbuf can replace them once they are added to the div bench's cell list.
+- The first tap32 rise comes 33 to 38 oscillator cycles after release over the corners and the sweep, against the 32 assumed for a phase-aligned release.
+- The SCL has been simulated only with the smallest tank swing, 0.4 V peak on each side.

@@ -1,0 +1,114 @@
+# Oscillator
+
+The oscillator is a complementary cross-coupled LC oscillator on the 1.2 nH coil. At 4.0 GHz the tank needs about 1.33 pF differential, which comes from the core's own devices, a 4-bit MIM bank with a fixed MIM part, an AC-coupled nfet varactor and the loads. We sized the bank for a band step of about 1.1% and the varactor for about three steps over the control range, so that every corner still covers 3.90 to 4.10 GHz. At tt band 8 sits at 3.975 GHz at VCM, and 4.000 GHz is reached in band 9 at vctrl = 0.72 V.
+
+The parent `oscillator` only connects the four leaves on the tank nodes a and b, with a 10 fF wire load estimate on each node.
+
+## Coil
+
+The coil is a pi model. Each half is 0.6 nH × coil_l_scale in series with 1.44 ohm, and each end has 45 fF in series with 150 ohm to vss for the substrate. The centre tap is left open in the oscillator.
+
+The series resistance was set so that the whole model, substrate included, gives Q = 10 at 4 GHz. Note that the series-R model makes Q proportional to frequency, so band 0 near 3.6 GHz sees a Q of about 9. This is why band 0 sets the start-up gain.
+
+| coil_bench, schematic | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| l_nh | 1.219 | 1.257 | 1.182 |
+| q | 10.00 | 10.28 | 9.72 |
+
+## vco_core
+
+The nfet pair is 140/0.15 and the pfet pair 440/0.15 with its bulk on the tail. The 20 uA at ibias enters a 2/1 nfet diode, a 3x copy feeds a 12/0.35 pfet diode, and the 900/0.35 tail mirrors it 75 times. A pd of 1 pulls the tail gate to vdd and shorts the input diode.
+
+The tail current follows the 20 uA from the bias block, which is VCM over a res_high_po resistor. It is 4.1 mA at tt, 3.4 mA at ss_hot and 4.9 mA at ff_cold. At tt this is 7.4 mW, against 6.3 mW in the power budget. We kept the extra current because the start-up gain at ss_hot was short without it.
+
+The start-up gain is taken from an AC run of a copy of the core and tank. It is the negative conductance of the core over the conductance of the tank alone, at the frequency where the susceptance of the whole is zero. The tank is band 0 with vctrl at VCM, which has the lowest Q.
+
+| vco_core_bench, schematic, band 0 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| startup_gain | 4.79 | 3.43 | 6.92 |
+| amplitude_v (differential peak) | 1.29 | 1.09 | 1.47 |
+| common_mode_v | 0.63 | 0.59 | 0.67 |
+| current_ma | 4.07 | 3.41 | 4.86 |
+| off_current_ua | 0.0003 | 0.007 | 0.0001 |
+
+The tank common mode is 0.59 to 0.68 V, below vdd/2. The varactor, the bank and both loads are AC coupled, so this only matters for the headroom of the tail, which keeps about 0.55 V in band 0 at ss_hot.
+
+## Varactor
+
+Each side has an nfet_01v8 of 87/0.5 in 29 fingers, with its gate on the tank through a 26×26 MIM (about 1.37 pF) and its source and drain on vctrl. The gates are biased through 20 kohm from a res_high_po divider at 0.89 vdd, which draws 23 uA. A higher vctrl leaves less inversion charge under the gate, so the frequency rises with vctrl.
+
+With the gates DC coupled to the tank at 0.63 V, the C-V transition would fall below vctrl = 0.3 V at every corner. The divider places it at VCM, and because it scales with vdd it follows VCM = vdd/2 across the supply corners.
+
+| varactor_bench, schematic, small signal at 4 GHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| C at vctrl = 0.3 V (fF, differential) | 143 | 144 | 141 |
+| C at 0.9 V | 100 | 95 | 111 |
+| C at 1.5 V | 45 | 45 | 45 |
+| Q at 0.9 V | 102 | 102 | 110 |
+| Q at 1.5 V | 28 | 31 | 27 |
+
+In the oscillator the tank swing smooths this curve considerably.
+
+## Cap bank
+
+Bit k has 2^k MIM units of 6.4×6.4 (about 86 fF each) from each tank node to its switch node, and an nfet switch of 2^k × 56/0.15 between the two switch nodes. Each bit is inverted locally to drive its switch gate, so a band bit of 1 removes its units and band 15 is the fastest band. A second inverter biases the switch nodes through 40 kohm, to 0 V when the switch is on and to vdd when it is off. A fixed 10.8×10.8 MIM across the tank sets the band centre.
+
+The switch Q of a bit is the voltage across its two units over the voltage across its switch at code 0, since both carry the same branch current.
+
+| cap_bank_bench, schematic, 4 GHz | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bit 0 added capacitance (fF, differential) | 32.4 | 37.7 | 27.5 |
+| bit 3 added capacitance (fF) | 263.5 | 307.3 | 223.7 |
+| code 15 capacitance (fF) | 390 | 435 | 347 |
+| code 0 capacitance (fF) | 883 | 1010 | 766 |
+| switch Q | 68.6 | 41.0 | 142.6 |
+
+## Tuning bench
+
+benches/vco.py runs all 16 bands at vctrl = 0.3 V, VCM and 1.5 V, and band 8 at VCM ± 0.1 V for Kvco. The oscillator is loaded by the real scl_div2 and outbuf inputs (outbuf on tap 0 and enabled, driving 100 fF of MIM), with every bias current from the bias block. vctrl is driven through 5.5 kohm of res_high_po and 1 pF of MIM. The 50 points are split over two decks that run side by side, each looping with alterparam and reset. Each point is a 9 ns transient, and the frequency is taken from the zero crossings of v(a) − v(b) from 5 to 9 ns.
+
+We define the figures as follows:
+
+- The local step of a band is the mean spacing at VCM to its neighbours, taken on one side for bands 0 and 15.
+- The overlap of bands k and k + 1 is the top of band k less the bottom of band k + 1, over their spacing at VCM.
+- The span of a band is its reach from 0.3 to 1.5 V over its local step. The half span is the smaller of its reach below and above VCM, over the same step.
+- range_pct is f_high − f_low over f_centre, with f_centre their mean. band_step_pct is the mean spacing at VCM over f_centre.
+- kvco_mhz_per_v is the central difference of band 8 over VCM ± 0.1 V.
+- lock_band and lock_vctrl_v give the band whose 4.000 GHz lies nearest VCM, and the vctrl there.
+
+Every measured frequency is written to tuning.csv in the run folder.
+
+| vco bench, schematic | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| f_low_ghz | 3.610 | 3.429 | 3.768 | at most 3.90 |
+| f_high_ghz | 4.409 | 4.271 | 4.503 | 4.10 to 4.8 |
+| overlap_min_steps | 1.83 | 1.42 | 2.14 | at least 0.25 |
+| range_pct | 19.9 | 21.9 | 17.8 | at least 15 |
+| varactor_span_min_steps | 2.90 | 2.51 | 3.15 | at least 1.25 |
+| half_span_min_steps | 1.40 | 1.21 | 1.48 | at least 1.1 |
+| kvco_mhz_per_v | 155 | 157 | 145 | |
+| f_centre_ghz | 4.010 | 3.850 | 4.136 | |
+| band_step_pct | 1.10 | 1.23 | 0.97 | |
+| lock_band, lock_vctrl_v | 9, 0.72 V | 12, 0.75 V | 5, 1.03 V | |
+| swing_min_v | 1.29 | 1.07 | 1.47 | |
+| current_ma | 4.11 | 3.46 | 4.92 | |
+
+The tightest rows are the half span at ss_hot, where the MIM units grow and the step grows with them, and f_low at ff_cold (3.5% inside its limit). A 10 ns transient takes about 1.2 s of ngspice CPU time for the oscillator alone and 4.0 s with its loads and the bias block, parsing excluded. A corner of the bench takes 3 to 5 minutes of CPU time.
+
+## Design failures
+
+- The first tank ran at 7.4 GHz. We had counted the devices and the bank but not the 1.33 pF that 1.2 nH needs at 4 GHz. The bank now carries a fixed MIM, and the core was enlarged (see below), which also replaced part of that MIM with device capacitance.
+- A minimum-length tail gave 1.3 mA in band 0 and 1.9 mA in band 15 at ff_cold, because its drain voltage moves with the tank swing and its output resistance at L = 0.15 um is low. The tail and its diode were moved to L = 0.35 um, after which the current stays within 3% across the bands at ff_cold.
+- With 80/280 pairs, an 8.5 um switch in bit 0 and a 3.5 mA tail, the start-up gain at ss_hot was 1.9. The bank had a Q of about 19 in band 0 at ss_hot, and the pairs ran at a gm/Id near 8. We widened the pairs to 140/440, the bit 0 switch to 56 um and the tail to about 4 mA, which gave 3.4.
+- Frequencies moved about ±7% between corners, because the MIM held over three quarters of the tank. The larger core cut this to about −4% at ss_hot and +3% at ff_cold at band 8.
+- With one gate bias the varactor gives Kvco at VCM about 1.4 times its mean over the control range. We tried two and three groups with staggered gate biases. This did not flatten the curve, because the tank swing already spreads each group over about ±0.5 V and no group can be biased above vdd.
+- The first tuning runs drifted by 0.3% over 50 ns. The tank common mode drops by about 0.12 V when the oscillation starts, and the charge this puts on the varactor and bank coupling capacitors decays through their 20 to 40 kohm bias resistors with a time constant near 30 ns. The bench now starts the tank at its running common mode (0.65 V) and kicks it with a 100 ps current pulse. The 5 to 9 ns frequency is then within 0.04% of the value at 55 ns in band 8 at tt, and within 0.02% in band 0 at ss_hot.
+- The tank-only copy in the core bench had no DC path, and the singular matrix corrupted the power-down current. Its centre tap is now held at 0.65 V.
+- res_high_po is about 350 ohm/sq in these models, not 2 kohm/sq. All bias resistors here were sized against simulated values.
+
+## Open items
+
+- Kvco at VCM is 145 to 157 MHz/V, against 100 MHz/V in the loop plan. The loop gain has to be scaled to this (pump current or trim table), using the curves in tuning.csv.
+- The core draws 4.1 mA at tt (7.4 mW), above its 6.3 mW budget.
+- Phase noise has not been estimated. The 20 kohm gate resistors and the divider add noise on the varactor gates, and the bias block's noise reaches the tail.
+- The crossings of corners (slow and cold, fast and hot at low supply) have not been run.
