@@ -21,7 +21,9 @@ F_REF = 125e6
 T_REF = 1 / F_REF
 N = 32
 F_TARGET = N * F_REF
-TRIM_CODE = 4
+KVCO_NOMINAL = 100e6
+TRIM_NOMINAL = 4
+TRIM_STEP = 1.104
 START_OFFSET = 0.6e-9
 LAST_CYCLES = 32
 SETTLE_TOLERANCE = 50e-12
@@ -29,14 +31,16 @@ SETTLE_TOLERANCE = 50e-12
 # Tuning runs
 TUNE_STOP = 9e-9
 TUNE_MEASURE = 5e-9
-TUNE_DELTA = 0.15
+TOP_TUNE_STOP = 30e-9
+TOP_TUNE_MEASURE = 15e-9
+TUNE_DELTA = 0.1
 BAND_GUESS = 8
 MIN_SWING = 0.15
 
 # Lock runs
 T_RELEASE = 10e-9
-LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.0")) * 1e-6
-STEP = 5e-12
+LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "0.6")) * 1e-6
+STEP = 10e-12
 HOLD_RUN = 60e-9
 POWER_WINDOW = 200e-9
 DUTY_WINDOW = 100e-9
@@ -165,39 +169,20 @@ def tuned_frequency(band, vctrl):
     return frequency.mean_frequency(time, tank, 0.0, t_start=TUNE_MEASURE)
 
 
-def choose_preset():
-    """Band nearest the target at VCM, then the control voltage for the target."""
+def choose_band():
+    """Band whose frequency at VCM lies nearest the target, on the oscillator with its loads."""
     at_vcm = {}
     band = BAND_GUESS
     while band not in at_vcm:
         at_vcm[band] = tuned_frequency(band, VCM)
-        step = at_vcm[band] * 0.01
-        guess = band + int(round((F_TARGET - at_vcm[band]) / step))
+        guess = band + int(round((F_TARGET - at_vcm[band]) / (at_vcm[band] * 0.01)))
         band = min(15, max(0, guess))
-        if band in at_vcm:
-            break
     nearest = min(at_vcm, key=lambda b: abs(at_vcm[b] - F_TARGET))
-    for neighbour in (nearest - 1, nearest + 1):
-        if 0 <= neighbour <= 15 and neighbour not in at_vcm:
-            # The neighbour on the target's side decides between the two.
-            if (at_vcm[nearest] - F_TARGET) * (neighbour - nearest) < 0:
-                at_vcm[neighbour] = tuned_frequency(neighbour, VCM)
-    band = min(at_vcm, key=lambda b: abs(at_vcm[b] - F_TARGET))
-
-    low = tuned_frequency(band, VCM - TUNE_DELTA)
-    high = tuned_frequency(band, VCM + TUNE_DELTA)
-    if high <= low:
-        raise RuntimeError(f"band {band} tunes the wrong way ({low / 1e9:.4f} to {high / 1e9:.4f} GHz)")
-    volts = np.array([VCM - TUNE_DELTA, VCM, VCM + TUNE_DELTA])
-    freqs = np.array([low, at_vcm[band], high])
-    slope = (high - low) / (2 * TUNE_DELTA)
-    if F_TARGET < low:
-        vctrl = VCM - TUNE_DELTA - (low - F_TARGET) / slope
-    elif F_TARGET > high:
-        vctrl = VCM + TUNE_DELTA + (F_TARGET - high) / slope
-    else:
-        vctrl = float(np.interp(F_TARGET, freqs, volts))
-    return band, vctrl, slope, at_vcm
+    # The neighbour on the target's side decides between the two.
+    neighbour = nearest + (1 if at_vcm[nearest] < F_TARGET else -1)
+    if 0 <= neighbour <= 15 and neighbour not in at_vcm:
+        at_vcm[neighbour] = tuned_frequency(neighbour, VCM)
+    return min(at_vcm, key=lambda b: abs(at_vcm[b] - F_TARGET))
 
 
 # TOP-LEVEL RUNS
@@ -205,25 +190,57 @@ def choose_preset():
 SAVES = "v(xdut.ref) v(tap32) v(tap64) v(clk_out) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp) v(xdut.tankn) i(vdd)"
 
 
-def top_run(name, band, vctrl, stop, reference, hold_after=0.0, title="lock run"):
+def top_run(name, band, vctrl, stop, reference, trim=TRIM_NOMINAL, release=T_RELEASE, hold_after=0.0,
+            title="lock run"):
     data = name + ".txt"
     simulate(name, TOP_DECK.format(
         title=title, common=common(), vdd=VDD, hold_end=100e-12, hold_fall=150e-12,
-        hold_after=hold_after, t_release=T_RELEASE, release_fall=T_RELEASE + 50e-12,
-        band_sources=band_sources(band), trim_sources=trim_sources(TRIM_CODE), reference=reference,
+        hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
+        band_sources=band_sources(band), trim_sources=trim_sources(trim), reference=reference,
         tank_cm=VCM * 0.75, vctrl=vctrl, saves=SAVES, step=STEP, stop=stop, data=data))
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
     names = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
     return dict(zip(names, columns))
 
 
+def free_running(band, vctrl):
+    """Tank frequency in the top with C2 preset, the detector idle and the divider held."""
+    run = top_run(f"free_{vctrl * 1000:.0f}", band, vctrl, TOP_TUNE_STOP, "0", release=1.0,
+                  title=f"free running at {vctrl:.4f} V")
+    time = run["time"]
+    held = run["vctrl"][time >= TOP_TUNE_MEASURE]
+    if np.ptp(held) > 0.01:
+        raise RuntimeError(f"vctrl drifted by {np.ptp(held) * 1e3:.1f} mV with the detector idle")
+    return frequency.mean_frequency(time, run["tankp"] - run["tankn"], 0.0, t_start=TOP_TUNE_MEASURE), \
+        float(np.mean(held))
+
+
+def choose_preset(band, pool):
+    """Control voltage for the target and the oscillator gain, both from the top itself."""
+    jobs = [pool.submit(free_running, band, VCM + offset) for offset in (-TUNE_DELTA, TUNE_DELTA)]
+    (f_low, v_low), (f_high, v_high) = [job.result() for job in jobs]
+    slope = (f_high - f_low) / (v_high - v_low)
+    if slope <= 0:
+        raise RuntimeError(f"band {band} tunes the wrong way ({f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz)")
+    vctrl = v_low + (F_TARGET - f_low) / slope
+    if not 0.3 <= vctrl <= VDD - 0.3:
+        raise RuntimeError(f"band {band} needs {vctrl:.3f} V for the target, outside the control range")
+    return vctrl, slope
+
+
+def trim_for(slope):
+    """Trim code that brings the pump current times Kvco back to nominal."""
+    code = TRIM_NOMINAL - np.log(slope / KVCO_NOMINAL) / np.log(TRIM_STEP)
+    return int(min(7, max(0, round(code))))
+
+
 def reference_source(first_edge):
     return f"pulse(0 {VDD} {first_edge:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e})"
 
 
-def first_feedback_edge(band, vctrl):
+def first_feedback_edge(band, vctrl, trim):
     """Time of the first feedback edge after release, with the reference held low."""
-    run = top_run("align", band, vctrl, T_RELEASE + 12e-9, "0", title="alignment")
+    run = top_run("align", band, vctrl, T_RELEASE + 12e-9, "0", trim=trim, title="alignment")
     rises = edges.crossings(run["time"], run["fb"], VDD / 2, "rise")
     rises = rises[rises > T_RELEASE]
     if len(rises) == 0:
@@ -260,48 +277,55 @@ wrdata {run_name}.txt v(refsrc) v(ref)
 
 
 def judge_lock(run, label):
+    """Figures of one lock run, and the ones that could not be measured."""
     time = run["time"]
+    end = time[-1]
+    last_start = end - LAST_CYCLES * T_REF
+    figures, failed = {}, []
+
+    def measured(name, function):
+        try:
+            figures[name] = function()
+        except ValueError as error:
+            failed.append(f"{label} run, {name}: {error}")
+
     ref_edges = edges.crossings(time, run["ref"], VDD / 2, "rise")
     fb_edges = edges.crossings(time, run["fb"], VDD / 2, "rise")
-    fb_edges = fb_edges[fb_edges > T_RELEASE]
-    times, errors = phase.phase_errors(ref_edges, fb_edges)
+    times, errors = phase.phase_errors(ref_edges, fb_edges[fb_edges > T_RELEASE])
     np.savetxt(os.path.join(RUN_DIR, f"phase_{label}.csv"), np.column_stack([times, errors]),
                delimiter=",", header="time_s,error_s", comments="")
 
-    end = time[-1]
-    last_start = end - LAST_CYCLES * T_REF
-    figures = {
-        "start_phase_error_ps": abs(errors[0]) * 1e12,
-        "phase_error_ps": phase.worst_over_last(errors, LAST_CYCLES) * 1e12,
-        "settle_us": settling.settle_time(times, errors, SETTLE_TOLERANCE, t0=times[0]) * 1e6,
-    }
+    figures["start_phase_error_ps"] = abs(errors[0]) * 1e12
+    measured("phase_error_ps", lambda: phase.worst_over_last(errors, LAST_CYCLES) * 1e12)
+    measured("settle_us", lambda: settling.settle_time(times, errors, SETTLE_TOLERANCE, t0=times[0]) * 1e6)
 
-    proportional = run["aux"] - run["vcm"]
-    after = time > T_RELEASE
-    figures["prop_up_mv"] = max(0.0, float(proportional[after].max())) * 1e3
-    figures["prop_down_mv"] = max(0.0, float(-proportional[after].min())) * 1e3
+    proportional = (run["aux"] - run["vcm"])[time > T_RELEASE]
+    figures["prop_up_mv"] = max(0.0, float(proportional.max())) * 1e3
+    figures["prop_down_mv"] = max(0.0, float(-proportional.min())) * 1e3
 
     tank = run["tankp"] - run["tankn"]
-    figures["f_lock_ghz"] = frequency.mean_frequency(time, tank, 0.0, t_start=last_start) / 1e9
+    measured("f_lock_ghz", lambda: frequency.mean_frequency(time, tank, 0.0, t_start=last_start) / 1e9)
 
     expected = int(round((end - last_start) * F_TARGET))
     counted = edges.full_swing_cycles(time, run["out"], 0.2 * VDD, 0.8 * VDD, last_start, end)
     figures["out_missed_cycles"] = abs(expected - counted)
-    figures["out_duty_pct"] = edges.duty_cycle(time, run["out"], VDD / 2, end - DUTY_WINDOW, end)
+    measured("out_duty_pct", lambda: edges.duty_cycle(time, run["out"], VDD / 2, end - DUTY_WINDOW, end))
 
     window = time >= end - POWER_WINDOW
-    figures["power_mw"] = -float(np.trapezoid(run["supply"][window], time[window])) \
-        / (time[window][-1] - time[window][0]) * VDD * 1e3
-    return figures
+    charge = np.trapezoid(run["supply"][window], time[window])
+    figures["power_mw"] = -charge / (time[window][-1] - time[window][0]) * VDD * 1e3
+    return figures, failed
 
 
-def hold_tap64(band, f_vcm):
+def hold_tap64(band):
     """Missing tap64 edges with hold high, since the band search counts them in hold."""
     run = top_run("hold", band, VCM, T_RELEASE + HOLD_RUN, "0", hold_after=VDD, title="tap64 in hold")
     start = T_RELEASE + HOLD_RUN / 3
-    rises = edges.crossings(run["time"], run["tap64"], VDD / 2, "rise")
+    time = run["time"]
+    f_tank = frequency.mean_frequency(time, run["tankp"] - run["tankn"], 0.0, t_start=start)
+    rises = edges.crossings(time, run["tap64"], VDD / 2, "rise")
     counted = int(np.count_nonzero(rises > start))
-    expected = int(np.floor((run["time"][-1] - start) * f_vcm / 64))
+    expected = int(np.floor((time[-1] - start) * f_tank / 64))
     return max(0, expected - counted)
 
 
@@ -310,35 +334,47 @@ def main():
     with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
 
-    band, vctrl, slope, at_vcm = choose_preset()
-    print(f"band_preset = {band}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {slope / 1e6:.2f}")
-
-    delay = reference_delay()
-    fb_first = first_feedback_edge(band, vctrl)
-    starts = {"early": fb_first - START_OFFSET - delay, "late": fb_first + START_OFFSET - delay}
-    stop = T_RELEASE + LOCK_LENGTH
-
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        band = choose_band()
+        vctrl, slope = choose_preset(band, pool)
+        trim = trim_for(slope)
+        print(f"band_preset = {band}")
+        print(f"vctrl_preset_v = {vctrl:.4f}")
+        print(f"kvco_mhz_per_v = {slope / 1e6:.2f}")
+        print(f"trim_preset = {trim}")
+
+        delay = reference_delay()
+        fb_first = first_feedback_edge(band, vctrl, trim)
+        starts = {"early": fb_first - START_OFFSET - delay, "late": fb_first + START_OFFSET - delay}
+        stop = T_RELEASE + LOCK_LENGTH
         jobs = {label: pool.submit(top_run, f"lock_{label}", band, vctrl, stop, reference_source(first),
-                                   title=f"lock from a {label} reference")
+                                   trim=trim, title=f"lock from a {label} reference")
                 for label, first in starts.items()}
-        missing = pool.submit(hold_tap64, band, at_vcm[band])
+        missing = pool.submit(hold_tap64, band)
         runs = {label: job.result() for label, job in jobs.items()}
         print(f"hold_tap64_missing = {missing.result()}")
 
-    results = {label: judge_lock(run, label) for label, run in runs.items()}
+    failures = []
+    settle = []
     for label in ("early", "late"):
-        figures = results[label]
+        figures, failed = judge_lock(runs[label], label)
+        failures += failed
         for name in ("start_phase_error_ps", "phase_error_ps", "out_missed_cycles"):
-            print(f"{name} = {figures[name]:.3f}")
-        print(f"prop_up_{label}_mv = {figures['prop_up_mv']:.1f}")
-        print(f"prop_down_{label}_mv = {figures['prop_down_mv']:.1f}")
-        print(f"f_lock_{label}_ghz = {figures['f_lock_ghz']:.5f}")
-    print(f"settle_us = {max(r['settle_us'] for r in results.values()):.3f}")
-    print(f"power_mw = {results['early']['power_mw']:.3f}")
-    print(f"out_duty_pct = {results['early']['out_duty_pct']:.2f}")
+            if name in figures:
+                print(f"{name} = {figures[name]:.3f}")
+        for name, printed in (("prop_up_mv", f"prop_up_{label}_mv"), ("prop_down_mv", f"prop_down_{label}_mv"),
+                              ("f_lock_ghz", f"f_lock_{label}_ghz")):
+            if name in figures:
+                print(f"{printed} = {figures[name]:.5g}")
+        settle.append(figures.get("settle_us"))
+        if label == "early":
+            for name in ("power_mw", "out_duty_pct"):
+                if name in figures:
+                    print(f"{name} = {figures[name]:.3f}")
+    if None not in settle:
+        print(f"settle_us = {max(settle):.3f}")
+    if failures:
+        raise RuntimeError("; ".join(failures))
 
 
 if __name__ == "__main__":

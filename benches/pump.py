@@ -132,7 +132,7 @@ def main():
     bench.simulate("delay", bench.calibration_deck())
     offset = bench.path_offset()
     bench.simulate("sweep", bench.sweep_deck(offset))
-    zero, slope, zeros, _ = bench.zero_charge_skew(offset)
+    zero, zeros, _ = bench.zero_charge_skew(offset)
 
     # HOLD
     stop = bench.PERIOD * (HOLD_CYCLES + 1)

@@ -190,7 +190,7 @@ def sweep_deck(offset, centre=0.0, title="pump skew sweep", vctrl_load=None):
 .control
 set wr_singlescale
 tran 200p {t_stop:.6e}
-wrdata sweep.txt v(ref) v(fb) v(xfilter.out) v(main) v(aux) v(vctrl) v(vcm)
+wrdata sweep.txt v(ref) v(fb) v(xfilter.out) v(main)
 .endc
 .end
 """
@@ -198,9 +198,9 @@ wrdata sweep.txt v(ref) v(fb) v(xfilter.out) v(main) v(aux) v(vctrl) v(vcm)
 
 
 def zero_charge_skew(offset, centre=0.0):
-    """Skew at the PFD pins where the charge into C2 per cycle is zero, the slope, the
-    zeros of both ramps, and the mean pin skew minus source skew over the sweep."""
-    time, ref, fb, out, main, aux, vctrl, vcm = data("sweep.txt")
+    """Skew at the PFD pins where the charge into C2 per cycle is zero, the zeros of
+    both ramps, and the mean pin skew minus source skew over the sweep."""
+    time, ref, fb, out, main = data("sweep.txt")
     level = VDD / 2
     ref_times = edges.crossings(time, ref, level, "rise")
     fb_times = edges.crossings(time, fb, level, "rise")
@@ -219,17 +219,16 @@ def zero_charge_skew(offset, centre=0.0):
     ramp = (count - SETTLE_CYCLES) // 2
     rising = slice(SETTLE_CYCLES, SETTLE_CYCLES + ramp - 1)
     falling = slice(SETTLE_CYCLES + ramp, count - 1)
-    zeros, slopes = [], []
+    zeros = []
     for part in (rising, falling):
         x, y = skew[part], charge_step[part]
         if not (y.min() < 0 < y.max()):
             raise ValueError("the charge per cycle does not change sign over the swept skew")
-        slope, offset = np.polyfit(x, y, 1)
+        slope, intercept = np.polyfit(x, y, 1)
         if slope <= 0:
             raise ValueError("the charge per cycle falls with the skew, the sign chain is wrong")
-        zero = -offset / slope
+        zero = -intercept / slope
         if not x.min() < zero < x.max():
             raise ValueError(f"zero-charge skew {zero * 1e12:.1f} ps lies outside the swept range")
         zeros.append(zero)
-        slopes.append(slope)
-    return float(np.mean(zeros)), float(np.mean(slopes)), zeros, pin_offset
+    return float(np.mean(zeros)), zeros, pin_offset

@@ -117,7 +117,7 @@ def main():
     bench.simulate("delay", bench.calibration_deck())
     offset = bench.path_offset()
     bench.simulate("sweep", bench.sweep_deck(offset, title="spur skew sweep", vctrl_load=load))
-    zero, _, _, pin_offset = bench.zero_charge_skew(offset)
+    zero, _, pin_offset = bench.zero_charge_skew(offset)
 
     # LOCK AT THAT SKEW
     ref_edges = bench.PERIOD * (1 + np.arange(LOCK_CYCLES)) + bench.EDGE / 2

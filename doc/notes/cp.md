@@ -27,11 +27,11 @@ Schematic, block bench `cp_bench` (benches/blocks/cp.sp), trim code 4, ideal 20 
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| up_ua | @CPB_UP_TT@ | @CPB_UP_SS@ | @CPB_UP_FF@ |
-| dn_ua | @CPB_DN_TT@ | @CPB_DN_SS@ | @CPB_DN_FF@ |
-| mismatch_pct at VCM | @CPB_MM_TT@ | @CPB_MM_SS@ | @CPB_MM_FF@ |
-| up_spread_pct over VCM ± 0.35 V | @CPB_US_TT@ | @CPB_US_SS@ | @CPB_US_FF@ |
-| dn_spread_pct over VCM ± 0.35 V | @CPB_DS_TT@ | @CPB_DS_SS@ | @CPB_DS_FF@ |
+| up_ua | 23.93 | 24.09 | 23.87 |
+| dn_ua | 23.93 | 24.09 | 23.87 |
+| mismatch_pct at VCM | 0.002 | 0.002 | 0.002 |
+| up_spread_pct over VCM ± 0.35 V | 0.15 | 0.20 | 0.15 |
+| dn_spread_pct over VCM ± 0.35 V | 0.16 | 0.18 | 0.20 |
 
 The pump bench (benches/pump.py, schematic, bias block and cp_bias at code 4, PFD, both pumps and the loop filter) gave these figures. The compliance columns are the offsets from VCM over which a slice stays within 1% of its current at VCM, clipped at the ramp's 0.6 V.
 

@@ -28,19 +28,19 @@ Schematic, block bench `cp_bias_bench` (benches/blocks/cp_bias.sp), with an idea
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| code0_ua (target 16.15) | @CBB_C0_TT@ | @CBB_C0_SS@ | @CBB_C0_FF@ |
-| code1_ua (target 17.83) | @CBB_C1_TT@ | @CBB_C1_SS@ | @CBB_C1_FF@ |
-| code2_ua (target 19.68) | @CBB_C2_TT@ | @CBB_C2_SS@ | @CBB_C2_FF@ |
-| code3_ua (target 21.74) | @CBB_C3_TT@ | @CBB_C3_SS@ | @CBB_C3_FF@ |
-| code4_ua (target 24.00) | @CBB_C4_TT@ | @CBB_C4_SS@ | @CBB_C4_FF@ |
-| code5_ua (target 26.50) | @CBB_C5_TT@ | @CBB_C5_SS@ | @CBB_C5_FF@ |
-| code6_ua (target 29.25) | @CBB_C6_TT@ | @CBB_C6_SS@ | @CBB_C6_FF@ |
-| code7_ua (target 32.29) | @CBB_C7_TT@ | @CBB_C7_SS@ | @CBB_C7_FF@ |
-| replica_mismatch_pct | @CBB_RM_TT@ | @CBB_RM_SS@ | @CBB_RM_FF@ |
-| replica_offset_mv | @CBB_RO_TT@ | @CBB_RO_SS@ | @CBB_RO_FF@ |
-| dump_offset_mv | @CBB_DO_TT@ | @CBB_DO_SS@ | @CBB_DO_FF@ |
-| supply_ua | @CBB_SU_TT@ | @CBB_SU_SS@ | @CBB_SU_FF@ |
-| pd_supply_ua | @CBB_PD_TT@ | @CBB_PD_SS@ | @CBB_PD_FF@ |
+| code0_ua (target 16.15) | 16.06 | 16.18 | 15.99 |
+| code1_ua (target 17.83) | 18.03 | 18.16 | 17.98 |
+| code2_ua (target 19.68) | 19.33 | 19.48 | 19.27 |
+| code3_ua (target 21.74) | 21.28 | 21.44 | 21.24 |
+| code4_ua (target 24.00) | 23.93 | 24.09 | 23.87 |
+| code5_ua (target 26.50) | 26.87 | 27.02 | 26.83 |
+| code6_ua (target 29.25) | 28.81 | 28.99 | 28.76 |
+| code7_ua (target 32.29) | 31.71 | 31.89 | 31.68 |
+| replica_mismatch_pct | 0.002 | 0.002 | 0.002 |
+| replica_offset_mv | 4.5 | 4.7 | 4.5 |
+| dump_offset_mv | 3.6 | 2.4 | 4.2 |
+| supply_ua | 381 | 379 | 383 |
+| pd_supply_ua | 0.0007 | 0.018 | 0.0002 |
 
 supply_ua counts cp_bias and the six slices, without the 20 µA of ibias.
 
