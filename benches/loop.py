@@ -109,7 +109,8 @@ cload clk_out 0 100f
 * Hold is high only at the operating point and for the first 100 ps, which resets
 * the detector and barely touches the preset charge on C2.
 ikick xdut.tankp xdut.tankn pulse(0 1m 10p 10p 10p 100p 1)
-.ic v(xdut.tankp)={tank_cm} v(xdut.tankn)={tank_cm} v(xdut.xfilter.out)={vctrl:.4f} v(xdut.vctrl)={vctrl:.4f}
+.ic v(xdut.tankp)={tank_cm} v(xdut.tankn)={tank_cm} v(xdut.main)={vcm:.4f} v(xdut.aux)={vcm:.4f}
++ v(xdut.xfilter.out)={vctrl:.4f} v(xdut.vctrl)={vctrl:.4f}
 
 .control
 set wr_singlescale
@@ -197,7 +198,7 @@ def top_run(name, band, vctrl, stop, reference, trim=TRIM_NOMINAL, release=T_REL
         title=title, common=common(), vdd=VDD, hold_end=100e-12, hold_fall=150e-12,
         hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
         band_sources=band_sources(band), trim_sources=trim_sources(trim), reference=reference,
-        tank_cm=VCM * 0.75, vctrl=vctrl, saves=SAVES, step=STEP, stop=stop, data=data))
+        tank_cm=VCM * 0.75, vcm=VCM, vctrl=vctrl, saves=SAVES, step=STEP, stop=stop, data=data))
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
     names = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
     return dict(zip(names, columns))

@@ -79,7 +79,7 @@ def current_deck():
 
 
 # Nothing integrates in hold and vctrl is quasi-static, so a loose time
-# tolerance is used to keep 1,056 cycles within a few minutes.
+# tolerance is used to keep the 1,056 cycles affordable.
 HOLD_TAIL = """
 .options method=trap klu trtol=20
 .control

@@ -37,14 +37,24 @@ The pump bench (benches/pump.py, schematic, bias block and cp_bias at code 4, PF
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| static_phase_error_ps | 25.7 | 29.0 | @PUMP_SPE_FF@ |
-| hold_offset_mv | 0.013 | 0.029 | @PUMP_HOLD_FF@ |
-| main_ua | 23.95 | 19.24 | @PUMP_MAIN_FF@ |
-| aux_ua | 119.7 | 96.2 | @PUMP_AUX_FF@ |
-| compliance_below_mv | 600 | 530 | @PUMP_CB_FF@ |
-| compliance_above_mv | 562 | 494 | @PUMP_CA_FF@ |
+| static_phase_error_ps | 25.7 | 29.0 | 24.7 |
+| hold_offset_mv | 0.013 | 0.029 | 0.012 |
+| main_ua | 23.95 | 19.24 | 29.86 |
+| aux_ua | 119.7 | 96.2 | 149.3 |
+| compliance_below_mv | 600 | 530 | 600 |
+| compliance_above_mv | 562 | 494 | 600 |
 
-The pump current follows VCM/R of the bias block, so it is 20% low at ss_hot by design (I·R1 stays constant). The mismatch run at ss_hot (row static_phase_error_mismatch) has not been run yet.
+The pump current follows VCM/R of the bias block, so it is 20% low at ss_hot and 25% high at ff_cold by design (I·R1 stays constant). The mismatch run at ss_hot (row static_phase_error_mismatch) has not been run yet.
+
+The spur bench (benches/spur.py, schematic) holds the same circuit at the zero-charge skew with the real varactor on `vctrl`, and takes Kvco from a band 8 run of the oscillator at VCM ± 0.1 V.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ripple_mv at 125 MHz | 0.30 | 0.10 | @SPUR_R_FF@ |
+| kvco_mhz_per_v | 148.1 | 148.1 | @SPUR_K_FF@ |
+| ref_spur_dbc | −75.0 | −84.4 | @SPUR_S_FF@ |
+
+One pump bench run takes 7 to 10 minutes of CPU on one thread (about 7 at tt and ss_hot, 10 at ff_cold). Most of it is the 1,056-cycle hold run, whose time is set by the clock edges. A spur bench run takes about 1.5 minutes.
 
 ## Design failures
 

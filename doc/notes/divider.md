@@ -19,7 +19,7 @@ The two latches are conventional: 1 kΩ res_high_po loads, 8 µm clock, track an
 
 The inputs are AC coupled through 200 fF MIM capacitors with 10 kΩ to a bias node. The tank common mode depends on the oscillator tail, the corner and the band, and with the clock pairs on a fixed bias the tails keep their headroom at 1.71 V. The bias is an nfet Vgs plus 20 µA in 20 kΩ, so it tracks the clock pair threshold and leaves about 0.3 V on the tails at every corner. The coupling network adds about 7.8 kΩ differential in parallel with the tank, a few percent of its loss.
 
-Each latch output drives a self-biased inverter (40 kΩ feedback) through a 100 fF MIM capacitor, followed by two inverters. The output stage has its own trip point as its bias, so the duty cycle does not depend on the latch common mode. pd pulls the mirror gate to vss, opens the inverter headers and parks the inverters low, so outp and outn go low and the block draws under 25 nA at every corner.
+Each latch output drives a self-biased inverter (40 kΩ feedback) through a 100 fF MIM capacitor, followed by two inverters. The output stage has its own trip point as its bias, so the duty cycle does not depend on the latch common mode. pd pulls the mirror gate to vss, opens the inverter headers and parks the inverters low, so outp and outn go low and the block draws under 25 nA at the three corners.
 
 The latches are symmetric, so the operating point is their metastable state and a simulation that starts there can sit in it. Every bench sets both latches with `.ic` at time zero. Any deck that contains the SCL (the loop bench too) needs the same, because otherwise the start depends on numerical noise.
 
@@ -27,7 +27,7 @@ The latches are symmetric, so the operating point is their metastable state and 
 
 The stage is the usual positive-edge TSPC flip-flop with its inverting output fed back to its input, followed by two inverters. rst opens the precharge path with a series pfet and pulls the precharged node low, which drives the internal output high through its pull-up whatever the clock does. The stage therefore resets with its clock stopped in either state, which the chain needs, because the stages after the first see a clock held high by the stage before. After rst falls, the first rising clock edge takes out low.
 
-Chained this way, tap32 first rises on the 16th rising clk2g edge after release. That edge comes 30 to 32 oscillator cycles after rst falls, depending on the phase of the free-running SCL, and tap32 follows it by the latency of the chain. At 4 GHz and tt the SCL adds 0.11 ns and the four TSPC stages 0.79 ns, so the first tap32 rise comes 33 to 36 oscillator cycles after release instead of 32. The loop release has to allow for that latency.
+Chained this way, tap32 first rises on the 16th rising clk2g edge after release. That edge comes 30 to 32 oscillator cycles after rst falls, depending on the phase of the free-running SCL, and tap32 follows it by the latency of the chain. At 4 GHz and tt the SCL adds 0.11 ns and the four TSPC stages 0.79 ns. Over the div bench sweep at the three corners the first tap32 rise comes 33 to 38 oscillator rising edges after rst falls, instead of 32, and the loop release has to allow for that latency.
 
 ## Results
 
@@ -36,12 +36,12 @@ All figures are from the schematic. The div bench drives the chain with 0.4 V pe
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | div.fmax_ghz (swept 3.0 to 6.0 GHz) | 6.00 | 6.00 | 6.00 |
-| div.release_cycles at 4 GHz | 34 | 34 | 33 |
+| div.release_cycles at 4 GHz | 34 | 35 | 33 |
 | div.divider_ma at 4 GHz | 1.480 | 1.243 | 1.782 |
-| scl_div2_bench period at 4 GHz (ps) | 499.8 | 500.1 | 499.9 |
-| scl_div2_bench period at 5 GHz (ps) | 399.8 | 400.1 | 399.8 |
+| scl_div2_bench period at 4 GHz (ps) | 500.1 | 500.1 | 500.0 |
+| scl_div2_bench period at 5 GHz (ps) | 400.1 | 400.1 | 400.0 |
 | scl_div2_bench output swing (V) | 1.89 | 1.78 | 1.98 |
-| scl_div2_bench latch swing (mV peak differential) | 513 | 450 | 550 |
+| scl_div2_bench latch swing (mV peak differential) | 512 | 450 | 549 |
 | scl_div2_bench current (mA) | 1.357 | 1.123 | 1.655 |
 | tspc_div2_bench period at 2.5 GHz (ps) | 800 | 800 | 800 |
 | tspc_div2_bench out during reset (V) | 1.799 | 1.709 | 1.890 |
@@ -55,12 +55,18 @@ The divider current follows the bias block's current, which is VCM over a res_hi
 - res_high_po measures about 350 Ω/sq in the kit models, not 2 kΩ/sq, so a resistor divider for the clock bias drew 100 µA. The bias is now the Vgs plus IR stack at 20 µA.
 - At ff_cold the kit's nfet model stops with "u0 at current temperature is not positive" for w=6 and w=7 with nf=2 at l=0.15, and for w=6 with nf=3 at l=0.5. The latch pairs use w=8 with nf=2.
 - At ss_hot the latches stayed at their metastable point with a 5 µm hold pair. We widened the hold pair to 8 µm and set both latches at time zero in every bench. With only the master set, the AC-coupled output stage needed up to 4 ns to settle after the kick.
-- At ss_hot and 6 GHz the first TSPC stage stopped because clk2g reached only 1.17 V. Doubling the self-biased inverter (3 µm pfet, 1.5 µm nfet) and the coupling capacitor (100 fF) moved the ss_hot limit from 5.75 GHz to beyond 6.0 GHz for 0.07 mA.
+- At ss_hot and 6 GHz the first TSPC stage stopped because clk2g reached only 1.17 V. Doubling the self-biased inverter (3 µm pfet, 1.5 µm nfet) and the coupling capacitor (100 fF) moved the ss_hot limit from 5.75 GHz to beyond 6.0 GHz for 0.03 mA.
 - In the div bench, counting input edges between tap32 edges failed at tt and 3.5 GHz because the tap32 edges fell within 1 ps of input edges. Each tap period is now timed against the ideal input period.
 - ngspice can end a complete run with "timestep too small" at the stop time. The div bench accepts that case only when the abort is on the last point and the waveform reaches the stop time.
 
+## Crossings
+
+We ran the two leaf benches once outside CI at four crossings of the corners, all at 1.71 V except the last: ss at −40 °C with res and cap high, ff at 125 °C with res and cap low, ss at 125 °C with res and cap low, and ff at −40 °C and 1.89 V with res and cap high. Both leaves pass everywhere except scl_div2 at 5 GHz in the ss, −40 °C case. Running the div bench's decks there, the chain divides correctly from 3.0 to 4.25 GHz and fails at 4.5 GHz. clk2g is then high for only 35% of the period and peaks at 1.44 V, and the first TSPC stage misses edges. The latches still swing 0.58 V, so the limit is duty-cycle distortion in the CML-to-CMOS inverters. Removing the header from the self-biased inverter (power-down by a feedback switch instead) and adding a weak cross-coupled pair between the two inverter chains restored full swing at 5.5 GHz in a scratch deck of the SCL alone, but the chain then failed at 4.75 GHz. Neither change is in the block. This case is listed below and is not yet a row.
+
+The large tank swing (0.75 V peak each side) divides correctly at 3.0, 4.5 and 6.0 GHz at ss_hot and ff_cold, from the div bench's decks with the amplitude changed.
+
 ## Open items
 
+- The chain stops above 4.25 GHz at ss, −40 °C and 1.71 V, below the 4.8 GHz oscillator top.
 - The loads are kit inverters of the PFD and mux input size. The real pfd and outbuf can replace them once they are added to the div bench's cell list.
-- The first tap32 rise comes 33 to 38 oscillator cycles after release over the corners and the sweep, against the 32 assumed for a phase-aligned release.
-- The SCL has been simulated only with the smallest tank swing, 0.4 V peak on each side.
+- The first tap32 rise comes 33 to 38 oscillator cycles after release, against the 32 assumed for a phase-aligned release.
