@@ -74,6 +74,7 @@ cload clk_out 0 100f
 * START-UP KICK
 ikick tankp tankn pulse(0 1m 10p 10p 10p 100p 1)
 .ic v(tankp)={tank_cm} v(tankn)={tank_cm}
+.ic v(xdiv.xscl.mp)={vdd} v(xdiv.xscl.mn)={vdd_low:.3f} v(xdiv.xscl.sp)={vdd_low:.3f} v(xdiv.xscl.sn)={vdd}
 
 .control
 set wr_singlescale
@@ -111,6 +112,8 @@ cload clk_out 0 100f
 ikick xdut.tankp xdut.tankn pulse(0 1m 10p 10p 10p 100p 1)
 .ic v(xdut.tankp)={tank_cm} v(xdut.tankn)={tank_cm} v(xdut.main)={vcm:.4f} v(xdut.aux)={vcm:.4f}
 + v(xdut.xfilter.out)={vctrl:.4f} v(xdut.vctrl)={vctrl:.4f}
+* The prescaler latches need a defined start, or they can sit at their metastable point.
+.ic v(xdut.xdiv.xscl.mp)={vdd} v(xdut.xdiv.xscl.mn)={vdd_low:.3f} v(xdut.xdiv.xscl.sp)={vdd_low:.3f} v(xdut.xdiv.xscl.sn)={vdd}
 
 .control
 set wr_singlescale
@@ -159,7 +162,7 @@ def tuned_frequency(band, vctrl):
     name = f"tune_{band}_{vctrl * 1000:.0f}"
     data = name + ".txt"
     simulate(name, TUNE_DECK.format(band=band, vctrl=vctrl, common=common(), vdd=VDD,
-                                    band_sources=band_sources(band), tank_cm=VCM * 0.75,
+                                    band_sources=band_sources(band), tank_cm=VCM * 0.75, vdd_low=VDD - 0.5,
                                     step=STEP, stop=TUNE_STOP, measure_from=TUNE_MEASURE / 2, data=data))
     time, positive, negative = wave.read_wrdata(os.path.join(RUN_DIR, data))
     tank = positive - negative
@@ -198,7 +201,7 @@ def top_run(name, band, vctrl, stop, reference, trim=TRIM_NOMINAL, release=T_REL
         title=title, common=common(), vdd=VDD, hold_end=100e-12, hold_fall=150e-12,
         hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
         band_sources=band_sources(band), trim_sources=trim_sources(trim), reference=reference,
-        tank_cm=VCM * 0.75, vcm=VCM, vctrl=vctrl, saves=SAVES, step=STEP, stop=stop, data=data))
+        tank_cm=VCM * 0.75, vcm=VCM, vdd_low=VDD - 0.5, vctrl=vctrl, saves=SAVES, step=STEP, stop=stop, data=data))
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
     names = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
     return dict(zip(names, columns))
@@ -209,11 +212,14 @@ def free_running(band, vctrl):
     run = top_run(f"free_{vctrl * 1000:.0f}", band, vctrl, TOP_TUNE_STOP, "0", release=1.0,
                   title=f"free running at {vctrl:.4f} V")
     time = run["time"]
-    held = run["vctrl"][time >= TOP_TUNE_MEASURE]
-    if np.ptp(held) > 0.01:
-        raise RuntimeError(f"vctrl drifted by {np.ptp(held) * 1e3:.1f} mV with the detector idle")
+    middle = (TOP_TUNE_MEASURE + TOP_TUNE_STOP) / 2
+    # vctrl carries the tank's second harmonic through the varactors, so compare means.
+    first = float(np.mean(run["vctrl"][(time >= TOP_TUNE_MEASURE) & (time < middle)]))
+    second = float(np.mean(run["vctrl"][time >= middle]))
+    if abs(second - first) > 0.005:
+        raise RuntimeError(f"vctrl drifted by {(second - first) * 1e3:.1f} mV with the detector idle")
     return frequency.mean_frequency(time, run["tankp"] - run["tankn"], 0.0, t_start=TOP_TUNE_MEASURE), \
-        float(np.mean(held))
+        (first + second) / 2
 
 
 def choose_preset(band, pool):

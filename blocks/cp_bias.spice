@@ -56,7 +56,7 @@ xmpc vbn ada vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 xmnc vbn ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ half the tail, cancels the correction at balance
 
 * DUMP BUFFER
-xmdt dts ibias vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ tail, 120 units, covers the 96 uA that one PFD output alone steers to dump
+xmdt dts ibias vss vss sky130_fd_pr__nfet_01v8 w=240 l=2 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98 $ tail, 120 units, sized for the 96 uA that UP or DN alone steers to dump
 xmda dda vcm dts vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ input pair
 xmdb dump dump dts vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ input pair, unity feedback
 xmpda dda dda vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ mirror load, carries up to 120 uA

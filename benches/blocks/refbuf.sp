@@ -54,6 +54,7 @@ let in_steps = abs(in_high[1,points-1] - in_high[0,points-2])
 let pd_out_toggles = mean(out_steps) * (points - 1)
 let pd_ref_clk_toggles = mean(clock_steps) * (points - 1)
 let pd_in_edges = mean(in_steps) * (points - 1)
+let pd_ref_clk_missing = abs(pd_in_edges - pd_ref_clk_toggles)
 
 echo "edge_ps = $&edge_ps"
 echo "delay_ps = $&delay_ps"
@@ -63,5 +64,6 @@ echo "ref_clk_fall_delay_ps = $&ref_clk_fall_delay_ps"
 echo "pd_out_toggles = $&pd_out_toggles"
 echo "pd_ref_clk_toggles = $&pd_ref_clk_toggles"
 echo "pd_in_edges = $&pd_in_edges"
+echo "pd_ref_clk_missing = $&pd_ref_clk_missing"
 .endc
 .end

@@ -50,15 +50,15 @@ The spur bench (benches/spur.py, schematic) holds the same circuit at the zero-c
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ripple_mv at 125 MHz | 0.30 | 0.10 | @SPUR_R_FF@ |
-| kvco_mhz_per_v | 148.1 | 148.1 | @SPUR_K_FF@ |
-| ref_spur_dbc | −75.0 | −84.4 | @SPUR_S_FF@ |
+| ripple_mv at 125 MHz | 0.30 | 0.10 | 0.75 |
+| kvco_mhz_per_v | 148.1 | 148.1 | 143.8 |
+| ref_spur_dbc | −75.0 | −84.4 | −67.3 |
 
 One pump bench run takes 7 to 10 minutes of CPU on one thread (about 7 at tt and ss_hot, 10 at ff_cold). Most of it is the 1,056-cycle hold run, whose time is set by the clock edges. A spur bench run takes about 1.5 minutes.
 
 ## Design failures
 
-- The first dump buffer had a 10 µA tail. When one slice steered its whole source or sink into `dump`, the buffer could not hold it and the DC currents at VCM read 9% apart. The tail now has 120 units (up to 120 µA), which covers the 96 µA that UP or DN alone steers into `dump` from the six slices.
+- The first dump buffer had a 10 µA tail. When the DC bench steered one half of all six slices into `dump`, the buffer lost `dump` and the source and sink currents at VCM read 9% apart. The tail now has 120 units (up to 120 µA), which covers the 96 µA that UP or DN alone steers into `dump` from the six slices.
 - The first cascode bias diode for `vbpc` was too weak and put 0.56 V across the source device at tt. It was resized to 2/1 µm, which leaves 0.2 V at tt and 0.24 V at ss_hot.
 - The PMOS switches were first 4 µm wide and the NMOS switches 2 µm. The UP line then carried twice the gate load of the DN line. Equal 3 µm switches removed that, but the static phase error stayed near 26 ps at tt because of the PFD output timing described below.
 

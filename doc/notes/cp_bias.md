@@ -7,7 +7,7 @@ cp_bias turns the 20 µA from the bias block into the four gate voltages of the 
 - **Trim mirror.** The 20 µA enters an nfet diode of 2/2 µm units. The trim output is a group of the same units sinking from the PMOS reference, which is a copy of the slice source and cascode, so `vbp` carries exactly the slice current. trim0 and trim1 switch 3 and 5 units into the output beside 24 fixed units. trim2 takes 10 of the 30 diode units out of the input diode, which multiplies the output by 1.5.
 - **Cascode gates.** `vbpc` comes from a weak pfet diode fed by 8 units from the input diode, and `vbnc` from a weak nfet diode fed by a quarter-size copy of the slice source. Each leaves about 0.2 to 0.25 V across the slice's source or sink device.
 - **Replica.** A copy of the slice has both output switches held on, so its output (`rep`) carries the source minus the sink. A 1 pF MIM capacitor on `rep` sets the dominant pole of the replica loop. An nfet pair compares `rep` with `vcm` and mirrors its `rep` side into the sink diode that makes `vbn`, against a fixed sink of half its tail. The loop settles with the replica's sink equal to its source at VCM, to within the pair's offset.
-- **Dump buffer.** A five-transistor amplifier in unity gain drives `dump` to `vcm`, with a 1 pF MIM capacitor on `dump`. Its tail has 120 units, so it can source or sink the 96 µA that six slices steer into `dump` when only UP or only DN is active.
+- **Dump buffer.** A five-transistor amplifier in unity gain drives `dump` to `vcm`, with a 1 pF MIM capacitor on `dump`. Its tail has 120 units (120 µA with trim2 high, 80 µA with trim2 low), so it can take most of the 96 µA that six slices steer into `dump` while only UP or only DN is active, and the capacitor holds the rest through a short pulse.
 - **Power-down.** pd = 1 shorts the input diode and pulls every gate line to its off rail, so all currents stop, including the slices'.
 
 The slice current at code c is 24 µA × 1.104^(c − 4) as the target, which is 0.70 to 1.40 of nominal divided by 1.04. With integer units the mirror reaches it within 3%.
@@ -46,7 +46,7 @@ supply_ua counts cp_bias and the six slices, without the 20 µA of ibias.
 
 ## Design failures
 
-- The first dump buffer had a 10 µA tail and lost `dump` whenever one slice steered its whole current there, which pulled the slice currents 9% apart in the DC bench. The tail was raised to 120 units.
+- The first dump buffer had a 10 µA tail and lost `dump` when six slices steered one half there, which pulled the source and sink currents 9% apart in the DC bench. The tail was raised to 120 units.
 - The first `vbpc` diode (1/4 µm) put `vbpc` at 0.05 V and 0.56 V across the source device. It is now 2/1 µm.
 
 ## Open issues
