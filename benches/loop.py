@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -39,7 +40,7 @@ MIN_SWING = 0.15
 
 # Lock runs
 T_RELEASE = 10e-9
-LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "0.6")) * 1e-6
+LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.2")) * 1e-6
 STEP = 10e-12
 HOLD_RUN = 60e-9
 POWER_WINDOW = 200e-9
@@ -159,6 +160,7 @@ def simulate(name, text):
 # OSCILLATOR TUNING AT THIS CORNER
 
 def tuned_frequency(band, vctrl):
+    """Tank frequency and common mode of the oscillator with its loads."""
     name = f"tune_{band}_{vctrl * 1000:.0f}"
     data = name + ".txt"
     simulate(name, TUNE_DECK.format(band=band, vctrl=vctrl, common=common(), vdd=VDD,
@@ -170,23 +172,25 @@ def tuned_frequency(band, vctrl):
     swing = 0.5 * (tank[window].max() - tank[window].min())
     if swing < MIN_SWING:
         raise RuntimeError(f"band {band} at {vctrl:.3f} V does not oscillate ({swing:.3f} V peak)")
-    return frequency.mean_frequency(time, tank, 0.0, t_start=TUNE_MEASURE)
+    common_mode = float(np.mean((positive + negative)[window])) / 2
+    return frequency.mean_frequency(time, tank, 0.0, t_start=TUNE_MEASURE), common_mode
 
 
 def choose_band():
-    """Band whose frequency at VCM lies nearest the target, on the oscillator with its loads."""
+    """Band whose frequency at VCM lies nearest the target, and its tank common mode."""
     at_vcm = {}
     band = BAND_GUESS
     while band not in at_vcm:
         at_vcm[band] = tuned_frequency(band, VCM)
-        guess = band + int(round((F_TARGET - at_vcm[band]) / (at_vcm[band] * 0.01)))
+        guess = band + int(round((F_TARGET - at_vcm[band][0]) / (at_vcm[band][0] * 0.01)))
         band = min(15, max(0, guess))
-    nearest = min(at_vcm, key=lambda b: abs(at_vcm[b] - F_TARGET))
+    nearest = min(at_vcm, key=lambda b: abs(at_vcm[b][0] - F_TARGET))
     # The neighbour on the target's side decides between the two.
-    neighbour = nearest + (1 if at_vcm[nearest] < F_TARGET else -1)
+    neighbour = nearest + (1 if at_vcm[nearest][0] < F_TARGET else -1)
     if 0 <= neighbour <= 15 and neighbour not in at_vcm:
         at_vcm[neighbour] = tuned_frequency(neighbour, VCM)
-    return min(at_vcm, key=lambda b: abs(at_vcm[b] - F_TARGET))
+    band = min(at_vcm, key=lambda b: abs(at_vcm[b][0] - F_TARGET))
+    return band, at_vcm[band][1]
 
 
 # TOP-LEVEL RUNS
@@ -194,23 +198,28 @@ def choose_band():
 SAVES = "v(xdut.ref) v(tap32) v(tap64) v(clk_out) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp) v(xdut.tankn) i(vdd)"
 
 
-def top_run(name, band, vctrl, stop, reference, trim=TRIM_NOMINAL, release=T_RELEASE, hold_after=0.0,
-            title="lock run"):
+# The tank starts at its running common mode, because the varactor gates are AC
+# coupled with a time constant of about 25 ns and would otherwise drift for 100 ns.
+Preset = namedtuple("Preset", "band vctrl trim tank_cm")
+
+
+def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run"):
     data = name + ".txt"
     simulate(name, TOP_DECK.format(
         title=title, common=common(), vdd=VDD, hold_end=100e-12, hold_fall=150e-12,
         hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
-        band_sources=band_sources(band), trim_sources=trim_sources(trim), reference=reference,
-        tank_cm=VCM * 0.75, vcm=VCM, vdd_low=VDD - 0.5, vctrl=vctrl, saves=SAVES, step=STEP, stop=stop, data=data))
+        band_sources=band_sources(preset.band), trim_sources=trim_sources(preset.trim), reference=reference,
+        tank_cm=f"{preset.tank_cm:.4f}", vcm=VCM, vdd_low=VDD - 0.5, vctrl=preset.vctrl, saves=SAVES,
+        step=STEP, stop=stop, data=data))
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
     names = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
     return dict(zip(names, columns))
 
 
-def free_running(band, vctrl):
+def free_running(preset):
     """Tank frequency in the top with C2 preset, the detector idle and the divider held."""
-    run = top_run(f"free_{vctrl * 1000:.0f}", band, vctrl, TOP_TUNE_STOP, "0", release=1.0,
-                  title=f"free running at {vctrl:.4f} V")
+    run = top_run(f"free_{preset.vctrl * 1000:.0f}", preset, TOP_TUNE_STOP, "0", release=1.0,
+                  title=f"free running at {preset.vctrl:.4f} V")
     time = run["time"]
     middle = (TOP_TUNE_MEASURE + TOP_TUNE_STOP) / 2
     # vctrl carries the tank's second harmonic through the varactors, so compare means.
@@ -222,17 +231,18 @@ def free_running(band, vctrl):
         (first + second) / 2
 
 
-def choose_preset(band, pool):
-    """Control voltage for the target and the oscillator gain, both from the top itself."""
-    jobs = [pool.submit(free_running, band, VCM + offset) for offset in (-TUNE_DELTA, TUNE_DELTA)]
-    (f_low, v_low), (f_high, v_high) = [job.result() for job in jobs]
+def choose_preset(pool):
+    """Band, control voltage and trim for the target, the last two from the top itself."""
+    band, tank_cm = choose_band()
+    points = [Preset(band, VCM + offset, TRIM_NOMINAL, tank_cm) for offset in (-TUNE_DELTA, TUNE_DELTA)]
+    (f_low, v_low), (f_high, v_high) = pool.map(free_running, points)
     slope = (f_high - f_low) / (v_high - v_low)
     if slope <= 0:
         raise RuntimeError(f"band {band} tunes the wrong way ({f_low / 1e9:.4f} to {f_high / 1e9:.4f} GHz)")
     vctrl = v_low + (F_TARGET - f_low) / slope
     if not 0.3 <= vctrl <= VDD - 0.3:
         raise RuntimeError(f"band {band} needs {vctrl:.3f} V for the target, outside the control range")
-    return vctrl, slope
+    return Preset(band, vctrl, trim_for(slope), tank_cm), slope
 
 
 def trim_for(slope):
@@ -245,9 +255,9 @@ def reference_source(first_edge):
     return f"pulse(0 {VDD} {first_edge:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e})"
 
 
-def first_feedback_edge(band, vctrl, trim):
+def first_feedback_edge(preset):
     """Time of the first feedback edge after release, with the reference held low."""
-    run = top_run("align", band, vctrl, T_RELEASE + 12e-9, "0", trim=trim, title="alignment")
+    run = top_run("align", preset, T_RELEASE + 12e-9, "0", title="alignment")
     rises = edges.crossings(run["time"], run["fb"], VDD / 2, "rise")
     rises = rises[rises > T_RELEASE]
     if len(rises) == 0:
@@ -256,7 +266,7 @@ def first_feedback_edge(band, vctrl, trim):
 
 
 def reference_delay():
-    """Delay of the reference buffer from the 50 ohm source to the detector input."""
+    """Delay of the reference buffer, loaded by the detector, from the 50 ohm source."""
     run_name = "refdelay"
     text = f"""loop bench, reference buffer delay
 {common()}
@@ -265,7 +275,8 @@ vpd pd 0 0
 vref refsrc 0 {reference_source(2e-9)}
 rref refsrc ref_in 50
 xrefbuf ref_in ref ref_clk pd vdd 0 refbuf
-cpfd ref 0 8f $ detector input and wire
+xpfd ref 0 vdd up upb dn dnb lockwin vdd 0 pfd
+cwire ref 0 5f $ wire load estimate, as in the top
 .control
 set wr_singlescale
 tran {STEP} 12n 0 {STEP}
@@ -324,9 +335,10 @@ def judge_lock(run, label):
     return figures, failed
 
 
-def hold_tap64(band):
+def hold_tap64(preset):
     """Missing tap64 edges with hold high, since the band search counts them in hold."""
-    run = top_run("hold", band, VCM, T_RELEASE + HOLD_RUN, "0", hold_after=VDD, title="tap64 in hold")
+    run = top_run("hold", preset._replace(vctrl=VCM), T_RELEASE + HOLD_RUN, "0", hold_after=VDD,
+                  title="tap64 in hold")
     start = T_RELEASE + HOLD_RUN / 3
     time = run["time"]
     f_tank = frequency.mean_frequency(time, run["tankp"] - run["tankn"], 0.0, t_start=start)
@@ -342,22 +354,20 @@ def main():
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        band = choose_band()
-        vctrl, slope = choose_preset(band, pool)
-        trim = trim_for(slope)
-        print(f"band_preset = {band}")
-        print(f"vctrl_preset_v = {vctrl:.4f}")
+        preset, slope = choose_preset(pool)
+        print(f"band_preset = {preset.band}")
+        print(f"vctrl_preset_v = {preset.vctrl:.4f}")
         print(f"kvco_mhz_per_v = {slope / 1e6:.2f}")
-        print(f"trim_preset = {trim}")
+        print(f"trim_preset = {preset.trim}")
 
         delay = reference_delay()
-        fb_first = first_feedback_edge(band, vctrl, trim)
+        fb_first = first_feedback_edge(preset)
         starts = {"early": fb_first - START_OFFSET - delay, "late": fb_first + START_OFFSET - delay}
         stop = T_RELEASE + LOCK_LENGTH
-        jobs = {label: pool.submit(top_run, f"lock_{label}", band, vctrl, stop, reference_source(first),
-                                   trim=trim, title=f"lock from a {label} reference")
+        jobs = {label: pool.submit(top_run, f"lock_{label}", preset, stop, reference_source(first),
+                                   title=f"lock from a {label} reference")
                 for label, first in starts.items()}
-        missing = pool.submit(hold_tap64, band)
+        missing = pool.submit(hold_tap64, preset)
         runs = {label: job.result() for label, job in jobs.items()}
         print(f"hold_tap64_missing = {missing.result()}")
 

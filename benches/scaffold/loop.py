@@ -135,7 +135,8 @@ def deck(options, files, vdd, stop, reference_edge, title):
         "vdd vdd 0 {vdd}",
         f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {REFERENCE_PERIOD / 2 - 50e-12:.6e} {REFERENCE_PERIOD:.6e})",
         "rref ref_source ref_in 50",
-        "vhold hold 0 0",
+        # A short hold at the start clears the detector, which the operating point can leave set.
+        f"vhold hold 0 pwl(0 {{vdd}} 100p {{vdd}} 150p 0)",
         f"vrst div_rst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
         "vpd pd 0 0",
     ]
@@ -155,8 +156,22 @@ def deck(options, files, vdd, stop, reference_edge, title):
         "* PRESET NEAR LOCK",
         f".ic v(xtop.main)={vcm:.4f} v(xtop.aux)={vcm:.4f}",
         f"+ v(xtop.xfilter.{output})={options.vctrl:.4f} v(xtop.vctrl)={options.vctrl:.4f}",
+    ]
+    if "divider" in options.units:
+        lines += [
+            "* The prescaler latches need a defined start, or they can sit at their metastable point.",
+            f".ic v(xtop.xdiv.xscl.mp)={vdd:.4f} v(xtop.xdiv.xscl.mn)={vdd - 0.5:.4f}",
+            f"+ v(xtop.xdiv.xscl.sp)={vdd - 0.5:.4f} v(xtop.xdiv.xscl.sn)={vdd:.4f}",
+        ]
+    if "oscillator" in options.units:
+        lines += [
+            "* The tank is balanced at the operating point, so a short current kick starts it.",
+            f".ic v(xtop.tankp)={0.75 * vcm:.4f} v(xtop.tankn)={0.75 * vcm:.4f}",
+            "ikick xtop.tankp xtop.tankn pulse(0 1m 10p 10p 10p 100p 1)",
+        ]
+    lines += [
         "",
-        ".options method=trap",
+        ".options method=trap klu",
         ".save v(ref_source) v(xtop.ref) v(tap32) v(xtop.vctrl)",
         f".tran 1p {stop:.6e} 0 {options.max_step_ps * 1e-12:.6e}",
         ".control",
@@ -174,7 +189,7 @@ def deck(options, files, vdd, stop, reference_edge, title):
 
 def simulate(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
     (folder / f"{name}.sp").write_text(text)
     result = folder / "loop.txt"
     if result.exists():
