@@ -1,19 +1,14 @@
 import os
-import subprocess
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-ROOT = os.getcwd()
-sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare, simulate  # noqa: E402
 from measure import edges, frequency, phase, settling, wave  # noqa: E402
 
-RUN_DIR = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
 VCM = VDD / 2
 
 PARENTS = ["loop_filter", "oscillator", "divider", "swavelo_analog"]
@@ -121,6 +116,7 @@ set wr_singlescale
 save {saves}
 tran {step} {stop} 0 {step}
 wrdata {data} {saves}
+rusage
 .endc
 .end
 """
@@ -141,20 +137,6 @@ def trim_sources(code):
 def common():
     parents = "\n".join(f".include {ROOT}/blocks/{name}.spice" for name in PARENTS)
     return COMMON.format(header=HEADER, netlist=NETLIST, parents=parents)
-
-
-def simulate(name, text):
-    path = os.path.join(RUN_DIR, name + ".sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(RUN_DIR, name + ".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=RUN_DIR, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        output = handle.read()
-    if result.returncode != 0 or "Error" in output or "aborted" in output:
-        raise RuntimeError(f"ngspice failed on {path}, see {log}")
-    return output
 
 
 # OSCILLATOR TUNING AT THIS CORNER
@@ -349,10 +331,7 @@ def hold_tap64(preset):
 
 
 def main():
-    os.makedirs(RUN_DIR, exist_ok=True)
-    with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
-
+    prepare()
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         preset, slope = choose_preset(pool)
         print(f"band_preset = {preset.band}")

@@ -1,17 +1,11 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
 
-ROOT = os.getcwd()
-sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare, simulate  # noqa: E402,F401
 from measure import edges, wave  # noqa: E402
-
-RUN_DIR = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
 
 PERIOD = 8e-9
 EDGE = 50e-12
@@ -120,26 +114,6 @@ def header(title, parents=("loop_filter",)):
     lines = [title, f".include {HEADER}", f".include {NETLIST}"]
     lines += [f".include {ROOT}/blocks/{name}.spice" for name in parents]
     return "\n".join(lines) + "\n"
-
-
-def prepare():
-    os.makedirs(RUN_DIR, exist_ok=True)
-    with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
-
-
-def simulate(name, text):
-    path = os.path.join(RUN_DIR, name + ".sp")
-    log = os.path.join(RUN_DIR, name + ".log")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=RUN_DIR, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        report = handle.read()
-    if result.returncode != 0 or "Error" in report or "aborted" in report:
-        raise RuntimeError(f"ngspice failed on {path}, see {log}")
-    return report
 
 
 def data(name):

@@ -1,18 +1,13 @@
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-ROOT = os.getcwd()
-sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare, simulate  # noqa: E402
 from measure import frequency, wave  # noqa: E402
 
-RUN_DIR = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
 VCM = VDD / 2
 
 BANDS = range(16)
@@ -103,20 +98,7 @@ def write_deck(part, todo):
                                stop=T_STOP, save=T_SAVE, name=file_name(band, vctrl)))
     text = DECK.format(part=part, header=HEADER, netlist=NETLIST, root=ROOT, vcm=f"{VCM:.4f}",
                        tank_cm=TANK_CM, runs="\n".join(runs))
-    path = os.path.join(RUN_DIR, f"vco_part{part}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
-
-
-def simulate(path):
-    log = path[:-3] + ".log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=RUN_DIR, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or "Error" in text or "aborted" in text:
-        raise RuntimeError(f"ngspice failed on {path}, see {log}")
+    return f"vco_part{part}", text
 
 
 def measure(band, vctrl):
@@ -146,14 +128,11 @@ def lock_point(curve, target):
 
 
 def main():
-    os.makedirs(RUN_DIR, exist_ok=True)
-    with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
-
+    prepare()
     todo = points()
     decks = [write_deck(part, todo[part::WORKERS]) for part in range(WORKERS)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(simulate, decks))
+        list(pool.map(lambda deck: simulate(*deck), decks))
 
     curve, swings, modes, currents = {}, [], [], []
     with open(os.path.join(RUN_DIR, "tuning.csv"), "w") as handle:

@@ -6,6 +6,8 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
@@ -254,20 +256,22 @@ def main():
     fb_edges = edges.crossings(time, feedback, 0.5 * vdd, "rise")
     fb_edges = fb_edges[fb_edges > options.release_ns * 1e-9]
     times, errors = phase.phase_errors(ref_edges, fb_edges)
-    worst = phase.worst_over_last(errors, LAST_CYCLES)
-    settle = settling.settle_time(times, errors, TOLERANCE)
 
-    # Figures are magnitudes, the signed start goes to the log.
-    print(f"start_phase_error_ps = {abs(errors[0]) * 1e12:.1f}")
-    print(f"phase_error_ps = {worst * 1e12:.2f}")
-    print(f"settle_us = {settle * 1e6:.3f}")
+    # A transistor tank puts its second harmonic on vctrl, so the last cycle is averaged.
+    last = time >= time[-1] - REFERENCE_PERIOD
+    vctrl_end = np.trapezoid(vctrl[last], time[last]) / (time[last][-1] - time[last][0])
+
     print(f"transistor units: {label}, header {options.header}, start {options.start}", file=sys.stderr)
     print(f"first feedback edge {first_feedback * 1e9:.4f} ns, refbuf delay {buffer_delay * 1e12:.1f} ps, "
           f"signed start error {errors[0] * 1e12:+.1f} ps", file=sys.stderr)
-    print(f"vctrl at the end {vctrl[-1]:.4f} V, last error {errors[-1] * 1e12:+.2f} ps", file=sys.stderr)
+    print(f"vctrl over the last cycle {vctrl_end:.4f} V, last error {errors[-1] * 1e12:+.2f} ps", file=sys.stderr)
     print(f"ngspice CPU time: probe {probe_seconds:.1f} s, loop {seconds:.1f} s, folder {folder}",
           file=sys.stderr)
 
+    # Figures are magnitudes, the signed start goes to the log.
+    print(f"start_phase_error_ps = {abs(errors[0]) * 1e12:.1f}")
+    print(f"phase_error_ps = {phase.worst_over_last(errors, LAST_CYCLES) * 1e12:.2f}")
+    print(f"settle_us = {settling.settle_time(times, errors, TOLERANCE) * 1e6:.3f}")
 
 if __name__ == "__main__":
     try:
