@@ -306,9 +306,8 @@ def judge_lock(run, label):
     tank = run["tankp"] - run["tankn"]
     measured("f_lock_ghz", lambda: frequency.mean_frequency(time, tank, 0.0, t_start=last_start) / 1e9)
 
-    expected = int(round((end - last_start) * F_TARGET))
-    counted = edges.full_swing_cycles(time, run["out"], 0.2 * VDD, 0.8 * VDD, last_start, end)
-    figures["out_missed_cycles"] = abs(expected - counted)
+    figures["out_missed_cycles"] = edges.missed_cycles(time, run["out"], 0.2 * VDD, 0.8 * VDD, F_TARGET,
+                                                       last_start, end)
     measured("out_duty_pct", lambda: edges.duty_cycle(time, run["out"], VDD / 2, end - DUTY_WINDOW, end))
 
     window = time >= end - POWER_WINDOW

@@ -91,3 +91,29 @@ def full_swing_cycles(t, v, low, high, t_start=None, t_stop=None):
         elif value >= high and state == "low":
             state = "high"
     return count
+
+
+def missed_cycles(t, v, low, high, frequency, t_start, t_stop):
+    """Cycles of a clock at frequency that fail to cross both low and high in the window.
+
+    Cycles are counted between the first and the last fall below low, which
+    makes the count exact, and any stretch of more than one period at either
+    end of the window without such a fall counts as missed cycles too.
+    """
+    t, v = _checked(t, v)
+    if not frequency > 0:
+        raise ValueError(f"frequency must be positive, not {frequency}")
+    if not t_start < t_stop:
+        raise ValueError("the window must start before it stops")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError("the window reaches outside the waveform")
+    falls = _window(crossings(t, v, low, "fall"), t_start, t_stop)
+    if len(falls) < 2:
+        return int(round((t_stop - t_start) * frequency))
+
+    expected = int(round((falls[-1] - falls[0]) * frequency))
+    # Half a period past the last fall takes in the sample that completes it.
+    counted = full_swing_cycles(t, v, low, high, falls[0], falls[-1] + 0.5 / frequency)
+    uncovered = (max(0, int(round((falls[0] - t_start) * frequency)) - 1)
+                 + max(0, int(round((t_stop - falls[-1]) * frequency)) - 1))
+    return abs(expected - counted) + uncovered

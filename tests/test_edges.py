@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.edges import crossings, duty_cycle, full_swing_cycles
+from measure.edges import crossings, duty_cycle, full_swing_cycles, missed_cycles
 
 
 def square(period=1e-9, high=0.3e-9, cycles=5, edge=20e-12, offset=0.1e-9):
@@ -81,3 +81,55 @@ def test_duty_without_cycles_raises():
 def test_full_swing_needs_ordered_levels():
     with pytest.raises(ValueError, match="below"):
         full_swing_cycles([0, 1], [0, 1], 1.6, 0.2)
+
+
+def clock(frequency=4e9, phase=0.3, length=60e-9, step=5e-12, swing=1.8):
+    t = np.arange(0, length, step)
+    return t, swing * (np.sin(2 * np.pi * frequency * t + phase) > 0)
+
+
+def high_pulse_after(t, v, when):
+    start = np.nonzero((t[:-1] >= when) & (v[:-1] == 0) & (v[1:] > 0))[0][0] + 1
+    stop = start
+    while v[stop] > 0:
+        stop += 1
+    return slice(start, stop)
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 2.0, 4.0])
+def test_missed_cycles_clean_clock_misses_none(phase):
+    t, v = clock(phase=phase)
+    assert missed_cycles(t, v, 0.36, 1.44, 4e9, 10e-9, 50e-9) == 0
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.3, 2.0])
+def test_missed_cycles_dropped_and_runt_pulses(phase):
+    t, v = clock(phase=phase)
+    dropped = v.copy()
+    dropped[high_pulse_after(t, v, 20e-9)] = 0
+    assert missed_cycles(t, dropped, 0.36, 1.44, 4e9, 10e-9, 50e-9) == 1
+    runts = v.copy()
+    runts[high_pulse_after(t, v, 20e-9)] = 0.9
+    runts[high_pulse_after(t, v, 30e-9)] = 0.9
+    assert missed_cycles(t, runts, 0.36, 1.44, 4e9, 10e-9, 50e-9) == 2
+
+
+def test_missed_cycles_output_that_stops():
+    t, v = clock()
+    stopped = v.copy()
+    stopped[t > 40e-9] = 0
+    assert missed_cycles(t, stopped, 0.36, 1.44, 4e9, 10e-9, 50e-9) == pytest.approx(39, abs=1)
+    assert missed_cycles(t, 0.5 * v, 0.36, 1.44, 4e9, 10e-9, 50e-9) == pytest.approx(160, abs=1)
+
+
+def test_missed_cycles_half_rate_clock_misses_half():
+    t, v = clock(frequency=2e9)
+    assert missed_cycles(t, v, 0.36, 1.44, 4e9, 10e-9, 50e-9) == pytest.approx(80, abs=1)
+
+
+def test_missed_cycles_bad_window_raises():
+    t, v = clock()
+    with pytest.raises(ValueError, match="outside"):
+        missed_cycles(t, v, 0.36, 1.44, 4e9, 10e-9, 70e-9)
+    with pytest.raises(ValueError, match="frequency"):
+        missed_cycles(t, v, 0.36, 1.44, 0, 10e-9, 50e-9)

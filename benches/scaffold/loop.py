@@ -58,6 +58,8 @@ def arguments():
     parser.add_argument("--vctrl", type=float, default=0.9, help="vctrl preset (the lock point)")
     parser.add_argument("--release-ns", type=float, default=10.0, help="div_rst falls at this time")
     parser.add_argument("--max-step-ps", type=float, default=5.0)
+    parser.add_argument("--solver", choices=["klu", "sparse"], default="klu",
+                        help="sparse for decks on which KLU stops with a time step too small")
     parser.add_argument("--fb-first-ns", type=float,
                         help="first tap32 rise, which skips the probe run when given")
     parser.add_argument("--refbuf-delay-ps", type=float,
@@ -173,7 +175,7 @@ def deck(options, files, vdd, stop, reference_edge, title):
         ]
     lines += [
         "",
-        ".options method=trap klu",
+        ".options method=trap" + (" klu" if options.solver == "klu" else ""),
         ".save v(ref_source) v(xtop.ref) v(tap32) v(xtop.vctrl)",
         f".tran 1p {stop:.6e} 0 {options.max_step_ps * 1e-12:.6e}",
         ".control",
