@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/swavelo.sim.loop/spec/loop/tt
 
-.PHONY: all venv test lock check plots clean
+.PHONY: all venv test lock tuning check clean
 
 all: check
 
@@ -27,6 +27,11 @@ test: $(VENV)/stamp
 lock: $(VENV)/stamp
 	signoff sim signoff/swavelo.toml loop --corner tt
 	$(PY) doc/plots/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png
+
+# TUNING CURVES AT TYPICAL
+tuning: $(VENV)/stamp
+	signoff sim signoff/swavelo.toml vco --corner tt
+	$(PY) doc/plots/plot_tuning.py build/signoff/swavelo.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_curves.png tt
 
 # FULL CHECK
 check: test
