@@ -35,7 +35,7 @@ MIN_SWING = 0.15
 
 # Lock runs
 T_RELEASE = 10e-9
-LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.2")) * 1e-6
+LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.5")) * 1e-6
 STEP = 10e-12
 HOLD_RUN = 60e-9
 POWER_WINDOW = 200e-9

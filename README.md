@@ -12,10 +12,6 @@ ref_in -> refbuf -> PFD --up/dn--> cp x1 (main) --> integrator (C2) ------+
             +-> ref_clk (logic clock and cfg_clk, never stopped by pd)
 ```
 
-## Results
-
-RESULTS_TABLE
-
 ## Tools
 
 The project needs these tools on the machine:

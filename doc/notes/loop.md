@@ -20,7 +20,26 @@ The bench prints start_phase_error_ps and phase_error_ps (the largest error over
 
 ## Results
 
-LOOP_RESULTS
+The table gives the runs of benches/loop.py made while the bench was built, on the schematic of every block, with 1.2 us lock runs (the signoff run's own figures are in the README's table). The early start has the reference 0.6 ns ahead of the feedback, the late start 0.6 ns behind.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, trim code | 9, 0 | 12, 0 | 6, 1 |
+| Kvco in the top (MHz/V) | 155 | 170 | 137 |
+| vctrl preset (V) | 0.948 | 0.952 | 0.925 |
+| start error, early / late (ps) | 568 / 632 | 568 / 632 | 569 / 631 |
+| worst error over the last 32 cycles, early / late (ps) | 41.8 / 33.6 | 49.0 / 36.6 | 32.8 / 30.4 |
+| settling within 50 ps (us) | 0.70 | 0.88 | 0.59 |
+| proportional node above / below VCM (mV) | 200 / 189 | 166 / 159 | 263 / 253 |
+| power (mW) | 17.5 | 13.8 | 22.1 |
+| clk_out duty (%) | 49.5 | 46.8 | 51.3 |
+| clk_out cycles missed | 0 | 0 | 0 |
+| tap64 edges missed in hold | 0 | 0 | 0 |
+| bench wall time on the shared machine (min) | 17.5 | 18.9 | 22.1 |
+
+Both starts settle toward a static phase error of about -36 ps at tt and -40 ps at ss_hot, with the feedback early. The pump bench reads 25.7 ps untrimmed at tt, at code 4. In the loop the pump runs at code 0 (16 uA), so the same charge from switch injection and leakage on the integrator node costs more time, and it takes most of the 50 ps that the lock rows allow. Raising the main pump current (with a Kvco nearer the planned 100 MHz/V) or cancelling the switch charge is the next step for the pump.
+
+The proportional node stays within 265 mV of VCM for a 0.6 ns start at every corner, inside the pumps' compliance of VCM +- 0.49 V at ss_hot (pump bench), so the transistor response is not clipped (design review DR-4).
 
 ## Design failures
 
@@ -28,4 +47,4 @@ LOOP_RESULTS
 - The first free-running runs lost the C2 preset. Hold is high at the operating point to reset the detector, and with only the op-amp output given an `.ic`, the hold switch had equalised both plates of C2. Both plates now get an `.ic`.
 - A 5 ps step with about 550 transistors took about 3 s of CPU per ns on the loaded machine, so a 1 us run would have taken close to an hour. We moved to a 10 ps step (25 points per 4 GHz cycle). Trapezoidal integration then reads the tank about 0.4% slow, which moves the lock point in vctrl but not the loop's behaviour, and every step of the bench uses the same step.
 - Kvco came out at 155 MHz/V at tt against the 100 MHz/V of the plan, which would put the loop bandwidth near 3 MHz at trim code 4. The bench trims the pumps from its own Kvco, as the logic will, and picks code 0 (16 uA) at tt.
-- The first lock runs of 0.6 us ended before the slow tail of the integrator had settled, with the error still at 68 ps (early start) and 142 ps (late start). The run is now 1.2 us long.
+- The first lock runs of 0.6 us ended before the slow tail of the integrator had settled, with the error still at 68 ps (early start) and 142 ps (late start). At 1.2 us both starts settle, but toward a static phase error of about -36 ps at tt and -40 ps at ss_hot, and the early start at ss_hot ended at 49.0 ps over its last 32 cycles, too close to the 50 ps row. The run is now 1.5 us long. The static error is the open item (see below).

@@ -28,7 +28,14 @@ Some limits of the stand-ins should be kept in mind:
 
 benches/scaffold/loop.py builds the deck from the transistor top (blocks/swavelo_analog.spice), which only connects blocks, and takes every unit named in `--transistor` from blocks/, the rest from the scaffold. The units are refbuf, pfd, cp, cp_bias, opamp, loop_filter, oscillator, divider, outbuf and bias. A transistor oscillator brings in its parent and its four leaves, and a transistor divider its parent with scl_div2 and tspc_div2.
 
-The deck holds the divider with div_rst for the first 10 ns while the oscillator starts, with band 8, trim code 4, select 0 and out_en high. The integrator is preset by .ic on main and aux (vdd/2), on the op-amp output inside loop_filter (its name is read from the loop_filter file in use) and on vctrl (`--vctrl`, default 0.9 V).
+The deck holds the divider with div_rst for the first 10 ns while the oscillator starts, with band 8, trim code 4, select 0 and out_en high. hold is high for the first 100 ps and low from 150 ps, so that the detector starts cleared whatever state the operating point gives its dynamic nodes. The pulse barely touches the preset charge on C2. The integrator is preset by .ic on main and aux (vdd/2), on the op-amp output inside loop_filter (its name is read from the loop_filter file in use) and on vctrl (`--vctrl`, default 0.9 V).
+
+Two units need more than the preset when they are transistors:
+
+- divider: the SCL latches start from `.ic` on xtop.xdiv.xscl (mp and sn at vdd, mn and sp at vdd - 0.5 V). Without it they can sit at their metastable point.
+- oscillator: both tank nodes start at 0.75 × vdd/2, and a 1 mA current pulse of 100 ps between them at 10 ps starts the tank. At tt the transistor oscillator locks in band 9, so these runs take `--band 9 --vctrl 0.936 --trim 0`. Its Kvco there is about 155 MHz/V, and trim code 0 (16 uA of main pump) brings the pump current times Kvco back to nominal.
+
+The deck uses KLU. `--solver sparse` selects the default solver for a deck on which KLU stops with a time step too small (see below).
 
 The first reference edge must land 0.6 ns before (`--start early`) or after (`--start late`) the first feedback edge at the PFD inputs. A short probe run finds the first tap32 edge and the refbuf delay, with its own reference edge 12 ns after release, well clear of the first tap32 edge. The main run then places ref_in (125 MHz, 50 ohm, 50 ps edges) from these two times. Both can be given with `--fb-first-ns` and `--refbuf-delay-ps` to skip the probe.
 
@@ -40,7 +47,7 @@ Phase errors are taken at the PFD inputs (the refbuf output and tap32, both at v
 | phase_error_ps | largest magnitude over the last 32 reference cycles |
 | settle_us | time from the first comparison to the last error outside 50 ps |
 
-The signed start, the last error, vctrl at the end and the ngspice CPU time go to stderr. The script exits non-zero when a run fails or a figure cannot be measured.
+The signed start, the last error, vctrl at the end and the ngspice CPU time go to stderr. vctrl at the end is the mean over the last reference cycle, because a transistor tank puts its second harmonic on vctrl through the varactors. The script prints every figure it can measure and then exits non-zero when a run fails or a figure cannot be measured, for example when the last error is still outside 50 ps.
 
 ## Results
 
