@@ -24,17 +24,17 @@ First review of the plan
      - With only C2 shorted in hold, the detector and the auxiliary path kept running and formed a type-1 loop that pulled nearby bands to exactly 512 counts, so the search could end a band away.
      - high
      - The detector has a hold input that keeps both flip-flops reset, so both pumps steer to dump and vctrl stays at VCM.
-     - Row hold_offset (pump bench, 1,056 cycles in hold with the feedback 1% off). The logic case with the target 0.45 step from a band centre comes with the logic.
+     - Row hold_offset (pump bench, 1,056 cycles in hold with the feedback 1% off): 0.013 mV at tt, 0.029 mV at ss_hot, 0.012 mV at ff_cold (schematic, pump bench runs while designing). The logic case with the target 0.45 step from a band centre comes with the logic.
    * - DR-3
      - UP sourced into the integrator's inverting input, which lowers vctrl, while Kvco is positive with the gate of the nfet varactor on the tank. The loop ran to a rail.
      - high
      - One sign chain for every block and the model: Kvco > 0, and on UP the main pump sinks from the inverting input while the auxiliary pump sources into R1 || C1. The main slice takes the detector's UP on its dn inputs.
-     - Row lock_typical (loop bench at tt), since a loop of the wrong sign cannot lock, and the vco bench's Kvco sign. The ten-cycle check with the reference advanced by 200 ps comes with the model's split run.
+     - Row lock_typical (loop bench at tt), since a loop of the wrong sign cannot lock: 41.8 ps and 33.6 ps over the last 32 cycles from the early and late starts (schematic, loop bench run while designing, 1.2 us). The vco bench shows Kvco > 0 in every band at every corner. The ten-cycle check with the reference advanced by 200 ps comes with the model's split run.
    * - DR-4
      - At the first sizing the proportional node moved 0.5 V per ns, so a 1 ns start clipped the pumps and a single-pair op-amp input, and the clipped response would differ from a linear model by about 24%.
      - high
      - Complementary op-amp input pair, pump compliance of VCM +- 0.35 V budgeted at ss_hot, lock runs started at +-0.6 ns, agreement judged at a 0.25 ns step.
-     - The loop bench prints the proportional node's extremes for both starts (prop_up_early_mv, prop_down_early_mv and the late pair). The agree bench is not built yet (model).
+     - The loop bench prints the proportional node's extremes for both starts (prop_up_early_mv, prop_down_late_mv and the others). For a 0.6 ns start they stay within 200 mV of VCM at tt and 263 mV at ff_cold, inside the pumps' compliance of VCM +- 0.49 V at ss_hot (schematic, loop and pump bench runs while designing). The agree bench is not built yet (model).
    * - DR-5
      - The four-step search never counted band 0 and could judge a band by another band's count.
      - high
@@ -54,7 +54,7 @@ First review of the plan
      - At ss_hot the band step grows about 19% while the varactor's reach grows about 1%, so a band found at VCM could need more than the varactor's reach, and vctrl pinned at a rail.
      - high
      - The varactor reaches at least 1.1 local band steps on each side of VCM at every corner, and the /32 chain restarts on the reference edge at which the loop is released.
-     - Row varactor_half_span (vco bench, every corner). The model's cold start at ss_hot with eight release phases comes with the model.
+     - Row varactor_half_span (vco bench, every corner): 1.40 steps at tt, 1.21 at ss_hot, 1.48 at ff_cold (schematic, vco bench runs while designing). The model's cold start at ss_hot with eight release phases comes with the model.
    * - DR-9
      - The area claim held only against a passive filter driven at the auxiliary current.
      - medium

@@ -139,8 +139,8 @@ def deck(options, files, vdd, stop, reference_edge, title):
         "vdd vdd 0 {vdd}",
         f"vref ref_source 0 pulse(0 {{vdd}} {delay:.6e} 50p 50p {REFERENCE_PERIOD / 2 - 50e-12:.6e} {REFERENCE_PERIOD:.6e})",
         "rref ref_source ref_in 50",
-        # A short hold at the start clears the detector, which the operating point can leave set.
-        f"vhold hold 0 pwl(0 {{vdd}} 100p {{vdd}} 150p 0)",
+        # Hold the detector in reset for 100 ps, whatever state the operating point gave it.
+        "vhold hold 0 pwl(0 {vdd} 100p {vdd} 150p 0)",
         f"vrst div_rst 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)",
         "vpd pd 0 0",
     ]

@@ -75,6 +75,53 @@ Three more runs, all started early, check the preset, the supply and the first s
 
 With band 9 the lock point sits at 0.42 V, where the tanh reach leaves about 56 MHz/V. The preset held the first feedback edge at the same time as in band 8, and the loop settled, more slowly because of the lower gain. Its 12 ps is the tail of a 1.5 us run, not a static error. The ss_hot header changes only the supply for the stand-ins, so that run checks the vdd scaling and says nothing about the transistor corners. The last run takes blocks/loop_filter.spice (kit passives and hold switch) around the behavioural op-amp. It locks with the same settling time, and its 8 ps is again the tail of a 1.5 us run.
 
+These runs predate the start-up hold pulse and KLU, and their vctrl is the last time point.
+
+## Swap to transistors
+
+We moved the loop to transistors one unit at a time at tt (/work/hdr/tt.spice), each run adding one unit to the run before, with the early start and 0.6 us of transient at a 10 ps maximum step:
+
+```
+python3 benches/scaffold/loop.py --start early --us 0.6 --max-step-ps 10 --transistor UNITS --dir /tmp/swap/FOLDER
+```
+
+The figures come from the schematic for the units on transistors and from the stand-ins for the rest. The last run has every unit on transistors and adds `--band 9 --vctrl 0.936 --trim 0`. The folders are scratch folders under /tmp/swap/ and are not kept. The CPU time is the loop run plus the probe, on a machine shared with other jobs, so it is only a guide. vctrl at the end is the mean over the last reference cycle. For the first four rows and the cp row it was computed afterwards from the saved waveforms, because those runs predate that change to loop.py.
+
+| Units on transistors | Start error (ps) | Worst of the last 32 cycles (ps) | settle_us | vctrl at the end (V) | ngspice CPU (s) | Folder |
+|---|---|---|---|---|---|---|
+| none | 599.5 | 70.23 | 0.488 | 0.8958 | 50 + 3 | r0_behavioural |
+| refbuf | 600.1 | 71.29 | 0.496 | 0.8973 | 78 + 4 | r1_refbuf |
+| + bias | 600.5 | 68.28 | 0.496 | 0.8973 | 127 + 5 | r2_bias |
+| + opamp, loop_filter | 600.8 | 73.53 | 0.528 | 0.8954 | 150 + 7 | r3_opamp |
+| + pfd (`--solver sparse`) | 600.0 | 57.56 | 0.376 | 0.8966 | 469 + 16 | r4_pfd_sparse |
+| + cp, cp_bias | 599.9 | 85.69 | 0.560 | 0.8933 | 481 + 19 | r5_cp |
+| + divider | 600.1 | 121.82 | not settled, -81.1 ps at the end | 0.8930 | 424 + 15 | r6_divider_b |
+| + outbuf | 600.3 | 121.97 | not settled, -81.2 ps at the end | 0.8928 | 462 + 17 | r7_outbuf_b |
+| + oscillator (every unit) | 600.4 | 73.43 | not settled, -53.5 ps at the end | 0.9578 | 495 + 33 | r8_all_b |
+
+The loop stayed locked at every swap. In every run the error crossed zero once, between 0.15 and 0.19 us, overshot to the other sign and then decayed, with no cycle slip. A 0.6 us run ends before the overshoot has died away, so its worst error over the last 32 cycles (0.34 to 0.6 us) measures the overshoot, which peaks at 0.26 to 0.35 us, and not a static error.
+
+- refbuf, bias and the op-amp leave the response of the stand-ins almost unchanged. The transistor refbuf has 169 ps of delay (16 ps for the stand-in), which the probe takes out of the start.
+- The transistor pfd on the stand-in pumps settled fastest of all the runs (0.376 us).
+- With the transistor pumps the overshoot grows to 86 ps and the loop settles at 0.560 us, just inside the run.
+- With the transistor divider the overshoot is 122 ps, and the error is still -81 ps at 0.6 us. From the overshoot on, the error runs about 35 ps more negative than with the stand-in divider (-122 against -86 ps at the peak, -81 against -47 ps at the end), which points to a larger static phase error. The transistor tap32 edge is 94 ps from 20 to 80%, against 18 ps from the stand-in. That is consistent with the detector answering the slow edge later than its vdd/2 crossing, where the error is measured, but we have not isolated it.
+- The outbuf swap moves the error by less than 0.2 ps.
+- With every unit on transistors the overshoot is 74 ps and the error is -53.5 ps at 0.6 us.
+
+Two of the decks that had not settled were run again for 1.5 us with the same options:
+
+| Units on transistors | Worst of the last 32 cycles (ps) | settle_us | Last error (ps) | vctrl at the end (V) | ngspice CPU (s) | Folder |
+|---|---|---|---|---|---|---|
+| every unit but oscillator and outbuf | 40.03 | 0.848 | -36.5 | 0.8998 | 992 + 21 | r6_long |
+| every unit | 39.61 | 0.624 | -37.4 | 0.9599 | 1197 + 24 | r8_long |
+
+Both settle to a static phase error of about -38 ps at the PFD pins (alternate cycles differ by 2 ps), with the feedback early. The pump note gives 26 ps for the detector and pumps alone. The other 12 ps or so may come from the slower tap32 edge. With every unit on transistors the loop settles at 0.960 V, 24 mV above the 0.936 V preset, so the preset only approximates the lock point in this deck.
+
+### Failures met in the swap
+
+- With the transistor pfd on the stand-in pumps (r4_pfd), ngspice stopped at 169 ns with "timestep too small", reported at an internal source node of an op-amp mirror device. At that time the loop was quiet and near lock (error -6 ps, no edge at the detector). The same deck ran through with the default sparse solver, so we take it as a numerical fault of KLU on this mixed deck. loop.py now has `--solver sparse` for such a deck, and the row above was run with it. KLU stays the default because it is much faster on these decks (the sparse run took 469 s of CPU against 150 s for the KLU run with one unit less). The pfd note records a similar stop in scratch decks with earlier sizings of its lock window. We have not traced it further.
+- From the divider swap on, the 0.6 us runs end before the error is inside 50 ps, so loop.py cannot give settle_us and exits non-zero after printing the other figures. The loop is locked in these runs, and the cause is the static phase error described above added to the overshoot, not a fault in the deck. We left the blocks unchanged. To avoid reading the static error as a failure, judge lock runs of the transistor loop with at least 1.5 us of transient.
+
 ## Design failures
 
 - The first lockwin stand-in compared the full UP or DN width with 400 ps. Because every pulse already carries the 250 ps reset pulse, a steady 300 ps error raised lockwin. The delayed copy is now 650 ps, so lockwin rises at 400 ps of phase error.
