@@ -63,6 +63,9 @@ def main(values_path, run_name):
             print(f"| {name} | {limit_text(row)} | - | - | - | - | {status} ({kind}) |")
             continue
         where, value, netlist = found
+        corners = sorted({item[0].split(" ")[0] for item in measured[name]})
+        if len({item[1] for item in measured[name]}) == 1 and len(corners) > 1:
+            where = "equal at " + ", ".join(corners)
         low, high = row.get("min"), row.get("max")
         met = (low is None or value >= low) and (high is None or value <= high)
         status = ("met" if met else "pending" if listed else "missed") + f" ({kind})"

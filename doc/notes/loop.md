@@ -37,6 +37,8 @@ The table gives the runs of benches/loop.py made while the bench was built, on t
 | tap64 edges missed in hold | 0 | 0 | 0 |
 | bench wall time on the shared machine (min) | 17.5 | 18.9 | 22.1 |
 
+The CI signoff run (commit 205a179, 1.5 us lock runs) gave 39.7 and 37.5 ps at tt, 45.5 and 40.1 ps at ss_hot, and 32.2 and 30.9 ps at ff_cold over the last 32 cycles (early and late), with the same presets, power and clk_out figures as above. One lock run took 1,495 s and 1,555 s of ngspice analysis time at tt there, with eight cores shared by every bench. doc/plots/lock_transient.png is the tt pair of that run.
+
 Both starts settle toward a static phase error of about -36 ps at tt and -40 ps at ss_hot, with the feedback early. The pump bench reads 25.7 ps untrimmed at tt, at code 4. In the loop the pump runs at code 0 (16 uA), so the same charge from switch injection and leakage on the integrator node costs more time, and it takes most of the 50 ps that the lock rows allow. Raising the main pump current (with a Kvco nearer the planned 100 MHz/V) or cancelling the switch charge is the next step for the pump.
 
 The proportional node stays within 265 mV of VCM for a 0.6 ns start at every corner, inside the pumps' compliance of VCM +- 0.49 V at ss_hot (pump bench), so the transistor response is not clipped (design review DR-4).
