@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst corner. The table keeps each fault that was shown, what was changed, and the test or run that covers it now. A case whose test belongs to work that is not built yet names that work, and stands in signoff/pending until it lands.
+Before any circuit was drawn, the plan was checked by working concrete cases through it at the worst corner. The table keeps each fault that was shown, what was changed, and the test or run that covers it now. A case whose test belongs to work that is not built yet names that work, and stands in signoff/pending until it lands.
 
 First review of the plan
 ------------------------
