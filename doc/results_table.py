@@ -48,7 +48,7 @@ def main(values_path, run_name):
         for record in csv.DictReader(handle):
             measured.setdefault(record["row"], []).append((record["where"], float(record["value"]),
                                                            record["netlist"]))
-    pending = Path("signoff/pending").read_text() if Path("signoff/pending").exists() else ""
+    pending = {line.split()[0] for line in Path("signoff/pending").read_text().splitlines() if line.strip()}
 
     print("| Row | Limit | Figure | Corner | Run | Source | Status |")
     print("|---|---|---|---|---|---|---|")
