@@ -1,0 +1,257 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model.blocks import (build_tuning, chain_delay, compliance, detector_timing, device_lines, filter_parts,
+                          filter_without_parts, first_wide_cycle, mapped_curve, printed, tuning_plan)
+
+CASES = pathlib.Path(__file__).parent / "cases" / "blocks"
+
+
+# COMPLIANCE
+
+def pump_current(offset, low_edge, high_edge):
+    """Flat current that falls 0.2 per volt beyond 50 mV inside each edge, so it is 1% off exactly at the edge."""
+    offset = np.asarray(offset)
+    below = np.clip(-offset - (low_edge - 0.05), 0, None)
+    above = np.clip(offset - (high_edge - 0.05), 0, None)
+    return 24e-6 * (1 - 0.2 * below - 0.2 * above)
+
+
+def test_compliance_edges_are_interpolated():
+    offset = np.linspace(-0.6, 0.6, 49)
+    low, high = compliance(offset, pump_current(offset, 0.25, 0.4))
+    assert low == pytest.approx(0.25, abs=1e-9)
+    assert high == pytest.approx(0.4, abs=1e-9)
+
+
+def test_compliance_keeps_each_side_in_both_orders():
+    offset = np.linspace(-0.6, 0.6, 49)
+    low, high = compliance(offset, pump_current(offset, 0.4, 0.25))
+    assert (low, high) == pytest.approx((0.4, 0.25), abs=1e-9)
+
+
+def test_compliance_reads_a_sinking_current():
+    offset = np.linspace(-0.6, 0.6, 49)
+    low, high = compliance(offset, -pump_current(offset, 0.3, 0.45))
+    assert (low, high) == pytest.approx((0.3, 0.45), abs=1e-9)
+
+
+def test_compliance_stops_at_the_sweep_ends():
+    offset = np.linspace(-0.6, 0.6, 49)
+    assert compliance(offset, np.full(offset.shape, 24e-6)) == pytest.approx((0.6, 0.6))
+
+
+@pytest.mark.parametrize("offset, current", [
+    (np.linspace(0.1, 0.6, 11), np.full(11, 24e-6)),
+    (np.linspace(0.6, -0.6, 11), np.full(11, 24e-6)),
+    (np.linspace(-0.6, 0.6, 11), np.array([24e-6] * 5 + [float("nan")] + [24e-6] * 5)),
+    (np.linspace(-0.6, 0.6, 11), np.zeros(11)),
+    (np.linspace(-0.6, 0.6, 11), np.full(10, 24e-6)),
+])
+def test_compliance_fails_on_a_garbled_sweep(offset, current):
+    with pytest.raises(ValueError):
+        compliance(offset, current)
+
+
+# DIVIDER CHAIN
+
+def toggled(time, edge_times, high=1.8, edge=10e-12):
+    """A square wave that toggles at each of edge_times, starting low."""
+    levels = np.zeros_like(time)
+    for k, t in enumerate(edge_times):
+        ramp = np.clip((time - t) / edge + 0.5, 0, 1)
+        levels = np.where(k % 2 == 0, levels + high * ramp, levels - high * ramp)
+    return levels
+
+
+def divide_chain(delays, f_tank=4e9, stop=20e-9, step=1e-12):
+    time = np.arange(0.0, stop, step)
+    tank = np.sin(2 * math.pi * f_tank * time)
+    stages = [tank]
+    rising = np.arange(1, int(stop * f_tank)) / f_tank
+    for delay in delays:
+        toggles = rising + delay
+        toggles = toggles[toggles < stop - 50e-12]
+        wave = toggled(time, toggles)
+        stages.append(wave)
+        rising = toggles[0::2]
+    return time, stages
+
+
+def test_chain_delay_adds_every_stage():
+    delays = [30e-12, 60e-12, 70e-12, 80e-12, 90e-12]
+    time, stages = divide_chain(delays)
+    assert chain_delay(time, stages, 1e-9) == pytest.approx(sum(delays), abs=1e-12)
+
+
+def test_chain_delay_takes_the_rising_clock_edge_of_a_slow_stage():
+    # 300 ps is beyond half the 2 GHz clock period, so only the edge's direction tells which one caused it
+    delays = [30e-12, 300e-12, 70e-12, 80e-12, 90e-12]
+    time, stages = divide_chain(delays)
+    assert chain_delay(time, stages, 1e-9) == pytest.approx(sum(delays), abs=1e-12)
+
+
+def test_chain_delay_fails_without_a_tap32_edge():
+    time, stages = divide_chain([30e-12, 60e-12, 70e-12, 80e-12, 90e-12])
+    stages[-1] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        chain_delay(time, stages, 1e-9)
+
+
+# LOCK WINDOW
+
+def test_first_wide_cycle_is_the_cycle_holding_the_rise():
+    ref = 2e-9 + 8e-9 * np.arange(10)
+    assert first_wide_cycle(ref, np.array([ref[5] + 4.3e-9])) == 5
+    assert first_wide_cycle(ref, np.array([ref[3] + 4.3e-9])) == 3
+
+
+def test_first_wide_cycle_leaves_out_a_rise_at_the_start():
+    ref = 2e-9 + 8e-9 * np.arange(10)
+    assert first_wide_cycle(ref, np.array([ref[0] + 4.3e-9, ref[6] + 4.3e-9])) == 6
+
+
+@pytest.mark.parametrize("rises", [np.array([]), np.array([42e-9, 58e-9]), np.array([19e-9])])
+def test_first_wide_cycle_fails_without_one_rise_inside_the_ramp(rises):
+    ref = 2e-9 + 8e-9 * np.arange(10)
+    with pytest.raises(ValueError):
+        first_wide_cycle(ref, rises)
+
+
+# FILTER DEVICE LINES
+
+def test_filter_parts_found_by_kind_and_nodes():
+    parts = filter_parts(device_lines(CASES / "loop_filter_split.spice"))
+    assert len(parts["c2"]) == 2
+    assert parts["r1"] == ["xr1 aux vcm vss sky130_fd_pr__res_high_po w=1 l=64"]
+    assert parts["c1"][0].startswith("xc1 aux vss")
+    assert parts["r4"][0].startswith("xr4 out vctrl")
+    assert parts["c4"] == ["xc4 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21"]
+
+
+def test_filter_without_parts_keeps_the_wire_loads_and_renames_the_output():
+    kept = filter_without_parts(device_lines(CASES / "loop_filter_split.spice")).splitlines()
+    assert "xfamp aux main fout ib_opamp pd vdd 0 opamp" in kept
+    assert "cfwout vctrl 0 30f" in kept
+    assert not any("res_high_po" in line or "cap_mim" in line for line in kept)
+
+
+def test_filter_without_a_part_fails():
+    with pytest.raises(ValueError):
+        filter_parts(device_lines(CASES / "loop_filter_no_c1.spice"))
+
+
+# TUNING CURVES
+
+def lc_frequency(c_band, c_varactor, inductance=1.2e-9):
+    return 1 / (2 * math.pi * np.sqrt(inductance * (c_band + c_varactor)))
+
+
+def test_mapped_curve_is_exact_for_an_lc_tank():
+    vctrl = np.array([0.3, 0.6, 0.9, 1.2, 1.5])
+    varactor = 0.25e-12 - 0.1e-12 * np.tanh(3 * (vctrl - 0.9))
+    shape = lc_frequency(1.0e-12, varactor)
+    other = lc_frequency(0.7e-12, varactor)
+    assert mapped_curve(other[2], shape, shape[2]) == pytest.approx(other, rel=1e-12)
+
+
+def test_tuning_plan_and_build_from_an_lc_tank():
+    bands = list(range(16))
+    vctrl = [0.3, 0.6, 0.9, 1.2, 1.5]
+    varactor = 0.25e-12 - 0.1e-12 * np.tanh(3 * (np.array(vctrl) - 0.9))
+    shape, plan = tuning_plan(bands, 1.8)
+    assert shape == 8
+    assert len(plan) == 5 + 15 + 4
+    results = {(band, v): float(lc_frequency(1.2e-12 - 0.03e-12 * band, varactor[vctrl.index(v)]))
+               for band, v in plan}
+    tuning = build_tuning(results, bands, 1.8)
+    assert tuning["vctrl_v"] == vctrl
+    assert tuning["mapping_error_max_pct"] < 1e-9
+    assert tuning["bands"]["3"] == pytest.approx(lc_frequency(1.2e-12 - 0.09e-12, varactor), rel=1e-12)
+
+
+def test_tuning_fails_on_a_missing_point():
+    bands = [4, 8]
+    _, plan = tuning_plan(bands, 1.8)
+    results = {point: 4e9 + 1e8 * point[1] for point in plan[1:]}
+    with pytest.raises(ValueError):
+        build_tuning(results, bands, 1.8)
+
+
+def test_tuning_fails_on_a_falling_curve():
+    bands = [8]
+    _, plan = tuning_plan(bands, 1.8)
+    results = {point: 4e9 - 1e8 * point[1] for point in plan}
+    with pytest.raises(ValueError):
+        build_tuning(results, bands, 1.8)
+
+
+# PRINTED FIGURES
+
+def test_printed_takes_the_last_value():
+    report = "gain_db = 80.1\nother = 3\ngain_db             =  8.312e+01 at= 10\n"
+    assert printed(report, "gain_db") == pytest.approx(83.12)
+
+
+@pytest.mark.parametrize("report", ["other = 3\n", "gain_db = nan\n", "gain_db = high\n", "gain_db =\n"])
+def test_printed_fails_on_a_missing_or_garbled_value(report):
+    with pytest.raises(ValueError):
+        printed(report, "gain_db")
+
+
+# DETECTOR RAMPS
+
+def pulses(time, starts, stops, high=1.8, edge=20e-12):
+    level = np.zeros_like(time)
+    for start, stop in zip(starts, stops):
+        level += high * (np.clip((time - start) / edge + 0.5, 0, 1) - np.clip((time - stop) / edge + 0.5, 0, 1))
+    return level
+
+
+def detector_signals(reset=0.22e-9, ref_to_up=0.23e-9, buffer=0.2e-9, lag_threshold=412e-12, lead_threshold=388e-12):
+    time = np.arange(0.0, 145e-9, 1e-12)
+    cycles = np.arange(17)
+    source = 2e-9 + 8e-9 * cycles
+    pin = source + buffer
+    error = 250e-12 + 25e-12 * cycles
+    signals = {"buffer_in": pulses(time, source, source + 4e-9)}
+    for side, threshold in (("lag", lag_threshold), ("lead", lead_threshold)):
+        fb = pin + error if side == "lag" else pin - error
+        up_rise, dn_rise = pin + ref_to_up, fb + ref_to_up
+        end = np.maximum(up_rise, dn_rise) + reset
+        wide = int(np.argmax(error > threshold))
+        signals[f"{side}_ref"] = pulses(time, pin, pin + 4e-9)
+        signals[f"{side}_fb"] = pulses(time, fb, fb + 4e-9)
+        signals[f"{side}_up"] = pulses(time, up_rise, end)
+        signals[f"{side}_dn"] = pulses(time, dn_rise, end)
+        signals[f"{side}_lockwin"] = pulses(time, [pin[wide] + 4.3e-9], [time[-1] + 1e-9])
+    return time, signals
+
+
+def test_detector_timing_from_known_ramps():
+    time, signals = detector_signals()
+    pfd, buffer = detector_timing(time, signals, 1.8)
+    assert pfd["reset_delay_s"] == pytest.approx(0.22e-9, abs=1e-13)
+    assert pfd["ref_to_up_s"] == pytest.approx(0.23e-9, abs=1e-13)
+    assert buffer == pytest.approx(0.2e-9, abs=1e-13)
+    # 412 ps falls between the 400 ps and 425 ps cycles, 388 ps between 375 ps and 400 ps
+    assert pfd["lockwin_threshold_lag_s"] == pytest.approx(412.5e-12, abs=1e-13)
+    assert pfd["lockwin_threshold_lead_s"] == pytest.approx(387.5e-12, abs=1e-13)
+    assert pfd["lockwin_threshold_s"] == pytest.approx(400e-12, abs=1e-13)
+
+
+def test_detector_timing_keeps_the_sides_apart():
+    time, signals = detector_signals(lag_threshold=360e-12, lead_threshold=460e-12)
+    pfd, _ = detector_timing(time, signals, 1.8)
+    assert pfd["lockwin_threshold_lag_s"] == pytest.approx(362.5e-12, abs=1e-13)
+    assert pfd["lockwin_threshold_lead_s"] == pytest.approx(462.5e-12, abs=1e-13)
+
+
+def test_detector_timing_fails_when_the_ramp_never_turns_wide():
+    time, signals = detector_signals()
+    signals["lag_lockwin"] = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        detector_timing(time, signals, 1.8)
