@@ -1,28 +1,22 @@
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
+from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare, simulate  # noqa: E402
 from measure import edges, wave  # noqa: E402
 
-ROOT = os.getcwd()
-RUN_DIR = os.environ["SIGNOFF_DIR"]
-HEADER = os.environ["SIGNOFF_HEADER"]
-NETLIST = os.environ["SIGNOFF_NETLIST"]
-VDD = float(os.environ["SIGNOFF_VDD"])
-
-START_GHZ = 3.0
-STOP_GHZ = 6.0
-STEP_GHZ = 0.25
+# The sweep steps 0.25 GHz or less from 4.0 GHz, through the top bands of every corner
+# and the 4.8 and 5.0 GHz limits, and 0.5 GHz below, where the latches have most margin.
+SWEEP_GHZ = (3.0, 3.5, 4.0, 4.25, 4.5, 4.8, 5.0, 5.5, 6.0)
 CURRENT_GHZ = 4.0
 
 AMPLITUDE = 0.4  # each side, the smallest tank swing
 SOURCE_OHMS = 150
 RELEASE = 3e-9
-TAP64_PERIODS = 3
+TAP64_PERIODS = 2
 
 
 class BenchError(Exception):
@@ -90,28 +84,24 @@ wrdata {data_path} v(inp) v(inn) v(rst) v(tap32) v(tap64) i(vdiv)
 """
 
 
-def simulate(freq):
+def run_deck(freq):
     tag = f"div_{freq / 1e9:.2f}ghz"
-    deck_path = os.path.join(RUN_DIR, tag + ".sp")
     data_path = os.path.join(RUN_DIR, tag + ".txt")
     log_path = os.path.join(RUN_DIR, tag + ".log")
     step, stop = timing(freq)
-    with open(deck_path, "w") as handle:
-        handle.write(deck_text(freq, data_path))
     if os.path.exists(data_path):
         os.remove(data_path)
 
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=RUN_DIR, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path, errors="replace") as log:
-        text = log.read()
-
     # ngspice can end a complete run with a time step too small on the very last point. That
     # run is kept, and any other abort fails the bench.
-    abort = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
-    last_point_only = abort is not None and abs(float(abort.group(1)) - stop) < step
-    if "Fatal" in text or (abort and not last_point_only) or (result.returncode != 0 and not last_point_only):
-        raise BenchError(f"ngspice failed at {freq / 1e9:.2f} GHz, see {log_path}")
+    try:
+        simulate(tag, deck_text(freq, data_path))
+    except RuntimeError:
+        with open(log_path, errors="replace") as log:
+            text = log.read()
+        abort = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
+        if "Fatal" in text or abort is None or abs(float(abort.group(1)) - stop) >= step:
+            raise BenchError(f"ngspice failed at {freq / 1e9:.2f} GHz, see {log_path}") from None
     try:
         data = wave.read_wrdata(data_path)
     except ValueError as error:
@@ -157,7 +147,7 @@ def check(freq, data):
 
 
 def run(ghz, figures):
-    divides, cycles, supply, reason = check(ghz * 1e9, simulate(ghz * 1e9))
+    divides, cycles, supply, reason = check(ghz * 1e9, run_deck(ghz * 1e9))
     verdict = "divides" if divides else "fails, " + reason
     print(f"# {ghz:.2f} GHz: {verdict}, release after {cycles} cycles, {supply * 1e3:.3f} mA", flush=True)
     if abs(ghz - CURRENT_GHZ) < 1e-9:
@@ -166,20 +156,17 @@ def run(ghz, figures):
 
 
 def main():
-    with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\n")
+    prepare()
 
-    steps = int(round((STOP_GHZ - START_GHZ) / STEP_GHZ))
-    sweep = [START_GHZ + index * STEP_GHZ for index in range(steps + 1)]
     fmax = None
     figures = {}
-    for ghz in sweep:
+    for ghz in SWEEP_GHZ:
         divides, cycles, supply = run(ghz, figures)
         if not divides:
             break
         fmax = ghz
     if fmax is None:
-        print(f"the chain does not divide correctly at {START_GHZ:.2f} GHz", file=sys.stderr)
+        print(f"the chain does not divide correctly at {SWEEP_GHZ[0]:.2f} GHz", file=sys.stderr)
         return 1
 
     if CURRENT_GHZ not in figures:

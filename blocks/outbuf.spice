@@ -26,22 +26,24 @@ xr_loadn vdd cmln vss sky130_fd_pr__res_high_po w=1.4 l=2 $ about 740 ohm, 0.6 V
 * CML TO CMOS
 * Self-biased inverters behind MIM coupling caps. In pd the feedback is opened
 * and the inputs parked at opposite rails so that no crowbar current flows.
+* Every nfet on the 4 GHz path, from here to the driver, is low-Vt. With standard
+* nfets at ss and -40 C each stage stayed in its linear region at 4 GHz and out stuck high.
 xc_couplep cmln x1inp sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, loses 10% to the inverter gate
 xr_fbp x1p fbp vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 21 kohm, settles in 3 ns
 xmn_fbp fbp pdb x1inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, small beside the feedback resistor
 xmn_parkp x1inp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the input low in pd
 xmp_selfp x1p x1inp vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ fanout 2 into the 4 GHz gate
-xmn_selfp x1p x1inp vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 2 into the 4 GHz gate
+xmn_selfp x1p x1inp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 2 into the 4 GHz gate
 xc_couplen cmlp x1inn sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ about 130 fF, loses 10% to the inverter gate
 xr_fbn x1n fbn vss sky130_fd_pr__res_high_po w=0.35 l=20 $ about 21 kohm, settles in 3 ns
 xmn_fbn fbn pdb x1inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series switch, small beside the feedback resistor
 xmp_parkn x1inn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the input high in pd
 xmp_selfn x1n x1inn vdd vdd sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ fanout 2 into the 4 GHz gate
-xmn_selfn x1n x1inn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 2 into the 4 GHz gate
+xmn_selfn x1n x1inn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 2 into the 4 GHz gate
 xmp_crossp x1n x1p vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ weak cross-coupling, pulls the crossings together
-xmn_crossp x1n x1p vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak cross-coupling, pulls the crossings together
+xmn_crossp x1n x1p vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak cross-coupling, pulls the crossings together
 xmp_crossn x1p x1n vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 nf=1 ad=0.362 as=0.362 pd=3.08 ps=3.08 $ weak cross-coupling, pulls the crossings together
-xmn_crossn x1p x1n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak cross-coupling, pulls the crossings together
+xmn_crossn x1p x1n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak cross-coupling, pulls the crossings together
 
 * SELECT DECODE
 xmp_pdb pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum
@@ -84,13 +86,13 @@ xmn_s3_c s3 off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.
 * high is not synchronised to either tap and can cut a pulse short.
 xmp_g0_a g0 x1p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 2 into the merge gate
 xmp_g0_b g0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 2 into the merge gate
-xmn_g0_a g0 x1p g0_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 2 into the merge gate
-xmn_g0_b g0_stack s0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 2 into the merge gate
+xmn_g0_a g0 x1p g0_stack vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 2 into the merge gate
+xmn_g0_b g0_stack s0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 2 into the merge gate
 * Dummy gate on x1n keeps both sides equally loaded
 xmp_gdummy_a gdummy x1n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the 4 GHz gate
 xmp_gdummy_b gdummy vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the 4 GHz gate
-xmn_gdummy_a gdummy x1n gdummy_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the 4 GHz gate
-xmn_gdummy_b gdummy_stack vss vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the 4 GHz gate
+xmn_gdummy_a gdummy x1n gdummy_stack vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the 4 GHz gate
+xmn_gdummy_b gdummy_stack vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the 4 GHz gate
 xmp_g1_a g1 clk2g vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2 GHz gate
 xmp_g1_b g1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2 GHz gate
 xmn_g1_a g1 clk2g g1_stack vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 GHz gate
@@ -119,12 +121,12 @@ xmn_slowb_a slowb s0b slowb_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad
 xmn_slowb_b slowb_stack slowinv vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ high for the 4 GHz tap, low when disabled
 xmp_merge_a y g0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fanout 2 into the driver
 xmp_merge_b y slowb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fanout 2 into the driver
-xmn_merge_a y g0 merge_stack vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fanout 2 into the driver
-xmn_merge_b merge_stack slowb vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fanout 2 into the driver
+xmn_merge_a y g0 merge_stack vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fanout 2 into the driver
+xmn_merge_b merge_stack slowb vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ fanout 2 into the driver
 
 * DRIVER
-xmp_drv out y vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.438 pd=32.32 ps=40.4 $ 48 ps edges into 100 fF at ss_hot
-xmn_drv out y vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ 48 ps edges into 100 fF at ss_hot
+xmp_drv out y vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=8 ad=4.35 as=5.438 pd=32.32 ps=40.4 $ under 50 ps edges into 100 fF at ss_hot
+xmn_drv out y vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 $ under 50 ps edges into 100 fF at ss_hot
 
 * DC FEEDBACK
 * At ss_hot each stage has far more gain at DC than at 4 GHz, so a small trip point

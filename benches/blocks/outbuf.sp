@@ -1,8 +1,11 @@
 outbuf block bench
 * Schematic outbuf driving 100 fF. The tank is a 4.1 GHz sine of 0.8 V peak
 * differential through 150 ohm each side, and the taps and the reference are
-* full-swing pulses through 100 ohm. Each tap gets its own transient.
+* full-swing pulses through 100 ohm. Each tap gets its own transient, and the
+* 4 GHz tap runs again at the top band with the largest tank swing.
 
+.param tank_freq=4.1e9
+.param tank_amplitude=0.4
 .param select1=0
 .param select0=0
 .param enable=1
@@ -18,8 +21,8 @@ vsel0 sel0 0 {select0*vdd}
 ibias 0 ibias 20u
 
 * TANK
-vtankp tank_p 0 dc {vdd/2} ac 1 sin({vdd/2} 0.4 4.1e9)
-vtankn tank_n 0 dc {vdd/2} ac 1 180 sin({vdd/2} -0.4 4.1e9)
+vtankp tank_p 0 dc {vdd/2} ac 1 sin({vdd/2} {tank_amplitude} {tank_freq})
+vtankn tank_n 0 dc {vdd/2} ac 1 180 sin({vdd/2} {-tank_amplitude} {tank_freq})
 rtankp tank_p vcop_source 150
 rtankn tank_n vcon 150
 vprobe vcop_source vcop 0
@@ -43,18 +46,20 @@ let tstart = 12n
 let tstep = 2p
 
 * ONE TRANSIENT PER TAP
-let rates = vector(4)
+let rates = vector(5)
 let rates[0] = 4.1e9
 let rates[1] = 2.05e9
 let rates[2] = 1.025e9
 let rates[3] = 125e6
-let spans = vector(4)
+let rates[4] = 4.5e9
+let spans = vector(5)
 let spans[0] = 20n
 let spans[1] = 20n
 let spans[2] = 20n
 let spans[3] = 40n
+let spans[4] = 20n
 let code = 0
-while code < 4
+while code < 5
   if code = 0
     alterparam select1=0
     alterparam select0=0
@@ -70,6 +75,13 @@ while code < 4
   if code = 3
     alterparam select1=1
     alterparam select0=1
+  end
+  * Top band, 4.5 GHz with 1.5 V peak differential
+  if code = 4
+    alterparam select1=0
+    alterparam select0=0
+    alterparam tank_freq=4.5e9
+    alterparam tank_amplitude=0.75
   end
   reset
   let rate = rates[code]
@@ -107,16 +119,19 @@ while code < 4
   if code = 0
     let power = 0 - i(vsupply) * supply
     meas tran supply_power avg power from=$&tstart to=$&tstop
-    meas tran rise_start when v(out)=$&low rise=1 td=$&tstart
-    meas tran rise_end when v(out)=$&high rise=1 td=$&rise_start
-    meas tran fall_start when v(out)=$&high fall=1 td=$&tstart
-    meas tran fall_end when v(out)=$&low fall=1 td=$&fall_start
-    let edge_ps = 1e12 * max(rise_end - rise_start, fall_end - fall_start)
     let power_mw = 1e3 * supply_power
     echo "missed_4g = $&missed"
     echo "duty_4g_pct = $&duty"
     echo "power_mw = $&power_mw"
-    echo "edge_ps = $&edge_ps"
+    * Edges are timed only on a switching output, because a failed measure voids the whole run.
+    if missed = 0
+      meas tran rise_start when v(out)=$&low rise=1 td=$&tstart
+      meas tran rise_end when v(out)=$&high rise=1 td=$&rise_start
+      meas tran fall_start when v(out)=$&high fall=1 td=$&tstart
+      meas tran fall_end when v(out)=$&low fall=1 td=$&fall_start
+      let edge_ps = 1e12 * max(rise_end - rise_start, fall_end - fall_start)
+      echo "edge_ps = $&edge_ps"
+    end
   end
   if code = 1
     echo "missed_2g = $&missed"
@@ -130,11 +145,17 @@ while code < 4
     echo "missed_ref = $&missed"
     echo "duty_ref_pct = $&duty"
   end
+  if code = 4
+    echo "missed_top = $&missed"
+    echo "duty_top_pct = $&duty"
+  end
   setplot const
   let code = code + 1
 end
 
 * DISABLED AND POWERED DOWN
+alterparam tank_freq=4.1e9
+alterparam tank_amplitude=0.4
 alterparam select1=0
 alterparam select0=0
 alterparam enable=0

@@ -1,0 +1,185 @@
+import os
+import subprocess
+import sys
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+from measure import frequency, wave  # noqa: E402
+PARENTS = ("oscillator", "divider")
+
+TANK_CM = 0.65
+STEP = 5e-12
+STOP = 9e-9
+MEASURE_FROM = 5e-9
+MIN_SWING = 0.15
+
+Tuning = namedtuple("Tuning", "band vctrl f_hz swing_v common_mode_v current_a")
+
+DECK = """{title}
+.include {header}
+.include {netlist}
+{parents}
+
+.param vc={vctrl:.4f} bit3=0 bit2=0 bit1=0 bit0=0
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vddosc vddosc 0 {vdd}
+vpd pd 0 0
+xbias ib_cp ib_opamp ib_vco ib_div ib_out vcm pd vdd 0 bias
+xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump bias diode
+xmop ib_opamp ib_opamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ op-amp bias diode
+
+* CONTROL VOLTAGE THROUGH R4 AND C4
+vset vset 0 {{vc}}
+xr4 vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=14.3
+xc4 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+cwvctrl vctrl 0 30f $ wire load estimate, run to the varactor
+
+* BAND CODE
+vband3 band3 0 {{bit3*{vdd}}}
+vband2 band2 0 {{bit2*{vdd}}}
+vband1 band1 0 {{bit1*{vdd}}}
+vband0 band0 0 {{bit0*{vdd}}}
+
+xosc tankp tankn vctrl band3 band2 band1 band0 ib_vco pd vddosc 0 oscillator
+
+* TANK LOADS
+* The divide chain is held in reset, so only the prescaler runs, as it does during the search.
+xdiv tankp tankn vdd clk2g clk1g tap32 tap64 ib_div pd vdd 0 divider
+xout tankp tankn clk2g clk1g 0 0 0 vdd clk_out ib_out pd vdd 0 outbuf
+cload clk_out 0 100f
+
+* START-UP KICK
+* The tank starts at its running common mode, because the coupling capacitors of the
+* varactor, the bank and the loads discharge through their bias resistors in about 30 ns.
+ikick tankp tankn pulse(0 1m 10p 10p 10p 100p 1)
+.ic v(tankp)={tank_cm:.4f} v(tankn)={tank_cm:.4f}
+* The prescaler latches are symmetric and can sit at their metastable point.
+.ic v(xdiv.xscl.mp)={vdd} v(xdiv.xscl.mn)={vdd_low:.3f} v(xdiv.xscl.sp)={vdd_low:.3f} v(xdiv.xscl.sn)={vdd}
+
+.options method=trap
+.control
+set wr_singlescale
+{runs}
+rusage
+.endc
+.end
+"""
+
+RUN = """alterparam vc={vctrl:.4f}
+alterparam bit3={bits[3]}
+alterparam bit2={bits[2]}
+alterparam bit1={bits[1]}
+alterparam bit0={bits[0]}
+reset
+tran {step:.4e} {stop:.4e} {save_from:.4e} {step:.4e}
+wrdata {data} v(tankp) v(tankn) i(vddosc)
+destroy all"""
+
+
+def data_name(name, index):
+    return f"{name}_{index}.txt"
+
+
+def oscillator_deck(points, name, header, netlist, vdd, title=None, tank_cm=TANK_CM, step=STEP, stop=STOP,
+                    save_from=MEASURE_FROM - 1e-9):
+    """Deck text that runs the oscillator with its real loads at each (band, vctrl) of points.
+
+    The oscillator is loaded by the divider (held in reset) and the output buffer (tap 0, enabled,
+    100 fF on clk_out), every bias current comes from the bias block, and vctrl is driven through
+    R4 and C4 of the loop filter. Each point is a transient of stop seconds at a step of step,
+    started from a tank common mode of tank_cm with a 100 ps kick, with the prescaler latches set.
+    Point k writes v(tankp), v(tankn) and i(vddosc) from save_from on to NAME_k.txt. header and
+    netlist are $SIGNOFF_HEADER and $SIGNOFF_NETLIST, whose cells must include the oscillator's
+    leaves, scl_div2, tspc_div2, outbuf and bias.
+    """
+    runs = []
+    for index, (band, vctrl) in enumerate(points):
+        bits = [(band >> k) & 1 for k in range(4)]
+        runs.append(RUN.format(vctrl=vctrl, bits=bits, step=step, stop=stop, save_from=save_from,
+                               data=data_name(name, index)))
+    parents = "\n".join(f".include {ROOT}/blocks/{parent}.spice" for parent in PARENTS)
+    return DECK.format(title=title or f"oscillator with its loads, {name}", header=header, netlist=netlist,
+                       parents=parents, vctrl=points[0][1], vdd=vdd, tank_cm=tank_cm, vdd_low=vdd - 0.5,
+                       runs="\n".join(runs))
+
+
+def _simulate(run_dir, name, text):
+    path = os.path.join(run_dir, name + ".sp")
+    log = os.path.join(run_dir, name + ".log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
+    with open(log, errors="replace") as handle:
+        report = handle.read()
+    if result.returncode != 0 or "Error" in report or "aborted" in report:
+        raise RuntimeError(f"ngspice failed on {path}, see {log}")
+
+
+def read_point(path, band, vctrl, measure_from=MEASURE_FROM):
+    """Tuning of one point from its wrdata file; a tank that does not swing raises ValueError."""
+    time, positive, negative, current = wave.read_wrdata(path)
+    tank = positive - negative
+    window = time >= measure_from
+    swing = 0.5 * float(tank[window].max() - tank[window].min())
+    if swing < MIN_SWING:
+        raise ValueError(f"band {band} at {vctrl:.3f} V does not oscillate ({swing:.3f} V peak)")
+    f_hz = frequency.mean_frequency(time, tank, 0.0, t_start=measure_from)
+    common_mode = float(np.mean(0.5 * (positive + negative)[window]))
+    return Tuning(band, vctrl, f_hz, swing, common_mode, -float(np.mean(current[window])))
+
+
+def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None, workers=1,
+         measure_from=MEASURE_FROM, **deck_options):
+    """Run the oscillator deck at each (band, vctrl) of points and return a Tuning for each, in order.
+
+    Tuning fields: band, vctrl (V), f_hz (tank frequency from the zero crossings of
+    v(tankp) - v(tankn) after measure_from), swing_v (peak differential), common_mode_v and
+    current_a (oscillator supply). run_dir, header, netlist and vdd default to $SIGNOFF_DIR,
+    $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD. The points are split over workers decks
+    that run side by side, each one ngspice thread. deck_options go to oscillator_deck
+    (title, tank_cm, step, stop, save_from). Raises RuntimeError if ngspice fails and ValueError
+    if a point does not oscillate.
+    """
+    run_dir = run_dir or os.environ["SIGNOFF_DIR"]
+    header = header or os.environ["SIGNOFF_HEADER"]
+    netlist = netlist or os.environ["SIGNOFF_NETLIST"]
+    vdd = float(vdd if vdd is not None else os.environ["SIGNOFF_VDD"])
+    points = [(int(band), float(vctrl)) for band, vctrl in points]
+    if not points:
+        raise ValueError("no tuning points given")
+    os.makedirs(run_dir, exist_ok=True)
+    init = os.path.join(run_dir, ".spiceinit")
+    if not os.path.exists(init):
+        with open(init, "w") as handle:
+            handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
+
+    workers = max(1, min(workers, len(points)))
+    parts = [list(range(len(points)))[part::workers] for part in range(workers)]
+    decks = []
+    for part, indices in enumerate(parts):
+        deck_name = name if workers == 1 else f"{name}_part{part}"
+        decks.append((deck_name, indices))
+
+    def run(deck):
+        deck_name, indices = deck
+        text = oscillator_deck([points[i] for i in indices], deck_name, header, netlist, vdd, **deck_options)
+        _simulate(run_dir, deck_name, text)
+
+    with ThreadPoolExecutor(workers) as pool:
+        list(pool.map(run, decks))
+
+    results = [None] * len(points)
+    for deck_name, indices in decks:
+        for position, index in enumerate(indices):
+            band, vctrl = points[index]
+            path = os.path.join(run_dir, data_name(deck_name, position))
+            results[index] = read_point(path, band, vctrl, measure_from)
+    return results

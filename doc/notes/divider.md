@@ -19,7 +19,7 @@ The two latches are conventional: 1 kΩ res_high_po loads, 8 µm clock, track an
 
 The inputs are AC coupled through 200 fF MIM capacitors with 10 kΩ to a bias node. The tank common mode depends on the oscillator tail, the corner and the band, and with the clock pairs on a fixed bias the tails keep their headroom at 1.71 V. The bias is an nfet Vgs plus 20 µA in 20 kΩ, so it tracks the clock pair threshold and leaves about 0.3 V on the tails at every corner. The coupling network adds about 7.8 kΩ differential in parallel with the tank, a few percent of its loss.
 
-Each latch output drives a self-biased inverter (40 kΩ feedback) through a 100 fF MIM capacitor, followed by two inverters. The output stage has its own trip point as its bias, so the duty cycle does not depend on the latch common mode. pd pulls the mirror gate to vss, opens the inverter headers and parks the inverters low, so outp and outn go low and the block draws under 25 nA at the three corners.
+Each latch output drives a self-biased inverter (40 kΩ feedback) through a 100 fF MIM capacitor, followed by two inverters. The output stage has its own trip point as its bias, so the duty cycle does not depend on the latch common mode. The nfets of these three inverters are low-Vt (nfet_01v8_lvt), because standard nfets could not follow 2.25 GHz at ss and −40 °C. pd pulls the mirror gate to vss, opens the inverter headers and parks the inverters low, so outp and outn go low. Each header is 12 µm, four times the inverter pfet, so that it barely moves the trip point.
 
 The latches are symmetric, so the operating point is their metastable state and a simulation that starts there can sit in it. Every bench sets both latches with `.ic` at time zero. Any deck that contains the SCL (the loop bench too) needs the same, because otherwise the start depends on numerical noise.
 
@@ -31,23 +31,32 @@ Chained this way, tap32 first rises on the 16th rising clk2g edge after release.
 
 ## Results
 
-All figures are from the schematic. The div bench drives the chain with 0.4 V peak on each side through 150 Ω, the smallest tank swing, with the bias block supplying ibias. Each output is loaded with a kit inverter of the next block's input size and 10 fF of route. A frequency passes when every tap32 period spans 32 input periods and every tap64 period 64, within half an input period, over six tap32 and three tap64 periods after release.
+All figures are from the schematic. The div bench drives the chain with 0.4 V peak on each side through 150 Ω, the smallest tank swing, with the bias block supplying ibias. Each output is loaded with a kit inverter of the next block's input size and 10 fF of route. A frequency passes when every tap32 period spans 32 input periods and every tap64 period 64, within half an input period, over at least three tap32 periods and one tap64 period after release. The sweep runs 3.0, 3.5, 4.0, 4.25, 4.5, 4.8, 5.0, 5.5 and 6.0 GHz and stops at the first failure, so fmax_ghz is the last frequency before it. The steps are 0.25 GHz or less from 4.0 to 5.0 GHz, where the oscillator runs at the extreme corners and where the 4.8 and 5.0 GHz limits lie.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| div.fmax_ghz (swept 3.0 to 6.0 GHz) | 6.00 | 6.00 | 6.00 |
-| div.release_cycles at 4 GHz | 34 | 35 | 33 |
-| div.divider_ma at 4 GHz | 1.480 | 1.243 | 1.782 |
-| scl_div2_bench period at 4 GHz (ps) | 500.1 | 500.1 | 500.0 |
-| scl_div2_bench period at 5 GHz (ps) | 400.1 | 400.1 | 400.0 |
-| scl_div2_bench output swing (V) | 1.89 | 1.78 | 1.98 |
-| scl_div2_bench latch swing (mV peak differential) | 512 | 450 | 549 |
-| scl_div2_bench current (mA) | 1.357 | 1.123 | 1.655 |
-| tspc_div2_bench period at 2.5 GHz (ps) | 800 | 800 | 800 |
-| tspc_div2_bench out during reset (V) | 1.799 | 1.709 | 1.890 |
-| tspc_div2_bench first edge after release (ps) | 101 | 136 | 81 |
+The runs were made with `signoff sim signoff/swavelo.toml div --corner CORNER`, adding `--at temp=-40` or `--at temp=125` for the other temperatures. The CPU times were taken on a shared machine with about twice as many ngspice runs as cores. The old sweep (13 points, three tap64 periods) simulated about twice as many input cycles.
 
-The divider current follows the bias block's current, which is VCM over a res_high_po resistor, so it is lowest at ss_hot.
+| div bench | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, 125 °C | ss_hot, −40 °C | ff_cold, −40 °C | ff_cold, 125 °C |
+|---|---|---|---|---|---|---|---|
+| fmax_ghz | 6.0 | 6.0 | 6.0 | 6.0 | 6.0 | 6.0 | 6.0 |
+| release_cycles at 4 GHz | 34 | 34 | 34 | 35 | 35 | 33 | 33 |
+| divider_ma at 4 GHz | 1.500 | 1.520 | 1.476 | 1.261 | 1.324 | 1.823 | 1.795 |
+| CPU time (min) | 5.1 | 4.2 | 4.2 | 4.8 | 5.2 | 5.1 | 3.9 |
+
+The leaf benches were run the same way. tspc_div2 is unchanged, so its figures are from the runs before the change.
+
+| Leaf bench | tt | ss_hot | ff_cold | ss, −40 °C |
+|---|---|---|---|---|
+| scl_div2_bench period at 4 GHz (ps) | 500.1 | 500.3 | 500.0 | 500.1 |
+| scl_div2_bench period at 5 GHz (ps) | 400.2 | 400.3 | 400.0 | 400.0 |
+| scl_div2_bench output swing (V) | 1.89 | 1.79 | 1.97 | 1.81 |
+| scl_div2_bench latch swing (mV peak differential) | 496 | 439 | 534 | 506 |
+| scl_div2_bench current (mA) | 1.377 | 1.141 | 1.695 | 1.211 |
+| scl_div2_bench power-down current (nA) | 1.8 | 24.2 | 0.8 | 0.05 |
+| tspc_div2_bench period at 2.5 GHz (ps) | 800 | 800 | 800 | |
+| tspc_div2_bench out during reset (V) | 1.799 | 1.709 | 1.890 | |
+| tspc_div2_bench first edge after release (ps) | 101 | 136 | 81 | |
+
+The divider current follows the bias block's current, which is VCM over a res_high_po resistor, so it is lowest at ss_hot. The low-Vt converters added about 0.02 mA at tt.
 
 ## Design failures
 
@@ -56,17 +65,25 @@ The divider current follows the bias block's current, which is VCM over a res_hi
 - At ff_cold the kit's nfet model stops with "u0 at current temperature is not positive" for w=6 and w=7 with nf=2 at l=0.15, and for w=6 with nf=3 at l=0.5. The latch pairs use w=8 with nf=2.
 - At ss_hot the latches stayed at their metastable point with a 5 µm hold pair. We widened the hold pair to 8 µm and set both latches at time zero in every bench. With only the master set, the AC-coupled output stage needed up to 4 ns to settle after the kick.
 - At ss_hot and 6 GHz the first TSPC stage stopped because clk2g reached only 1.17 V. Doubling the self-biased inverter (3 µm pfet, 1.5 µm nfet) and the coupling capacitor (100 fF) moved the ss_hot limit from 5.75 GHz to beyond 6.0 GHz for 0.03 mA.
+- At ss, −40 °C and 1.71 V the chain divided up to 4.25 GHz and failed at 4.5 GHz, below the 4.39 GHz that band 15 reaches there and the 4.8 GHz oscillator top. clk2g was high for only 35% of the period and peaked at 1.44 V, while the latches still swung 0.58 V, so the CML-to-CMOS inverters were too slow at the cold, slow corner. Removing the header and adding a cross-coupled pair between the two inverter chains (scratch deck) brought the SCL alone to 5.5 GHz but the chain failed at 4.75 GHz. We changed the six nfets of the two converters to nfet_01v8_lvt at the same sizes and widened each header from 3 to 12 µm. The chain then divides up to 6.0 GHz at ss, −40 °C, and the row divider_fmax_temps holds the div bench to at least 4.8 GHz at −40 and 125 °C at every corner.
 - In the div bench, counting input edges between tap32 edges failed at tt and 3.5 GHz because the tap32 edges fell within 1 ps of input edges. Each tap period is now timed against the ideal input period.
 - ngspice can end a complete run with "timestep too small" at the stop time. The div bench accepts that case only when the abort is on the last point and the waveform reaches the stop time.
 
 ## Crossings
 
-We ran the two leaf benches once outside CI at four crossings of the corners, all at 1.71 V except the last: ss at −40 °C with res and cap high, ff at 125 °C with res and cap low, ss at 125 °C with res and cap low, and ff at −40 °C and 1.89 V with res and cap high. Both leaves pass everywhere except scl_div2 at 5 GHz in the ss, −40 °C case. Running the div bench's decks there, the chain divides correctly from 3.0 to 4.25 GHz and fails at 4.5 GHz. clk2g is then high for only 35% of the period and peaks at 1.44 V, and the first TSPC stage misses edges. The latches still swing 0.58 V, so the limit is duty-cycle distortion in the CML-to-CMOS inverters. Removing the header from the self-biased inverter (power-down by a feedback switch instead) and adding a weak cross-coupled pair between the two inverter chains restored full swing at 5.5 GHz in a scratch deck of the SCL alone, but the chain then failed at 4.75 GHz. Neither change is in the block. This case is listed below and is not yet a row.
+We ran the two leaf benches once outside CI at four crossings of the corners, all at 1.71 V except the last: ss at −40 °C with res and cap high, ff at 125 °C with res and cap low, ss at 125 °C with res and cap low, and ff at −40 °C and 1.89 V with res and cap high. Both leaves passed everywhere except scl_div2 at 5 GHz in the ss, −40 °C case, where the chain then stopped above 4.25 GHz (see the design failures). With the low-Vt converters the div bench divides up to 6.0 GHz at ss, −40 °C, and at −40 and 125 °C at every corner (table above). The other crossings of benches/crossings.toml were run once with the changed block, with `signoff sim benches/crossings.toml div --corner CORNER`.
 
-The large tank swing (0.75 V peak each side) divides correctly at 3.0, 4.5 and 6.0 GHz at ss_hot and ff_cold, from the div bench's decks with the amplitude changed.
+| div bench | ff_hot_low (ff, 125 °C, 1.71 V) | ss_passives_low (ss, 125 °C, res and cap low) | ff_passives_high (ff, −40 °C, 1.89 V, res and cap high) |
+|---|---|---|---|
+| fmax_ghz | 6.0 | 6.0 | 6.0 |
+| release_cycles at 4 GHz | 34 | 35 | 33 |
+| divider_ma at 4 GHz | 1.558 | 1.515 | 1.493 |
+| CPU time (min) | 4.6 | 4.3 | 4.0 |
+
+The large tank swing (0.75 V peak each side) divided correctly at 3.0, 4.5 and 6.0 GHz at ss_hot and ff_cold, from the div bench's decks with the amplitude changed, before the change to low-Vt converters. It has not been rerun.
 
 ## Open items
 
-- The chain stops above 4.25 GHz at ss, −40 °C and 1.71 V, below the 4.8 GHz oscillator top.
+- The SCL has no layout yet. Its six low-Vt nfets need the LVTN implant, and the drawn loads may move the limit at ss, −40 °C.
 - The loads are kit inverters of the PFD and mux input size. The real pfd and outbuf can replace them once they are added to the div bench's cell list.
 - The first tap32 rise comes 33 to 38 oscillator cycles after release, against the 32 assumed for a phase-aligned release.

@@ -65,7 +65,21 @@ The switch Q of a bit is the voltage across its two units over the voltage acros
 
 ## Tuning bench
 
-benches/vco.py runs all 16 bands at vctrl = 0.3 V, VCM and 1.5 V, and band 8 at VCM ± 0.1 V for Kvco. The oscillator is loaded by the real scl_div2 and outbuf inputs (outbuf on tap 0 and enabled, driving 100 fF of MIM), with every bias current from the bias block. vctrl is driven through 5.5 kohm of res_high_po and 1 pF of MIM. The 50 points are split over two decks that run side by side, each looping with alterparam and reset. Each point is a 9 ns transient, and the frequency is taken from the zero crossings of v(a) − v(b) from 5 to 9 ns.
+benches/vco.py runs all 16 bands at vctrl = 0.3 V, VCM and 1.5 V, and band 8 at VCM ± 0.1 V for Kvco. Its deck comes from benches/oscillator_deck.py, which the spur bench also uses for its Kvco and which any command bench can run from its own run folder. The oscillator is loaded as in the top. The whole divider is connected and held in reset, so only the prescaler runs, as during the band search. The outbuf is on tap 0 and enabled, driving 100 fF. Every bias current comes from the bias block, and vctrl is driven through R4 and C4 as drawn in the loop filter (5 kohm of res_high_po and 1 pF of MIM) with its 30 fF route.
+
+Each point is a 9 ns transient at a 5 ps step. The tank starts at 0.65 V on both nodes with a 100 ps current kick, and both prescaler latches are set at time zero. The frequency is taken from the zero crossings of v(tankp) − v(tankn) from 5 to 9 ns. The vco bench splits its 50 points over two decks that run side by side, each looping with alterparam and reset.
+
+| oscillator_deck.py | Use |
+|---|---|
+| `oscillator_deck(points, name, header, netlist, vdd, title, tank_cm, step, stop, save_from)` | deck text for a list of (band, vctrl) points, point k writing NAME_k.txt |
+| `tune(points, name, run_dir, header, netlist, vdd, workers, measure_from, ...)` | runs the deck and returns, for each point, band, vctrl, f_hz, swing_v (peak differential), common_mode_v and current_a |
+| `read_point(path, band, vctrl, measure_from)` | the same figures from one data file; a tank under 0.15 V peak fails |
+
+The run folder, header, netlist and supply default to the SIGNOFF_ variables of the calling bench. The bench's cell list must hold the oscillator's leaves, scl_div2, tspc_div2, outbuf and bias.
+
+Before the shared deck, the vco bench loaded the tank with the prescaler and a stand-in gate for the first TSPC stage, and drove vctrl through 5.5 kohm. At tt the shared deck gives the same f_low_ghz, f_high_ghz, overlap, range and band step to the printed digit, half_span_min_steps 1.392 instead of 1.399, kvco_mhz_per_v 154.9 instead of 155.1 and lock_vctrl_v 0.727 instead of 0.724 V. One point costs about 6% more CPU time than before, for the held TSPC chain. The spur bench used to load its oscillator with MIM and gate stand-ins for the divider and the buffer inputs, and its Kvco at tt moves from 148.1 to 154.9 MHz/V with the real loads (ref_spur_dbc from −77.45 to −77.07 dBc, same pump figures).
+
+We first added the 15 fF tank wire loads that the analog top places on tankp and tankn. They lowered every frequency by about 0.3% (f_high_ghz 4.395 at tt) and moved lock_vctrl_v by 0.1 V. The deck leaves them out, as the loop bench's tuning runs did, so the bench matches the earlier figures. Its frequencies are therefore about 0.3% above those of the analog top.
 
 We define the figures as follows:
 
@@ -81,19 +95,22 @@ Every measured frequency is written to tuning.csv in the run folder.
 | vco bench, schematic | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | f_low_ghz | 3.610 | 3.429 | 3.768 | at most 3.90 |
-| f_high_ghz | 4.409 | 4.271 | 4.503 | 4.10 to 4.8 |
+| f_high_ghz | 4.409 | 4.271 | 4.502 | 4.10 to 4.8 |
 | overlap_min_steps | 1.83 | 1.42 | 2.14 | at least 0.25 |
 | range_pct | 19.9 | 21.9 | 17.8 | at least 15 |
 | varactor_span_min_steps | 2.90 | 2.51 | 3.15 | at least 1.25 |
-| half_span_min_steps | 1.40 | 1.21 | 1.48 | at least 1.1 |
+| half_span_min_steps | 1.39 | 1.21 | 1.47 | at least 1.1 |
 | kvco_mhz_per_v | 155 | 157 | 145 | |
-| f_centre_ghz | 4.010 | 3.850 | 4.136 | |
+| f_centre_ghz | 4.010 | 3.850 | 4.135 | |
 | band_step_pct | 1.10 | 1.23 | 0.97 | |
-| lock_band, lock_vctrl_v | 9, 0.72 V | 12, 0.75 V | 5, 1.03 V | |
+| lock_band, lock_vctrl_v | 9, 0.73 V | 12, 0.75 V | 5, 1.04 V | |
 | swing_min_v | 1.29 | 1.07 | 1.47 | |
 | current_ma | 4.11 | 3.46 | 4.92 | |
+| CPU time (min) | 9.8 | 6.9 | 8.8 | |
 
-The tightest rows are the half span at ss_hot, where the MIM units grow and the step grows with them, and f_low at ff_cold (3.5% inside its limit). A 10 ns transient takes about 1.2 s of ngspice CPU time for the oscillator alone and 4.0 s with its loads and the bias block, parsing excluded. A corner of the bench takes 3 to 5 minutes of CPU time.
+The figures come from `signoff sim signoff/swavelo.toml vco --corner CORNER` with the shared deck. The CPU times were taken on a shared machine with about twice as many ngspice runs as cores. The unchanged bench took 5.0 minutes at tt on the same machine earlier, when it was less loaded, and a single point of both decks run side by side took 15.1 s (before) and 16.0 s (shared deck) of analysis time.
+
+The tightest rows are the half span at ss_hot, where the MIM units grow and the step grows with them, and f_low at ff_cold (3.5% inside its limit).
 
 ## Design failures
 

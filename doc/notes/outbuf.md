@@ -7,6 +7,7 @@ The buffer takes the tank at vcop/vcon, squares it, selects one of four clocks a
 - Input coupling. The tank common mode sits near vdd/2, which left the CML tail in triode at ss_hot. The pair is therefore AC coupled through 72 fF MIM caps and biased at 0.75 vdd from a switched res_high_po divider (about 120 kohm, 14 uA).
 - CML buffer. An nfet pair (6 um) with a 0.8 mA tail mirrored 40:1 from the 20 uA at ibias, and 740 ohm res_high_po loads for about 0.6 V of swing.
 - CML to CMOS. Each CML output is AC coupled (130 fF) into an inverter self-biased at its trip point by a 21 kohm feedback resistor. A weak cross-coupled pair ties the two sides together so that their crossings line up. Only the x1p side drives the mux, and x1n carries an equal dummy load.
+- Low-Vt nfets. Every nfet on the 4 GHz path, from the self-biased inverters to the driver, is nfet_01v8_lvt at the same size. At ss and −40 °C the standard nfet is too slow for this path (see the design failures).
 - Mux. Static decode gates turn sel1, sel0, en and pd into four select lines (s0 to s3). The 4 GHz signal passes a NAND with s0 and then the merge NAND. The divided taps and the reference pass their own NANDs and a NAND3, and a branch that forces the merge gate high when nothing is selected.
 - Driver. One inverter (14 um nfet, 30 um pfet) into out.
 - DC feedback. An 11 kohm resistor is placed across each of the last three stages (4 GHz NAND, merge NAND, driver). At ss_hot these stages have much more gain at DC than at 4.4 GHz, so without the resistors a trip point offset of a few tens of mV drove y to a rail. The driver resistor goes through a transmission gate that opens in pd.
@@ -23,7 +24,7 @@ We estimated 2 to 4 fF of wire load on each fast internal node. The route from t
 | ibias | 20 uA in, nfet diode to vss |
 | pd | 1 turns every current off and holds out low |
 
-The block contains 94 transistors, 11 res_high_po resistors and 5 MIM capacitors.
+The block contains 94 transistors (11 of them low-Vt nfets), 11 res_high_po resistors and 5 MIM capacitors.
 
 ## Select and enable
 
@@ -33,36 +34,58 @@ The CML buffer and both self-biased inverters keep running at the divided taps, 
 
 ## Results
 
-Bench outbuf_bench on the schematic, run with `signoff sim` at each corner. The tank is a 4.1 GHz sine of 0.8 V peak differential through 150 ohm each side. The taps are 2.05 GHz, 1.025 GHz and 125 MHz pulses with 30 ps edges through 100 ohm. Cycles and duty are counted from 12 ns over 20 ns (40 ns for the reference).
+Bench outbuf_bench on the schematic, run with `signoff sim signoff/swavelo.toml outbuf_bench --corner CORNER` and, for the other temperatures, `--at temp=-40` or `--at temp=125`. The tank is a 4.1 GHz sine of 0.8 V peak differential through 150 ohm each side. The taps are 2.05 GHz, 1.025 GHz and 125 MHz pulses with 30 ps edges through 100 ohm. A last run repeats the 4 GHz tap at 4.5 GHz with the tank at 1.5 V peak differential (missed_top). This is about the top of band 15 at ff_cold (4.50 GHz) with the largest swing the tank gives (1.47 V at ff_cold). Cycles and duty are counted from 12 ns over 20 ns (40 ns for the reference). edge_ps is printed only when no cycle is missed, because a failed measure would void the whole run.
 
-| Figure | tt | ss_hot | ff_cold |
+| Figure | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, 125 °C | ss_hot, −40 °C | ff_cold, −40 °C | ff_cold, 125 °C |
+|---|---|---|---|---|---|---|---|
+| missed_4g | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| duty_4g_pct | 49.9 | 50.8 | 49.9 | 48.9 | 50.8 | 50.8 | 50.2 |
+| missed_top | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| duty_top_pct | 49.6 | 49.2 | 49.9 | 51.6 | 51.9 | 50.3 | 49.7 |
+| missed_2g | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| duty_2g_pct | 49.2 | 49.1 | 48.5 | 48.0 | 49.5 | 47.1 | 50.2 |
+| missed_1g | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| duty_1g_pct | 48.2 | 47.8 | 47.8 | 47.3 | 47.5 | 47.2 | 49.0 |
+| missed_ref | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| duty_ref_pct | 49.6 | 49.5 | 49.6 | 49.5 | 49.4 | 49.5 | 49.7 |
+| power_mw (4.1 GHz into 100 fF) | 5.91 | 5.80 | 6.11 | 4.98 | 4.71 | 6.91 | 7.49 |
+| edge_ps (slower of rise and fall, 20 to 80%) | 36.8 | 36.4 | 38.5 | 45.2 | 46.0 | 30.3 | 33.6 |
+| input_ff (at vcop, 4.1 GHz) | 5.67 | 5.70 | 5.68 | 5.82 | 5.87 | 5.54 | 5.53 |
+| disabled_out_mv (en low) | 7.2 | 5.9 | 9.1 | 9.0 | 5.6 | 6.3 | 9.6 |
+| powerdown_ua | 1.45 | 1.44 | 0.01 | 1.06 | 1.25 | 1.63 | 10.2 |
+| CPU time of the run (min) | 2.3 | 2.1 | 2.3 | 2.0 | 2.4 | 2.0 | 2.1 |
+
+The CPU times were taken on a shared machine with about twice as many ngspice runs as cores. The power-down current rises to 10.2 µA at ff and 125 °C. It has no row, and we have not split it by device.
+
+The crossings of benches/crossings.toml were run once outside CI with `signoff sim benches/crossings.toml outbuf_bench --corner CORNER` (ss_cold is the ss_hot column at −40 °C above).
+
+| Figure | ff_hot_low (ff, 125 °C, 1.71 V) | ss_passives_low (ss, 125 °C, res and cap low) | ff_passives_high (ff, −40 °C, 1.89 V, res and cap high) |
 |---|---|---|---|
 | missed_4g | 0 | 0 | 0 |
-| duty_4g_pct | 49.2 | 47.7 | 48.4 |
-| missed_2g | 0 | 0 | 0 |
-| duty_2g_pct | 48.8 | 47.5 | 47.5 |
-| missed_1g | 0 | 0 | 0 |
-| duty_1g_pct | 47.8 | 47.2 | 47.3 |
-| missed_ref | 0 | 0 | 0 |
-| duty_ref_pct | 49.6 | 49.5 | 49.5 |
-| power_mw (4.1 GHz into 100 fF) | 5.65 | 4.69 | 6.63 |
-| edge_ps (slower of rise and fall, 20 to 80%) | 37.5 | 48.2 | 29.9 |
-| input_ff (at vcop, 4.1 GHz) | 5.67 | 5.82 | 5.54 |
-| disabled_out_mv (en low) | 7.6 | 9.2 | 6.6 |
-| powerdown_ua | 1.4 | 1.1 | 1.6 |
+| duty_4g_pct | 50.8 | 44.3 | 51.4 |
+| missed_top | 0 | 0 | 0 |
+| duty_top_pct | 50.3 | 45.7 | 51.9 |
+| missed_2g, missed_1g, missed_ref | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| duty_2g_pct | 50.0 | 47.2 | 47.5 |
+| duty_1g_pct | 49.0 | 46.9 | 47.4 |
+| power_mw | 5.78 | 4.81 | 6.85 |
+| edge_ps | 37.7 | 47.2 | 30.0 |
+| CPU time (min) | 2.3 | 2.5 | 2.6 |
 
-Scratch runs outside signoff on the same schematic (16 ns transients, counted over the last 6 ns) covered the top band and the large tank swing. No cycle was missed in any of them.
+The slow transistors with low passives give the lowest duty (44.3% at 4.1 GHz), still without a missed cycle.
 
-| Corner | Tank (peak differential) | Duty |
-|---|---|---|
-| ss_hot | 4.4 GHz, 0.8 V | 47.4% |
-| ss_hot | 4.4 GHz, 1.5 V | 55.2% |
-| ss_hot | 4.25 GHz, 1.5 V | 53.3% |
-| ss_hot | 4.1 GHz, 1.5 V | 51.9% |
-| ss_hot | 3.9 GHz, 1.5 V | 51.8% |
-| tt | 4.4 GHz, 0.8 V | 47.9% |
-| tt | 4.4 GHz, 1.5 V | 48.5% |
-| ff_cold | 4.4 GHz, 1.5 V | 48.3% |
+Scratch runs outside signoff on the same schematic (16 ns transients, counted over the last 6 ns) covered the top band and the large tank swing before the change to low-Vt nfets, and found no missed cycle at ss_hot, tt and ff_cold. After the change, scratch runs with a 10 ns count gave these results.
+
+| Corner | Tank (peak differential) | Missed | Duty |
+|---|---|---|---|
+| ss, −40 °C | 4.4 GHz, 1.32 V | 0 | 51.6% |
+| ss, −40 °C | 4.8 GHz, 0.8 V | 48 of 48 | |
+| ss, −40 °C | 4.8 GHz, 1.5 V | 0 | 56.5% |
+| ss_hot | 4.8 GHz, 0.8 V | 0 | 46.8% |
+| ss_hot | 4.8 GHz, 1.5 V | 0 | 52.5% |
+| tt | 4.4 GHz, 1.5 V | 0 | 49.9% |
+| ff_cold | 4.4 GHz, 1.5 V | 0 | 50.5% |
+| ff, 125 °C | 4.4 GHz, 1.5 V | 0 | 50.0% |
 
 ## Design failures
 
@@ -72,10 +95,13 @@ Scratch runs outside signoff on the same schematic (16 ns transients, counted ov
 - Disabled level. Removing the predriver left out high with en low and in pd, and in pd the cross-coupled pair fought the parked inputs (394 uA). The slow-tap branch now forces the merge gate high when disabled, and x1inn parks high while x1inp parks low.
 - 2 GHz duty. The NAND that feeds the merge gate from the slow taps had a 2.5 um pfet at a fanout near 6, which gave 43.5% at tt. A 14 um pfet fixed it.
 - Knife edge at the top band. Without DC feedback, ss_hot at 4.4 GHz passed at 0.8 V and failed at 1.5 V (out stuck high), and a 10% change in one pfet width moved it between working and stuck. The DC feedback resistors removed this, and the driver pfet was then cut from 40 to 30 um to centre the duty.
+- Slow and cold corner. In a transistor lock run at ss, −40 °C and 1.71 V, clk_out sat between 1.30 and 1.74 V and missed every cycle of the last 32 reference periods, with the tank at 1.32 V differential. outbuf_bench at ss_hot moved to −40 °C showed the same with the 0.8 V tank (82 of 82 cycles missed, out stuck high). The CML buffer still swung 0.8 V, but the self-biased inverter gave only 0.2 to 1.13 V at 4.1 GHz and each later stage lost more, so every node of the CMOS path ran as a small-signal amplifier with a gain near one and y never reached the driver's trip point. Removing the DC feedback resistors did not help (y then stuck low). We changed the eleven nfets of the 4 GHz path to nfet_01v8_lvt at the same sizes. At ss and −40 °C the duty is then 50.8% at 4.1 GHz and 0.8 V (outbuf_bench) and 51.6% at 4.4 GHz and 1.32 V (scratch run of the same schematic), both full swing. The power at tt rose from 5.65 to 5.91 mW, within the 6.3 mW budget. In a scratch run at 4.8 GHz with the 0.8 V tank the ss, −40 °C case still misses cycles, so the margin above the oscillator's 4.39 GHz there is under 0.4 GHz. The rows clk_out_4g1_temps, clk_out_2g_temps, clk_out_1g_temps and clk_out_top_temps hold outbuf_bench at −40 and 125 °C at every corner. Run with the earlier block at ss and −40 °C, the changed bench reads 82 missed cycles at 4.1 GHz and 90 at the top band.
 - Duty correction that did not work. A stronger cross-coupled pair (1 and 2.5 um) latched at ss_hot at 4.4 GHz. A complementary path with cross-coupled pairs at every node also latched there and raised the power to 8.5 mW at tt. Both were dropped.
 
 ## Open items
 
 - No mismatch run has been made, and the layout wire loads are estimates.
-- The bench holds the tank at 0.8 V peak differential. The 1.5 V and 4.4 GHz cases above are scratch runs only.
-- Power at tt is 5.7 mW against 6.3 mW in the budget, and the front end keeps its current at the divided taps and with en low.
+- The duty at ss with low passives is 44.3%, just below the 45 to 55% of the stretch row output_duty, which the loop bench reads at the three corners only.
+- At ss and −40 °C the 4 GHz path stops between 4.4 and 4.8 GHz with the smallest tank swing (scratch runs). This is above the 4.39 GHz that the oscillator reaches there, but below the 4.8 GHz that the oscillator_top row allows.
+- Power at tt is 5.9 mW against 6.3 mW in the budget, and the front end keeps its current at the divided taps and with en low.
+- The transistor lock run at ss, −40 °C and 1.71 V that first showed the failure has not been repeated with the changed block.
