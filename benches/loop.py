@@ -1,4 +1,7 @@
 import os
+import re
+import resource
+import subprocess
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
@@ -6,82 +9,60 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare, simulate  # noqa: E402
-from measure import edges, frequency, phase, settling, wave  # noqa: E402
+from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare  # noqa: E402
+from oscillator_deck import tune  # noqa: E402
+from measure import edges, frequency, lock, phase, settling, wave  # noqa: E402
 
 VCM = VDD / 2
-
-PARENTS = ["loop_filter", "oscillator", "divider", "swavelo_analog"]
+CORNER = os.environ.get("SIGNOFF_CORNER", "")
 
 F_REF = 125e6
 T_REF = 1 / F_REF
 N = 32
 F_TARGET = N * F_REF
-KVCO_NOMINAL = 100e6
+KVCO_NOMINAL = 150e6
 TRIM_NOMINAL = 4
 TRIM_STEP = 1.104
 START_OFFSET = 0.6e-9
 LAST_CYCLES = 32
 SETTLE_TOLERANCE = 50e-12
 
+# A whole-transistor lock run fits CI's time only at these corners. Elsewhere the
+# settling runs take the phase-domain oscillator and divider of benches/scaffold/phase.
+WHOLE_CORNERS = ("tt",)
+
 # Tuning runs
-TUNE_STOP = 9e-9
 TUNE_MEASURE = 5e-9
 TOP_TUNE_STOP = 30e-9
 TOP_TUNE_MEASURE = 15e-9
 TUNE_DELTA = 0.1
 BAND_GUESS = 8
-MIN_SWING = 0.15
 
 # Lock runs
 T_RELEASE = 10e-9
-LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.5")) * 1e-6
+LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.6")) * 1e-6
+SETTLE_LENGTH = float(os.environ.get("SWAVELO_SETTLE_US", "2.0")) * 1e-6
 STEP = 10e-12
+PHASE_STEP = 20e-12
 HOLD_RUN = 60e-9
 POWER_WINDOW = 200e-9
 DUTY_WINDOW = 100e-9
 WORKERS = 3
 
+# Short runs in lock
+ADVANCE = 200e-12
+SHORT_CYCLES = 10
+
 COMMON = """.include {header}
+{stand_ins}
 .include {netlist}
 {parents}
 .options method=trap klu
 """
 
-TUNE_DECK = """loop bench, oscillator tuning at band {band} and {vctrl:.4f} V
-{common}
-vdd vdd 0 {vdd}
-vpd pd 0 0
-xbias ib_cp ib_opamp ib_vco ib_div ib_out vcm pd vdd 0 bias
-xmcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pump bias diode
-xmop ib_opamp ib_opamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ op-amp bias diode
-
-* CONTROL VOLTAGE THROUGH R4 AND C4
-vset vset 0 {vctrl:.4f}
-xr4 vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=14.3
-xc4 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-
-{band_sources}
-xosc tankp tankn vctrl band3 band2 band1 band0 ib_vco pd vdd 0 oscillator
-xdiv tankp tankn vdd clk2g clk1g tap32 tap64 ib_div pd vdd 0 divider
-xout tankp tankn clk2g clk1g 0 0 0 vdd clk_out ib_out pd vdd 0 outbuf
-cload clk_out 0 100f
-
-* START-UP KICK
-ikick tankp tankn pulse(0 1m 10p 10p 10p 100p 1)
-.ic v(tankp)={tank_cm} v(tankn)={tank_cm}
-.ic v(xdiv.xscl.mp)={vdd} v(xdiv.xscl.mn)={vdd_low:.3f} v(xdiv.xscl.sp)={vdd_low:.3f} v(xdiv.xscl.sn)={vdd}
-
-.control
-set wr_singlescale
-tran {step} {stop} {measure_from} {step}
-wrdata {data} v(tankp) v(tankn)
-.endc
-.end
-"""
-
 TOP_DECK = """loop bench, {title}
 {common}
+{params}
 vdd vdd 0 {vdd}
 vpd pdsrc 0 0
 rpd pdsrc pd 200
@@ -102,60 +83,83 @@ rref refsrc ref_in 50
 xdut ref_in hold div_rst pd band3 band2 band1 band0 trim2 trim1 trim0 sel1 sel0 out_en clk_out ref_clk tap32 tap64 lockwin vdd 0 swavelo_analog
 cload clk_out 0 100f
 
-* START-UP KICK AND PRESET
+* PRESET
 * Hold is high only at the operating point and for the first 100 ps, which resets
 * the detector and barely touches the preset charge on C2.
-ikick xdut.tankp xdut.tankn pulse(0 1m 10p 10p 10p 100p 1)
-.ic v(xdut.tankp)={tank_cm} v(xdut.tankn)={tank_cm} v(xdut.main)={vcm:.4f} v(xdut.aux)={vcm:.4f}
-+ v(xdut.xfilter.out)={vctrl:.4f} v(xdut.vctrl)={vctrl:.4f}
-* The prescaler latches need a defined start, or they can sit at their metastable point.
-.ic v(xdut.xdiv.xscl.mp)={vdd} v(xdut.xdiv.xscl.mn)={vdd_low:.3f} v(xdut.xdiv.xscl.sp)={vdd_low:.3f} v(xdut.xdiv.xscl.sn)={vdd}
+.ic v(xdut.main)={vcm:.4f} v(xdut.aux)={vcm:.4f} v(xdut.xfilter.out)={vctrl:.4f} v(xdut.vctrl)={vctrl:.4f}
+{tank_start}
 
 .control
 set wr_singlescale
 save {saves}
 tran {step} {stop} 0 {step}
 wrdata {data} {saves}
-rusage
 .endc
 .end
 """
 
+TANK_START = """* START-UP KICK
+ikick xdut.tankp xdut.tankn pulse(0 1m 10p 10p 10p 100p 1)
+.ic v(xdut.tankp)={tank_cm:.4f} v(xdut.tankn)={tank_cm:.4f}
+* The prescaler latches need a defined start, or they can sit at their metastable point.
+.ic v(xdut.xdiv.xscl.mp)={vdd} v(xdut.xdiv.xscl.mn)={vdd_low:.3f} v(xdut.xdiv.xscl.sp)={vdd_low:.3f} v(xdut.xdiv.xscl.sn)={vdd}
+"""
+
+PHASE_PARAMS = """* PHASE-DOMAIN OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
+.param phase_f0={f0:.6e} phase_kvco={kvco:.6e} phase_vlock={vlock:.5f} phase_cvar={cvar:.4e}
+.param phase_count0={count0:.9f} phase_edge={edge:.4f}
+"""
 
 def band_sources(band):
-    lines = []
-    for bit in range(4):
-        level = VDD if (band >> bit) & 1 else 0
-        lines.append(f"vband{bit} band{bit} 0 {level}")
-    return "\n".join(lines)
+    return "\n".join(f"vband{bit} band{bit} 0 {VDD if (band >> bit) & 1 else 0}" for bit in range(4))
 
 
 def trim_sources(code):
     return "\n".join(f"vtrim{bit} trim{bit} 0 {VDD if (code >> bit) & 1 else 0}" for bit in range(3))
 
 
-def common():
-    parents = "\n".join(f".include {ROOT}/blocks/{name}.spice" for name in PARENTS)
-    return COMMON.format(header=HEADER, netlist=NETLIST, parents=parents)
+def common(phase_domain=False):
+    """Includes of a top deck, with the phase-domain stand-ins in place of the tank and divider."""
+    if phase_domain:
+        # ngspice keeps the first definition of a subcircuit, so the stand-ins come
+        # before the netlist and its transistor outbuf is ignored.
+        folder = os.path.join(ROOT, "benches", "scaffold", "phase")
+        stand_ins = "\n".join(f".include {folder}/{name}.spice" for name in ("oscillator", "divider", "outbuf"))
+        parents = ["loop_filter", "swavelo_analog"]
+    else:
+        stand_ins = ""
+        parents = ["loop_filter", "oscillator", "divider", "swavelo_analog"]
+    return COMMON.format(header=HEADER, netlist=NETLIST, stand_ins=stand_ins,
+                         parents="\n".join(f".include {ROOT}/blocks/{name}.spice" for name in parents))
+
+
+CPU_SECONDS = {}
+
+
+def simulate(name, text):
+    """Run NAME.sp in the run folder, keep its CPU time, and return its log; any error fails."""
+    path = os.path.join(RUN_DIR, name + ".sp")
+    log = os.path.join(RUN_DIR, name + ".log")
+    with open(path, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=RUN_DIR, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    CPU_SECONDS[name] = usage.ru_utime + usage.ru_stime
+    with open(log, errors="replace") as handle:
+        report = handle.read()
+    if os.waitstatus_to_exitcode(status) != 0 or "Error" in report or "aborted" in report:
+        raise RuntimeError(f"ngspice failed on {path}, see {log}")
+    return report
 
 
 # OSCILLATOR TUNING AT THIS CORNER
 
 def tuned_frequency(band, vctrl):
     """Tank frequency and common mode of the oscillator with its loads."""
-    name = f"tune_{band}_{vctrl * 1000:.0f}"
-    data = name + ".txt"
-    simulate(name, TUNE_DECK.format(band=band, vctrl=vctrl, common=common(), vdd=VDD,
-                                    band_sources=band_sources(band), tank_cm=VCM * 0.75, vdd_low=VDD - 0.5,
-                                    step=STEP, stop=TUNE_STOP, measure_from=TUNE_MEASURE / 2, data=data))
-    time, positive, negative = wave.read_wrdata(os.path.join(RUN_DIR, data))
-    tank = positive - negative
-    window = time >= TUNE_MEASURE
-    swing = 0.5 * (tank[window].max() - tank[window].min())
-    if swing < MIN_SWING:
-        raise RuntimeError(f"band {band} at {vctrl:.3f} V does not oscillate ({swing:.3f} V peak)")
-    common_mode = float(np.mean((positive + negative)[window])) / 2
-    return frequency.mean_frequency(time, tank, 0.0, t_start=TUNE_MEASURE), common_mode
+    point, = tune([(band, vctrl)], name=f"tune_{band}_{vctrl * 1000:.0f}", tank_cm=VCM * 0.75, step=STEP,
+                  measure_from=TUNE_MEASURE)
+    return point.f_hz, point.common_mode_v
 
 
 def choose_band():
@@ -178,23 +182,36 @@ def choose_band():
 # TOP-LEVEL RUNS
 
 SAVES = "v(xdut.ref) v(tap32) v(tap64) v(clk_out) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp) v(xdut.tankn) i(vdd)"
+NAMES = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
+PHASE_SAVES = "v(xdut.ref) v(tap32) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp)"
+PHASE_NAMES = ["time", "ref", "fb", "aux", "vcm", "vctrl", "excess"]
 
 
 # The tank starts at its running common mode, because the varactor gates are AC
 # coupled with a time constant of about 25 ns and would otherwise drift for 100 ns.
 Preset = namedtuple("Preset", "band vctrl trim tank_cm")
 
+# Tuning of the phase-domain stand-ins, from the transistor top at this corner
+Fit = namedtuple("Fit", "kvco vlock cvar count0 edge")
 
-def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run"):
+
+def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run", fit=None):
+    """One run of the top from the preset; fit selects the phase-domain tank and divider."""
     data = name + ".txt"
+    if fit is None:
+        tank = TANK_START.format(tank_cm=preset.tank_cm, vdd=VDD, vdd_low=VDD - 0.5)
+        params, saves, names, step = "", SAVES, NAMES, STEP
+    else:
+        tank = ""
+        params = PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar,
+                                     count0=fit.count0, edge=fit.edge)
+        saves, names, step = PHASE_SAVES, PHASE_NAMES, PHASE_STEP
     simulate(name, TOP_DECK.format(
-        title=title, common=common(), vdd=VDD, hold_end=100e-12, hold_fall=150e-12,
-        hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
+        title=title, common=common(fit is not None), params=params, vdd=VDD, hold_end=100e-12,
+        hold_fall=150e-12, hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
         band_sources=band_sources(preset.band), trim_sources=trim_sources(preset.trim), reference=reference,
-        tank_cm=f"{preset.tank_cm:.4f}", vcm=VCM, vdd_low=VDD - 0.5, vctrl=preset.vctrl, saves=SAVES,
-        step=STEP, stop=stop, data=data))
+        vcm=VCM, vctrl=preset.vctrl, tank_start=tank, saves=saves, step=step, stop=stop, data=data))
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
-    names = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
     return dict(zip(names, columns))
 
 
@@ -224,7 +241,7 @@ def choose_preset(pool):
     vctrl = v_low + (F_TARGET - f_low) / slope
     if not 0.3 <= vctrl <= VDD - 0.3:
         raise RuntimeError(f"band {band} needs {vctrl:.3f} V for the target, outside the control range")
-    return Preset(band, vctrl, trim_for(slope), tank_cm), slope
+    return Preset(band, float(vctrl), trim_for(slope), tank_cm), float(slope)
 
 
 def trim_for(slope):
@@ -237,14 +254,20 @@ def reference_source(first_edge):
     return f"pulse(0 {VDD} {first_edge:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e})"
 
 
-def first_feedback_edge(preset):
-    """Time of the first feedback edge after release, with the reference held low."""
+def alignment(preset):
+    """First feedback edge after release and its 20 to 80% rise time, reference held low."""
     run = top_run("align", preset, T_RELEASE + 12e-9, "0", title="alignment")
-    rises = edges.crossings(run["time"], run["fb"], VDD / 2, "rise")
+    time, feedback = run["time"], run["fb"]
+    rises = edges.crossings(time, feedback, VDD / 2, "rise")
     rises = rises[rises > T_RELEASE]
     if len(rises) == 0:
         raise RuntimeError("the divider gave no feedback edge after release")
-    return float(rises[0])
+    low = edges.crossings(time, feedback, 0.2 * VDD, "rise")
+    high = edges.crossings(time, feedback, 0.8 * VDD, "rise")
+    low, high = low[low < rises[0]], high[high > rises[0]]
+    if len(low) == 0 or len(high) == 0:
+        raise RuntimeError("the first feedback edge does not pass 20% and 80% of vdd")
+    return float(rises[0]), float(high[0] - low[-1])
 
 
 def reference_delay():
@@ -276,11 +299,34 @@ wrdata {run_name}.txt v(refsrc) v(ref)
     return float(arrive[0] - start)
 
 
-def judge_lock(run, label):
-    """Figures of one lock run, and the ones that could not be measured."""
+def varactor_load(preset):
+    """Small-signal capacitance that the varactor puts on vctrl at the lock point."""
+    run_name = "varactor"
+    text = f"""loop bench, varactor load on vctrl
+{common()}
+vdd vdd 0 {VDD}
+vtank tank 0 {preset.tank_cm:.4f}
+vctrl vctrl 0 dc {preset.vctrl:.4f} ac 1
+xvaractor tank tank vctrl vdd 0 varactor
+.control
+ac lin 1 1meg 1meg
+let farads = mag(i(vctrl)) / (2 * pi * 1e6)
+print farads
+.endc
+.end
+"""
+    report = simulate(run_name, text)
+    found = re.findall(r"^farads\s*=\s*([0-9.eE+-]+)", report, re.MULTILINE)
+    if not found:
+        raise RuntimeError("the varactor run printed no capacitance")
+    return float(found[-1])
+
+
+# FIGURES
+
+def loop_figures(run, label):
+    """Phase figures of one settling run, and the ones that could not be measured."""
     time = run["time"]
-    end = time[-1]
-    last_start = end - LAST_CYCLES * T_REF
     figures, failed = {}, []
 
     def measured(name, function):
@@ -297,23 +343,62 @@ def judge_lock(run, label):
 
     figures["start_phase_error_ps"] = abs(errors[0]) * 1e12
     measured("phase_error_ps", lambda: phase.worst_over_last(errors, LAST_CYCLES) * 1e12)
+    measured("static_error_ps", lambda: lock.mean_over_last(errors, LAST_CYCLES) * 1e12)
+    if len(errors) >= 2 * LAST_CYCLES:
+        before = float(np.mean(errors[-2 * LAST_CYCLES:-LAST_CYCLES])) * 1e12
+        print(f"{label} run: mean error {before:+.2f} ps over the {LAST_CYCLES} cycles before the last {LAST_CYCLES}",
+              file=sys.stderr)
     measured("settle_us", lambda: settling.settle_time(times, errors, SETTLE_TOLERANCE, t0=times[0]) * 1e6)
 
     proportional = (run["aux"] - run["vcm"])[time > T_RELEASE]
     figures["prop_up_mv"] = max(0.0, float(proportional.max())) * 1e3
     figures["prop_down_mv"] = max(0.0, float(-proportional.min())) * 1e3
+    return figures, failed
 
-    tank = run["tankp"] - run["tankn"]
-    measured("f_lock_ghz", lambda: frequency.mean_frequency(time, tank, 0.0, t_start=last_start) / 1e9)
 
-    figures["out_missed_cycles"] = edges.missed_cycles(time, run["out"], 0.2 * VDD, 0.8 * VDD, F_TARGET,
-                                                       last_start, end)
-    measured("out_duty_pct", lambda: edges.duty_cycle(time, run["out"], VDD / 2, end - DUTY_WINDOW, end))
-
-    window = time >= end - POWER_WINDOW
+def output_figures(run, start, end):
+    """clk_out, supply and tank figures of a transistor run over a window."""
+    time = run["time"]
+    # clk_out is judged against the tank's own rate, which the short run moves by a few MHz.
+    f_tank = frequency.mean_frequency(time, run["tankp"] - run["tankn"], 0.0, t_start=start, t_stop=end)
+    figures = {"f_lock_ghz": f_tank / 1e9}
+    figures["out_missed_cycles"] = edges.missed_cycles(time, run["out"], 0.2 * VDD, 0.8 * VDD, f_tank, start, end)
+    figures["out_duty_pct"] = edges.duty_cycle(time, run["out"], VDD / 2, max(start, end - DUTY_WINDOW), end)
+    window = time >= max(start, end - POWER_WINDOW)
     charge = np.trapezoid(run["supply"][window], time[window])
     figures["power_mw"] = -charge / (time[window][-1] - time[window][0]) * VDD * 1e3
-    return figures, failed
+    return figures
+
+
+def short_cycles(run, first_reference):
+    """Reference and feedback edges over the cycles of a short run, and its divide count errors."""
+    time = run["time"]
+    end = first_reference + (SHORT_CYCLES + 0.5) * T_REF
+    ref_edges = edges.crossings(time, run["ref"], VDD / 2, "rise")
+    fb_edges = edges.crossings(time, run["fb"], VDD / 2, "rise")
+    ref_edges = ref_edges[(ref_edges > T_RELEASE) & (ref_edges < end)]
+    fb_edges = fb_edges[(fb_edges > T_RELEASE) & (fb_edges < end)]
+    if len(ref_edges) != SHORT_CYCLES + 1:
+        raise ValueError(f"{len(ref_edges)} reference edges in a short run, {SHORT_CYCLES + 1} expected")
+    tank = edges.crossings(time, run["tankp"] - run["tankn"], 0.0, "rise")
+    count = lock.count_errors(ref_edges, fb_edges, tank[(tank > fb_edges[0]) & (tank < end)], N)
+    return ref_edges, fb_edges, count
+
+
+def count_and_sign(short_runs, firsts):
+    """Divide count and correction sign from the two short runs in lock."""
+    count = 0
+    errors = {}
+    for label, run in short_runs.items():
+        ref_edges, fb_edges, errors_here = short_cycles(run, firsts[label])
+        count += errors_here
+        times, errors[label] = lock.cycle_errors(ref_edges, fb_edges)
+        np.savetxt(os.path.join(RUN_DIR, f"phase_short_{label}.csv"), np.column_stack([times, errors[label]]),
+                   delimiter=",", header="time_s,error_s", comments="")
+    correction = lock.corrections(errors["ahead"], errors["behind"])
+    return {"count_errors": count, "wrong_sign_cycles": int(np.count_nonzero(correction <= 0)),
+            "correction_first_ps": float(correction[0]) * 1e12, "correction_last_ps": float(correction[-1]) * 1e12,
+            "drift_ps": float(np.mean(-np.diff(errors["ahead"]) - correction)) * 1e12}
 
 
 def hold_tap64(preset):
@@ -329,45 +414,120 @@ def hold_tap64(preset):
     return max(0, expected - counted)
 
 
+def phase_fit(preset, slope, fb_first, rise_time):
+    """Stand-in tuning: Kvco and vctrl at 4.000 GHz from the top, its first edge and edge rate."""
+    # tap32 rises where the count is whole, and the first rise after release is count 1.
+    count0 = 1.0 - F_TARGET * fb_first / N
+    # 0.5 (1 + tanh(k sin(2 pi c))) passes 20% and 80% 1.386 T / (2 pi k) apart.
+    edge = np.log(16.0) / 2 * T_REF / (2 * np.pi * rise_time)
+    return Fit(slope, preset.vctrl, varactor_load(preset), float(count0), float(edge))
+
+
+# MAIN
+
+def printed(name, value, digits=3):
+    print(f"{name} = {value:.{digits}f}")
+
+
 def main():
     prepare()
+    whole = CORNER in WHOLE_CORNERS
+    failures = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         preset, slope = choose_preset(pool)
-        print(f"band_preset = {preset.band}")
-        print(f"vctrl_preset_v = {preset.vctrl:.4f}")
-        print(f"kvco_mhz_per_v = {slope / 1e6:.2f}")
-        print(f"trim_preset = {preset.trim}")
+        printed("band_preset", preset.band, 0)
+        printed("vctrl_preset_v", preset.vctrl, 4)
+        printed("kvco_mhz_per_v", slope / 1e6, 2)
+        printed("trim_preset", preset.trim, 0)
 
-        delay = reference_delay()
-        fb_first = first_feedback_edge(preset)
+        delay_job = pool.submit(reference_delay)
+        fb_first, rise_time = alignment(preset)
+        delay = delay_job.result()
+        print(f"first feedback edge {fb_first * 1e9:.4f} ns, 20 to 80% in {rise_time * 1e12:.1f} ps, "
+              f"reference buffer {delay * 1e12:.1f} ps", file=sys.stderr)
+
         starts = {"early": fb_first - START_OFFSET - delay, "late": fb_first + START_OFFSET - delay}
-        stop = T_RELEASE + LOCK_LENGTH
-        jobs = {label: pool.submit(top_run, f"lock_{label}", preset, stop, reference_source(first),
-                                   title=f"lock from a {label} reference")
-                for label, first in starts.items()}
+        if whole:
+            jobs = {label: pool.submit(top_run, f"lock_{label}", preset, T_RELEASE + LOCK_LENGTH,
+                                       reference_source(first), title=f"lock from a {label} reference")
+                    for label, first in starts.items()}
+        else:
+            fit = phase_fit(preset, slope, fb_first, rise_time)
+            print(f"phase-domain fit: {fit}", file=sys.stderr)
+            jobs = {label: pool.submit(top_run, f"settle_{label}", preset, T_RELEASE + SETTLE_LENGTH,
+                                       reference_source(first),
+                                       title=f"settling from a {label} reference, phase-domain tank and divider",
+                                       fit=fit)
+                    for label, first in starts.items()}
+        # The two short runs share the preset, so its own drift cancels in their difference.
+        firsts = {"ahead": fb_first - ADVANCE - delay, "behind": fb_first + ADVANCE - delay}
+        shorts = {label: pool.submit(top_run, f"short_{label}", preset, first + (SHORT_CYCLES + 0.5) * T_REF,
+                                     reference_source(first),
+                                     title=f"{SHORT_CYCLES} reference cycles in lock, reference {label}")
+                  for label, first in firsts.items()}
         missing = pool.submit(hold_tap64, preset)
         runs = {label: job.result() for label, job in jobs.items()}
-        print(f"hold_tap64_missing = {missing.result()}")
+        short_runs = {label: job.result() for label, job in shorts.items()}
+        printed("hold_tap64_missing", missing.result(), 0)
 
-    failures = []
-    settle = []
+    # SETTLING
+    settle, static = [], {}
     for label in ("early", "late"):
-        figures, failed = judge_lock(runs[label], label)
+        figures, failed = loop_figures(runs[label], label)
         failures += failed
-        for name in ("start_phase_error_ps", "phase_error_ps", "out_missed_cycles"):
+        for name in ("start_phase_error_ps", "phase_error_ps"):
             if name in figures:
-                print(f"{name} = {figures[name]:.3f}")
-        for name, printed in (("prop_up_mv", f"prop_up_{label}_mv"), ("prop_down_mv", f"prop_down_{label}_mv"),
-                              ("f_lock_ghz", f"f_lock_{label}_ghz")):
-            if name in figures:
-                print(f"{printed} = {figures[name]:.5g}")
+                printed(name, figures[name])
+        if "static_error_ps" in figures:
+            static[label] = figures["static_error_ps"]
+            printed(f"static_error_{label}_ps", abs(static[label]))
+            print(f"signed static error, {label} start: {static[label]:+.2f} ps", file=sys.stderr)
+        printed(f"prop_up_{label}_mv", figures["prop_up_mv"], 1)
+        printed(f"prop_down_{label}_mv", figures["prop_down_mv"], 1)
         settle.append(figures.get("settle_us"))
-        if label == "early":
-            for name in ("power_mw", "out_duty_pct"):
-                if name in figures:
-                    print(f"{name} = {figures[name]:.3f}")
+    if len(static) == 2:
+        printed("static_error_ps", max(abs(value) for value in static.values()))
     if None not in settle:
-        print(f"settle_us = {max(settle):.3f}")
+        printed("settle_us", max(settle))
+
+    # TRANSISTOR OUTPUT
+    try:
+        if whole:
+            for label in ("early", "late"):
+                run = runs[label]
+                end = run["time"][-1]
+                figures = output_figures(run, end - LAST_CYCLES * T_REF, end)
+                printed("out_missed_cycles", figures["out_missed_cycles"], 0)
+                printed(f"f_lock_{label}_ghz", figures["f_lock_ghz"], 5)
+                if label == "early":
+                    printed("power_mw", figures["power_mw"])
+                    printed("out_duty_pct", figures["out_duty_pct"])
+        else:
+            run = short_runs["ahead"]
+            figures = output_figures(run, firsts["ahead"], run["time"][-1])
+            for name in ("out_missed_cycles", "power_mw", "out_duty_pct"):
+                printed(name, figures[name], 0 if name == "out_missed_cycles" else 3)
+    except ValueError as error:
+        failures.append(f"clk_out: {error}")
+
+    # COUNT AND SIGN
+    try:
+        figures = count_and_sign(short_runs, firsts)
+        printed("count_errors", figures["count_errors"], 0)
+        printed("wrong_sign_cycles", figures["wrong_sign_cycles"], 0)
+        printed("correction_first_ps", figures["correction_first_ps"], 2)
+        printed("correction_last_ps", figures["correction_last_ps"], 2)
+        print(f"preset drift: the feedback gains {figures['drift_ps']:+.2f} ps a cycle without correction",
+              file=sys.stderr)
+    except ValueError as error:
+        failures.append(f"short runs: {error}")
+
+    # CPU TIME
+    for name, seconds in sorted(CPU_SECONDS.items()):
+        print(f"ngspice CPU, {name}: {seconds:.1f} s", file=sys.stderr)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU of the runs above: {sum(CPU_SECONDS.values()):.1f} s, of every child process "
+          f"(with the tuning decks): {usage.ru_utime + usage.ru_stime:.1f} s", file=sys.stderr)
     if failures:
         raise RuntimeError("; ".join(failures))
 

@@ -21,7 +21,7 @@ xmsph sph sph 0 0 sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16
 * Three copies take the main path, the auxiliary path and both together. The pump
 * currents are AC sources in the UP direction, so the main pump sinks from main and
 * the auxiliary pump sources five times as much into aux. 10 G from vctrl to main
-* gives the integrator a DC operating point and moves its pole to about 6 Hz.
+* gives the integrator a DC operating point and moves its pole to about 4 Hz.
 xmain mainm auxm vcmm 0 ctlm ibmain pd vdd 0 loop_filter
 xaux maina auxa vcma 0 ctla ibaux pd vdd 0 loop_filter
 xboth mainb auxb vcmb 0 ctlb ibboth pd vdd 0 loop_filter

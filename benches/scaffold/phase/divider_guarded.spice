@@ -1,0 +1,13 @@
+.subckt divider inp inn rst clk2g clk1g tap32 tap64 ibias pd vdd vss
+rdiode ibias vss 30k $ diode-like 0.6 V at 20 uA
+
+* TAPS FROM THE PHASE
+* The model comes from divider.va, which the deck loads with pre_osdi.
+.model phase_divider_card phase_divider f0={phase_f0} count0={phase_count0} gain={phase_edge} window={phase_window}
+ndivider inp inn rst pd tap32 tap64 vdd vss phase_divider_card
+
+* PRESCALER OUTPUTS
+* Only the output buffer reads them, and its stand-in ignores them.
+rclk2g clk2g vss 1k
+rclk1g clk1g vss 1k
+.ends divider

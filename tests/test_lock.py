@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from measure.lock import corrections, count_errors, cycle_errors, mean_over_last
+
+PERIOD = 8e-9
+TANK = PERIOD / 32
+
+
+def reference(count=11, start=20e-9):
+    return start + PERIOD * np.arange(count)
+
+
+def tank_edges(start, stop, period=TANK):
+    return np.arange(start - 0.3 * period, stop, period)
+
+
+# MEAN OVER THE LAST CYCLES
+
+def test_mean_keeps_the_sign():
+    errors = np.concatenate([np.full(20, 400e-12), np.full(32, -12e-12)])
+    assert mean_over_last(errors, 32) == pytest.approx(-12e-12)
+
+
+def test_mean_takes_only_the_tail():
+    errors = np.concatenate([np.full(8, 1e-9), np.linspace(-10e-12, 30e-12, 32)])
+    assert mean_over_last(errors, 32) == pytest.approx(10e-12)
+    assert mean_over_last(errors, 2) == pytest.approx(np.mean(errors[-2:]))
+
+
+def test_mean_needs_enough_errors():
+    with pytest.raises(ValueError):
+        mean_over_last(np.zeros(31), 32)
+    with pytest.raises(ValueError):
+        mean_over_last(np.full(40, np.nan), 32)
+    with pytest.raises(ValueError):
+        mean_over_last(np.zeros(40), 0)
+
+
+# DIVIDE COUNT
+
+def test_right_count_has_no_errors():
+    ref = reference()
+    fb = ref + 150e-12
+    assert count_errors(ref, fb, tank_edges(fb[0], fb[-1] + TANK), 32) == 0
+
+
+def test_missing_feedback_edge_counts():
+    ref = reference()
+    fb = np.delete(ref + 150e-12, 5)
+    # Two feedback edges now hold 64 tank cycles between them, which is one more error.
+    assert count_errors(ref, fb, tank_edges(fb[0], fb[-1] + TANK), 32) == 2
+
+
+def test_divide_by_31_is_caught():
+    ref = reference()
+    fb = ref[0] + 150e-12 + 31 * TANK * np.arange(11)
+    assert count_errors(ref, fb, tank_edges(fb[0], fb[-1] + TANK), 32) == 10
+    assert count_errors(ref, fb, tank_edges(fb[0], fb[-1] + TANK), 31) == 0
+
+
+def test_count_needs_edges():
+    with pytest.raises(ValueError):
+        count_errors(reference(), [20e-9], tank_edges(20e-9, 100e-9), 32)
+    with pytest.raises(ValueError):
+        count_errors(reference(), reference(), [], 32)
+
+
+# CORRECTION SIGN
+
+def test_drift_cancels_between_the_two_runs():
+    cycles = np.arange(11)
+    drift = -4e-12 * cycles
+    ahead = 200e-12 * 0.9 ** cycles + drift
+    behind = -200e-12 * 0.9 ** cycles + drift
+    correction = corrections(ahead, behind)
+    assert correction == pytest.approx(200e-12 * (0.9 ** cycles[:-1] - 0.9 ** cycles[1:]), abs=1e-16)
+    assert np.all(correction > 0)
+
+
+def test_wrong_sign_is_negative():
+    cycles = np.arange(11)
+    ahead = 200e-12 * 1.1 ** cycles
+    behind = -200e-12 * 1.1 ** cycles
+    correction = corrections(ahead, behind)
+    assert np.all(correction < 0)
+    assert correction[0] == pytest.approx(-20e-12, abs=1e-16)
+
+
+def test_one_bad_cycle_is_found():
+    ahead = np.array([200, 180, 210, 150]) * 1e-12
+    behind = np.array([-200, -180, -160, -150]) * 1e-12
+    assert corrections(ahead, behind) == pytest.approx(np.array([20, -5, 35]) * 1e-12, abs=1e-16)
+
+
+def test_swapped_runs_are_refused():
+    late = np.array([200, 180, 160]) * 1e-12
+    with pytest.raises(ValueError):
+        corrections(-late, late)
+    with pytest.raises(ValueError):
+        corrections(late, -late[:2])
+
+
+def test_every_reference_edge_needs_its_feedback_edge():
+    ref = reference()
+    times, errors = cycle_errors(ref, ref + 150e-12)
+    assert errors == pytest.approx(np.full(11, 150e-12), abs=1e-16)
+    with pytest.raises(ValueError):
+        cycle_errors(ref, np.delete(ref + 150e-12, 3))

@@ -24,6 +24,30 @@ Some limits of the stand-ins should be kept in mind:
 - The XSPICE bridges sample at the simulator's time points, so every PFD and divider edge carries up to one time step (5 ps at most) of quantization. This sets the residual error of about 1 ps seen in lock.
 - The mux select is static, so the glitch-free switching of the real outbuf is not modelled.
 
+## Phase-domain oscillator and divider
+
+benches/scaffold/phase/ holds a second oscillator, divider and outbuf, with the same names and ports as the transistor blocks, for settling runs that must be short. They carry the tank's phase instead of its 4 GHz waveform, so the simulator steps at the pace of the detector and pumps and not of the tank. The loop bench uses them at the corners where a whole-transistor lock run does not fit CI's time (see the loop note).
+
+| Block | Model |
+|---|---|
+| oscillator | integrates phase_kvco·(vctrl − phase_vlock) into the excess phase over phase_f0, in tank cycles, and puts it on tank node a (b at vss), with phase_cvar from vctrl to vss for the varactor |
+| divider | tap32 is a tanh-shaped square wave of the count phase_count0 + phase_f0·t/32 + (excess phase)/32, rising at whole counts with an edge set by phase_edge and driven straight onto the node, tap64 at half that rate, both held high by rst and up to count 0.25 after it |
+| outbuf | loads only, output held low |
+
+The parameters are global and the bench sets them from its own runs at the corner:
+
+| Parameter | Source |
+|---|---|
+| phase_f0 | 4.000 GHz |
+| phase_kvco, phase_vlock | Kvco and the vctrl for 4.000 GHz from the two free-running runs of the transistor top |
+| phase_cvar | AC run of the transistor varactor at phase_vlock, with its tank nodes at the running common mode |
+| phase_count0 | set so that count 1 falls on the first tap32 rise after release in the transistor top's alignment run |
+| phase_edge | the 20 to 80% rise time of that edge at the detector, because the detector's timing depends on it by some 30 ps (loop note) |
+
+A settling run with these stand-ins steps at 20 ps at most. We compared maximum steps over the first 110 ns of an early start at tt (band 9, trim code 4, scratch runs in build/h2/phase_dev that are not kept). Against a 10 ps step, a 20 ps step gave phase errors within 1.1 ps, while 50 ps moved them by up to 4 ps and 100 ps by up to 10 ps. The 20 ps run still had a 50 ohm resistor between the stand-in's source and tap32, which was then taken out, since the node needs no output impedance of its own.
+
+Note that ngspice keeps the first definition of a subcircuit, so a deck includes these files before $SIGNOFF_NETLIST, whose transistor outbuf is then ignored with a warning. The oscillator is fitted in one band and ignores its band pins. Kvco is the straight line through the two free-running points at VCM ± 0.1 V, and the divider's delay is held at its value at 4.000 GHz.
+
 ## Loop script
 
 benches/scaffold/loop.py builds the deck from the transistor top (blocks/swavelo_analog.spice), which only connects blocks, and takes every unit named in `--transistor` from blocks/, the rest from the scaffold. The units are refbuf, pfd, cp, cp_bias, opamp, loop_filter, oscillator, divider, outbuf and bias. A transistor oscillator brings in its parent and its four leaves, and a transistor divider its parent with scl_div2 and tspc_div2.
