@@ -4,12 +4,29 @@
 xmpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pd inverter, static
 xmpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pd inverter, static
 xmoffn ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the 20 uA in power-down
-xmoffp pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the tail gate to vdd in power-down
+xmoffp pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the tail gate to vdd in power-down, long because its leakage at 125 C flows through the 1 Mohm filter
 
 * BIAS MIRROR
 xmin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode, 20 uA
-xmcopy pgate ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 3x copy, 60 uA into the pfet diode
-xmpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same 4 um finger as the tail
+xmcopy pdiode ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 3x copy, 60 uA into the pfet diode
+xmpdiode pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.35 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ same 4 um finger as the tail
+
+* TAIL GATE FILTER
+* The mirror's noise is mirrored 75 times into the tail, and the tank turns tail
+* current into frequency, so the tail gate is filtered with a pole near 13 kHz.
+xrfilter pdiode pgate vss sky130_fd_pr__res_xhigh_po w=0.69 l=340 $ about 1 Mohm, its own noise falls under the loop bandwidth
+xcfilter vdd pgate vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=10 nf=16 ad=23.2 as=23.2 pd=173.2 ps=173.2 $ about 10 pF of gate to vdd, which the tail gate also follows
+
+* FAST START
+* The filter alone would settle in about 12 us, well into the band search, so xmfast
+* shorts it for 1 to 2.5 us after pd falls, until the bias block and the tail gate
+* have settled through the diode alone.
+xmramp ramp pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 2 uA into the ramp at tt
+xcramp ramp vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ about 3 pF, 1.6 us of fast start at tt with xmramp
+xmreset ramp pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the ramp in power-down
+xmfastp fast ramp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit the crowbar current on the slow ramp
+xmfastn fast ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, to limit the crowbar current on the slow ramp
+xmfast pdiode fast pgate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 500 ohm against the 2 kohm of the diode
 
 * TAIL
 * L = 0.35 um because at minimum length the tail current moved by up to a third

@@ -32,6 +32,17 @@ xbank_tank ta tb 0 0 0 0 vdd 0 cap_bank
 iac_tank tb ta dc 0 ac 1
 vct tct 0 0.65
 
+* POWER-UP COPY
+* A core with its tank held at the running common mode and its own bias block.
+* It starts settled, spends 1 us in power-down and leaves it at 1.2 us.
+vpd_up pdsrc_up 0 pwl(0 0 0.2u 0 0.201u {vdd} 1.2u {vdd} 1.201u 0)
+rpd_up pdsrc_up pd_up 200
+xbias_up nc_up_cp nc_up_opamp ibias_up nc_up_div nc_up_out vcm_up pd_up vdd 0 bias
+vcore_up vcore_up 0 {vdd}
+xdut_up ha hb ibias_up pd_up vcore_up 0 vco_core
+vha ha 0 0.63
+vhb hb 0 0.63
+
 .options method=trap
 .control
 * START-UP GAIN AT THE RESONANCE
@@ -65,9 +76,24 @@ echo "common_mode_v = $&cm"
 echo "current_ma = $&current"
 echo "f_ghz = $&f_ghz"
 
-* POWER-DOWN
+* POWER-UP
+* The band search counts from 1.28 us after pd falls (128 reference cycles of bias
+* settle and 32 of band settle), so the tail must be settled from then on. The main
+* core is powered down first, since its tank would oscillate through the whole run.
 alterparam off=1
 reset
+tran 2n 8u 0 2n
+let iup = -i(vcore_up)
+meas tran isettled find iup at=0.15u
+meas tran ihigh max iup from=2.48u to=8u
+meas tran ilow min iup from=2.48u to=8u
+meas tran tfast when v(xdut_up.fast)=0.9 fall=last
+let drift = max(abs(ihigh - isettled), abs(ilow - isettled)) / isettled * 100
+let fast_us = (tfast - 1.2u) * 1e6
+echo "powerup_error_pct = $&drift"
+echo "fast_start_us = $&fast_us"
+
+* POWER-DOWN
 op
 let ioff = -i(vcore) * 1e6
 echo "off_current_ua = $&ioff"

@@ -80,6 +80,82 @@ The groups are root sums of squares of their sources. The estimate fails the 1.5
 - The oscillator alone exceeds the whole jitter budget. Its differential noise (the tank loss and the core's channel noise) gives about −117 dBc/Hz at 1 MHz free-running and 0.09 ps in the loop at every corner, well inside its 0.45 ps. The common-mode path gives −88 to −90 dBc/Hz at 1 MHz free-running and 1.9 to 2.9 ps. Noise in the tail current enters the tank as common-mode current, and the tank's common mode turns it into frequency, about −36 MHz per mA of common-mode current (the mean sensitivity above). At 1 MHz the common-mode noise current is 0.64 nA/√Hz at tt, and its largest parts are the flicker noise of the 2/1 µm input diode of the vco_core mirror (0.48 nA/√Hz) and of its 3x copy (0.28 nA/√Hz), both multiplied by the mirror ratio into the 4 mA tail (read from the device contributions of one .noise run at the cycle's zero crossing). The fix belongs to the oscillator: an RC filter on the tail mirror gate with its pole well below 10 kHz, or mirror devices of much larger area, and a check of the frequency pushing by the tail current.
 - The op-amp's input-referred noise is flicker-dominated (about 0.84 µV/√Hz at 1 kHz and 0.13 µV/√Hz at 100 kHz at tt), from the small lvt input pairs. The op-amp, R1 and R4 together exceed their 0.35 ps share at tt and ss_hot (0.44 and 0.53 ps), and the op-amp is most of it. Larger input devices would reduce it.
 
+## Oscillator noise
+
+We filter the tail gate of vco_core. The 60 µA pfet diode (xmpdiode) now drives the tail gate through a 1 MΩ res_xhigh_po (xrfilter), and a 10 pF pfet gate capacitor (xcfilter) holds the tail gate to vdd. With the tail's own 1.8 pF of gate this puts a pole near 13 kHz between the mirror and the 900/0.35 tail. The noise of the bias block's 20 µA, of the nfet mirror and of the diode now reaches the tail only below the pole, where the loop removes the oscillator's phase noise. The resistor's own thermal noise on the tail gate is 130 nV/√Hz below the pole, 17 nV/√Hz at 100 kHz and 1.7 nV/√Hz at 1 MHz. The tail's transconductance is 32 mS at tt, so 1 nV/√Hz on its gate is 32 pA/√Hz of tail current.
+
+The filter's time constant is about 12 µs, which would move the frequency through the first windows of the band search. A fast-start switch (xmfast, an nfet across xrfilter) is therefore held on while a ramp rises after pd falls. xmramp charges a 3 pF MIM with about 2 µA, and an inverter on the ramp drives xmfast. Until the ramp crosses the inverter's threshold the tail gate settles through the diode alone, as it did before the filter. In power-down xmreset empties the ramp, xmfast is on and xmoffp pulls the tail gate to vdd, so the tail is fully off. The new parts draw no static current, and the tail current is unchanged.
+
+At the zero crossing of the cycle at tt, the common-mode noise current at 1 MHz fell from 0.64 to 0.03 nA/√Hz, and that of the nfet mirror from 0.59 to 0.008 nA/√Hz (device contributions of one .noise run at that bias point of the tt run below, build/h9/n_tt).
+
+### Results
+
+Each run was `signoff sim build/h9/dev.toml try --corner CORNER --out build/h9/n_CORNER`, the development bench of the results above, on the working tree with the filtered core. Other blocks had changed in the working tree since the runs above, so the pump figures differ too. The figures before are from the Results section.
+
+| Jitter (ps) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| Main pump | 0.242 | 0.305 | 0.273 | 0.339 | 0.208 | 0.258 |
+| Auxiliary pump | 0.232 | 0.304 | 0.346 | 0.451 | 0.151 | 0.192 |
+| Op-amp | 0.409 | 0.411 | 0.491 | 0.494 | 0.304 | 0.302 |
+| R1 | 0.135 | 0.136 | 0.176 | 0.178 | 0.094 | 0.093 |
+| R4 | 0.066 | 0.067 | 0.088 | 0.088 | 0.045 | 0.045 |
+| Varactor gate bias | 0.101 | 0.102 | 0.121 | 0.121 | 0.076 | 0.076 |
+| Oscillator | 2.216 | 0.249 | 1.883 | 0.211 | 2.860 | 0.306 |
+| Total, 10 kHz to 40 MHz | 2.286 | 0.671 | 2.009 | 0.813 | 2.890 | 0.552 |
+| Loop bandwidth (MHz) | 1.41 | 1.43 | 1.63 | 1.65 | 1.22 | 1.20 |
+| Kvco at the lock point (MHz/V) | 154.4 | 156.4 | 170.6 | 172.7 | 122.3 | 120.6 |
+| L at 100 kHz, 1 MHz, 10 MHz after (dBc/Hz) | | −101.4, −102.6, −124.2 | | −99.7, −101.7, −122.9 | | −103.4, −103.6, −126.6 |
+
+The estimate now meets the 1.5 ps limit and the 1.2 ps stretch figure at every corner, with the largest total 0.81 ps at ss_hot. The reference buffer, the detector and the divider are still outside it (0.43 ps together in the plan's budget). The oscillator is 0.21 to 0.31 ps, inside its 0.45 ps share of the budget. The op-amp is now the largest source at tt and ss_hot.
+
+### Attempts
+
+| Attempt | Change | Oscillator at tt (ps) | Total at tt (ps) |
+|---|---|---|---|
+| 0 | none | 2.22 | 2.29 |
+| 1 | xmin 8/8 and xmcopy 24/8, 32 times the gate area at the same W/L | 1.11 | 1.25 |
+| 2 | tail gate filter with fast start, mirror as before | 0.25 | 0.61 |
+
+Attempts 1 and 2 ran only the oscillator's part of the budget (the charge kicks and the bias points) with the new core, on the block measurements and the other sources of the tt run of the Results section (build/h9/osc.py, runs build/h9/osc_v1_tt and build/h9/osc_v2_tt). Attempt 1 removed most of the mirror's flicker noise, but left the thermal noise of the 20 µA input diode, the pfet diode's noise and the bias block's noise, about 0.25 nA/√Hz at 1 MHz. A lower mirror ratio was not tried, because the bias block's own noise is carried into the tail at any ratio and a larger reference branch costs power that the core already exceeds. Attempt 2 is the design described above. The larger mirror devices of attempt 1 are not kept, because the filter removes their noise.
+
+### Start-up
+
+benches/blocks/vco_core.sp powers up a second core with its own bias block and its tank held at 0.63 V. It starts settled, spends 1 µs in power-down and leaves it at 1.2 µs. powerup_error_pct is the largest deviation of its tail current from the settled value between 1.28 µs after pd falls and the end of the 8 µs run, and fast_start_us is the time from pd falling to xmfast turning off.
+
+| vco_core_bench, schematic | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| fast_start_us | 1.63 | 2.46 | 1.04 |
+| powerup_error_pct | 0.23 | 0.16 | 0.25 |
+| Largest deviation of the tail current (µA) | 9.0 | 5.2 | 11.8 |
+| startup_gain | 4.79 | 3.43 | 6.92 |
+| current_ma | 4.06 | 3.40 | 4.87 |
+
+The largest deviation comes from the charge that xmfast leaves on the filter as it turns off, 5 to 12 µA, and decays with the filter. At −36 MHz per mA this is at most 0.43 MHz of the tank frequency, far below a band step (1.1%, about 44 MHz).
+
+### Design failures
+
+- The first filter kept the 2/0.15 power-down pull-up of the tail gate (xmoffp). At ss_hot it leaked 2.6 nA through the 1 MΩ filter, which put 3.2 mV on the tail gate. The settled tail current was 2.2% low (3.18 mA instead of 3.25 mA), and after the fast start ended it drifted by 77 µA over 20 µs, during the search. xmoffp is now 1/1, and the drift after the fast start is at most 5 µA at ss_hot (run build/h9/powerup, tank held at 0.63 V).
+
+### Not covered
+
+- The kit's poly resistor model carries no flicker noise, so any 1/f noise of xrfilter is not in the estimate.
+- The start-up check holds the tank at its running common mode rather than letting it oscillate.
+- The fast-start time follows a weak pfet and a MIM, 1.0 to 2.5 µs across the corners. It only has to outlast the bias settle, since the tail gate stays at its settled value when xmfast turns off.
+
+## Op-amp noise by device
+
+The op-amp is the largest source after the filtered core. We read the device contributions of its follower run in the device deck of the tt run above (build/h9/n_tt), at the output, at 1 kHz and 100 kHz. Most of its noise is the flicker noise of the 5/0.5 nfet mirror under the folded cascode (xmmc and xmmd), not of the input pairs.
+
+| Device | 1 kHz (nV/√Hz) | 100 kHz (nV/√Hz) |
+|---|---|---|
+| xmmc, xmmd, each | 366 | 53 |
+| xmn1, xmn2, each | 50 | 5.9 |
+| xmp1, xmp2, each | 33 | 5.2 |
+| xmsa, xmsb, each | 31 | 5.8 |
+| Op-amp in all | 528 | 77 |
+
+A mirror of larger area would cut most of it. xmout is sized at the same current density as xmmc, so it must follow any change of xmmc, and the gain bandwidth, the output range and the loop's phase margin must then be measured again. This has not been done.
+
 ## Block measurements at the corner
 
 model/blocks.py `measure_blocks()` runs kit-level decks at the corner of the header it is given and returns the dictionary that model/fit.py reads. Each figure comes from a small deck in the run folder. Every deck includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the parents it needs, and at most two run at a time.

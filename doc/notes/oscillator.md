@@ -19,6 +19,8 @@ The series resistance was set so that the whole model, substrate included, gives
 
 The nfet pair is 140/0.15 and the pfet pair 440/0.15 with its bulk on the tail. The 20 uA at ibias enters a 2/1 nfet diode, a 3x copy feeds a 12/0.35 pfet diode, and the 900/0.35 tail mirrors it 75 times. A pd of 1 pulls the tail gate to vdd and shorts the input diode.
 
+The tail gate is filtered, because flicker noise of the small mirror devices reached the tank as common-mode current and from there its frequency (noise note, oscillator noise). A 1 Mohm res_xhigh_po resistor feeds the tail gate from the pfet diode, and a 10 pF pfet gate capacitor holds it to vdd, for a pole near 13 kHz. Such a pole would take tens of microseconds to settle after power-up, during the band search, so xmfast shorts the resistor for 1.0 to 2.5 us after pd falls. The pd pull-up xmoffp is 1/1, because a 2/0.15 device leaked enough through the 1 Mohm resistor to set the tail 2% low at ss_hot.
+
 The tail current follows the 20 uA from the bias block, which is VCM over a res_high_po resistor. It is 4.1 mA at tt, 3.4 mA at ss_hot and 4.9 mA at ff_cold. At tt this is 7.4 mW, against 6.3 mW in the power budget. We kept the extra current because the start-up gain at ss_hot was short without it.
 
 The start-up gain is taken from an AC run of a copy of the core and tank. It is the negative conductance of the core over the conductance of the tank alone, at the frequency where the susceptance of the whole is zero. The tank is band 0 with vctrl at VCM, which has the lowest Q.
@@ -30,6 +32,10 @@ The start-up gain is taken from an AC run of a copy of the core and tank. It is 
 | common_mode_v | 0.63 | 0.59 | 0.67 |
 | current_ma | 4.07 | 3.41 | 4.86 |
 | off_current_ua | 0.0003 | 0.007 | 0.0001 |
+| fast_start_us | 1.63 | 2.46 | 1.04 |
+| powerup_error_pct | 0.23 | 0.16 | 0.25 |
+
+The last two rows come from the bench with the tail filter (runs build/h9/core2_CORNER). fast_start_us is the time from pd falling to the end of the fast start, and powerup_error_pct the largest deviation of the tail current from its settled value from 1.28 us after pd falls to 8 us, with the tank held at its common mode.
 
 The tank common mode is 0.59 to 0.68 V, below vdd/2. The varactor, the bank and both loads are AC coupled, so this only matters for the headroom of the tail, which keeps about 0.55 V in band 0 at ss_hot.
 
@@ -127,5 +133,5 @@ The tightest rows are the half span at ss_hot, where the MIM units grow and the 
 
 - Kvco at VCM is 145 to 157 MHz/V, against 100 MHz/V in the loop plan. The loop gain has to be scaled to this (pump current or trim table), using the curves in tuning.csv.
 - The core draws 4.1 mA at tt (7.4 mW), above its 6.3 mW budget.
-- Phase noise has not been estimated. The 20 kohm gate resistors and the divider add noise on the varactor gates, and the bias block's noise reaches the tail.
+- Phase noise is estimated in the noise note. The power-up check holds the tank at its common mode rather than oscillating.
 - The crossings of corners (slow and cold, fast and hot at low supply) have not been run.
