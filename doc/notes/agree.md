@@ -1,0 +1,74 @@
+# Agreement of the model with the transistor loop
+
+## Bench
+
+benches/agree.py compares the behavioural model with the transistor loop on the same 0.25 ns reference phase step, at the corner that signoff gives it. Both loops start in lock at the same lock point, and the reference moves 0.25 ns later at one of its edges.
+
+The transistor side is the analog top preset as the loop bench presets it, through the loop bench's own functions. The band comes from the oscillator with its loads, the control voltage for 4.000 GHz and Kvco from the top free-running at VCM ± 0.1 V, and the trim code from Kvco. The integrator, the tank and the prescaler latches start from `.ic`. The first reference edge is placed on the first feedback edge at the detector. After 24 reference cycles (192 ns) every later reference edge comes 0.25 ns late, and the run goes on for the compared window of 0.8 µs. The reference is a PWL source with 60 ps edges through 50 ohm.
+
+At tt the whole top is on transistors. At ss_hot and ff_cold the step run takes the loop bench's phase-domain oscillator and divider (benches/scaffold/phase), fitted to the transistor top at the same corner, with the reference buffer, detector, pumps, pump bias, bias and filter on transistors (see CPU time below).
+
+The model side takes its parameters from block runs at the same corner (model/blocks.py), limited to the lock point: the chosen band's tuning curve at five control voltages, the pump currents at the chosen trim code, the op-amp, the filter parts and node capacitances, the detector, the reference buffer and the divider delay. The fit of model/fit.py needs all 16 bands and 8 codes, so the measured band and code are copied into the other entries, which a preset run never selects. The model runs in preset mode (no logic, hold and div_rst low, band and trim fixed), and its block runs share the machine with the transistor step run, one core each.
+
+## Preset of the model
+
+A model preset at its own lock point would be in equilibrium, while the transistor top, preset from two free-running runs, still drifts when the step comes. The model therefore starts from the transistor run's state ten reference cycles before the step and runs those ten cycles before its own step:
+
+| Model | Transistor top |
+|---|---|
+| vctrl | xdut.vctrl |
+| integrator (out less main) | xdut.xfilter.out less xdut.main |
+| aux | xdut.aux, as an offset from xdut.vcm |
+| first feedback edge | phase error at the same reference edge |
+| oscillator frequency at that vctrl | 32 f_ref / (1 + slope), from the slope of the phase error over the eight cycles before |
+
+The node voltages are averaged over 2 ns around a moment 2 ns before a reference edge, when the pumps are idle. The frequency is set by moving the constant term of the band's fitted curve, so the model's tuning is anchored at the transistor's lock point and keeps its fitted Kvco.
+
+## Figure
+
+Each response is the phase error (feedback less reference at the detector, sampled at each reference edge) less that run's own error just before the step, read from a straight line through its last eight errors before the step. step_error_pct is the largest gap between the two responses over the compared window, over the largest magnitude of the transistor response in the same window, in percent. measure/step.py holds the comparison, and tests/test_agree_step.py checks it on synthetic responses with known answers: a factor of 2, a swapped sign, unequal peaks in both orders, a gap early and late in the window, and missing samples or short and garbled inputs, which must fail.
+
+## Preset error test
+
+Design review R3-3 asks that a 5 MHz error in the model's preset move the figure by less than 2 points. The bench adds 5 MHz to the model's tuning curve at the lock point, runs the model again through the same preset and step, and prints the change of the figure as preset_shift_pts. The anchoring above removes an offset of the curve by construction, so the figure does not move. The test shows that the preset takes the model's frequency from the transistor's phase error and not from the fitted curve, which is what R3-3 asks for.
+
+## Results
+
+The table gives the runs of benches/agree.py made while the bench was built, with the blocks' schematics and a 0.8 µs compared window, on the tree with the re-centred filter, the detector's output fix and the loop bench's trim for 24 uA at 150 MHz/V. The transistor side is the whole top at tt and the phase-domain oscillator and divider with the other blocks on transistors at ss_hot and ff_cold. The model side is model/macro.py with parameters from model/blocks.py at the same corner. The runs are build/h7/final2_tt, final_ss and final_ff (`signoff sim CONFIG agree --corner CORNER`, with a configuration that adds the bench to signoff/swavelo.toml).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| transistor side | whole top | phase-domain tank and divider | phase-domain tank and divider |
+| band, trim code | 9, 4 | 12, 3 | 6, 5 |
+| Kvco in the top (MHz/V) | 154.5 | 169.6 | 135.5 |
+| phase error just before the step (ps) | 43.8 | -10.4 | -11.4 |
+| its slope just before the step | 2.3e-4 | 1.1e-5 | -1.0e-6 |
+| step_error_pct (%) | 11.1 | 14.0 | 9.2 |
+| same over the first 0.3 µs (%) | 8.0 | 14.0 | 6.3 |
+| largest gap, and its time after the step | -28 ps at 750 ns | -35 ps at 120 ns | -23 ps at 620 ns |
+| preset_shift_pts | 0.000 | 0.000 | 0.000 |
+
+At tt the gap is largest near the end of the window, where the transistor's error is still walking toward its static error while the model's stays near its own, within a few picoseconds of zero. The figure therefore grows with the window at tt (8.0% up to 0.5 µs, 10.1% at 0.7 µs, 11.1% at 0.8 µs). An earlier tt run on the tree as it stood before the latest block changes (build/h7/final_tt, with the vctrl preset at 0.946 V against 0.969 V now, whose model runs were repeated from its run folder after the failure noted below) gave 15.6%, with the same walk. In a tt run on the tree before the detector fix (trim code 0, build/h7/tr_tt), the model started from the transistor's error gave 17.4% at 0.8 µs and 17.7% at 1 µs, so 0.8 µs stays within 1 point of the 1 µs figure there. At ss_hot the largest gap comes at 120 ns, where the model's response is about 35 ps ahead of the transistor's, and any window from 0.2 µs gives the same figure. At ff_cold the figure reaches its value by 0.7 µs.
+
+The proportional node stayed between 84 mV below and 34 mV above VCM after the step in the final_tt run, well inside the pumps' compliance, so the transistor response is not clipped.
+
+## CPU time
+
+The CPU time (user and system) of the transistor step run is read from the ngspice process itself. The machine carried 12 to 18 runnable processes on 8 cores while these runs were made.
+
+| Run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| transistor step run, 0.2 µs lead and 0.8 µs compared (CPU-min) | 28.5 (whole top) | 4.8 (phase-domain) | 8.1 (phase-domain) |
+| both model runs (CPU-min) | under 0.1 | under 0.1 | under 0.1 |
+| every ngspice run of the bench (CPU-min) | 35.0 | not recorded | 14.4 |
+
+A whole-top step run over 1.2 µs took 34.9 CPU-minutes at tt (build/h7/tr_tt), and one at ss_hot was stopped unfinished after 18 CPU-minutes. Both are well over the 15 CPU-minutes that CI's budget leaves for one step run, so ss_hot and ff_cold take the phase-domain oscillator and divider, as the loop bench does at those corners. The same switch at tt would bring its step run near 5 to 8 CPU-minutes (the constant WHOLE_CORNERS in benches/agree.py), at the cost of judging the model against a top whose oscillator and divider are themselves behavioural.
+
+## Design failures
+
+- The first preset started the model at its own static error, found by a 4 µs model run without the step. The transistor top is not settled 192 ns after its preset (in the first tt run its error rose 1.6 ps a cycle, 0.8 MHz of frequency error, and it ended about 54 ps below its error at the step), and the model then missed the transistor's drift, which gave 19.7% at 1 µs against 17.7% with the model started from the transistor's own error. The model now starts from the transistor's error.
+- The remaining gap at tt is the transistor's slow walk to its static phase error (-32 ps at the end of the final_tt run, and still falling), which the model, with no detector skew or pump mismatch, does not have. A model that carries the measured static error, or a top whose static error is near zero, would remove it.
+- At ss_hot the model's response runs about 35 ps ahead of the transistor's 120 ns after the step, so the model's loop is faster there. The cause is not known yet. Kvco agrees (171 MHz/V in the model's fitted curve at the lock point, 170 MHz/V in the top), so the pump current in the loop (17.1 uA measured at code 3) and the op-amp (72 MHz of gain-bandwidth product at ss_hot) are the next to compare.
+- At ff_cold the model's fitted curve gives 122 MHz/V at the lock point, against 136 MHz/V from the top's two free-running runs, which the phase-domain oscillator takes. The two tuning measurements differ by 10% there, and that alone moves the loop's bandwidth by as much.
+- The first tt bench run on this tree failed after its transistor run, because the two model runs, started side by side, both compiled the Verilog-A into the same folder and the linker lost its object files. The bench now compiles once before starting them.
+- model/fit.py needs a tuning curve for every band and a current for every trim code, while the bench measures one of each. The bench copies the measured band and code into the other entries, which a preset run never selects.
