@@ -19,31 +19,31 @@ xmnt1 tr1 ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd
 xmnt1sw vbp trim1 tr1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, drop under 5 mV
 
 * PMOS REFERENCE
-xmpr1 prs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the slice source
+xmpr1 prs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ copy of the slice source
 xmpr2 vbp vbpc prs vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the slice cascode, so the source sees the slice drain voltage
 
 * CASCODE GATE BIASES
 xmnpc vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 8 units, about a quarter of the slice current
 xmppc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak diode, sets 0.25 V across the slice source
-xmpnc1 pnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the slice source
+xmpnc1 pnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ quarter of the slice source
 xmpnc2 vbnc vbpc pnc vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ quarter of the slice cascode
 xmnnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, sets 0.25 V across the slice sink
 
 * NMOS REFERENCE
-xmpq1 pqs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the slice source feeds the sink diode
+xmpq1 pqs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ copy of the slice source feeds the sink diode
 xmpq2 vbn vbpc pqs vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copy of the slice cascode
 xmnq2 vbn vbnc nqs vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the slice cascode
-xmnq1 nqs vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the slice sink, diode through the cascode
+xmnq1 nqs vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ copy of the slice sink, diode through the cascode
 
 * REPLICA SLICE
-xmrp1 rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same as the slice
+xmrp1 rps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ same as the slice, whose mismatch against it sets the static phase error
 xmrp2 rpc vbpc rps vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ same as the slice
 xmrpo rep vss rpc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the slice, held on
 xmrpd dump vdd rpc vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the slice, held off
 xmrno rep vdd rnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the slice, held on
 xmrnd dump vss rnc vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as the slice, held off
 xmrn2 rnc vbnc rns vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as the slice
-xmrn1 rns vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as the slice
+xmrn1 rns vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ same as the slice, whose mismatch against it sets the static phase error
 xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ dominant pole of the replica loop, about 1 pF
 
 * REPLICA AMPLIFIER

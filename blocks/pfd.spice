@@ -5,42 +5,48 @@
 * Both are refreshed every cycle. A stopped reference is left to the logic watchdog.
 xmp_up_reset up_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm precharge, 4 ns available
 xmp_up_clock up_arm ref up_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm precharge, 4 ns available
-xmn_up_reset up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ disarm inside the reset delay
-xmp_up_clear up_b up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends UP after reset
-xmn_up_clock up_b ref up_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts UP, series pair
-xmn_up_armed up_mid up_arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts UP, series pair
-xmn_up_int up_int up_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives reset, drivers and window gate
-xmp_up_int up_int up_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives reset, drivers and window gate
+xmn_up_reset up_arm reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ disarms inside the reset delay, 4x the area of 0.5/0.15 because its threshold set the end of UP
+xmp_up_clear up_b up_arm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends UP after reset, 4x the area of 1/0.15 for matching
+xmn_up_clock up_b ref up_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts UP, series pair, 4x the area of 1/0.15 for matching
+xmn_up_armed up_mid up_arm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts UP, series pair, 4x the area of 1/0.15 for matching
+xmn_up_int up_int up_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the first cut, so the pass gate sees a sharp edge
+xmp_up_int up_int up_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first cut, so the pass gate sees a sharp edge
 
 * UP DRIVERS
-xmn_up_inv up_inv up_int vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
-xmp_up_inv up_inv up_int vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ predriver
-xmn_up_pass up_int vdd up_pass vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate matches the predriver delay
-xmp_up_pass up_int vss up_pass vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ pass gate matches the predriver delay
-xmn_up_out up up_inv vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 ps edge into 30 fF of pump switches
-xmp_up_out up up_inv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 ps edge into 30 fF of pump switches
-xmn_up_outb upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 ps edge into 30 fF of pump switches
-xmp_up_outb upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 ps edge into 30 fF of pump switches
+xmn_up_inv up_inv up_int vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ predriver, scaled with the output stage
+xmp_up_inv up_inv up_int vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ predriver, scaled with the output stage
+xmn_up_pass up_int vdd up_pass vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.15 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 $ sets the falling edge of upb against the predriver
+xmp_up_pass up_int vss up_pass vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ sets the rising edge of upb against the predriver
+xmn_up_out up up_inv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first cut, halves the edge and with it the skew drift
+xmp_up_out up up_inv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the first cut, halves the edge and with it the skew drift
+xmn_up_outb upb up_pass vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true output
+xmp_up_outb upb up_pass vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the true output
 
 * FB FLIP-FLOP
 xmp_dn_reset dn_stack reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm precharge, 4 ns available
 xmp_dn_clock dn_arm fb dn_stack vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ arm precharge, 4 ns available
-xmn_dn_reset dn_arm reset vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ disarm inside the reset delay
-xmp_dn_clear dn_b dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ends DN after reset
-xmn_dn_clock dn_b fb dn_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts DN, series pair
-xmn_dn_armed dn_mid dn_arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starts DN, series pair
-xmn_dn_int dn_int dn_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives reset, drivers and window gate
-xmp_dn_int dn_int dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives reset, drivers and window gate
+xmn_dn_reset dn_arm reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ disarms inside the reset delay, 4x the area of 0.5/0.15 because its threshold set the end of DN
+xmp_dn_clear dn_b dn_arm vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ends DN after reset, 4x the area of 1/0.15 for matching
+xmn_dn_clock dn_b fb dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts DN, series pair, 4x the area of 1/0.15 for matching
+xmn_dn_armed dn_mid dn_arm vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starts DN, series pair, 4x the area of 1/0.15 for matching
+xmn_dn_int dn_int dn_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the first cut, so the pass gate sees a sharp edge
+xmp_dn_int dn_int dn_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first cut, so the pass gate sees a sharp edge
+
+* PUMP TIMING OFFSET
+* The pump switches steer near the rails, and the slower edges of the pass gate outputs
+* let the main slice sink about 30 ps longer than it sources. This capacitor slows the
+* disarm of the fb side, so DN ends that much later at every corner.
+xmn_dn_arm_cap vss dn_arm vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=1 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ gate capacitor, sized in the pump bench for a static phase error near zero
 
 * DN DRIVERS
-xmn_dn_inv dn_inv dn_int vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ predriver
-xmp_dn_inv dn_inv dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ predriver
-xmn_dn_pass dn_int vdd dn_pass vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ pass gate matches the predriver delay
-xmp_dn_pass dn_int vss dn_pass vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ pass gate matches the predriver delay
-xmn_dn_out dn dn_inv vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 ps edge into 30 fF of pump switches
-xmp_dn_out dn dn_inv vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 ps edge into 30 fF of pump switches
-xmn_dn_outb dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 50 ps edge into 30 fF of pump switches
-xmp_dn_outb dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 ps edge into 30 fF of pump switches
+xmn_dn_inv dn_inv dn_int vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ predriver, scaled with the output stage
+xmp_dn_inv dn_inv dn_int vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ predriver, scaled with the output stage
+xmn_dn_pass dn_int vdd dn_pass vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets the falling edge of dnb against the predriver
+xmp_dn_pass dn_int vss dn_pass vdd sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 nf=1 ad=0.7888 as=0.7888 pd=6.02 ps=6.02 $ wider than on the up side, because dn and dnb carry the nfet switch gates
+xmn_dn_out dn dn_inv vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the first cut, halves the edge and with it the skew drift
+xmp_dn_out dn dn_inv vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the first cut, halves the edge and with it the skew drift
+xmn_dn_outb dnb dn_pass vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the true output
+xmp_dn_outb dnb dn_pass vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the true output
 
 * RESET AND HOLD
 * No delay stages are added, because the path through both NANDs and a flip-flop already

@@ -7,21 +7,60 @@ vsupply vdd 0 {vdd}
 rref ref_source ref 100
 rfb fb_source fb 100
 xdetector ref fb hold up upb dn dnb lockwin vdd vss pfd
-xload_up up vdd vss switch_load
-xload_upb upb vdd vss switch_load
-xload_dn dn vdd vss switch_load
-xload_dnb dnb vdd vss switch_load
+xload_up up vdd vss gates_up
+xload_upb upb vdd vss gates_up
+xload_dn dn vdd vss gates_dn
+xload_dnb dnb vdd vss gates_dn
 xlogic_n lockwin_sink lockwin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input
 xlogic_p lockwin_sink lockwin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input
 clockwin lockwin vss 10f $ wire load estimate, pfd to logic
 .ends pfd_case
 
-* Five pump slices hang on every output, about 30 fF of switch gates in all.
-.subckt switch_load node vdd vss
-xgate_n vss node vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ nfet switch gates
-xgate_p vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pfet switch gates
-cwire node vss 5f $ wire load estimate, pfd to pumps
-.ends switch_load
+* The main slice takes UP on its sink switch and the five auxiliary slices on their
+* source switches, so UP and UPB each see one nfet and five pfet switch gates, and DN
+* and DNB the reverse.
+.subckt gates_up node vdd vss
+xgate_n vss node vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ main slice switch
+xgate_p vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ five auxiliary slice switches
+cwire node vss 10f $ wire load estimate, pfd to six slices
+.ends gates_up
+
+.subckt gates_dn node vdd vss
+xgate_n vss node vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ five auxiliary slice switches
+xgate_p vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ main slice switch
+cwire node vss 10f $ wire load estimate, pfd to six slices
+.ends gates_dn
+
+* The cases that set the pulse widths and the output skew drive six real slices, biased
+* by cp_bias at code 4, because a switch gate's capacitance depends on its channel.
+.subckt pfd_pump_case ref_source fb_source hold vcm vbp vbpc vbn vbnc vdd vss
+rref ref_source ref 100
+rfb fb_source fb 100
+xdetector ref fb hold up upb dn dnb lockwin vdd vss pfd
+xmain dn dnb up upb vcm vcm vbp vbpc vbn vbnc vdd vss cp
+xaux1 up upb dn dnb vcm vcm vbp vbpc vbn vbnc vdd vss cp
+xaux2 up upb dn dnb vcm vcm vbp vbpc vbn vbnc vdd vss cp
+xaux3 up upb dn dnb vcm vcm vbp vbpc vbn vbnc vdd vss cp
+xaux4 up upb dn dnb vcm vcm vbp vbpc vbn vbnc vdd vss cp
+xaux5 up upb dn dnb vcm vcm vbp vbpc vbn vbnc vdd vss cp
+cwup up vss 10f $ wire load estimate, pfd to six slices
+cwupb upb vss 10f $ wire load estimate, pfd to six slices
+cwdn dn vss 10f $ wire load estimate, pfd to six slices
+cwdnb dnb vss 10f $ wire load estimate, pfd to six slices
+xlogic_n lockwin_sink lockwin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ logic input
+xlogic_p lockwin_sink lockwin vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic input
+clockwin lockwin vss 10f $ wire load estimate, pfd to logic
+.ends pfd_pump_case
+
+* PUMP BIAS, CODE 4
+* The slice outputs and dump are held at VCM by a source, and cp_bias keeps its own dump buffer.
+vcm vcm 0 {vdd/2}
+ibias vdd ibias 20u
+vpd pd 0 0
+vtrim2 trim2 0 {vdd}
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+xbias ibias trim2 trim1 trim0 vcm vbp vbpc vbn vbnc bias_dump pd vdd 0 cp_bias
 
 * STIMULUS
 vref ref_source 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
@@ -33,45 +72,76 @@ vfb_zero fb_zero 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
 * The ramps move fb by 25 ps a cycle to find the lock window threshold.
 vfb_ramp_lag fb_ramp_lag 0 pulse(0 {vdd} 2.22n 50p 50p 3.95n 8.025n)
 vfb_ramp_lead fb_ramp_lead 0 pulse(0 {vdd} 1.78n 50p 50p 3.95n 7.975n)
-vhold_off hold_off 0 0
+* hold is released before the first edge, as the logic does, so every case starts from reset.
+vhold_off hold_off 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 vhold_on hold_on 0 {vdd}
 
 * CASES
-xlag ref_source fb_lag hold_off vdd 0 pfd_case
-xlead ref_source fb_lead hold_off vdd 0 pfd_case
+xlag ref_source fb_lag hold_off vcm vbp vbpc vbn vbnc vdd 0 pfd_pump_case
+xlead ref_source fb_lead hold_off vcm vbp vbpc vbn vbnc vdd 0 pfd_pump_case
 xlag300 ref_source fb_lag300 hold_off vdd 0 pfd_case
 xlead300 ref_source fb_lead300 hold_off vdd 0 pfd_case
-xzero ref_source fb_zero hold_off vdd 0 pfd_case
+xzero ref_source fb_zero hold_off vcm vbp vbpc vbn vbnc vdd 0 pfd_pump_case
 xhold ref_source fb_lag hold_on vdd 0 pfd_case
 xramp_lag ref_source fb_ramp_lag hold_off vdd 0 pfd_case
 xramp_lead ref_source fb_ramp_lead hold_off vdd 0 pfd_case
 
-.options method=trap
+.save v(vdd) v(xzero.up) v(xzero.upb) v(xzero.dn) v(xzero.dnb) v(xlag.up) v(xlag.upb) v(xlag.dn) v(xlag.dnb)
++ v(xlead.up) v(xlead.upb) v(xlead.dn) v(xlead.dnb) v(xhold.up) v(xhold.dn) v(xlag.lockwin) v(xlead.lockwin)
++ v(xlag300.lockwin) v(xlead300.lockwin) v(xramp_lag.xdetector.first) v(xramp_lead.xdetector.first)
+.options method=trap klu
 .tran 10p 140n
 
 .control
 run
 
 * PULSE WIDTHS
+* Every edge is taken in the cycle of the reference edge at 26 ns, counted from 24.5 ns.
 let mid = 0.5 * v(vdd)[0]
-meas tran up_zero_s trig v(xzero.up) val=$&mid rise=4 targ v(xzero.up) val=$&mid fall=4
-meas tran dn_zero_s trig v(xzero.dn) val=$&mid rise=4 targ v(xzero.dn) val=$&mid fall=4
-meas tran reset_lag_s trig v(xlag.dn) val=$&mid rise=4 targ v(xlag.dn) val=$&mid fall=4
-meas tran reset_lead_s trig v(xlead.up) val=$&mid rise=4 targ v(xlead.up) val=$&mid fall=4
-meas tran up_on_s when v(xzero.up)=$&mid rise=4
-meas tran upb_on_s when v(xzero.upb)=$&mid fall=4
-meas tran up_off_s when v(xzero.up)=$&mid fall=4
-meas tran upb_off_s when v(xzero.upb)=$&mid rise=4
-meas tran dn_on_s when v(xzero.dn)=$&mid rise=4
-meas tran dnb_on_s when v(xzero.dnb)=$&mid fall=4
-meas tran dn_off_s when v(xzero.dn)=$&mid fall=4
-meas tran dnb_off_s when v(xzero.dnb)=$&mid rise=4
+meas tran up_zero_s trig v(xzero.up) val=$&mid td=24.5n rise=1 targ v(xzero.up) val=$&mid td=24.5n fall=1
+meas tran dn_zero_s trig v(xzero.dn) val=$&mid td=24.5n rise=1 targ v(xzero.dn) val=$&mid td=24.5n fall=1
+meas tran reset_lag_s trig v(xlag.dn) val=$&mid td=24.5n rise=1 targ v(xlag.dn) val=$&mid td=24.5n fall=1
+meas tran reset_lead_s trig v(xlead.up) val=$&mid td=24.5n rise=1 targ v(xlead.up) val=$&mid td=24.5n fall=1
 let up_width_ps = 1e12 * up_zero_s
 let dn_width_ps = 1e12 * dn_zero_s
 let reset_delay_ps = 1e12 * max(reset_lag_s, reset_lead_s)
-let up_skew = max(abs(up_on_s - upb_on_s), abs(up_off_s - upb_off_s))
-let dn_skew = max(abs(dn_on_s - dnb_on_s), abs(dn_off_s - dnb_off_s))
-let complement_skew_ps = 1e12 * max(up_skew, dn_skew)
+
+let up_skew_ps = 0
+let dn_skew_ps = 0
+
+* TRUE AND COMPLEMENT CROSSINGS
+* Each case gives a rising and a falling edge of both outputs, alone (lag, lead)
+* and overlapping (zero).
+foreach case xzero xlag xlead
+  meas tran up_rise_{$case} when v({$case}.up)=$&mid td=24.5n rise=1
+  meas tran upb_fall_{$case} when v({$case}.upb)=$&mid td=24.5n fall=1
+  meas tran up_fall_{$case} when v({$case}.up)=$&mid td=24.5n fall=1
+  meas tran upb_rise_{$case} when v({$case}.upb)=$&mid td=24.5n rise=1
+  meas tran dn_rise_{$case} when v({$case}.dn)=$&mid td=24.5n rise=1
+  meas tran dnb_fall_{$case} when v({$case}.dnb)=$&mid td=24.5n fall=1
+  meas tran dn_fall_{$case} when v({$case}.dn)=$&mid td=24.5n fall=1
+  meas tran dnb_rise_{$case} when v({$case}.dnb)=$&mid td=24.5n rise=1
+  let up_on = 1e12 * abs(upb_fall_{$case} - up_rise_{$case})
+  let up_off = 1e12 * abs(upb_rise_{$case} - up_fall_{$case})
+  let dn_on = 1e12 * abs(dnb_fall_{$case} - dn_rise_{$case})
+  let dn_off = 1e12 * abs(dnb_rise_{$case} - dn_fall_{$case})
+  if up_on > up_skew_ps
+    let up_skew_ps = up_on
+  end
+  if up_off > up_skew_ps
+    let up_skew_ps = up_off
+  end
+  if dn_on > dn_skew_ps
+    let dn_skew_ps = dn_on
+  end
+  if dn_off > dn_skew_ps
+    let dn_skew_ps = dn_off
+  end
+end
+let complement_skew_ps = up_skew_ps
+if dn_skew_ps > up_skew_ps
+  let complement_skew_ps = dn_skew_ps
+end
 
 * PULSES IN HOLD
 let points = length(time)
@@ -84,6 +154,8 @@ let hold_pulses = mean(up_steps + dn_steps) * (points - 1) / 2
 echo "up_width_ps = $&up_width_ps"
 echo "dn_width_ps = $&dn_width_ps"
 echo "reset_delay_ps = $&reset_delay_ps"
+echo "up_skew_ps = $&up_skew_ps"
+echo "dn_skew_ps = $&dn_skew_ps"
 echo "complement_skew_ps = $&complement_skew_ps"
 echo "hold_pulses = $&hold_pulses"
 

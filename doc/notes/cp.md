@@ -17,36 +17,43 @@ The main pump is one slice and the auxiliary pump is five repeated slices. The m
 
 ## Sizing
 
-- The source (24/1 µm) and sink (8/1 µm) are long for matching and wide for a low overdrive, so that two saturated devices and a switch fit in the 0.5 V left above and below the output at ss_hot with the output at VCM ± 0.35 V.
+- The source (48/2 µm) and sink (16/2 µm) are long and wide for a low overdrive, so that two saturated devices and a switch fit in the 0.5 V left above and below the output at ss_hot with the output at VCM ± 0.35 V. They have four times the area of the first cut (24/1 and 8/1 µm) at the same W/L, because the static phase error over mismatch follows their thresholds against the replica in cp_bias (see below).
 - The cascode gates from cp_bias leave about 0.2 to 0.25 V across the source and sink devices.
 - All four switches are 3/0.15 µm. Equal switch sizes give each PFD output the same gate load (six gates), and the drop across a switch stays under 50 mV at 32 µA (code 7).
 
+## Switching
+
+The switches steer near the rails, not where a PFD output crosses its complement. The common node of each pair (`nc` below the sink switches, `pc` above the source switches) sits within about 0.1 V of the output, because the switch that is on works in triode. An nfet switch therefore turns off as soon as its gate falls about 0.3 V below vdd, and a pfet switch as soon as its gate rises about 0.3 V above ground. At the crossing both switches of a pair are off, and the common node moves by 0.2 to 0.3 V until the other switch turns on. That charge is taken from whichever side turns on next, so the main slice sinks from the moment UPB leaves vdd until UP leaves vdd, and sources from the moment DN leaves ground until DNB leaves ground. The static phase error therefore depends on how early each output leaves its rail, which the PFD's crossing figure does not see. The PFD compensates the part that comes from its pass gate outputs (PFD note).
+
 ## Results
 
-Schematic, block bench `cp_bench` (benches/blocks/cp.sp), trim code 4, ideal 20 µA into cp_bias:
+Schematic, block bench `cp_bench` (benches/blocks/cp.sp), trim code 4, ideal 20 µA into cp_bias. The tt and ff_cold columns are from the 24/1 and 8/1 µm source and sink, and the ss_hot column is from `signoff sim signoff/swavelo.toml cp_bench cp_bias_bench --corner ss_hot --samples 0 -j 2 --out build/h1/cpb_ss` with the present sizes. tt and ff_cold have not been run again.
+
+| Figure | tt (24/1, 8/1) | ss_hot | ff_cold (24/1, 8/1) |
+|---|---|---|---|
+| up_ua | 23.93 | 24.07 | 23.87 |
+| dn_ua | 23.93 | 24.06 | 23.87 |
+| mismatch_pct at VCM | 0.002 | 0.001 | 0.002 |
+| up_spread_pct over VCM ± 0.35 V | 0.15 | 0.16 | 0.15 |
+| dn_spread_pct over VCM ± 0.35 V | 0.16 | 0.14 | 0.20 |
+
+The pump bench (benches/pump.py, schematic, bias block and cp_bias at code 4, PFD, both pumps and the loop filter) gives the static phase error from a skew sweep with the loop open. The runs below have the present PFD and pump. The ss_hot column is from `signoff sim signoff/swavelo.toml pump --corner ss_hot --samples 0 -j 1 --out build/h1/pump_ss_hot`. The tt and ff_cold columns are from a copy of the bench's delay and sweep steps without the current and hold runs (build/h1/ps_tt and build/h1/ps_ff_cold), so only the static phase error was measured there. The other tt and ff_cold figures are from the first PFD and pump and have not been run again.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| up_ua | 23.93 | 24.09 | 23.87 |
-| dn_ua | 23.93 | 24.09 | 23.87 |
-| mismatch_pct at VCM | 0.002 | 0.002 | 0.002 |
-| up_spread_pct over VCM ± 0.35 V | 0.15 | 0.20 | 0.15 |
-| dn_spread_pct over VCM ± 0.35 V | 0.16 | 0.18 | 0.20 |
+| static_phase_error_ps | 6.23 | 6.72 | 6.15 |
+| zero_charge_skew_ps (fb leads when negative) | −6.23 | −6.72 | −6.15 |
+| hold_offset_mv | 0.013 (first design) | 0.029 | 0.012 (first design) |
+| main_ua | 23.95 (first design) | 19.22 | 29.86 (first design) |
+| aux_ua | 119.7 (first design) | 96.1 | 149.3 (first design) |
+| compliance_below_mv | 600 (first design) | 544 | 600 (first design) |
+| compliance_above_mv | 562 (first design) | 500 | 600 (first design) |
 
-The pump bench (benches/pump.py, schematic, bias block and cp_bias at code 4, PFD, both pumps and the loop filter) gave these figures. The compliance columns are the offsets from VCM over which a slice stays within 1% of its current at VCM, clipped at the ramp's 0.6 V.
+Before these changes the static phase error was 26.8 ps at tt (build/h1/pump0_tt) and 29.0 ps at ss_hot.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| static_phase_error_ps | 25.7 | 29.0 | 24.7 |
-| hold_offset_mv | 0.013 | 0.029 | 0.012 |
-| main_ua | 23.95 | 19.24 | 29.86 |
-| aux_ua | 119.7 | 96.2 | 149.3 |
-| compliance_below_mv | 600 | 530 | 600 |
-| compliance_above_mv | 562 | 494 | 600 |
+The pump current follows VCM/R of the bias block, so it is 20% low at ss_hot and 25% high at ff_cold by design (I·R1 stays constant).
 
-The pump current follows VCM/R of the bias block, so it is 20% low at ss_hot and 25% high at ff_cold by design (I·R1 stays constant). The mismatch run at ss_hot (row static_phase_error_mismatch) has not been run yet.
-
-The spur bench (benches/spur.py, schematic) holds the same circuit at the zero-charge skew with the real varactor on `vctrl`, and takes Kvco from a band 8 run of the oscillator at VCM ± 0.1 V.
+The spur bench (benches/spur.py, schematic) holds the same circuit at the zero-charge skew with the real varactor on `vctrl`, and takes Kvco from a band 8 run of the oscillator at VCM ± 0.1 V. The figures below are from the first PFD and pump sizes and have not been run again.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -54,14 +61,33 @@ The spur bench (benches/spur.py, schematic) holds the same circuit at the zero-c
 | kvco_mhz_per_v | 148.1 | 148.1 | 143.8 |
 | ref_spur_dbc | −75.0 | −84.4 | −67.3 |
 
-One pump bench run takes 7 to 10 minutes of CPU on one thread (about 7 at tt and ss_hot, 10 at ff_cold). Most of it is the 1,056-cycle hold run, whose time is set by the clock edges. A spur bench run takes about 1.5 minutes.
+A nominal pump bench run took 13.0 minutes of CPU at ss_hot (build/h1/pump_ss_hot) and 10.7 minutes at tt (build/h1/pump0_tt, before these changes, with the same decks), most of it the 1,056-cycle hold run. A mismatch sample now runs only the delay and sweep decks, which took 1.6 minutes of CPU at tt and at ff_cold (build/h1/ps_tt, build/h1/ps_ff_cold), so the 10 samples of the mismatch row cost about 16 minutes in place of 70 to 100. The hold run was left as it was, because no shorter run could be compared with it in this round.
+
+### Static phase error over mismatch
+
+The row static_phase_error_mismatch reads the pump bench at ss_hot over 10 mismatch samples (limit 40 ps). A mismatch sample runs only the skew sweep and prints static_phase_error_ps, since no other row is sampled. We ranked the devices in two ways:
+
+- A DC run at ss_hot moved the threshold of one device at a time by its own sigma and read the main slice's source minus sink current at VCM. Only four devices matter: the slice source and sink and their replicas in cp_bias, at about 1.0% and 1.2% of the slice current each per sigma with the 24/1 and 8/1 µm sizes. Together that is 2.2% of the current, about 7 ps over the 320 ps on-time at ss_hot. Switches, cascodes, the replica amplifier and the mirrors stay below 0.07% each.
+- In the worst sample of attempt 1 (sample 8) we read every threshold shift and compared it with its sigma. The largest were in the PFD (fb side disarm device 2.9 sigma, ref side clock device 2.1 sigma), whose minimum devices have threshold sigmas of 15 to 55 mV in this kit.
+
+| Attempt | Change | Command | Nominal (ps, signed) | Samples (ps, signed) | Worst | Sigma |
+|---|---|---|---|---|---|---|
+| before | first pump and PFD | earlier run, recorded in the pending list | -29.0 | | 68.4 (sample 8) | 18.6 |
+| 1 | PFD drivers doubled and pass gates retuned (crossings within 4 ps), slice source and sink and their copies in cp_bias at four times the area | `signoff sim signoff/swavelo.toml pump --corner ss_hot --samples 10 -j 2 --out build/h1/mc1` | -35.1 | -20.4, -42.9, -22.1, -23.9, -14.2, -21.3, -38.7, about -72 (sample 8), -32.9, -26.9 | about 72 (sample 8) | 16.7 (9.3 without sample 8) |
+| 2 | PFD: clock pairs, disarm and clear devices at four times the area, and the dn_arm capacitor that ends DN later | `signoff sim signoff/swavelo.toml pump --corner ss_hot --samples 10 -j 1 --out build/h1/mc2` | -6.7 | 9.8, 0.5, 12.7, -2.2, 17.9, 12.2, -2.4, -32.3, -3.2, -1.7 | 32.3 (sample 8) | 14.1 |
+
+Sample 8 of attempt 1 gave no value, because its zero lay at the edge of the swept range and one ramp did not change sign. The figure in the table is the mean of the two ramp fits, read from its sweep data. The signs in both attempts were read from the sweep data of each sample folder in the same way. In attempt 2 the hold run of the nominal run was stopped by hand to free a core, so that run printed only its static phase error, and every sample ran to the end. Attempt 2 holds every sample within 40 ps. Sample 8 is still the worst, and the mean sits near zero.
 
 ## Design failures
 
 - The first dump buffer had a 10 µA tail. When the DC bench steered one half of all six slices into `dump`, the buffer lost `dump` and the source and sink currents at VCM read 9% apart. The tail now has 120 units (up to 120 µA), which covers the 96 µA that UP or DN alone steers into `dump` from the six slices.
 - The first cascode bias diode for `vbpc` was too weak and put 0.56 V across the source device at tt. It was resized to 2/1 µm, which leaves 0.2 V at tt and 0.24 V at ss_hot.
-- The PMOS switches were first 4 µm wide and the NMOS switches 2 µm. The UP line then carried twice the gate load of the DN line. Equal 3 µm switches removed that, but the static phase error stayed near 26 ps at tt because of the PFD output timing described below.
+- The PMOS switches were first 4 µm wide and the NMOS switches 2 µm. The UP line then carried twice the gate load of the DN line. Equal 3 µm switches removed that, but the static phase error stayed near 27 ps at tt.
+- Aligning the PFD's output crossings to within 5 ps did not bring the static phase error down. It rose to 41.9 ps at ss_hot with a cross-coupled pair on the PFD outputs and was 35.1 ps with doubled drivers. The cause is the rail steering described under Switching. The PFD now ends DN later by a fixed amount (PFD note).
+- The source and sink at 24/1 and 8/1 µm gave 2.2% of current mismatch per sigma between the main slice and the replica. They are now four times the area.
 
 ## Open issues
 
-The static phase error comes from the PFD, not from current mismatch (the slices match within 0.01% at VCM). At zero skew at the PFD pins (tt), UP rises 216 ps after the reference edge and lasts 246 ps, while DNB falls at 243 ps and lasts 212 ps. The main slice sinks on UP and sources on DNB, so its sink window is 34 ps longer and the loop settles with the feedback about 26 ps early. The auxiliary pump pairs UPB with DN and sees the opposite skew, but it only moves the proportional node. The PFD's true and complement outputs must switch within a few ps of each other for the static phase error to drop.
+- The tt and ff_cold block bench columns above are from the first source and sink sizes.
+- The PFD's reset delay grew to 416 ps at tt and 531 ps at ss_hot with its last changes (PFD note). The on-time of every slice grows with it, and so does the share of the pump current mismatch in the static phase error.
+- A switch pair that steered at the crossing would need its common node well below the output, which the headroom does not allow with these devices. The fixed PFD offset holds only as long as the output edges keep their present shapes, so any change to the PFD drivers or the switch sizes needs a new pump bench run at all three corners.

@@ -24,22 +24,22 @@ The slice current at code c is 24 µA × 1.104^(c − 4) as the target, which is
 
 ## Results
 
-Schematic, block bench `cp_bias_bench` (benches/blocks/cp_bias.sp), with an ideal 20 µA into ibias and six slices, two of them held at VCM:
+Schematic, block bench `cp_bias_bench` (benches/blocks/cp_bias.sp), with an ideal 20 µA into ibias and six slices, two of them held at VCM. The ss_hot column is from `signoff sim signoff/swavelo.toml cp_bench cp_bias_bench --corner ss_hot --samples 0 -j 2 --out build/h1/cpb_ss` with the present sizes. The tt and ff_cold columns are from the first sizes (24/1 µm sources, 8/1 µm sinks) and have not been run again.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| code0_ua (target 16.15) | 16.06 | 16.18 | 15.99 |
-| code1_ua (target 17.83) | 18.03 | 18.16 | 17.98 |
-| code2_ua (target 19.68) | 19.33 | 19.48 | 19.27 |
-| code3_ua (target 21.74) | 21.28 | 21.44 | 21.24 |
-| code4_ua (target 24.00) | 23.93 | 24.09 | 23.87 |
-| code5_ua (target 26.50) | 26.87 | 27.02 | 26.83 |
-| code6_ua (target 29.25) | 28.81 | 28.99 | 28.76 |
-| code7_ua (target 32.29) | 31.71 | 31.89 | 31.68 |
-| replica_mismatch_pct | 0.002 | 0.002 | 0.002 |
-| replica_offset_mv | 4.5 | 4.7 | 4.5 |
+| code0_ua (target 16.15) | 16.06 | 16.16 | 15.99 |
+| code1_ua (target 17.83) | 18.03 | 18.14 | 17.98 |
+| code2_ua (target 19.68) | 19.33 | 19.46 | 19.27 |
+| code3_ua (target 21.74) | 21.28 | 21.42 | 21.24 |
+| code4_ua (target 24.00) | 23.93 | 24.07 | 23.87 |
+| code5_ua (target 26.50) | 26.87 | 27.00 | 26.83 |
+| code6_ua (target 29.25) | 28.81 | 28.96 | 28.76 |
+| code7_ua (target 32.29) | 31.71 | 31.86 | 31.68 |
+| replica_mismatch_pct | 0.002 | 0.001 | 0.002 |
+| replica_offset_mv | 4.5 | 4.4 | 4.5 |
 | dump_offset_mv | 3.6 | 2.4 | 4.2 |
-| supply_ua | 381 | 379 | 383 |
+| supply_ua | 381 | 378 | 383 |
 | pd_supply_ua | 0.0007 | 0.018 | 0.0002 |
 
 supply_ua counts cp_bias and the six slices, without the 20 µA of ibias.
@@ -48,6 +48,7 @@ supply_ua counts cp_bias and the six slices, without the 20 µA of ibias.
 
 - The first dump buffer had a 10 µA tail and lost `dump` when six slices steered one half there, which pulled the source and sink currents 9% apart in the DC bench. The tail was raised to 120 units.
 - The first `vbpc` diode (1/4 µm) put `vbpc` at 0.05 V and 0.56 V across the source device. It is now 2/1 µm.
+- The replica's source and sink were as small as the slice's first cut (24/1 and 8/1 µm), and their thresholds counted as much as the main slice's in the static phase error over mismatch. The replica, the PMOS reference, the copy that feeds the sink diode and the sink diode now follow the slice at 48/2 and 16/2 µm, and the quarter copy for `vbnc` is 12/2 µm, so every ratio is kept.
 
 ## Open issues
 

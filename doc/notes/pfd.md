@@ -2,11 +2,15 @@
 
 ## Design
 
-The detector is the usual tristate PFD on rising edges. Each side is a dynamic flip-flop with its data input tied high. A precharged node (up_arm, dn_arm) is set while the clock is low, the rising clock edge then discharges up_b or dn_b, and an inverter gives the internal UP or DN (up_int, dn_int). A NAND of up_int and dn_int feeds a second NAND with the inverted hold, whose output clears both arm nodes. No delay stages were needed, because the path through both NANDs and a flip-flop already gives a reset delay of about 230 ps at tt. Both outputs therefore pulse at zero phase error, and there is no dead zone. hold = 1 drives the reset directly, so no pulse can start.
+The detector is the usual tristate PFD on rising edges. Each side is a dynamic flip-flop with its data input tied high. A precharged node (up_arm, dn_arm) is set while the clock is low, the rising clock edge then discharges up_b or dn_b, and an inverter gives the internal UP or DN (up_int, dn_int). A NAND of up_int and dn_int feeds a second NAND with the inverted hold, whose output clears both arm nodes. No delay stages were needed, because the path through both NANDs and a flip-flop already gives a reset delay of 416 ps at tt. Both outputs therefore pulse at zero phase error, and there is no dead zone. hold = 1 drives the reset directly, so no pulse can start.
 
-Each output pair is driven through a predriver on one side and an always-on pass gate on the other, which matches the delays of up and upb (and of dn and dnb) to within 14 ps at every corner. The final inverters (n 2 um, p 4 um) drive about 30 fF of pump switch gates with edges near 50 ps. fb sees a dummy inverter equal to the capture clock inverter on ref, so both inputs carry the same load.
+Each output pair is driven through a predriver and an output inverter on the true side, and through an always-on pass gate and an output inverter on the complement side. The output inverters (n 4 µm, p 8 µm) drive six pump switch gates and 10 fF of wire, and the int inverters (n 2 µm, p 4 µm) give the pass gates a sharp edge. The pass gates set the complement's timing against the predriver. They are sized separately on the two sides, because UP and UPB carry one nfet and five pfet switch gates while DN and DNB carry the reverse, and with them every output crosses its complement within 3.8 ps at every corner. fb sees a dummy inverter equal to the capture clock inverter on ref, so both inputs carry the same load.
 
-The block has 119 transistors, one of them an nfet used as a capacitor, and one resistor.
+The pump switches do not steer at the crossing. The common node of each switch pair sits close to the pump output, so a switch turns off as soon as its gate leaves the rail, and the slices steer near the rails. The complement edges come through the pass gates and leave the rail earlier than the true edges, so the main slice sank longer than it sourced. In the pump bench, with the reference buffer and the divider's output stage in front of the detector, the static phase error was 35.1 ps at ss_hot with the fb edge leading. A gate capacitor on dn_arm (0.6/1 µm) slows the disarm on the fb side, so DN ends later than UP by 20 to 40 ps (dn_width_ps against up_width_ps below). It was sized in the pump bench at ss_hot and tt, and the offset it leaves is given in the pump note.
+
+The flip-flop devices that set the start and end of UP and DN (series clock pair, disarm device, clear device) have four times the area of a minimum device at the same W/L, because their thresholds move the pulse ends. The disarm device at 0.5/0.15 µm had a threshold sigma of 44 mV and was the largest term in the worst mismatch sample.
+
+The block has 120 transistors, two of them nfets used as capacitors, and one resistor.
 
 ## Lock window
 
@@ -37,32 +41,47 @@ The flip-flop nodes inside the block, for an initial condition from a parent dec
 
 ## Results
 
-Testbench benches/blocks/pfd.sp on the schematic, run through `signoff sim` at each corner. ref and fb come from pulse sources with 50 ps edges through 100 ohm. Each output carries an nfet and a pfet gate load of about 30 fF with 5 fF of wire, and lockwin drives a minimum inverter with 10 fF of wire. lockwin is sampled 1.5 ns after each rising ref edge from the fourth edge on, 14 samples per case. The threshold comes from two ramps that move fb by 25 ps per cycle, so it is resolved to 25 ps.
+Testbench benches/blocks/pfd.sp on the schematic, run through `signoff sim signoff/swavelo.toml pfd_bench --corner C --samples 0 -j 1 --out build/h1/pfd_C`. ref and fb come from pulse sources with 50 ps edges through 100 ohm. The cases that give the pulse widths and the output skew (zero error, fb 1 ns late, fb 1 ns early) drive six real pump slices, biased by cp_bias at code 4 with their outputs and dump held at VCM, plus 10 fF of wire on every output. The other cases carry the same switch gate area as lumped gates. lockwin drives a minimum inverter with 10 fF of wire. hold is released at 0.5 ns, before the first edge, and every edge is taken in the cycle of the fourth reference edge. lockwin is sampled 1.5 ns after each rising ref edge from the fourth edge on, 14 samples per case. The threshold comes from two ramps that move fb by 25 ps per cycle, so it is resolved to 25 ps.
+
+up_skew_ps and dn_skew_ps are the largest distance between the mid-supply crossings of an output and its complement, over the rising and the falling edge of the zero, lag and lead cases. complement_skew_ps is the larger of the two.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| up_width_ps (0 ps error) | 234.7 | 312.9 | 189.7 |
-| dn_width_ps (0 ps error) | 234.8 | 313.1 | 189.7 |
-| reset_delay_ps | 225.5 | 299.8 | 182.3 |
-| complement_skew_ps | 7.2 | 13.4 | 8.3 |
+| up_width_ps (0 ps error) | 397.7 | 505.7 | 312.3 |
+| dn_width_ps (0 ps error) | 424.5 | 543.4 | 332.9 |
+| reset_delay_ps | 416.1 | 530.8 | 327.3 |
+| up_skew_ps | 3.65 | 1.18 | 3.78 |
+| dn_skew_ps | 3.03 | 2.87 | 3.23 |
+| complement_skew_ps | 3.65 | 2.87 | 3.78 |
 | hold_pulses | 0 | 0 | 0 |
 | lockwin_miss_lead (fb 1 ns early) | 0 | 0 | 0 |
 | lockwin_miss_lag (fb 1 ns late) | 0 | 0 | 0 |
 | lockwin_false_300 (both signs) | 0 | 0 | 0 |
-| threshold_ps | 420 | 495 | 332.5 |
-| threshold_lag_ps | 432.5 | 507.5 | 332.5 |
-| threshold_lead_ps | 407.5 | 482.5 | 332.5 |
+| threshold_ps | 432.5 | 507.5 | 345 |
+| threshold_lag_ps | 432.5 | 507.5 | 357.5 |
+| threshold_lead_ps | 432.5 | 507.5 | 332.5 |
 
-The threshold spreads from 332.5 ps to 507.5 ps, which is -21% and +21% about the tt mean of 420 ps. The margin against a 300 ps error is smallest at ff_cold, where the threshold is 332.5 ps.
+The threshold spreads from 332.5 ps to 507.5 ps. The margin against a 300 ps error is smallest at ff_cold, where the lead threshold is 332.5 ps, as before these changes. One testbench run took 7.8 minutes of CPU at tt, 7.7 at ss_hot and 7.8 at ff_cold, against 9.7 at tt for the first testbench, which had lumped loads but saved every node and used the default solver.
 
 ## Design failures
 
 - The first reset path had two weak inverters loaded with MIM capacitors, and the reset delay came out at 680 ps at tt. Without the capacitors it was still 300 ps. We removed the delay stages, because the flip-flop path alone gives 225 ps at tt and 182 ps at ff_cold, long enough for the switch gates to settle.
 - The first drivers had up rising 23 ps after upb fell. We shrank the pass gate and enlarged the predriver, which brought the skew to 7 ps at tt.
+- With the real loads of six slices the second drivers showed 9 ps at tt and 13 ps at ss_hot between an output and its complement, and the pass gate path drifted by 17 ps against the predriver between ss_hot and ff_cold. A cross-coupled inverter pair on the outputs (n 0.8 µm, p 3.5 µm) held every crossing within 4.8 ps, but it delays whichever output is rising, so the pump saw the complement leave the rail earlier than the true output. The static phase error of the pump bench then rose from 29.0 ps to 41.9 ps at ss_hot. We removed the pair, doubled the drivers, which halves the drift, and tuned the pass gates for each side.
+- Aligning the crossings did not remove the static phase error, because the switches steer near the rails. With the doubled drivers and new pump sizes the pump bench still read 35.1 ps at ss_hot. The dn_arm capacitor above takes out that offset.
+- In the mismatch sample with the largest error (ss_hot, sample 8) the fb side disarm device sat 128 mV (2.9 sigma) below its nominal threshold. We gave the clock pairs, the disarm and the clear devices four times their area.
+- With the larger drivers the operating point at time zero left UP or DN high. The block testbench counted edges from time zero, so its widths came out negative, and the lag and lead cases settled on the opposite reading (a 1 ns lag read as a 7 ns lead), which the lock window rows could not tell apart. The testbench now releases hold at 0.5 ns and takes every edge after 24.5 ns.
 - The first lock window timed OR(UP, DN), whose width includes the reset delay, so a 300 ps error already read as about 535 ps. It now times XNOR(UP, DN), the part of the pulse that is not cancelled.
 - The first RC used res_high_po with a MIM capacitor and a balanced NOR. At ff_cold the threshold fell to 282.5 ps and lockwin_false_300 counted 28 of 28 samples. Both passives move in the same direction with the corners, and we measured their product at 0.74 of tt at ff_cold and 1.34 of tt at ss_hot. The fix has two parts. The capacitor is now an nfet gate, which moves by about 1% over the corners. The detector trips near vdd - |Vtp|, which is a larger fraction of vdd at ss_hot and a smaller one at ff_cold, so it works against the resistor spread.
 
+## Open issues
+
+- The flip-flop devices at four times the area load the arm nodes, and the reset delay grew from 225 to 416 ps at tt and from 300 to 531 ps at ss_hot. The plan asks for about 250 ps. A wider disarm device would bring it back, but the dn_arm capacitor would then have to be sized again in the pump bench at every corner and the mismatch row run again, which was not done.
+- The spur and loop benches have not been run with this detector.
+
 ## Notes for the parent decks
+
+- The operating point at time zero can leave UP or DN high, and with steady inputs the detector then keeps the opposite reading of the phase (a 1 ns lag read as a 7 ns lead). Every parent deck should start with hold high and release it before the first edge, as the logic does. The block testbench releases hold at 0.5 ns.
 
 - up_b, dn_b, up_arm and dn_arm are dynamic for up to half a reference period. They hold at 125 MHz, but a reference that stops leaves them to leakage.
 - In a scratch deck with ideal 30 fF loads, ngspice stopped twice with "timestep too small" at a falling ref edge, with two of the earlier lock window sizings (ff_cold and tt). The same deck ran through with the final sizing at tt and ss_hot, and the testbench has not shown it at any corner. A parent deck that meets it should look at this block first.
