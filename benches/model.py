@@ -22,6 +22,12 @@ WORKERS = 2
 # A run covers the 45 us row at the nominal reference with a little room to see the phase settle after
 # lock, and is stretched for a slower reference, because the search windows are counted in its cycles.
 STOP = 47e-6
+
+# A run ends once lock has stayed high for about 4 us (an RC of 1 us on lock reaching 98% of vdd), since
+# the model has no noise and a loop that has settled does not leave lock later. In lock the model takes
+# three to four times the time points of the search, so most of a full run was spent there.
+LOCK_HOLD_TAU = 1e-6
+LOCK_HOLD_LEVEL = 0.98
 SAVES = {"rst_n": "rst_n", "xmodel.hold_r": "hold", "lock": "lock", "cal_fail": "cal_fail",
          "band3": "band3", "band2": "band2", "band1": "band1", "band0": "band0",
          "trim2": "trim2", "trim1": "trim1", "trim0": "trim0",
@@ -49,16 +55,36 @@ def reference_name(f_ref):
     return f"ref_{f_ref / 1e6:.1f}".replace(".", "_")
 
 
-def band0_reference(params):
-    """Reference that puts the target on band 0 at VCM, so that the search ends there."""
-    return fit.frequency(params, 0, params["vcm_v"]) / N
+def band0_params(params, f_ref):
+    """Parameters with every band's curve scaled by one factor, so that band 0 runs at N f_ref at VCM."""
+    factor = N * f_ref / fit.frequency(params, 0, params["vcm_v"])
+    shifted = json.loads(json.dumps(params))
+    shifted["vco"]["coefficients"] = {band: [factor * c for c in coefficients]
+                                      for band, coefficients in params["vco"]["coefficients"].items()}
+    return shifted, factor
 
 
-def start_from_reset(params, f_ref, name, **options):
+def held_lock_stop(deck, vdd):
+    """Deck that stops once lock has been held, with an RC watch on the lock pin."""
+    watch = (f"* LOCK WATCH\nrlockheld lock lockheld {LOCK_HOLD_TAU / 1e-12:.6g}\n"
+             "clockheld lockheld 0 1p\n")
+    anchors = (("* LOADS\n", watch + "* LOADS\n"),
+               (".save ", ".save v(lockheld) "),
+               ("set xtrtol=7\n", f"set xtrtol=7\nstop when v(lockheld) > {LOCK_HOLD_LEVEL * vdd:.4f}\n"))
+    for anchor, replacement in anchors:
+        if deck.count(anchor) != 1:
+            raise ValueError(f"the cold-start deck does not hold {anchor.strip()!r} exactly once")
+        deck = deck.replace(anchor, replacement)
+    return deck
+
+
+def start_from_reset(params, f_ref, name, held_stop=True, **options):
     run_dir = os.path.join(RUN_DIR, name)
     stop = STOP * max(1.0, NOMINAL / f_ref)
     deck = macro.macro_deck(params, run_dir, {"f_hz": f_ref}, stop=stop, saves=list(SAVES),
                             title=f"model bench, cold start at {f_ref / 1e6:.4f} MHz", **options)
+    if held_stop:
+        deck = held_lock_stop(deck, params["vdd"])
     data = macro.run(deck, run_dir, name)
     run = {"time": data["time"]}
     run.update({label: data[node] for node, label in SAVES.items()})
@@ -106,7 +132,7 @@ def release_sweep(params):
     registers = [(0.1e-6, BAND_OVERRIDE, band), (0.3e-6, CTRL, CTRL_OVERRIDE_START)]
     names = [f"phase_{k}" for k in range(SWEEP_PHASES)]
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(start_from_reset, params, f_ref, name, registers=registers,
+        jobs = [pool.submit(start_from_reset, params, f_ref, name, held_stop=False, registers=registers,
                             reset_release=macro.RESET_RELEASE + k / (SWEEP_PHASES * f_ref))
                 for k, name in enumerate(names)]
         starts = [job.result() for job in jobs]
@@ -157,46 +183,46 @@ def main():
         raise ValueError(f"unknown sweep {SWEEP!r}")
 
     # COLD STARTS
-    # The band 0 case is run only when the lowest reference has not already ended in band 0.
-    references = {reference_name(f): f for f in REFERENCES}
-    starts = {}
+    # The band 0 case runs at the lowest reference with every band's curve scaled by one factor, so that
+    # the search ends in band 0 there.
+    cases = {reference_name(f): (params, f) for f in REFERENCES}
+    shifted, factor = band0_params(params, min(REFERENCES))
+    cases["band0"] = (shifted, min(REFERENCES))
+    print(f"band0_curve_factor = {factor:.5f}")
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(start_from_reset, params, f, name) for name, f in references.items()}
-        lowest = reference_name(min(REFERENCES))
-        starts[lowest] = jobs[lowest].result()
-        band0 = band0_reference(params)
-        if starts[lowest][0]["band"] == 0:
-            band0_name = lowest
-        else:
-            band0_name = "band0"
-            references[band0_name] = band0
-            jobs[band0_name] = pool.submit(start_from_reset, params, band0, band0_name)
-        for name, job in jobs.items():
-            starts[name] = job.result()
-    print(f"band0_in_lowest_reference = {int(band0_name == lowest)}")
-    print(f"band0_ref_mhz = {references[band0_name] / 1e6:.4f}")
-    if starts[band0_name][0]["band"] != 0:
-        failures.append(f"the band 0 case at {references[band0_name] / 1e6:.4f} MHz ended in band "
-                        f"{starts[band0_name][0]['band']}")
+        jobs = {name: pool.submit(start_from_reset, case, f, name) for name, (case, f) in cases.items()}
+        starts = {name: job.result() for name, job in jobs.items()}
+    print(f"cpu_after_cold_starts_min = {cpu_seconds() / 60:.2f}")
+    if starts["band0"][0]["band"] != 0:
+        failures.append(f"the band 0 case ended in band {starts['band0'][0]['band']}")
 
     # LOOP AT EACH LOCK POINT
-    loops, figures, lock_times = {}, {}, {}
-    for name, f_ref in references.items():
+    # The rows take Kvco from the measured points (0.1 V apart near VCM) at the lock point. The
+    # small-signal check compares the model with the loop gain at the model's own Kvco.
+    loops, model_loops, figures, lock_times = {}, {}, {}, {}
+    for name, (case, f_ref) in cases.items():
         found, run = starts[name]
         band, trim = found["band"], found["trim"]
-        vctrl = fit.control_voltage(params, band, N * f_ref)
-        kvco = fit.kvco(params, band, vctrl)
+        vctrl = fit.control_voltage(case, band, N * f_ref)
+        kvco_model = fit.kvco(case, band, vctrl)
+        if name == "band0":
+            kvco = kvco_model
+        else:
+            _, kvco = loopgain.lock_point(measured, band, f_ref)
         loop = loopgain.from_loop(measured, band, trim, f_ref, kvco=kvco)
         loops[name] = loop
+        model_loops[name] = loopgain.from_loop(measured, band, trim, f_ref, kvco=kvco_model)
         fc, pm = loopgain.crossover(loop)
         figures[name] = (fc, pm, loopgain.closed_loop_3db(loop))
         print(f"{name}_band = {band}")
         print(f"{name}_trim = {trim}")
         print(f"{name}_vctrl_v = {vctrl:.4f}")
         print(f"{name}_kvco_mhz_per_v = {kvco / 1e6:.2f}")
+        print(f"{name}_model_kvco_mhz_per_v = {kvco_model / 1e6:.2f}")
         print(f"{name}_fc_mhz = {fc / 1e6:.4f}")
         print(f"{name}_pm_deg = {pm:.2f}")
         print(f"{name}_bw3db_mhz = {figures[name][2] / 1e6:.4f}")
+        print(f"{name}_run_end_us = {run['time'][-1] * 1e6:.3f}")
         try:
             acquired = acquisition(run, VDD, found["release_s"], found["loop_release_s"])
         except ValueError as error:
@@ -208,11 +234,13 @@ def main():
         print(f"{name}_first_pulse_up = {int(acquired['first_pulse_s'] > 0)}")
 
     # SMALL-SIGNAL CHECK
+    # One check at each reference. The band 0 case runs the same model on scaled curves.
     with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = {name: pool.submit(small_signal_figures, params, name, references[name], starts[name][0]["band"],
-                                  starts[name][0]["trim"]) for name in references}
+        jobs = {name: pool.submit(small_signal_figures, params, name, f_ref, starts[name][0]["band"],
+                                  starts[name][0]["trim"]) for name, f_ref in
+                ((reference_name(f), f) for f in REFERENCES)}
         for name, job in jobs.items():
-            fc, pm, _ = figures[name]
+            fc, pm = loopgain.crossover(model_loops[name])
             fc_model, pm_model = job.result()
             gap_fc, gap_pm = abs(fc_model - fc) / fc, abs(pm_model - pm)
             print(f"{name}_model_fc_mhz = {fc_model / 1e6:.4f}")
@@ -222,6 +250,7 @@ def main():
             if gap_fc > FC_TOLERANCE or gap_pm > PM_TOLERANCE:
                 failures.append(f"{name}: the loop gives {fc / 1e6:.3f} MHz and {pm:.1f} deg, the model's "
                                 f"small-signal run {fc_model / 1e6:.3f} MHz and {pm_model:.1f} deg")
+    print(f"cpu_after_small_signal_min = {cpu_seconds() / 60:.2f}")
 
     # NOISE AND AREA
     noise_loop = loops[reference_name(NOMINAL)]
@@ -229,15 +258,14 @@ def main():
     ratios = area.area_ratios(noise_loop.b)
 
     # FIGURES
-    # The rows cover the three references. The band 0 case joins the lock time only inside the reference range.
+    # The bandwidth and margin rows cover the three references, and the lock time also the band 0 case.
     ranged = [figures[reference_name(f)] for f in REFERENCES]
     print(f"bw_min_mhz = {min(fc for fc, _, _ in ranged) / 1e6:.4f}")
     print(f"bw_max_mhz = {max(fc for fc, _, _ in ranged) / 1e6:.4f}")
     print(f"pm_min_deg = {min(pm for _, pm, _ in ranged):.2f}")
     print(f"bw3db_max_mhz = {max(f3db for _, _, f3db in ranged) / 1e6:.4f}")
-    counted = [name for name, f in references.items() if min(REFERENCES) <= f <= max(REFERENCES)]
-    if all(name in lock_times for name in counted):
-        print(f"lock_time_us = {max(lock_times[name] for name in counted) * 1e6:.3f}")
+    if all(name in lock_times for name in cases):
+        print(f"lock_time_us = {max(lock_times.values()) * 1e6:.3f}")
     print(f"jitter_ps = {budget['jitter_ps']:.4f}")
     print(f"filter_area_ratio = {ratios['filter_area_ratio']:.4f}")
     print(f"filter_area_ratio_same_current = {ratios['filter_area_ratio_same_current']:.4f}")

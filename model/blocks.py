@@ -16,10 +16,15 @@ PARTS = ("tuning", "pump", "opamp", "filter", "pfd", "refbuf", "divider")
 WORKERS = 2
 
 # Tuning
-TUNING_POINTS = (0.3, 0.6, None, 1.2, 1.5)   # None stands for VCM
+# The shape band is measured every 0.1 V around VCM, because the varactor's slope
+# peaks there and Kvco at the lock point is read from these points.
+TUNING_ENDS = (0.3, 1.5)
+TUNING_OFFSETS = (-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4)
 SHAPE_BAND = 8
-TUNE_STOP = 6e-9
-TUNE_MEASURE = 3e-9
+
+# The tank frequency from 2.5 to 4 ns reads within 0.03% of the one from 3 to 6 ns.
+TUNE_STOP = 4e-9
+TUNE_MEASURE = 2.5e-9
 TANK_CM = 0.65
 
 # Pumps
@@ -206,14 +211,18 @@ def filter_parts(lines):
 # TUNING
 
 def tuning_points(vdd):
-    return [round(vdd / 2 if v is None else v, 4) for v in TUNING_POINTS]
+    return sorted({round(v, 4) for v in TUNING_ENDS} | {round(vdd / 2 + v, 4) for v in TUNING_OFFSETS})
+
+
+def vcm_point(vdd):
+    return round(vdd / 2, 4)
 
 
 def tuning_plan(bands, vdd):
     """(band, vctrl) points to simulate: the shape band at every point, the others at VCM,
     and the end bands also at both ends of the control range."""
     points = tuning_points(vdd)
-    vcm = points[TUNING_POINTS.index(None)]
+    vcm = vcm_point(vdd)
     shape = SHAPE_BAND if SHAPE_BAND in bands else bands[0]
     plan = [(shape, v) for v in points]
     for band in bands:
@@ -240,7 +249,7 @@ def mapped_curve(f_vcm, shape_curve, shape_vcm):
 def build_tuning(results, bands, vdd):
     """Tuning dict from measured (band, vctrl) -> f_hz, with unmeasured points mapped from the shape band."""
     points = tuning_points(vdd)
-    vcm = points[TUNING_POINTS.index(None)]
+    vcm = vcm_point(vdd)
     shape, plan = tuning_plan(bands, vdd)
     missing = [point for point in plan if point not in results]
     if missing:

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import json
 import math
 import os
 
@@ -15,17 +16,36 @@ BANDS = range(16)
 SHAPE_BAND = 8
 LOCK_LOW = 3.85e9
 LOCK_HIGH = 4.15e9
+GRID = 1201
+
+
+# TUNING DATA
+
+def read_points(path):
+    """Measured (vctrl, f_hz) pairs of each band, from a vco bench tuning.csv or a model bench measured.json."""
+    points = {}
+    if path.endswith(".json"):
+        with open(path) as handle:
+            tuning = json.load(handle)["tuning"]
+        volts = [float(v) for v in tuning["vctrl_v"]]
+        for band, freqs in tuning["bands"].items():
+            taken = tuning.get("measured_vctrl_v", {}).get(band, volts)
+            points[int(band)] = [(v, float(f)) for v, f in zip(volts, freqs) if round(v, 4) in
+                                 {round(float(t), 4) for t in taken}]
+    else:
+        with open(path) as handle:
+            for row in csv.DictReader(handle):
+                points.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["f_ghz"]) * 1e9))
+    return points
 
 
 def read_tuning(path):
     """Tuning points of each band as {band: (vctrl array, f_hz array)}, sorted by vctrl.
 
     The middle point of band 0 is taken as VCM, which is half the corner's supply.
+    Every band needs a point at VCM, and the shape band five points.
     """
-    points = {}
-    with open(path) as handle:
-        for row in csv.DictReader(handle):
-            points.setdefault(int(row["band"]), []).append((float(row["vctrl"]), float(row["f_ghz"]) * 1e9))
+    points = read_points(path)
     if sorted(points) != list(BANDS):
         raise ValueError(f"{path}: bands {sorted(points)} instead of 0 to 15")
     curves = {}
@@ -33,51 +53,98 @@ def read_tuning(path):
         pairs.sort()
         volts = np.array([v for v, _ in pairs])
         freqs = np.array([f for _, f in pairs])
-        if len(volts) < 3 or not np.all(np.diff(freqs) > 0):
-            raise ValueError(f"{path}: band {band} needs three rising points")
+        if len(volts) == 0 or not np.all(np.diff(freqs) > 0):
+            raise ValueError(f"{path}: band {band} has no points or falling ones")
         curves[band] = (volts, freqs)
-    curves["vcm"] = float(np.median(curves[0][0]))
+    if len(curves[SHAPE_BAND][0]) < 5:
+        raise ValueError(f"{path}: the shape band {SHAPE_BAND} needs five points")
+    vcm = float(np.median(curves[0][0]))
+    for band in BANDS:
+        volts = curves[band][0]
+        if not volts[0] - 1e-3 <= vcm <= volts[-1] + 1e-3:
+            raise ValueError(f"{path}: band {band} has no point at VCM ({vcm:.3f} V)")
+    curves["vcm"] = vcm
     return curves
 
 
-def band_curve(curves, band):
-    """Cubic in vctrl - vcm for the band, as numpy coefficients.
+# CURVES
 
-    A band measured at fewer points than the shape band borrows that band's
-    cubic, scaled to its own end-to-end span and placed on its own VCM point.
+def monotone_slopes(volts, freqs):
+    """Node slopes of the monotone cubic through the points (Fritsch and Carlson)."""
+    h = np.diff(volts)
+    secant = np.diff(freqs) / h
+    slopes = np.zeros(len(volts))
+    for k in range(1, len(volts) - 1):
+        if secant[k - 1] * secant[k] > 0:
+            w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+            slopes[k] = (w1 + w2) / (w1 / secant[k - 1] + w2 / secant[k])
+    slopes[0] = ((2 * h[0] + h[1]) * secant[0] - h[0] * secant[1]) / (h[0] + h[1])
+    slopes[-1] = ((2 * h[-1] + h[-2]) * secant[-1] - h[-1] * secant[-2]) / (h[-1] + h[-2])
+    for end, inner in ((0, 0), (-1, -1)):
+        if slopes[end] * secant[inner] <= 0:
+            slopes[end] = 0.0
+        elif abs(slopes[end]) > 3 * abs(secant[inner]):
+            slopes[end] = 3 * secant[inner]
+    return slopes
+
+
+def monotone_curve(volts, freqs, grid):
+    """Monotone cubic through the points, evaluated on grid (inside the points)."""
+    slopes = monotone_slopes(volts, freqs)
+    k = np.clip(np.searchsorted(volts, grid) - 1, 0, len(volts) - 2)
+    h = volts[k + 1] - volts[k]
+    t = (grid - volts[k]) / h
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * freqs[k] + (t ** 3 - 2 * t ** 2 + t) * h * slopes[k]
+            + (-2 * t ** 3 + 3 * t ** 2) * freqs[k + 1] + (t ** 3 - t ** 2) * h * slopes[k + 1])
+
+
+def band_curve(curves, band):
+    """Frequency of the band on a grid over the shape band's control range, as (grid, f_hz).
+
+    The shape band's points are joined by a monotone cubic. Every other band
+    follows it with 1/f^2 moved to pass through the band's own VCM point,
+    because the varactor adds the same capacitance to every band.
     """
     vcm = curves["vcm"]
-    volts, freqs = curves[band]
     shape_volts, shape_freqs = curves[SHAPE_BAND]
-    if len(volts) >= len(shape_volts):
-        return np.polyfit(volts - vcm, freqs, 3)
-    shape = np.polyfit(shape_volts - vcm, shape_freqs, 3)
-    scale = (freqs[-1] - freqs[0]) / (shape_freqs[-1] - shape_freqs[0])
-    cubic = scale * shape
-    cubic[-1] = np.interp(vcm, volts, freqs)
-    return cubic
+    grid = np.linspace(shape_volts[0], shape_volts[-1], GRID)
+    shape = monotone_curve(shape_volts, shape_freqs, grid)
+    if band == SHAPE_BAND:
+        return grid, shape
+    volts, freqs = curves[band]
+    f_vcm = float(np.interp(vcm, volts, freqs))
+    shape_vcm = float(np.interp(vcm, grid, shape))
+    return grid, 1 / np.sqrt(1 / f_vcm ** 2 + 1 / shape ** 2 - 1 / shape_vcm ** 2)
+
+
+def vcm_frequency(curves, band):
+    grid, freqs = band_curve(curves, band)
+    return float(np.interp(curves["vcm"], grid, freqs))
 
 
 def ideal_code(curves, band, error):
     """Unrounded trim code that brings pump current times Kvco to nominal at the lock point.
 
-    A lock point beyond the measured control range, where the cubic may turn
-    over, takes the code of the lowest Kvco that the table can correct.
+    A lock point beyond the measured control range takes the slope at the
+    range's end, and a slope below what the codes can correct is raised to it.
     """
-    cubic = band_curve(curves, band)
-    volts = curves[band][0] - curves["vcm"]
-    grid = np.linspace(volts[0], volts[-1], 1201)
-    freqs = np.polyval(cubic, grid)
-    f_lock = np.polyval(cubic, 0.0) * TARGET / (TARGET + error)
-    rising = np.maximum.accumulate(freqs)
-    offset = float(np.interp(f_lock, rising, grid))
-    kvco = max(float(np.polyval(np.polyder(cubic), offset)), KVCO_NOMINAL / CODE_STEP ** CODES)
+    grid, freqs = band_curve(curves, band)
+    slopes = np.gradient(freqs, grid)
+    f_lock = vcm_frequency(curves, band) * TARGET / (TARGET + error)
+    volt = float(np.interp(f_lock, freqs, grid))
+    kvco = max(float(np.interp(volt, grid, slopes)), KVCO_NOMINAL / CODE_STEP ** CODES)
     return CODE_NOMINAL + math.log(KVCO_NOMINAL / kvco) / math.log(CODE_STEP)
 
 
 def in_use(curves, band):
     """Whether the band can be chosen at this corner, its VCM point lying in the locked range or a step beyond."""
-    return LOCK_LOW <= np.polyval(band_curve(curves, band), 0.0) <= LOCK_HIGH
+    return LOCK_LOW <= vcm_frequency(curves, band) <= LOCK_HIGH
+
+
+# TABLE
+
+def middle(values):
+    return 0.5 * (float(np.min(values)) + float(np.max(values)))
 
 
 def build_table(corners):
@@ -85,20 +152,22 @@ def build_table(corners):
 
     Only the bands that a corner can choose enter its figures, so the chosen
     band also tells which corners it can come from (band 12 is chosen only at
-    the slow corner, band 5 only at the fast one). Each band takes the mean
-    code of the corners that use it, where that differs from the mean over all
-    corners and bands in use by more than half a step. Otherwise, and for a
-    band that no corner uses, the entry is that overall mean.
+    the slow corner, band 5 only at the fast one). Each band takes the code
+    midway between the highest and lowest ideal codes of the corners that use
+    it, which keeps the worst of them closest, where that differs from the
+    midway code over all corners and bands in use by more than half a step.
+    Otherwise, and for a band that no corner uses, the entry is that overall
+    midway code.
     """
     table = {}
     used = np.array([[in_use(curves, band) for band in BANDS] for curves in corners])
     for error in ERRORS:
         ideal = np.array([[ideal_code(curves, band, error) for band in BANDS] for curves in corners])
-        common = float(np.mean(ideal[used]))
+        common = middle(ideal[used])
         for band in BANDS:
             value = common
             if used[:, band].any():
-                own = float(np.mean(ideal[used[:, band], band]))
+                own = middle(ideal[used[:, band], band])
                 if abs(own - common) > 0.5:
                     value = own
             table[band, error] = int(min(max(round(value), 0), CODES - 1))
@@ -137,14 +206,23 @@ def write_module(table, sources, path):
         handle.write("\n".join(lines))
 
 
+def source_name(path):
+    """Corner folder and file name, which is how a run's tuning data is told apart."""
+    return f"{os.path.basename(os.path.dirname(os.path.abspath(path)))} {os.path.basename(path)}"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write rtl/trim_table.sv from oscillator tuning curves.")
-    parser.add_argument("tuning", nargs="+", help="tuning.csv of the vco bench, one per corner")
+    parser.add_argument("tuning", nargs="+",
+                        help="tuning.csv of the vco bench or measured.json of the model bench, one per corner")
+    parser.add_argument("--source", help="runs the data came from, as named in the generated file")
     parser.add_argument("--out", default="rtl/trim_table.sv")
     args = parser.parse_args()
     corners = [read_tuning(path) for path in args.tuning]
     table = build_table(corners)
-    names = [os.path.basename(os.path.dirname(os.path.abspath(path))) + " tuning.csv" for path in args.tuning]
+    names = [source_name(path) for path in args.tuning]
+    if args.source:
+        names = [f"{', '.join(names)} ({args.source})"]
     write_module(table, names, args.out)
     for error in ERRORS:
         print(error, [table[band, error] for band in BANDS])

@@ -45,9 +45,9 @@ In band override mode the search counts the override band once and takes it, so 
 
 The trim code is looked up in trim_table by the chosen band's count error (count minus 512, clipped to −16..15) and the band, and held until the next search. TRIM_OVR.trim_ovr_en replaces it with TRIM_OVR.trim.
 
-rtl/trim_table.sv is written by model/trim_table.py from the vco bench's tuning.csv at tt, ss_hot and ff_cold. For each corner, band and count error it finds where the loop settles on that band's curve (the frequency is the band's VCM frequency times 512 / count) and reads Kvco there from a cubic in vctrl. A band measured at only three points takes the cubic shape of band 8, scaled to its own end-to-end span. The code is the one that brings the main pump current times Kvco back to 24 µA times 150 MHz/V, with codes 1.104 apart and code 4 at 1.0.
+rtl/trim_table.sv is written by model/trim_table.py from the model bench's block measurements (model/blocks.py, measured.json) at tt, ss_hot and ff_cold. For each corner, band and count error it finds where the loop settles on that band's curve (the frequency is the band's VCM frequency times 512 / count) and reads Kvco there. Band 8 is measured at nine points along the control range, and its monotone cubic is mapped onto every other band through 1/f², as the block measurement does. The code is the one that brings the main pump current times Kvco back to 24 µA times 150 MHz/V, with codes 1.104 apart and code 4 at 1.0.
 
-Kvco at 4 GHz differs by about three codes between the corners (near code 2 at ss_hot, 3 at tt and 5 at ff_cold for a zero error), so a table of the error alone would leave the loop gain at ss_hot up to about 30% high. The chosen band tells the corners apart, because only bands whose VCM frequency lies within 3.85 to 4.15 GHz can be chosen, and those are bands 6 to 11 at tt, 9 to 14 at ss_hot and 1 to 9 at ff_cold. Each band therefore takes the mean code of the corners that use it, where that differs by more than half a step from the mean over all corners and bands in use. The other entries, and bands 0 and 15, which no corner uses, take that overall mean.
+Kvco at 4 GHz differs by about three codes between the corners, so a table of the error alone would leave the loop gain at ss_hot up to about 30% high. The chosen band tells the corners apart, because only bands whose VCM frequency lies within 3.85 to 4.15 GHz can be chosen, and those differ between corners. Where corners share a band, the entry takes the code midway between their highest and lowest ideal codes. A first table took the mean over corners from a cubic fitted to three points a band, which read Kvco 7% low in band 9 at tt and, with ff_cold's flatter curves in the mean, put that band at code 5 where tt needs 2.9, so the model's loop bandwidth reached 2.53 MHz (model analysis note).
 
 Against the three tuning curves the table leaves the code within −1.3 to +1.0 steps of the ideal for every band in use at count errors of −4, 0 and +4 (loop gain −12% to +10%). The committed table came from runs build/h4/vco_tt, build/h4/vco2_ss_hot and build/h4/vco2_ff_cold (schematic). The last two ran through a development configuration that adds tspc_div2 to the vco bench's cells, which the reworked bench needs.
 

@@ -40,7 +40,7 @@ which is a positive constant over s^2 at low frequencies. Without the parasitic 
 
 The loop bandwidth is fc, the unity-gain frequency of the open loop, where the phase margin is read (Kan thesis, section 3.4). The crossover search requires exactly one fall of |L| through unity between 10 Hz and 10 GHz. The phase is unwrapped from low frequencies, so a margin beyond 180 degrees is not folded back. The closed-loop -3 dB frequency is printed beside fc. It is 1.6 to 1.8 fc for this loop because of its peaking.
 
-from_loop takes Kvco at the lock point as the slope, at the control voltage where the band reaches N f_ref, of a parabola through the three nearest points of the measured tuning curve. The bench passes the fitted model's slope in its place, so the figures and the model run use the same curve. The pump currents are the measured ones at the trim code, and the op-amp gain and GBW, R1, C1, C2, R4 and C4 are the ones measured at the corner.
+from_loop takes Kvco at the lock point as the slope, at the control voltage where the band reaches N f_ref, of a parabola through the three nearest points of the measured tuning curve. The block measurement places these points 0.1 V apart from VCM - 0.4 V to VCM + 0.4 V, so the parabola follows the varactor's bend. The pump currents are the measured ones at the trim code, and the op-amp gain and GBW, R1, C1, C2, R4 and C4 are the ones measured at the corner.
 
 With the plan's values (24 uA and 120 uA, 22.3 kohm, 0.45 pF, 4.2 pF, 5 kohm, 1 pF, 60 dB, 60 MHz, 150 MHz/V, 125 MHz, no parasitics) the functions give fc = 2.04 MHz, 64.9 degrees, a closed-loop -3 dB frequency of 3.27 MHz and 1.09 dB of peaking, against 2.05 MHz, 65 degrees, 3.28 MHz and 1.1 dB in the design review (DR-1).
 
@@ -75,22 +75,24 @@ tests/test_area.py checks the area on small netlists in tests/cases/area against
 
 ## Model bench
 
-benches/model.py is the command bench "model". At each corner it measures the blocks through the corner's header and netlist (model/blocks.py), fits the behavioural model (model/fit.py), and runs cold starts of the model with the real logic in Icarus from reset at 121.9, 125 and 128.1 MHz. The logic chooses the band and the trim code. The bench reads both at the loop release and builds the Loop there, with Kvco from the fitted curve at the control voltage where that band runs at 32 times the reference, and the pump currents measured at that trim code.
+benches/model.py is the command bench "model". At each corner it measures the blocks through the corner's header and netlist (model/blocks.py), fits the behavioural model (model/fit.py), and runs cold starts of the model with the real logic in Icarus from reset at 121.9, 125 and 128.1 MHz. The logic chooses the band and the trim code. The bench reads both at the loop release and builds the Loop there, with Kvco from the measured tuning points where that band runs at 32 times the reference (from_loop), and the pump currents measured at that trim code.
 
 | Figure | Meaning |
 |---|---|
 | bw_min_mhz, bw_max_mhz | least and greatest unity-gain frequency over the three references |
 | pm_min_deg | least phase margin over the three references |
 | bw3db_max_mhz | greatest closed-loop -3 dB frequency over the three references |
-| lock_time_us | rst_n rising to the later of lock rising (for good) and the last reference edge with more than 50 ps of phase error, worst over the references in the reference range |
+| lock_time_us | rst_n rising to the later of lock rising (for good) and the last reference edge with more than 50 ps of phase error, worst over the three references and the band 0 case |
 | jitter_ps | the noise budget (model/noise.py) with the Loop at 125 MHz |
 | filter_area_ratio, filter_area_ratio_same_current | model/area.py with B read from the measured pump currents |
 
-For each reference the bench also prints the band, the trim code, the control voltage, Kvco, fc, the phase margin, the closed-loop -3 dB frequency, the lock time and the first detector comparison after the loop release (its length, and whether UP led), under names that begin with the reference (ref_121_9 and so on).
+For each reference the bench also prints the band, the trim code, the control voltage, Kvco from the measured points and from the fitted curve, fc, the phase margin, the closed-loop -3 dB frequency, the lock time and the first detector comparison after the loop release (its length, and whether UP led), under names that begin with the reference (ref_121_9 and so on).
 
-The band 0 case is a cold start whose reference puts the target on band 0 at VCM on the fitted curve, so that the search ends in band 0 and counts it once more. It is named band0 and its reference is printed as band0_ref_mhz. When the 121.9 MHz start already ended in band 0, that start is the band 0 case and no further run is made. The band 0 reference lies below the reference range when band 0 runs below 3.9 GHz at VCM. The case is then printed with its own figures but does not enter lock_time_us, because the row covers the reference range. A cold start is stretched by 125 MHz over its reference, since the search windows are counted in reference cycles.
+The band 0 case is the plan's worst case for the search, a target that lies in band 0 at a 121.9 MHz reference. At no corner does band 0 reach 3.9 GHz, so the bench scales every band's fitted curve by one factor that puts band 0 at 32 times 121.9 MHz at VCM (band0_curve_factor, 1.02 to 1.12) and runs a cold start at 121.9 MHz on it. The search then ends in band 0 after its extra count, and the case enters lock_time_us. Its loop figures use the scaled curve's Kvco and are printed under band0 but do not enter the bandwidth and margin rows, which belong to the real curves. A cold start is stretched by 125 MHz over its reference, since the search windows are counted in reference cycles.
 
-The bench checks fc and the phase margin against a small-signal run of the model itself at each lock point. The model is preset in lock in the same band and trim code, and the reference is stepped by +100 ps in one run and by -100 ps in another (model/macro.py), half their difference being the step response. The bench takes this sampled step response, times each sample from the first moved reference edge, and transforms its differences into the closed-loop response H. The open loop is H / (1 - H), and its unity-gain frequency and margin are read as above (measure/coldstart.py). The bench fails when fc differs by more than 5% or the margin by more than 4 degrees, and prints the gaps as fc_gap_pct and pm_gap_deg for each reference.
+A cold start ends once lock has stayed high for about 4 us, or at its full length if that never happens. An RC of 1 us on the lock pin drives ngspice's `stop when` at 98% of the supply. The model has no noise, and a loop whose phase error has stayed inside the lock window for 4 us (500 reference cycles) does not leave lock later. The lock time is read as before. At tt and 121.9 MHz, where the logic chose band 6 and code 5 in both, the full run of build/h5b/final_tt and the shorter run of build/h11/m_tt gave the same 36.965 us. It saves most of the run, because the model takes three to four times as many time points per microsecond in lock as during the search. The release-phase sweep keeps full runs.
+
+The bench checks fc and the phase margin against a small-signal run of the model itself at the lock point of each of the three references. The loop gain in this check takes the fitted curve's Kvco, which is what the model runs on. The model is preset in lock in the same band and trim code, and the reference is stepped by +100 ps in one run and by -100 ps in another (model/macro.py), half their difference being the step response. The bench takes this sampled step response, times each sample from the first moved reference edge, and transforms its differences into the closed-loop response H. The open loop is H / (1 - H), and its unity-gain frequency and margin are read as above (measure/coldstart.py). The bench fails when fc differs by more than 5% or the margin by more than 4 degrees, and prints the gaps as fc_gap_pct and pm_gap_deg for each reference.
 
 The margin allows for the detector's sampling. The loop gain counts it as a delay of half a reference period (3.0 degrees at 2.1 MHz), while the sampled response of the model shows less. In a trial at tt with the provisional parameters of model/fit.py (run build/h5b/try_small, band 9, trim code 4, 125 MHz, a single 50 ps step), the loop gain gave 2.110 MHz and 61.2 degrees and the model's step response 2.108 MHz and 63.4 degrees. Timing the samples from the nominal step time, 6 ns before the first moved edge, added that delay to the response and gave 1.977 MHz and 61.7 degrees, so the bench times them from the edge.
 
@@ -108,59 +110,70 @@ We ran the sweep at ss_hot in build/h5b/sweep_ss_hot (source: model). A developm
 
 ## Results
 
-The figures below come from the model (source: model), with every block measured on the schematic at the corner. They were made by benches/model.py as bench "model" in a development configuration (build/h5b/dev.toml, which includes signoff/swavelo.toml), with `signoff sim build/h5b/dev.toml model --corner CORNER --out build/h5b/final_CORNER`.
+The figures below come from the model (source: model), with every block measured on the schematic at the corner. They were made by benches/model.py as bench "model" in a development configuration (build/h11/dev.toml, which includes signoff/swavelo.toml), with `signoff sim build/h11/dev.toml model --corner CORNER --out build/h11/m_CORNER`. The trim table in the logic was the one generated from the block measurements of runs build/h11/meas_CORNER (see Design failures). Other blocks were being changed in the tree during these runs (the oscillator core, the output buffer, the detector and the pumps), so the runs saw slightly different trees, and `git diff --stat` at the start of each run is kept beside it (build/h11/tree_m_CORNER.txt).
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
-| bw_min_mhz | 1.963 | 1.955 | 1.809 | at least 1.5 |
-| bw_max_mhz | 2.534 | 2.004 | 2.000 | at most 2.5 |
-| pm_min_deg | 59.62 | 59.62 | 62.77 | at least 55 |
-| bw3db_max_mhz | 4.597 | 3.636 | 3.185 | stretch |
-| lock_time_us | 36.97 | 37.36 | 37.00 | at most 45 |
-| jitter_ps | 1.58 | 1.83 | 2.15 | at most 1.5 |
+| bw_min_mhz | 1.941 | 1.753 | 2.006 | at least 1.5 |
+| bw_max_mhz | 2.104 | 1.867 | 2.138 | at most 2.5 |
+| pm_min_deg | 61.92 | 60.73 | 62.73 | at least 55 |
+| bw3db_max_mhz | 3.591 | 3.308 | 3.446 | stretch |
+| lock_time_us | 41.64 | 41.84 | 41.61 | at most 45 |
+| jitter_ps | 0.50 | 0.81 | 0.40 | at most 1.5 |
 | filter_area_ratio | 0.272 | 0.272 | 0.272 | stretch |
 | filter_area_ratio_same_current | 1.206 | 1.206 | 1.206 | stretch |
 
-bandwidth_high fails at tt and jitter fails at every corner. The other rows of the bench are met.
+Every row of the bench is met at every corner.
 
-The lock point at each reference:
+The lock point of each case:
 
-| Corner | Reference (MHz) | Band | Trim code | Kvco (MHz/V) | fc (MHz) | Margin (deg) | -3 dB (MHz) | Lock time (us) | First comparison (ps, UP) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 121.9 | 6 | 5 | 131.2 | 1.963 | 62.46 | 3.283 | 36.97 | 824 |
-| tt | 125.0 | 9 | 5 | 172.2 | 2.534 | 59.62 | 4.597 | 36.38 | 758 |
-| tt | 128.1 | 11 | 3 | 184.6 | 2.175 | 61.65 | 3.746 | 35.50 | 770 |
-| tt | 114.36 (band 0 case) | 0 | 4 | 122.7 | 1.652 | 63.31 | 2.644 | 44.37 | 793 |
-| ss_hot | 121.9 | 10 | 3 | 179.6 | 2.004 | 59.62 | 3.636 | 37.36 | 1062 |
-| ss_hot | 125.0 | 12 | 2 | 192.5 | 1.955 | 60.07 | 3.515 | 36.71 | 1049 |
-| ss_hot | 128.1 | 14 | 2 | 196.3 | 1.991 | 59.86 | 3.595 | 36.07 | 1023 |
-| ss_hot | 108.57 (band 0 case) | 0 | 4 | 124.6 | 1.585 | 62.27 | 2.686 | 46.91 | 1072 |
-| ff_cold | 121.9 | 2 | 6 | 117.0 | 2.000 | 62.77 | 3.185 | 37.00 | 766 |
-| ff_cold | 125.0 | 5 | 5 | 112.7 | 1.809 | 62.90 | 2.819 | 36.06 | 751 |
-| ff_cold | 128.1 | 8 | 4 | 135.0 | 1.920 | 62.96 | 3.021 | 35.28 | 720 |
-| ff_cold | 119.31 (band 0 case) | 0 | 4 | 95.0 | 1.390 | 61.79 | 2.099 | 42.55 | 730 |
+| Corner | Case | Band | Trim code | vctrl (V) | Kvco, measured points (MHz/V) | Kvco, fitted curve (MHz/V) | fc (MHz) | Margin (deg) | -3 dB (MHz) | Lock time (us) | Run end (us) | First comparison (ps, UP) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 121.9 MHz | 6 | 5 | 0.976 | 136.7 | 135.0 | 2.040 | 62.13 | 3.453 | 36.97 | 40.89 | 839, yes |
+| tt | 125.0 MHz | 8 | 6 | 1.061 | 131.7 | 128.9 | 2.104 | 61.92 | 3.591 | 36.14 | 40.01 | 863, yes |
+| tt | 128.1 MHz | 11 | 2 | 0.816 | 180.2 | 189.3 | 1.941 | 62.69 | 3.225 | 35.59 | 39.06 | 787, yes |
+| tt | band 0 case, 121.9 MHz | 0 | 4 | 0.900 | 132.7 | 132.7 | 1.778 | 63.13 | 2.890 | 41.64 | 45.45 | 816, yes |
+| ss_hot | 121.9 MHz | 10 | 2 | 0.807 | 171.4 | 176.4 | 1.753 | 61.47 | 3.047 | 37.56 | 40.87 | 1085, yes |
+| ss_hot | 125.0 MHz | 12 | 2 | 0.776 | 183.3 | 188.2 | 1.867 | 60.73 | 3.308 | 36.78 | 39.95 | 1073, yes |
+| ss_hot | 128.1 MHz | 13 | 3 | 1.010 | 165.1 | 168.5 | 1.852 | 60.91 | 3.267 | 35.75 | 39.20 | 1159, yes |
+| ss_hot | band 0 case, 121.9 MHz | 0 | 4 | 0.854 | 137.7 | 137.7 | 1.741 | 61.56 | 3.019 | 41.84 | 45.47 | 1103, yes |
+| ff_cold | 121.9 MHz | 2 | 7 | 1.098 | 106.6 | 110.1 | 2.006 | 62.76 | 3.196 | 36.98 | 40.90 | 829, yes |
+| ff_cold | 125.0 MHz | 5 | 6 | 1.035 | 122.8 | 112.6 | 2.093 | 62.73 | 3.362 | 36.06 | 39.98 | 815, yes |
+| ff_cold | 128.1 MHz | 8 | 4 | 0.908 | 151.4 | 142.7 | 2.138 | 62.73 | 3.446 | 35.28 | 39.07 | 785, yes |
+| ff_cold | band 0 case, 121.9 MHz | 0 | 4 | 0.946 | 106.0 | 106.0 | 1.535 | 62.41 | 2.339 | 41.61 | 45.43 | 795, yes |
 
-In every start the first comparison after the loop release was an UP pulse about as long as the divider chain's delay, so the feedback edge came after the reference edge as the release order intends. The small-signal check agreed within 0.20% in fc and 1.8 to 2.8 degrees in margin at every lock point, the margin of the loop gain being the lower.
+In every start the first comparison after the loop release was an UP pulse about as long as the divider chain's delay, so the feedback edge came after the reference edge as the release order intends. The small-signal check agreed within 0.25% in fc and 1.7 to 2.4 degrees in margin at every reference, the margin of the loop gain being the lower.
 
-The band 0 case needs a reference of 114.4 MHz at tt, 108.6 MHz at ss_hot and 119.3 MHz at ff_cold, below the reference range at every corner, so it does not enter lock_time_us. Its lock time includes the extra 512-cycle window and the longer cycles of the slow reference.
+The fitted curve and the measured points give Kvco within 5% of each other at tt and ss_hot, but at ff_cold the fitted curve is 8% low at 125 MHz (band 5, 1.035 V) and 6% low at 128.1 MHz. The rows take the measured points, and the small-signal check the fitted curve.
 
-| Corner | CPU-minutes in all | Block measurement |
-|---|---|---|
-| tt | 8.4 | 4.6 |
-| ss_hot | 9.4 | 4.3 |
-| ff_cold | 12.0 | 7.1 |
+The band 0 case scales the curves by 1.065 at tt, 1.121 at ss_hot and 1.021 at ff_cold. Its lock time includes the extra 512-cycle count of band 0 and is the longest at every corner, 41.6 to 41.8 us.
 
-CPU time is user and system time from /usr/bin/time around signoff sim, on a machine shared with other runs. Besides the block measurement, the four cold starts take about 3 CPU-minutes, the eight small-signal runs under one and the noise budget about one.
+## CPU time
+
+CPU time is user and system time, from /usr/bin/time around signoff sim for the whole bench and from the bench's own printed figures (getrusage) for the parts. The machine was shared with other runs, with a load average of 12 to 15 on 8 cores during these runs and 11 to 15 during the earlier ones, so the same deck took up to 1.5 times as long from one run to the next.
+
+| Part | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| Block measurement | 4.62 | 4.67 | 4.31 | 4.75 | 7.12 | 9.55 |
+| Cold starts | 3.3 | 2.06 | 4.3 | 2.35 | 4.3 | 2.80 |
+| Small-signal check | | 0.39 | | 0.55 | | 0.56 |
+| Noise budget and the rest | 0.5 | 0.52 | 0.7 | 0.72 | 0.6 | 0.86 |
+| Bench in all | 8.37 | 7.64 | 9.34 | 8.37 | 11.99 | 13.77 |
+
+The earlier runs (build/h5b/final_CORNER) printed only the block measurement and the total, so their cold starts are given with the small-signal check, as the total less the block measurement and the noise decks. Each cold start now ends 4 us after lock rises (about 40 us, 45.5 us for the band 0 case) instead of running to 47 to 48 us, and the small-signal check runs at the three references only (six runs instead of eight). Together these took a quarter to a third off the cold starts and the check, although the band 0 case now runs at 121.9 MHz for 45.5 us instead of at 108 to 119 MHz.
+
+The block measurement did not get cheaper. Its tuning now measures band 8 at 11 points instead of 5 (30 points in all instead of 24), because the trim table and the rows need Kvco at the lock point from close points. Each point runs 4 ns instead of 6 ns, read from 2.5 ns, but a point cost only about 12% less at tt and ss_hot, since its operating point and the start after the kick do not shrink. The tuning took 165 s at tt, 155 s at ss_hot and 375 s at ff_cold, against 150, 143 and 239 s before (the block measurement less its other decks). The ff_cold run met the heaviest load, and its other decks also took up to 1.3 times as long as before. In a side run (build/h11/exp, tt), three points took 1.9 s each when stopped at 0.6 ns and 6.3 s each at 4 ns, so a point costs about 1.1 s of set-up and 1.3 s for each nanosecond it runs. The bench is therefore still above the 5 CPU-minutes a corner that six runs of it in CI call for, by 2.6 to 8.8 minutes.
 
 ## Planted fault
 
-tests/faults/filter_r1_half_length.patch draws R1 in blocks/loop_filter.spice at half its length, a slip in the drawn length of one resistor. The block measurement reads R1 from the device line at the corner, so the model follows it. In a copy of the project with the patch applied (run build/h5b/fault_tt at tt, source: model), bw_min_mhz was 1.151 and pm_min_deg 51.95, against 1.963 and 59.62 without it (run build/h5b/final_tt), while the bench itself ran through and its small-signal check still agreed (gaps under 0.05% and 1.6 degrees). The fault is aimed at the bandwidth_low row.
+tests/faults/filter_r1_half_length.patch draws R1 in blocks/loop_filter.spice at half its length, a slip in the drawn length of one resistor. The block measurement reads R1 from the device line at the corner, so the model follows it. In a copy of the project with the patch applied (build/h11/faulttree, run build/h11/faulttree/build/h11/fault_tt at tt, source: model), bw_min_mhz was 1.140 and pm_min_deg 51.88, against 1.941 and 61.92 without it (run build/h11/m_tt), while the bench itself ran through and its small-signal check still agreed (gaps under 0.05% and 1.3 degrees). The logic chose the same bands and trim codes as without the fault. The fault is aimed at the bandwidth_low row, and phase_margin fails with it. The run took 10.7 CPU-minutes against 7.6 for the clean run at tt, for the same work, which shows how much the shared machine's load moves these figures.
 
 ## Design failures
 
 - The first cold starts (run build/h5b/try_cold) read the phase error between ref_clk and tap32, which the model offsets by the reference buffer's delay (228 ps), so the error never settled within 50 ps. The readings now take the detector's own view, DN's rise less UP's, since both flip-flops share one clock delay.
 - The first small-signal check timed the step response's samples from the nominal step time, 6 ns before the first moved reference edge. That added 6 ns of delay, and the model read 1.977 MHz against 2.110 MHz from the loop gain. The samples are now timed from the moved edge.
 - A run at tt (build/h5b/bench_tt_dev) gave the model's fc 27% above the loop gain's at every lock point. Its parameters came from model/fit.py as it was before a warped control coordinate was added to the fit and to the oscillator model, while the oscillator model compiled in the run was already the new one, so the two most likely read Kvco differently. With parameters from the new fit the gap was under 0.3% (build/h5b/check_small). The check is what caught it.
-- Kvco at the lock points ranges from 113 to 196 MHz/V over the corners and references, wider than the 137 to 170 MHz/V of the plan, because the lock point moves along the varactor curve and the fitted curves differ by band. The trim brings fc to 1.81 to 2.53 MHz.
-- At tt and 125 MHz the logic chose trim code 5 in band 9, where the fitted curve gives Kvco = 172 MHz/V at the lock point, and fc came to 2.534 MHz against the 2.5 MHz of bandwidth_high. An earlier run with the same fitted curve (build/h5b/r2_tt) chose code 4 there and gave 2.277 MHz. The model's band 9 runs at 514.2 counts at VCM, and the trim table gives code 4 for a count error of +2 and code 5 for +3 in band 9, so one count moves the code by a step of 10.4%. The trim table and the curve it was built from belong to the logic and the model fit, and are left to them.
-- The jitter estimate of the noise budget is above the 1.5 ps row at every corner (1.58 to 2.15 ps). It is left to the noise budget's owner.
+- Kvco at the lock points ranges from 107 to 183 MHz/V over the corners and references (measured points), wider than the 137 to 170 MHz/V of the plan, because the lock point moves along the varactor curve. The trim brings fc to 1.75 to 2.14 MHz.
+- In run build/h5b/final_tt, at 125 MHz, the logic chose trim code 5 in band 9, and fc came to 2.534 MHz against the 2.5 MHz of bandwidth_high. We measured band 8 every 0.1 V and band 9 at 0.75, 0.80 and 0.85 V on the transistors at tt (build/h11/probe_tt). Kvco in band 9 at the lock point (0.78 V) was 167 MHz/V, where the fitted model gave 172 MHz/V (3% high) and the trim table's curve 156 MHz/V (7% low). The code that brings 167 MHz/V to the nominal loop gain is 2.9, so the table's code 5 raised the loop gain 23% above that. Two faults of the table's generator were behind it. Its cubic through three to five points per band, with band 8's shape, read the slope low at the varactor's peak. And each band's entry was the mean of the ideal codes of the corners that use the band, which the flatter curves of ff_cold pulled up for band 9. The generator (model/trim_table.py) now reads Kvco from a monotone cubic through band 8's points, measured every 0.1 V around VCM by the block measurement, moves it to every band through 1/f² as the block measurement does, and takes the code midway between the corners' highest and lowest ideal codes, which keeps the worst corner nearest. rtl/trim_table.sv was generated again from the block measurements of runs build/h11/meas_tt, meas_ss_hot and meas_ff_cold (`python3 model/trim_table.py build/h11/meas_CORNER/spec/h11measure/CORNER/measured.json ... --source "model/blocks.py measure_blocks, schematic"`). Against those curves the table is within -0.5 to +0.8 codes of the ideal for every band that tt and ss_hot use at count errors of -4, 0 and +4, and within -1.7 to +0.4 codes at ff_cold, whose lowest entries come from the bands it shares with tt. In the model bench at tt the 125 MHz start now ended in band 8 with code 6 (the oscillator had moved since run build/h5b/final_tt) and gave fc = 2.104 MHz. The logic bench's cold starts with the committed tt parameters (run build/h11/logic) chose codes 6, 3 and 2 at 121.9, 125 and 128.1 MHz, with the pump current times Kvco 1.049, 1.018 and 0.991 of nominal, and passed.
+- The fitted curve (a quartic in the warped coordinate, the form model/vco.va computes) still reads Kvco up to 8% away from the measured points at a lock point, even through the 11 points of band 8, because a quartic cannot follow the varactor's bend closely. The fit was left as it is, and the rows take Kvco from the measured points (from_loop) instead of from the fitted curve. The small-signal check keeps the fitted curve's Kvco, since the model runs on it.
+- The band 0 case first lowered the reference below the reference range to put the target in band 0 (108.6 to 119.3 MHz), so it could not enter lock_time_us. It now scales the model's curves instead and runs at 121.9 MHz.

@@ -162,7 +162,7 @@ model/blocks.py `measure_blocks()` runs kit-level decks at the corner of the hea
 
 | Part | Deck | Method |
 |---|---|---|
-| tuning | benches/oscillator_deck.py, oscillator with the divider, the output buffer and the bias block | band 8 at vctrl = 0.3, 0.6, VCM, 1.2 and 1.5 V, every other band at VCM, and bands 0 and 15 also at 0.3 and 1.5 V. 6 ns runs read from 3 ns |
+| tuning | benches/oscillator_deck.py, oscillator with the divider, the output buffer and the bias block | band 8 at vctrl = 0.3 V, every 0.1 V from VCM - 0.4 V to VCM + 0.4 V, and 1.5 V, every other band at VCM, and bands 0 and 15 also at 0.3 and 1.5 V. 4 ns runs read from 2.5 ns, all points of a worker in one ngspice session |
 | pump | bias block, cp_bias and six slices, each output held at VCM | source and sink of every slice at each trim code in two operating points, where alternate slices source and sink so the dump buffer carries no net current. Compliance from two DC sweeps of slices 0 (source) and 1 (sink) outward from VCM at code 4, interpolated to the 1% point |
 | op-amp | the circuit of the op-amp block bench | gain at 10 Hz and unity-gain frequency from its open-loop AC run, and the input range and output swing by bisection (six steps) on the block bench's 60 dB gain criterion |
 | filter parts | the R1, C1, C2, R4 and C4 device lines of blocks/loop_filter.spice, found by device kind and the nodes they join | R from a ±5 mV DC run about VCM, C from a 1 MHz AC run |
@@ -172,9 +172,13 @@ model/blocks.py `measure_blocks()` runs kit-level decks at the corner of the hea
 
 The bands that are measured at VCM alone are placed by the shape band's curve: the varactor adds the same capacitance in every band, so 1/f² of every band moves with vctrl exactly as band 8's does. The measured ends of bands 0 and 15 differ from this mapping by at most 0.07% (ss_hot), and the dictionary carries that figure (tuning.mapping_error_max_pct) and the list of measured points of every band.
 
-Short runs read the tank about 0.05% slow, because the coupling capacitors of the varactor and the bank still settle. The 6 ns run was chosen to fit the tuning into about 3 minutes of CPU a corner. The detector deck uses a 10 ps step with a 200 ps maximum and trtol = 1, which reads the delays within 1.5 ps of a fixed 10 ps step at a third of its cost.
+Short runs read the tank a little fast, because the coupling capacitors of the varactor and the bank still settle. In a run of band 8 every 0.1 V and band 9 at three points at tt (build/h11/probe_tt, 6 ns saved from 0.5 ns), the frequency read from 2.5 to 4 ns was 0.010% to 0.029% above the one read from 3 to 6 ns, and from 2 to 3.5 ns up to 0.067% above it. The 4 ns run is therefore kept. The offset is nearly the same at every point, so Kvco moves by under 1%.
 
-The same runs gave these block figures (schematic, the filter as it stood at each run):
+Band 8 is measured every 0.1 V around VCM because the trim table and the loop figures read Kvco at the lock point from these points. With band 8 at 0.3, 0.6, 0.9, 1.2 and 1.5 V, a quartic through the points (the model's form) read Kvco at 0.8 V 5% high against the 0.1 V points, and a monotone cubic 9% high. Through the 0.1 V points the monotone cubic reads within 0.5% of the 0.2 V secants from 0.7 to 1.2 V and 3% low at 0.6 V. The other bands follow band 8 through 1/f², so their points stay at VCM.
+
+The detector deck uses a 10 ps step with a 200 ps maximum and trtol = 1, which reads the delays within 1.5 ps of a fixed 10 ps step at a third of its cost.
+
+The block figures below come from the earlier plan of 24 tuning points of 6 ns (schematic, the filter as it stood at each run):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -196,7 +200,9 @@ The same runs gave these block figures (schematic, the filter as it stood at eac
 | Reference buffer delay (ps) | 227 | 285 | 180 |
 | tap32 after the tank edge (ps) | 781 | 1060 | 718 |
 
-CPU time of each deck in seconds (user and system time of ngspice, measured with wait4 on a machine whose load average was 11 to 15 on 8 cores during the runs):
+With the 30 tuning points of 4 ns, measure_blocks took 4.67, 4.75 and 9.55 CPU-minutes at tt, ss_hot and ff_cold inside the model bench (runs build/h11/m_CORNER, load average 12 to 15 on 8 cores), of which the tuning took 165, 155 and 375 s. At tt a point cost about 5.5 s against 6.3 s for a 6 ns point, because the operating point and the kick at the start of every point do not shrink with the run. The ff_cold run met the heaviest load, and its other decks also took up to 1.3 times as long as in the runs below.
+
+CPU time of each deck in seconds with the earlier plan of 24 tuning points of 6 ns (user and system time of ngspice, measured with wait4 on a machine whose load average was 11 to 15 on 8 cores during the runs):
 
 | Deck | tt | ss_hot | ff_cold |
 |---|---|---|---|
