@@ -21,6 +21,7 @@ KVCO_NOMINAL = 150e6
 GAIN_TOLERANCE = 0.15
 LOCK_WITHIN_US = 45.0
 STOP_NS = 46000.0
+F_REF_LOWEST = 121.9e6
 
 BENCH_SOURCES = ["tb/swavelo_logic_tb.sv"]
 RESET_SOURCES = ["tb/reset_tb.sv"]
@@ -364,7 +365,12 @@ class Bench:
             f_target = position(freqs)
             f_ref = f_target / N
             band = expect_band if expect_band is not None else search_choice(freqs, f_ref)[0]
-            trace = self.run(f"{name}_{corner}", self.corner_plusargs(freqs, f_ref))
+
+            # A target at a band end can need a reference below the range, and the search,
+            # counted in reference cycles, then takes that much longer.
+            stretch = max(1.0, F_REF_LOWEST / f_ref)
+            settings = self.corner_plusargs(freqs, f_ref) | {"stop_ns": STOP_NS * stretch}
+            trace = self.run(f"{name}_{corner}", settings)
             found = trace.value("band")
             failed = trace.value("cal_fail") == 1
             locked = trace.first("lock", 1)
@@ -373,7 +379,7 @@ class Bench:
             if expect_fail:
                 if not failed or locked is not None or released is not None:
                     problems.append(f"{corner}: cal_fail {int(failed)}, released {released}, lock {locked}")
-            elif found != band or failed or locked is None or locked > LOCK_WITHIN_US * 1e3:
+            elif found != band or failed or locked is None or locked > LOCK_WITHIN_US * 1e3 * stretch:
                 problems.append(f"{corner}: band {found} for {band}, cal_fail {int(failed)}, lock at {locked} ns")
         if not self.params:
             problems.append("no model parameters")
