@@ -98,8 +98,11 @@ Scratch runs outside signoff on the same schematic (16 ns transients, counted ov
 - Slow and cold corner. In a transistor lock run at ss, −40 °C and 1.71 V, clk_out sat between 1.30 and 1.74 V and missed every cycle of the last 32 reference periods, with the tank at 1.32 V differential. outbuf_bench at ss_hot moved to −40 °C showed the same with the 0.8 V tank (82 of 82 cycles missed, out stuck high). The CML buffer still swung 0.8 V, but the self-biased inverter gave only 0.2 to 1.13 V at 4.1 GHz and each later stage lost more, so every node of the CMOS path ran as a small-signal amplifier with a gain near one and y never reached the driver's trip point. Removing the DC feedback resistors did not help (y then stuck low). We changed the eleven nfets of the 4 GHz path to nfet_01v8_lvt at the same sizes. At ss and −40 °C the duty is then 50.8% at 4.1 GHz and 0.8 V (outbuf_bench) and 51.6% at 4.4 GHz and 1.32 V (scratch run of the same schematic), both full swing. The power at tt rose from 5.65 to 5.91 mW, within the 6.3 mW budget. In a scratch run at 4.8 GHz with the 0.8 V tank the ss, −40 °C case still misses cycles, so the margin above the oscillator's 4.39 GHz there is under 0.4 GHz. The rows clk_out_4g1_temps, clk_out_2g_temps, clk_out_1g_temps and clk_out_top_temps hold outbuf_bench at −40 and 125 °C at every corner. Run with the earlier block at ss and −40 °C, the changed bench reads 82 missed cycles at 4.1 GHz and 90 at the top band.
 - Duty correction that did not work. A stronger cross-coupled pair (1 and 2.5 um) latched at ss_hot at 4.4 GHz. A complementary path with cross-coupled pairs at every node also latched there and raised the power to 8.5 mW at tt. Both were dropped.
 
+- Unretimed enable, still open. en reaches the select decode as it comes, so the last pulse before en falls and the first after it rises can be cut short. The logic bench (case tap_change_no_runt) sees pulses of 106 and 74 ps on the model's clk_out, which gates en the same way. We tried retiming en on the selected clock: a clock-gating latch per divided tap and the reference, open while its clock is low, and on the 4 GHz path two latches in a row (one open while out is high, one while it is low) driving the merge gate's second input, with the dummy gate on x1n switching to clock them rail to rail. A case in outbuf_bench toggled en ten times over 20 ns at steps of a tenth of the 4.1 GHz period and counted pulses under 40% of the period. The retimed block gave no runt at tt (27 C) and ff_cold (-40 C), but 9 at ss_hot and 2 at ss_hot and -40 C, where the second latch's output hung at 0.5 to 0.6 V for a cycle. It also raised the block to 170 transistors and 6.43 mW at tt (against 6.3 mW budgeted), moved the 4 GHz duty at ss and -40 C to 53 to 58%, and made each outbuf_bench run cost 5 CPU-minutes against 2. It was not kept, and the model's clk_out was left ungated to match the transistor block (runs build/h12/outbuf2_*, schematic).
+
 ## Open items
 
+- The enable is not retimed (see the design failures), so the logic bench's tap change case is a listed miss.
 - No mismatch run has been made, and the layout wire loads are estimates.
 - The duty at ss with low passives is 44.3%, just below the 45 to 55% of the stretch row output_duty, which the loop bench reads at the three corners only.
 - At ss and −40 °C the 4 GHz path stops between 4.4 and 4.8 GHz with the smallest tank swing (scratch runs). This is above the 4.39 GHz that the oscillator reaches there, but below the 4.8 GHz that the oscillator_top row allows.
