@@ -8,13 +8,22 @@ xscl inp inn clk2g clk2gb ibias pd vdd vss scl_div2
 xdiv4 clk2g rst clk1g div4b vdd vss tspc_div2
 xdiv8 clk1g rst div8 div8b vdd vss tspc_div2
 xdiv16 div8 rst div16 div16b vdd vss tspc_div2
-xdiv32 div16 rst tap32 tap32b vdd vss tspc_div2
-xdiv64 tap32 rst tap64 tap64b vdd vss tspc_div2
+xdiv32 div16 rst div32 div32b vdd vss tspc_div2
+xdiv64 div32 rst tap64 tap64b vdd vss tspc_div2
+
+* FEEDBACK DRIVER
+* tap32 is buffered apart from the /64 clock because the detector's fb side switches late on a
+* slow edge, and the stage alone gave 85 to 107 ps into the route, about three times the reference edge.
+xmn_fb_mid fb_mid div32 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper, light load beside the /64 clock
+xmp_fb_mid fb_mid div32 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper, light load beside the /64 clock
+xmn_fb_out tap32 fb_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the reference edge into 12 fF of route and the detector
+xmp_fb_out tap32 fb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the reference edge into 12 fF of route and the detector
 
 * WIRE LOADS
 cw2g clk2g vss 3f $ wire load estimate, prescaler to first stage
 cw8 div8 vss 2f $ wire load estimate, abutted stages
 cw16 div16 vss 2f $ wire load estimate, abutted stages
-cw32 tap32 vss 2f $ wire load estimate, abutted stages
+cw32 div32 vss 2f $ wire load estimate, abutted stages
+cwfb tap32 vss 2f $ wire load estimate, driver to port
 
 .ends divider

@@ -1,6 +1,6 @@
 # Divider
 
-The feedback divider is an SCL divide-by-2 (scl_div2) followed by five TSPC divide-by-2 stages (tspc_div2). The SCL output is the 2.0 GHz tap, the first TSPC output is the 1.0 GHz tap, the fourth gives tap32 for the PFD and the fifth gives tap64 for the band search. The parent (divider) only connects these leaves and adds wire load estimates.
+The feedback divider is an SCL divide-by-2 (scl_div2) followed by five TSPC divide-by-2 stages (tspc_div2). The SCL output is the 2.0 GHz tap, the first TSPC output is the 1.0 GHz tap, the fourth stage gives tap32 for the PFD through a two-inverter driver, and the fifth gives tap64 for the band search. The parent (divider) connects these leaves, holds the feedback driver and adds wire load estimates.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -28,6 +28,36 @@ The latches are symmetric, so the operating point is their metastable state and 
 The stage is the usual positive-edge TSPC flip-flop with its inverting output fed back to its input, followed by two inverters. rst opens the precharge path with a series pfet and pulls the precharged node low, which drives the internal output high through its pull-up whatever the clock does. The stage therefore resets with its clock stopped in either state, which the chain needs, because the stages after the first see a clock held high by the stage before. After rst falls, the first rising clock edge takes out low.
 
 Chained this way, tap32 first rises on the 16th rising clk2g edge after release. That edge comes 30 to 32 oscillator cycles after rst falls, depending on the phase of the free-running SCL, and tap32 follows it by the latency of the chain. At 4 GHz and tt the SCL adds 0.11 ns and the four TSPC stages 0.79 ns. Over the div bench sweep at the three corners the first tap32 rise comes 33 to 38 oscillator rising edges after rst falls, instead of 32, and the loop release has to allow for that latency.
+
+## Feedback driver
+
+The fourth TSPC stage output (div32) clocks the /64 stage directly and drives tap32 through two inverters. The first inverter (2/1 µm) is a light load beside the /64 clock, and the second (6/3 µm) drives the 10 fF route estimate of the top, 2 fF inside the divider and the detector's fb input. Its size was chosen so that the tap32 rise at the detector is close to the reference buffer's rise at the detector's ref input, because the detector's two flip-flops are matched only for equal edges. The driver adds two inverter delays to tap32, which the loop bench measures in its align run like any other latency.
+
+The table gives the 20 to 80% rise times at the detector inputs and the skew between tap32 and ref at vdd/2 for which the main pump slice delivers no net charge per cycle (negative means tap32 early). The fbedge deck (a scratch deck, build/h13/edge.py, outside CI, run with `signoff sim build/h13/dev.toml fbedge --corner CORNER`) drives the reference buffer from a 50 Ω source with 60 ps edges and the fourth TSPC stage from a 250 MHz clock with 80 ps edges, with the /64 stage as its load. The detector drives the six pump slices with the pump bias and the bias block, and both filter inputs are held at vcm, so the charge of each cycle is read from the current into the held main node. Nine reference cycles with skews spread over about 300 ps give the charge against the measured skew, a straight line whose zero is the figure below. The "stage alone" case connects tap32 to the stage output as before the driver, and the "ideal" case drives fb from a source with 10 ps edges. All figures are from the schematic.
+
+| fbedge deck | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ref rise at the detector (ps) | 32.4 | 39.9 | 26.8 |
+| tap32 rise, stage alone (ps) | 105.3 | 120.2 | 96.0 |
+| tap32 rise, with the driver (ps) | 35.3 | 44.0 | 28.9 |
+| zero-charge skew, stage alone (ps) | -17.7 | -16.3 | -17.7 |
+| zero-charge skew, with the driver (ps) | +9.1 | +15.2 | +4.0 |
+| zero-charge skew, ideal 10 ps edge (ps) | +22.4 | +34.1 | +14.4 |
+| CPU time, three runs (min) | 6.9 | 5.4 | 5.8 |
+
+The deck leaves out the filter and the oscillator, so its skews differ from the loop's static error, and the shift between the cases is the part that the feedback edge sets. The closed loop was then run once at ss_hot with `signoff sim signoff/swavelo.toml loop --corner ss_hot --out build/h13/loop_ss`. Its align run on transistors measured a 44.6 ps tap32 rise at the detector (107.3 ps in build/h2/final2/ss_hot), and the settling runs, whose phase-domain divider takes that rise time, gave a signed static error of +6.03 ps from the early start and +5.65 ps from the late start, so loop.static_error_ps is 6.03 ps against 48.3 ps before. The same run counted no missing tap64 edge in hold (hold_tap64_missing = 0). The bench took 26.7 minutes of CPU. The 48.3 ps figure comes from the earlier run in build/h2/final2/ss_hot, and the detector and pumps have been edited since, so not all of the change can be put down to the driver. The fbedge deck compares the three cases with the same detector.
+
+The driver moves the zero-charge skew by 27 ps at tt, 32 ps at ss_hot and 22 ps at ff_cold. An ideal 10 ps edge would move it a further 10 to 19 ps, but the detector's two sides are matched for equal edges, so the driver is sized to the reference edge and not beyond it.
+
+The div bench was rerun with the driver at tt and ss_hot, each with its runs at −40 and 125 °C. The driver adds about 0.006 mA, and at ss_hot and −40 °C the first tap32 rise comes one oscillator cycle later.
+
+| div bench with the driver | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, 125 °C | ss_hot, −40 °C |
+|---|---|---|---|---|---|
+| fmax_ghz | 6.0 | 6.0 | 6.0 | 6.0 | 6.0 |
+| release_cycles at 4 GHz | 34 | 34 | 34 | 35 | 36 |
+| divider_ma at 4 GHz | 1.506 | 1.525 | 1.482 | 1.267 | 1.329 |
+
+The commands were `signoff sim signoff/swavelo.toml div --corner tt --out build/h13/div_tt` and the same with `--corner ss_hot --out build/h13/div_ss`. Each took 13 to 14 minutes of CPU for its three temperatures. The ff_cold corner was not rerun.
 
 ## Results
 
@@ -67,6 +97,7 @@ The divider current follows the bias block's current, which is VCM over a res_hi
 - At ss_hot and 6 GHz the first TSPC stage stopped because clk2g reached only 1.17 V. Doubling the self-biased inverter (3 µm pfet, 1.5 µm nfet) and the coupling capacitor (100 fF) moved the ss_hot limit from 5.75 GHz to beyond 6.0 GHz for 0.03 mA.
 - At ss, −40 °C and 1.71 V the chain divided up to 4.25 GHz and failed at 4.5 GHz, below the 4.39 GHz that band 15 reaches there and the 4.8 GHz oscillator top. clk2g was high for only 35% of the period and peaked at 1.44 V, while the latches still swung 0.58 V, so the CML-to-CMOS inverters were too slow at the cold, slow corner. Removing the header and adding a cross-coupled pair between the two inverter chains (scratch deck) brought the SCL alone to 5.5 GHz but the chain failed at 4.75 GHz. We changed the six nfets of the two converters to nfet_01v8_lvt at the same sizes and widened each header from 3 to 12 µm. The chain then divides up to 6.0 GHz at ss, −40 °C, and the row divider_fmax_temps holds the div bench to at least 4.8 GHz at −40 and 125 °C at every corner.
 - In the div bench, counting input edges between tap32 edges failed at tt and 3.5 GHz because the tap32 edges fell within 1 ps of input edges. Each tap period is now timed against the ideal input period.
+- In the loop bench runs of the loop note, the closed loop settled with tap32 about 40 ps early at tt and 48 ps early at ss_hot, against a limit of 10 ps. tap32 came straight from the fourth TSPC stage, whose 2/1 µm output stage also clocks the /64 stage and gave an 85 to 107 ps rise (20 to 80%) into the route and the detector in the loop bench's align runs, against 32 to 40 ps for the reference in the fbedge deck. The detector's fb side then switched later after the vdd/2 crossing than its ref side, and the loop made up for it by moving tap32 earlier. We added the two-inverter feedback driver between the stage and the tap32 port, which brought the ss_hot static error to +6.0 ps (feedback driver section).
 - ngspice can end a complete run with "timestep too small" at the stop time. The div bench accepts that case only when the abort is on the last point and the waveform reaches the stop time.
 
 ## Crossings
@@ -84,6 +115,7 @@ The large tank swing (0.75 V peak each side) divided correctly at 3.0, 4.5 and 6
 
 ## Open items
 
+- The feedback driver was sized on the schematic with a 10 fF route estimate. The drawn route and detector input must be rechecked against the reference edge once both are laid out.
 - The SCL has no layout yet. Its six low-Vt nfets need the LVTN implant, and the drawn loads may move the limit at ss, −40 °C.
 - The loads are kit inverters of the PFD and mux input size. The real pfd and outbuf can replace them once they are added to the div bench's cell list.
 - The first tap32 rise comes 33 to 38 oscillator cycles after release, against the 32 assumed for a phase-aligned release.
