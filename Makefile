@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/swavelo.sim.loop/spec/loop/tt
 
-.PHONY: all venv test lock tuning check clean
+.PHONY: all venv test lock tuning crossings logic_synth phase_noise release_sweep params check clean
 
 all: check
 
@@ -32,6 +32,47 @@ lock: $(VENV)/stamp
 tuning: $(VENV)/stamp
 	signoff sim signoff/swavelo.toml vco --corner tt
 	$(PY) doc/plots/plot_tuning.py build/signoff/swavelo.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_curves.png tt
+
+# LOGIC SYNTHESIS
+HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+logic_synth:
+	mkdir -p build/logic_synth
+	TMPDIR=/tmp yosys -q -l build/logic_synth/yosys.log -p "read_liberty -lib $(HD_LIB); \
+	  read_slang rtl/*.sv; synth -top swavelo_logic; select -assert-none t:\$$_DLATCH*; \
+	  dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); opt_clean; check -assert; \
+	  tee -o build/logic_synth/stat.txt stat -liberty $(HD_LIB)"
+	grep -E "cells$$|Chip area" build/logic_synth/stat.txt
+
+# PHASE NOISE BY SOURCE AT TYPICAL
+phase_noise: $(VENV)/stamp
+	signoff sim signoff/swavelo.toml model --corner tt --out build/noise_tt
+	$(PY) doc/plots/plot_phase_noise.py build/noise_tt/spec/model/tt/noise/phase_noise_estimate.csv doc/plots/phase_noise.png \
+	  "Output phase noise by source at tt, an estimate from simulated device noise on the schematic (model bench, build/noise_tt)"
+
+# RELEASE-PHASE SWEEP OF THE MODEL AT THE SLOW CORNER
+# Outside CI; doc/notes/model_analysis.md records the result.
+release_sweep:
+	SWAVELO_MODEL_SWEEP=release signoff sim signoff/swavelo.toml model --corner ss_hot --out build/sweep/release_phase
+
+# MODEL PARAMETERS FOR THE LOGIC BENCH
+# Regenerates the committed model/params/CORNER.json from block measurements at each corner.
+params: $(VENV)/stamp
+	mkdir -p build/params
+	printf 'include = ["signoff/swavelo.toml"]\n\n[[bench]]\nname = "model_params"\ncommand = "python3 model/fit.py --measure"\ncell = ["refbuf", "pfd", "cp", "cp_bias", "opamp", "coil", "vco_core", "varactor", "cap_bank", "scl_div2", "tspc_div2", "outbuf", "bias"]\nminutes = 60\n' > build/params/params.toml
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim build/params/params.toml model_params --corner $$corner --out build/params/$$corner && \
+	  cp build/params/$$corner/spec/model_params/$$corner/params.json model/params/$$corner.json || exit 1; \
+	done
+
+# BLOCK BENCHES AT THE CROSSINGS
+# Outside CI; doc/notes/corners.md records the results.
+CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
+CROSSING_BENCHES := refbuf_bench pfd_bench cp_bench cp_bias_bench opamp_bench loop_filter_bench \
+	coil_bench vco_core_bench varactor_bench cap_bank_bench scl_div2_bench tspc_div2_bench outbuf_bench bias_bench div
+crossings:
+	@status=0; for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner -j 1 --out build/crossings/$$bench/$$corner || status=1; \
+	done; done; exit $$status
 
 # FULL CHECK
 check: test

@@ -79,25 +79,37 @@ The project needs these tools on the machine:
 | Tool | Use |
 |---|---|
 | `signoff` | the project's sign-off command. It runs every bench at the three corners and judges each figure against the locked limits. Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list. |
-| ngspice 45 | every bench, with the SKY130 models under `$PDK_ROOT` |
+| ngspice 45 | every bench, with the SKY130 models under `$PDK_ROOT`, XSPICE and d_cosim for the model |
+| OpenVAF | compiles the model's Verilog-A (model/*.va) |
+| Icarus Verilog | runs the logic (rtl/) in the logic bench, its reset test and, through d_cosim, in the model |
+| Yosys | `make logic_synth`, the synthesis check of the logic on sky130_fd_sc_hd |
 | Python 3 | measurement scripts and benches (numpy), plots (matplotlib), tests (pytest), in a virtual environment that the Makefile builds |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make lock` | the transistor lock run at the typical corner (`signoff sim signoff/swavelo.toml loop --corner tt`), then doc/plots/lock_transient.png from its phase errors |
 | `make check` | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending. This is the test command that CI runs. |
 | `make test` | pytest alone |
+| `make lock` | the whole-transistor lock runs at tt, outside CI, then doc/plots/lock_transient.png |
+| `make tuning` | the vco bench at tt, then doc/plots/tuning_curves.png |
+| `make phase_noise` | the model bench at tt, then doc/plots/phase_noise.png |
+| `make crossings` | each block bench at the corner crossings of benches/crossings.toml (doc/notes/corners.md) |
+| `make release_sweep` | the model's cold start at ss_hot at eight release phases (doc/notes/model_analysis.md) |
+| `make params` | regenerates model/params/CORNER.json, the fitted model that the logic bench runs |
+| `make logic_synth` | Yosys synthesis of the logic on sky130_fd_sc_hd, with its cell count and area |
 
-Both `make lock` and `make check` set up the Python environment on a fresh machine. `.ci/run` installs the system packages, then runs `make check`.
+Every target sets up the Python environment on a fresh machine. `.ci/run` installs the system packages, checks that the tools above are on the path, then runs `make check`.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one subcircuit per file: the leaf blocks, and the parents loop_filter, oscillator, divider and swavelo_analog |
-| benches/ | the figure benches (vco, div, pump, spur, loop), one bench per block in benches/blocks/, and the behavioural scaffold in benches/scaffold/ |
-| measure/ | measurement scripts for frequency, phase error and settling, tested in tests/ |
+| benches/ | the figure benches (vco, div, pump, spur, loop, model, agree, logic), one bench per block in benches/blocks/, the shared oscillator deck, the crossing corners, and the behavioural scaffold in benches/scaffold/ |
+| rtl/, tb/ | the SystemVerilog logic, one module a file, and its Icarus testbenches |
+| model/ | the behavioural loop model (Verilog-A oscillator and filter, XSPICE detector, logic in d_cosim), block measurements and fitting, loop transfer functions, filter area and the noise budget |
+| measure/ | measurement scripts, tested in tests/ |
+| tests/ | pytest, with test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review table, a note per block in doc/notes/, plots in doc/plots/ |
+| doc/ | the design review table, a note per block and part in doc/notes/, plots in doc/plots/ |
