@@ -1,4 +1,6 @@
+import atexit
 import os
+import resource
 import subprocess
 import sys
 
@@ -12,9 +14,17 @@ NETLIST = os.environ["SIGNOFF_NETLIST"]
 VDD = float(os.environ["SIGNOFF_VDD"])
 
 
+def cpu_minutes():
+    """User and system time of this bench and every simulation it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def prepare():
     """Run folder with one ngspice thread a run."""
     os.makedirs(RUN_DIR, exist_ok=True)
+    atexit.register(lambda: print(f"bench_cpu_min = {cpu_minutes():.2f}"))
     with open(os.path.join(RUN_DIR, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
 
