@@ -23,9 +23,10 @@ venv: $(VENV)/stamp
 test: $(VENV)/stamp
 	$(PY) -m pytest -q tests
 
-# TRANSISTOR LOCK RUN AT TYPICAL
+# WHOLE-TRANSISTOR LOCK RUNS AT TYPICAL
+# Outside CI, which takes the settling runs with the phase-domain tank and divider.
 lock: $(VENV)/stamp
-	signoff sim signoff/swavelo.toml loop --corner tt
+	SWAVELO_WHOLE_LOCK=1 signoff sim signoff/swavelo.toml loop --corner tt
 	$(PY) doc/plots/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png
 
 # TUNING CURVES AT TYPICAL

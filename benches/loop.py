@@ -14,7 +14,6 @@ from oscillator_deck import tune  # noqa: E402
 from measure import edges, frequency, lock, phase, settling, wave  # noqa: E402
 
 VCM = VDD / 2
-CORNER = os.environ.get("SIGNOFF_CORNER", "")
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -27,9 +26,10 @@ START_OFFSET = 0.6e-9
 LAST_CYCLES = 32
 SETTLE_TOLERANCE = 50e-12
 
-# A whole-transistor lock run fits CI's time only at these corners. Elsewhere the
-# settling runs take the phase-domain oscillator and divider of benches/scaffold/phase.
-WHOLE_CORNERS = ("tt",)
+# Whole-transistor lock runs take 25 to 45 minutes of CPU each, more than CI can give,
+# so by default the settling runs take the phase-domain oscillator and divider of
+# benches/scaffold/phase. SWAVELO_WHOLE_LOCK=1 selects the lock runs instead.
+WHOLE_LOCK = os.environ.get("SWAVELO_WHOLE_LOCK", "") == "1"
 
 # Tuning runs
 TUNE_MEASURE = 5e-9
@@ -43,7 +43,8 @@ T_RELEASE = 10e-9
 LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.6")) * 1e-6
 SETTLE_LENGTH = float(os.environ.get("SWAVELO_SETTLE_US", "2.0")) * 1e-6
 STEP = 10e-12
-PHASE_STEP = 20e-12
+PHASE_STEP = 1e-9
+PHASE_PRINT = 20e-12
 HOLD_RUN = 60e-9
 POWER_WINDOW = 200e-9
 DUTY_WINDOW = 100e-9
@@ -58,6 +59,11 @@ COMMON = """.include {header}
 .include {netlist}
 {parents}
 .options method=trap klu
+"""
+
+REFERENCE_GUARD = """* REFERENCE EDGE GUARD
+.model reference_guard_card phase_reference_guard first={first:.6e} period={period:.6e} delay={delay:.6e} window={window:.3e}
+nguard 0 reference_guard_card
 """
 
 TOP_DECK = """loop bench, {title}
@@ -90,9 +96,10 @@ cload clk_out 0 100f
 {tank_start}
 
 .control
+{osdi}
 set wr_singlescale
 save {saves}
-tran {step} {stop} 0 {step}
+tran {print_step} {stop} 0 {step}
 wrdata {data} {saves}
 .endc
 .end
@@ -107,8 +114,10 @@ ikick xdut.tankp xdut.tankn pulse(0 1m 10p 10p 10p 100p 1)
 
 PHASE_PARAMS = """* PHASE-DOMAIN OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
 .param phase_f0={f0:.6e} phase_kvco={kvco:.6e} phase_vlock={vlock:.5f} phase_cvar={cvar:.4e}
-.param phase_count0={count0:.9f} phase_edge={edge:.4f}
+.param phase_count0={count0:.9f} phase_edge={edge:.4f} phase_window={window:.3e}
 """
+
+PHASE_MODELS = ("divider", "reference_guard")
 
 def band_sources(band):
     return "\n".join(f"vband{bit} band{bit} 0 {VDD if (band >> bit) & 1 else 0}" for bit in range(4))
@@ -124,7 +133,8 @@ def common(phase_domain=False):
         # ngspice keeps the first definition of a subcircuit, so the stand-ins come
         # before the netlist and its transistor outbuf is ignored.
         folder = os.path.join(ROOT, "benches", "scaffold", "phase")
-        stand_ins = "\n".join(f".include {folder}/{name}.spice" for name in ("oscillator", "divider", "outbuf"))
+        stand_ins = "\n".join(f".include {folder}/{name}.spice"
+                              for name in ("oscillator", "divider_guarded", "outbuf"))
         parents = ["loop_filter", "swavelo_analog"]
     else:
         stand_ins = ""
@@ -151,6 +161,16 @@ def simulate(name, text):
     if os.waitstatus_to_exitcode(status) != 0 or "Error" in report or "aborted" in report:
         raise RuntimeError(f"ngspice failed on {path}, see {log}")
     return report
+
+
+def compile_models():
+    """Compile the phase-domain Verilog-A into the run folder, before any run loads it."""
+    for name in PHASE_MODELS:
+        source = os.path.join(ROOT, "benches", "scaffold", "phase", name + ".va")
+        target = os.path.join(RUN_DIR, name + ".osdi")
+        result = subprocess.run(["openvaf", source, "-o", target], capture_output=True, text=True)
+        if result.returncode != 0 or not os.path.exists(target):
+            raise RuntimeError(f"openvaf failed on {source}: {result.stdout}{result.stderr}")
 
 
 # OSCILLATOR TUNING AT THIS CORNER
@@ -192,25 +212,33 @@ PHASE_NAMES = ["time", "ref", "fb", "aux", "vcm", "vctrl", "excess"]
 Preset = namedtuple("Preset", "band vctrl trim tank_cm")
 
 # Tuning of the phase-domain stand-ins, from the transistor top at this corner
-Fit = namedtuple("Fit", "kvco vlock cvar count0 edge")
+Fit = namedtuple("Fit", "kvco vlock cvar count0 edge delay")
 
 
-def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run", fit=None):
-    """One run of the top from the preset; fit selects the phase-domain tank and divider."""
+def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run", fit=None,
+            first=None):
+    """One run of the top from the preset; fit selects the phase-domain tank and divider.
+
+    first is the reference's first rising edge, which the phase-domain run guards.
+    """
     data = name + ".txt"
     if fit is None:
         tank = TANK_START.format(tank_cm=preset.tank_cm, vdd=VDD, vdd_low=VDD - 0.5)
-        params, saves, names, step = "", SAVES, NAMES, STEP
+        params, saves, names, step, print_step, osdi = "", SAVES, NAMES, STEP, STEP, ""
     else:
-        tank = ""
+        window = 1.2 * PHASE_STEP
+        # The source's mid-edge is half its 60 ps rise after the pulse starts.
+        tank = REFERENCE_GUARD.format(first=first + 30e-12, period=T_REF, delay=fit.delay, window=window)
         params = PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar,
-                                     count0=fit.count0, edge=fit.edge)
-        saves, names, step = PHASE_SAVES, PHASE_NAMES, PHASE_STEP
+                                     count0=fit.count0, edge=fit.edge, window=window)
+        saves, names, step, print_step = PHASE_SAVES, PHASE_NAMES, PHASE_STEP, PHASE_PRINT
+        osdi = "\n".join(f"pre_osdi {os.path.join(RUN_DIR, model)}.osdi" for model in PHASE_MODELS)
     simulate(name, TOP_DECK.format(
         title=title, common=common(fit is not None), params=params, vdd=VDD, hold_end=100e-12,
         hold_fall=150e-12, hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
         band_sources=band_sources(preset.band), trim_sources=trim_sources(preset.trim), reference=reference,
-        vcm=VCM, vctrl=preset.vctrl, tank_start=tank, saves=saves, step=step, stop=stop, data=data))
+        vcm=VCM, vctrl=preset.vctrl, tank_start=tank, osdi=osdi, saves=saves, step=step, print_step=print_step,
+        stop=stop, data=data))
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
     return dict(zip(names, columns))
 
@@ -414,13 +442,13 @@ def hold_tap64(preset):
     return max(0, expected - counted)
 
 
-def phase_fit(preset, slope, fb_first, rise_time):
+def phase_fit(preset, slope, fb_first, rise_time, delay):
     """Stand-in tuning: Kvco and vctrl at 4.000 GHz from the top, its first edge and edge rate."""
     # tap32 rises where the count is whole, and the first rise after release is count 1.
     count0 = 1.0 - F_TARGET * fb_first / N
     # 0.5 (1 + tanh(k sin(2 pi c))) passes 20% and 80% 1.386 T / (2 pi k) apart.
     edge = np.log(16.0) / 2 * T_REF / (2 * np.pi * rise_time)
-    return Fit(slope, preset.vctrl, varactor_load(preset), float(count0), float(edge))
+    return Fit(slope, preset.vctrl, varactor_load(preset), float(count0), float(edge), delay)
 
 
 # MAIN
@@ -431,7 +459,7 @@ def printed(name, value, digits=3):
 
 def main():
     prepare()
-    whole = CORNER in WHOLE_CORNERS
+    whole = WHOLE_LOCK
     failures = []
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         preset, slope = choose_preset(pool)
@@ -452,12 +480,13 @@ def main():
                                        reference_source(first), title=f"lock from a {label} reference")
                     for label, first in starts.items()}
         else:
-            fit = phase_fit(preset, slope, fb_first, rise_time)
+            compile_models()
+            fit = phase_fit(preset, slope, fb_first, rise_time, delay)
             print(f"phase-domain fit: {fit}", file=sys.stderr)
             jobs = {label: pool.submit(top_run, f"settle_{label}", preset, T_RELEASE + SETTLE_LENGTH,
                                        reference_source(first),
                                        title=f"settling from a {label} reference, phase-domain tank and divider",
-                                       fit=fit)
+                                       fit=fit, first=first)
                     for label, first in starts.items()}
         # The two short runs share the preset, so its own drift cancels in their difference.
         firsts = {"ahead": fb_first - ADVANCE - delay, "behind": fb_first + ADVANCE - delay}

@@ -26,13 +26,15 @@ Some limits of the stand-ins should be kept in mind:
 
 ## Phase-domain oscillator and divider
 
-benches/scaffold/phase/ holds a second oscillator, divider and outbuf, with the same names and ports as the transistor blocks, for settling runs that must be short. They carry the tank's phase instead of its 4 GHz waveform, so the simulator steps at the pace of the detector and pumps and not of the tank. The loop bench uses them at the corners where a whole-transistor lock run does not fit CI's time (see the loop note).
+benches/scaffold/phase/ holds a second oscillator, divider and outbuf, with the same names and ports as the transistor blocks, for settling runs that must be short. They carry the tank's phase instead of its 4 GHz waveform, so the simulator steps at the pace of the detector and pumps and not of the tank. The loop bench uses them in its settling runs at every corner (see the loop note).
 
-| Block | Model |
-|---|---|
-| oscillator | integrates phase_kvco·(vctrl − phase_vlock) into the excess phase over phase_f0, in tank cycles, and puts it on tank node a (b at vss), with phase_cvar from vctrl to vss for the varactor |
-| divider | tap32 is a tanh-shaped square wave of the count phase_count0 + phase_f0·t/32 + (excess phase)/32, rising at whole counts with an edge set by phase_edge and driven straight onto the node, tap64 at half that rate, both held high by rst and up to count 0.25 after it |
-| outbuf | loads only, output held low |
+| Block | Files | Model |
+|---|---|---|
+| oscillator | oscillator.spice | integrates phase_kvco·(vctrl − phase_vlock) into the excess phase over phase_f0, in tank cycles, and puts it on tank node a (b at vss), with phase_cvar from vctrl to vss for the varactor |
+| divider | divider_guarded.spice, divider.va | tap32 is a tanh-shaped square wave of the count phase_count0 + phase_f0·t/32 + (excess phase)/32, rising at whole counts with an edge set by phase_edge, tap64 at half that rate, both held high by rst and up to count 0.25 after it, and an edge guard on the time step |
+| outbuf | outbuf.spice | loads only, output held low |
+
+The settling run also holds a reference edge guard (reference_guard.va), which has a single terminal and contributes no current. The bench compiles both Verilog-A files with OpenVAF into its run folder and loads them with pre_osdi.
 
 The parameters are global and the bench sets them from its own runs at the corner:
 
@@ -41,10 +43,39 @@ The parameters are global and the bench sets them from its own runs at the corne
 | phase_f0 | 4.000 GHz |
 | phase_kvco, phase_vlock | Kvco and the vctrl for 4.000 GHz from the two free-running runs of the transistor top |
 | phase_cvar | AC run of the transistor varactor at phase_vlock, with its tank nodes at the running common mode |
-| phase_count0 | set so that count 1 falls on the first tap32 rise after release in the transistor top's alignment run |
-| phase_edge | the 20 to 80% rise time of that edge at the detector, because the detector's timing depends on it by some 30 ps (loop note) |
+| phase_count0 | the first tap32 rise after release in the transistor top's alignment run, which then falls at count 1 |
+| phase_edge | the 20 to 80% rise time of that edge at the detector |
+| phase_window | 1.2 times the run's largest step, beyond which the guards stay quiet |
 
-A settling run with these stand-ins steps at 20 ps at most. We compared maximum steps over the first 110 ns of an early start at tt (band 9, trim code 4, scratch runs in build/h2/phase_dev that are not kept). Against a 10 ps step, a 20 ps step gave phase errors within 1.1 ps, while 50 ps moved them by up to 4 ps and 100 ps by up to 10 ps. The 20 ps run still had a 50 ohm resistor between the stand-in's source and tap32, which was then taken out, since the node needs no output impedance of its own.
+### Edge guards
+
+A settling run allows a 1 ns step, and the two guards cut it around the edges that the detector sees:
+
+- The divider knows its count, so it predicts each tap32 edge. Away from an edge it limits the step to reach the start of the edge's zone (±2.5 in the tanh argument, about ±190 ps at ss_hot) at a count rate 5% above phase_f0/32, which the loop never reaches. Inside the zone it steps at a sixth of the 20 to 80% rise time for a rising edge and at half of it for a falling edge, which the detector ignores. tap64 edges fall on whole counts, inside the rising zones.
+- The buffered reference edge reaches the detector one buffer delay after the source's edge, where the source gives no breakpoint. reference_guard.va takes the source's first mid-edge, the period and the refdelay run's delay, and steps at 4 ps within ±60 ps of each predicted rising edge at the detector.
+
+The detector's and pumps' own switching is left to the truncation error control, and the source's corners are breakpoints.
+
+We compared the guarded deck with the B-source divider of the first settling runs, which needed a 20 ps largest step everywhere. Both ran the ss_hot settling decks of the loop bench run in build/h2/final2/ss_hot (band 12, trim code 3, the schematic netlist of that run), changing only the divider, the guard and the step (scratch decks in build/h10/dev):
+
+| Figure | B-source divider, 20 ps step, early / late | Guarded divider, 1 ns step, early / late |
+|---|---|---|
+| start error (ps) | 567.88 / 632.13 | 568.93 / 631.07 |
+| worst error over the last 32 cycles (ps) | 48.59 / 45.83 | 47.49 / 45.60 |
+| static error (ps, signed) | -48.25 / -45.21 | -47.43 / -44.42 |
+| settling within 50 ps (us) | 1.464 / 0.416 | 1.328 / 0.400 |
+| proportional node above VCM (mV) | 158.8 / 38.1 | 156.6 / 36.2 |
+| proportional node below VCM (mV) | 33.6 / 161.3 | 31.8 / 158.7 |
+| time points | 103,507 / 103,507 | 29,797 / 29,067 |
+| ngspice CPU, user and system (s) | not counted per run | 259 / 255 |
+
+The old runs come from the bench run itself, and the new ones are scratch decks in build/h10/dev (full_early, full_late). Both were made on the shared machine at a load of 13 to 16. The old settling runs of the ff_cold bench, where the bench did count each run, took 828 and 797 s of CPU, so the guards make a settling run about three times cheaper. They do not reach 3 minutes, because the detector's and pumps' switching still takes about 120 time points and 520 Newton iterations a reference cycle, which the truncation error control sets. A run with trtol raised from 7 to 14 moved the errors by up to 21 ps, so the tolerance stays at its default.
+
+The phase figures agree within 1.1 ps. The settling time of the early start differs by 0.14 us, because its static error lies within 2 ps of the 50 ps band, so the last cycle outside it moves with errors well below a picosecond. Single cycles differ by up to 3.4 ps (early) and 4.5 ps (late) during the overshoot and by 1.2 to 1.5 ps on average in lock.
+
+Over the first 110 ns of the early start, a run with the guards at 1 ps and a 5 ps largest step everywhere served as the reference. The guarded deck stayed within 0.95 ps of it in every cycle and the 20 ps deck within 1.8 ps. The proportional extremes depend on where a time point falls near the end of the first pump pulses, where aux turns sharply. For the early start the 5 ps run gave 159.8 mV above VCM, the 20 ps run 158.8 mV and the guarded run 156.6 mV, so the guarded run reads the extremes about 2 to 3 mV low. That is small against the pumps' compliance, which is what the figure is for.
+
+The agreement above holds for the blocks of the build/h2/final2 runs. With the blocks of the loop note's results table (faster detector and pump edits), the guarded tt early run departed from a 20 ps run of the same deck by up to 24.6 ps and ended 14.6 ps more negative, so the guards are not yet a match for the slow run with those blocks (loop note, design failures).
 
 Note that ngspice keeps the first definition of a subcircuit, so a deck includes these files before $SIGNOFF_NETLIST, whose transistor outbuf is then ignored with a warning. The oscillator is fitted in one band and ignores its band pins. Kvco is the straight line through the two free-running points at VCM ± 0.1 V, and the divider's delay is held at its value at 4.000 GHz.
 
@@ -150,3 +181,4 @@ Both settle to a static phase error of about -38 ps at the PFD pins (alternate c
 
 - The first lockwin stand-in compared the full UP or DN width with 400 ps. Because every pulse already carries the 250 ps reset pulse, a steady 300 ps error raised lockwin. The delayed copy is now 650 ps, so lockwin rises at 400 ps of phase error.
 - The first 3 us runs stopped in the wrdata reader. ngspice prints time with nine significant digits, and two time points less than 1 fs apart came out equal. The reader now merges repeated time points and refuses only time that goes backwards.
+- The first guarded divider guarded only its own edges, and the first error of the ss_hot early start came out 8 ps below the 20 ps run. Between the source's breakpoints the step through the buffered reference edge had grown to about 45 ps, and the linear interpolation of its vdd/2 crossing misplaced it. The reference guard now steps at 4 ps around each buffered reference edge.
