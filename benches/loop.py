@@ -48,7 +48,9 @@ PHASE_PRINT = 20e-12
 HOLD_RUN = 60e-9
 POWER_WINDOW = 200e-9
 DUTY_WINDOW = 100e-9
-WORKERS = 3
+# The two settling runs, the two short runs and the hold run go side by side, because
+# this bench is the longest of the signoff run and sets its end.
+WORKERS = 5
 
 # Short runs in lock
 ADVANCE = 200e-12

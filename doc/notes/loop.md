@@ -96,6 +96,16 @@ The first filter (R1 = 33.5 kohm, C2 = 2.85 pF, main pump at code 0) was run wit
 
 The proportional node stays within the pumps' compliance of VCM +- 0.49 V at ss_hot (pump bench) for a 0.6 ns start, so the transistor response is not clipped (design review DR-4).
 
+## Static phase error
+
+The project row static_error_loop holds the settled loop's mean error over the last 32 reference cycles within 10 ps. We made three attempts, each with its figure:
+
+1. The detector's true and complement outputs were matched within 5 ps (detector note). The pump bench's static phase error did not fall, because the pump switches steer near the rails, not at the outputs' crossing, and a cross-coupled output pair raised it to 41.9 ps at ss_hot.
+2. A small gate capacitor on the detector's DN arm node makes DN end 20 to 40 ps after UP, which balances the main slice's charge at the switches' steering point. The pump bench's static phase error fell to 6.2 to 6.7 ps at the three corners, but the loop still settled about 40 ps early at tt and 48 ps early at ss_hot (runs build/h2/final2/CORNER, before attempt 3).
+3. A two-inverter driver on tap32 gives the detector a feedback edge as sharp as the reference edge (divider note). The loop's static error became +6.0 ps at ss_hot (build/h13/loop_ss), +9.8 ps at ff_cold and +16.6 ps at tt (build/lead/loop_ff_cold and build/lead/loop_tt, settling runs with the phase-domain tank and divider, both starts within 2.3 ps of each other).
+
+The row stays open at tt with 16.6 ps. The driver is still 2 to 4 ps slower than the reference edge, and the remaining error has the opposite sign to the first loop's, so the DN offset of attempt 2 is now slightly too large at tt.
+
 ## Design failures
 
 - The first preset of vctrl came from the oscillator deck after 9 ns. The top then locked 0.12 V higher, and the late start overshot to 240 ps. The varactor gates are AC coupled with a time constant of about 25 ns, and the tank had started 30 mV away from its running common mode, so the frequency drifted for about 100 ns. The preset now comes from the top itself, and every run starts the tank at the common mode measured in the oscillator deck.
