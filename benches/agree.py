@@ -27,9 +27,10 @@ COMPARED = float(os.environ.get("SWAVELO_AGREE_US", "0.8")) * 1e-6
 STATE_WINDOW = 2e-9
 WORKERS = 2
 
-# A whole-transistor step run fits CI's time only at these corners. Elsewhere it
+# A whole-transistor step run does not fit CI's time at any corner, so the step run
 # takes the loop bench's phase-domain tank and divider, fitted at the corner.
-WHOLE_CORNERS = ("tt",)
+WHOLE_CORNERS = ()
+CORNER = os.environ["SIGNOFF_CORNER"]
 
 MODEL_LEAD = 10
 MODEL_FIRST = 2e-9
@@ -91,12 +92,21 @@ def transistor_step(top, first, step_index, stop, stand_ins=None):
     reference = reference_pwl(reference_edges(first, count, step_index))
     if stand_ins is None:
         tank = loop.TANK_START.format(tank_cm=top.tank_cm, vdd=VDD, vdd_low=VDD - 0.5)
-        params, step_size = "", loop.STEP
+        params, step_size, print_step, osdi = "", loop.STEP, loop.STEP, ""
     else:
-        tank = ""
+        # The guards place the buffered reference edges before and after the step.
+        window = 1.2 * loop.PHASE_STEP
+        step_edge = first + step_index * T_REF + STEP_DELAY
+        tank = loop.REFERENCE_GUARD.format(first=first + RAMP / 2, period=T_REF, delay=stand_ins.delay,
+                                           window=window)
+        tank += loop.REFERENCE_GUARD.format(first=step_edge + RAMP / 2, period=T_REF, delay=stand_ins.delay,
+                                            window=window).replace("reference_guard_card", "reference_guard_after") \
+            .replace("nguard ", "nguard_after ")
         params = loop.PHASE_PARAMS.format(f0=loop.F_TARGET, kvco=stand_ins.kvco, vlock=stand_ins.vlock,
-                                          cvar=stand_ins.cvar, count0=stand_ins.count0, edge=stand_ins.edge)
-        step_size = loop.PHASE_STEP
+                                          cvar=stand_ins.cvar, count0=stand_ins.count0, edge=stand_ins.edge,
+                                          window=window)
+        step_size, print_step = loop.PHASE_STEP, loop.PHASE_PRINT
+        osdi = "\n".join(f"pre_osdi {os.path.join(RUN_DIR, model)}.osdi" for model in loop.PHASE_MODELS)
     name = "transistor_step"
     data = name + ".txt"
     text = loop.TOP_DECK.format(
@@ -104,7 +114,7 @@ def transistor_step(top, first, step_index, stop, stand_ins=None):
         params=params, vdd=VDD, hold_end=100e-12, hold_fall=150e-12, hold_after=0.0, t_release=loop.T_RELEASE,
         release_fall=loop.T_RELEASE + 50e-12, band_sources=loop.band_sources(top.band),
         trim_sources=loop.trim_sources(top.trim), reference=reference, vcm=loop.VCM, vctrl=top.vctrl,
-        tank_start=tank, saves=SAVES, step=step_size, stop=stop, data=data)
+        tank_start=tank, osdi=osdi, saves=SAVES, step=step_size, print_step=print_step, stop=stop, data=data)
     cpu = simulate_timed(name, text)
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
     if len(columns) != len(COLUMNS):
@@ -208,7 +218,10 @@ def main():
     first = fb_first - delay
     step_time = first + LEAD_CYCLES * T_REF
     stop = step_time + COMPARED + T_REF
-    stand_ins = None if loop.CORNER in WHOLE_CORNERS else loop.phase_fit(top, slope, fb_first, rise_time)
+    stand_ins = None
+    if CORNER not in WHOLE_CORNERS:
+        loop.compile_models()
+        stand_ins = loop.phase_fit(top, slope, fb_first, rise_time, delay)
     print(f"first reference edge {first * 1e9:.4f} ns, step at {step_time * 1e9:.4f} ns, "
           f"{'transistor' if stand_ins is None else 'phase-domain'} tank and divider", file=sys.stderr)
 

@@ -104,7 +104,7 @@ The project row static_error_loop holds the settled loop's mean error over the l
 2. A small gate capacitor on the detector's DN arm node makes DN end 20 to 40 ps after UP, which balances the main slice's charge at the switches' steering point. The pump bench's static phase error fell to 6.2 to 6.7 ps at the three corners, but the loop still settled about 40 ps early at tt and 48 ps early at ss_hot (runs build/h2/final2/CORNER, before attempt 3).
 3. A two-inverter driver on tap32 gives the detector a feedback edge as sharp as the reference edge (divider note). The loop's static error became +6.0 ps at ss_hot (build/h13/loop_ss), +9.8 ps at ff_cold and +16.6 ps at tt (build/lead/loop_ff_cold and build/lead/loop_tt, settling runs with the phase-domain tank and divider, both starts within 2.3 ps of each other).
 
-The row stays open at tt with 16.6 ps. The driver is still 2 to 4 ps slower than the reference edge, and the remaining error has the opposite sign to the first loop's, so the DN offset of attempt 2 is now slightly too large at tt.
+The row stays open at tt with 16.6 ps. The driver is still 2 to 4 ps slower than the reference edge, and the remaining error has the opposite sign to the first loop's, which suggests that the DN offset of attempt 2 now over-corrects at tt.
 
 ## Design failures
 
