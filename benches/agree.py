@@ -132,10 +132,13 @@ def errors_of(run, since):
 def state_at(run, times, errors, moment):
     """Filter nodes around a quiet moment between detector pulses, and the error and its slope there."""
     time = run["time"]
-    window = (time >= moment - STATE_WINDOW / 2) & (time < moment + STATE_WINDOW / 2)
-    if np.count_nonzero(window) < 10:
-        raise RuntimeError(f"too few samples near {moment * 1e9:.1f} ns to read the filter state")
-    mean = {name: float(np.mean(run[name][window])) for name in ("vctrl", "main", "out", "aux", "vcm")}
+    if moment - STATE_WINDOW / 2 < time[0] or moment + STATE_WINDOW / 2 > time[-1]:
+        raise RuntimeError(f"the run does not cover {moment * 1e9:.1f} ns, where the filter state is read")
+
+    # The phase-domain runs take steps of up to 1 ns between edges, so the nodes are
+    # read on an even grid through the window rather than at the simulator's points.
+    grid = np.linspace(moment - STATE_WINDOW / 2, moment + STATE_WINDOW / 2, 21)
+    mean = {name: float(np.mean(np.interp(grid, time, run[name]))) for name in ("vctrl", "main", "out", "aux", "vcm")}
     error, slope = step.error_before(times, errors, moment)
     return State(error=error, slope=slope, f_vco=N / T_REF / (1 + slope), **mean)
 

@@ -6,7 +6,9 @@ benches/agree.py compares the behavioural model with the transistor loop on the 
 
 The transistor side is the analog top preset as the loop bench presets it, through the loop bench's own functions. The band comes from the oscillator with its loads, the control voltage for 4.000 GHz and Kvco from the top free-running at VCM ± 0.1 V, and the trim code from Kvco. The integrator, the tank and the prescaler latches start from `.ic`. The first reference edge is placed on the first feedback edge at the detector. After 24 reference cycles (192 ns) every later reference edge comes 0.25 ns late, and the run goes on for the compared window of 0.8 µs. The reference is a PWL source with 60 ps edges through 50 ohm.
 
-At tt the whole top is on transistors. At ss_hot and ff_cold the step run takes the loop bench's phase-domain oscillator and divider (benches/scaffold/phase), fitted to the transistor top at the same corner, with the reference buffer, detector, pumps, pump bias, bias and filter on transistors (see CPU time below).
+At every corner the step run takes the loop bench's phase-domain oscillator and divider (benches/scaffold/phase), fitted to the transistor top at the same corner, with the reference buffer, detector, pumps, pump bias, bias and filter on transistors, because a whole-top step run took 28.5 to 35 CPU-minutes at tt (see CPU time below). The divider guards its own tap32 edges, and two guards place the buffered reference edges, one on the edges before the step and one on those after it. The filter state before the step is read on an even grid through a 2 ns window, since the phase-domain run takes steps of up to 1 ns between edges.
+
+With that configuration at every corner, runs build/lead/agree3_tt and build/lead/agree3_ss_hot (`signoff sim signoff/swavelo.toml agree --corner CORNER`) gave step_error_pct 7.41% at tt and 7.18% at ss_hot, preset_shift_pts 0, the transistor step run taking 2.5 and 2.1 CPU-minutes and the whole bench 8.8 and 8.0. The table below is from the runs made while the bench was built, with the whole top at tt.
 
 The model side takes its parameters from block runs at the same corner (model/blocks.py), limited to the lock point: the chosen band's tuning curve at five control voltages, the pump currents at the chosen trim code, the op-amp, the filter parts and node capacitances, the detector, the reference buffer and the divider delay. The fit of model/fit.py needs all 16 bands and 8 codes, so the measured band and code are copied into the other entries, which a preset run never selects. The model runs in preset mode (no logic, hold and div_rst low, band and trim fixed), and its block runs share the machine with the transistor step run, one core each.
 

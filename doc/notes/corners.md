@@ -29,8 +29,14 @@ Each run was `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1`, 
 | cp | up_spread_pct / dn_spread_pct | 0.08 / 0.10 | 0.15 / 0.20 | 0.13 / 0.16 | 0.16 / 0.14 |
 | cp_bias | cp_bias_bench code0_ua / code4_ua / code7_ua | 15.5 / 23.2 / 30.5 | 16.2 / 24.1 / 32.1 | 16.0 / 23.8 / 31.6 | 16.2 / 24.1 / 31.9 |
 | cp_bias | replica_offset_mv | 6.7 | 4.0 | 4.4 | 4.4 |
-| pfd | pfd_bench complement_skew_ps | no value | 7.75 | PFD_FPH | PFD_SPL |
-| pfd | lockwin_lead / lag / quiet | no value | 0 / 0 / 0 | PFD_FPH_LW | PFD_SPL_LW |
+| pfd | pfd_bench complement_skew_ps | no value | 7.75 | 3.77 | 2.86 |
+| pfd | lockwin_lead / lag / quiet | no value | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| opamp | opamp_bench gain_db / gbw_mhz | 84.3 / 107.6 | 78.7 / 111.9 | 85.7 / 127.2 | 79.2 / 111.6 |
+| opamp | phase_margin_deg | 94.7 | 81.6 | 99.4 | 80.2 |
+| opamp | swing_low_v / swing_high_v | 0.153 / 1.578 | 0.256 / 1.481 | 0.146 / 1.771 | 0.253 / 1.478 |
+| loop_filter | loop_filter_bench zero_khz | 268.2 | 406.4 | 264.4 | 415.4 |
+| loop_filter | r1_kohm / c2_pf | 24.44 / 4.73 | 20.54 / 3.71 | 24.80 / 4.73 | 20.09 / 3.71 |
+| loop_filter | hold_offset_mv | 0.004 | 0.046 | 0.013 | 0.019 |
 
 The oscillator leaves ran before the tail filter was added to vco_core (the start-up gain comes from an AC run of the core and tank and does not see the filter). The pump and detector runs have the larger pump devices and the detector with the DN offset.
 
@@ -39,7 +45,8 @@ The oscillator leaves ran before the tail filter was added to vco_core (the star
 - vco_core at ss_cold. The start-up gain falls to 1.73, against the 3 budgeted at ss_hot, because the tail current is lowest (3.6 mA) with cold, slow devices at 1.71 V and high resistors. The core still starts and reaches 1.31 V differential, and a transistor lock run at this crossing locked. We kept the core as it is and list the margin.
 - pfd at ss_cold gives no value. ngspice reported an overflow in the body expression of the kit's resistor model inside the detector (`xr_slow`) during the operating point, then converged by gmin stepping, and signoff voids a run that prints an ngspice error. The bench has not been read at this crossing.
 - pfd at ff_hot_low. The complement skew is 7.75 ps against the 5 ps of the detector's row, which holds at the three corners only. The lock window rows hold there.
-- The op-amp's output reaches 1.48 V at ff, 125 °C and 1.71 V against the planned 1.5 V (op-amp note).
+- The op-amp's output reaches 1.48 V at ff_hot_low and ss_passives_low, both at 125 °C and 1.71 V, against the planned 1.5 V. Its other figures hold.
+- The loop filter's zero moves from 264 to 415 kHz with the passives, as at the three corners, since R1 and C2 follow the kit's res and cap corners. The loop gain does not move with them, because the pump current follows VCM over a res_high_po resistor.
 - The output buffer's 4 GHz duty is 44.3% at ss_passives_low, just below the 45% of the stretch row output_duty (output buffer note).
 
 Every other figure above holds the block's rows and budgets at the crossings.
