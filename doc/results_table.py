@@ -6,6 +6,14 @@ from pathlib import Path
 
 CONFIG = Path("signoff/swavelo.toml")
 
+# Benches whose figures are not the plain schematic's
+SOURCES = {
+    "model": "model, fitted to schematic block runs",
+    "agree": "schematic with the phase-domain tank and divider, against the model",
+    "logic": "logic in Icarus and the model",
+    "loop": "schematic (settling figures with the phase-domain tank and divider)",
+}
+
 
 def rows(config):
     """Every [[spec]] row of the configuration and the files it includes, in order."""
@@ -70,7 +78,7 @@ def main(values_path, run_name):
         met = (low is None or value >= low) and (high is None or value <= high)
         status = ("met" if met else "pending" if listed else "missed") + f" ({kind})"
         print(f"| {name} | {limit_text(row)} | {value:.4g} {row.get('unit', '')} | {where} | "
-              f"{run_name}, bench {bench} | {netlist} | {status} |")
+              f"{run_name}, bench {bench} | {SOURCES.get(bench, netlist)} | {status} |")
 
 
 if __name__ == "__main__":
