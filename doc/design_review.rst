@@ -133,6 +133,6 @@ These cases were found by reading the revised plan for the logic, the model and 
    * - R3-5
      - The added benches did not fit CI's time, and CI failed on a slower machine with loop bench time-outs.
      - medium
-     - Lock runs away from the typical corner take the specification's two runs, the pump bench's mismatch samples skip the hold run, the agree bench measures only its lock point, and sweeps are make targets.
-     - Each bench's CPU time is in doc/notes/ci.md, and CI's time and CPU-minutes are recorded with each CI run.
+     - The loop and agree benches take the specification's two runs at every corner, the pump bench's mismatch samples skip the hold run, the agree bench measures only its lock point, and sweeps are make targets.
+     - doc/notes/ci.md keeps each bench's time from the last CI run: 52.2 minutes and 368 CPU-minutes, over the 250 CPU-minute budget, which stays open (pending row ci_budget).
 
