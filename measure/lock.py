@@ -8,15 +8,7 @@ except ImportError:
 
 def mean_over_last(errors, count):
     """Signed mean of the last count errors."""
-    errors = np.asarray(errors, dtype=float)
-    if count < 1:
-        raise ValueError(f"count must be at least 1, not {count}")
-    if len(errors) < count:
-        raise ValueError(f"{len(errors)} errors given, the last {count} were asked for")
-    tail = errors[-count:]
-    if np.isnan(tail).any():
-        raise ValueError("errors contain NaN")
-    return float(np.mean(tail))
+    return float(np.mean(phase.last(errors, count)))
 
 
 def count_errors(ref_edges, fb_edges, tank_rises, ratio):

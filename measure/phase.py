@@ -43,8 +43,8 @@ def phase_errors(ref_times, fb_times):
     return ref[nearest][keep], errors[keep]
 
 
-def worst_over_last(errors, count):
-    """Largest magnitude among the last count errors."""
+def last(errors, count):
+    """The last count errors, checked for length and NaN."""
     errors = np.asarray(errors, dtype=float)
     if count < 1:
         raise ValueError(f"count must be at least 1, not {count}")
@@ -53,4 +53,9 @@ def worst_over_last(errors, count):
     tail = errors[-count:]
     if np.isnan(tail).any():
         raise ValueError("errors contain NaN")
-    return float(np.max(np.abs(tail)))
+    return tail
+
+
+def worst_over_last(errors, count):
+    """Largest magnitude among the last count errors."""
+    return float(np.max(np.abs(last(errors, count))))
