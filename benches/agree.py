@@ -2,7 +2,6 @@ import copy
 import json
 import os
 import resource
-import subprocess
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +14,7 @@ import fit  # noqa: E402
 import loop  # noqa: E402
 import macro  # noqa: E402
 import blocks  # noqa: E402
-from ngspice import HEADER, NETLIST, RUN_DIR, VDD, prepare  # noqa: E402
+from ngspice import HEADER, NETLIST, RUN_DIR, VDD, cpu_seconds, prepare, simulate  # noqa: E402
 from measure import edges, phase, step, wave  # noqa: E402
 
 T_REF = loop.T_REF
@@ -43,25 +42,6 @@ COLUMNS = ["time", "ref", "fb", "vctrl", "main", "out", "aux", "vcm"]
 
 State = namedtuple("State", "vctrl main out aux vcm error slope f_vco")
 Preset = namedtuple("Preset", "band trim state first_error")
-
-
-# NGSPICE WITH ITS OWN CPU TIME
-
-def simulate_timed(name, text):
-    """Run one deck like benches/ngspice.py does, and return its CPU seconds (user and system)."""
-    path = os.path.join(RUN_DIR, name + ".sp")
-    log = os.path.join(RUN_DIR, name + ".log")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=RUN_DIR, stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    with open(log, errors="replace") as handle:
-        report = handle.read()
-    if process.returncode != 0 or "Error" in report or "aborted" in report:
-        raise RuntimeError(f"ngspice failed on {path}, see {log}")
-    return usage.ru_utime + usage.ru_stime
 
 
 # REFERENCE WITH THE PHASE STEP
@@ -115,7 +95,8 @@ def transistor_step(top, first, step_index, stop, stand_ins=None):
         release_fall=loop.T_RELEASE + 50e-12, band_sources=loop.band_sources(top.band),
         trim_sources=loop.trim_sources(top.trim), reference=reference, vcm=loop.VCM, vctrl=top.vctrl,
         tank_start=tank, osdi=osdi, saves=SAVES, step=step_size, print_step=print_step, stop=stop, data=data)
-    cpu = simulate_timed(name, text)
+    simulate(name, text)
+    cpu = cpu_seconds(name)
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
     if len(columns) != len(COLUMNS):
         raise RuntimeError(f"{data} holds {len(columns)} columns, {len(COLUMNS)} were saved")

@@ -23,10 +23,11 @@ WORKERS = 2
 # lock, and is stretched for a slower reference, because the search windows are counted in its cycles.
 STOP = 47e-6
 
-# A run ends once lock has stayed high for about 4 us (an RC of 1 us on lock reaching 98% of vdd), since
+# A run ends once lock has stayed high for about 2 us (an RC of 0.5 us on lock reaching 98% of vdd), since
 # the model has no noise and a loop that has settled does not leave lock later. In lock the model takes
-# three to four times the time points of the search, so most of a full run was spent there.
-LOCK_HOLD_TAU = 1e-6
+# three to four times the time points of the search. The phase error settles within 0.8 us of lock at
+# every corner.
+LOCK_HOLD_TAU = 0.5e-6
 LOCK_HOLD_LEVEL = 0.98
 SAVES = {"rst_n": "rst_n", "xmodel.hold_r": "hold", "lock": "lock", "cal_fail": "cal_fail",
          "band3": "band3", "band2": "band2", "band1": "band1", "band0": "band0",
@@ -45,6 +46,7 @@ CTRL_OVERRIDE_START = 0x12
 # The loop gain takes the detector's sampling as half a period of delay, which costs about 2 degrees more
 # margin than the sampled response of the model shows.
 SMALL_SIGNAL_FREQUENCIES = np.geomspace(1e5, 3e7, 301)
+SMALL_SIGNAL_LENGTH = 2e-6   # the response is within 0.6% of its end by then
 FC_TOLERANCE = 0.05
 PM_TOLERANCE = 4.0
 
@@ -93,7 +95,8 @@ def start_from_reset(params, f_ref, name, held_stop=True, **options):
 
 def small_signal_figures(params, name, f_ref, band, trim):
     """Crossover and phase margin of the model itself, from its response to a small reference step."""
-    result = macro.small_signal(params, os.path.join(RUN_DIR, name + "_small"), f_ref=f_ref, trim=trim, band=band)
+    result = macro.small_signal(params, os.path.join(RUN_DIR, name + "_small"), f_ref=f_ref, trim=trim, band=band,
+                                length=SMALL_SIGNAL_LENGTH)
 
     # Each sample is timed from the first moved reference edge, so the transform adds no delay of its own.
     moments = np.asarray(result["time_s"])

@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,7 +8,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
-from benches import oscillator_deck  # noqa: E402
+from benches import ngspice, oscillator_deck  # noqa: E402
 from measure import edges, wave  # noqa: E402
 
 PARTS = ("tuning", "pump", "opamp", "filter", "pfd", "refbuf", "divider")
@@ -17,10 +16,15 @@ WORKERS = 2
 
 # Tuning
 # The shape band is measured every 0.1 V around VCM, because the varactor's slope
-# peaks there and Kvco at the lock point is read from these points.
+# peaks there and Kvco at the lock point is read from these points. The loop locks
+# between 0.78 and 1.10 V at every corner.
 TUNING_ENDS = (0.3, 1.5)
-TUNING_OFFSETS = (-0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4)
+TUNING_OFFSETS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 SHAPE_BAND = 8
+
+# The end bands are also measured at the low end, where their curves differ most
+# from the shape band's mapped curve, so the mapping error stays in the results.
+MAPPING_CHECK = 0.3
 
 # The tank frequency from 2.5 to 4 ns reads within 0.03% of the one from 3 to 6 ns.
 TUNE_STOP = 4e-9
@@ -32,7 +36,7 @@ AUX_SLICES = 5
 COMPLIANCE_CODE = 4
 COMPLIANCE_TOLERANCE = 0.01
 COMPLIANCE_SPAN = 0.6
-COMPLIANCE_STEP = 0.025
+COMPLIANCE_STEP = 0.05
 
 # Node capacitances
 NODE_FREQUENCY = 1e6
@@ -44,37 +48,7 @@ DIVIDER_STOP = 11.5e-9
 DIVIDER_STEP = 5e-12
 
 
-# NGSPICE
-
-def simulate(run_dir, name, text):
-    """Write NAME.sp into run_dir, run ngspice on it and return the log; any error fails."""
-    run_dir = os.path.abspath(run_dir)
-    os.makedirs(run_dir, exist_ok=True)
-    init = os.path.join(run_dir, ".spiceinit")
-    if not os.path.exists(init):
-        with open(init, "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
-    path = os.path.join(run_dir, name + ".sp")
-    log = os.path.join(run_dir, name + ".log")
-    errors = os.path.join(run_dir, name + ".err")
-    with open(path, "w") as handle:
-        handle.write(text)
-
-    # Notes on stderr are kept apart, so they cannot split a printed line.
-    with open(log, "w") as out, open(errors, "w") as err:
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=run_dir, stdout=out, stderr=err)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    with open(os.path.join(run_dir, "cpu.txt"), "a") as handle:
-        handle.write(f"{name} {usage.ru_utime + usage.ru_stime:.2f}\n")
-    with open(log, errors="replace") as handle:
-        report = handle.read()
-    with open(errors, errors="replace") as handle:
-        notes = handle.read()
-    if process.returncode != 0 or any("Error" in t or "aborted" in t for t in (report, notes)):
-        raise RuntimeError(f"ngspice failed on {path}, see {log}")
-    return report
-
+# NGSPICE LOGS
 
 def printed(report, name):
     """Value of the last line 'name = number' in an ngspice log."""
@@ -220,7 +194,7 @@ def vcm_point(vdd):
 
 def tuning_plan(bands, vdd):
     """(band, vctrl) points to simulate: the shape band at every point, the others at VCM,
-    and the end bands also at both ends of the control range."""
+    and the end bands also at MAPPING_CHECK."""
     points = tuning_points(vdd)
     vcm = vcm_point(vdd)
     shape = SHAPE_BAND if SHAPE_BAND in bands else bands[0]
@@ -230,7 +204,7 @@ def tuning_plan(bands, vdd):
             continue
         plan.append((band, vcm))
         if band in (min(bands), max(bands)) and len(bands) > 2:
-            plan += [(band, points[0]), (band, points[-1])]
+            plan.append((band, round(MAPPING_CHECK, 4)))
     return shape, plan
 
 
@@ -303,7 +277,10 @@ xpumpbias ib_cp trim2 trim1 trim0 vcm vbp vbpc vbn vbnc dump pd vdd 0 cp_bias
 
 * COMPLIANCE SWEEP OF SLICES 0 AND 1
 vramp ramp vcm 0
-.options method=trap
+
+* Plain Newton fails from the start at every point of this deck and of the
+* op-amp's, so gmin stepping is taken at once.
+.options method=trap noopiter
 .control
 {steps}
 .endc
@@ -428,7 +405,8 @@ def read_pump(run_dir, report, trims):
 
 # The circuit is the op-amp block bench's. Each range end is found by bisection
 # on the 60 dB gain criterion that bench uses, instead of its 25 mV walk.
-OPAMP_CONTROL = """.control
+OPAMP_CONTROL = """.options noopiter
+.control
 set units=degrees
 setplot const
 let mid = 0
@@ -901,7 +879,7 @@ def measure_blocks(run_dir, header, netlist, vdd, bands=range(16), trims=range(8
 
     # Longest jobs first, so the two workers finish together.
     jobs = tuning_jobs(header, netlist, vdd, bands, run_dir) if "tuning" in parts else []
-    jobs += [lambda deck=deck: (deck[0], simulate(run_dir, *deck)) for deck in decks]
+    jobs += [lambda deck=deck: (deck[0], ngspice.simulate(*deck, run_dir)) for deck in decks]
     with ThreadPoolExecutor(WORKERS) as pool:
         outcomes = list(pool.map(lambda job: job(), jobs))
     tunings = {key: f for outcome in outcomes if isinstance(outcome, dict) for key, f in outcome.items()}

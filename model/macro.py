@@ -1,6 +1,5 @@
 import math
 import os
-import resource
 import shutil
 import subprocess
 import sys
@@ -8,8 +7,11 @@ import sys
 import numpy as np
 
 MODEL = os.path.dirname(os.path.abspath(__file__))
-if MODEL not in sys.path:
-    sys.path.insert(0, MODEL)
+ROOT = os.path.dirname(MODEL)
+for folder in (MODEL, ROOT):
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+from benches import ngspice  # noqa: E402
 from fit import frequency  # noqa: E402
 
 PORTS = ("ref_in hold div_rst pd band3 band2 band1 band0 trim2 trim1 trim0 sel1 sel0 out_en "
@@ -406,21 +408,17 @@ def run(deck_text, run_dir, name):
         with open(init, "a") as handle:
             handle.write("set num_threads=1\n")
     raw = os.path.join(run_dir, name + ".raw")
-    deck = os.path.join(run_dir, name + ".sp")
     log = os.path.join(run_dir, name + ".log")
     if os.path.exists(raw):
         os.remove(raw)
-    with open(deck, "w") as handle:
-        handle.write(deck_text.replace("{raw}", raw))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    report = open(log, errors="replace").read()
-    if result.returncode != 0 or "Error" in report or "aborted" in report or not os.path.exists(raw):
-        raise ModelError(f"ngspice failed on {deck}, see {log}")
+    try:
+        ngspice.simulate(name, deck_text.replace("{raw}", raw), run_dir)
+    except RuntimeError as error:
+        raise ModelError(str(error)) from None
+    if not os.path.exists(raw):
+        raise ModelError(f"ngspice wrote no {raw}, see {log}")
     data = read_raw(raw)
-    data["cpu_s"] = np.float64(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime)
+    data["cpu_s"] = np.float64(ngspice.cpu_seconds(name, run_dir))
     return data
 
 

@@ -10,8 +10,8 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 from measure import edges, wave  # noqa: E402
 from model import loopgain  # noqa: E402
-from model.blocks import (AUX_SLICES, BIAS, TANK_CM, bias_diodes, device_lines, filter_parts, head,  # noqa: E402
-                          placed, simulate)
+from benches.ngspice import simulate  # noqa: E402
+from model.blocks import AUX_SLICES, BIAS, TANK_CM, bias_diodes, device_lines, filter_parts, head, placed  # noqa: E402
 
 F_LOW = 10e3
 F_HIGH = 40e6
@@ -26,7 +26,7 @@ NOISE_STOP = 10e9
 NOISE_PER_DECADE = 4
 
 # Charge kicks
-KICKS = 20                # of each kind, differential then common mode
+KICKS = 10                # of each kind, differential then common mode
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 10e-12
 KICK_SPACING_CYCLES = 3.618   # the golden fraction spreads the kicks over the cycle for any period
@@ -451,13 +451,13 @@ def noise_budget(run_dir, header, netlist, vdd, loop, measured):
     decks = [("device_noise", device_deck(header, netlist, vdd, code, vctrl)),
              ("isf", isf_deck(header, netlist, vdd, band, vctrl, f_carrier))]
     with ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(lambda deck: simulate(run_dir, *deck), decks))
+        list(pool.map(lambda deck: simulate(*deck, run_dir), decks))
 
     time, qa, qb = wave.read_wrdata(os.path.join(run_dir, "isf.txt"))[:3]
 
     # BIAS POINTS OF THE CYCLE
     _, points = cycle_points(time, qa, qb, SETTLE - 0.5e-9)
-    simulate(run_dir, "bias_points", bias_point_deck(header, netlist, vdd, band, vctrl, points))
+    simulate("bias_points", bias_point_deck(header, netlist, vdd, band, vctrl, points), run_dir)
     return budget_from_runs(run_dir, loop, measured)
 
 

@@ -160,13 +160,14 @@ def test_mapped_curve_is_exact_for_an_lc_tank():
 
 def test_tuning_plan_and_build_from_an_lc_tank():
     bands = list(range(16))
-    vctrl = [0.3, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.5]
+    vctrl = [0.3, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.5]
     varactor = 0.25e-12 - 0.1e-12 * np.tanh(3 * (np.array(vctrl) - 0.9))
     shape, plan = tuning_plan(bands, 1.8)
     assert shape == 8
-    assert len(plan) == 11 + 15 + 4
+    assert len(plan) == 9 + 15 + 2
     assert sorted(v for band, v in plan if band == 3) == [0.9]
-    assert sorted(v for band, v in plan if band == 15) == [0.3, 0.9, 1.5]
+    assert sorted(v for band, v in plan if band == 15) == [0.3, 0.9]
+    assert sorted(v for band, v in plan if band == 0) == [0.3, 0.9]
     results = {(band, v): float(lc_frequency(1.2e-12 - 0.03e-12 * band, varactor[vctrl.index(v)]))
                for band, v in plan}
     tuning = build_tuning(results, bands, 1.8)

@@ -1,0 +1,77 @@
+import os
+
+import pytest
+
+from benches import ngspice
+
+SETTINGS = {"SIGNOFF_DIR": "/tmp/run", "SIGNOFF_HEADER": "/tmp/header.spice", "SIGNOFF_NETLIST": "/tmp/cells.spice",
+            "SIGNOFF_VDD": "1.62"}
+
+DIVIDER = """resistive divider
+vin in 0 1.8
+r1 in out 3k
+r2 out 0 1k
+.control
+op
+echo "out_v = $&v(out)"
+.endc
+.end
+"""
+
+
+# SETTINGS FROM THE ENVIRONMENT
+
+def test_settings_are_read_when_asked_for(monkeypatch):
+    for name, value in SETTINGS.items():
+        monkeypatch.setenv(name, value)
+    assert ngspice.RUN_DIR == "/tmp/run"
+    assert ngspice.HEADER == "/tmp/header.spice"
+    assert ngspice.NETLIST == "/tmp/cells.spice"
+    assert ngspice.VDD == pytest.approx(1.62)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    assert ngspice.VDD == pytest.approx(1.98)
+
+
+def test_from_import_takes_the_settings(monkeypatch):
+    for name, value in SETTINGS.items():
+        monkeypatch.setenv(name, value)
+    from benches.ngspice import HEADER, VDD
+    assert HEADER == "/tmp/header.spice"
+    assert VDD == pytest.approx(1.62)
+
+
+def test_a_missing_setting_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        ngspice.HEADER
+
+
+def test_an_unknown_name_is_an_attribute_error():
+    with pytest.raises(AttributeError):
+        ngspice.CORNER
+
+
+# RUNS
+
+def test_simulate_returns_the_log_in_the_given_folder(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    folder = tmp_path / "run"
+    report = ngspice.simulate("divider", DIVIDER, str(folder))
+    value = float(report.split("out_v =")[1].split()[0])
+    assert value == pytest.approx(0.45, rel=1e-6)
+    assert "num_threads=1" in (folder / ".spiceinit").read_text()
+    assert ngspice.cpu_seconds("divider", str(folder)) >= 0
+    assert (folder / "cpu.txt").read_text().startswith("divider ")
+    assert os.path.exists(folder / "divider.err")
+
+
+def test_simulate_defaults_to_the_run_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    ngspice.simulate("divider", DIVIDER)
+    assert (tmp_path / "divider.log").exists()
+
+
+def test_a_deck_with_an_error_fails(tmp_path):
+    broken = DIVIDER.replace("r2 out 0 1k", "r2 out 0 1k\nxmissing out 0 nosuchcell")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        ngspice.simulate("broken", broken, str(tmp_path))

@@ -10,7 +10,7 @@ At every corner the step run takes the loop bench's phase-domain oscillator and 
 
 With that configuration at every corner, runs build/lead/agree3_tt and build/lead/agree3_ss_hot (`signoff sim signoff/swavelo.toml agree --corner CORNER`) gave step_error_pct 7.41% at tt and 7.18% at ss_hot, preset_shift_pts 0, the transistor step run taking 2.5 and 2.1 CPU-minutes and the whole bench 8.8 and 8.0. The table below is from the runs made while the bench was built, with the whole top at tt.
 
-The model side takes its parameters from block runs at the same corner (model/blocks.py), limited to the lock point: the chosen band's tuning curve at five control voltages, the pump currents at the chosen trim code, the op-amp, the filter parts and node capacitances, the detector, the reference buffer and the divider delay. The fit of model/fit.py needs all 16 bands and 8 codes, so the measured band and code are copied into the other entries, which a preset run never selects. The model runs in preset mode (no logic, hold and div_rst low, band and trim fixed), and its block runs share the machine with the transistor step run, one core each.
+The model side takes its parameters from block runs at the same corner (model/blocks.py), limited to the lock point: the chosen band's tuning curve at the nine control voltages of the model bench's shape band (0.3 V, VCM − 0.3 V to VCM + 0.3 V in 0.1 V steps, and 1.5 V), the pump currents at the chosen trim code, the op-amp, the filter parts and node capacitances, the detector, the reference buffer and the divider delay. The fit of model/fit.py needs all 16 bands and 8 codes, so the measured band and code are copied into the other entries, which a preset run never selects. The model runs in preset mode (no logic, hold and div_rst low, band and trim fixed), and its block runs share the machine with the transistor step run, one core each.
 
 ## Preset of the model
 
@@ -63,6 +63,20 @@ The CPU time (user and system) of the transistor step run is read from the ngspi
 | transistor step run, 0.2 µs lead and 0.8 µs compared (CPU-min) | 28.5 (whole top) | 4.8 (phase-domain) | 8.1 (phase-domain) |
 | both model runs (CPU-min) | under 0.1 | under 0.1 | under 0.1 |
 | every ngspice run of the bench (CPU-min) | 35.0 | not recorded | 14.4 |
+
+The last CI run spent 33.5 CPU-minutes on this bench. Its model side now takes the cuts of the model bench's block runs (see the Loop analysis and model bench note, section CPU time): the band is measured at 9 points instead of 11, the compliance sweeps step 50 mV, and the pump and op-amp decks go straight to gmin stepping. The transistor step run, the loop bench's preset runs and the compared window are unchanged. The runs below are build/s3c/agree_before_CORNER (commit 5487f6f) and build/s3c/agree_after2_CORNER (the same tree with the cuts), made with `signoff sim signoff/swavelo.toml agree --corner CORNER` at a load average of 10 to 14. CPU time is in minutes.
+
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| transistor step run | 3.51 | 2.85 | 2.82 | 3.04 |
+| pump deck | 0.50 | 0.20 | 0.48 | 0.24 |
+| bench in all | 10.91 | 9.12 | 10.26 | 10.34 |
+| step_error_pct (%) | 7.414 | 7.006 | 8.182 | 8.275 |
+| preset_shift_pts | 0.000 | 0.000 | 0.000 | 0.000 |
+
+The transistor step run is the same deck in both runs and gave the same phase errors, so its CPU time shows how much the load moved the figures. The model's fitted Kvco at the preset moved from 149.3 to 149.8 MHz/V at tt. Between the two runs the model's phase errors differed by up to 2.2 ps at single samples and by 0.15 ps on average, and step_error_pct fell by 0.4 points, which is 1 ps against the transistor response's peak of 252 ps. At ff_cold it moved by 0.09 points. The load on the machine hid the saving at ff_cold, where the unchanged transistor run and detector deck also took longer than before.
+
+A tuning curve from five points 0.1 V apart around VCM was tried first (runs build/s3c/agree_after_CORNER). It read Kvco at the preset 14% higher at ff_cold (137.8 against 121.0 MHz/V, with 135.1 MHz/V in the top) and moved step_error_pct there from 8.18% to 9.47%, so the bench keeps the model bench's points.
 
 A whole-top step run over 1.2 µs took 34.9 CPU-minutes at tt (build/h7/tr_tt), and one at ss_hot was stopped unfinished after 18 CPU-minutes. Both are well over the 15 CPU-minutes that CI's budget leaves for one step run, so ss_hot and ff_cold take the phase-domain oscillator and divider, as the loop bench does at those corners. The same switch at tt would bring its step run near 5 to 8 CPU-minutes (the constant WHOLE_CORNERS in benches/agree.py), at the cost of judging the model against a top whose oscillator and divider are themselves behavioural.
 

@@ -90,9 +90,9 @@ For each reference the bench also prints the band, the trim code, the control vo
 
 The band 0 case is the plan's worst case for the search, a target that lies in band 0 at a 121.9 MHz reference. At no corner does band 0 reach 3.9 GHz, so the bench scales every band's fitted curve by one factor that puts band 0 at 32 times 121.9 MHz at VCM (band0_curve_factor, 1.02 to 1.12) and runs a cold start at 121.9 MHz on it. The search then ends in band 0 after its extra count, and the case enters lock_time_us. Its loop figures use the scaled curve's Kvco and are printed under band0 but do not enter the bandwidth and margin rows, which belong to the real curves. A cold start is stretched by 125 MHz over its reference, since the search windows are counted in reference cycles.
 
-A cold start ends once lock has stayed high for about 4 us, or at its full length if that never happens. An RC of 1 us on the lock pin drives ngspice's `stop when` at 98% of the supply. The model has no noise, and a loop whose phase error has stayed inside the lock window for 4 us (500 reference cycles) does not leave lock later. The lock time is read as before. At tt and 121.9 MHz, where the logic chose band 6 and code 5 in both, the full run of build/h5b/final_tt and the shorter run of build/h11/m_tt gave the same 36.965 us. It saves most of the run, because the model takes three to four times as many time points per microsecond in lock as during the search. The release-phase sweep keeps full runs.
+A cold start ends once lock has stayed high for about 2 us, or at its full length if that never happens. An RC of 0.5 us on the lock pin drives ngspice's `stop when` at 98% of the supply. The model has no noise, and a loop whose phase error has stayed inside the lock window for 2 us (250 reference cycles) does not leave lock later. In the cold starts of the last CI run (commit 1952769, all three corners) the phase error settled at most 0.77 us after lock rose (ss_hot, 121.9 MHz). Cutting those runs' waveforms at 1, 1.5 and 2 us after lock gave the same lock time as the full runs in all twelve starts, while a cut at 0.5 us left two ss_hot starts unsettled, which fails the bench. The stop saves a large part of the run, because the model takes three to four times as many time points per microsecond in lock as during the search. The release-phase sweep keeps full runs.
 
-The bench checks fc and the phase margin against a small-signal run of the model itself at the lock point of each of the three references. The loop gain in this check takes the fitted curve's Kvco, which is what the model runs on. The model is preset in lock in the same band and trim code, and the reference is stepped by +100 ps in one run and by -100 ps in another (model/macro.py), half their difference being the step response. The bench takes this sampled step response, times each sample from the first moved reference edge, and transforms its differences into the closed-loop response H. The open loop is H / (1 - H), and its unity-gain frequency and margin are read as above (measure/coldstart.py). The bench fails when fc differs by more than 5% or the margin by more than 4 degrees, and prints the gaps as fc_gap_pct and pm_gap_deg for each reference.
+The bench checks fc and the phase margin against a small-signal run of the model itself at the lock point of each of the three references. The loop gain in this check takes the fitted curve's Kvco, which is what the model runs on. The model is preset in lock in the same band and trim code, and the reference is stepped by +100 ps in one run and by -100 ps in another (model/macro.py), half their difference being the step response. The bench takes this sampled step response, times each sample from the first moved reference edge, and transforms its differences into the closed-loop response H. The open loop is H / (1 - H), and its unity-gain frequency and margin are read as above (measure/coldstart.py). The bench fails when fc differs by more than 5% or the margin by more than 4 degrees, and prints the gaps as fc_gap_pct and pm_gap_deg for each reference. The bench runs each step for 2 us after it (macro.small_signal takes 4 us by default). The step response is then within 0.6% of its final value, and cutting the 4 us responses of the last CI run at 2 us moved fc by under 0.05% and the margin by under 0.05 degrees at every corner and reference.
 
 The margin allows for the detector's sampling. The loop gain counts it as a delay of half a reference period (3.0 degrees at 2.1 MHz), while the sampled response of the model shows less. In a trial at tt with the provisional parameters of model/fit.py (run build/h5b/try_small, band 9, trim code 4, 125 MHz, a single 50 ps step), the loop gain gave 2.110 MHz and 61.2 degrees and the model's step response 2.108 MHz and 63.4 degrees. Timing the samples from the nominal step time, 6 ns before the first moved edge, added that delay to the response and gave 1.977 MHz and 61.7 degrees, so the bench times them from the edge.
 
@@ -163,6 +163,35 @@ CPU time is user and system time, from /usr/bin/time around signoff sim for the 
 The earlier runs (build/h5b/final_CORNER) printed only the block measurement and the total, so their cold starts are given with the small-signal check, as the total less the block measurement and the noise decks. Each cold start now ends 4 us after lock rises (about 40 us, 45.5 us for the band 0 case) instead of running to 47 to 48 us, and the small-signal check runs at the three references only (six runs instead of eight). Together these took a quarter to a third off the cold starts and the check, although the band 0 case now runs at 121.9 MHz for 45.5 us instead of at 108 to 119 MHz.
 
 The block measurement did not get cheaper. Its tuning now measures band 8 at 11 points instead of 5 (30 points in all instead of 24), because the trim table and the rows need Kvco at the lock point from close points. Each point runs 4 ns instead of 6 ns, read from 2.5 ns, but a point cost only about 12% less at tt and ss_hot, since its operating point and the start after the kick do not shrink. The tuning took 165 s at tt, 155 s at ss_hot and 375 s at ff_cold, against 150, 143 and 239 s before (the block measurement less its other decks). The ff_cold run met the heaviest load, and its other decks also took up to 1.3 times as long as before. In a side run (build/h11/exp, tt), three points took 1.9 s each when stopped at 0.6 ns and 6.3 s each at 4 ns, so a point costs about 1.1 s of set-up and 1.3 s for each nanosecond it runs. The bench is therefore still above the 5 CPU-minutes a corner that six runs of it in CI call for, by 2.6 to 8.8 minutes.
+
+### Cuts for the CI budget
+
+The last CI run spent 31 CPU-minutes on this bench and as much again on the planted fault, which reruns it at every corner. We cut work that no row reads and sweeps finer than the figures need:
+
+- Band 8 is measured at 9 points instead of 11 (no longer at VCM ± 0.4 V), and bands 0 and 15 only at 0.3 V besides VCM, where the mapping error is largest. The tuning now takes 26 points instead of 30. The reasons are in the Noise budget note (section Block measurements at the corner).
+- A cold start stops about 2 us after lock rises instead of 4 us (see Model bench).
+- The small-signal runs go on for 2 us after the step instead of 4 us.
+- The compliance sweeps step 50 mV instead of 25 mV, and the pump and op-amp decks go straight to gmin stepping.
+- The impulse sensitivity takes 10 kicks of each kind instead of 20.
+
+The table compares the bench at commit 5487f6f with the same tree carrying these cuts, both run with `signoff sim signoff/swavelo.toml model --corner CORNER` (source: model, with every block on the schematic). The runs are build/s3c/model_before_CORNER and build/s3c/model_after_CORNER. The tt run after the cuts also carried another uncommitted change to model/vco.va (an enable latch on clk_out), which the ff_cold runs did not. The machine's load average was 5 to 9 during the first tt run and 10 to 14 during the others, so the same deck took up to 1.2 times as long from one run to the next. CPU time is in minutes, from the bench's own printed figures.
+
+| Part | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| Block measurement | 4.98 | 4.93 | 4.60 | 4.48 |
+| Tuning (points) | 2.55 (30) | 2.69 (26) | 2.61 (30) | 2.34 (26) |
+| Pump deck | 0.55 | 0.32 | 0.50 | 0.37 |
+| Cold starts | 2.91 | 2.68 | 2.10 | 2.01 |
+| Small-signal check | 0.53 | 0.32 | 0.44 | 0.32 |
+| Noise budget and the rest | 0.88 | 0.44 | 0.67 | 0.44 |
+| Bench in all | 9.30 | 8.37 | 7.81 | 7.25 |
+
+Every row kept its figure at tt. At ff_cold the bandwidth, margin and -3 dB rows kept theirs, lock_time_us moved from 41.600 to 41.592 us and jitter_ps from 0.4002 to 0.4005 ps. The band 0 case at ff_cold read Kvco 2% higher (106.0 to 108.2 MHz/V), because its scaled band 0 curve no longer has a measured point at 1.5 V. The fitted curve's Kvco at the three lock points moved by 0.3% to 2.1%, and the small-signal check stayed within 0.25% in fc and 2.4 degrees in margin. The compliance above VCM at tt fell from 0.582 to 0.577 V.
+
+The bench still takes 7 to 8 CPU-minutes a corner on this machine, against the 4 that the budget asks for. The tuning (26 points of about 5.5 s each), the four cold starts (30 to 40 s each), the detector deck (about 55 s) and the divider deck (about 33 s) are most of it, and none of them has a step, a window or a repeated measurement that could go without moving a figure. Two further cuts were tried and dropped:
+
+- Stopping each tuning point at 3.5 ns instead of 4 ns moved the bandwidth rows of the last CI run by up to 1.6% (ff_cold), because Kvco is read from a parabola through three points 0.1 V apart, which magnifies a small error of each point.
+- Measuring the bands at VCM in one transient, with the band code stepped every 1.5 or 2.5 ns, read the frequencies up to 8% off against separate runs (build/s3c/exp/sweep), since the bank's nodes settle through their bias resistors for tens of nanoseconds after a switch.
 
 ## Planted fault
 

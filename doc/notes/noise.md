@@ -24,7 +24,7 @@ In lock a pump slice conducts into the filter only during the reset overlap of U
 
 ### Oscillator
 
-Two identical copies of the oscillator (with its own bias block and the tank's wire loads, but without the divider and output buffer) run in one transient, so they share every time step and the numerical phase error cancels in their difference. One copy receives 20 differential kicks (10 fC moved from one tank node to the other in 10 ps) and then 20 common-mode kicks (10 fC into each node), spaced 3.618 cycles apart so that they fall at spread phases of the cycle. The phase step that each kick leaves is read from the zero crossings of both copies, as the change of the kicked copy's lag from just before one kick to just before the next. This gives the sensitivity h(θ) in radians per coulomb for each port.
+Two identical copies of the oscillator (with its own bias block and the tank's wire loads, but without the divider and output buffer) run in one transient, so they share every time step and the numerical phase error cancels in their difference. One copy receives 10 differential kicks (10 fC moved from one tank node to the other in 10 ps) and then 10 common-mode kicks (10 fC into each node), spaced 3.618 cycles apart so that they fall at spread phases of the cycle. The phase step that each kick leaves is read from the zero crossings of both copies, as the change of the kicked copy's lag from just before one kick to just before the next. This gives the sensitivity h(θ) in radians per coulomb for each port. Ten kicks of each kind are enough: the budget of the last CI run, recomputed from the first 10 of its 20 kicks of each kind, moved the jitter by at most 0.001 ps and the oscillator's share by at most 1.1% (ss_hot), and the run takes half as long.
 
 The tank is then held at 12 equally spaced points of one quiet cycle, and .noise gives the short-circuit noise current of each port, (i_a − i_b)/2 and (i_a + i_b)/2, from 1 kHz to 10 GHz. The phase noise of a port is
 
@@ -162,21 +162,23 @@ model/blocks.py `measure_blocks()` runs kit-level decks at the corner of the hea
 
 | Part | Deck | Method |
 |---|---|---|
-| tuning | benches/oscillator_deck.py, oscillator with the divider, the output buffer and the bias block | band 8 at vctrl = 0.3 V, every 0.1 V from VCM - 0.4 V to VCM + 0.4 V, and 1.5 V, every other band at VCM, and bands 0 and 15 also at 0.3 and 1.5 V. 4 ns runs read from 2.5 ns, all points of a worker in one ngspice session |
-| pump | bias block, cp_bias and six slices, each output held at VCM | source and sink of every slice at each trim code in two operating points, where alternate slices source and sink so the dump buffer carries no net current. Compliance from two DC sweeps of slices 0 (source) and 1 (sink) outward from VCM at code 4, interpolated to the 1% point |
+| tuning | benches/oscillator_deck.py, oscillator with the divider, the output buffer and the bias block | band 8 at vctrl = 0.3 V, every 0.1 V from VCM - 0.3 V to VCM + 0.3 V, and 1.5 V, every other band at VCM, and bands 0 and 15 also at 0.3 V. 4 ns runs read from 2.5 ns, all points of a worker in one ngspice session |
+| pump | bias block, cp_bias and six slices, each output held at VCM | source and sink of every slice at each trim code in two operating points, where alternate slices source and sink so the dump buffer carries no net current. Compliance from two DC sweeps in 50 mV steps of slices 0 (source) and 1 (sink) outward from VCM at code 4, interpolated to the 1% point |
 | op-amp | the circuit of the op-amp block bench | gain at 10 Hz and unity-gain frequency from its open-loop AC run, and the input range and output swing by bisection (six steps) on the block bench's 60 dB gain criterion |
 | filter parts | the R1, C1, C2, R4 and C4 device lines of blocks/loop_filter.spice, found by device kind and the nodes they join | R from a ±5 mV DC run about VCM, C from a 1 MHz AC run |
 | node capacitances | the filter without those parts, the idle pumps, the op-amp held at its operating point, and the varactor with the tank at 0.65 V and vctrl at VCM | imaginary part of the 1 MHz admittance of main, aux and vctrl, each driven in turn |
 | detector and reference buffer | reference through refbuf and fb through 100 ohm into the PFD with 36 fF of switch gates and 15 fF of wire on each output | fb lag and lead ramps of 25 ps a cycle over 17 cycles. Reset delay from the later output's width, reference pin to UP, buffer delay, and the lockwin threshold halfway between the errors (at the pins) of the last narrow and the first wide cycle |
 | divider | oscillator in band 8 at VCM with the divider, the output buffer and a PFD on tap32 | delay from the causing tank edge to the last rising tap32 edge, traced stage by stage |
 
-The bands that are measured at VCM alone are placed by the shape band's curve: the varactor adds the same capacitance in every band, so 1/f² of every band moves with vctrl exactly as band 8's does. The measured ends of bands 0 and 15 differ from this mapping by at most 0.07% (ss_hot), and the dictionary carries that figure (tuning.mapping_error_max_pct) and the list of measured points of every band.
+The bands that are measured at VCM alone are placed by the shape band's curve: the varactor adds the same capacitance in every band, so 1/f² of every band moves with vctrl exactly as band 8's does. The measured ends of bands 0 and 15 differ from this mapping by at most 0.07% (ss_hot), and the dictionary carries that figure (tuning.mapping_error_max_pct) and the list of measured points of every band. In the last CI run the 0.3 V ends carried the largest error at every corner (0.02% to 0.06%) and the 1.5 V ends at most 0.025%, so only the 0.3 V ends are still measured.
 
 Short runs read the tank a little fast, because the coupling capacitors of the varactor and the bank still settle. In a run of band 8 every 0.1 V and band 9 at three points at tt (build/h11/probe_tt, 6 ns saved from 0.5 ns), the frequency read from 2.5 to 4 ns was 0.010% to 0.029% above the one read from 3 to 6 ns, and from 2 to 3.5 ns up to 0.067% above it. The 4 ns run is therefore kept. The offset is nearly the same at every point, so Kvco moves by under 1%.
 
-Band 8 is measured every 0.1 V around VCM because the trim table and the loop figures read Kvco at the lock point from these points. With band 8 at 0.3, 0.6, 0.9, 1.2 and 1.5 V, a quartic through the points (the model's form) read Kvco at 0.8 V 5% high against the 0.1 V points, and a monotone cubic 9% high. Through the 0.1 V points the monotone cubic reads within 0.5% of the 0.2 V secants from 0.7 to 1.2 V and 3% low at 0.6 V. The other bands follow band 8 through 1/f², so their points stay at VCM.
+Band 8 is measured every 0.1 V around VCM because the trim table and the loop figures read Kvco at the lock point from these points. With band 8 at 0.3, 0.6, 0.9, 1.2 and 1.5 V, a quartic through the points (the model's form) read Kvco at 0.8 V 5% high against the 0.1 V points, and a monotone cubic 9% high. Through the 0.1 V points the monotone cubic reads within 0.5% of the 0.2 V secants from 0.7 to 1.2 V and 3% low at 0.6 V. The other bands follow band 8 through 1/f², so their points stay at VCM. Band 8 is no longer measured at VCM ± 0.4 V (0.5 and 1.3 V), because the loop locks between 0.78 and 1.10 V at every corner and Kvco there is read from the three nearest points. Refitted without those two points, the measurements of the last CI run gave the same bandwidth, margin and -3 dB rows at every corner, and the fitted curve's Kvco at the lock points moved by at most 0.8%.
 
-The detector deck uses a 10 ps step with a 200 ps maximum and trtol = 1, which reads the delays within 1.5 ps of a fixed 10 ps step at a third of its cost.
+The detector deck uses a 10 ps step with a 200 ps maximum and trtol = 1, which reads the delays within 1.5 ps of a fixed 10 ps step at a third of its cost. Its ramp cannot be shorter, because at ss_hot the lag ramp first raises lockwin in cycle 16 (counting from 0) in the last CI run, and a cut at 15 cycles leaves no rise.
+
+The compliance sweeps step 50 mV. Taking every other point of the last CI run's 25 mV sweeps moved the compliance by at most 5 mV (0.582 V to 0.577 V above VCM at tt, 0.521 V to 0.516 V at ss_hot). The pump and op-amp decks skip plain Newton iteration (`noopiter`), because it fails at every operating point and DC point of these decks and gmin stepping finds each one. In a side run at tt (build/s3c/exp) the pump deck printed the same currents with and without it and took 32 s of CPU against 37 s.
 
 The block figures below come from the earlier plan of 24 tuning points of 6 ns (schematic, the filter as it stood at each run):
 
@@ -201,6 +203,8 @@ The block figures below come from the earlier plan of 24 tuning points of 6 ns (
 | tap32 after the tank edge (ps) | 781 | 1060 | 718 |
 
 With the 30 tuning points of 4 ns, measure_blocks took 4.67, 4.75 and 9.55 CPU-minutes at tt, ss_hot and ff_cold inside the model bench (runs build/h11/m_CORNER, load average 12 to 15 on 8 cores), of which the tuning took 165, 155 and 375 s. At tt a point cost about 5.5 s against 6.3 s for a 6 ns point, because the operating point and the kick at the start of every point do not shrink with the run. The ff_cold run met the heaviest load, and its other decks also took up to 1.3 times as long as in the runs below.
+
+With the 26 tuning points the tuning took 162 s at tt and 140 s at ff_cold, the pump deck 19 s and 22 s, and the charge kicks 18 s at both corners (runs build/s3c/model_after_tt and build/s3c/model_after_ff_cold, load average 10 to 14). The Loop analysis and model bench note (section CPU time) compares these runs with the same bench before the cuts.
 
 CPU time of each deck in seconds with the earlier plan of 24 tuning points of 6 ns (user and system time of ngspice, measured with wait4 on a machine whose load average was 11 to 15 on 8 cores during the runs):
 
