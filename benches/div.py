@@ -8,15 +8,21 @@ sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare, simulate  # noqa: E402
 from measure import edges, wave  # noqa: E402
 
-# The sweep steps 0.25 GHz or less from 4.0 GHz, through the top bands of every corner
-# and the 4.8 and 5.0 GHz limits, and 0.5 GHz below, where the latches have most margin.
-SWEEP_GHZ = (3.0, 3.5, 4.0, 4.25, 4.5, 4.8, 5.0, 5.5, 6.0)
+# The chain divides over one range of input frequencies, so the sweep runs its low end, the
+# oscillator's centre, both limits and one point above them.
+SWEEP_GHZ = (3.0, 4.0, 4.8, 5.0, 5.5)
 CURRENT_GHZ = 4.0
 
 AMPLITUDE = 0.4  # each side, the smallest tank swing
 SOURCE_OHMS = 150
 RELEASE = 3e-9
-TAP64_PERIODS = 2
+POINTS_PER_CYCLE = 32  # same failure edge as 50 points (7.0 to 7.25 GHz at ss, -40 C)
+
+# The tap64 falls come 35 to 39 and 99 to 103 input cycles after release, so this run
+# holds one whole tap64 period and four tap32 periods with a few cycles to spare.
+RUN_CYCLES = 112
+TAP32_PERIODS = 3
+TAP64_PERIODS = 1
 
 
 class BenchError(Exception):
@@ -25,7 +31,7 @@ class BenchError(Exception):
 
 def timing(freq):
     period = 1 / freq
-    return period / 50, RELEASE + (64 * TAP64_PERIODS + 24) * period
+    return period / POINTS_PER_CYCLE, RELEASE + RUN_CYCLES * period
 
 
 def deck_text(freq, data_path):
@@ -97,8 +103,11 @@ def run_deck(freq):
     try:
         simulate(tag, deck_text(freq, data_path))
     except RuntimeError:
-        with open(log_path, errors="replace") as log:
-            text = log.read()
+        text = ""
+        for path in (log_path, os.path.join(RUN_DIR, tag + ".err")):
+            if os.path.exists(path):
+                with open(path, errors="replace") as log:
+                    text += log.read()
         abort = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", text)
         if "Fatal" in text or abort is None or abs(float(abort.group(1)) - stop) >= step:
             raise BenchError(f"ngspice failed at {freq / 1e9:.2f} GHz, see {log_path}") from None
@@ -128,21 +137,25 @@ def check(freq, data):
         return False, None, supply, "tap32 or tap64 not held high by rst"
 
     # PERIODS
-    rises32 = edges.crossings(time, tap32, half, "rise")
-    rises64 = edges.crossings(time, tap64, half, "rise")
-    rises32 = rises32[rises32 > release]
-    rises64 = rises64[rises64 > release]
+    # Rise to rise and fall to fall both count, which halves the run needed for one tap64 period.
+    taps = {}
+    for name, signal in (("tap32", tap32), ("tap64", tap64)):
+        taps[name] = [times[times > release] for times in
+                      (edges.crossings(time, signal, half, "rise"), edges.crossings(time, signal, half, "fall"))]
+    rises32 = taps["tap32"][0]
     release_cycles = None
     if len(rises32):
         release_cycles = int(np.count_nonzero((input_rises > release) & (input_rises <= rises32[0])))
-    if len(rises32) < 2 * TAP64_PERIODS or len(rises64) < TAP64_PERIODS:
-        return False, release_cycles, supply, f"{len(rises32)} tap32 and {len(rises64)} tap64 edges after release"
+
     # A tap edge can land on an input edge, so each period is timed against the ideal input
     # period instead of counting input edges between tap edges.
-    for rises, ratio in ((rises32, 32), (rises64, 64)):
-        cycles = np.diff(rises) * freq
+    for name, ratio, needed in (("tap32", 32, TAP32_PERIODS), ("tap64", 64, TAP64_PERIODS)):
+        cycles = np.concatenate([np.diff(times) * freq for times in taps[name]])
+        if len(cycles) < needed:
+            return False, release_cycles, supply, f"{len(cycles)} {name} periods after release, {needed} needed"
         if np.any(np.abs(cycles - ratio) > 0.5):
-            return False, release_cycles, supply, f"/{ratio} periods span {cycles.min():.2f} to {cycles.max():.2f} cycles"
+            span = f"{cycles.min():.2f} to {cycles.max():.2f}"
+            return False, release_cycles, supply, f"/{ratio} periods span {span} cycles"
     return True, release_cycles, supply, ""
 
 

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +8,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
+from benches import ngspice  # noqa: E402
 from measure import frequency, wave  # noqa: E402
 PARENTS = ("oscillator", "divider")
 
@@ -17,6 +17,15 @@ STEP = 5e-12
 STOP = 9e-9
 MEASURE_FROM = 5e-9
 MIN_SWING = 0.15
+KICK = 1e-3
+R4 = "xr4 vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=14.3"
+
+# SHORT START
+# An 8 mA kick brings the tank near its full swing within 2 ns, and the frequency is read
+# over the six cycles after that. vctrl is driven through 50 ohm instead of R4, because
+# the charge that the varactor moves while the tank starts holds vctrl about 10 mV high
+# behind R4 for tens of ns, which raises every point near VCM.
+SHORT_START = {"stop": 3.5e-9, "measure_from": 2.0e-9, "save_from": 1.9e-9, "kick": 8e-3, "vctrl_ohms": 50}
 
 Tuning = namedtuple("Tuning", "band vctrl f_hz swing_v common_mode_v current_a")
 
@@ -37,7 +46,7 @@ xmop ib_opamp ib_opamp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 
 
 * CONTROL VOLTAGE THROUGH R4 AND C4
 vset vset 0 {{vc}}
-xr4 vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=14.3
+{r4}
 xc4 vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 cwvctrl vctrl 0 30f $ wire load estimate, run to the varactor
 
@@ -58,7 +67,7 @@ cload clk_out 0 100f
 * START-UP KICK
 * The tank starts at its running common mode, because the coupling capacitors of the
 * varactor, the bank and the loads discharge through their bias resistors in about 30 ns.
-ikick tankp tankn pulse(0 1m 10p 10p 10p 100p 1)
+ikick tankp tankn pulse(0 {kick:.4g} 10p 10p 10p 100p 1)
 .ic v(tankp)={tank_cm:.4f} v(tankn)={tank_cm:.4f}
 * The prescaler latches are symmetric and can sit at their metastable point.
 .ic v(xdiv.xscl.mp)={vdd} v(xdiv.xscl.mn)={vdd_low:.3f} v(xdiv.xscl.sp)={vdd_low:.3f} v(xdiv.xscl.sn)={vdd}
@@ -88,13 +97,15 @@ def data_name(name, index):
 
 
 def oscillator_deck(points, name, header, netlist, vdd, title=None, tank_cm=TANK_CM, step=STEP, stop=STOP,
-                    save_from=MEASURE_FROM - 1e-9):
+                    save_from=MEASURE_FROM - 1e-9, kick=KICK, vctrl_ohms=None):
     """Deck text that runs the oscillator with its real loads at each (band, vctrl) of points.
 
     The oscillator is loaded by the divider (held in reset) and the output buffer (tap 0, enabled,
     100 fF on clk_out), every bias current comes from the bias block, and vctrl is driven through
     R4 and C4 of the loop filter. Each point is a transient of stop seconds at a step of step,
-    started from a tank common mode of tank_cm with a 100 ps kick, with the prescaler latches set.
+    started from a tank common mode of tank_cm with a 100 ps kick of kick amperes, with the prescaler
+    latches set. vctrl_ohms, if given, replaces R4 with a plain resistor of that value, so that vctrl
+    settles at once from the charge the varactor moves while the tank starts.
     Point k writes v(tankp), v(tankn) and i(vddosc) from save_from on to NAME_k.txt. header and
     netlist are $SIGNOFF_HEADER and $SIGNOFF_NETLIST, whose cells must include the oscillator's
     leaves, scl_div2, tspc_div2, outbuf and bias.
@@ -106,21 +117,9 @@ def oscillator_deck(points, name, header, netlist, vdd, title=None, tank_cm=TANK
                                data=data_name(name, index)))
     parents = "\n".join(f".include {ROOT}/blocks/{parent}.spice" for parent in PARENTS)
     return DECK.format(title=title or f"oscillator with its loads, {name}", header=header, netlist=netlist,
-                       parents=parents, vctrl=points[0][1], vdd=vdd, tank_cm=tank_cm, vdd_low=vdd - 0.5,
+                       parents=parents, vctrl=points[0][1], vdd=vdd, tank_cm=tank_cm, vdd_low=vdd - 0.5, kick=kick,
+                       r4=R4 if vctrl_ohms is None else f"r4 vset vctrl {vctrl_ohms:g}",
                        runs="\n".join(runs))
-
-
-def _simulate(run_dir, name, text):
-    path = os.path.join(run_dir, name + ".sp")
-    log = os.path.join(run_dir, name + ".log")
-    with open(path, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=run_dir, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log, errors="replace") as handle:
-        report = handle.read()
-    if result.returncode != 0 or "Error" in report or "aborted" in report:
-        raise RuntimeError(f"ngspice failed on {path}, see {log}")
 
 
 def read_point(path, band, vctrl, measure_from=MEASURE_FROM):
@@ -145,7 +144,7 @@ def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None,
     current_a (oscillator supply). run_dir, header, netlist and vdd default to $SIGNOFF_DIR,
     $SIGNOFF_HEADER, $SIGNOFF_NETLIST and $SIGNOFF_VDD. The points are split over workers decks
     that run side by side, each one ngspice thread. deck_options go to oscillator_deck
-    (title, tank_cm, step, stop, save_from). Raises RuntimeError if ngspice fails and ValueError
+    (title, tank_cm, step, stop, save_from, kick, vctrl_ohms). Raises RuntimeError if ngspice fails and ValueError
     if a point does not oscillate.
     """
     run_dir = run_dir or os.environ["SIGNOFF_DIR"]
@@ -155,11 +154,6 @@ def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None,
     points = [(int(band), float(vctrl)) for band, vctrl in points]
     if not points:
         raise ValueError("no tuning points given")
-    os.makedirs(run_dir, exist_ok=True)
-    init = os.path.join(run_dir, ".spiceinit")
-    if not os.path.exists(init):
-        with open(init, "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
 
     workers = max(1, min(workers, len(points)))
     parts = [list(range(len(points)))[part::workers] for part in range(workers)]
@@ -171,7 +165,7 @@ def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None,
     def run(deck):
         deck_name, indices = deck
         text = oscillator_deck([points[i] for i in indices], deck_name, header, netlist, vdd, **deck_options)
-        _simulate(run_dir, deck_name, text)
+        ngspice.simulate(deck_name, text, run_dir)
 
     with ThreadPoolExecutor(workers) as pool:
         list(pool.map(run, decks))

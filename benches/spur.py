@@ -7,10 +7,10 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 import pumpbench as bench  # noqa: E402
 from measure import edges  # noqa: E402
-from oscillator_deck import tune  # noqa: E402
+from oscillator_deck import SHORT_START, tune  # noqa: E402
 
 F_REF = 1 / bench.PERIOD
-LOCK_CYCLES = 40
+LOCK_CYCLES = 28  # the ripple is steady to 1% from the eighth cycle
 RIPPLE_CYCLES = 16
 
 KVCO_BAND = 8
@@ -70,7 +70,7 @@ def main():
 
     # OSCILLATOR GAIN
     low, high = tune([(KVCO_BAND, vcm - KVCO_DELTA), (KVCO_BAND, vcm + KVCO_DELTA)], name="oscillator",
-                     title="spur oscillator gain")
+                     title="spur oscillator gain", **SHORT_START)
     kvco = (high.f_hz - low.f_hz) / (2 * KVCO_DELTA)
     if kvco <= 0:
         raise ValueError("the oscillator does not speed up with vctrl")

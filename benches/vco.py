@@ -5,7 +5,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from ngspice import RUN_DIR, VDD, prepare  # noqa: E402
-from oscillator_deck import tune  # noqa: E402
+from oscillator_deck import SHORT_START, tune  # noqa: E402
 
 VCM = VDD / 2
 
@@ -38,7 +38,7 @@ def lock_point(curve, target):
 def main():
     prepare()
     todo = points()
-    results = tune(todo, name="vco", workers=WORKERS, title="vco tuning")
+    results = tune(todo, name="vco", workers=WORKERS, title="vco tuning", **SHORT_START)
 
     curve = {}
     with open(os.path.join(RUN_DIR, "tuning.csv"), "w") as handle:

@@ -63,3 +63,15 @@ def test_deck_sets_band_bits_and_control_voltage():
     assert "wrdata case_0.txt" in text and "wrdata case_1.txt" in text
     assert ".ic v(tankp)=0.6500 v(tankn)=0.6500" in text
     assert "v(xdiv.xscl.mn)=1.300" in text
+
+
+def test_deck_keeps_r4_and_a_1_ma_kick_unless_asked():
+    text = oscillator_deck.oscillator_deck([(8, 0.9)], "case", "h.spice", "n.spice", 1.8)
+    assert "xr4 vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=14.3" in text
+    assert "pulse(0 0.001 10p" in text
+
+    text = oscillator_deck.oscillator_deck([(8, 0.9)], "case", "h.spice", "n.spice", 1.8, kick=8e-3, vctrl_ohms=50,
+                                           stop=4e-9)
+    assert "xr4" not in text and "\nr4 vset vctrl 50\n" in text
+    assert "pulse(0 0.008 10p" in text
+    assert "tran 5.0000e-12 4.0000e-09" in text

@@ -1,13 +1,13 @@
 outbuf block bench
 * Schematic outbuf driving 100 fF. The tank is a 4.1 GHz sine of 0.8 V peak
 * differential through 150 ohm each side, and the taps and the reference are
-* full-swing pulses through 100 ohm. Each tap gets its own transient, and the
-* 4 GHz tap runs again at the top band with the largest tank swing.
+* full-swing pulses through 100 ohm. One transient steps the select through the
+* four sources, and the 4 GHz tap runs again at the top band with the largest
+* tank swing.
 
 .param tank_freq=4.1e9
 .param tank_amplitude=0.4
-.param select1=0
-.param select0=0
+.param steps=1
 .param enable=1
 .param powerdown=0
 
@@ -16,8 +16,9 @@ vsupply vdd_block 0 {vdd}
 * CONTROLS AND BIAS
 ven en 0 {enable*vdd}
 vpd pd 0 {powerdown*vdd}
-vsel1 sel1 0 {select1*vdd}
-vsel0 sel0 0 {select0*vdd}
+* Select codes 0, 1, 2 and 3 from 0, 19.9, 28.9 and 37.9 ns while steps is 1
+vsel1 sel1 0 pwl(0 0 28.9n 0 28.93n {steps*vdd})
+vsel0 sel0 0 pwl(0 0 19.9n 0 19.93n {steps*vdd} 28.9n {steps*vdd} 28.93n 0 37.9n 0 37.93n {steps*vdd})
 ibias 0 ibias 20u
 
 * TANK
@@ -42,58 +43,58 @@ cout out 0 100f $ off-macro load
 .options method=trap
 
 .control
-let tstart = 12n
 let tstep = 2p
+let settle = 12n
 
-* ONE TRANSIENT PER TAP
+* COUNTING WINDOWS
+* Entries 0 to 3 share the stepped run and entry 4 is the top band run. Each window
+* spans a whole number of cycles and opens 1.1 ns after its select change.
 let rates = vector(5)
 let rates[0] = 4.1e9
 let rates[1] = 2.05e9
 let rates[2] = 1.025e9
 let rates[3] = 125e6
 let rates[4] = 4.5e9
-let spans = vector(5)
-let spans[0] = 20n
-let spans[1] = 20n
-let spans[2] = 20n
-let spans[3] = 40n
-let spans[4] = 20n
+let counts = vector(5)
+let counts[0] = 32
+let counts[1] = 16
+let counts[2] = 8
+let counts[3] = 1
+let counts[4] = 36
+let starts = vector(5)
+let starts[0] = settle
+let starts[1] = 21n
+let starts[2] = 30n
+let starts[3] = 39n
+let starts[4] = settle
+
 let code = 0
 while code < 5
   if code = 0
-    alterparam select1=0
-    alterparam select0=0
+    tran $&tstep 47.2n 0 $&tstep
   end
-  if code = 1
-    alterparam select1=0
-    alterparam select0=1
-  end
-  if code = 2
-    alterparam select1=1
-    alterparam select0=0
-  end
-  if code = 3
-    alterparam select1=1
-    alterparam select0=1
+  if code > 0
+    if code < 4
+      setplot tran1
+    end
   end
   * Top band, 4.5 GHz with 1.5 V peak differential
   if code = 4
-    alterparam select1=0
-    alterparam select0=0
+    alterparam steps=0
     alterparam tank_freq=4.5e9
     alterparam tank_amplitude=0.75
+    reset
+    tran $&tstep 20.2n 0 $&tstep
   end
-  reset
-  let rate = rates[code]
-  let cycles = floor(spans[code] * rate + 0.5)
-  let tstop = tstart + cycles / rate
-  let tsim = tstop + 0.2n
-  tran $&tstep $&tsim 0 $&tstep
 
   let supply = v(vdd_block)[0]
   let low = 0.2 * supply
   let mid = 0.5 * supply
   let high = 0.8 * supply
+  let rate = rates[code]
+  let cycles = counts[code]
+  let tstart = starts[code]
+  let tstop = tstart + cycles / rate
 
   * CYCLES THAT CROSS BOTH LEVELS
   let window = (time ge tstart) and (time lt tstop)
@@ -156,8 +157,6 @@ end
 * DISABLED AND POWERED DOWN
 alterparam tank_freq=4.1e9
 alterparam tank_amplitude=0.4
-alterparam select1=0
-alterparam select0=0
 alterparam enable=0
 reset
 tran $&tstep 6n 0 $&tstep

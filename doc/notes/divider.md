@@ -61,9 +61,11 @@ The commands were `signoff sim signoff/swavelo.toml div --corner tt --out build/
 
 ## Results
 
-All figures are from the schematic. The div bench drives the chain with 0.4 V peak on each side through 150 Ω, the smallest tank swing, with the bias block supplying ibias. Each output is loaded with a kit inverter of the next block's input size and 10 fF of route. A frequency passes when every tap32 period spans 32 input periods and every tap64 period 64, within half an input period, over at least three tap32 periods and one tap64 period after release. The sweep runs 3.0, 3.5, 4.0, 4.25, 4.5, 4.8, 5.0, 5.5 and 6.0 GHz and stops at the first failure, so fmax_ghz is the last frequency before it. The steps are 0.25 GHz or less from 4.0 to 5.0 GHz, where the oscillator runs at the extreme corners and where the 4.8 and 5.0 GHz limits lie.
+All figures are from the schematic. The div bench drives the chain with 0.4 V peak on each side through 150 Ω, the smallest tank swing, with the bias block supplying ibias. Each output is loaded with a kit inverter of the next block's input size and 10 fF of route. Each frequency is its own run. rst is released at 3 ns, and the run goes on for 112 input cycles at 32 time steps a cycle. A frequency passes when every tap32 period spans 32 input periods and every tap64 period 64, within half an input period, over at least three tap32 periods and one tap64 period after release. Periods are timed from rise to rise and from fall to fall. The two tap64 falls come 35 to 39 and 99 to 103 cycles after release, so one tap64 period fits in the run, where a second tap64 rise would need about 136 cycles.
 
-The runs were made with `signoff sim signoff/swavelo.toml div --corner CORNER`, adding `--at temp=-40` or `--at temp=125` for the other temperatures. The CPU times were taken on a shared machine with about twice as many ngspice runs as cores. The old sweep (13 points, three tap64 periods) simulated about twice as many input cycles.
+The sweep runs 3.0, 4.0, 4.8, 5.0 and 5.5 GHz and stops at the first failure, so fmax_ghz is the last frequency before it, at most 5.5. The chain divides over one range of input frequencies and fails only below or above it, so the sweep takes the low end, the oscillator's centre, the 4.8 and 5.0 GHz limits and one point above them. 4.0 GHz also gives release_cycles and divider_ma.
+
+The table below comes from the earlier sweep (3.0, 3.5, 4.0, 4.25, 4.5, 4.8, 5.0, 5.5 and 6.0 GHz, 152 cycles a run at 50 steps a cycle), run with `signoff sim signoff/swavelo.toml div --corner CORNER`, adding `--at temp=-40` or `--at temp=125` for the other temperatures. The CPU times were taken on a shared machine with about twice as many ngspice runs as cores.
 
 | div bench | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, 125 °C | ss_hot, −40 °C | ff_cold, −40 °C | ff_cold, 125 °C |
 |---|---|---|---|---|---|---|---|
@@ -71,6 +73,21 @@ The runs were made with `signoff sim signoff/swavelo.toml div --corner CORNER`, 
 | release_cycles at 4 GHz | 34 | 34 | 34 | 35 | 35 | 33 | 33 |
 | divider_ma at 4 GHz | 1.500 | 1.520 | 1.476 | 1.261 | 1.324 | 1.823 | 1.795 |
 | CPU time (min) | 5.1 | 4.2 | 4.2 | 4.8 | 5.2 | 5.1 | 3.9 |
+
+### Bench cost
+
+CI runs the div bench nine times (three corners, each also at −40 and 125 °C), and the last CI run spent 39 CPU-minutes on it. We cut each run from nine frequencies of 152 cycles at 50 steps a cycle to five of 112 cycles at 32 steps. Every earlier run at the three corners, the six extra temperatures and the three crossings divided at all nine frequencies, so 3.5, 4.25 and 4.5 GHz only repeated the pass of their neighbours, and 6.0 GHz added margin above both rows. Timing tap64 from fall to fall saves the 40 cycles that a second rise needed.
+
+The coarser step was checked where the chain fails. At ss and −40 °C it divides at 7.0 GHz and fails at 7.25 GHz (no tap32 edge after release) with 50, 32 and 25 steps a cycle, and at tt it still divides at 7.5 GHz with 50 and 32 (runs build/s3d/divexp_tt_*, divexp_ssm40*, 112 cycles each).
+
+| div bench, schematic | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, −40 °C |
+|---|---|---|---|---|
+| fmax_ghz | 5.5 | 5.5 | 5.5 | 5.5 |
+| release_cycles at 4 GHz | 34 | 34 | 34 | 36 |
+| divider_ma at 4 GHz | 1.505 | 1.524 | 1.481 | 1.327 |
+| CPU time (min) | 1.60 | 1.63 | 1.61 | 1.06 |
+
+fmax_ghz reads 5.5 where the earlier sweep read 6.0, because the sweep now ends at 5.5 GHz. Every frequency that both sweeps ran passed in both, with the same release cycles and divider currents within 0.002 mA. The tt runs (build/s3d/div_tt) still had a 4.5 GHz point, which also passed, and their CPU times are the ngspice times of the five kept points, with 12 or more ngspice runs on 8 cores. At ss_hot and −40 °C the bench took 1.06 CPU-minutes (build/s3d/div_ssm40b) and the earlier bench 3.35, started together on the same machine (build/s3d/div_before_ssm40).
 
 The leaf benches were run the same way. tspc_div2 is unchanged, so its figures are from the runs before the change.
 
@@ -98,6 +115,7 @@ The divider current follows the bias block's current, which is VCM over a res_hi
 - At ss, −40 °C and 1.71 V the chain divided up to 4.25 GHz and failed at 4.5 GHz, below the 4.39 GHz that band 15 reaches there and the 4.8 GHz oscillator top. clk2g was high for only 35% of the period and peaked at 1.44 V, while the latches still swung 0.58 V, so the CML-to-CMOS inverters were too slow at the cold, slow corner. Removing the header and adding a cross-coupled pair between the two inverter chains (scratch deck) brought the SCL alone to 5.5 GHz but the chain failed at 4.75 GHz. We changed the six nfets of the two converters to nfet_01v8_lvt at the same sizes and widened each header from 3 to 12 µm. The chain then divides up to 6.0 GHz at ss, −40 °C, and the row divider_fmax_temps holds the div bench to at least 4.8 GHz at −40 and 125 °C at every corner.
 - In the div bench, counting input edges between tap32 edges failed at tt and 3.5 GHz because the tap32 edges fell within 1 ps of input edges. Each tap period is now timed against the ideal input period.
 - In the loop bench runs of the loop note, the closed loop settled with tap32 about 40 ps early at tt and 48 ps early at ss_hot, against a limit of 10 ps. tap32 came straight from the fourth TSPC stage, whose 2/1 µm output stage also clocks the /64 stage and gave an 85 to 107 ps rise (20 to 80%) into the route and the detector in the loop bench's align runs, against 32 to 40 ps for the reference in the fbedge deck. The detector's fb side then switched later after the vdd/2 crossing than its ref side, and the loop made up for it by moving tap32 earlier. We added the two-inverter feedback driver between the stage and the tap32 port, which brought the ss_hot static error to +6.0 ps (feedback driver section).
+- With the driver sized to the reference edge, open-loop sweeps of the loop bench's settling deck at a 10 ps step balance the main slice with tap32 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold, against the 10 ps row (loop note, static phase error). A weaker output inverter slows the tap32 rise and moves the balance by 0.30 to 0.41 ps per ps of rise. With 1/2 µm the sweeps gave -4.6, +3.0 and -8.5 ps. The driver is unchanged, because the div, loop and agree benches have not been run with a weaker one.
 - ngspice can end a complete run with "timestep too small" at the stop time. The div bench accepts that case only when the abort is on the last point and the waveform reaches the stop time.
 
 ## Crossings

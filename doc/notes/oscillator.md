@@ -73,11 +73,11 @@ The switch Q of a bit is the voltage across its two units over the voltage acros
 
 benches/vco.py runs all 16 bands at vctrl = 0.3 V, VCM and 1.5 V, and band 8 at VCM ± 0.1 V for Kvco. Its deck comes from benches/oscillator_deck.py, which the spur bench also uses for its Kvco and which any command bench can run from its own run folder. The oscillator is loaded as in the top. The whole divider is connected and held in reset, so only the prescaler runs, as during the band search. The outbuf is on tap 0 and enabled, driving 100 fF. Every bias current comes from the bias block, and vctrl is driven through R4 and C4 as drawn in the loop filter (5 kohm of res_high_po and 1 pF of MIM) with its 30 fF route.
 
-Each point is a 9 ns transient at a 5 ps step. The tank starts at 0.65 V on both nodes with a 100 ps current kick, and both prescaler latches are set at time zero. The frequency is taken from the zero crossings of v(tankp) − v(tankn) from 5 to 9 ns. The vco bench splits its 50 points over two decks that run side by side, each looping with alterparam and reset.
+Each point of the vco bench is a 3.5 ns transient at a 5 ps step, with both prescaler latches set at time zero. The tank starts at 0.65 V on both nodes and gets a 100 ps current kick of 8 mA, which brings it near its full swing within 2 ns. vctrl is driven through 50 ohm in place of R4, because behind R4 the charge that the varactor moves while the tank starts holds vctrl about 10 mV high for tens of ns (13 mV at 4 ns in band 8 at ss_hot), which raises every point near VCM. The frequency is taken from the zero crossings of v(tankp) − v(tankn) from 2.0 to 3.5 ns, about six cycles. The spur bench uses the same short start (SHORT_START in the deck module). The loop bench's tuning runs keep the deck's defaults, which are R4, a 1 mA kick and a 9 ns run read from 5 ns. The vco bench splits its 50 points over two decks that run side by side, each looping with alterparam and reset.
 
 | oscillator_deck.py | Use |
 |---|---|
-| `oscillator_deck(points, name, header, netlist, vdd, title, tank_cm, step, stop, save_from)` | deck text for a list of (band, vctrl) points, point k writing NAME_k.txt |
+| `oscillator_deck(points, name, header, netlist, vdd, title, tank_cm, step, stop, save_from, kick, vctrl_ohms)` | deck text for a list of (band, vctrl) points, point k writing NAME_k.txt |
 | `tune(points, name, run_dir, header, netlist, vdd, workers, measure_from, ...)` | runs the deck and returns, for each point, band, vctrl, f_hz, swing_v (peak differential), common_mode_v and current_a |
 | `read_point(path, band, vctrl, measure_from)` | the same figures from one data file; a tank under 0.15 V peak fails |
 
@@ -114,9 +114,32 @@ Every measured frequency is written to tuning.csv in the run folder.
 | current_ma | 4.11 | 3.46 | 4.92 | |
 | CPU time (min) | 9.8 | 6.9 | 8.8 | |
 
-The figures come from `signoff sim signoff/swavelo.toml vco --corner CORNER` with the shared deck. The CPU times were taken on a shared machine with about twice as many ngspice runs as cores. The unchanged bench took 5.0 minutes at tt on the same machine earlier, when it was less loaded, and a single point of both decks run side by side took 15.1 s (before) and 16.0 s (shared deck) of analysis time.
+The figures come from `signoff sim signoff/swavelo.toml vco --corner CORNER` with the shared deck and the earlier 9 ns start (see the bench cost below). The CPU times were taken on a shared machine with about twice as many ngspice runs as cores. The unchanged bench took 5.0 minutes at tt on the same machine earlier, when it was less loaded, and a single point of both decks run side by side took 15.1 s (before) and 16.0 s (shared deck) of analysis time.
 
 The tightest rows are the half span at ss_hot, where the MIM units grow and the step grows with them, and f_low at ff_cold (3.5% inside its limit).
+
+### Bench cost
+
+The last CI run spent 9.8, 9.5 and 11.2 CPU-minutes on the vco bench at tt, ss_hot and ff_cold, nearly all of it in 50 points of 9 ns read from 5 ns. Every row reads the 48 band points, and model/trim_table.py needs the two Kvco points when it is given a tuning.csv, so every point was kept and each one was shortened to the short start above. The earlier start read the frequency 5 ns in because the 1 mA kick took about 3 ns to build the swing, and the vctrl offset behind R4 was still decaying.
+
+| vco bench, schematic | tt, before | tt, after | ss_hot, before | ss_hot, after | Limit |
+|---|---|---|---|---|---|
+| f_low_ghz | 3.6108 | 3.6119 | 3.4304 | 3.4313 | at most 3.90 |
+| f_high_ghz | 4.4063 | 4.4068 | 4.2705 | 4.2709 | 4.10 to 4.8 |
+| overlap_min_steps | 1.832 | 1.819 | 1.417 | 1.414 | at least 0.25 |
+| range_pct | 19.85 | 19.83 | 21.82 | 21.80 | at least 15 |
+| varactor_span_min_steps | 2.905 | 2.896 | 2.510 | 2.511 | at least 1.25 |
+| half_span_min_steps | 1.406 | 1.371 | 1.214 | 1.200 | at least 1.1 |
+| kvco_mhz_per_v | 155.1 | 154.7 | 157.1 | 154.7 | |
+| f_centre_ghz | 4.0085 | 4.0093 | 3.8505 | 3.8511 | |
+| band_step_pct | 1.094 | 1.092 | 1.227 | 1.225 | |
+| lock_band, lock_vctrl_v | 9, 0.730 V | 9, 0.727 V | 12, 0.743 V | 12, 0.744 V | |
+| swing_min_v | 1.277 | 1.276 | 1.061 | 1.059 | |
+| common_mode_v | 0.643 | 0.642 | 0.600 | 0.599 | |
+| current_ma | 4.093 | 4.101 | 3.428 | 3.439 | |
+| CPU time (min) | 9.78 | 3.96 | 9.50 | 3.98 | |
+
+The before columns are the last CI run. The after columns are runs build/s3d/vco_tt2 and build/s3d/vco_ss2, made with 11 to 12 ngspice runs on 8 cores. Six points at ss_hot in two decks run side by side took 78.6 CPU-seconds with the earlier start and 33.2 with the short start (run build/s3d/ratio_ss). All frequencies read about 1·10⁻⁴ higher, because the short start still holds a little of its fast settling, and the points near VCM read 2 to 3·10⁻⁴ lower without the vctrl offset. The half span falls by 0.035 band steps at tt and 0.014 at ss_hot. f_low and f_high move by 0.03% or less, range_pct by 0.1%, and the overlap and span by 0.7% or less. At ff_cold (run build/s3d/vco_ff) the bench took 5.14 CPU-minutes against 11.2, and read f_low_ghz 3.7676 against 3.7659, f_high_ghz 4.4952 against 4.4948, overlap 2.102 against 2.139, span 3.115 against 3.149 and half span 1.459 against 1.484 band steps.
 
 ## Design failures
 
@@ -135,3 +158,4 @@ The tightest rows are the half span at ss_hot, where the MIM units grow and the 
 - The core draws 4.1 mA at tt (7.4 mW), above its 6.3 mW budget.
 - Phase noise is estimated in the noise note. The power-up check holds the tank at its common mode rather than oscillating.
 - The crossings of corners (slow and cold, fast and hot at low supply) have not been run.
+- The points at VCM are read before the varactor gates have settled, in the short start and in the earlier 9 ns start alike. When the tank starts, the mean voltage of both gates falls about 55 mV below its operating point (1.519 V at ss_hot) and recovers through the 20 kohm gate resistors and the bias divider with a time constant near 90 ns. The gates draw no DC current, so in steady state their mean is back at the operating point. Band 7 at VCM at ss_hot read 3.7608 GHz from 2.5 to 4.0 ns and 3.7557 GHz from 115 to 120 ns, still falling (run build/s3d/exp1_ss_hot_long7s, vctrl held through 50 ohm). A scratch bench (build/s3d/settled.py, run build/s3d/settled_ss) ran every point of the vco bench at ss_hot twice with the short start, once as it is and once with both gates preset 65 mV above their operating point, and took each frequency at the operating-point gate mean on a straight line through the two runs. The points at VCM come out 6.1 to 7.0 MHz lower, and those at 0.3 and 1.5 V 0.6 to 1.1 MHz lower. The settled curve gives half_span_min_steps 1.077 in band 7, against 1.200 from the bench and the limit of 1.1, while f_low, f_high, the overlap, the range and the span move by 0.5% or less. This is an estimate from one straight line a point, made at ss_hot only. A settled tuning curve needs the gates preset at their running mean or runs of several hundred ns, and the time constant of the gate bias also bears on the band search.
