@@ -145,7 +145,9 @@ def main():
     high = HOLD_FB_PERIOD / 2 - bench.EDGE
     fb_source = (f"vfb fb_source 0 pulse({{vdd}} 0 {bench.PERIOD - bench.EDGE}s {bench.EDGE}s {bench.EDGE}s "
                  f"{high}s {HOLD_FB_PERIOD}s)")
-    text = bench.header("pump hold") + bench.core(fb_source, "{vdd}")
+    # One inverter drives ref in place of the reference buffer, whose clock branch took half
+    # the Newton iterations of this run. In hold the buffer feeds only the PFD's ref pin.
+    text = bench.header("pump hold") + bench.core(fb_source, "{vdd}", ref_path=bench.REF_INVERTER)
     bench.simulate("hold", text + HOLD_TAIL.format(stop=stop))
     time, vctrl, vcm = bench.data("hold.txt")
     window = time >= bench.PERIOD * (1 + HOLD_SETTLE_CYCLES)

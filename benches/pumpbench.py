@@ -41,11 +41,7 @@ vtrim0 trim0 0 0
 xpumpbias ib_cp trim2 trim1 trim0 vcm vbp vbpc vbn vbnc dump pd vdd 0 cp_bias
 
 * REFERENCE PATH
-{ref_source}
-rref ref_source ref_in 100
-xrefbuf ref_in ref ref_clk pd vdd 0 refbuf
-xmclkn ref_clk_sink ref_clk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic clock buffer input
-xmclkp ref_clk_sink ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ logic clock buffer input
+{ref_path}
 cwref ref 0 20f $ wire load estimate, refbuf to PFD
 
 * FEEDBACK PATH
@@ -76,6 +72,18 @@ xfilter main aux vcm hold vctrl ib_opamp pd vdd 0 loop_filter
 {vctrl_load}
 """
 
+REF_BUFFER = """{ref_source}
+rref ref_source ref_in 100
+xrefbuf ref_in ref ref_clk pd vdd 0 refbuf
+xmclkn ref_clk_sink ref_clk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic clock buffer input
+xmclkp ref_clk_sink ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ logic clock buffer input"""
+
+# The source is inverted because the inverter inverts it again.
+REF_INVERTER = """{ref_source}
+rref ref_source ref_in 100
+xmrefn ref ref_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the refbuf output stage
+xmrefp ref ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the refbuf output stage"""
+
 # Two nfet_01v8 varactors as in the oscillator, gates held at the oscillator's
 # varactor gate bias (12/13 of vdd), for benches that have no varactor cell.
 VARACTOR_STANDIN = """vgate gate 0 {gate:.4f}
@@ -87,9 +95,10 @@ def aux_slices(inputs="up upb dn dnb"):
     return "\n".join(f"xaux{k} {inputs} aux dump vbp vbpc vbn vbnc vdd 0 cp" for k in range(1, AUX_SLICES + 1))
 
 
-def ref_pulse():
+def ref_pulse(inverted=False):
     high = PERIOD / 2 - EDGE
-    return f"vref ref_source 0 pulse(0 {{vdd}} {PERIOD}s {EDGE}s {EDGE}s {high}s {PERIOD}s)"
+    low, top = ("{vdd}", 0) if inverted else (0, "{vdd}")
+    return f"vref ref_source 0 pulse({low} {top} {PERIOD}s {EDGE}s {EDGE}s {high}s {PERIOD}s)"
 
 
 def fb_pwl(rise_times, t_stop):
@@ -103,11 +112,11 @@ def fb_pwl(rise_times, t_stop):
     return f"vfb fb_source 0 pwl({text})"
 
 
-def core(fb_source, hold, vctrl_load=None):
+def core(fb_source, hold, vctrl_load=None, ref_path=REF_BUFFER):
     if vctrl_load is None:
         vctrl_load = VARACTOR_STANDIN.format(gate=VDD * 12 / 13)
-    return CORE.format(ref_source=ref_pulse(), fb_source=fb_source, hold=hold, aux=aux_slices(),
-                       vctrl_load=vctrl_load)
+    ref = ref_path.format(ref_source=ref_pulse(inverted=ref_path is REF_INVERTER))
+    return CORE.format(ref_path=ref, fb_source=fb_source, hold=hold, aux=aux_slices(), vctrl_load=vctrl_load)
 
 
 def header(title, parents=("loop_filter",)):

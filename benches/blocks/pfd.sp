@@ -69,12 +69,50 @@ vfb_lead fb_lead 0 pulse(0 {vdd} 1n 50p 50p 3.95n 8n)
 vfb_lag300 fb_lag300 0 pulse(0 {vdd} 2.3n 50p 50p 3.95n 8n)
 vfb_lead300 fb_lead300 0 pulse(0 {vdd} 1.7n 50p 50p 3.95n 8n)
 vfb_zero fb_zero 0 pulse(0 {vdd} 2n 50p 50p 3.95n 8n)
-* The ramps move fb by 25 ps a cycle to find the lock window threshold.
-vfb_ramp_lag fb_ramp_lag 0 pulse(0 {vdd} 2.22n 50p 50p 3.95n 8.025n)
-vfb_ramp_lead fb_ramp_lead 0 pulse(0 {vdd} 1.78n 50p 50p 3.95n 7.975n)
+* The ramps move fb by 25 ps a cycle to find the lock window threshold. Each sign
+* has two ramps, from 220 ps and from 395 ps, so the run ends after nine cycles.
+vfb_ramp_lag_low fb_ramp_lag_low 0 pulse(0 {vdd} 2.22n 50p 50p 3.95n 8.025n)
+vfb_ramp_lag_high fb_ramp_lag_high 0 pulse(0 {vdd} 2.395n 50p 50p 3.95n 8.025n)
+vfb_ramp_lead_low fb_ramp_lead_low 0 pulse(0 {vdd} 1.78n 50p 50p 3.95n 7.975n)
+vfb_ramp_lead_high fb_ramp_lead_high 0 pulse(0 {vdd} 1.605n 50p 50p 3.95n 7.975n)
 * hold is released before the first edge, as the logic does, so every case starts from reset.
 vhold_off hold_off 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
 vhold_on hold_on 0 {vdd}
+
+* TIME STEP
+* The run takes steps of up to 100 ps. This source only places time points: its
+* corners every 10 ps hold the step to 10 ps over the edges that set the widths
+* and the crossings, from 25 ns to 27.8 ns.
+vgrid grid 0 pwl(25.00n 0m 25.01n 1m 25.02n 0m 25.03n 1m 25.04n 0m 25.05n 1m 25.06n 0m 25.07n 1m 25.08n 0m 25.09n 1m
++ 25.10n 0m 25.11n 1m 25.12n 0m 25.13n 1m 25.14n 0m 25.15n 1m 25.16n 0m 25.17n 1m 25.18n 0m 25.19n 1m
++ 25.20n 0m 25.21n 1m 25.22n 0m 25.23n 1m 25.24n 0m 25.25n 1m 25.26n 0m 25.27n 1m 25.28n 0m 25.29n 1m
++ 25.30n 0m 25.31n 1m 25.32n 0m 25.33n 1m 25.34n 0m 25.35n 1m 25.36n 0m 25.37n 1m 25.38n 0m 25.39n 1m
++ 25.40n 0m 25.41n 1m 25.42n 0m 25.43n 1m 25.44n 0m 25.45n 1m 25.46n 0m 25.47n 1m 25.48n 0m 25.49n 1m
++ 25.50n 0m 25.51n 1m 25.52n 0m 25.53n 1m 25.54n 0m 25.55n 1m 25.56n 0m 25.57n 1m 25.58n 0m 25.59n 1m
++ 25.60n 0m 25.61n 1m 25.62n 0m 25.63n 1m 25.64n 0m 25.65n 1m 25.66n 0m 25.67n 1m 25.68n 0m 25.69n 1m
++ 25.70n 0m 25.71n 1m 25.72n 0m 25.73n 1m 25.74n 0m 25.75n 1m 25.76n 0m 25.77n 1m 25.78n 0m 25.79n 1m
++ 25.80n 0m 25.81n 1m 25.82n 0m 25.83n 1m 25.84n 0m 25.85n 1m 25.86n 0m 25.87n 1m 25.88n 0m 25.89n 1m
++ 25.90n 0m 25.91n 1m 25.92n 0m 25.93n 1m 25.94n 0m 25.95n 1m 25.96n 0m 25.97n 1m 25.98n 0m 25.99n 1m
++ 26.00n 0m 26.01n 1m 26.02n 0m 26.03n 1m 26.04n 0m 26.05n 1m 26.06n 0m 26.07n 1m 26.08n 0m 26.09n 1m
++ 26.10n 0m 26.11n 1m 26.12n 0m 26.13n 1m 26.14n 0m 26.15n 1m 26.16n 0m 26.17n 1m 26.18n 0m 26.19n 1m
++ 26.20n 0m 26.21n 1m 26.22n 0m 26.23n 1m 26.24n 0m 26.25n 1m 26.26n 0m 26.27n 1m 26.28n 0m 26.29n 1m
++ 26.30n 0m 26.31n 1m 26.32n 0m 26.33n 1m 26.34n 0m 26.35n 1m 26.36n 0m 26.37n 1m 26.38n 0m 26.39n 1m
++ 26.40n 0m 26.41n 1m 26.42n 0m 26.43n 1m 26.44n 0m 26.45n 1m 26.46n 0m 26.47n 1m 26.48n 0m 26.49n 1m
++ 26.50n 0m 26.51n 1m 26.52n 0m 26.53n 1m 26.54n 0m 26.55n 1m 26.56n 0m 26.57n 1m 26.58n 0m 26.59n 1m
++ 26.60n 0m 26.61n 1m 26.62n 0m 26.63n 1m 26.64n 0m 26.65n 1m 26.66n 0m 26.67n 1m 26.68n 0m 26.69n 1m
++ 26.70n 0m 26.71n 1m 26.72n 0m 26.73n 1m 26.74n 0m 26.75n 1m 26.76n 0m 26.77n 1m 26.78n 0m 26.79n 1m
++ 26.80n 0m 26.81n 1m 26.82n 0m 26.83n 1m 26.84n 0m 26.85n 1m 26.86n 0m 26.87n 1m 26.88n 0m 26.89n 1m
++ 26.90n 0m 26.91n 1m 26.92n 0m 26.93n 1m 26.94n 0m 26.95n 1m 26.96n 0m 26.97n 1m 26.98n 0m 26.99n 1m
++ 27.00n 0m 27.01n 1m 27.02n 0m 27.03n 1m 27.04n 0m 27.05n 1m 27.06n 0m 27.07n 1m 27.08n 0m 27.09n 1m
++ 27.10n 0m 27.11n 1m 27.12n 0m 27.13n 1m 27.14n 0m 27.15n 1m 27.16n 0m 27.17n 1m 27.18n 0m 27.19n 1m
++ 27.20n 0m 27.21n 1m 27.22n 0m 27.23n 1m 27.24n 0m 27.25n 1m 27.26n 0m 27.27n 1m 27.28n 0m 27.29n 1m
++ 27.30n 0m 27.31n 1m 27.32n 0m 27.33n 1m 27.34n 0m 27.35n 1m 27.36n 0m 27.37n 1m 27.38n 0m 27.39n 1m
++ 27.40n 0m 27.41n 1m 27.42n 0m 27.43n 1m 27.44n 0m 27.45n 1m 27.46n 0m 27.47n 1m 27.48n 0m 27.49n 1m
++ 27.50n 0m 27.51n 1m 27.52n 0m 27.53n 1m 27.54n 0m 27.55n 1m 27.56n 0m 27.57n 1m 27.58n 0m 27.59n 1m
++ 27.60n 0m 27.61n 1m 27.62n 0m 27.63n 1m 27.64n 0m 27.65n 1m 27.66n 0m 27.67n 1m 27.68n 0m 27.69n 1m
++ 27.70n 0m 27.71n 1m 27.72n 0m 27.73n 1m 27.74n 0m 27.75n 1m 27.76n 0m 27.77n 1m 27.78n 0m 27.79n 1m
++ 27.80n 0m)
+rgrid grid 0 1k
 
 * CASES
 xlag ref_source fb_lag hold_off vcm vbp vbpc vbn vbnc vdd 0 pfd_pump_case
@@ -83,14 +121,17 @@ xlag300 ref_source fb_lag300 hold_off vdd 0 pfd_case
 xlead300 ref_source fb_lead300 hold_off vdd 0 pfd_case
 xzero ref_source fb_zero hold_off vcm vbp vbpc vbn vbnc vdd 0 pfd_pump_case
 xhold ref_source fb_lag hold_on vdd 0 pfd_case
-xramp_lag ref_source fb_ramp_lag hold_off vdd 0 pfd_case
-xramp_lead ref_source fb_ramp_lead hold_off vdd 0 pfd_case
+xramp_lag_low ref_source fb_ramp_lag_low hold_off vdd 0 pfd_case
+xramp_lag_high ref_source fb_ramp_lag_high hold_off vdd 0 pfd_case
+xramp_lead_low ref_source fb_ramp_lead_low hold_off vdd 0 pfd_case
+xramp_lead_high ref_source fb_ramp_lead_high hold_off vdd 0 pfd_case
 
 .save v(vdd) v(xzero.up) v(xzero.upb) v(xzero.dn) v(xzero.dnb) v(xlag.up) v(xlag.upb) v(xlag.dn) v(xlag.dnb)
 + v(xlead.up) v(xlead.upb) v(xlead.dn) v(xlead.dnb) v(xhold.up) v(xhold.dn) v(xlag.lockwin) v(xlead.lockwin)
-+ v(xlag300.lockwin) v(xlead300.lockwin) v(xramp_lag.xdetector.first) v(xramp_lead.xdetector.first)
++ v(xlag300.lockwin) v(xlead300.lockwin) v(xramp_lag_low.xdetector.first)
++ v(xramp_lag_high.xdetector.first) v(xramp_lead_low.xdetector.first) v(xramp_lead_high.xdetector.first)
 .options method=trap klu
-.tran 10p 140n
+.tran 10p 76n 0 100p
 
 .control
 run
@@ -160,16 +201,16 @@ echo "complement_skew_ps = $&complement_skew_ps"
 echo "hold_pulses = $&hold_pulses"
 
 * LOCK WINDOW SAMPLES
-* lockwin is read 1.5 ns after each reference edge from the fourth on, and
+* lockwin is read 1.5 ns after each reference edge from the fourth to the tenth, and
 * the first capture flip-flop one cycle later gives each ramp cycle's decision.
-linearize v(vdd) v(xlag.lockwin) v(xlead.lockwin) v(xlag300.lockwin) v(xlead300.lockwin) v(xramp_lag.xdetector.first) v(xramp_lead.xdetector.first)
+linearize v(vdd) v(xlag.lockwin) v(xlead.lockwin) v(xlag300.lockwin) v(xlead300.lockwin) v(xramp_lag_low.xdetector.first) v(xramp_lag_high.xdetector.first) v(xramp_lead_low.xdetector.first) v(xramp_lead_high.xdetector.first)
 let mid = 0.5 * v(vdd)[0]
 let step = time[1] - time[0]
 let lockwin_miss_lag = 0
 let lockwin_miss_lead = 0
 let lockwin_false_300 = 0
 let cycle = 3
-while cycle < 17
+while cycle < 10
   let index = floor((2.025n + cycle * 8n + 1.5n - time[0]) / step + 0.5)
   let lockwin_miss_lag = lockwin_miss_lag + (v(xlag.lockwin)[index] lt mid)
   let lockwin_miss_lead = lockwin_miss_lead + (v(xlead.lockwin)[index] lt mid)
@@ -178,39 +219,46 @@ while cycle < 17
 end
 
 * THRESHOLD FROM THE RAMPS
-* Cycle k of a ramp has a phase error of 220 ps + 25 ps * k. The threshold is
-* taken halfway between the last narrow and the first wide cycle, from cycle 2.
+* Step k of the joined ramp has a phase error of 220 ps + 25 ps * k, from cycle k
+* of the low ramp up to step 8 and from cycle k - 7 of the high ramp after it. The
+* threshold is taken halfway between the last narrow and the first wide step, from step 2.
 let lag_first = 0
 let lead_first = 0
 let lag_order = 0
 let lead_order = 0
-let cycle = 2
-while cycle < 16
-  let index = floor((2.025n + (cycle + 1) * 8n + 1.5n - time[0]) / step + 0.5)
-  let lag_wide = v(xramp_lag.xdetector.first)[index] gt mid
-  let lead_wide = v(xramp_lead.xdetector.first)[index] gt mid
+let ramp_step = 2
+while ramp_step < 16
+  if ramp_step < 9
+    let index = floor((2.025n + (ramp_step + 1) * 8n + 1.5n - time[0]) / step + 0.5)
+    let lag_wide = v(xramp_lag_low.xdetector.first)[index] gt mid
+    let lead_wide = v(xramp_lead_low.xdetector.first)[index] gt mid
+  else
+    let index = floor((2.025n + (ramp_step - 6) * 8n + 1.5n - time[0]) / step + 0.5)
+    let lag_wide = v(xramp_lag_high.xdetector.first)[index] gt mid
+    let lead_wide = v(xramp_lead_high.xdetector.first)[index] gt mid
+  end
   if lag_first = 0
     if lag_wide
-      let lag_first = cycle
+      let lag_first = ramp_step
     end
   else
     let lag_order = lag_order + (1 - lag_wide)
   end
   if lead_first = 0
     if lead_wide
-      let lead_first = cycle
+      let lead_first = ramp_step
     end
   else
     let lead_order = lead_order + (1 - lead_wide)
   end
-  let cycle = cycle + 1
+  let ramp_step = ramp_step + 1
 end
 
 echo "lockwin_miss_lead = $&lockwin_miss_lead"
 echo "lockwin_miss_lag = $&lockwin_miss_lag"
 echo "lockwin_false_300 = $&lockwin_false_300"
 
-* A ramp that never turns wide, turns wide in its first counted cycle or
+* A ramp that never turns wide, turns wide in its first counted step or
 * turns back to narrow gives no threshold, and the figures are left out.
 if (lag_first > 2) & (lead_first > 2) & (lag_order = 0) & (lead_order = 0)
   let threshold_lag_ps = 220 + 25 * (lag_first - 0.5)

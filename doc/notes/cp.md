@@ -37,17 +37,17 @@ Schematic, block bench `cp_bench` (benches/blocks/cp.sp), trim code 4, ideal 20 
 | up_spread_pct over VCM ± 0.35 V | 0.15 | 0.16 | 0.15 |
 | dn_spread_pct over VCM ± 0.35 V | 0.16 | 0.14 | 0.20 |
 
-The pump bench (benches/pump.py, schematic, bias block and cp_bias at code 4, PFD, both pumps and the loop filter) gives the static phase error from a skew sweep with the loop open. The runs below have the present PFD and pump. The ss_hot column is from `signoff sim signoff/swavelo.toml pump --corner ss_hot --samples 0 -j 1 --out build/h1/pump_ss_hot`. The tt and ff_cold columns are from a copy of the bench's delay and sweep steps without the current and hold runs (build/h1/ps_tt and build/h1/ps_ff_cold), so only the static phase error was measured there. The other tt and ff_cold figures are from the first PFD and pump and have not been run again.
+The pump bench (benches/pump.py, schematic, bias block and cp_bias at code 4, PFD, both pumps and the loop filter) gives the static phase error from a skew sweep with the loop open. The runs below have the present PFD and pump. The ss_hot column is from `signoff sim signoff/swavelo.toml pump --corner ss_hot --samples 0 -j 1 --out build/h1/pump_ss_hot`. The tt and ff_cold columns are from `signoff sim signoff/swavelo.toml pump --corner C --samples 0 -j 1 --out build/s3a/pump_new_C` with the hold run described under Bench cost.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | static_phase_error_ps | 6.23 | 6.72 | 6.15 |
 | zero_charge_skew_ps (fb leads when negative) | −6.23 | −6.72 | −6.15 |
-| hold_offset_mv | 0.013 (first design) | 0.029 | 0.012 (first design) |
-| main_ua | 23.95 (first design) | 19.22 | 29.86 (first design) |
-| aux_ua | 119.7 (first design) | 96.1 | 149.3 (first design) |
-| compliance_below_mv | 600 (first design) | 544 | 600 (first design) |
-| compliance_above_mv | 562 (first design) | 500 | 600 (first design) |
+| hold_offset_mv | 0.013 | 0.029 | 0.012 |
+| main_ua | 23.91 | 19.22 | 29.81 |
+| aux_ua | 119.56 | 96.1 | 149.06 |
+| compliance_below_mv | 600 | 544 | 600 |
+| compliance_above_mv | 566 | 500 | 600 |
 
 Before these changes the static phase error was 26.8 ps at tt (build/h1/pump0_tt) and 29.0 ps at ss_hot.
 
@@ -61,7 +61,35 @@ The spur bench (benches/spur.py, schematic) holds the same circuit at the zero-c
 | kvco_mhz_per_v | 148.1 | 148.1 | 143.8 |
 | ref_spur_dbc | −75.0 | −84.4 | −67.3 |
 
-A nominal pump bench run took 13.0 minutes of CPU at ss_hot (build/h1/pump_ss_hot) and 10.7 minutes at tt (build/h1/pump0_tt, before these changes, with the same decks), most of it the 1,056-cycle hold run. A mismatch sample now runs only the delay and sweep decks, which took 1.6 minutes of CPU at tt and at ff_cold (build/h1/ps_tt, build/h1/ps_ff_cold), so the 10 samples of the mismatch row cost about 16 minutes in place of 70 to 100. The hold run was left as it was, because no shorter run could be compared with it in this round.
+To save CI time the spur bench now holds the lock for 28 reference cycles instead of 40, and reads Kvco with the oscillator deck's short start (a 3.5 ns run read from 2 ns with vctrl driven through 50 ohm, see the oscillator note). The 125 MHz ripple is steady to 1% from the eighth cycle at tt, and it is still read over the last 16 cycles. At tt the bench gave ref_spur_dbc −75.88 dBc against −75.86, ripple_mv 0.2596 against 0.2595 and kvco_mhz_per_v 154.7 against 155.1, with the same skews. At ss_hot it gave −81.02 dBc against −80.86, 0.1437 mV against 0.1441 mV and 154.7 MHz/V against 157.1. The CPU time at tt fell from 4.19 to 3.75 minutes with 11 or 12 ngspice runs on 8 cores, of which the lock run fell from 130 to 107 s and the Kvco runs from 26 to 11 s (runs build/s3d/spur_before_tt and build/s3d/spur_tt2). At ss_hot it took 3.47 minutes (build/s3d/spur_ss) against 3.82 in the last CI run.
+
+### Bench cost
+
+The 1,056-cycle hold run takes nearly all of a nominal run. At ff_cold it took about 75 time points and 570 Newton iterations a reference cycle, and with both sources held still it took 8 points and 16 iterations, so the cost sits at the source edges. We tried the tolerances on a 41-cycle copy of the run at ff_cold: trtol from 7 to 100, reltol 2e-3, vntol, abstol, chgtol, gmin, gear and a 200 ps step limit. None moved the total iterations by more than about 10%, because longer steps took more iterations each. Device bypass was cheaper but moved vctrl by 79 mV, so it is not used.
+
+At ff_cold the reference buffer took about half of the iterations. After every edge its clock branch, which drives only the logic clock input in this bench, rings from point to point under trap, and the buffer alone took 9 Newton iterations a point. In hold the buffer feeds nothing but the PFD's ref pin, so the hold run drives ref through one inverter of the buffer's output stage size instead, from an inverted source with the same 50 ps edges through 100 ohm. The PFD, both pumps, the bias blocks and the filter are unchanged. The skew sweep keeps the reference buffer, because the static phase error depends on the ref edge at the PFD.
+
+At each corner both hold runs below used the same cells in one run folder (build/s3a/pump_new_C), at the same time, on a machine loaded to about 11 on 8 cores. The old deck was written by the bench's own functions with the reference buffer in place (hold_before.sp, and hold_again.sp for the second tt run of the new deck).
+
+| Hold run | CPU (minutes) | Time points | hold_offset_mv |
+|---|---|---|---|
+| ff_cold, reference buffer (before) | 20.5 | 78,815 | 0.01246 |
+| ff_cold, inverter (now) | 9.7 | 67,330 | 0.01246 |
+| tt, reference buffer (before) | 11.4 | 71,034 | 0.01292 |
+| tt, inverter (now) | 9.1 | 65,731 | 0.01292 |
+
+The buffer costs far more at ff_cold, where its edges are fastest, so the cut halves the hold run there and takes a fifth off at tt. ss_hot was not run.
+
+| Nominal pump bench | CPU (minutes) | Run |
+|---|---|---|
+| tt, last CI, before | 13.4 | CI run folder |
+| tt, now | 11.2 | `signoff sim signoff/swavelo.toml pump --corner tt --samples 0 -j 1 --out build/s3a/pump_new_tt` |
+| ff_cold, last CI, before | 23.2 | CI run folder |
+| ff_cold, now | 11.6 | same command at ff_cold, build/s3a/pump_new_ff_cold |
+
+A nominal run at ff_cold now spends 6 s on the delay deck, 95 s on the skew sweep, 9 s on the current deck and 9.7 minutes on the hold run. Every figure of the nominal runs at tt and ff_cold is the same as in the last CI run to the printed digit (6.23 and 6.15 ps of static phase error, 0.013 and 0.012 mV of hold offset). What is left of the hold run is the PFD, the feedback inverter and the static blocks, which every Newton iteration evaluates.
+
+A mismatch sample runs only the delay and sweep decks, 1.7 minutes of CPU for sample 1 at ss_hot on the loaded machine (build/s3a/sample1_ss_hot_4ps, 9.76 ps as in the last CI). A sweep step of 8 ps in place of 4 ps took a third off the sweep and moved the nominal figure at ff_cold only from 6.15 to 6.03 ps, but it moved sample 1 at ss_hot from 9.76 to 12.40 ps (build/s3a/sample1_ss_hot). The sweep therefore keeps its 4 ps step.
 
 ### Static phase error over mismatch
 
@@ -88,6 +116,7 @@ Sample 8 of attempt 1 gave no value, because its zero lay at the edge of the swe
 
 ## Open issues
 
+- The pump bench loads ref_clk with the logic clock buffer input alone, without the wire that the reference buffer's clock branch is sized for (50 fF with the input). With 40 fF of wire added, sample 1 at ss_hot read 8.64 ps of static phase error in place of 9.76 ps (build/s3a/sample1_ss_hot_clk), so the clock load reaches the static phase error. How it gets there was not looked at, and the bench was left as it was.
 - The tt and ff_cold block bench columns above are from the first source and sink sizes.
 - The PFD's reset delay grew to 416 ps at tt and 531 ps at ss_hot with its last changes (PFD note). The on-time of every slice grows with it, and so does the share of the pump current mismatch in the static phase error.
 - A switch pair that steered at the crossing would need its common node well below the output, which the headroom does not allow with these devices. The fixed PFD offset holds only as long as the output edges keep their present shapes, so any change to the PFD drivers or the switch sizes needs a new pump bench run at all three corners.
