@@ -41,11 +41,13 @@ BAND_GUESS = 8
 # Lock runs
 T_RELEASE = 10e-9
 LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.6")) * 1e-6
-SETTLE_LENGTH = float(os.environ.get("SWAVELO_SETTLE_US", "2.0")) * 1e-6
+SETTLE_CYCLES = int(os.environ.get("SWAVELO_SETTLE_CYCLES", "176"))
 STEP = 10e-12
 PHASE_STEP = 1e-9
 PHASE_PRINT = 20e-12
-HOLD_RUN = 60e-9
+MID_EDGE = 30e-12  # half the reference source's rise
+ALIGN_RUN = 10e-9
+HOLD_WINDOW = 40e-9
 POWER_WINDOW = 200e-9
 DUTY_WINDOW = 100e-9
 # The two settling runs, the two short runs and the hold run go side by side, because
@@ -55,6 +57,11 @@ WORKERS = 5
 # Short runs in lock
 ADVANCE = 200e-12
 SHORT_CYCLES = 10
+
+# Open-loop runs for the lock point
+OPEN_ERROR = 20e-12
+OPEN_CYCLES = 14
+OPEN_SKIP = 6  # cycles for aux to settle through R1 C1 before the window
 
 COMMON = """.include {header}
 {stand_ins}
@@ -112,6 +119,14 @@ ikick xdut.tankp xdut.tankn pulse(0 1m 10p 10p 10p 100p 1)
 .ic v(xdut.tankp)={tank_cm:.4f} v(xdut.tankn)={tank_cm:.4f}
 * The prescaler latches need a defined start, or they can sit at their metastable point.
 .ic v(xdut.xdiv.xscl.mp)={vdd} v(xdut.xdiv.xscl.mn)={vdd_low:.3f} v(xdut.xdiv.xscl.sp)={vdd_low:.3f} v(xdut.xdiv.xscl.sn)={vdd}
+"""
+
+# Step at 15 ps for 1.2 ns after each reference edge at the detector, where the pump pulses end.
+# Left to the truncation error control, the pulse charge moved with the time points, and the
+# settling runs stalled for hundreds of ns on false plateaus.
+PULSE_GUARD = """* PUMP PULSE GUARD
+.model pulse_guard_card phase_reference_guard first={first:.6e} period={period:.6e} delay={delay:.6e} window={window:.3e} before=1p after=1.2n step=15p
+npulse 0 pulse_guard_card
 """
 
 PHASE_PARAMS = """* PHASE-DOMAIN OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
@@ -207,6 +222,8 @@ SAVES = "v(xdut.ref) v(tap32) v(tap64) v(clk_out) v(xdut.aux) v(xdut.vcm) v(xdut
 NAMES = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
 PHASE_SAVES = "v(xdut.ref) v(tap32) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp)"
 PHASE_NAMES = ["time", "ref", "fb", "aux", "vcm", "vctrl", "excess"]
+OPEN_SAVES = "v(xdut.ref) v(tap32) v(xdut.main) v(xdut.xfilter.out)"
+OPEN_NAMES = ["time", "ref", "fb", "main", "out"]
 
 
 # The tank starts at its running common mode, because the varactor gates are AC
@@ -216,12 +233,17 @@ Preset = namedtuple("Preset", "band vctrl trim tank_cm")
 # Tuning of the phase-domain stand-ins, from the transistor top at this corner
 Fit = namedtuple("Fit", "kvco vlock cvar count0 edge delay")
 
+# Settled loop from the open-loop runs: static error, op-amp input level, slow pole
+LockPoint = namedtuple("LockPoint", "error main slow")
+
 
 def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run", fit=None,
-            first=None):
+            first=None, main=VCM, saves=None):
     """One run of the top from the preset; fit selects the phase-domain tank and divider.
 
     first is the reference's first rising edge, which the phase-domain run guards.
+    main presets both op-amp inputs, and saves (a pair of ngspice vectors and
+    names) replaces the saved vectors of a phase-domain run.
     """
     data = name + ".txt"
     if fit is None:
@@ -230,16 +252,18 @@ def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, ti
     else:
         window = 1.2 * PHASE_STEP
         # The source's mid-edge is half its 60 ps rise after the pulse starts.
-        tank = REFERENCE_GUARD.format(first=first + 30e-12, period=T_REF, delay=fit.delay, window=window)
+        guards = dict(first=first + MID_EDGE, period=T_REF, delay=fit.delay, window=window)
+        tank = REFERENCE_GUARD.format(**guards) + PULSE_GUARD.format(**guards)
         params = PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar,
                                      count0=fit.count0, edge=fit.edge, window=window)
-        saves, names, step, print_step = PHASE_SAVES, PHASE_NAMES, PHASE_STEP, PHASE_PRINT
+        saves, names = saves or (PHASE_SAVES, PHASE_NAMES)
+        step, print_step = PHASE_STEP, PHASE_PRINT
         osdi = "\n".join(f"pre_osdi {os.path.join(RUN_DIR, model)}.osdi" for model in PHASE_MODELS)
     simulate(name, TOP_DECK.format(
         title=title, common=common(fit is not None), params=params, vdd=VDD, hold_end=100e-12,
         hold_fall=150e-12, hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
         band_sources=band_sources(preset.band), trim_sources=trim_sources(preset.trim), reference=reference,
-        vcm=VCM, vctrl=preset.vctrl, tank_start=tank, osdi=osdi, saves=saves, step=step, print_step=print_step,
+        vcm=main, vctrl=preset.vctrl, tank_start=tank, osdi=osdi, saves=saves, step=step, print_step=print_step,
         stop=stop, data=data))
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
     return dict(zip(names, columns))
@@ -286,7 +310,7 @@ def reference_source(first_edge):
 
 def alignment(preset):
     """First feedback edge after release and its 20 to 80% rise time, reference held low."""
-    run = top_run("align", preset, T_RELEASE + 12e-9, "0", title="alignment")
+    run = top_run("align", preset, T_RELEASE + ALIGN_RUN, "0", title="alignment")
     time, feedback = run["time"], run["fb"]
     rises = edges.crossings(time, feedback, VDD / 2, "rise")
     rises = rises[rises > T_RELEASE]
@@ -378,6 +402,10 @@ def loop_figures(run, label):
         before = float(np.mean(errors[-2 * LAST_CYCLES:-LAST_CYCLES])) * 1e12
         print(f"{label} run: mean error {before:+.2f} ps over the {LAST_CYCLES} cycles before the last {LAST_CYCLES}",
               file=sys.stderr)
+        if "static_error_ps" in figures:
+            figures["drift_ps"] = abs(figures["static_error_ps"] - before)
+    else:
+        failed.append(f"{label} run: {len(errors)} cycles, fewer than {2 * LAST_CYCLES}")
     measured("settle_us", lambda: settling.settle_time(times, errors, SETTLE_TOLERANCE, t0=times[0]) * 1e6)
 
     proportional = (run["aux"] - run["vcm"])[time > T_RELEASE]
@@ -433,15 +461,60 @@ def count_and_sign(short_runs, firsts):
 
 def hold_tap64(preset):
     """Missing tap64 edges with hold high, since the band search counts them in hold."""
-    run = top_run("hold", preset._replace(vctrl=VCM), T_RELEASE + HOLD_RUN, "0", hold_after=VDD,
+    run = top_run("hold", preset._replace(vctrl=VCM), T_RELEASE + HOLD_WINDOW, "0", hold_after=VDD,
                   title="tap64 in hold")
-    start = T_RELEASE + HOLD_RUN / 3
+    start = T_RELEASE
     time = run["time"]
     f_tank = frequency.mean_frequency(time, run["tankp"] - run["tankn"], 0.0, t_start=start)
     rises = edges.crossings(time, run["tap64"], VDD / 2, "rise")
     counted = int(np.count_nonzero(rises > start))
     expected = int(np.floor((time[-1] - start) * f_tank / 64))
     return max(0, expected - counted)
+
+
+def open_loop(preset, fit, fb_first, delay, label, error):
+    """Phase error, integrator slope and op-amp input level over whole cycles, tank frequency frozen."""
+    first = fb_first - error - delay - MID_EDGE
+    run = top_run(f"open_{label}", preset, first + (OPEN_CYCLES + 0.5) * T_REF, reference_source(first),
+                  title=f"open loop, reference {label}, phase-domain divider at a fixed rate",
+                  fit=fit._replace(kvco=0.0), first=first, saves=(OPEN_SAVES, OPEN_NAMES))
+    time = run["time"]
+    ref_edges = edges.crossings(time, run["ref"], VDD / 2, "rise")
+    fb_edges = edges.crossings(time, run["fb"], VDD / 2, "rise")
+    _, errors = lock.cycle_errors(ref_edges[ref_edges > T_RELEASE], fb_edges[fb_edges > T_RELEASE])
+    window = ref_edges[ref_edges > T_RELEASE][OPEN_SKIP:]
+    if len(window) < 4:
+        raise ValueError(f"{len(window)} reference edges in the open-loop window, at least 4 are needed")
+
+    integrator = lock.cycle_means(time, run["out"] - run["main"], window)
+    slope = float(np.polyfit(np.arange(len(integrator)), integrator, 1)[0])
+    main = float(np.mean(lock.cycle_means(time, run["main"], window)))
+    return float(np.mean(errors[OPEN_SKIP:])), slope, main
+
+
+def lock_point(opens, fit):
+    """Static error, op-amp input level and slow closed-loop pole from the open-loop runs."""
+    errors, slopes, mains = zip(*opens)
+    error, integral, found = lock.static_point(errors, slopes, {"main": mains})
+    main, proportional = found["main"]
+    gain = fit.kvco / F_TARGET
+    slow = lock.slow_pole(gain * proportional, gain * integral / T_REF)
+    return LockPoint(error, main, slow)
+
+
+def settling_start(fit, point, fb_first, delay, offset):
+    """Reference's first edge and the integrator's preset for a start offset from the first feedback edge.
+
+    The integrator is preset off the lock point by the amount that it gains while
+    the proportional path pulls in the start error, so the slow closed-loop pole
+    is barely excited and the run can stop soon after the fast pole has settled.
+    """
+    error = -offset - MID_EDGE
+    vctrl = fit.vlock + (error - point.error) * point.slow * F_TARGET / fit.kvco
+    # The phase-domain tank runs off frequency from time zero, which moves the
+    # first feedback edge, so the reference moves with it to keep the start error.
+    shift = -fit.kvco * (vctrl - fit.vlock) * fb_first / F_TARGET
+    return fb_first + shift + offset - delay, vctrl
 
 
 def phase_fit(preset, slope, fb_first, rise_time, delay):
@@ -476,20 +549,6 @@ def main():
         print(f"first feedback edge {fb_first * 1e9:.4f} ns, 20 to 80% in {rise_time * 1e12:.1f} ps, "
               f"reference buffer {delay * 1e12:.1f} ps", file=sys.stderr)
 
-        starts = {"early": fb_first - START_OFFSET - delay, "late": fb_first + START_OFFSET - delay}
-        if whole:
-            jobs = {label: pool.submit(top_run, f"lock_{label}", preset, T_RELEASE + LOCK_LENGTH,
-                                       reference_source(first), title=f"lock from a {label} reference")
-                    for label, first in starts.items()}
-        else:
-            compile_models()
-            fit = phase_fit(preset, slope, fb_first, rise_time, delay)
-            print(f"phase-domain fit: {fit}", file=sys.stderr)
-            jobs = {label: pool.submit(top_run, f"settle_{label}", preset, T_RELEASE + SETTLE_LENGTH,
-                                       reference_source(first),
-                                       title=f"settling from a {label} reference, phase-domain tank and divider",
-                                       fit=fit, first=first)
-                    for label, first in starts.items()}
         # The two short runs share the preset, so its own drift cancels in their difference.
         firsts = {"ahead": fb_first - ADVANCE - delay, "behind": fb_first + ADVANCE - delay}
         shorts = {label: pool.submit(top_run, f"short_{label}", preset, first + (SHORT_CYCLES + 0.5) * T_REF,
@@ -497,12 +556,37 @@ def main():
                                      title=f"{SHORT_CYCLES} reference cycles in lock, reference {label}")
                   for label, first in firsts.items()}
         missing = pool.submit(hold_tap64, preset)
+
+        offsets = {"early": -START_OFFSET, "late": START_OFFSET}
+        if whole:
+            jobs = {label: pool.submit(top_run, f"lock_{label}", preset, T_RELEASE + LOCK_LENGTH,
+                                       reference_source(fb_first + offset - delay),
+                                       title=f"lock from a {label} reference")
+                    for label, offset in offsets.items()}
+        else:
+            compile_models()
+            fit = phase_fit(preset, slope, fb_first, rise_time, delay)
+            print(f"phase-domain fit: {fit}", file=sys.stderr)
+            opens = [pool.submit(open_loop, preset, fit, fb_first, delay, label, error)
+                     for label, error in (("ahead", OPEN_ERROR), ("behind", -OPEN_ERROR))]
+            point = lock_point([job.result() for job in opens], fit)
+            print(f"open loop: static error {point.error * 1e12:+.2f} ps, op-amp inputs at {point.main:.4f} V, "
+                  f"slow pole {-1e6 / point.slow:.3f} us", file=sys.stderr)
+            jobs = {}
+            for label, offset in offsets.items():
+                first, vctrl = settling_start(fit, point, fb_first, delay, offset)
+                print(f"{label} start: integrator preset {(vctrl - fit.vlock) * 1e3:+.2f} mV from the lock point",
+                      file=sys.stderr)
+                jobs[label] = pool.submit(top_run, f"settle_{label}", preset._replace(vctrl=vctrl),
+                                          first + (SETTLE_CYCLES + 0.5) * T_REF, reference_source(first),
+                                          title=f"settling from a {label} reference, phase-domain tank and divider",
+                                          fit=fit, first=first, main=point.main)
         runs = {label: job.result() for label, job in jobs.items()}
         short_runs = {label: job.result() for label, job in shorts.items()}
         printed("hold_tap64_missing", missing.result(), 0)
 
     # SETTLING
-    settle, static = [], {}
+    settle, static, drift = [], {}, []
     for label in ("early", "late"):
         figures, failed = loop_figures(runs[label], label)
         failures += failed
@@ -516,10 +600,13 @@ def main():
         printed(f"prop_up_{label}_mv", figures["prop_up_mv"], 1)
         printed(f"prop_down_{label}_mv", figures["prop_down_mv"], 1)
         settle.append(figures.get("settle_us"))
+        drift.append(figures.get("drift_ps"))
     if len(static) == 2:
         printed("static_error_ps", max(abs(value) for value in static.values()))
     if None not in settle:
         printed("settle_us", max(settle))
+    if None not in drift:
+        printed("settle_drift_ps", max(drift), 2)
 
     # TRANSISTOR OUTPUT
     try:

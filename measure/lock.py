@@ -53,3 +53,71 @@ def corrections(ahead, behind):
     if not ahead[0] > 0 > behind[0]:
         raise ValueError(f"the runs start at {ahead[0]:.4g} s and {behind[0]:.4g} s, not behind and ahead")
     return (np.diff(behind) - np.diff(ahead)) / 2
+
+
+def cycle_means(time, values, edges):
+    """Time average of values over each interval between consecutive edges, by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if len(time) != len(values) or len(time) < 2:
+        raise ValueError(f"{len(time)} times and {len(values)} values, two equal series are needed")
+    if np.isnan(values).any() or np.any(np.diff(time) <= 0):
+        raise ValueError("values hold NaN or time does not increase")
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{len(edges)} edges, two or more increasing edges are needed")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise ValueError("the edges reach outside the waveform")
+
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        points = np.concatenate([[start], time[inside], [stop]])
+        levels = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+        means.append(np.trapezoid(levels, points) / (stop - start))
+    return np.array(means)
+
+
+def static_point(errors, slopes, levels):
+    """Phase error at which the integrator stands still, and each level there.
+
+    errors are the fixed phase errors of open-loop runs, slopes the integrator's
+    change per cycle in each run and levels a dict of one value per run. Lines
+    through the runs give the error where the slope is zero and the levels at it.
+    Returns (error, integrator gain per unit error, {name: (level, gain per unit error)}).
+    """
+    errors = np.asarray(errors, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if len(errors) < 2 or len(slopes) != len(errors):
+        raise ValueError(f"{len(errors)} errors and {len(slopes)} slopes, two or more of each are needed")
+    if np.isnan(errors).any() or np.isnan(slopes).any():
+        raise ValueError("errors or slopes contain NaN")
+    if np.ptp(errors) == 0:
+        raise ValueError("the runs share one error, so no gain can be read")
+    gain, offset = np.polyfit(errors, slopes, 1)
+    if not gain > 0:
+        raise ValueError(f"the integrator moves against the error ({gain:.4g} per unit error)")
+    error = -offset / gain
+
+    found = {}
+    for name, values in levels.items():
+        values = np.asarray(values, dtype=float)
+        if len(values) != len(errors) or np.isnan(values).any():
+            raise ValueError(f"level {name} needs one number for each run")
+        level_gain, level_offset = np.polyfit(errors, values, 1)
+        found[name] = (float(level_offset + level_gain * error), float(level_gain))
+    return float(error), float(gain), found
+
+
+def slow_pole(proportional, integral):
+    """Slower pole of a type-II loop, the root of s^2 + proportional s + integral nearer zero.
+
+    proportional and integral are the loop's gains, Kvco/f0 times the filter's
+    proportional and integral gains per unit phase error, in 1/s and 1/s^2.
+    A complex pair gives its real part, the decay rate of both.
+    """
+    if not proportional > 0 or not integral > 0:
+        raise ValueError(f"gains must be positive, not {proportional:.4g} and {integral:.4g}")
+    discriminant = max(proportional ** 2 - 4 * integral, 0.0)
+    # This form keeps precision when the integral gain is small.
+    return float(-2 * integral / (proportional + np.sqrt(discriminant))) if discriminant > 0 else -proportional / 2

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.lock import corrections, count_errors, cycle_errors, mean_over_last
+from measure.lock import (corrections, count_errors, cycle_errors, cycle_means, mean_over_last, slow_pole,
+                          static_point)
 
 PERIOD = 8e-9
 TANK = PERIOD / 32
@@ -107,3 +108,74 @@ def test_every_reference_edge_needs_its_feedback_edge():
     assert errors == pytest.approx(np.full(11, 150e-12), abs=1e-16)
     with pytest.raises(ValueError):
         cycle_errors(ref, np.delete(ref + 150e-12, 3))
+
+
+# CYCLE MEANS
+
+def test_cycle_means_of_a_ramp_and_a_pulse():
+    time = np.linspace(0, 40e-9, 4001)
+    ramp = 1e6 * time
+    pulse = np.where((time % PERIOD) < 2e-9, 1.0, 0.0)
+    edges = PERIOD * np.arange(1, 5)
+    assert cycle_means(time, ramp, edges) == pytest.approx(1e6 * (edges[:-1] + PERIOD / 2), rel=1e-9)
+    assert cycle_means(time, pulse, edges) == pytest.approx(np.full(3, 0.25), abs=2e-3)
+
+
+def test_cycle_means_refuse_bad_input():
+    time = np.linspace(0, 40e-9, 401)
+    with pytest.raises(ValueError):
+        cycle_means(time, np.zeros(400), [8e-9, 16e-9])
+    with pytest.raises(ValueError):
+        cycle_means(time, np.zeros(401), [16e-9, 8e-9])
+    with pytest.raises(ValueError):
+        cycle_means(time, np.zeros(401), [8e-9, 48e-9])
+    with pytest.raises(ValueError):
+        cycle_means(time, np.full(401, np.nan), [8e-9, 16e-9])
+
+
+# STATIC POINT
+
+def test_static_point_from_two_runs():
+    # Integrator: 0.5 mV a cycle per 100 ps, still at +12 ps. Level: 0.33 mV/ps from 0.886 V at zero.
+    errors = [100e-12, -100e-12]
+    slopes = [5e-6 * (e - 12e-12) / 1e-12 for e in errors]
+    levels = {"aux": [0.886 + 0.33e-3 * e / 1e-12 for e in errors]}
+    error, gain, found = static_point(errors, slopes, levels)
+    assert error == pytest.approx(12e-12, abs=1e-16)
+    assert gain == pytest.approx(5e6)
+    assert found["aux"][0] == pytest.approx(0.886 + 0.33e-3 * 12)
+    assert found["aux"][1] == pytest.approx(0.33e9)
+    # The order of the runs does not matter.
+    again = static_point(errors[::-1], slopes[::-1], {"aux": levels["aux"][::-1]})
+    assert again[0] == pytest.approx(error, abs=1e-16)
+
+
+def test_static_point_refuses_a_wrong_sign_or_one_error():
+    with pytest.raises(ValueError):
+        static_point([100e-12, -100e-12], [-1e-3, 1e-3], {})
+    with pytest.raises(ValueError):
+        static_point([100e-12, 100e-12], [1e-3, 2e-3], {})
+    with pytest.raises(ValueError):
+        static_point([100e-12], [1e-3], {})
+    with pytest.raises(ValueError):
+        static_point([100e-12, -100e-12], [1e-3, -1e-3], {"aux": [0.9]})
+
+
+# SLOW POLE
+
+def test_slow_pole_of_known_roots():
+    fast, slow = 1.03e7, 2.6e6
+    assert slow_pole(fast + slow, fast * slow) == pytest.approx(-slow)
+    assert slow_pole(fast + 3 * slow, fast * 3 * slow) == pytest.approx(-3 * slow)
+
+
+def test_complex_pair_gives_its_real_part():
+    assert slow_pole(1e7, 1e14) == pytest.approx(-5e6)
+    assert slow_pole(1e7, 2.5e13) == pytest.approx(-5e6)
+
+
+def test_slow_pole_refuses_negative_gains():
+    with pytest.raises(ValueError):
+        slow_pole(-1e7, 1e13)
+    with pytest.raises(ValueError):
+        slow_pole(1e7, 0.0)

@@ -36,6 +36,8 @@ benches/scaffold/phase/ holds a second oscillator, divider and outbuf, with the 
 
 The settling run also holds a reference edge guard (reference_guard.va), which has a single terminal and contributes no current. The bench compiles both Verilog-A files with OpenVAF into its run folder and loads them with pre_osdi.
 
+With phase_kvco = 0 the same deck opens the loop. The tank stays at phase_f0, tap32 keeps a fixed distance from the reference, and the detector, pumps and filter run at a phase error that the reference sets. The loop bench uses this for the lock point of its settling preset (loop note).
+
 The parameters are global and the bench sets them from its own runs at the corner:
 
 | Parameter | Source |
@@ -49,12 +51,13 @@ The parameters are global and the bench sets them from its own runs at the corne
 
 ### Edge guards
 
-A settling run allows a 1 ns step, and the two guards cut it around the edges that the detector sees:
+A settling run allows a 1 ns step, and the guards cut it around the edges that the detector sees and the ends of the pump pulses:
 
 - The divider knows its count, so it predicts each tap32 edge. Away from an edge it limits the step to reach the start of the edge's zone (±2.5 in the tanh argument, about ±190 ps at ss_hot) at a count rate 5% above phase_f0/32, which the loop never reaches. Inside the zone it steps at a sixth of the 20 to 80% rise time for a rising edge and at half of it for a falling edge, which the detector ignores. tap64 edges fall on whole counts, inside the rising zones.
 - The buffered reference edge reaches the detector one buffer delay after the source's edge, where the source gives no breakpoint. reference_guard.va takes the source's first mid-edge, the period and the refdelay run's delay, and steps at 4 ps within ±60 ps of each predicted rising edge at the detector.
+- The pump pulses end a reset delay after the later of the two edges. A second reference guard in the loop bench's settling and open-loop runs steps at 15 ps from each predicted reference edge at the detector to 1.2 ns after it (loop note).
 
-The detector's and pumps' own switching is left to the truncation error control, and the source's corners are breakpoints.
+The rest of the detector's and pumps' switching is left to the truncation error control, and the source's corners are breakpoints.
 
 We compared the guarded deck with the B-source divider of the first settling runs, which needed a 20 ps largest step everywhere. Both ran the ss_hot settling decks of the loop bench run in build/h2/final2/ss_hot (band 12, trim code 3, the schematic netlist of that run), changing only the divider, the guard and the step (scratch decks in build/h10/dev):
 
@@ -75,7 +78,7 @@ The phase figures agree within 1.1 ps. The settling time of the early start diff
 
 Over the first 110 ns of the early start, a run with the guards at 1 ps and a 5 ps largest step everywhere served as the reference. The guarded deck stayed within 0.95 ps of it in every cycle and the 20 ps deck within 1.8 ps. The proportional extremes depend on where a time point falls near the end of the first pump pulses, where aux turns sharply. For the early start the 5 ps run gave 159.8 mV above VCM, the 20 ps run 158.8 mV and the guarded run 156.6 mV, so the guarded run reads the extremes about 2 to 3 mV low. That is small against the pumps' compliance, which is what the figure is for.
 
-The agreement above holds for the blocks of the build/h2/final2 runs. With the blocks of the loop note's results table (faster detector and pump edits), the guarded tt early run departed from a 20 ps run of the same deck by up to 24.6 ps and ended 14.6 ps more negative, so the guards are not yet a match for the slow run with those blocks (loop note, design failures).
+The agreement above holds for the blocks of the build/h2/final2 runs. With the blocks of the loop note's results table (faster detector and pump edits), the guarded tt early run departed from a 20 ps run of the same deck by up to 24.6 ps and ended 14.6 ps more negative, so the guards are not yet a match for the slow run with those blocks (loop note, design failures). The pump pulse guard of the settling runs removed the plateaus that the guarded runs showed, and it has not been compared with a 20 ps run.
 
 Note that ngspice keeps the first definition of a subcircuit, so a deck includes these files before $SIGNOFF_NETLIST, whose transistor outbuf is then ignored with a warning. The oscillator is fitted in one band and ignores its band pins. Kvco is the straight line through the two free-running points at VCM ± 0.1 V, and the divider's delay is held at its value at 4.000 GHz.
 
