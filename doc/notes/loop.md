@@ -12,40 +12,73 @@ benches/loop.py closes the loop at the corner that signoff gives it. Every step 
 2. The control voltage for 4.000 GHz and Kvco come from the top itself (runs free_MV), free-running with C2 preset by `.ic`, the detector idle and the divider held, at VCM +- 0.1 V in that band.
 3. The pump trim is the code that brings the pump current times Kvco back to its nominal product (24 uA at 150 MHz/V), code = 4 - log(Kvco / 150 MHz/V) / log(1.104), rounded and clipped to 0 to 7, as the logic's trim will.
 4. A run of the top with the reference held low (align) finds the first feedback edge after div_rst falls and its 20 to 80% rise time at the detector, and a short run (refdelay) finds the reference buffer's delay into the detector. The reference's first edge is then placed 0.6 ns before (early) and 0.6 ns after (late) the first feedback edge at the detector.
-5. Two settling runs (settle_early, settle_late) start from the preset band, trim and vctrl, one from each reference. They keep the reference buffer, detector, pumps, pump bias, bias and filter on transistors and take the phase-domain oscillator and divider of benches/scaffold/phase (see the scaffold note). These are fitted to the transistor top at the same corner: Kvco and the vctrl for 4.000 GHz from step 2, the first feedback edge and its rise time from the align run, and the varactor's load on vctrl from an AC run of the transistor varactor at the lock point (varactor).
+5. Two settling runs (settle_early, settle_late) start from the preset band and trim, one from each reference. They keep the reference buffer, detector, pumps, pump bias, bias and filter on transistors and take the phase-domain oscillator and divider of benches/scaffold/phase (see the scaffold note). These are fitted to the transistor top at the same corner: Kvco and the vctrl for 4.000 GHz from step 2, the first feedback edge and its rise time from the align run, and the varactor's load on vctrl from an AC run of the transistor varactor at the lock point (varactor). Two open-loop runs of the same deck (open_ahead, open_behind) set the filter's preset, as described under the settling preset below, and each settling run lasts 176 reference cycles from its first reference edge.
 6. At every corner two short runs on transistors alone start in lock from the same preset and run ten reference cycles, one with the reference's first edge 200 ps ahead of the first feedback edge at the detector (short_ahead) and one 200 ps behind it (short_behind).
-7. A last run (hold) counts tap64 with hold high.
+7. A last run (hold) counts tap64 with hold high over the 40 ns after div_rst falls.
 
 With `SWAVELO_WHOLE_LOCK=1` in the environment, step 5 runs the whole top on transistors instead (lock_early, lock_late), and the output figures come from those runs. One such run takes 25 to 45 minutes of CPU here and took 42 minutes at tt on CI's slower machine, over the 30 minutes that the specification allows a run, so CI takes the settling runs at every corner. `make lock` runs the lock runs at tt and plots doc/plots/lock_transient.png from them with doc/plots/plot_lock.py, which also plots a folder of settling runs.
 
-The tank starts from `.ic` at its running common mode with a 1 mA, 100 ps kick, the integrator from `.ic` on both plates of C2, and the SCL latches from `.ic` on their outputs. Hold is high only at the operating point and for the first 100 ps, which resets the detector. The transistor runs use a 10 ps maximum step. The settling runs allow 1 ns, and two edge guards cut the step around every tap32 edge and every buffered reference edge (scaffold note). The whole-transistor lock runs last 1.6 us after release and the settling runs 2.0 us.
+The tank starts from `.ic` at its running common mode with a 1 mA, 100 ps kick, the integrator from `.ic` on both plates of C2, and the SCL latches from `.ic` on their outputs. Hold is high only at the operating point and for the first 100 ps, which resets the detector. The transistor runs use a 10 ps maximum step. The settling runs allow 1 ns, and guards cut the step around every tap32 edge, every buffered reference edge and the 1.2 ns of pump activity after it (scaffold note). The whole-transistor lock runs last 1.6 us after release and keep the first preset, with both op-amp inputs at VCM and vctrl at the free-running lock point.
 
-The loop's slow closed-loop pole lies near 0.2 fc, so after the overshoot the error creeps toward its static value. In the ss_hot settling runs it did so with a time constant of about 0.46 us, and at 2.0 us the mean over the last 32 cycles still carried about 2 ps of that tail. The loop is faster at tt and ff_cold. The tails of the two starts have opposite signs, so the larger of the two means is never below the settled static error.
+## Settling preset
 
-The bench prints these figures:
+The loop's slow closed-loop pole lies near its zero, and a phase step from the lock point leaves a tail on it. The settling runs used to start with both op-amp inputs at VCM, while in lock they sit 10 to 15 mV below it, so C2 also started that far short of its lock charge. Both starts then needed 2.0 us, and at ss_hot and ff_cold the two means over the last 64 cycles still differed by 10 to 26 ps in CI.
 
-| Figure | Meaning | Run (every corner, CI) | Run with SWAVELO_WHOLE_LOCK=1 |
-|---|---|---|---|
-| start_phase_error_ps | first error of each start | settle_early, settle_late | lock_early, lock_late |
-| phase_error_ps | largest error over the last 32 reference cycles, each start | settle_early, settle_late | lock_early, lock_late |
-| static_error_early_ps, static_error_late_ps | magnitude of the mean error over the last 32 reference cycles | settle_early, settle_late | lock_early, lock_late |
-| static_error_ps | the larger of the two | settle_early, settle_late | lock_early, lock_late |
-| settle_us | the later of the two starts to settle within 50 ps | settle_early, settle_late | lock_early, lock_late |
-| prop_up_LABEL_mv, prop_down_LABEL_mv | extremes of the proportional node against VCM | settle_early, settle_late | lock_early, lock_late |
-| count_errors | feedback edges missing against the reference edges, plus feedback cycles without 32 tank cycles, both runs | short_ahead, short_behind | short_ahead, short_behind |
-| wrong_sign_cycles | cycles whose correction is not positive | short_ahead, short_behind | short_ahead, short_behind |
-| correction_first_ps, correction_last_ps | correction in the first and the tenth cycle | short_ahead, short_behind | short_ahead, short_behind |
-| out_missed_cycles | clk_out cycles that miss 20% or 80% of vdd, against the tank's own rate | the ten cycles of short_ahead | last 32 cycles of lock_early and lock_late |
-| out_duty_pct | clk_out duty cycle | the ten cycles of short_ahead | last 100 ns of lock_early |
-| power_mw | whole top at the 4.0 GHz tap into 100 fF | the ten cycles of short_ahead | last 200 ns of lock_early |
-| f_lock_LABEL_ghz | locked tank frequency | not printed | lock_early, lock_late |
-| hold_tap64_missing | tap64 edges missing with hold high | hold | hold |
+The settling runs now start at the loop's own lock point, with the integrator moved off it by what the pull-in will add:
 
-The correction of a cycle is half the difference between what tap32 gains on the reference in short_ahead and in short_behind. Each run also carries the preset's own drift, which is common to both and cancels. The CPU time (user and system) of every ngspice run goes to the bench's log.
+- Two open-loop runs (open_ahead, open_behind) take the settling deck with phase_kvco = 0, so the tank stays at 4.000 GHz and the detector sees a fixed error of +20 or -20 ps. Each runs 14 reference cycles. Over cycles 6 to 14, after aux has settled through R1 C1, we take the cycle means of out - main (the voltage on C2) and of main.
+- A line through the two runs gives the error at which C2 stands still (e_s), the level of main there, and the filter's integral and proportional gains per unit error. With a = Kvco/f0 they give the slow pole p, the root of s^2 + a Kp s + a Ki nearer zero, or the real part of a complex pair.
+- Each start presets main and aux at that level, and out and vctrl at vlock + (e0 - e_s) p f0 / Kvco, where e0 is the start error. In a linear type-II loop this removes the slow pole from the response, so the error decays with the fast pole alone.
+- The phase-domain tank is off frequency from time zero, which moves the first feedback edge by tens of ps. The reference moves with it, so the start errors stay at 0.6 ns less or more half the source's 60 ps rise, as before.
 
-## Results
+The start error is unchanged, so the proportional node takes the same first kick. The settling time within 50 ps now measures the pull-in from this preset, and it is not comparable with the figure of the old preset, which included the overshoot and the slow tail.
 
-The table gives bench runs with the blocks as they stood when the runs started, each with `signoff sim build/h10/dev.toml loop_h10 --corner CORNER --out build/h10/loop_CORNER`. That configuration runs a copy of benches/loop.py that differs only in running two ngspice processes at a time instead of three, because three corners ran at once. The settling figures come from the settling runs, whose reference buffer, detector, pumps, bias and filter are the schematic and whose oscillator and divider are the phase-domain scaffold. Every other figure comes from transistor runs of the schematic. The early start has the reference 0.6 ns ahead of the feedback, the late start 0.6 ns behind.
+The cancellation is not exact, because the gains come from errors of +-20 ps while the pull-in starts from 0.6 ns. In the runs below neither start overshot. Both crept onto the final error from opposite sides, the early start from above and the late start from below, with a time constant of roughly 0.3 to 0.4 us at ss_hot. Where the two approach from opposite sides, the larger of the two means over the last 32 cycles lies above the settled error, so static_error_ps errs on the high side. Each settling run lasts 176 reference cycles (1.41 us). The bench prints settle_drift_ps, the larger over the two starts of the change in the mean error from the 32 cycles before the last 32 to the last 32, so that a run that has not settled is seen.
+
+The settling and open-loop runs also carry a third guard, which steps at 15 ps for 1.2 ns after each reference edge at the detector, where the pump pulses end and the detector and pumps settle. Without it the runs stalled for up to 0.8 us on plateaus several ps from the final error and then jumped within a few cycles, and the open-loop runs read main up to 7.6 mV away and C2's change per cycle up to 26 uV away (see the design failures). The guard adds about half again to the time points of a cycle (175 against 117). The CPU time a cycle fell by 10% at tt and rose by about 14% at ss_hot after allowing for the load.
+
+## Present results and bench cost
+
+The runs below have the settling preset and the 1.2 ns pulse guard, each with `signoff sim signoff/swavelo.toml loop --corner CORNER --out build/s3b/RUN`. Settling figures come from the settling runs (schematic reference buffer, detector, pumps, bias and filter, with the phase-domain tank and divider), the rest from transistor runs of the schematic. The CI columns are the last CI run, before these changes. Note that other blocks in the working tree changed between the runs (the output buffer's out_en path), which moves power and duty, not the settling figures.
+
+| Figure | CI tt | tt (tt4) | CI ss_hot | ss_hot (ss3) |
+|---|---|---|---|---|
+| open-loop static error (ps) | | +12.47 | | +22.55 |
+| integrator preset, early / late (mV from vlock) | 0 / 0 | -77.8 / +89.7 | 0 / 0 | -62.0 / +73.9 |
+| start error, early / late (ps) | 568.7 / 631.3 | 566.8 / 632.6 | 568.1 / 632.3 | 567.0 / 633.2 |
+| static error, early / late (ps, signed) | +16.56 / +16.55 | +12.72 / +12.88 | +6.09 / +3.95 | +24.55 / +20.51 |
+| worst error over the last 32 cycles, early / late (ps) | 16.76 / 16.96 | 13.42 / 13.15 | 6.83 / 6.17 | 25.85 / 21.63 |
+| mean over the 32 cycles before those, early / late (ps) | +16.76 / +16.73 | +14.09 / +12.16 | +6.11 / +29.83 | +27.49 / +17.48 |
+| settle_drift_ps | 0.20 | 1.37 | 25.88 | 3.03 |
+| settle_us | 0.632 | 0.400 | 0.864 | 0.560 |
+| count errors, wrong-sign cycles | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| power (mW), duty (%) | 18.07, 51.0 | 18.37, 49.43 | 14.24, 47.97 | 14.41, 45.59 |
+| tap64 edges missed in hold | 0 | 0 | 0 | 0 |
+
+At ss_hot the two starts ended at +24.4 and +21.7 ps and were still closing on each other, by about 3 ps over the last 32 cycles, toward the open-loop rest point of +22.6 ps. The static error there is therefore about 22 ps, not the 4 to 6 ps of the CI run, whose figure came from runs without the pulse guard. The settled error at tt is about 12.8 ps, where the two starts met at the end (12.5 and 13.1 ps over the last cycles).
+
+The CPU time (user and system) of each ngspice run, in seconds, with the machine at a load of about 10 on its 8 cores for the new runs and 8 or more for CI:
+
+| Run | CI tt | tt (tt4) | CI ss_hot | ss_hot (ss3) |
+|---|---|---|---|---|
+| free (two runs) | 57.5, 56.9 | 67.3, 69.1 | 56.3, 54.8 | 69.9, 67.0 |
+| align | 45.8 | 39.2 | 42.6 | 44.6 |
+| open_ahead, open_behind | | 27.6, 27.8 | | 21.9, 22.6 |
+| settle_early, settle_late | 306.7, 327.0 | 193.7, 197.1 | 296.0, 312.0 | 293.0, 298.0 |
+| short_ahead, short_behind | 205.5, 207.9 | 205.2, 212.1 | 192.4, 190.9 | 235.8, 232.0 |
+| hold | 143.0 | 111.3 | 128.5 | 110.8 |
+| whole bench, bench_cpu_min (min) | 22.77 | 19.64 | 21.71 | 23.91 |
+
+The short runs are the same decks in both, so their CPU time shows the load. At tt they took the same CPU as in CI within 2%, and the whole bench took 14% less. At ss_hot they took 23% more than in CI, and the whole bench took 10% more, which makes it roughly 10% cheaper at equal load. What was cut:
+
+- The settling runs went from 2.0 us (249 cycles) to 176 cycles, with the pulse guard added.
+- The hold run counts tap64 over the 40 ns from div_rst falling instead of waiting 20 ns first, so it runs 50 ns instead of 70 ns.
+- The align run stops 10 ns after release instead of 12 ns. The first feedback edge comes 8.5 to 9.0 ns after release at the three corners.
+- The two open-loop runs (about 22 s each) are new.
+
+## Earlier results
+
+These runs predate the settling preset and the pulse guard. The table gives bench runs with the blocks as they stood when the runs started, each with `signoff sim build/h10/dev.toml loop_h10 --corner CORNER --out build/h10/loop_CORNER`. That configuration runs a copy of benches/loop.py that differs only in running two ngspice processes at a time instead of three, because three corners ran at once. The settling figures come from the settling runs, whose reference buffer, detector, pumps, bias and filter are the schematic and whose oscillator and divider are the phase-domain scaffold. Every other figure comes from transistor runs of the schematic. The early start has the reference 0.6 ns ahead of the feedback, the late start 0.6 ns behind.
 
 | Figure | Run | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -98,13 +131,71 @@ The proportional node stays within the pumps' compliance of VCM +- 0.49 V at ss_
 
 ## Static phase error
 
-The project row static_error_loop holds the settled loop's mean error over the last 32 reference cycles within 10 ps. We made three attempts, each with its figure:
+The project row static_error_loop holds the settled loop's mean error over the last 32 reference cycles within 10 ps. We made five attempts. The first three, each with its figure:
 
 1. The detector's true and complement outputs were matched within 5 ps (detector note). The pump bench's static phase error did not fall, because the pump switches steer near the rails, not at the outputs' crossing, and a cross-coupled output pair raised it to 41.9 ps at ss_hot.
 2. A small gate capacitor on the detector's DN arm node makes DN end 20 to 40 ps after UP, which balances the main slice's charge at the switches' steering point. The pump bench's static phase error fell to 6.2 to 6.7 ps at the three corners, but the loop still settled about 40 ps early at tt and 48 ps early at ss_hot (runs build/h2/final2/CORNER, before attempt 3).
 3. A two-inverter driver on tap32 gives the detector a feedback edge as sharp as the reference edge (divider note). The loop's static error became +6.0 ps at ss_hot (build/h13/loop_ss), +9.8 ps at ff_cold and +16.6 ps at tt (build/lead/loop_ff_cold and build/lead/loop_tt, settling runs with the phase-domain tank and divider, both starts within 2.3 ps of each other).
 
-The row stays open at tt with 16.6 ps. The driver is still 2 to 4 ps slower than the reference edge, and the remaining error has the opposite sign to the first loop's, which suggests that the DN offset of attempt 2 now over-corrects at tt.
+The figures of attempt 3 come from settling runs without the pulse guard, whose pump charge depended on where the time points fell. With the 1.2 ns pulse guard and the settling preset the static error is +12.9 ps at tt and +24.6 ps at ss_hot (build/s3b/tt4 and build/s3b/ss3), so the row is open at both corners. ff_cold has not been run with the guard.
+
+### Time step
+
+We checked the tt figure of attempt 3 against the time step, with scratch copies of the settling deck of the CI run (build/s3e/num and build/s3e/top, blocks as in attempt 3, no pulse guard):
+
+- The deck started 16 ps from its lock point and ran for 0.8 us, once with the bench's edge guards and a 1 ns largest step and once with a 10 ps step everywhere. The means over the last 32 cycles were +22.2 and +20.4 ps, and both were still falling.
+- With phase_kvco = 0 the tank stays at 4.000 GHz, and the reference source was moved by 4 ps a cycle over 160 ps around the feedback edge and back, as in the pump bench sweep. With a 10 ps step the change of C2 per cycle is a straight line of the error over the whole sweep (6.7 uV a cycle per ps at tt), and it crosses zero at +12.6 ps. With the edge guards alone the zero moves to +3.9 ps, and the line breaks between -28 and +10 ps, where the change per cycle jumps by 320 uV within 13 ps of error.
+- A 5 ps step stopped with "timestep too small" at 22.6 ns on the pump bias trim node, so 10 ps is the finest step we have.
+
+The same sweep at a 10 ps step gives the zero-charge skew of the top's detector and pumps at every corner:
+
+| Sweep, 10 ps step | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| zero-charge skew (ps, positive is feedback late) | +12.6 | +22.6 | +6.0 |
+| settling run without pulse guard, CI, early start (ps) | +16.6 | +6.1 | +9.8 |
+| ngspice run time of one sweep, loaded machine (s) | 580 | 713 | 497 |
+
+The tt figure of attempt 3 is therefore the circuit's, within a few ps, and the sweeps agree with the pulse-guarded settling runs above within 0.3 ps at tt and 2.0 ps at ss_hot. The ss_hot figure of attempt 3 is not the circuit's. At a converged step the loop balances 22.6 ps late at ss_hot, so the row is open at ss_hot as well, and the settling runs without the pulse guard must not be quoted for this row.
+
+### Pump bench against the top
+
+The DN offset capacitor of attempt 2 was sized in the pump bench, which drives the same detector and pumps with slower edges than the top. At tt the reference reaches the detector with a 62 ps rise (20 to 80%), through its 20 fF wire estimate, and fb with a 117 ps rise from a stand-in for the TSPC output stage. In the top the two rises are 32 and 36 ps, since the tap32 driver of attempt 3. The pump bench reads -6.2 ps at tt with its 200 ps step and -6.3 ps with a 10 ps step, and ss_hot mismatch sample 8 reads -32.3 and -30.9 ps with the same two steps, so its step is adequate for its own edges. The two decks differ mostly in these edges, and the top's deck at a 10 ps step reads about 19 ps more than the pump bench at tt, 29 ps more at ss_hot and 12 ps more at ff_cold. This is why the capacitor over-corrects in the loop.
+
+### Attempt 4: a smaller DN offset capacitor
+
+A smaller capacitor makes DN end earlier and moves every zero toward negative errors. The loop figures below are signed means over the last 32 cycles of the CI settling decks (no pulse guard) with only the capacitor changed, and the pump figures are the zero-charge skews of the pump bench's sweep deck with the same change (build/s3e/cap and build/s3e/pumpcap).
+
+| xmn_dn_arm_cap (W/L, um) | 0.6/1 (present) | 0.6/0.8 | 0.6/0.5 |
+|---|---|---|---|
+| settling run, tt, early / late start (ps) | +16.56 / +16.55 | +1.64 / not run | -0.30 / -4.58 |
+| settling run, ss_hot, early start (ps) | +6.09 | not run | +4.45 |
+| settling run, ff_cold, early start (ps) | +9.82 | not run | -10.20 |
+| pump bench, ss_hot (ps) | -6.72 | not run | -19.37 |
+| pump bench, ss_hot mismatch sample 8 (ps) | -32.28 | -41.49 | -52.11 |
+
+The capacitor cannot come down. The mismatch row (40 ps, pump bench at ss_hot) leaves 7.7 ps toward negative errors in sample 8, and 20% less capacitor already used 9.2 ps of it. Making the two disarm devices four times larger again (2/0.6 um) brought sample 8 with the half capacitor back only to -42.5 ps. The settling figure at tt moved by 15 ps for 20% less capacitor, while half the capacitor moved the pump bench's nominal ss_hot figure by 12.6 ps, so the settling figures of this table show the broken characteristic of the time step section more than the capacitor. The capacitor stays at 0.6/1 um.
+
+### Attempt 5: a slower tap32 driver
+
+The pump bench does not see the tap32 driver, so a slower driver moves the loop's zero without touching the mismatch row. We sized the driver's output inverter down and ran the align run on transistors for its rise at the detector, then the 10 ps sweep with the phase-domain divider at that rise (build/s3e/drv and build/s3e/top).
+
+| Output inverter (n/p, um) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 3/6 (present): rise (ps), zero (ps) | 36.0, +12.6 | 44.6, +22.6 | 29.4, +6.0 |
+| 2/4: rise (ps), zero (ps) | 46.6, +8.4 | 55.1, +18.3 | 39.2, +2.8 |
+| 1.1/2.2: rise (ps), zero (ps) | 77.9, -2.5 | 88.9, +5.6 | 70.3, -6.8 |
+| 1/2: rise (ps), zero (ps) | 84.8, -4.6 | 96.8, +3.0 | 77.1, -8.5 |
+
+Each ps of extra rise moves the zero by 0.30 to 0.41 ps. With the 1/2 um inverter every corner lies within 10 ps in these sweeps, and ff_cold is the nearest at -8.5 ps. The 1.1/2.2 um inverter centres the corners better, with +5.6 ps at ss_hot, -6.8 ps at ff_cold and -2.5 ps at tt. Neither size is in the design. These are open-loop sweeps, which agree with the pulse-guarded settling runs within 2 ps for the present blocks, and the div bench, the loop bench with the pulse guard at every corner and the agree bench have not been run with a slower driver. The detector's two inputs would then have unequal edges on purpose, so its offset would follow the driver's rise over the corners.
+
+### Where the row stands
+
+At a 10 ps step the present blocks balance 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold, a spread of 16.6 ps, so the row is open at tt and ss_hot. The best figure of the design as it stands is the 12.9 ps of the pulse-guarded settling run at tt. We see two ways to close it:
+
+- A slower tap32 driver (attempt 5), once the div, loop and agree benches have run with it. The pump bench's fb stand-in would then be even further from the top's edge.
+- The pump bench's reference wire and fb path made equal to the top's (5 fF, and the tap32 driver on fb), with a step fine enough for those edges, and the DN offset sized again there. Its ss_hot mismatch samples would move by about +29 ps with the edges, so the capacitor would come down with them.
+
+Either way the settling runs need the pulse guard at every corner, or a 10 ps step, before their static figure is compared with the 10 ps row.
 
 ## Design failures
 
@@ -120,3 +211,17 @@ The row stays open at tt with 16.6 ps. The driver is still 2 to 4 ps slower than
 - The settling runs with the B-source divider needed a 20 ps maximum step everywhere, about 400 time points a reference cycle, and took about 800 s of CPU each at ff_cold on the loaded machine. The divider is now a Verilog-A module that guards its own edges, with a second guard on the buffered reference edge, and the run allows a 1 ns step (scaffold note).
 - The first bench runs with the guards failed at tt. Both settling runs compiled the Verilog-A into the same file at the same time, and one of them loaded a half-written library. The bench now compiles the models once, before it starts the runs.
 - The guarded settling run at tt with the present blocks settled onto a plateau near -30 ps, which the same deck with the B-source divider at a 20 ps step did not show (-15.7 ps against -30.4 ps over the last 32 cycles of 1.2 us). With the blocks of the build/h2/final2 runs the two had agreed within 1.1 ps. The cause is not found. A likely one is the end of the pump pulses, which comes a reset delay after the later edge and is placed by the truncation error control alone at up to about 60 ps a step, so the charge of each pulse can depend on where the time points fall. Over the first 0.35 us, a scratch run that also stepped at 10 ps for 0.6 ns after each reference edge ended 3.7 ps from the 20 ps run, against 7.6 ps for the bench's guards, and a 100 ps largest step ended 6.5 ps from it (build/h10/check). Neither is a full fix, and the bench still has the guards of the results table.
+- The first open-loop runs for the settling preset held the error at +100 and -100 ps (build/s3b/tt1). Their line put the integrator's rest at -2.5 ps and gave a complex pole pair, so the bench stopped, while the closed loop had settled near +16.6 ps at tt in CI. The detector and pumps are far from linear near zero. Further open-loop runs of the tt deck at fixed errors (scratch decks in build/s3b/dev, cycle means over cycles 6 to 14) gave the change of C2 per cycle and the level of main below:
+
+  | Error (ps) | C2 change per cycle (uV) | main (V) |
+  |---|---|---|
+  | -99.7 | -627.6 | 0.8640 |
+  | -18.2 | -243.0 | 0.8733 |
+  | +0.1 | -7.6 | 0.8898 |
+  | +19.9 | +44.0 | 0.8875 |
+  | +39.9 | +219.6 | 0.8947 |
+  | +99.8 | +661.8 | 0.9216 |
+
+  These runs had no pulse guard. The integral gain read 12.9 uV a cycle per ps from -18 to 0 ps, 2.6 from 0 to +20 ps and 8.8 from +20 to +40 ps, and main was not monotonic between 0 and +20 ps. With the first pulse guard (0.7 ns, see below) the runs at -18.2 and +19.9 ps gave -207.2 and +51.3 uV a cycle and main at 0.8809 and 0.8916 V (build/s3b/tt3). Their gains, 6.8 uV a cycle per ps on C2 and 0.28 mV per ps on main, are close to those between the unguarded runs at +-100 ps (6.5 and 0.29), so much of the curvature near zero came from the time points at the pulse ends. The runs now hold +20 and -20 ps.
+- With the new preset and 160 cycles (build/s3b/tt2 and build/s3b/ss1, without the pulse guard) the settling runs still ended off their final error. At tt the early start stayed between -10 and +5 ps from 0.35 to 1.05 us and was still rising at the end (+12.6 ps over the last 32 cycles, +1.5 ps over the 32 before), and the late start sat at 26 to 30 ps from 0.43 to 0.91 us. At ss_hot the early start sat at 17 to 21 ps from 0.55 to 1.2 us and then fell to 6 ps within about 0.1 us, while the late start reached 6.3 ps at 0.55 us and stayed there. The same tt decks with the pulse guard (scratch decks g1_early and g1_late in build/s3b/dev) showed no plateau. Both approached about 13 ps smoothly from either side, near the open-loop rest point of +14.0 ps. With that guard in the bench, the open-loop runs put the rest point at +12.3 ps, and the settling runs ended at +12.3 and +12.9 ps (build/s3b/tt3). The plateaus therefore came from the time points at the pump pulse ends, the cause suggested in the entry before last, and the guard is now part of the settling and open-loop runs.
+- The first pulse guard stepped at 15 ps for only 0.7 ns after each reference edge (build/s3b/tt3 and build/s3b/ss2). A convergence check on the ss_hot open-loop run at +18.8 ps gave these changes of C2 per cycle (scratch decks in build/s3b/dev): 8.0 uV with 15 ps for 0.7 ns, -2.3 uV with 5 ps for 0.7 ns, -17.2 uV with 15 ps for 1.2 ns and -17.9 uV with 5 ps for 1.0 ns. Something in the detector or pumps still switches between 0.7 and 1.2 ns after the edge, and 26 uV a cycle is about 6 ps of error at the integral gain there (4.4 uV a cycle per ps). The guard now runs for 1.2 ns.

@@ -41,7 +41,7 @@ The flip-flop nodes inside the block, for an initial condition from a parent dec
 
 ## Results
 
-Testbench benches/blocks/pfd.sp on the schematic, run through `signoff sim signoff/swavelo.toml pfd_bench --corner C --samples 0 -j 1 --out build/h1/pfd_C`. ref and fb come from pulse sources with 50 ps edges through 100 ohm. The cases that give the pulse widths and the output skew (zero error, fb 1 ns late, fb 1 ns early) drive six real pump slices, biased by cp_bias at code 4 with their outputs and dump held at VCM, plus 10 fF of wire on every output. The other cases carry the same switch gate area as lumped gates. lockwin drives a minimum inverter with 10 fF of wire. hold is released at 0.5 ns, before the first edge, and every edge is taken in the cycle of the fourth reference edge. lockwin is sampled 1.5 ns after each rising ref edge from the fourth edge on, 14 samples per case. The threshold comes from two ramps that move fb by 25 ps per cycle, so it is resolved to 25 ps.
+Testbench benches/blocks/pfd.sp on the schematic, run through `signoff sim signoff/swavelo.toml pfd_bench --corner C --samples 0 -j 1 --out build/h1/pfd_C`. ref and fb come from pulse sources with 50 ps edges through 100 ohm. The cases that give the pulse widths and the output skew (zero error, fb 1 ns late, fb 1 ns early) drive six real pump slices, biased by cp_bias at code 4 with their outputs and dump held at VCM, plus 10 fF of wire on every output. The other cases carry the same switch gate area as lumped gates. lockwin drives a minimum inverter with 10 fF of wire. hold is released at 0.5 ns, before the first edge, and every edge is taken in the cycle of the fourth reference edge. lockwin is sampled 1.5 ns after each rising ref edge from the fourth to the tenth edge, 7 samples per case. The threshold comes from ramps that move fb by 25 ps per cycle, so it is resolved to 25 ps. Each sign has two ramps, one from 220 ps and one from 395 ps of error, which are read as one ramp from 270 to 595 ps.
 
 up_skew_ps and dn_skew_ps are the largest distance between the mid-supply crossings of an output and its complement, over the rising and the falling edge of the zero, lag and lead cases. complement_skew_ps is the larger of the two.
 
@@ -61,7 +61,29 @@ up_skew_ps and dn_skew_ps are the largest distance between the mid-supply crossi
 | threshold_lag_ps | 432.5 | 507.5 | 357.5 |
 | threshold_lead_ps | 432.5 | 507.5 | 332.5 |
 
-The threshold spreads from 332.5 ps to 507.5 ps. The margin against a 300 ps error is smallest at ff_cold, where the lead threshold is 332.5 ps, as before these changes. One testbench run took 7.8 minutes of CPU at tt, 7.7 at ss_hot and 7.8 at ff_cold, against 9.7 at tt for the first testbench, which had lumped loads but saved every node and used the default solver.
+The threshold spreads from 332.5 ps to 507.5 ps. The margin against a 300 ps error is smallest at ff_cold, where the lead threshold is 332.5 ps, as before these changes. The table above is from the testbench as it was before the cost cut below, which ran 140 ns at a 10 ps step with one ramp a sign and 14 lockwin samples a case. One run of it took 7.8 minutes of CPU at tt, 7.7 at ss_hot and 7.8 at ff_cold.
+
+### Testbench cost
+
+The testbench now runs 76 ns with steps of up to 100 ps. A PWL source on a node of its own has a corner every 10 ps from 25 ns to 27.8 ns, which holds the step to 10 ps over every edge that sets the widths and the crossings. The skew needs that grid. With a 50 or 100 ps step limit and no grid, complement_skew_ps read 4.96 and 9.94 ps at tt against 3.65 ps, because the crossings were interpolated over too few points. The lock window needs nine cycles for seven samples a case, and the ramps were split in two for each sign to fit in the same nine cycles.
+
+Both versions were run on the same cells on a machine loaded to about 11 on 8 cores. The old version ran as its own bench from a scratch configuration.
+
+| Figure | tt, before | tt, now | ff_cold, before | ff_cold, now |
+|---|---|---|---|---|
+| up_width_ps | 397.70 | 397.73 | 312.26 | 312.19 |
+| dn_width_ps | 424.53 | 424.53 | 332.86 | 332.91 |
+| reset_delay_ps | 416.12 | 415.92 | 327.27 | 327.06 |
+| up_skew_ps | 3.65 | 3.65 | 3.78 | 3.42 |
+| dn_skew_ps | 3.03 | 3.22 | 3.23 | 2.66 |
+| complement_skew_ps | 3.65 | 3.65 | 3.78 | 3.42 |
+| hold_pulses | 0 | 0 | 0 | 0 |
+| lockwin_miss_lead, lockwin_miss_lag, lockwin_false_300 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| threshold_lag_ps | 432.5 | 432.5 | 357.5 | 332.5 |
+| threshold_lead_ps | 432.5 | 432.5 | 332.5 | 332.5 |
+| CPU (minutes) | 9.7 | 3.0 | 9.0 | 3.7 |
+
+The runs were build/s3a/pfd_before_tt, build/s3a/pfd_new_tt, build/s3a/pfd_old_ff_cold and build/s3a/pfd_new_ff_cold. A second run at tt (build/s3a/pfd_final_tt) printed the same figures and took 3.4 minutes, so the CPU figures carry about 15% of load noise. A 200 ps step limit was no cheaper. The skews moved by up to 0.57 ps at ff_cold (0.36 ps on the row figure, which keeps 1.6 ps of margin). A 5 ps grid at ff_cold read 3.44 ps and a 10 ps grid from 17 ns read 3.41 ps, so the new reading does not depend on its grid. The old version took 10 ps steps through the whole run, and no finer reference run was made to tell which reading is nearer. At ff_cold the lag ramp turned wide one step earlier (at 345 ps rather than 370 ps of error). The low ramp is the same stimulus as the old ramp up to that step, so the decision that close to the threshold follows the time step, and the lock window rows at 300 ps and 1 ns do not see it.
 
 ## Design failures
 
@@ -69,6 +91,7 @@ The threshold spreads from 332.5 ps to 507.5 ps. The margin against a 300 ps err
 - The first drivers had up rising 23 ps after upb fell. We shrank the pass gate and enlarged the predriver, which brought the skew to 7 ps at tt.
 - With the real loads of six slices the second drivers showed 9 ps at tt and 13 ps at ss_hot between an output and its complement, and the pass gate path drifted by 17 ps against the predriver between ss_hot and ff_cold. A cross-coupled inverter pair on the outputs (n 0.8 µm, p 3.5 µm) held every crossing within 4.8 ps, but it delays whichever output is rising, so the pump saw the complement leave the rail earlier than the true output. The static phase error of the pump bench then rose from 29.0 ps to 41.9 ps at ss_hot. We removed the pair, doubled the drivers, which halves the drift, and tuned the pass gates for each side.
 - Aligning the crossings did not remove the static phase error, because the switches steer near the rails. With the doubled drivers and new pump sizes the pump bench still read 35.1 ps at ss_hot. The dn_arm capacitor above takes out that offset.
+- The dn_arm capacitor was sized in the pump bench, whose reference and fb edges at the detector (62 and 117 ps from 20 to 80% at tt) are slower than the top's (32 and 36 ps with the tap32 driver). In the top the main slice then balances 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold (loop note, static phase error). A smaller capacitor moves every corner toward zero, but 20% less area (0.6/0.8 µm) moved the pump bench's worst ss_hot mismatch sample from -32.3 to -41.5 ps against the 40 ps row. Disarm devices four times larger again (2/0.6 µm on both sides) brought the sample only to -42.5 ps with half the capacitor. The capacitor stays at 0.6/1 µm, and the offset in the top is still open.
 - In the mismatch sample with the largest error (ss_hot, sample 8) the fb side disarm device sat 128 mV (2.9 sigma) below its nominal threshold. We gave the clock pairs, the disarm and the clear devices four times their area.
 - With the larger drivers the operating point at time zero left UP or DN high. The block testbench counted edges from time zero, so its widths came out negative, and the lag and lead cases settled on the opposite reading (a 1 ns lag read as a 7 ns lead), which the lock window rows could not tell apart. The testbench now releases hold at 0.5 ns and takes every edge after 24.5 ns.
 - The first lock window timed OR(UP, DN), whose width includes the reset delay, so a 300 ps error already read as about 535 ps. It now times XNOR(UP, DN), the part of the pulse that is not cancelled.
