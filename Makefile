@@ -5,6 +5,8 @@ PY := $(VENV)/bin/python
 PYTHON ?= python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Six benches at a time, since the loop, model, agree and vco benches run two or three simulations each
+SIGNOFF_JOBS ?= 6
 LOOP_RUN := build/signoff/swavelo.sim.loop/spec/loop/tt
 
 .PHONY: all venv test lock tuning crossings logic_synth phase_noise release_sweep params check clean
@@ -79,7 +81,7 @@ crossings:
 check: test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

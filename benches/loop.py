@@ -50,9 +50,9 @@ ALIGN_RUN = 10e-9
 HOLD_WINDOW = 40e-9
 POWER_WINDOW = 200e-9
 DUTY_WINDOW = 100e-9
-# The two settling runs, the two short runs and the hold run go side by side, because
-# this bench is the longest of the signoff run and sets its end.
-WORKERS = 5
+# Three runs go side by side. More would load the machine past its cores while signoff
+# runs other benches, which costs CPU time in every run.
+WORKERS = 3
 
 # Short runs in lock
 ADVANCE = 200e-12
