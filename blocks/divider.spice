@@ -12,12 +12,13 @@ xdiv32 div16 rst div32 div32b vdd vss tspc_div2
 xdiv64 div32 rst tap64 tap64b vdd vss tspc_div2
 
 * FEEDBACK DRIVER
-* tap32 is buffered apart from the /64 clock because the detector's fb side switches late on a
-* slow edge, and the stage alone gave 85 to 107 ps into the route, about three times the reference edge.
+* tap32 is buffered apart from the /64 clock so that its edge is set here and not by the TSPC
+* stage. The edge is kept slower than the reference's because the detector's DN offset, sized
+* against the pump bench's slower edges, otherwise leaves the loop 6 to 23 ps late.
 xmn_fb_mid fb_mid div32 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper, light load beside the /64 clock
 xmp_fb_mid fb_mid div32 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper, light load beside the /64 clock
-xmn_fb_out tap32 fb_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the reference edge into 12 fF of route and the detector
-xmp_fb_out tap32 fb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the reference edge into 12 fF of route and the detector
+xmn_fb_out tap32 fb_mid vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ a 70 to 90 ps feedback edge, at which the detector and pumps balance within 8 ps at every corner
+xmp_fb_out tap32 fb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ a 70 to 90 ps feedback edge, at which the detector and pumps balance within 8 ps at every corner
 
 * WIRE LOADS
 cw2g clk2g vss 3f $ wire load estimate, prescaler to first stage

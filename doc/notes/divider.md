@@ -115,7 +115,7 @@ The divider current follows the bias block's current, which is VCM over a res_hi
 - At ss, −40 °C and 1.71 V the chain divided up to 4.25 GHz and failed at 4.5 GHz, below the 4.39 GHz that band 15 reaches there and the 4.8 GHz oscillator top. clk2g was high for only 35% of the period and peaked at 1.44 V, while the latches still swung 0.58 V, so the CML-to-CMOS inverters were too slow at the cold, slow corner. Removing the header and adding a cross-coupled pair between the two inverter chains (scratch deck) brought the SCL alone to 5.5 GHz but the chain failed at 4.75 GHz. We changed the six nfets of the two converters to nfet_01v8_lvt at the same sizes and widened each header from 3 to 12 µm. The chain then divides up to 6.0 GHz at ss, −40 °C, and the row divider_fmax_temps holds the div bench to at least 4.8 GHz at −40 and 125 °C at every corner.
 - In the div bench, counting input edges between tap32 edges failed at tt and 3.5 GHz because the tap32 edges fell within 1 ps of input edges. Each tap period is now timed against the ideal input period.
 - In the loop bench runs of the loop note, the closed loop settled with tap32 about 40 ps early at tt and 48 ps early at ss_hot, against a limit of 10 ps. tap32 came straight from the fourth TSPC stage, whose 2/1 µm output stage also clocks the /64 stage and gave an 85 to 107 ps rise (20 to 80%) into the route and the detector in the loop bench's align runs, against 32 to 40 ps for the reference in the fbedge deck. The detector's fb side then switched later after the vdd/2 crossing than its ref side, and the loop made up for it by moving tap32 earlier. We added the two-inverter feedback driver between the stage and the tap32 port, which brought the ss_hot static error to +6.0 ps (feedback driver section).
-- With the driver sized to the reference edge, open-loop sweeps of the loop bench's settling deck at a 10 ps step balance the main slice with tap32 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold, against the 10 ps row (loop note, static phase error). A weaker output inverter slows the tap32 rise and moves the balance by 0.30 to 0.41 ps per ps of rise. With 1/2 µm the sweeps gave -4.6, +3.0 and -8.5 ps, and with 1.1/2.2 µm -2.5, +5.6 and -6.8 ps. The driver is unchanged, because the div, loop and agree benches have not been run with a weaker one.
+- With the driver sized to the reference edge, open-loop sweeps of the loop bench's settling deck at a 10 ps step balance the main slice with tap32 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold, against the 10 ps row (loop note, static phase error). A weaker output inverter slows the tap32 rise and moves the balance by 0.30 to 0.41 ps per ps of rise. With 1/2 µm the sweeps gave -4.6, +3.0 and -8.5 ps, and with 1.1/2.2 µm -2.5, +5.6 and -6.8 ps. The 1.1/2.2 µm inverter is now in the design, and the loop bench's settling runs give -2.2, +7.7 and -7.6 ps (loop note). The div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz with it (build/lead/a5_div_ss).
 - ngspice can end a complete run with "timestep too small" at the stop time. The div bench accepts that case only when the abort is on the last point and the waveform reaches the stop time.
 
 ## Crossings

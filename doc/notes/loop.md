@@ -188,14 +188,19 @@ The pump bench does not see the tap32 driver, so a slower driver moves the loop'
 
 Each ps of extra rise moves the zero by 0.30 to 0.41 ps. With the 1/2 um inverter every corner lies within 10 ps in these sweeps, and ff_cold is the nearest at -8.5 ps. The 1.1/2.2 um inverter centres the corners better, with +5.6 ps at ss_hot, -6.8 ps at ff_cold and -2.5 ps at tt. Neither size is in the design. These are open-loop sweeps, which agree with the pulse-guarded settling runs within 2 ps for the present blocks, and the div bench, the loop bench with the pulse guard at every corner and the agree bench have not been run with a slower driver. The detector's two inputs would then have unequal edges on purpose, so its offset would follow the driver's rise over the corners.
 
-### Where the row stands
+### Result
 
-At a 10 ps step the present blocks balance 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold, a spread of 16.6 ps, so the row is open at tt and ss_hot. The best figure of the design as it stands is the 12.9 ps of the pulse-guarded settling run at tt. We see two ways to close it:
+The 1.1/2.2 um inverter is now in the design. The loop bench with the pulse guard and the settling preset gave these figures (build/lead/a5_loop_tt, a5_loop_ss and a5_loop_ff, schematic with the phase-domain tank and divider):
 
-- A slower tap32 driver (attempt 5), once the div, loop and agree benches have run with it. The pump bench's fb stand-in would then be even further from the top's edge.
-- The pump bench's reference wire and fb path made equal to the top's (5 fF, and the tap32 driver on fb), with a step fine enough for those edges, and the DN offset sized again there. Its ss_hot mismatch samples would move by about +29 ps with the edges, so the capacitor would come down with them.
+| Corner | open-loop zero (ps) | static error, early / late (ps) | settle_drift_ps | worst error, last 32 cycles (ps) |
+|---|---|---|---|---|
+| tt | -2.07 | -1.45 / -2.22 | 1.21 | 2.95 |
+| ss_hot | +5.65 | +7.74 / +3.48 | 3.17 | 8.99 |
+| ff_cold | -5.89 | -7.61 / -7.39 | 1.84 | 8.16 |
 
-Either way the settling runs need the pulse guard at every corner, or a 10 ps step, before their static figure is compared with the 10 ps row.
+The row is met at every corner, by 2.3 ps at the nearest (ss_hot). The div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz with the driver (build/lead/a5_div_ss). At ss_hot the two starts are still 4 ps apart after 176 cycles, closing on each other from opposite sides, so settled_loop stays open there.
+
+The detector now sees unequal edges on purpose, about 32 ps from the reference buffer and 70 to 90 ps on tap32, and its offset follows the driver's rise over the corners. The pump bench still drives fb through a stand-in for the TSPC output stage and the reference through a 20 fF wire, so its static phase error row describes other edges than the loop's. Matching the pump bench's edges to the top's and sizing the DN offset there again would take this dependence out.
 
 ## Design failures
 

@@ -91,7 +91,7 @@ The runs were build/s3a/pfd_before_tt, build/s3a/pfd_new_tt, build/s3a/pfd_old_f
 - The first drivers had up rising 23 ps after upb fell. We shrank the pass gate and enlarged the predriver, which brought the skew to 7 ps at tt.
 - With the real loads of six slices the second drivers showed 9 ps at tt and 13 ps at ss_hot between an output and its complement, and the pass gate path drifted by 17 ps against the predriver between ss_hot and ff_cold. A cross-coupled inverter pair on the outputs (n 0.8 µm, p 3.5 µm) held every crossing within 4.8 ps, but it delays whichever output is rising, so the pump saw the complement leave the rail earlier than the true output. The static phase error of the pump bench then rose from 29.0 ps to 41.9 ps at ss_hot. We removed the pair, doubled the drivers, which halves the drift, and tuned the pass gates for each side.
 - Aligning the crossings did not remove the static phase error, because the switches steer near the rails. With the doubled drivers and new pump sizes the pump bench still read 35.1 ps at ss_hot. The dn_arm capacitor above takes out that offset.
-- The dn_arm capacitor was sized in the pump bench, whose reference and fb edges at the detector (62 and 117 ps from 20 to 80% at tt) are slower than the top's (32 and 36 ps with the tap32 driver). In the top the main slice then balances 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold (loop note, static phase error). A smaller capacitor moves every corner toward zero, but 20% less area (0.6/0.8 µm) moved the pump bench's worst ss_hot mismatch sample from -32.3 to -41.5 ps against the 40 ps row. Disarm devices four times larger again (2/0.6 µm on both sides) brought the sample only to -42.5 ps with half the capacitor. The capacitor stays at 0.6/1 µm, and the offset in the top is still open.
+- The dn_arm capacitor was sized in the pump bench, whose reference and fb edges at the detector (62 and 117 ps from 20 to 80% at tt) are slower than the top's (32 and 36 ps with the tap32 driver). In the top the main slice then balances 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold (loop note, static phase error). A smaller capacitor moves every corner toward zero, but 20% less area (0.6/0.8 µm) moved the pump bench's worst ss_hot mismatch sample from -32.3 to -41.5 ps against the 40 ps row. Disarm devices four times larger again (2/0.6 µm on both sides) brought the sample only to -42.5 ps with half the capacitor. The capacitor stays at 0.6/1 µm, and the tap32 driver was slowed instead (divider and loop notes).
 - In the mismatch sample with the largest error (ss_hot, sample 8) the fb side disarm device sat 128 mV (2.9 sigma) below its nominal threshold. We gave the clock pairs, the disarm and the clear devices four times their area.
 - With the larger drivers the operating point at time zero left UP or DN high. The block testbench counted edges from time zero, so its widths came out negative, and the lag and lead cases settled on the opposite reading (a 1 ns lag read as a 7 ns lead), which the lock window rows could not tell apart. The testbench now releases hold at 0.5 ns and takes every edge after 24.5 ns.
 - The first lock window timed OR(UP, DN), whose width includes the reset delay, so a 300 ps error already read as about 535 ps. It now times XNOR(UP, DN), the part of the pulse that is not cancelled.
