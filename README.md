@@ -104,7 +104,7 @@ The project needs these tools on the machine:
 
 | Command | What it does |
 |---|---|
-| `make check` | pytest, then `signoff run` on each configuration in signoff/, then prints signoff/pending. This is the test command that CI runs. |
+| `make check` | pytest, then `signoff run` on each configuration in signoff/ with six benches at a time (`SIGNOFF_JOBS`), then prints signoff/pending. This is the test command that CI runs. |
 | `make test` | pytest alone |
 | `make lock` | the whole-transistor lock runs at tt, outside CI, then doc/plots/lock_transient.png |
 | `make tuning` | the vco bench at tt, then doc/plots/tuning_curves.png |
