@@ -91,6 +91,8 @@ A nominal run at ff_cold now spends 6 s on the delay deck, 95 s on the skew swee
 
 A mismatch sample runs only the delay and sweep decks, 1.7 minutes of CPU for sample 1 at ss_hot on the loaded machine (build/s3a/sample1_ss_hot_4ps, 9.76 ps as in the last CI). A sweep step of 8 ps in place of 4 ps took a third off the sweep and moved the nominal figure at ff_cold only from 6.15 to 6.03 ps, but it moved sample 1 at ss_hot from 9.76 to 12.40 ps (build/s3a/sample1_ss_hot). The sweep therefore keeps its 4 ps step.
 
+A narrower sweep, from -60 to +60 ps in place of -80 to +80 ps, did not save CPU in the samples and moved the figures by up to 6.3 ps (ss_hot nominal 10.38 against 6.72 ps, sample 4 8.56 against 2.22 ps, sample 8 33.10 against 32.28 ps; run build/lead/span60_run). The lag of the op-amp and the proportional node does not cancel exactly between the two ramps, so the figure carries a few ps that depend on the sweep's span, and the span stays at 80 ps.
+
 ### Static phase error over mismatch
 
 The row static_phase_error_mismatch reads the pump bench at ss_hot over 10 mismatch samples (limit 40 ps). A mismatch sample runs only the skew sweep and prints static_phase_error_ps, since no other row is sampled. We ranked the devices in two ways:
