@@ -612,6 +612,14 @@ PFD_SETTLE_CYCLES = 2
 PFD_STEP = 10e-12
 PFD_MAX_STEP = 200e-12
 
+# The delays are read in cycles 1 to 3, where a grid source holds the step to 10 ps from
+# 0.4 ns before to 1 ns after the reference edge at the pins. The ramp cycles run at the
+# default truncation tolerance, because the threshold only needs each cycle's decision.
+PFD_GRID_CYCLES = (1, 2, 3)
+PFD_GRID_BEFORE = 0.4e-9
+PFD_GRID_AFTER = 1.0e-9
+PFD_GRID_STEP = 10e-12
+
 PFD_DECK = """
 vdd vdd 0 {vdd}
 vpd pd 0 0
@@ -658,7 +666,11 @@ vlead fb_lead 0 pulse(0 {vdd} {lead0:.4e} 50p 50p {high:.4e} {lead_period:.4e})
 xlag ref_source fb_lag hold vdd 0 detector_case
 xlead ref_source fb_lead hold vdd 0 detector_case
 
-.options method=trap trtol=1
+* TIME STEP GRID
+{grid}
+rgrid grid 0 1k
+
+.options method=trap
 .control
 set wr_singlescale
 tran {step} {stop} 0 {max_step}
@@ -668,13 +680,24 @@ wrdata detector.txt v(xlag.xreference.ref_in) v(xlag.ref) v(xlag.fb) v(xlag.up) 
 """
 
 
+def grid_source(centres, before=PFD_GRID_BEFORE, after=PFD_GRID_AFTER, step=PFD_GRID_STEP):
+    """PWL source on node grid that toggles by 1 mV every step from before each centre to after it."""
+    corners = []
+    for centre in centres:
+        count = int(round((before + after) / step))
+        corners += [f"{centre - before + k * step:.5e} {k % 2}m" for k in range(count + 1)]
+    lines = [" ".join(corners[k:k + 12]) for k in range(0, len(corners), 12)]
+    return "vgrid grid 0 pwl(" + "\n+ ".join(lines) + ")"
+
+
 def pfd_deck(header, netlist, vdd):
     t0 = 2e-9
     high = PFD_PERIOD / 2 - PFD_EDGE
+    pins = [t0 + PFD_EDGE / 2 + PFD_BUFFER_GUESS + k * PFD_PERIOD for k in PFD_GRID_CYCLES]
     text = head("detector and reference buffer timing", header, netlist)
     return text + PFD_DECK.format(
-        vdd=vdd, start_ps=PFD_RAMP_START * 1e12, step_ps=PFD_RAMP_STEP * 1e12, t0=t0, edge=PFD_EDGE,
-        high=high, period=PFD_PERIOD, lag0=t0 + PFD_EDGE / 2 - 25e-12 + PFD_BUFFER_GUESS + PFD_RAMP_START,
+        grid=grid_source(pins), vdd=vdd, start_ps=PFD_RAMP_START * 1e12, step_ps=PFD_RAMP_STEP * 1e12, t0=t0,
+        edge=PFD_EDGE, high=high, period=PFD_PERIOD, lag0=t0 + PFD_EDGE / 2 - 25e-12 + PFD_BUFFER_GUESS + PFD_RAMP_START,
         lead0=t0 + PFD_EDGE / 2 - 25e-12 + PFD_BUFFER_GUESS - PFD_RAMP_START, lag_period=PFD_PERIOD + PFD_RAMP_STEP,
         lead_period=PFD_PERIOD - PFD_RAMP_STEP, step=PFD_STEP, max_step=PFD_MAX_STEP, stop=t0 + (PFD_CYCLES + 0.7) * PFD_PERIOD)
 

@@ -4,6 +4,7 @@ import pathlib
 import numpy as np
 import pytest
 
+from model import blocks
 from model.blocks import (build_tuning, chain_delay, compliance, detector_timing, device_lines, filter_parts,
                           filter_without_parts, first_wide_cycle, mapped_curve, printed, tuning_plan)
 
@@ -258,3 +259,28 @@ def test_detector_timing_fails_when_the_ramp_never_turns_wide():
     signals["lag_lockwin"] = np.zeros_like(time)
     with pytest.raises(ValueError):
         detector_timing(time, signals, 1.8)
+
+
+# DETECTOR GRID
+
+def grid_corners(deck):
+    start = deck.index("vgrid grid 0 pwl(")
+    text = deck[start:deck.index(")", start)].split("pwl(")[1].replace("\n+", " ")
+    values = text.split()
+    return np.array([float(t) for t in values[0::2]]), values[1::2]
+
+
+def test_detector_grid_holds_the_step_over_the_measured_cycles():
+    times, levels = grid_corners(blocks.pfd_deck("header.spice", "cells.spice", 1.8))
+    assert set(levels) == {"0m", "1m"}
+    assert levels[0] != levels[1]
+
+    # Windows of 10 ps corners, one around each of the cycles 1 to 3 that the delays are read from
+    gaps = np.diff(times)
+    breaks = np.flatnonzero(gaps > 20e-12)
+    assert len(breaks) == 2
+    assert np.allclose(np.delete(gaps, breaks), 10e-12, rtol=1e-3)
+    pins = [2e-9 + blocks.PFD_EDGE / 2 + blocks.PFD_BUFFER_GUESS + k * blocks.PFD_PERIOD for k in (1, 2, 3)]
+    for window, pin in zip(np.split(times, breaks + 1), pins):
+        assert window[0] == pytest.approx(pin - 0.4e-9, abs=1e-13)
+        assert window[-1] == pytest.approx(pin + 1.0e-9, abs=1e-13)

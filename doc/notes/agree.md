@@ -78,6 +78,8 @@ The transistor step run is the same deck in both runs and gave the same phase er
 
 A tuning curve from five points 0.1 V apart around VCM was tried first (runs build/s3c/agree_after_CORNER). It read Kvco at the preset 14% higher at ff_cold (137.8 against 121.0 MHz/V, with 135.1 MHz/V in the top) and moved step_error_pct there from 8.18% to 9.47%, so the bench keeps the model bench's points.
 
+The block runs' detector deck now runs at the default truncation tolerance with a 10 ps grid over the cycles whose delays are read (Loop analysis and model bench note, section CPU time). In the model bench this took the deck from 56 to 34 CPU-s at tt, with the delays within 1 ps and the thresholds within 3 ps. The agree bench has not been run with it.
+
 A whole-top step run over 1.2 µs took 34.9 CPU-minutes at tt (build/h7/tr_tt), and one at ss_hot was stopped unfinished after 18 CPU-minutes. Both are well over the 15 CPU-minutes that CI's budget leaves for one step run, so ss_hot and ff_cold take the phase-domain oscillator and divider, as the loop bench does at those corners. The same switch at tt would bring its step run near 5 to 8 CPU-minutes (the constant WHOLE_CORNERS in benches/agree.py), at the cost of judging the model against a top whose oscillator and divider are themselves behavioural.
 
 ## Design failures

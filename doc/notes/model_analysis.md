@@ -193,9 +193,65 @@ The bench still takes 7 to 8 CPU-minutes a corner on this machine, against the 4
 - Stopping each tuning point at 3.5 ns instead of 4 ns moved the bandwidth rows of the last CI run by up to 1.6% (ff_cold), because Kvco is read from a parabola through three points 0.1 V apart, which magnifies a small error of each point.
 - Measuring the bands at VCM in one transient, with the band code stepped every 1.5 or 2.5 ns, read the frequencies up to 8% off against separate runs (build/s3c/exp/sweep), since the bank's nodes settle through their bias resistors for tens of nanoseconds after a switch.
 
+### Detector deck grid
+
+The detector deck ran at trtol = 1 through all 17 cycles, although the delays are read in cycles 1 to 3 only and the ramp cycles need no more than each cycle's lockwin decision. It now runs at the default truncation tolerance, and a 1 mV PWL source on a node of its own has a corner every 10 ps from 0.4 ns before to 1 ns after the reference edge at the pins in cycles 1 to 3, which holds the step there as in the detector's block testbench. We ran the deck alone in build/s3g/exp with the header and cells of runs build/s3g/model_before_tt and, for ss_hot, the ss_hot header of the last CI run. CPU time is in seconds and the delays in ps.
+
+| Deck | Corner | CPU | Reset delay | Threshold, lag and lead | Reference to UP | Buffer delay |
+|---|---|---|---|---|---|---|
+| trtol = 1, as before | tt | 56.1 | 398.5 | 454.4, 396.1 | 218.5 | 229.7 |
+| default trtol, no grid | tt | 28.7 | 403.1 | 451.5, 396.7 | 221.8 | 231.9 |
+| default trtol, grid in every cycle, 100 ps limit | tt | 154.6 | 397.9 | 454.2, 420.8 | 217.9 | 229.6 |
+| default trtol, grid in cycles 1 to 3 (used) | tt | 36.5 | 398.8 | 451.5, 396.7 | 217.9 | 229.7 |
+| trtol = 1, as before | ss_hot | 42.7 | 508.6 | 545.8, 480.1 | 284.3 | 288.6 |
+| default trtol, no grid | ss_hot | 22.9 | 514.1 | 543.1, 482.2 | 285.2 | 291.5 |
+| default trtol, grid in cycles 1 to 3 (used) | ss_hot | 37.5 | 508.5 | 543.1, 482.2 | 283.3 | 288.5 |
+
+Without the grid the delays came out 1 to 5 ps long. With it they agree within 1 ps with the deck that holds 10 ps in every cycle. The thresholds moved by at most 3 ps, since the errors of the ramp cycles are now read from coarser steps, and every side turned wide in the same cycle as before. The grid in every cycle put the lead side's decision one cycle later (420.8 against 396.1 ps), which shows that the decision in the cycle nearest the threshold follows the time step, as in the detector's block testbench. Every grid corner is a breakpoint, and the simulator takes two to four time points between corners, so the grid costs about 8 s at tt over the deck without it.
+
+In the model bench the deck took 33.6 s at tt (run build/s3g/model_final_tt) against 56.1 s before (run build/s3g/model_before_tt), and 40.8 s at ff_cold (build/s3g/model_final_ff_cold). The row figures are below. The divider delay moved between the two tt runs (843.9 to 847.0 ps) because blocks/divider.spice was edited in the shared tree between them, and the divider deck reads the block from the tree.
+
+| Figure | tt before | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| bw_min_mhz | 1.9419 | 1.9419 | 2.0058 | 2.0058 |
+| bw_max_mhz | 2.1040 | 2.1040 | 2.1381 | 2.1381 |
+| pm_min_deg | 61.92 | 61.92 | 62.73 | 62.73 |
+| bw3db_max_mhz | 3.5904 | 3.5904 | 3.4458 | 3.4458 |
+| lock_time_us | 41.666 | 41.666 | 41.592 | 41.592 |
+| jitter_ps | 0.4954 | 0.4955 | 0.4005 | 0.4004 |
+| Detector deck (CPU-s) | 56.1 | 33.6 | 64.3 | 40.8 |
+| Tuning (CPU-s) | 185.5 | 171.1 | 287.3 | 262.7 |
+| Block measurement (CPU-min) | 5.34 | 4.64 | 7.43 | 6.38 |
+| Bench in all (CPU-min) | 9.19 | 8.22 | 11.05 | 9.75 |
+
+The runs were made with `signoff sim signoff/swavelo.toml model --corner CORNER --out build/s3g/RUN` (source: model, with every block on the schematic). The before runs used the same tree with model/blocks.py as committed (ff_cold in a copy, build/s3g/beforecopy). The load average was 2 to 8 during these runs, and the decks that did not change (tuning, pump, op-amp, divider) took up to 1.4 times as long in one run as in the other, so only the detector deck's saving of about 20 s a corner can be put down to the change. At ff_cold the deck read the reset delay 0.3 ps shorter, the lag and lead thresholds 0.5 ps lower and 1.9 ps higher, reference to UP 0.5 ps shorter and the buffer delay 0.3 ps shorter than before. The tuning at ff_cold took twice what it took in run build/s3c/model_after_ff_cold (140 s), in the before and after runs alike, and its cause was not looked into.
+
+### Short start for the tuning
+
+The oscillator deck's short start (an 8 mA kick, vctrl held through 50 ohm, a 3.5 ns run read from 2.0 ns) was tried for the 26 tuning points and dropped. In the full bench at tt (run build/s3g/model_after_tt) the 125 MHz start chose band 9 and trim code 3 instead of band 8 and code 6, and the rows moved further than their readings allow:
+
+| Figure | 4 ns start (build/s3g/model_before_tt) | Short start (build/s3g/model_after_tt) |
+|---|---|---|
+| bw_min_mhz | 1.9419 | 1.8672 |
+| bw_max_mhz | 2.1040 | 2.1876 |
+| pm_min_deg | 61.92 | 61.43 |
+| bw3db_max_mhz | 3.5904 | 3.7884 |
+| lock_time_us | 41.666 | 41.658 |
+| jitter_ps | 0.4954 | 0.5903 |
+
+Without R4 the points near VCM read 460 to 610 ppm lower, because the start no longer holds vctrl about 10 mV high, and the ends of band 8 moved by under 200 ppm. Kvco from the parabola through band 8's points moved by -5.0%, -1.6%, +2.5% and +5.1% at 0.8, 0.9, 1.0 and 1.1 V. The short start holds vctrl at its set value, as the locked loop does, but it moves the lock band at 125 MHz, and with it the jitter figure by 19%. Nine band 8 points took 58.2 CPU-s with the short start and 66.9 s with the 4 ns start in scratch runs at a similar load (build/s3g/exp), so the short start would save only about 13% of the tuning.
+
+Three other ways to cheapen the tuning were tried on the same nine points and dropped:
+
+- A 10 ps step limit read every frequency 0.33% to 0.42% low, which moves the lock points by about 0.1 V, for 30% less CPU time.
+- A 10 ps step limit outside the read window, with a 5 ps grid source over the window, took 122 s against 67 s, because every grid corner adds time points.
+- Setting vctrl and the band code with `alter` instead of `alterparam` and `reset` gave the same frequencies and took 80 s against 58 s.
+
 ## Planted fault
 
 tests/faults/filter_r1_half_length.patch draws R1 in blocks/loop_filter.spice at half its length, a slip in the drawn length of one resistor. The block measurement reads R1 from the device line at the corner, so the model follows it. In a copy of the project with the patch applied (build/h11/faulttree, run build/h11/faulttree/build/h11/fault_tt at tt, source: model), bw_min_mhz was 1.140 and pm_min_deg 51.88, against 1.941 and 61.92 without it (run build/h11/m_tt), while the bench itself ran through and its small-signal check still agreed (gaps under 0.05% and 1.3 degrees). The logic chose the same bands and trim codes as without the fault. The fault is aimed at the bandwidth_low row, and phase_margin fails with it. The run took 10.7 CPU-minutes against 7.6 for the clean run at tt, for the same work, which shows how much the shared machine's load moves these figures.
+
+With the detector deck on its grid, a copy of the project with the patch applied (build/s3g/faultcopy, run build/s3g/faultcopy/build/s3g/fault_tt, tt) read bw_min_mhz 1.1405 and pm_min_deg 51.88, and signoff reported bandwidth_low and phase_margin missed. The run took 7.7 CPU-minutes.
 
 ## Design failures
 

@@ -176,7 +176,7 @@ Short runs read the tank a little fast, because the coupling capacitors of the v
 
 Band 8 is measured every 0.1 V around VCM because the trim table and the loop figures read Kvco at the lock point from these points. With band 8 at 0.3, 0.6, 0.9, 1.2 and 1.5 V, a quartic through the points (the model's form) read Kvco at 0.8 V 5% high against the 0.1 V points, and a monotone cubic 9% high. Through the 0.1 V points the monotone cubic reads within 0.5% of the 0.2 V secants from 0.7 to 1.2 V and 3% low at 0.6 V. The other bands follow band 8 through 1/f², so their points stay at VCM. Band 8 is no longer measured at VCM ± 0.4 V (0.5 and 1.3 V), because the loop locks between 0.78 and 1.10 V at every corner and Kvco there is read from the three nearest points. Refitted without those two points, the measurements of the last CI run gave the same bandwidth, margin and -3 dB rows at every corner, and the fitted curve's Kvco at the lock points moved by at most 0.8%.
 
-The detector deck uses a 10 ps step with a 200 ps maximum and trtol = 1, which reads the delays within 1.5 ps of a fixed 10 ps step at a third of its cost. Its ramp cannot be shorter, because at ss_hot the lag ramp first raises lockwin in cycle 16 (counting from 0) in the last CI run, and a cut at 15 cycles leaves no rise.
+The detector deck runs at the default truncation tolerance with steps of up to 200 ps. A grid source holds the step to 10 ps from 0.4 ns before to 1 ns after the reference edge at the pins in cycles 1 to 3, where the delays are read. The ramp cycles only need each cycle's lockwin decision (see the Loop analysis and model bench note, section CPU time). Its ramp cannot be shorter, because at ss_hot the lag ramp first raises lockwin in cycle 16 (counting from 0) in the last CI run, and a cut at 15 cycles leaves no rise.
 
 The compliance sweeps step 50 mV. Taking every other point of the last CI run's 25 mV sweeps moved the compliance by at most 5 mV (0.582 V to 0.577 V above VCM at tt, 0.521 V to 0.516 V at ss_hot). The pump and op-amp decks skip plain Newton iteration (`noopiter`), because it fails at every operating point and DC point of these decks and gmin stepping finds each one. In a side run at tt (build/s3c/exp) the pump deck printed the same currents with and without it and took 32 s of CPU against 37 s.
 
