@@ -64,116 +64,34 @@ xmn_s0_b s0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0
 xmn_s0_c s0 off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
 xmp_s1_a s1_stack1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
 xmp_s1_b s1_stack2 sel0b s1_stack1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
-xmp_s1_c s1 pd s1_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
+xmp_s1_c s1 off s1_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
 xmn_s1_a s1 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
 xmn_s1_b s1 sel0b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmn_s1_c s1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
+xmn_s1_c s1 off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
 xmp_s2_a s2_stack1 sel1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
 xmp_s2_b s2_stack2 sel0 s2_stack1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
-xmp_s2_c s2 pd s2_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
+xmp_s2_c s2 off s2_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
 xmn_s2_a s2 sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
 xmn_s2_b s2 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmn_s2_c s2 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
+xmn_s2_c s2 off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
 xmp_s3_a s3_stack1 sel1b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
 xmp_s3_b s3_stack2 sel0b s3_stack1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
-xmp_s3_c s3 pd s3_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
+xmp_s3_c s3 off s3_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
 xmn_s3_a s3 sel1b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
 xmn_s3_b s3 sel0b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmn_s3_c s3 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-
-* 4 GHz pick, without en
-xmp_pick0_a pick0_stack1 sel1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
-xmp_pick0_b pick0_stack2 sel0 pick0_stack1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
-xmp_pick0_c pick0 pd pick0_stack2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ static, minimum
-xmn_pick0_a pick0 sel1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmn_pick0_b pick0 sel0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmn_pick0_c pick0 pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmp_pick0b pick0b pick0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum
-xmn_pick0b pick0b pick0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-
-* RETIMING, 4 GHz TAP
-* A master-slave pair of clocked inverters. The slave drives slowb, the merge
-* gate input that the 4 GHz tap is gated on, and is open while g0 is low, which
-* is exactly while the merge gate ignores slowb. Its nfets take clk_fastn, which
-* rises a gate before g0b, so that slowb has settled before g0 rises. g0 reaches
-* only about 1.2 V at ss and -40 C, which leaves the pfets it clocks partly on,
-* so both latches keep their state through clocked inverters of full strength.
-* In the master these also resolve a write that the clock cuts short, which the
-* asynchronous en can cause.
-xmp_g0b g0b g0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rail-to-rail inverse of g0 for the latch clocks
-xmn_g0b g0b g0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rail-to-rail inverse of g0 for the latch clocks
-xmp_clk_fastn clk_fastn x1n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ rail-to-rail inverse of x1n, drives the slave nfets
-xmn_clk_fastn clk_fastn x1n vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rail-to-rail inverse of x1n, drives the slave nfets
-xmp_arm_fast_data arm_fast_up s0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ light load, settles in a quarter cycle
-xmp_arm_fast_clk arm_fast g0b arm_fast_up vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ light load, settles in a quarter cycle
-xmn_arm_fast_clk arm_fast g0 arm_fast_down vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load, settles in a quarter cycle
-xmn_arm_fast_data arm_fast_down s0 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ light load, settles in a quarter cycle
-xmp_arm_fastb arm_fastb arm_fast vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fanout 2 into the slave
-xmn_arm_fastb arm_fastb arm_fast vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout 2 into the slave
-xmp_arm_fast_keep arm_fast_keepup arm_fastb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked keeper, a third of the forward path
-xmp_arm_fast_keepclk arm_fast g0 arm_fast_keepup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked keeper, a third of the forward path
-xmn_arm_fast_keepclk arm_fast g0b arm_fast_keepdown vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked keeper, half of the forward path
-xmn_arm_fast_keep arm_fast_keepdown arm_fastb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked keeper, half of the forward path
-xmp_hold_fast_data hold_fastb_up arm_fastb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ raises hold_fastb into the slowb gate within a quarter cycle
-xmp_hold_fast_clk hold_fastb g0 hold_fastb_up vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ raises hold_fastb into the slowb gate within a quarter cycle
-xmn_hold_fast_clk hold_fastb clk_fastn hold_fastb_down vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops hold_fastb within a quarter cycle
-xmn_hold_fast_data hold_fastb_down arm_fastb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drops hold_fastb within a quarter cycle
-xmp_hold_fast hold_fast hold_fastb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the keeper only
-xmn_hold_fast hold_fast hold_fastb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives the keeper only
-xmp_hold_fast_keep hold_fastb_keepup hold_fast vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked keeper, an eighth of the forward path
-xmp_hold_fast_keepclk hold_fastb g0b hold_fastb_keepup vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked keeper, an eighth of the forward path
-xmn_hold_fast_keepclk hold_fastb g0 hold_fastb_keepdown vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked keeper, a quarter of the forward path
-xmn_hold_fast_keep hold_fastb_keepdown hold_fast hold_fastb_keepidle vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ clocked keeper, a quarter of the forward path
-xmn_hold_fast_keepidle hold_fastb_keepidle pick0 vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lets xmp_hold_fast_idle win, same as the keeper
-xmp_hold_fast_idle hold_fastb pick0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns the slave off within a 2 GHz cycle, since g0 stops high in pd and on the other taps
-
-* RETIMING, DIVIDED TAPS AND REFERENCE
-* One master-slave pair of clocked inverters for all three, clocked by slow, the
-* selected tap before gating, so that hold_slow moves only while slow is low.
-* slow stops while the 4 GHz tap is picked, and the master then follows en
-* directly, so that the next tap starts from the present en and not an old one.
-* pd clears the master.
-xmp_slow_clkb slow_clkb slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum
-xmn_slow_clkb slow_clkb slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmp_slow_clk slow_clk slow_clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum
-xmn_slow_clk slow_clk slow_clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmp_arm_slow_data arm_slow_up off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outruns the keeper through either clock pfet at ss and -40 C
-xmp_arm_slow_clk arm_slow slow_clkb arm_slow_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outruns the keeper at ss and -40 C
-xmn_arm_slow_clk arm_slow slow_clk arm_slow_down vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmn_arm_slow_data arm_slow_down off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmp_arm_slow_follow arm_slow pick0b arm_slow_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ outruns the keeper at ss and -40 C
-xmn_arm_slow_follow arm_slow pick0 arm_slow_down vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmp_arm_slowb arm_slowb arm_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum
-xmn_arm_slowb arm_slowb arm_slow vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
-xmp_arm_slow_keep arm_slow_keepup arm_slowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmp_arm_slow_keepclk arm_slow slow_clk arm_slow_keepup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmn_arm_slow_keepclk arm_slow slow_clkb arm_slow_keepdown vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmn_arm_slow_keep arm_slow_keepdown arm_slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmn_arm_slow_pd arm_slow pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ clears the master against the minimum keeper
-xmp_hold_slow_data hold_slow_up arm_slowb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 3 into the slowinv gate
-xmp_hold_slow_clk hold_slow slow_clk hold_slow_up vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fanout 3 into the slowinv gate
-xmn_hold_slow_clk hold_slow slow_clkb hold_slow_down vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout 3 into the slowinv gate
-xmn_hold_slow_data hold_slow_down arm_slowb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fanout 3 into the slowinv gate
-xmp_hold_slowb hold_slowb hold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmn_hold_slowb hold_slowb hold_slow vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmp_hold_slow_keep hold_slow_keepup hold_slowb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmp_hold_slow_keepclk hold_slow slow_clkb hold_slow_keepup vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmn_hold_slow_keepclk hold_slow slow_clk hold_slow_keepdown vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
-xmn_hold_slow_keep hold_slow_keepdown hold_slowb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper, minimum
+xmn_s3_c s3 off vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
 
 * MUX
-* The select lines carry sel and pd only. en reaches the 4 GHz tap through
-* hold_fastb and the others through hold_slow, both retimed above, and pd also
-* clears the select lines at once. A select change with en high is not
-* synchronised to either tap and can cut a pulse short.
+* en and pd clear every select line, so out is held low. A select change with en
+* high is not synchronised to either tap and can cut a pulse short.
 xmp_g0_a g0 x1p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 2 into the merge gate
-xmp_g0_b g0 pick0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 2 into the merge gate
+xmp_g0_b g0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ fanout 2 into the merge gate
 xmn_g0_a g0 x1p g0_stack vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 2 into the merge gate
-xmn_g0_b g0_stack pick0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 2 into the merge gate
-* Dummy gate on x1n, with clk_fastn, keeps both sides equally loaded
-xmp_gdummy_a gdummy x1n vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ with xmp_clk_fastn, same as the 4 GHz gate
+xmn_g0_b g0_stack s0 vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fanout 2 into the merge gate
+* Dummy gate on x1n keeps both sides equally loaded
+xmp_gdummy_a gdummy x1n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the 4 GHz gate
 xmp_gdummy_b gdummy vss vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the 4 GHz gate
-xmn_gdummy_a gdummy x1n gdummy_stack vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ with xmn_clk_fastn, same as the 4 GHz gate
+xmn_gdummy_a gdummy x1n gdummy_stack vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the 4 GHz gate
 xmn_gdummy_b gdummy_stack vss vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the 4 GHz gate
 xmp_g1_a g1 clk2g vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2 GHz gate
 xmp_g1_b g1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2 GHz gate
@@ -193,13 +111,13 @@ xmp_slow_c slow g3 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.
 xmn_slow_a slow g1 slow_stack1 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ merges the divided taps
 xmn_slow_b slow_stack1 g2 slow_stack2 vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ merges the divided taps
 xmn_slow_c slow_stack2 g3 vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ merges the divided taps
-xmp_slowinv_a slowinv slow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap merge
-xmp_slowinv_b slowinv hold_slow vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, slow is low whenever hold_slow moves
-xmn_slowinv_a slowinv slow slowinv_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tap merge, same pull-down as a 3 um nfet
-xmn_slowinv_b slowinv_stack hold_slow vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ tap merge, same pull-down as a 3 um nfet
-xmp_slowb_a slowb hold_fastb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ raises slowb inside one low phase of the 4 GHz tap
+xmp_s0b s0b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static, minimum
+xmn_s0b s0b s0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ static, minimum
+xmp_slowinv slowinv slow vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tap merge
+xmn_slowinv slowinv slow vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ tap merge
+xmp_slowb_a slowb s0b vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ high for the 4 GHz tap, low when disabled
 xmp_slowb_b slowb slowinv vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ high for the 4 GHz tap, low when disabled
-xmn_slowb_a slowb hold_fastb slowb_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ high for the 4 GHz tap, low when disabled
+xmn_slowb_a slowb s0b slowb_stack vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ high for the 4 GHz tap, low when disabled
 xmn_slowb_b slowb_stack slowinv vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ high for the 4 GHz tap, low when disabled
 xmp_merge_a y g0 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fanout 2 into the driver
 xmp_merge_b y slowb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fanout 2 into the driver
@@ -228,8 +146,5 @@ cwire_x1p x1p vss 2f $ wire load estimate
 cwire_x1n x1n vss 2f $ wire load estimate
 cwire_g0 g0 vss 2f $ wire load estimate
 cwire_y y vss 4f $ wire load estimate
-cwire_hold_fastb hold_fastb vss 2f $ wire load estimate
-cwire_g0b g0b vss 2f $ wire load estimate
-cwire_clk_fastn clk_fastn vss 2f $ wire load estimate
 
 .ends outbuf

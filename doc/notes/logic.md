@@ -158,9 +158,9 @@ Model runs with the logic in d_cosim:
 | taps_obey_div_rst | 435 tap64 edges in hold from 2 to 9 µs, none inside div_rst |
 | model_reference_stopped_in_lock | lock low 163 ns after the last reference edge |
 | power_down_in_model | pd from 866 to 1,010 ns, no tap64 edge in it after the first 20 ns, cfg_clk period 16.0 ns throughout |
-| tap_change_no_runt | pass: every clk_out pulse full width (125, 252 and 504 ps) in runs build/s3f/logic1 and logic2; before the output buffer retimed its enable, a 106 ps pulse on the 2.0 GHz tap when out_en rose at 370 ns and a 74 ps pulse on the 4.0 GHz tap when out_en fell at 770 ns |
+| tap_change_no_runt | fail: a 106 ps high pulse on the 2.0 GHz tap when out_en rose at 370 ns, and a 74 ps pulse on the 4.0 GHz tap when out_en fell at 770 ns |
 
-The first pulse is UP (the reference leads), as the release intends, and its width is the chain delay plus the detector's reset delay. tap_change_no_runt passes since the output buffer retimes its enable to the selected clock and the model's clk_out does the same. The model's gate is clean at every corner, while the transistor buffer still gives a short first pulse at ss_hot on the 4 GHz tap (output buffer note), so this case judges the logic and not the buffer at ss_hot.
+The first pulse is UP (the reference leads), as the release intends, and its width is the chain delay plus the detector's reset delay. The miss in tap_change_no_runt stays listed until the output buffer retimes its enable.
 
 ## Synthesis
 

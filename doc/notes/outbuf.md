@@ -8,8 +8,7 @@ The buffer takes the tank at vcop/vcon, squares it, selects one of four clocks a
 - CML buffer. An nfet pair (6 um) with a 0.8 mA tail mirrored 40:1 from the 20 uA at ibias, and 740 ohm res_high_po loads for about 0.6 V of swing.
 - CML to CMOS. Each CML output is AC coupled (130 fF) into an inverter self-biased at its trip point by a 21 kohm feedback resistor. A weak cross-coupled pair ties the two sides together so that their crossings line up. Only the x1p side drives the mux, and x1n carries an equal dummy load.
 - Low-Vt nfets. Every nfet on the 4 GHz path, from the self-biased inverters to the driver, is nfet_01v8_lvt at the same size. At ss and −40 °C the standard nfet is too slow for this path (see the design failures).
-- Mux. Static decode gates turn sel1, sel0 and pd into select lines (pick0 and s1 to s3). The 4 GHz signal passes a NAND with pick0 and then the merge NAND. The divided taps and the reference pass their own NANDs and a NAND3, and a branch that forces the merge gate high when nothing is enabled.
-- Enable retiming. en reaches out through two master-slave pairs of clocked inverters, so that the gate opens and closes only while the selected clock is low. The 4 GHz pair is clocked by g0, its inverse g0b and clk_fastn (an inverter on x1n), and its slave (hold_fastb) drives the slowb gate while g0 is low, which is exactly when the merge gate ignores slowb. The other pair is clocked by slow, the selected divided tap or reference before gating, and its slave (hold_slow) enters the NAND after slow. Each latch keeps its state through a clocked inverter of full strength, because g0 reaches only about 1.2 V at ss and −40 °C and leaves a pfet clocked by it partly on.
+- Mux. Static decode gates turn sel1, sel0, en and pd into four select lines (s0 to s3). The 4 GHz signal passes a NAND with s0 and then the merge NAND. The divided taps and the reference pass their own NANDs and a NAND3, and a branch that forces the merge gate high when nothing is selected.
 - Driver. One inverter (14 um nfet, 30 um pfet) into out.
 - DC feedback. An 11 kohm resistor is placed across each of the last three stages (4 GHz NAND, merge NAND, driver). At ss_hot these stages have much more gain at DC than at 4.4 GHz, so without the resistors a trip point offset of a few tens of mV drove y to a rail. The driver resistor goes through a transmission gate that opens in pd.
 
@@ -20,51 +19,18 @@ We estimated 2 to 4 fF of wire load on each fast internal node. The route from t
 | vcop, vcon | tank, about 5.7 fF each in differential drive |
 | clk2g, clk1g, ref | full-swing CMOS clocks |
 | sel1, sel0 | 0 for 4 GHz, 1 for clk2g, 2 for clk1g, 3 for ref |
-| en | 0 holds out low, retimed to the selected clock |
+| en | 0 holds out low |
 | out | clk_out, into 100 fF |
 | ibias | 20 uA in, nfet diode to vss |
 | pd | 1 turns every current off and holds out low |
 
-The block contains 155 transistors (23 of them low-Vt nfets), 11 res_high_po resistors and 5 MIM capacitors.
+The block contains 94 transistors (11 of them low-Vt nfets), 11 res_high_po resistors and 5 MIM capacitors.
 
 ## Select and enable
 
-pd clears every select line at once and holds out low. en is retimed. A new en takes effect after the decode delay and up to two cycles of the selected clock (about 0.75 ns on the 4 GHz tap at ss_hot in the check below), and the gate moves only while that clock is low, so the first and the last pulse keep their width. The divided taps stop while the 4 GHz tap is picked, and the slow master then follows en directly, so that the next tap starts from the present en. With g0 stopped high on the other taps and in pd, xmp_hold_fast_idle holds the 4 GHz slave off.
+With en low or pd high every select line is low, so out is held low whatever sel does. The mux has no synchronizer. A select change with en high switches between two free-running clocks and can cut a pulse short, so the logic must hold en low across a tap change. en is also taken as it comes, so the first pulse after en rises can be short unless en rises while the new tap is low.
 
-sel has no synchronizer. A select change with en high switches between two free-running clocks and can cut a pulse short, so the logic must hold en low across a tap change.
-
-The CML buffer and both self-biased inverters keep running at the divided taps, the reference and with en low, so the tank load does not change with the tap. Before the retiming the block drew 1.5 mA at tt with en low (scratch run, 4.1 GHz tank). g0 now keeps switching with en low on the 4 GHz tap, and we have not measured that current again.
-
-We check the retiming with a scratch deck outside CI (build/s3f/toggle.py with the schematic). It drives en through 100 ohm with 50 ps edges, on and off 16 times, and each period is a sixteenth of a tap period longer than a whole number of them, so the edges step through every phase of the tap. It counts pulses on out narrower than 40% of the tap period (the logic bench's 80% of a half period), from 12 ns on.
-
-| Corner | Tap | Pulses | Narrower than 40% | Block |
-|---|---|---|---|---|
-| tt | 4.1 GHz | 54 | 5 (43 to 97 ps) | before |
-| ss_hot | 4.1 GHz | 43 | 11 | before |
-| tt | 4.1 GHz | 90 | 0 | retimed |
-| ff_cold | 4.1 GHz | 75 | 0 | retimed |
-| ss_hot | 4.1 GHz | 95 | 17 (9 to 97 ps, first pulse after en rises) | retimed |
-| ss_hot, −40 °C | 4.5 GHz, 1.5 V tank | 142 | 12, all in the first 5 ns | retimed |
-| tt | 2.05 GHz | 32 | 0 | retimed |
-| ss_hot, −40 °C | 1.025 GHz | 16 | 0 | retimed |
-
-At ss_hot the retimed enable reaches slowb within the low phase, but the first pulse after en rises is still short. While out is held low the DC feedback resistors pull y and g0 to other levels, and the first fall of y after enabling is weak (y reached only 0.27 V in build/s3f/tog_dbg20, a scratch run of an earlier sizing of the same circuit). The logic bench judges the model, whose clk_out is gated in the same way and has no such transient.
-
-outbuf_bench with the retimed block (schematic, runs build/s3f/ob5_tt, ob5_ss_hot, ob5_ss_hot_m40 and ob5_ff_cold, each one `signoff sim` point) gave these figures. The table under the results is of the block before the retiming.
-
-| Figure | tt, 27 °C | ss_hot, 125 °C | ss_hot, −40 °C | ff_cold, −40 °C |
-|---|---|---|---|---|
-| missed_4g, missed_top, missed_2g, missed_1g, missed_ref | 0 | 0 | 0 | 0 |
-| duty_4g_pct | 48.3 | 46.5 | 46.8 | 49.3 |
-| duty_top_pct | 47.5 | 51.5 | 49.5 | 48.8 |
-| duty_2g_pct | 48.9 | 47.5 | 48.3 | 48.3 |
-| duty_1g_pct | 48.2 | 47.4 | 46.9 | 47.7 |
-| duty_ref_pct | 49.6 | 49.5 | 49.4 | 49.5 |
-| power_mw | 6.21 | 5.16 | 4.78 | 7.29 |
-| edge_ps | 37.0 | 47.0 | 49.5 | 30.6 |
-| input_ff | 5.67 | 5.82 | 5.87 | 5.54 |
-| disabled_out_mv | 7.7 | 9.6 | 6.0 | 6.9 |
-| powerdown_ua | 1.45 | 1.03 | 1.26 | 1.63 |
+The CML buffer and both self-biased inverters keep running at the divided taps, the reference and with en low, so the tank load does not change with the tap. With en low the block still draws 1.5 mA at tt (scratch run, 4.1 GHz tank).
 
 ## Results
 
@@ -136,17 +102,16 @@ Scratch runs outside signoff on the same schematic (16 ns transients, counted ov
 - Slow and cold corner. In a transistor lock run at ss, −40 °C and 1.71 V, clk_out sat between 1.30 and 1.74 V and missed every cycle of the last 32 reference periods, with the tank at 1.32 V differential. outbuf_bench at ss_hot moved to −40 °C showed the same with the 0.8 V tank (82 of 82 cycles missed, out stuck high). The CML buffer still swung 0.8 V, but the self-biased inverter gave only 0.2 to 1.13 V at 4.1 GHz and each later stage lost more, so every node of the CMOS path ran as a small-signal amplifier with a gain near one and y never reached the driver's trip point. Removing the DC feedback resistors did not help (y then stuck low). We changed the eleven nfets of the 4 GHz path to nfet_01v8_lvt at the same sizes. At ss and −40 °C the duty is then 50.8% at 4.1 GHz and 0.8 V (outbuf_bench) and 51.6% at 4.4 GHz and 1.32 V (scratch run of the same schematic), both full swing. The power at tt rose from 5.65 to 5.91 mW, within the 6.3 mW budget. In a scratch run at 4.8 GHz with the 0.8 V tank the ss, −40 °C case still misses cycles, so the margin above the oscillator's 4.39 GHz there is under 0.4 GHz. The rows clk_out_4g1_temps, clk_out_2g_temps, clk_out_1g_temps and clk_out_top_temps hold outbuf_bench at −40 and 125 °C at every corner. Run with the earlier block at ss and −40 °C, the changed bench reads 82 missed cycles at 4.1 GHz and 90 at the top band.
 - Duty correction that did not work. A stronger cross-coupled pair (1 and 2.5 um) latched at ss_hot at 4.4 GHz. A complementary path with cross-coupled pairs at every node also latched there and raised the power to 8.5 mW at tt. Both were dropped.
 
-- First retiming attempt. en reaches the select decode as it comes, so the last pulse before en falls and the first after it rises can be cut short. The logic bench (case tap_change_no_runt) sees pulses of 106 and 74 ps on the model's clk_out, which gates en the same way. We tried retiming en on the selected clock: a clock-gating latch per divided tap and the reference, open while its clock is low, and on the 4 GHz path two latches in a row (one open while out is high, one while it is low) driving the merge gate's second input, with the dummy gate on x1n switching to clock them rail to rail. A case in outbuf_bench toggled en ten times over 20 ns at steps of a tenth of the 4.1 GHz period and counted pulses under 40% of the period. The retimed block gave no runt at tt (27 C) and ff_cold (-40 C), but 9 at ss_hot and 2 at ss_hot and -40 C, where the second latch's output hung at 0.5 to 0.6 V for a cycle. It also raised the block to 170 transistors and 6.43 mW at tt (against 6.3 mW budgeted), moved the 4 GHz duty at ss and -40 C to 53 to 58%, and made each outbuf_bench run cost 5 CPU-minutes against 2. It was not kept, and the model's clk_out was left ungated to match the transistor block (runs build/h12/outbuf2_*, schematic).
-- Latches too slow for the 4 GHz half cycle. Latches written through nfets only, with weak cross-coupled keepers, raised their outputs through the keeper pfet in about 150 ps, so slowb moved while out was high (14 pulses under 40% at tt). Clocked inverters with local inverters on x1p and x1n put 7 to 8 um more gate on each, and at ss and −40 °C out then stuck high at 4.5 GHz. Clocking from x1n alone with high-Vt pfets kept x1p and the duty as before, but the slave came late and left pulses of 37 to 96 ps at tt. A switching copy of g0 on x1n gave clean clocks but 6.55 mW at tt. We now clock the slave from g0 itself, with clk_fastn on its nfets so that slowb rises a gate sooner. The slow taps' latches, written through nfets against 0.42 um keepers, gave 108 to 186 ps pulses on the 2 GHz tap until they too became clocked inverters (scratch runs build/s3f/tog_new*, schematic).
-- Slave left on after a tap change. g0 stops high when the 4 GHz tap is not picked, so its slave kept the last state, out stayed high for about 450 ps after a change to the 2 GHz tap with en high, and outbuf_bench at ss and −40 °C missed 16 cycles of that tap. xmp_hold_fast_idle now turns the slave off, with the keeper's pull-down opened by pick0. Clearing the slow master while the 4 GHz tap was picked then delayed the first 2 GHz pulse by 1.4 ns and cost one cycle at ss_hot, so the master follows en there instead, through 2 um pfets that outrun its keeper at ss and −40 °C.
+- Unretimed enable, still open. First retiming attempt. en reaches the select decode as it comes, so the last pulse before en falls and the first after it rises can be cut short. The logic bench (case tap_change_no_runt) sees pulses of 106 and 74 ps on the model's clk_out, which gates en the same way. We tried retiming en on the selected clock: a clock-gating latch per divided tap and the reference, open while its clock is low, and on the 4 GHz path two latches in a row (one open while out is high, one while it is low) driving the merge gate's second input, with the dummy gate on x1n switching to clock them rail to rail. A case in outbuf_bench toggled en ten times over 20 ns at steps of a tenth of the 4.1 GHz period and counted pulses under 40% of the period. The retimed block gave no runt at tt (27 C) and ff_cold (-40 C), but 9 at ss_hot and 2 at ss_hot and -40 C, where the second latch's output hung at 0.5 to 0.6 V for a cycle. It also raised the block to 170 transistors and 6.43 mW at tt (against 6.3 mW budgeted), moved the 4 GHz duty at ss and -40 C to 53 to 58%, and made each outbuf_bench run cost 5 CPU-minutes against 2. It was not kept, and the model's clk_out was left ungated to match the transistor block (runs build/h12/outbuf2_*, schematic).
+- Second retiming attempt, not kept. en passed two master-slave pairs of clocked inverters, one clocked by g0 (with its inverse and an inverter on x1n) for the 4 GHz tap and one clocked by the selected divided tap or reference, so that the gate moved only while the selected clock was low, and the model's clk_out gated en the same way. A scratch deck (build/s3f/toggle.py, schematic) toggled en 16 times at phases a sixteenth of a tap period apart and counted pulses under 40% of the period. The block gave none at tt and ff_cold at 4.1 GHz, at tt on the 2 GHz tap and at ss and −40 °C on the 1 GHz tap, against 5 at tt with the present block, but 17 at ss_hot at 4.1 GHz (the first pulse after en rises) and 12 at ss and −40 °C with the 4.5 GHz tank, all within its first 5 ns. With the model gated the logic bench passed all 30 cases (runs build/s3f/logic1 and logic2). The block grew from 94 to 155 transistors, its power at tt from 5.91 to 6.21 mW (outbuf_bench) and its 4 GHz duty at ss_hot fell from 48.9 to 46.5%. The latches clocked at 4 GHz also raised the CPU time of every deck that runs the oscillator with its loads: the vco bench at ff_cold took 7.58 against 5.29 CPU-minutes with the same figures (runs build/lead/ob_new_vco and ob_old_vco), and outbuf_bench at ss and −40 °C 116 against 59 CPU-seconds (build/s3f/cpu_new and cpu_old). Since the oscillator runs in the vco, spur, loop, model and agree benches, that would have put CI past its CPU budget while the runts at ss_hot remained, so the block and the model went back to the unretimed enable. Its sizing steps are in the next two entries.
+- Second attempt, latches too slow for the 4 GHz half cycle. Latches written through nfets only, with weak cross-coupled keepers, raised their outputs through the keeper pfet in about 150 ps, so slowb moved while out was high (14 pulses under 40% at tt). Clocked inverters with local inverters on x1p and x1n put 7 to 8 um more gate on each, and at ss and −40 °C out then stuck high at 4.5 GHz. Clocking from x1n alone with high-Vt pfets kept x1p and the duty as before, but the slave came late and left pulses of 37 to 96 ps at tt. A switching copy of g0 on x1n gave clean clocks but 6.55 mW at tt. We now clock the slave from g0 itself, with clk_fastn on its nfets so that slowb rises a gate sooner. The slow taps' latches, written through nfets against 0.42 um keepers, gave 108 to 186 ps pulses on the 2 GHz tap until they too became clocked inverters (scratch runs build/s3f/tog_new*, schematic).
+- Second attempt, slave left on after a tap change. g0 stops high when the 4 GHz tap is not picked, so its slave kept the last state, out stayed high for about 450 ps after a change to the 2 GHz tap with en high, and outbuf_bench at ss and −40 °C missed 16 cycles of that tap. xmp_hold_fast_idle now turns the slave off, with the keeper's pull-down opened by pick0. Clearing the slow master while the 4 GHz tap was picked then delayed the first 2 GHz pulse by 1.4 ns and cost one cycle at ss_hot, so the master follows en there instead, through 2 um pfets that outrun its keeper at ss and −40 °C.
 
 ## Open items
 
-- In the retiming check the first pulse after en rises is still short at ss_hot, and at ss and −40 °C with the 4.5 GHz tank some low pulses are short in the first 5 ns (see select and enable). We have not found the cause of the second.
-- The retiming lowered the 4 GHz duty in outbuf_bench from 48.9 to 46.5% at ss_hot, from 50.8 to 46.8% at ss and −40 °C and from 49.9 to 48.3% at tt, because g0 now also drives the latch clocks. The crossings at ss with low passives (44.3% before) have not been run again.
-- outbuf_bench at ss and −40 °C took 116 CPU-seconds against 59 with the earlier block (the same deck run side by side, build/s3f/cpu_new and cpu_old).
+- The enable is not retimed (see the design failures), so the logic bench's tap change case is a listed miss.
 - No mismatch run has been made, and the layout wire loads are estimates.
 - The duty at ss with low passives is 44.3%, just below the 45 to 55% of the stretch row output_duty, which the loop bench reads at the three corners only.
 - At ss and −40 °C the 4 GHz path stops between 4.4 and 4.8 GHz with the smallest tank swing (scratch runs). This is above the 4.39 GHz that the oscillator reaches there, but below the 4.8 GHz that the oscillator_top row allows.
-- Power at tt is 6.21 mW against 6.3 mW in the budget (outbuf_bench, 5.91 mW before the retiming), and the front end keeps its current at the divided taps and with en low.
+- Power at tt is 5.9 mW against 6.3 mW in the budget, and the front end keeps its current at the divided taps and with en low.
 - The transistor lock run at ss, −40 °C and 1.71 V that first showed the failure has not been repeated with the changed block.
