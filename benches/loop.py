@@ -48,6 +48,7 @@ PHASE_PRINT = 20e-12
 MID_EDGE = 30e-12  # half the reference source's rise
 ALIGN_RUN = 10e-9
 HOLD_WINDOW = 40e-9
+HOLD_RELEASE = 4e-9  # the tank is at full swing 2 ns after the kick
 POWER_WINDOW = 200e-9
 DUTY_WINDOW = 100e-9
 # Three runs go side by side. More would load the machine past its cores while signoff
@@ -461,9 +462,9 @@ def count_and_sign(short_runs, firsts):
 
 def hold_tap64(preset):
     """Missing tap64 edges with hold high, since the band search counts them in hold."""
-    run = top_run("hold", preset._replace(vctrl=VCM), T_RELEASE + HOLD_WINDOW, "0", hold_after=VDD,
-                  title="tap64 in hold")
-    start = T_RELEASE
+    run = top_run("hold", preset._replace(vctrl=VCM), HOLD_RELEASE + HOLD_WINDOW, "0", release=HOLD_RELEASE,
+                  hold_after=VDD, title="tap64 in hold")
+    start = HOLD_RELEASE
     time = run["time"]
     f_tank = frequency.mean_frequency(time, run["tankp"] - run["tankn"], 0.0, t_start=start)
     rises = edges.crossings(time, run["tap64"], VDD / 2, "rise")

@@ -79,9 +79,11 @@ def current_deck():
 
 
 # Nothing integrates in hold and vctrl is quasi-static, so a loose time
-# tolerance is used to keep the 1,056 cycles affordable.
+# tolerance is used to keep the 1,056 cycles affordable. Only the two read
+# nodes are saved, because keeping every vector took about 0.8 GB.
 HOLD_TAIL = """
 .options method=trap klu trtol=20
+.save v(vctrl) v(vcm)
 .control
 set wr_singlescale
 tran 1n {stop:.6e}

@@ -170,6 +170,7 @@ def sweep_deck(offset, centre=0.0, title="pump skew sweep", vctrl_load=None):
     text = header(title) + core(fb_pwl(ref_edges + skews, t_stop), RELEASE, vctrl_load=vctrl_load)
     text += f"""
 .options method=trap klu
+.save v(ref) v(fb) v(xfilter.out) v(main)
 .control
 set wr_singlescale
 tran 200p {t_stop:.6e}

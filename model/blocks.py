@@ -279,7 +279,8 @@ xpumpbias ib_cp trim2 trim1 trim0 vcm vbp vbpc vbn vbnc dump pd vdd 0 cp_bias
 vramp ramp vcm 0
 
 * Plain Newton fails from the start at every point of this deck and of the
-* op-amp's, so gmin stepping is taken at once.
+* op-amp's, so neither tries it. This deck takes gmin stepping at once, because
+* source stepping, which serves the op-amp, takes twice as long here.
 .options method=trap noopiter
 .control
 {steps}
@@ -404,8 +405,10 @@ def read_pump(run_dir, report, trims):
 # OP-AMP
 
 # The circuit is the op-amp block bench's. Each range end is found by bisection
-# on the 60 dB gain criterion that bench uses, instead of its 25 mV walk.
-OPAMP_CONTROL = """.options noopiter
+# on the 60 dB gain criterion that bench uses, instead of its 25 mV walk. Every
+# operating point starts with source stepping (gminsteps=0), which here takes
+# under a third of the iterations of gmin stepping and gives the same gain to 0.002 dB.
+OPAMP_CONTROL = """.options noopiter gminsteps=0
 .control
 set units=degrees
 setplot const

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -32,6 +33,10 @@ RESET_RELEASE = 10e-9
 SAVES = ("ref_in", "tap32", "tap64", "lockwin", "hold", "div_rst", "xmodel.hold_r", "xmodel.div_rst_r",
          "xmodel.up", "xmodel.dn", "xmodel.vctrl", "xmodel.out", "xmodel.main", "xmodel.aux")
 LOGIC_SAVES = ("cfg_clk", "lock", "cal_fail", "band3", "band2", "band1", "band0", "trim2", "trim1", "trim0")
+
+# cfg_clk is kept digital unless a run saves it, because it feeds no analog part and its bridge ramp on
+# every rising reference edge costs a cold start about a tenth of its time points.
+DIGITAL_ONLY = ("cfg_clk",)
 
 
 class ModelError(Exception):
@@ -311,6 +316,23 @@ def preset_state(params, preset, reference_first):
             "xmodel.count": count}
 
 
+def without_bridges(logic_text, outputs):
+    """Logic subcircuit text whose output bridge leaves out the named outputs."""
+    lines = logic_text.split("\n")
+    found = [k for k, line in enumerate(lines) if line.startswith("aout [")]
+    match = re.fullmatch(r"(\S+) \[([^]]*)\] \[([^]]*)\] (\S+)", lines[found[0]]) if len(found) == 1 else None
+    if match is None:
+        raise ModelError("the logic subcircuit has no single output bridge aout")
+    name, digital, analog, model = match[1], match[2].split(), match[3].split(), match[4]
+    for output in outputs:
+        if output not in analog:
+            raise ModelError(f"the logic's output bridge does not carry {output}")
+        index = analog.index(output)
+        del digital[index], analog[index]
+    lines[found[0]] = f"{name} [{' '.join(digital)}] [{' '.join(analog)}] {model}"
+    return "\n".join(lines)
+
+
 def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
@@ -346,13 +368,19 @@ def macro_deck(params, run_dir, reference, registers=(), stop=45e-6, saves=None,
     source, edges = reference_source(reference, stop, vdd, max_step)
     sections = [title or f"swavelo behavioural macro at {params['corner']}",
                 analog_subckt(params, preset is not None, clk_out, max_step)]
+    names = list(SAVES if saves is None else saves)
     if preset is None:
+        if saves is None:
+            names += LOGIC_SAVES
         if logic is None:
-            from cosim import logic_subckt as logic
-        sections.append(logic(os.path.abspath(run_dir), vdd))
+            from cosim import logic_subckt
+            text = without_bridges(logic_subckt(os.path.abspath(run_dir), vdd),
+                                   [name for name in DIGITAL_ONLY if name not in names])
+        else:
+            text = logic(os.path.abspath(run_dir), vdd)
+        sections.append(text)
     sections += ["* SUPPLY AND REFERENCE", "vdd vdd 0 {:.6g}".format(vdd), source]
 
-    names = list(SAVES if saves is None else saves)
     initial = {}
     if preset is None:
         sections += [
@@ -362,8 +390,6 @@ def macro_deck(params, run_dir, reference, registers=(), stop=45e-6, saves=None,
             "* MODEL AND LOGIC",
             f"xmodel {PORTS.replace('vss', '0')} swavelo_model",
             f"xlogic {LOGIC_PORTS.replace('vss', '0')} swavelo_logic_cosim"]
-        if saves is None:
-            names += LOGIC_SAVES
     else:
         band, trim = int(preset["band"]), int(preset["trim"])
         levels = {"hold": 0, "div_rst": 0, "pd": 0, "out_en": int(preset.get("out_en", 1))}

@@ -89,6 +89,8 @@ The buffer costs far more at ff_cold, where its edges are fastest, so the cut ha
 
 A nominal run at ff_cold now spends 6 s on the delay deck, 95 s on the skew sweep, 9 s on the current deck and 9.7 minutes on the hold run. Every figure of the nominal runs at tt and ff_cold is the same as in the last CI run to the printed digit (6.23 and 6.15 ps of static phase error, 0.013 and 0.012 mV of hold offset). What is left of the hold run is the PFD, the feedback inverter and the static blocks, which every Newton iteration evaluates.
 
+The hold and sweep decks now save only the nodes that the bench reads, which took about 6% off the hold run (the same 289,102 iterations at tt, build/s4p/full) and about 10% off the sweep, with every figure the same to the printed digit at tt and ss_hot (build/s4p/new_tt and new_ss_hot). We looked for more in the hold run. Its time points are set by the eight corners of the two pulse sources in each cycle, about 13 points an edge, and a deck of the detector alone takes the same points as the whole one, while the pumps, op-amp and bias make up two thirds of the cost of each Newton iteration. The charge tolerance (chgtol 1e-12) cut the iterations by 17% with the same hold figure, but it moved the skew sweep's static phase error from 6.23 to 25.25 ps, so it corrupts the switching charge and is not used. In the full runs at tt and ss_hot, vctrl and vcm stayed constant to the nanovolt that wrdata prints from the first point to the last, so the figure is the follower's DC offset. A run of two phase walks (208 cycles) read the same 0.013 and 0.029 mV at a fifth of the cost (build/lead/pump208_tt, pump208_ss_hot), but the row is defined over 1,056 cycles, so the bench keeps them. The five auxiliary slices drawn as one instance with m=5 did not behave as five slices in ngspice: the spur bench's lock run read −90.2 dBc in place of −75.9 dBc at tt (build/lead/spurm5_tt), so the decks keep every slice.
+
 A mismatch sample runs only the delay and sweep decks, 1.7 minutes of CPU for sample 1 at ss_hot on the loaded machine (build/s3a/sample1_ss_hot_4ps, 9.76 ps as in the last CI). A sweep step of 8 ps in place of 4 ps took a third off the sweep and moved the nominal figure at ff_cold only from 6.15 to 6.03 ps, but it moved sample 1 at ss_hot from 9.76 to 12.40 ps (build/s3a/sample1_ss_hot). The sweep therefore keeps its 4 ps step.
 
 A narrower sweep, from -60 to +60 ps in place of -80 to +80 ps, did not save CPU in the samples and moved the figures by up to 6.3 ps (ss_hot nominal 10.38 against 6.72 ps, sample 4 8.56 against 2.22 ps, sample 8 33.10 against 32.28 ps; run build/lead/span60_run). The lag of the op-amp and the proportional node does not cancel exactly between the two ramps, so the figure carries a few ps that depend on the sweep's span, and the span stays at 80 ps.

@@ -73,6 +73,7 @@ The short runs are the same decks in both, so their CPU time shows the load. At 
 
 - The settling runs went from 2.0 us (249 cycles) to 176 cycles, with the pulse guard added.
 - The hold run counts tap64 over the 40 ns from div_rst falling instead of waiting 20 ns first, so it runs 50 ns instead of 70 ns.
+- The hold run now releases div_rst at 4 ns instead of 10 ns, because the kicked tank is at full swing 2 ns after the start, so it runs 44 ns. Its time points fell by 12% at tt and ss_hot with hold_tap64_missing unchanged (build/s4l/base_tt, new2_tt, base_ss_hot, new2_ss_hot).
 - The align run stops 10 ns after release instead of 12 ns. The first feedback edge comes 8.5 to 9.0 ns after release at the three corners.
 - The two open-loop runs (about 22 s each) are new.
 

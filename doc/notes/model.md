@@ -101,6 +101,8 @@ small_signal presets the model in lock, steps the reference by +100 ps and −10
 | ss_hot | 12 | 0.795 | 192.5 | 4.31 | 0.84 | 4.51 | 0.90 |
 | ff_cold | 5 | 1.040 | 112.7 | 2.39 | 1.63 | 2.49 | 1.68 |
 
+Two cuts to the model bench's CPU time left every figure in place at tt and ss_hot (build/lead/model_tt and build/s4m/base_ss_hot against build/s4m/new_tt and new_ss_hot). cfg_clk stays digital in a cold start unless the run saves it, because it feeds no analog part and its bridge ramp on every rising reference edge cost about a tenth of the time points (11 to 12% fewer accepted points in all four cold starts, with the same lock time, band, trim and first pulse). The op-amp deck starts each operating point with source stepping, which took under a third of the Newton iterations of gmin stepping (9,213 against 31,972) and moved the gain by 0.002 dB. The pump deck stays on gmin stepping, where source stepping took twice as long.
+
 ## What the model leaves out
 
 - Device noise in the transient, and supply and substrate coupling.
