@@ -12,34 +12,34 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 
 ## Last run
 
-`.ci/run` on a clean clone of commit 7a18baf (2026-12-21, 8 cores, empty HOME) passed: SIGNOFF OPEN, with every failed item on the pending list, and both faults caught. It took 39.1 minutes of wall time and 262 CPU-minutes (254.5 user and 7.6 system, from `/usr/bin/time`). The spec check took 33.1 minutes and the two faults 5.0 minutes after it. The user time is 4.5 minutes over the budget of 250 CPU-minutes, and the wall time is under 60 minutes but over the aim of 30.
+`.ci/run` on a clean clone of commit db17624 (2026-12-21, 8 cores, empty HOME) passed: SIGNOFF OPEN, with every failed item on the pending list, and both faults caught. It took 37.7 minutes of wall time and 249.6 CPU-minutes (242.4 user and 7.2 system, from `/usr/bin/time`), within the budget of 250 CPU-minutes of user time. The spec check took 32.7 minutes and the two faults 3.7 minutes after it. The wall time is under 60 minutes but over the aim of 30.
 
 | Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
 |---|---|---|---|---|
-| loop | 3 | 64.9 | 23.8 (ff_cold) | CPU |
-| pump | 13 | 56.1 | 13.3 (ff_cold) | CPU |
-| agree | 3 | 26.6 | 9.7 (ff_cold) | CPU |
-| model | 3 | 23.6 | 8.6 (ff_cold) | CPU |
-| vco | 3 | 17.9 | 6.9 (ff_cold) | CPU |
-| div | 9 | 11.6 | 1.9 (ff_cold) | CPU |
-| spur | 3 | 11.6 | 4.3 (ff_cold) | CPU |
-| pfd_bench | 3 | 9.3 | 3.2 (ff_cold) | wall |
-| outbuf_bench | 9 | 7.1 | 0.9 (tt) | wall |
+| loop | 3 | 69.5 | 25.2 (ff_cold) | CPU |
+| pump | 13 | 50.5 | 12.6 (ff_cold) | CPU |
+| agree | 3 | 28.3 | 9.7 (tt) | CPU |
+| model | 3 | 24.3 | 9.0 (ff_cold) | CPU |
+| vco | 3 | 13.8 | 5.4 (ff_cold) | CPU |
+| spur | 3 | 11.2 | 4.2 (ff_cold) | CPU |
+| pfd_bench | 3 | 9.5 | 3.4 (tt) | wall |
+| div | 9 | 9.2 | 1.4 (ff_cold) | CPU |
+| outbuf_bench | 9 | 7.4 | 1.0 (ff_cold_temp_-40) | wall |
 | logic | 1 | 2.2 | 2.2 (tt) | wall |
-| vco_core_bench | 3 | 1.1 | 0.5 (tt) | wall |
-| refbuf_bench | 3 | 0.9 | 0.3 (tt) | wall |
-| all benches | 56 | 233.0 | | |
+| refbuf_bench | 3 | 0.8 | 0.3 (ss_hot) | wall |
+| vco_core_bench | 3 | 0.8 | 0.3 (ff_cold) | wall |
+| all benches | 56 | 227.4 | | |
 
-The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, which ran six or more to a machine of eight cores, so they overstate their CPU. The faults reran the model bench at three corners (9.0, 7.6 and 8.0 CPU-minutes) and the logic bench once, and they are not in the table.
+The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, which ran six or more to a machine of eight cores, so they overstate their CPU. The faults reran the model bench at three corners (6.0, 6.4 and 6.7 CPU-minutes) and the logic bench once, and they are not in the table.
 
-Against their time-outs, the longest runs were the loop bench at ff_cold (15.5 minutes of wall time against 90), the pump bench at ff_cold (14.0 against 75) and the model bench at ff_cold (7.8 against 40), so every bench finished in under a fifth of its time-out and would finish in half of it on a machine twice as slow.
+Against their time-outs, the longest runs were the loop bench at ff_cold (16.7 minutes of wall time against 90), the pump bench at ff_cold (14.1 against 75) and the agree bench at tt (8.1 against 100), so every bench finished in under a fifth of its time-out and would finish in half of it on a machine twice as slow.
 
-The run before (commit 1952769, eight jobs at a time, the loop bench's five runs side by side) took 52.2 minutes and 368 CPU-minutes.
+The same benches take 10 to 20% more or less CPU from one run to the next on this machine, with the load of the other jobs (the loop bench took 69.5 CPU-minutes here against 64.9 in the run of commit 7a18baf, with its decks unchanged but for a 6 ns shorter hold run). The cuts since that run are in the pump decks, which save only what the bench reads, and in the model's cold starts and op-amp deck (pump and model notes). The run before (commit 7a18baf) took 39.1 minutes and 254.5 CPU-minutes of user time.
 
 ## Where the time goes
 
-- The loop bench, 65 CPU-minutes. A corner takes two settling runs of about 4.4 CPU-minutes each, two ten-cycle transistor runs of 3.3 each, the hold run (1.7), the two free-running tuning runs, the align run and the open-loop runs (3.8 together).
-- The pump bench, 56 CPU-minutes, of which the nominal runs are 12 to 13 each, nearly all the 1,056-cycle hold run, and the ten mismatch samples 1.6 to 2.0 each.
-- The agree and model benches, 27 and 24 CPU-minutes, and 25 more for the model bench in fault_circuit_model. About 5 minutes of each model run are block measurements (26 oscillator points, the detector, divider, pump and op-amp decks) and 2.7 the cold starts.
+- The loop bench, 70 CPU-minutes. A corner takes two settling runs of about 4.4 CPU-minutes each, two ten-cycle transistor runs of 3.3 each, the hold run (1.7), the two free-running tuning runs, the align run and the open-loop runs (3.8 together).
+- The pump bench, 50 CPU-minutes, of which the nominal runs are 12 to 13 each, nearly all the 1,056-cycle hold run, and the ten mismatch samples 1.6 to 2.0 each. The row is defined over 1,056 cycles in hold, so the run keeps them (pump note).
+- The agree and model benches, 28 and 24 CPU-minutes, and 19 more for the model bench in fault_circuit_model. About 3 to 4 minutes of each model run are block measurements (26 oscillator points, the detector, divider, pump and op-amp decks) and 2 to 2.5 the cold starts.
 
-The next cuts would be a cheaper hold run (its cost sits at the reference and feedback edges, and no tolerance tried moved it), fewer cold starts or block points in the model bench, which runs six times, and a settling preset good enough for fewer cycles. The layout and flow benches still to come need room as well.
+The margin is small for the drawn prescaler and the flow still to come. The pump's hold run costs most for what it reads: its time points are set by the source edges, and a run of two phase walks reads the same offset at a fifth of the cost, but the row is defined over 1,056 cycles. The other candidates are fewer block points in the model bench, which runs six times, and a settling preset good enough for fewer cycles.
