@@ -17,6 +17,27 @@ The block is 49.0 × 59.7 µm (2,925 µm²) and is mirrored about a vertical axi
 
 signoff/swavelo.toml gives scl_div2 its layout key, so the vco, div, loop, spur, model and agree benches simulate the extracted block in place of its schematic. The schematic had no estimated loads inside the block, and the parents keep their route estimates from the tank to the prescaler (15 fF on each tank node, shared with the output buffer) and from the prescaler to the first TSPC stage (3 fF), because those routes lie outside the drawn cell.
 
+The CI run of commit 862d75a (`.ci/run` on a clean clone, 2026-12-21) ran signoff/swavelo.toml with the extracted block and signoff/scl_div2.toml. Every row that was met before is still met, and the same rows stay open (settled_loop, logic_bench and the flow rows). The figures that moved most, against the CI run of commit db17624 (schematic prescaler with the earlier converter sizes), worst corner first:
+
+| Row | Schematic (db17624) | Extracted (862d75a) |
+|---|---|---|
+| power at tt (mW) | 18.06 | 18.36 |
+| range_high_edge, ss_hot (GHz) | 4.271 | 4.261 |
+| range_low_edge, ff_cold (GHz) | 3.768 | 3.761 |
+| oscillator_top, ff_cold (GHz) | 4.495 | 4.484 |
+| lock_corners, ss_hot (ps) | 4.906 | 5.086 |
+| static_error_loop, ss_hot (ps) | 7.74 | 7.69 |
+| settled_loop, ss_hot (ps) | 3.17 | 3.01 |
+| bandwidth_low, tt / ss_hot / ff_cold (MHz) | 1.94 / 1.75 / 2.01 | 1.92 / 1.87 / 1.96 |
+| phase_margin, ss_hot (deg) | 60.73 | 60.49 |
+| jitter, tt / ss_hot (ps) | 0.50 / 0.81 | 0.60 / 0.81 |
+| model_agreement, ss_hot (%) | 13.92 | 13.82 |
+| divider_fmax, every corner and temperature (GHz) | 5.5 | 5.5 |
+
+The power rose by 0.3 mW with the wider converters. The oscillator reads about 0.25% lower with the drawn block's input wiring on the tank. The model rows move with the band and trim that the search picks at each reference after the tuning moved.
+
+In that run signoff/scl_div2.toml ended SIGNOFF PASS: DRC clean, LVS matched, fmax 8.0, 7.0 and 8.0 GHz at tt, ss_hot and ff_cold, 259.1 fF of wiring, 2,924.8 µm², and fault_layout caught. CI took 38.9 minutes and 250.5 CPU-minutes of user time, half a minute over the budget of 250, against 242.4 for the run of db17624 without the drawn block. The same benches varied by up to 30% in CPU time between the two runs (the pump bench took 38.2 CPU-minutes here and 50.5 there with the same decks).
+
 ## Checks
 
 signoff/scl_div2.toml is the block's configuration of kind analog. It includes the locked limits, lists the drawn block with its layout and schematic, and runs the div2 bench (benches/div2.py) on the extracted netlist, which is capacitance only. The bench drives the block from a sine of 0.4 V on each side through 150 Ω per side, takes ibias from the bias block, loads outp with the first TSPC stage, the 3 fF route estimate and the output mux's 2 GHz gate, and sweeps from 3.0 to 8.0 GHz at 32 steps a cycle. A point passes when every outp and outn period is within half an input cycle of two input cycles and every cycle swings below 10% and above 90% of vdd. fmax_ghz is the highest point of the unbroken passing run from 3.0 GHz. tests/test_div2_check.py checks the measurement on made-up signals.
