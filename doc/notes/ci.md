@@ -43,3 +43,8 @@ The same benches take 10 to 20% more or less CPU from one run to the next on thi
 - The agree and model benches, 28 and 24 CPU-minutes, and 19 more for the model bench in fault_circuit_model. About 3 to 4 minutes of each model run are block measurements (26 oscillator points, the detector, divider, pump and op-amp decks) and 2 to 2.5 the cold starts.
 
 The margin is small for the drawn prescaler and the flow still to come. The pump's hold run costs most for what it reads: its time points are set by the source edges, and a run of two phase walks reads the same offset at a fifth of the cost, but the row is defined over 1,056 cycles. The other candidates are fewer block points in the model bench, which runs six times, and a settling preset good enough for fewer cycles.
+
+## With the drawn prescaler
+
+A CI run of commit 862d75a, which adds the drawn prescaler (its own configuration with DRC, LVS, extraction, the div2 bench at three corners and the planted layout fault, and the extracted block in every bench of the loop that holds it), passed with both configurations as before (scl_div2 SIGNOFF PASS, swavelo SIGNOFF OPEN on the same pending items). It took 38.9 minutes of wall time and 250.5 CPU-minutes of user time (499 s of system time), half a minute over the budget, so main was set back to the tree of the run above (commit 113e956). The prescaler's own configuration costs about 3 CPU-minutes (div2 0.7 to 0.9 a corner, DRC 10 s, LVS and extraction a few seconds). Between the two runs the same benches varied by up to 30% in CPU time: the pump bench took 38.2 CPU-minutes there and 50.5 here, the spur bench 7.7 and 11.2, and the model bench's fault reruns 8.4 to 9.5 and 6.0 to 6.7. The drawn prescaler needs about 15 CPU-minutes of cuts elsewhere to go back in with a margin over that spread.
+
