@@ -125,10 +125,12 @@ ikick xdut.tankp xdut.tankn pulse(0 1m 10p 10p 10p 100p 1)
 # Step at 15 ps for 1.2 ns after each reference edge at the detector, where the pump pulses end.
 # Left to the truncation error control, the pulse charge moved with the time points, and the
 # settling runs stalled for hundreds of ns on false plateaus.
-PULSE_GUARD = """* PUMP PULSE GUARD
-.model pulse_guard_card phase_reference_guard first={first:.6e} period={period:.6e} delay={delay:.6e} window={window:.3e} before=1p after=1.2n step=15p
-npulse 0 pulse_guard_card
+PULSE_GUARD = """.model {name} phase_reference_guard first={first:.6e} period={period:.6e} delay={delay:.6e} window={window:.3e} before=1p after={after:.4e} step=15p
+n{name} 0 {name}
 """
+PULSE_AFTER = 1.2e-9
+PULSE_MARGIN = 150e-12
+START_CYCLES = 80  # past the 50 ps settling point at every corner, 60 cycles at ss_hot
 
 PHASE_PARAMS = """* PHASE-DOMAIN OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
 .param phase_f0={f0:.6e} phase_kvco={kvco:.6e} phase_vlock={vlock:.5f} phase_cvar={cvar:.4e}
@@ -136,6 +138,22 @@ PHASE_PARAMS = """* PHASE-DOMAIN OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
 """
 
 PHASE_MODELS = ("divider", "reference_guard")
+
+
+def pulse_guards(guards, pulse_end=None):
+    """Pump pulse guard cards, cut after the start cycles to the pulse in lock when pulse_end is given."""
+    text = "* PUMP PULSE GUARD\n"
+    if pulse_end is None:
+        return text + PULSE_GUARD.format(name="pulse_guard", after=PULSE_AFTER, **guards)
+
+    # The start pulses end up to 0.6 ns later than in lock, so each start cycle keeps the full
+    # window through a card of its own, which a period of 1 s fires only once.
+    for cycle in range(-1, START_CYCLES):
+        start = dict(guards, first=guards["first"] + cycle * T_REF, period=1.0)
+        text += PULSE_GUARD.format(name=f"pulse_start{cycle + 1}", after=PULSE_AFTER, **start)
+    late = dict(guards, first=guards["first"] + START_CYCLES * T_REF)
+    return text + PULSE_GUARD.format(name="pulse_guard", after=min(PULSE_AFTER, pulse_end + PULSE_MARGIN), **late)
+
 
 def band_sources(band):
     return "\n".join(f"vband{bit} band{bit} 0 {VDD if (band >> bit) & 1 else 0}" for bit in range(4))
@@ -223,8 +241,8 @@ SAVES = "v(xdut.ref) v(tap32) v(tap64) v(clk_out) v(xdut.aux) v(xdut.vcm) v(xdut
 NAMES = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
 PHASE_SAVES = "v(xdut.ref) v(tap32) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp)"
 PHASE_NAMES = ["time", "ref", "fb", "aux", "vcm", "vctrl", "excess"]
-OPEN_SAVES = "v(xdut.ref) v(tap32) v(xdut.main) v(xdut.xfilter.out)"
-OPEN_NAMES = ["time", "ref", "fb", "main", "out"]
+OPEN_SAVES = "v(xdut.ref) v(tap32) v(xdut.main) v(xdut.xfilter.out) v(xdut.up) v(xdut.dn)"
+OPEN_NAMES = ["time", "ref", "fb", "main", "out", "up", "dn"]
 
 
 # The tank starts at its running common mode, because the varactor gates are AC
@@ -234,17 +252,19 @@ Preset = namedtuple("Preset", "band vctrl trim tank_cm")
 # Tuning of the phase-domain stand-ins, from the transistor top at this corner
 Fit = namedtuple("Fit", "kvco vlock cvar count0 edge delay")
 
-# Settled loop from the open-loop runs: static error, op-amp input level, slow pole
-LockPoint = namedtuple("LockPoint", "error main slow")
+# Settled loop from the open-loop runs: static error, op-amp input level, slow pole, and
+# the end of the detector pulses after the reference edge
+LockPoint = namedtuple("LockPoint", "error main slow pulse_end")
 
 
 def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run", fit=None,
-            first=None, main=VCM, saves=None):
+            first=None, main=VCM, saves=None, pulse_end=None):
     """One run of the top from the preset; fit selects the phase-domain tank and divider.
 
     first is the reference's first rising edge, which the phase-domain run guards.
     main presets both op-amp inputs, and saves (a pair of ngspice vectors and
-    names) replaces the saved vectors of a phase-domain run.
+    names) replaces the saved vectors of a phase-domain run. pulse_end, the
+    end of the pump pulses in lock, shortens the pulse guard after the start.
     """
     data = name + ".txt"
     if fit is None:
@@ -254,7 +274,7 @@ def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, ti
         window = 1.2 * PHASE_STEP
         # The source's mid-edge is half its 60 ps rise after the pulse starts.
         guards = dict(first=first + MID_EDGE, period=T_REF, delay=fit.delay, window=window)
-        tank = REFERENCE_GUARD.format(**guards) + PULSE_GUARD.format(**guards)
+        tank = REFERENCE_GUARD.format(**guards) + pulse_guards(guards, pulse_end)
         params = PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar,
                                      count0=fit.count0, edge=fit.edge, window=window)
         saves, names = saves or (PHASE_SAVES, PHASE_NAMES)
@@ -474,7 +494,7 @@ def hold_tap64(preset):
 
 
 def open_loop(preset, fit, fb_first, delay, label, error):
-    """Phase error, integrator slope and op-amp input level over whole cycles, tank frequency frozen."""
+    """Phase error, integrator slope, op-amp input level and pulse end over whole cycles, tank frequency frozen."""
     first = fb_first - error - delay - MID_EDGE
     run = top_run(f"open_{label}", preset, first + (OPEN_CYCLES + 0.5) * T_REF, reference_source(first),
                   title=f"open loop, reference {label}, phase-domain divider at a fixed rate",
@@ -490,17 +510,22 @@ def open_loop(preset, fit, fb_first, delay, label, error):
     integrator = lock.cycle_means(time, run["out"] - run["main"], window)
     slope = float(np.polyfit(np.arange(len(integrator)), integrator, 1)[0])
     main = float(np.mean(lock.cycle_means(time, run["main"], window)))
-    return float(np.mean(errors[OPEN_SKIP:])), slope, main
+
+    falls = np.concatenate([edges.crossings(time, run[name], VDD / 2, "fall") for name in ("up", "dn")])
+    ends = [falls[(falls > edge) & (falls < edge + T_REF / 2)] - edge for edge in window]
+    if any(len(end) == 0 for end in ends):
+        raise ValueError("a reference cycle of the open-loop window has no detector pulse")
+    return float(np.mean(errors[OPEN_SKIP:])), slope, main, max(float(end.max()) for end in ends)
 
 
 def lock_point(opens, fit):
     """Static error, op-amp input level and slow closed-loop pole from the open-loop runs."""
-    errors, slopes, mains = zip(*opens)
+    errors, slopes, mains, ends = zip(*opens)
     error, integral, found = lock.static_point(errors, slopes, {"main": mains})
     main, proportional = found["main"]
     gain = fit.kvco / F_TARGET
     slow = lock.slow_pole(gain * proportional, gain * integral / T_REF)
-    return LockPoint(error, main, slow)
+    return LockPoint(error, main, slow, max(ends))
 
 
 def settling_start(fit, point, fb_first, delay, offset):
@@ -572,7 +597,8 @@ def main():
                      for label, error in (("ahead", OPEN_ERROR), ("behind", -OPEN_ERROR))]
             point = lock_point([job.result() for job in opens], fit)
             print(f"open loop: static error {point.error * 1e12:+.2f} ps, op-amp inputs at {point.main:.4f} V, "
-                  f"slow pole {-1e6 / point.slow:.3f} us", file=sys.stderr)
+                  f"slow pole {-1e6 / point.slow:.3f} us, pulses end {point.pulse_end * 1e12:.0f} ps after the "
+                  f"reference", file=sys.stderr)
             jobs = {}
             for label, offset in offsets.items():
                 first, vctrl = settling_start(fit, point, fb_first, delay, offset)
@@ -581,7 +607,7 @@ def main():
                 jobs[label] = pool.submit(top_run, f"settle_{label}", preset._replace(vctrl=vctrl),
                                           first + (SETTLE_CYCLES + 0.5) * T_REF, reference_source(first),
                                           title=f"settling from a {label} reference, phase-domain tank and divider",
-                                          fit=fit, first=first, main=point.main)
+                                          fit=fit, first=first, main=point.main, pulse_end=point.pulse_end)
         runs = {label: job.result() for label, job in jobs.items()}
         short_runs = {label: job.result() for label, job in shorts.items()}
         printed("hold_tap64_missing", missing.result(), 0)

@@ -73,6 +73,7 @@ The short runs are the same decks in both, so their CPU time shows the load. At 
 
 - The settling runs went from 2.0 us (249 cycles) to 176 cycles, with the pulse guard added.
 - The hold run counts tap64 over the 40 ns from div_rst falling instead of waiting 20 ns first, so it runs 50 ns instead of 70 ns.
+- In lock the detector pulses end 519 to 835 ps after the reference (ff_cold to ss_hot), so after the first 80 cycles of a settling run the pulse guard steps at 15 ps only up to the pulse end that the open-loop runs measure, plus 150 ps, instead of for 1.2 ns. The first 80 cycles keep the whole window, each through a guard card of its own, because the start pulses end up to 0.6 ns later. The settling runs took 4 to 9% fewer time points at tt and ss_hot (build/s4l/base_tt and new2_tt, base_ss_hot and new2_ss_hot), and every printed figure stayed within 0.005 ps at tt, ss_hot and ff_cold (ff_cold in a scratch clone against the CI run of db17624).
 - The hold run now releases div_rst at 4 ns instead of 10 ns, because the kicked tank is at full swing 2 ns after the start, so it runs 44 ns. Its time points fell by 12% at tt and ss_hot with hold_tap64_missing unchanged (build/s4l/base_tt, new2_tt, base_ss_hot, new2_ss_hot).
 - The align run stops 10 ns after release instead of 12 ns. The first feedback edge comes 8.5 to 9.0 ns after release at the three corners.
 - The two open-loop runs (about 22 s each) are new.
