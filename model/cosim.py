@@ -22,7 +22,7 @@ SUBCKT = """.subckt swavelo_logic_cosim {ports} vdd vss
 * XSPICE defaults of 1 ns would shift each logic edge.
 ain [{inputs}] [{digital_inputs}] swavelo_logic_in
 alogic [{digital_inputs}] [{digital_outputs}] swavelo_logic_core
-aout [{digital_outputs}] [{outputs}] swavelo_logic_out
+aout [{bridged_digital}] [{bridged}] swavelo_logic_out
 .model swavelo_logic_in adc_bridge (in_low={threshold} in_high={threshold} rise_delay={bridge} fall_delay={bridge})
 .model swavelo_logic_out dac_bridge (out_low=0 out_high={vdd} out_undef={threshold} t_rise={edge} t_fall={edge})
 .model swavelo_logic_core d_cosim (simulation="ivlng" sim_args=["{image}"] delay={delay})
@@ -44,10 +44,18 @@ def compile_logic(run_dir):
     return image
 
 
-def logic_subckt(run_dir, vdd):
-    """Compile the logic into run_dir and return the text of subckt swavelo_logic_cosim."""
+def logic_subckt(run_dir, vdd, digital_only=()):
+    """Compile the logic into run_dir and return the text of subckt swavelo_logic_cosim.
+
+    Outputs named in digital_only get no analog bridge, so their ports stay unconnected.
+    """
+    unknown = set(digital_only) - set(OUTPUTS)
+    if unknown:
+        raise ValueError(f"the logic has no outputs {sorted(unknown)}")
     image = compile_logic(run_dir)
+    bridged = [name for name in OUTPUTS if name not in digital_only]
     return SUBCKT.format(ports=" ".join(INPUTS + OUTPUTS), inputs=" ".join(INPUTS),
-                         outputs=" ".join(OUTPUTS), digital_inputs=" ".join("d_" + n for n in INPUTS),
-                         digital_outputs=" ".join("d_" + n for n in OUTPUTS), threshold=f"{vdd / 2:.4g}",
+                         digital_inputs=" ".join("d_" + n for n in INPUTS),
+                         digital_outputs=" ".join("d_" + n for n in OUTPUTS), bridged=" ".join(bridged),
+                         bridged_digital=" ".join("d_" + n for n in bridged), threshold=f"{vdd / 2:.4g}",
                          vdd=f"{vdd:.4g}", bridge=BRIDGE_DELAY, edge=EDGE, delay=COSIM_DELAY, image=image)

@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -316,23 +315,6 @@ def preset_state(params, preset, reference_first):
             "xmodel.count": count}
 
 
-def without_bridges(logic_text, outputs):
-    """Logic subcircuit text whose output bridge leaves out the named outputs."""
-    lines = logic_text.split("\n")
-    found = [k for k, line in enumerate(lines) if line.startswith("aout [")]
-    match = re.fullmatch(r"(\S+) \[([^]]*)\] \[([^]]*)\] (\S+)", lines[found[0]]) if len(found) == 1 else None
-    if match is None:
-        raise ModelError("the logic subcircuit has no single output bridge aout")
-    name, digital, analog, model = match[1], match[2].split(), match[3].split(), match[4]
-    for output in outputs:
-        if output not in analog:
-            raise ModelError(f"the logic's output bridge does not carry {output}")
-        index = analog.index(output)
-        del digital[index], analog[index]
-    lines[found[0]] = f"{name} [{' '.join(digital)}] [{' '.join(analog)}] {model}"
-    return "\n".join(lines)
-
-
 def bits(value, count):
     return [(value >> k) & 1 for k in range(count)]
 
@@ -373,12 +355,9 @@ def macro_deck(params, run_dir, reference, registers=(), stop=45e-6, saves=None,
         if saves is None:
             names += LOGIC_SAVES
         if logic is None:
-            from cosim import logic_subckt
-            text = without_bridges(logic_subckt(os.path.abspath(run_dir), vdd),
-                                   [name for name in DIGITAL_ONLY if name not in names])
-        else:
-            text = logic(os.path.abspath(run_dir), vdd)
-        sections.append(text)
+            from cosim import logic_subckt as logic
+        sections.append(logic(os.path.abspath(run_dir), vdd,
+                              digital_only=[name for name in DIGITAL_ONLY if name not in names]))
     sections += ["* SUPPLY AND REFERENCE", "vdd vdd 0 {:.6g}".format(vdd), source]
 
     initial = {}
