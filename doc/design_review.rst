@@ -134,5 +134,5 @@ These cases were found by reading the revised plan for the logic, the model and 
      - The added benches did not fit CI's time, and CI failed on a slower machine with loop bench time-outs.
      - medium
      - The loop and agree benches take the specification's two runs at every corner, the pump bench's mismatch samples skip the hold run, the agree bench measures only its lock point, sweeps are make targets, the long decks were cut to what their rows read, and signoff runs six benches at a time.
-     - doc/notes/ci.md keeps each bench's time from the last CI run: 37.7 minutes and 242.4 CPU-minutes of user time, within the 250 CPU-minute budget, with every bench done in under a fifth of its time-out.
+     - doc/notes/ci.md keeps each bench's time from the last CI run: 37.3 minutes and 241.4 CPU-minutes of user time, within the 250 CPU-minute budget, with every bench done in under a fifth of its time-out.
 

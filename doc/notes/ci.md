@@ -12,29 +12,29 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 
 ## Last run
 
-`.ci/run` on a clean clone of commit db17624 (2026-12-21, 8 cores, empty HOME) passed: SIGNOFF OPEN, with every failed item on the pending list, and both faults caught. It took 37.7 minutes of wall time and 249.6 CPU-minutes (242.4 user and 7.2 system, from `/usr/bin/time`), within the budget of 250 CPU-minutes of user time. The spec check took 32.7 minutes and the two faults 3.7 minutes after it. The wall time is under 60 minutes but over the aim of 30.
+`.ci/run` on a clean clone of commit ea7e8c3 (2026-12-21, 8 cores, empty HOME) passed: SIGNOFF OPEN, with every failed item on the pending list, and both faults caught. It took 37.3 minutes of wall time and 249.8 CPU-minutes (241.4 user and 8.4 system, from `/usr/bin/time`), within the budget of 250 CPU-minutes of user time. The spec check took 31.1 minutes and the two faults 5.3 minutes after it. The wall time is under 60 minutes but over the aim of 30.
 
 | Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
 |---|---|---|---|---|
-| loop | 3 | 69.5 | 25.2 (ff_cold) | CPU |
-| pump | 13 | 50.5 | 12.6 (ff_cold) | CPU |
-| agree | 3 | 28.3 | 9.7 (tt) | CPU |
-| model | 3 | 24.3 | 9.0 (ff_cold) | CPU |
-| vco | 3 | 13.8 | 5.4 (ff_cold) | CPU |
-| spur | 3 | 11.2 | 4.2 (ff_cold) | CPU |
-| pfd_bench | 3 | 9.5 | 3.4 (tt) | wall |
-| div | 9 | 9.2 | 1.4 (ff_cold) | CPU |
-| outbuf_bench | 9 | 7.4 | 1.0 (ff_cold_temp_-40) | wall |
+| loop | 3 | 69.6 | 25.4 (ff_cold) | CPU |
+| pump | 13 | 42.5 | 10.2 (ff_cold) | CPU |
+| agree | 3 | 27.2 | 9.6 (ff_cold) | CPU |
+| model | 3 | 25.7 | 9.8 (ff_cold) | CPU |
+| vco | 3 | 12.8 | 5.0 (ff_cold) | CPU |
+| div | 9 | 10.6 | 1.4 (ff_cold) | CPU |
+| spur | 3 | 9.9 | 3.5 (ff_cold) | CPU |
+| pfd_bench | 3 | 9.8 | 3.5 (ff_cold) | wall |
+| outbuf_bench | 9 | 8.1 | 1.0 (ff_cold_temp_125) | wall |
 | logic | 1 | 2.2 | 2.2 (tt) | wall |
-| refbuf_bench | 3 | 0.8 | 0.3 (ss_hot) | wall |
-| vco_core_bench | 3 | 0.8 | 0.3 (ff_cold) | wall |
-| all benches | 56 | 227.4 | | |
+| vco_core_bench | 3 | 1.2 | 0.4 (tt) | wall |
+| refbuf_bench | 3 | 0.9 | 0.3 (tt) | wall |
+| all benches | 56 | 220.6 | | |
 
-The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, which ran six or more to a machine of eight cores, so they overstate their CPU. The faults reran the model bench at three corners (6.0, 6.4 and 6.7 CPU-minutes) and the logic bench once, and they are not in the table.
+The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, which ran six or more to a machine of eight cores, so they overstate their CPU. The faults reran the model bench at three corners (7.8, 7.9 and 8.7 CPU-minutes) and the logic bench once, and they are not in the table.
 
-Against their time-outs, the longest runs were the loop bench at ff_cold (16.7 minutes of wall time against 90), the pump bench at ff_cold (14.1 against 75) and the agree bench at tt (8.1 against 100), so every bench finished in under a fifth of its time-out and would finish in half of it on a machine twice as slow.
+Against their time-outs, the longest runs were the loop bench at ff_cold (16.7 minutes of wall time against 90), the pump bench at ff_cold (10.5 against 75) and the agree bench at tt (7.3 against 100), so every bench finished in under a fifth of its time-out and would finish in half of it on a machine twice as slow.
 
-The same benches take 10 to 20% more or less CPU from one run to the next on this machine, with the load of the other jobs (the loop bench took 69.5 CPU-minutes here against 64.9 in the run of commit 7a18baf, with its decks unchanged but for a 6 ns shorter hold run). The cuts since that run are in the pump decks, which save only what the bench reads, and in the model's cold starts and op-amp deck (pump and model notes). The run before (commit 7a18baf) took 39.1 minutes and 254.5 CPU-minutes of user time.
+The same benches take 10 to 30% more or less CPU from one run to the next on this machine, with the load of the other jobs. The run of commit db17624, with the same decks but for the loop bench's longer pulse guard, took 37.7 minutes and 242.4 CPU-minutes of user time (pump 50.5 against 42.5 here). The cuts since the run of commit 7a18baf (39.1 minutes, 254.5 CPU-minutes) are in the pump decks, which save only what the bench reads, the model's cold starts and op-amp deck, and the loop bench's hold run and pulse guard (pump, model and loop notes).
 
 ## Where the time goes
 
