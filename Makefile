@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= 6
 LOOP_RUN := build/signoff/swavelo.sim.loop/spec/loop/tt
 
-.PHONY: all venv test lock tuning crossings logic_synth phase_noise release_sweep params check clean
+.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth phase_noise release_sweep params check clean
 
 all: check
 
@@ -24,6 +24,18 @@ venv: $(VENV)/stamp
 # TESTS
 test: $(VENV)/stamp
 	$(PY) -m pytest -q tests
+
+# DRAWN PRESCALER
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/scl_div2.gds
+
+build/layout/scl_div2.gds: layout/scl_div2.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/scl_div2.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	test -s $@
+
+layout_plot: build/layout/scl_div2.gds
+	$(PYTHON_EXE) doc/plots/plot_layout.py build/layout/scl_div2.gds doc/plots/scl_div2_layout.png
 
 # WHOLE-TRANSISTOR LOCK RUNS AT TYPICAL
 # Outside CI, which takes the settling runs with the phase-domain tank and divider.
@@ -78,7 +90,7 @@ crossings:
 	done; done; exit $$status
 
 # FULL CHECK
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \

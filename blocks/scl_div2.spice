@@ -45,26 +45,26 @@ xmhsn sp sn hds vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=0
 * CML TO CMOS, OUTP
 * The nfets of both converters are low-Vt. With standard nfets at ss and -40 C the
 * inverters could not follow 2.25 GHz, clk2g fell to 35% duty and the chain lost count.
-xcop sn acp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against 10 fF of gate
+xcop sn acp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against about 20 fF of gate, which keeps 85% of the latch swing
 xrfp sbp acp vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, sets the inverter at its own trip point
-xmhp hvp pd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ header, cuts the bias current in power-down, 4x the inverter pfet so it barely moves the trip point
-xmspp sbp acp hvp vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ self-biased inverter, gain about 5 at its trip point
-xmspn sbp acp vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ self-biased inverter, gain about 5 at its trip point
+xmhp hvp pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48 $ header, cuts the bias current in power-down, 4x the inverter pfet so it barely moves the trip point
+xmspp sbp acp hvp vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ self-biased inverter, widened so that sbp keeps up with its drawn wiring at ss and -40 C
+xmspn sbp acp vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ self-biased inverter, widened so that sbp keeps up with its drawn wiring at ss and -40 C
 xmzp sbp pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the inverter low in power-down
-xmip1p ivp sbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the edge
-xmip1n ivp sbp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the edge
+xmip1p ivp sbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ squares the edge, as wide as the output inverter because ivp limited fmax once sbp was fast
+xmip1n ivp sbp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the edge, as wide as the output inverter because ivp limited fmax once sbp was fast
 xmip2p outp ivp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives a TSPC clock and the mux, about 15 fF
 xmip2n outp ivp vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a TSPC clock and the mux, about 15 fF
 
 * CML TO CMOS, OUTN
-xcon sp acn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against 10 fF of gate
+xcon sp acn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF against about 20 fF of gate, which keeps 85% of the latch swing
 xrfn sbn acn vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kohm, sets the inverter at its own trip point
-xmhn hvn pd vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=13.16 ps=26.32 $ header, cuts the bias current in power-down, 4x the inverter pfet so it barely moves the trip point
-xmsnp sbn acn hvn vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ self-biased inverter, gain about 5 at its trip point
-xmsnn sbn acn vss vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ self-biased inverter, gain about 5 at its trip point
+xmhn hvn pd vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=26.32 ps=39.48 $ header, cuts the bias current in power-down, 4x the inverter pfet so it barely moves the trip point
+xmsnp sbn acn hvn vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ self-biased inverter, widened so that sbn keeps up with its drawn wiring at ss and -40 C
+xmsnn sbn acn vss vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ self-biased inverter, widened so that sbn keeps up with its drawn wiring at ss and -40 C
 xmzn sbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ parks the inverter low in power-down
-xmin1p ivn sbn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the edge
-xmin1n ivn sbn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ squares the edge
+xmin1p ivn sbn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ squares the edge, as wide as the output inverter because ivn limited fmax once sbn was fast
+xmin1n ivn sbn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ squares the edge, as wide as the output inverter because ivn limited fmax once sbn was fast
 xmin2p outn ivn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives a TSPC clock and the mux, about 15 fF
 xmin2n outn ivn vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives a TSPC clock and the mux, about 15 fF
 

@@ -19,7 +19,7 @@ The two latches are conventional: 1 kΩ res_high_po loads, 8 µm clock, track an
 
 The inputs are AC coupled through 200 fF MIM capacitors with 10 kΩ to a bias node. The tank common mode depends on the oscillator tail, the corner and the band, and with the clock pairs on a fixed bias the tails keep their headroom at 1.71 V. The bias is an nfet Vgs plus 20 µA in 20 kΩ, so it tracks the clock pair threshold and leaves about 0.3 V on the tails at every corner. The coupling network adds about 7.8 kΩ differential in parallel with the tank, a few percent of its loss.
 
-Each latch output drives a self-biased inverter (40 kΩ feedback) through a 100 fF MIM capacitor, followed by two inverters. The output stage has its own trip point as its bias, so the duty cycle does not depend on the latch common mode. The nfets of these three inverters are low-Vt (nfet_01v8_lvt), because standard nfets could not follow 2.25 GHz at ss and −40 °C. pd pulls the mirror gate to vss, opens the inverter headers and parks the inverters low, so outp and outn go low. Each header is 12 µm, four times the inverter pfet, so that it barely moves the trip point.
+Each latch output drives a self-biased inverter (40 kΩ feedback) through a 100 fF MIM capacitor, followed by two inverters. The output stage has its own trip point as its bias, so the duty cycle does not depend on the latch common mode. The nfets of these three inverters are low-Vt (nfet_01v8_lvt), because standard nfets could not follow 2.25 GHz at ss and −40 °C. pd pulls the mirror gate to vss, opens the inverter headers and parks the inverters low, so outp and outn go low. The self-biased inverter is 6/3 µm and the first inverter 4/2 µm, sized for the drawn block's wiring (layout note). Each header is 24 µm, four times the inverter pfet, so that it barely moves the trip point.
 
 The latches are symmetric, so the operating point is their metastable state and a simulation that starts there can sit in it. Every bench sets both latches with `.ic` at time zero. Any deck that contains the SCL (the loop bench too) needs the same, because otherwise the start depends on numerical noise.
 
@@ -117,6 +117,7 @@ The divider current follows the bias block's current, which is VCM over a res_hi
 - In the loop bench runs of the loop note, the closed loop settled with tap32 about 40 ps early at tt and 48 ps early at ss_hot, against a limit of 10 ps. tap32 came straight from the fourth TSPC stage, whose 2/1 µm output stage also clocks the /64 stage and gave an 85 to 107 ps rise (20 to 80%) into the route and the detector in the loop bench's align runs, against 32 to 40 ps for the reference in the fbedge deck. The detector's fb side then switched later after the vdd/2 crossing than its ref side, and the loop made up for it by moving tap32 earlier. We added the two-inverter feedback driver between the stage and the tap32 port, which brought the ss_hot static error to +6.0 ps (feedback driver section).
 - With the driver sized to the reference edge, open-loop sweeps of the loop bench's settling deck at a 10 ps step balance the main slice with tap32 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold, against the 10 ps row (loop note, static phase error). A weaker output inverter slows the tap32 rise and moves the balance by 0.30 to 0.41 ps per ps of rise. With 1/2 µm the sweeps gave -4.6, +3.0 and -8.5 ps, and with 1.1/2.2 µm -2.5, +5.6 and -6.8 ps. The 1.1/2.2 µm inverter is now in the design, and the loop bench's settling runs give -2.2, +7.7 and -7.6 ps (loop note). The div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz with it (build/lead/a5_div_ss).
 - ngspice can end a complete run with "timestep too small" at the stop time. The div bench accepts that case only when the abort is on the last point and the waveform reaches the stop time.
+- The drawn prescaler divided only up to 4.4 GHz at ss, −40 °C and 1.71 V, because the self-biased inverters could not drive their drawn wiring. The self-biased inverters were doubled and the first inverters widened to 4/2 µm (layout note, design failures).
 
 ## Crossings
 
