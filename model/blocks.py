@@ -248,9 +248,10 @@ def build_tuning(results, bands, vdd):
             "mapping_error_max_pct": 100 * worst}
 
 
-def tuning_jobs(header, netlist, vdd, bands, run_dir):
-    """One job for each worker, each running its share of the tuning plan in one ngspice session."""
-    _, plan = tuning_plan(bands, vdd)
+def tuning_jobs(header, netlist, vdd, bands, run_dir, plan=None):
+    """One job for each worker, each running its share of plan (the tuning plan of bands by default) in one session."""
+    if plan is None:
+        _, plan = tuning_plan(bands, vdd)
 
     def job(part):
         share = plan[part::WORKERS]

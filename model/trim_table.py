@@ -3,6 +3,7 @@ import csv
 import json
 import math
 import os
+import re
 
 import numpy as np
 
@@ -204,6 +205,52 @@ def write_module(table, sources, path):
         lines.insert(8, "  // No band is split out at this data, so band is unused.")
     with open(path, "w") as handle:
         handle.write("\n".join(lines))
+
+
+ERROR_LABEL = re.compile(r"^(-?)5'sd(\d+):(.*)$")
+BAND_ENTRY = re.compile(r"^4'd(\d+): code = 3'd(\d);$")
+DEFAULT_ENTRY = re.compile(r"^default: code = 3'd(\d);$")
+WHOLE_ROW = re.compile(r"^code = 3'd(\d);$")
+
+
+def read_module(path):
+    """Code for each (band, error) from a trim_table module that write_module wrote."""
+    table = {}
+    error, named = None, {}
+    with open(path) as handle:
+        lines = [line.strip() for line in handle]
+    for line in lines:
+        label = ERROR_LABEL.match(line)
+        if label:
+            error = -int(label.group(2)) if label.group(1) else int(label.group(2))
+            rest = label.group(3).strip()
+            if rest:
+                code = WHOLE_ROW.match(rest)
+                if not code:
+                    raise ValueError(f"{path}: cannot read {line!r}")
+                table.update({(band, error): int(code.group(1)) for band in BANDS})
+                error = None
+            named = {}
+            continue
+        if error is None:
+            continue
+        entry = BAND_ENTRY.match(line)
+        if entry:
+            named[int(entry.group(1))] = int(entry.group(2))
+            continue
+        default = DEFAULT_ENTRY.match(line)
+        if default:
+            table.update({(band, error): named.get(band, int(default.group(1))) for band in BANDS})
+            error = None
+    missing = [(band, error) for error in ERRORS for band in BANDS if (band, error) not in table]
+    if missing:
+        raise ValueError(f"{path}: no code for {len(missing)} (band, error) pairs, first {missing[0]}")
+    return table
+
+
+def table_code(table, band, error):
+    """Code the trim block loads, with errors beyond the table's span taking its end entries."""
+    return table[band, min(max(int(error), ERRORS[0]), ERRORS[-1])]
 
 
 def source_name(path):
