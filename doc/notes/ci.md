@@ -7,6 +7,7 @@ CI (`.ci/run` on a clean clone, with an empty HOME) runs pytest, then `signoff r
 - The pump bench's mismatch samples skip the 1,056-cycle hold run, which no sampled row reads, and the hold run drives ref through one inverter in place of the reference buffer, whose clock branch rang from point to point under trap.
 - The detector deck steps at up to 100 ps with a 10 ps grid over the edges it reads. The oscillator points start from a kick and are read over 1.5 ns. The divider sweep has five points at 32 steps a cycle, and the output buffer deck steps through its taps in one run.
 - The crossings, the release-phase sweep, the model parameters and the whole-transistor lock runs are make targets.
+- The circuit fault of the model (fault_circuit_model) reruns the loop_gain bench, which measures only what the loop gain at the 125 MHz lock point needs: the band search's trial points, the shape band, the pump at the loaded trim code, the op-amp and the filter parts (model note, section Loop gain at the lock point).
 
 Each command bench prints its own CPU time (bench_cpu_min, the bench and every simulation it ran). A deck bench is one ngspice process, timed here by its log from start to end. doc/ci_times.py makes the table below from the run folder.
 
@@ -41,6 +42,7 @@ The same benches take 10 to 30% more or less CPU from one run to the next on thi
 - The loop bench, 70 CPU-minutes. A corner takes two settling runs of about 4.4 CPU-minutes each, two ten-cycle transistor runs of 3.3 each, the hold run (1.7), the two free-running tuning runs, the align run and the open-loop runs (3.8 together).
 - The pump bench, 50 CPU-minutes, of which the nominal runs are 12 to 13 each, nearly all the 1,056-cycle hold run, and the ten mismatch samples 1.6 to 2.0 each. The row is defined over 1,056 cycles in hold, so the run keeps them (pump note).
 - The agree and model benches, 28 and 24 CPU-minutes, and 19 more for the model bench in fault_circuit_model. About 3 to 4 minutes of each model run are block measurements (26 oscillator points, the detector, divider, pump and op-amp decks) and 2 to 2.5 the cold starts.
+- The loop_gain bench, which took 1.4 to 2.3 CPU-minutes a corner in `signoff sim` runs at a load of 5 to 7 (build/fault/lg_CORNER, and build/fault/r1_CORNER with the fault's patch). It runs three times in the spec check and three times for fault_circuit_model, about 10 CPU-minutes in all, in place of the 18 to 28 that the model bench's fault reruns took in the CI runs above, so CI should save 8 to 18 CPU-minutes. No CI run has been made with it yet.
 
 The margin is small for the drawn prescaler and the flow still to come. The pump's hold run costs most for what it reads: its time points are set by the source edges, and a run of two phase walks reads the same offset at a fifth of the cost, but the row is defined over 1,056 cycles. The other candidates are fewer block points in the model bench, which runs six times, and a settling preset good enough for fewer cycles.
 

@@ -103,6 +103,27 @@ small_signal presets the model in lock, steps the reference by +100 ps and −10
 
 Two cuts to the model bench's CPU time left every figure in place at tt and ss_hot (build/lead/model_tt and build/s4m/base_ss_hot against build/s4m/new_tt and new_ss_hot). cfg_clk stays digital in a cold start unless the run saves it, because it feeds no analog part and its bridge ramp on every rising reference edge cost about a tenth of the time points (11 to 12% fewer accepted points in all four cold starts, with the same lock time, band, trim and first pulse). The op-amp deck starts each operating point with source stepping, which took under a third of the Newton iterations of gmin stepping (9,213 against 31,972) and moved the gain by 0.002 dB. The pump deck stays on gmin stepping, where source stepping took twice as long.
 
+## Loop gain at the lock point
+
+The loop_gain bench (benches/loop_gain.py) gives the model's crossover and phase margin at the 125 MHz lock point without the model's transient runs, so that the circuit fault of the model can be caught by a bench of about 1.5 CPU-minutes a corner. Its rows (bandwidth_lock_point, bandwidth_lock_point_high and phase_margin_lock_point) are project rows beside the locked ones, which read the model bench over the whole reference range.
+
+The bench runs the logic's band search on transistor tuning points. Every trial is one oscillator run at VCM, and its count is the tank frequency over 64 times the reference, taken over 1,024 reference cycles and rounded, as rtl/band_search.sv takes it. The trim code comes from rtl/trim_table.sv for the chosen band and count error. Beside the search, measure_blocks runs the shape band's other tuning points, the op-amp and the filter parts, and then the pump at the one trim code. build_tuning, loopgain.lock_point, from_loop and crossover then give the figures exactly as the model bench forms its rows. The model fit is not needed, because those rows read the measured curves and not the fitted ones.
+
+The counter in the logic sees the floor or the ceiling of the exact count, depending on the phase of tap64 at the window's start, so a cold start can end one count away from the bench. At ff_cold the exact error of band 5 is −2.29 counts, and a count of −3 would load code 7 in place of 6.
+
+Runs of `signoff sim signoff/swavelo.toml loop_gain --corner CORNER --out build/fault/lg_CORNER` (schematic blocks), and of the same bench on a copy of the tree with tests/faults/filter_r1_half_length.patch applied (build/fault/r1_CORNER), gave:
+
+| Corner | Band | Count error (exact) | Trim | vctrl (V) | Kvco (MHz/V) | R1 (kohm) | Crossover (MHz) | Margin (deg) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9 | 2 (1.64) | 3 | 0.824 | 167.6 | 21.49 | 1.986 | 62.44 | 1.74 |
+| ss_hot | 12 | 1 (0.84) | 2 | 0.818 | 184.0 | 25.67 | 1.874 | 60.68 | 1.41 |
+| ff_cold | 5 | −2 (−2.29) | 6 | 1.092 | 114.5 | 18.01 | 1.960 | 62.87 | 2.28 |
+| tt, R1 halved | 9 | 2 | 3 | 0.824 | 167.6 | 10.94 | 1.162 | 52.15 | 1.52 |
+| ss_hot, R1 halved | 12 | 1 | 2 | 0.818 | 184.0 | 13.05 | 1.063 | 55.56 | 1.46 |
+| ff_cold, R1 halved | 5 | −2 | 6 | 1.092 | 114.5 | 9.17 | 1.216 | 46.83 | 1.80 |
+
+The model bench at tt (build/fault/model_tt) ended its 125 MHz cold start in band 9 with trim code 3 and gave 167.6 MHz/V, 1.9858 MHz and 62.44 degrees for that reference, the same figures as the bench. The halved R1 takes the crossover below 1.5 MHz at every corner, so fault_circuit_model reads bandwidth_lock_point. The CPU times were taken with two other benches running on the machine, at a load of 5 to 7.
+
 ## What the model leaves out
 
 - Device noise in the transient, and supply and substrate coupling.
