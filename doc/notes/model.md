@@ -122,7 +122,7 @@ Runs of `signoff sim signoff/swavelo.toml loop_gain --corner CORNER --out build/
 | ss_hot, R1 halved | 12 | 1 | 2 | 0.818 | 184.0 | 13.05 | 1.063 | 55.56 | 1.46 |
 | ff_cold, R1 halved | 5 | −2 | 6 | 1.092 | 114.5 | 9.17 | 1.216 | 46.83 | 1.80 |
 
-The model bench at tt (build/fault/model_tt) ended its 125 MHz cold start in band 9 with trim code 3 and gave 167.6 MHz/V, 1.9858 MHz and 62.44 degrees for that reference, the same figures as the bench. The halved R1 takes the crossover below 1.5 MHz at every corner, so fault_circuit_model reads bandwidth_lock_point. The CPU times were taken with two other benches running on the machine, at a load of 5 to 7.
+The model bench ended its 125 MHz cold start in band 9 with trim code 3 at tt (build/fault/model_tt) and in band 5 with code 6 at ff_cold (build/fault/model_ff_cold), and gave the same Kvco, crossover and margin for that reference as the bench at both corners. It took 5.8 and 7.9 CPU-minutes there. The halved R1 takes the crossover below 1.5 MHz at every corner, so fault_circuit_model reads bandwidth_lock_point. The CPU times were taken with two other benches running on the machine, at a load of 5 to 7.
 
 ## What the model leaves out
 
