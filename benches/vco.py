@@ -93,6 +93,8 @@ def main():
     print(f"swing_min_v = {min(swings):.3f}")
     print(f"common_mode_v = {np.mean(modes):.3f}")
     print(f"current_ma = {1e3 * max(currents):.3f}")
+    print(f"gate_residual_max_mv = {1e3 * max(abs(point.gate_shift_v) for point in results):.2f}")
+    print(f"gate_correction_max_mhz = {max(abs(point.correction_hz) for point in results) / 1e6:.3f}")
 
 
 if __name__ == "__main__":
