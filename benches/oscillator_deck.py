@@ -17,8 +17,9 @@ STEP = 5e-12
 STOP = 9e-9
 MEASURE_FROM = 5e-9
 MIN_SWING = 0.15
-MIN_GATE_CHANGE = 0.01
+MIN_GATE_CHANGE = 0.002
 MIN_PRESET_GAIN = 0.2
+TRIAL_OFFSET = 0.01
 MAX_GATE_RESIDUAL = 0.02
 KICK = 1e-3
 R4 = "xr4 vset vctrl 0 sky130_fd_pr__res_high_po w=1 l=14.3"
@@ -200,18 +201,25 @@ def calibration_band(points):
     return min(set(bands), key=lambda band: (-bands.count(band), abs(band - 7.5), band))
 
 
+def trial_offset(shift):
+    """Gate preset of the second calibration run: the shift undone, or a fixed step where it is small."""
+    return -shift if abs(shift) >= TRIAL_OFFSET / 2 else TRIAL_OFFSET
+
+
 def preset_offsets(unset, preset):
     """Gate preset for each control voltage that puts the gate mean on its bias node.
 
     unset is one band run with the gates started at their bias node, and preset the same band
-    started at the offsets given in offsets. The gate mean moves less than the preset, because
-    the swing rectifies differently at the new bias, so the offset is taken on a line through both.
+    started at trial_offset of the shift read in unset. The gate mean moves less than the preset,
+    because the swing rectifies differently at the new bias, so the offset is taken on a line
+    through both runs.
     """
     offsets = {}
     for first, second in zip(unset, preset):
         if (first.band, first.vctrl) != (second.band, second.vctrl):
             raise ValueError("calibration points do not match")
-        gain = (second.gate_shift_v - first.gate_shift_v) / -first.gate_shift_v
+        trial = trial_offset(first.gate_shift_v)
+        gain = (second.gate_shift_v - first.gate_shift_v) / trial
         if not MIN_PRESET_GAIN < gain < 1 / MIN_PRESET_GAIN:
             raise ValueError(f"band {first.band} at {first.vctrl:.3f} V: the gate mean moved {gain:.2f} V "
                              "a volt of preset")
@@ -261,7 +269,8 @@ def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None,
 
     With settled, the frequencies are those with the varactor gates at their running bias. One
     band is first run at each control voltage with the gates at their bias node, which gives the
-    shift of the gate mean under the swing, and again with the gates preset by that shift. Every
+    shift of the gate mean under the swing, and again with the gates preset by that shift (or by
+    10 mV where the shift is under 5 mV). Every
     point then starts from the preset that a line through these two runs gives, and what remains
     of the shift is taken out along the slope of frequency against gate mean in that band. Raises RuntimeError if ngspice fails and ValueError if a point does not
     oscillate or its gates cannot be settled.
@@ -282,8 +291,8 @@ def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None,
     band = calibration_band(points)
     calibration = [(band, vctrl) for vctrl in sorted({vctrl for _, vctrl in points})]
     unset = run_points(calibration, f"{name}_gates", gate_offsets=[0.0] * len(calibration), **common)
-    first = run_points(calibration, f"{name}_gates_preset", gate_offsets=[-point.gate_shift_v for point in unset],
-                       **common)
+    first = run_points(calibration, f"{name}_gates_preset",
+                       gate_offsets=[trial_offset(point.gate_shift_v) for point in unset], **common)
     offsets = preset_offsets(unset, first)
 
     # PRESET RUN

@@ -132,6 +132,11 @@ def test_preset_offset_on_a_line_through_two_runs():
     assert offsets[0.3] == pytest.approx(0.060)
     assert offsets[0.9] == pytest.approx(0.040 / 0.75)
 
+    # A small shift is tried with a fixed 10 mV step.
+    offsets = oscillator_deck.preset_offsets([tuning(8, 0.9, 3.9e9, -0.002)], [tuning(8, 0.9, 3.9e9, 0.004)])
+    assert offsets[0.9] == pytest.approx(0.002 / 0.6)
+    assert oscillator_deck.trial_offset(0.003) == 0.01 and oscillator_deck.trial_offset(0.012) == -0.012
+
     with pytest.raises(ValueError, match="a volt of preset"):
         oscillator_deck.preset_offsets([tuning(8, 0.9, 3.9e9, -0.040)], [tuning(8, 0.9, 3.9e9, -0.039)])
     with pytest.raises(ValueError, match="a volt of preset"):
@@ -150,7 +155,7 @@ def test_gate_slope_from_a_line_through_the_runs():
     assert slopes[0.9][0] == pytest.approx(-8e6 / 0.050, rel=1e-6)
 
     with pytest.raises(ValueError, match="moved the gates"):
-        oscillator_deck.gate_slopes([[tuning(8, 0.9, 3.9e9, -0.050)], [tuning(8, 0.9, 3.899e9, -0.045)]])
+        oscillator_deck.gate_slopes([[tuning(8, 0.9, 3.9e9, -0.050)], [tuning(8, 0.9, 3.899e9, -0.049)]])
     with pytest.raises(ValueError, match="do not match"):
         oscillator_deck.gate_slopes([[tuning(8, 0.9, 3.9e9, -0.050)], [tuning(7, 0.9, 3.9e9, 0.0)]])
 
@@ -175,9 +180,10 @@ def test_tune_returns_the_frequency_at_the_settled_gate(monkeypatch):
     def slope(band, vctrl):
         return -(100e6 + 60e6 * vctrl) * (settled(band, vctrl) / 4e9) ** 3
 
-    # The gate mean follows only 60% of the preset, as in the oscillator.
+    # The gate mean follows only 60% of the preset, as in the oscillator, and at 1.5 V the
+    # calibration band hardly moves at all without one.
     def shift(band, vctrl, offset):
-        return -0.050 - 0.002 * band + 0.01 * vctrl + 0.6 * offset
+        return -0.050 - 0.002 * band + 0.01 * vctrl + 0.048 * (vctrl == 1.5) + 0.6 * offset
 
     calls = []
 
@@ -196,11 +202,13 @@ def test_tune_returns_the_frequency_at_the_settled_gate(monkeypatch):
     assert [(p.band, p.vctrl) for p in result] == points
     for point in result:
         early = settled(point.band, point.vctrl) + slope(point.band, point.vctrl) * shift(point.band, point.vctrl, 0)
-        assert abs(early - settled(point.band, point.vctrl)) > 3e6
+        if (point.band, point.vctrl) != (8, 1.5):
+            assert abs(early - settled(point.band, point.vctrl)) > 3e6
         assert point.f_hz == pytest.approx(settled(point.band, point.vctrl), abs=0.05e6)
     assert calls[0][1] == [(8, 0.3), (8, 0.9), (8, 1.5)] and calls[0][2] == [0.0, 0.0, 0.0]
     assert calls[1][2][0] == pytest.approx(-shift(8, 0.3, 0))
     assert calls[2][2][3] == pytest.approx(-shift(8, 0.9, 0) / 0.6)
+    assert calls[1][2][2] == 0.01 and calls[2][2][2] == pytest.approx(-shift(8, 1.5, 0) / 0.6)
     assert abs(result[3].gate_shift_v) < 1e-9 and abs(result[0].gate_shift_v) > 0.01
 
     calls.clear()
