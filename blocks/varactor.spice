@@ -1,9 +1,10 @@
 .subckt varactor a b vctrl vdd vss
 
 * GATE BIAS
-* The gates are AC coupled and held near 0.9 vdd, which centres the C-V
-* curve on VCM. Tied to the tank at 0.63 V they would sit below it.
-xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=8
+* The gates are AC coupled and held near 0.87 vdd, which places the C-V curve
+* so that the settled reach below VCM when hot and above it when cold come out
+* about equal. Tied to the tank at 0.63 V they would sit far below VCM.
+xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrbot vb vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 * SIDE A
