@@ -40,6 +40,30 @@ Each run was `signoff sim benches/crossings.toml BENCH --corner CROSSING -j 1`, 
 
 The oscillator leaves ran before the tail filter was added to vco_core (the start-up gain comes from an AC run of the core and tank and does not see the filter). The pump and detector runs have the larger pump devices and the detector with the DN offset.
 
+## Tuning at the crossings
+
+The vco bench was run at ss_cold and ff_hot_low with `signoff sim benches/crossings.toml vco --corner CROSSING` on the schematic, first as it was (early points, runs build/r41/vco_CROSSING_before), then with settled points on the same design (build/r41/vco_CROSSING_settled), and then with the resized bank and varactor bias (build/r41/a2_CROSSING). The oscillator note describes the settled points and the resizing.
+
+| vco bench, schematic | ss_cold, early | ss_cold, settled | ss_cold, resized | ff_hot_low, early | ff_hot_low, settled | ff_hot_low, resized | Limit |
+|---|---|---|---|---|---|---|---|
+| f_low_ghz | 3.4915 | 3.4907 | 3.5297 | 3.7208 | 3.7203 | 3.7537 | at most 3.90 |
+| f_high_ghz | 4.3880 | 4.3879 | 4.3469 | 4.4352 | 4.4349 | 4.4059 | 4.10 to 4.8 |
+| overlap_min_steps | 1.494 | 1.504 | 1.753 | 2.158 | 2.150 | 2.528 | at least 0.25 |
+| range_pct | 22.76 | 22.78 | 20.75 | 17.52 | 17.53 | 15.99 | at least 15 |
+| varactor_span_min_steps | 2.575 | 2.581 | 2.845 | 3.236 | 3.226 | 3.622 | at least 1.25 |
+| half_span_min_steps | 1.080 | 1.202 | 1.235 | 1.387 | 1.289 | 1.556 | at least 1.1 |
+| kvco_mhz_per_v | 157.1 | 161.4 | 159.2 | 156.7 | 153.2 | 155.2 |  |
+| f_centre_ghz | 3.9398 | 3.9393 | 3.9383 | 4.0780 | 4.0776 | 4.0798 |  |
+| band_step_pct | 1.275 | 1.280 | 1.151 | 0.946 | 0.948 | 0.847 |  |
+| lock_band, lock_vctrl_v | 10, 0.814 V | 10, 0.839 V | 10, 0.825 V | 7, 0.797 V | 7, 0.840 V | 6, 1.007 V |  |
+| swing_min_v | 1.225 | 1.225 | 1.243 | 1.196 | 1.196 | 1.209 |  |
+| current_ma | 3.510 | 3.510 | 3.508 | 4.318 | 4.317 | 4.314 |  |
+| gate_residual_max_mv |  | 12.27 | 10.35 |  | 8.14 | 6.55 |  |
+| gate_correction_max_mhz |  | 3.217 | 2.629 |  | 1.862 | 1.543 |  |
+| CPU time (min) | 3.51 | 5.43 | 5.13 | 3.78 | 5.60 | 5.18 |  |
+
+At ss_cold the early reading already missed the half span (1.080, short above VCM). Settled points raise it to 1.202, and the resized design reads 1.235. The resized bank leaves range_pct at ff_hot_low 1% inside its limit. With the resized bank the core bench gives a start-up gain of 1.79 and 1.26 V of amplitude at ss_cold (run build/r41/a2_core_ss_cold), the bank bench a bit 0 capacitance of 33.7 and 24.2 fF and a switch Q of 71.0 and 66.0 at ss_cold and ff_hot_low, and the varactor bench 146.0 / 45.1 and 137.8 / 45.5 fF at 0.3 / 1.5 V (runs build/r41/a2_bank_CROSSING and a2_varactor_CROSSING). The results table above holds the earlier leaves.
+
 ## Findings
 
 - vco_core at ss_cold. The start-up gain falls to 1.73, against the 3 budgeted at ss_hot, because the tail current is lowest (3.6 mA) with cold, slow devices at 1.71 V and high resistors. The core still starts and reaches 1.31 V differential, and a transistor lock run at this crossing locked. We kept the core as it is and list the margin.
