@@ -39,10 +39,19 @@ def read_points(path):
     return points
 
 
+def supply_midpoint(path):
+    """Half the corner's supply from a measured.json, as its control points are rounded, or None."""
+    if not path.endswith(".json"):
+        return None
+    with open(path) as handle:
+        vdd = json.load(handle).get("vdd")
+    return None if vdd is None else round(float(vdd) / 2, 4)
+
+
 def read_tuning(path):
     """Tuning points of each band as {band: (vctrl array, f_hz array)}, sorted by vctrl.
 
-    The middle point of band 0 is taken as VCM, which is half the corner's supply.
+    VCM is half the supply of a measured.json, and otherwise the middle point of band 0.
     Every band needs a point at VCM, and the shape band five points.
     """
     points = read_points(path)
@@ -58,7 +67,9 @@ def read_tuning(path):
         curves[band] = (volts, freqs)
     if len(curves[SHAPE_BAND][0]) < 5:
         raise ValueError(f"{path}: the shape band {SHAPE_BAND} needs five points")
-    vcm = float(np.median(curves[0][0]))
+    vcm = supply_midpoint(path)
+    if vcm is None:
+        vcm = float(np.median(curves[0][0]))
     for band in BANDS:
         volts = curves[band][0]
         if not volts[0] - 1e-3 <= vcm <= volts[-1] + 1e-3:

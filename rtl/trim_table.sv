@@ -16,35 +16,28 @@ module trim_table (
       -5'sd10: code = 3'd7;
       -5'sd9: code = 3'd7;
       -5'sd8: code = 3'd7;
-      -5'sd7:
-        case (band)
-          4'd14: code = 3'd6;
-          default: code = 3'd7;
-        endcase
+      -5'sd7: code = 3'd7;
       -5'sd6:
         case (band)
-          4'd11: code = 3'd6;
-          4'd12: code = 3'd6;
           4'd13: code = 3'd6;
           4'd14: code = 3'd5;
+          4'd15: code = 3'd4;
           default: code = 3'd7;
         endcase
       -5'sd5:
         case (band)
-          4'd0: code = 3'd6;
-          4'd8: code = 3'd6;
           4'd9: code = 3'd6;
           4'd10: code = 3'd6;
           4'd11: code = 3'd5;
           4'd12: code = 3'd5;
           4'd13: code = 3'd4;
-          4'd14: code = 3'd4;
-          4'd15: code = 3'd6;
+          4'd14: code = 3'd3;
+          4'd15: code = 3'd3;
           default: code = 3'd7;
         endcase
       -5'sd4:
         case (band)
-          4'd0: code = 3'd6;
+          4'd7: code = 3'd6;
           4'd8: code = 3'd6;
           4'd9: code = 3'd6;
           4'd10: code = 3'd5;
@@ -52,12 +45,11 @@ module trim_table (
           4'd12: code = 3'd4;
           4'd13: code = 3'd3;
           4'd14: code = 3'd3;
-          4'd15: code = 3'd6;
+          4'd15: code = 3'd2;
           default: code = 3'd7;
         endcase
       -5'sd3:
         case (band)
-          4'd0: code = 3'd5;
           4'd6: code = 3'd6;
           4'd7: code = 3'd6;
           4'd8: code = 3'd6;
@@ -67,147 +59,139 @@ module trim_table (
           4'd12: code = 3'd3;
           4'd13: code = 3'd3;
           4'd14: code = 3'd2;
-          4'd15: code = 3'd5;
+          4'd15: code = 3'd2;
           default: code = 3'd7;
         endcase
       -5'sd2:
         case (band)
+          4'd5: code = 3'd6;
+          4'd6: code = 3'd6;
+          4'd7: code = 3'd5;
+          4'd8: code = 3'd5;
+          4'd9: code = 3'd4;
+          4'd10: code = 3'd4;
+          4'd11: code = 3'd3;
+          4'd12: code = 3'd3;
+          4'd13: code = 3'd2;
+          4'd14: code = 3'd2;
+          4'd15: code = 3'd1;
+          default: code = 3'd7;
+        endcase
+      -5'sd1:
+        case (band)
+          4'd0: code = 3'd7;
+          4'd1: code = 3'd7;
+          4'd2: code = 3'd7;
+          4'd3: code = 3'd6;
+          4'd4: code = 3'd6;
+          4'd9: code = 3'd4;
+          4'd10: code = 3'd3;
+          4'd11: code = 3'd3;
+          4'd12: code = 3'd2;
+          4'd13: code = 3'd2;
+          4'd14: code = 3'd1;
+          4'd15: code = 3'd1;
+          default: code = 3'd5;
+        endcase
+      5'sd0:
+        case (band)
+          4'd0: code = 3'd7;
+          4'd5: code = 3'd5;
+          4'd6: code = 3'd5;
+          4'd7: code = 3'd4;
+          4'd8: code = 3'd4;
+          4'd9: code = 3'd4;
+          4'd10: code = 3'd3;
+          4'd11: code = 3'd3;
+          4'd12: code = 3'd2;
+          4'd13: code = 3'd2;
+          4'd14: code = 3'd1;
+          4'd15: code = 3'd1;
+          default: code = 3'd6;
+        endcase
+      5'sd1:
+        case (band)
+          4'd0: code = 3'd6;
+          4'd1: code = 3'd6;
+          4'd2: code = 3'd6;
+          4'd3: code = 3'd5;
+          4'd4: code = 3'd5;
+          4'd5: code = 3'd5;
+          4'd10: code = 3'd3;
+          4'd11: code = 3'd2;
+          4'd12: code = 3'd2;
+          4'd13: code = 3'd2;
+          4'd14: code = 3'd1;
+          4'd15: code = 3'd1;
+          default: code = 3'd4;
+        endcase
+      5'sd2:
+        case (band)
+          4'd0: code = 3'd6;
+          4'd1: code = 3'd6;
+          4'd2: code = 3'd5;
+          4'd3: code = 3'd5;
+          4'd4: code = 3'd5;
+          4'd10: code = 3'd3;
+          4'd11: code = 3'd3;
+          4'd12: code = 3'd2;
+          4'd13: code = 3'd2;
+          4'd14: code = 3'd2;
+          4'd15: code = 3'd1;
+          default: code = 3'd4;
+        endcase
+      5'sd3:
+        case (band)
+          4'd0: code = 3'd6;
+          4'd1: code = 3'd6;
+          4'd2: code = 3'd5;
+          4'd3: code = 3'd5;
+          4'd4: code = 3'd5;
+          4'd10: code = 3'd3;
+          4'd11: code = 3'd3;
+          4'd12: code = 3'd2;
+          4'd13: code = 3'd2;
+          4'd14: code = 3'd2;
+          4'd15: code = 3'd1;
+          default: code = 3'd4;
+        endcase
+      5'sd4:
+        case (band)
+          4'd0: code = 3'd5;
+          4'd1: code = 3'd5;
+          4'd2: code = 3'd5;
+          4'd3: code = 3'd5;
+          4'd12: code = 3'd3;
+          4'd13: code = 3'd3;
+          4'd14: code = 3'd2;
+          4'd15: code = 3'd2;
+          default: code = 3'd4;
+        endcase
+      5'sd5:
+        case (band)
+          4'd0: code = 3'd7;
           4'd1: code = 3'd7;
           4'd2: code = 3'd7;
           4'd3: code = 3'd7;
           4'd4: code = 3'd7;
           4'd5: code = 3'd6;
-          4'd6: code = 3'd6;
+          4'd6: code = 3'd5;
+          4'd7: code = 3'd5;
+          4'd8: code = 3'd4;
+          4'd9: code = 3'd4;
           4'd10: code = 3'd4;
-          4'd11: code = 3'd3;
-          4'd12: code = 3'd2;
-          4'd13: code = 3'd2;
-          4'd14: code = 3'd1;
-          default: code = 3'd5;
-        endcase
-      -5'sd1:
-        case (band)
-          4'd1: code = 3'd7;
-          4'd2: code = 3'd7;
-          4'd3: code = 3'd6;
-          4'd4: code = 3'd6;
-          4'd5: code = 3'd6;
-          4'd6: code = 3'd5;
-          4'd7: code = 3'd5;
-          4'd10: code = 3'd3;
-          4'd11: code = 3'd3;
-          4'd12: code = 3'd2;
-          4'd13: code = 3'd1;
-          4'd14: code = 3'd1;
-          default: code = 3'd4;
-        endcase
-      5'sd0:
-        case (band)
-          4'd1: code = 3'd6;
-          4'd2: code = 3'd6;
-          4'd3: code = 3'd6;
-          4'd4: code = 3'd5;
-          4'd5: code = 3'd5;
-          4'd6: code = 3'd5;
-          4'd10: code = 3'd3;
-          4'd11: code = 3'd2;
-          4'd12: code = 3'd2;
-          4'd13: code = 3'd2;
-          4'd14: code = 3'd1;
-          default: code = 3'd4;
-        endcase
-      5'sd1:
-        case (band)
-          4'd1: code = 3'd5;
-          4'd2: code = 3'd5;
-          4'd3: code = 3'd5;
-          4'd4: code = 3'd5;
-          4'd5: code = 3'd4;
-          4'd6: code = 3'd4;
-          4'd10: code = 3'd2;
-          4'd11: code = 3'd2;
-          4'd12: code = 3'd2;
-          4'd13: code = 3'd1;
-          4'd14: code = 3'd1;
           default: code = 3'd3;
-        endcase
-      5'sd2:
-        case (band)
-          4'd1: code = 3'd5;
-          4'd2: code = 3'd5;
-          4'd3: code = 3'd5;
-          4'd4: code = 3'd5;
-          4'd5: code = 3'd4;
-          4'd6: code = 3'd4;
-          4'd7: code = 3'd4;
-          4'd11: code = 3'd2;
-          4'd12: code = 3'd2;
-          4'd13: code = 3'd1;
-          4'd14: code = 3'd1;
-          default: code = 3'd3;
-        endcase
-      5'sd3:
-        case (band)
-          4'd1: code = 3'd6;
-          4'd2: code = 3'd5;
-          4'd3: code = 3'd5;
-          4'd4: code = 3'd5;
-          4'd5: code = 3'd4;
-          4'd6: code = 3'd4;
-          4'd11: code = 3'd2;
-          4'd12: code = 3'd2;
-          4'd13: code = 3'd2;
-          4'd14: code = 3'd1;
-          default: code = 3'd3;
-        endcase
-      5'sd4:
-        case (band)
-          4'd1: code = 3'd6;
-          4'd2: code = 3'd6;
-          4'd3: code = 3'd5;
-          4'd4: code = 3'd5;
-          4'd5: code = 3'd5;
-          4'd6: code = 3'd5;
-          4'd10: code = 3'd3;
-          4'd11: code = 3'd3;
-          4'd12: code = 3'd2;
-          4'd13: code = 3'd2;
-          4'd14: code = 3'd1;
-          default: code = 3'd4;
-        endcase
-      5'sd5:
-        case (band)
-          4'd0: code = 3'd5;
-          4'd1: code = 3'd7;
-          4'd2: code = 3'd7;
-          4'd3: code = 3'd7;
-          4'd4: code = 3'd6;
-          4'd5: code = 3'd6;
-          4'd6: code = 3'd5;
-          4'd7: code = 3'd5;
-          4'd12: code = 3'd3;
-          4'd13: code = 3'd3;
-          4'd14: code = 3'd3;
-          4'd15: code = 3'd5;
-          default: code = 3'd4;
         endcase
       5'sd6:
         case (band)
-          4'd8: code = 3'd6;
-          4'd9: code = 3'd6;
-          4'd10: code = 3'd6;
-          4'd11: code = 3'd5;
+          4'd11: code = 3'd6;
           4'd12: code = 3'd5;
-          4'd13: code = 3'd4;
-          4'd14: code = 3'd3;
+          4'd13: code = 3'd5;
+          4'd14: code = 3'd4;
+          4'd15: code = 3'd4;
           default: code = 3'd7;
         endcase
-      5'sd7:
-        case (band)
-          4'd13: code = 3'd6;
-          4'd14: code = 3'd6;
-          default: code = 3'd7;
-        endcase
+      5'sd7: code = 3'd7;
       5'sd8: code = 3'd7;
       5'sd9: code = 3'd7;
       5'sd10: code = 3'd7;

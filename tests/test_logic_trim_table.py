@@ -120,6 +120,21 @@ def test_measured_json_reads_like_the_csv(tmp_path):
     assert trim_table.ideal_code(json_curves, 10, 2) == pytest.approx(trim_table.ideal_code(csv_curves, 10, 2), abs=1e-3)
 
 
+def test_measured_json_takes_vcm_from_its_supply(tmp_path):
+    # The model bench also measures the end bands at 0.3 V, so band 0 has no middle point.
+    volts = list(SHAPE_VOLTS)
+    tuning = {"vctrl_v": volts, "bands": {}, "measured_vctrl_v": {}}
+    for band in range(16):
+        tuning["bands"][str(band)] = [float(lc_frequency(band, v)) for v in volts]
+        tuning["measured_vctrl_v"][str(band)] = volts if band == 8 else [0.3, 0.9] if band in (0, 15) else [0.9]
+    path = tmp_path / "measured.json"
+    path.write_text(json.dumps({"vdd": 1.8, "tuning": tuning}))
+    assert trim_table.read_tuning(str(path))["vcm"] == 0.9
+    path.write_text(json.dumps({"vdd": 1.7, "tuning": tuning}))
+    with pytest.raises(ValueError, match="no point at VCM"):
+        trim_table.read_tuning(str(path))
+
+
 def test_missing_band_fails(tmp_path):
     with pytest.raises(ValueError):
         trim_table.read_tuning(write_tuning(tmp_path / "a.csv", lambda band: 150e6, bands=range(15)))
