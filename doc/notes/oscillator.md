@@ -177,6 +177,21 @@ The half span is limited below VCM at ss_hot and above it at ss_cold, because th
 
 Attempt 1 left the reach above VCM at ss_hot 0.4 steps longer than the reach below it, so attempt 2 moved the C-V transition down by 37 mV, which traded about 0.09 steps at ss_hot for about the same at ss_cold. We kept attempt 2. Kvco at VCM stays within 1.5% of its earlier value at each corner, because the varactor devices were not changed. The smaller bank lowers range_pct by 1.5 to 1.9 points, to 15.99 at ff_hot_low. The start-up gain at ss_hot rose from 3.43 to 3.56 with the smaller units.
 
+### Loop gain after the resizing
+
+Kvco did not rise, so the pump's nominal product and the filter were kept. The model parameters and the trim table were regenerated from the settled tuning of the resized bank (`make params`, runs build/params/CORNER, then model/trim_table.py on their measured.json). The table keeps the codes of the lock bands at a count error of 0 (4 in band 9, 2 in band 12, 5 in band 5). In the model bench the bands of the three references lock with trim codes 2 to 6 at the three corners, and the band 0 case, whose curve is scaled to reach 121.9 MHz × 32, with code 7 (4 before). Its bandwidth is 2.20 to 2.36 MHz at the three corners, with 57.3 to 62.7 degrees of margin, and it does not enter the bandwidth rows.
+
+| model bench, model on schematic block runs | tt, before | tt, after | ss_hot, before | ss_hot, after | ff_cold, before | ff_cold, after | Limit |
+|---|---|---|---|---|---|---|---|
+| bw_min_mhz | 1.941 | 1.842 | 1.753 | 1.868 | 2.006 | 2.070 | at least 1.5 |
+| bw_max_mhz | 2.104 | 2.154 | 1.867 | 1.993 | 2.138 | 2.155 | at most 2.5 |
+| pm_min_deg | 61.92 | 61.83 | 60.73 | 59.96 | 62.73 | 62.82 | at least 55 |
+| lock_time_us | 41.64 | 41.53 | 41.84 | 41.72 | 41.61 | 41.51 | at most 45 |
+| jitter_ps | 0.50 | 0.50 | 0.81 | 0.78 | 0.40 | 0.42 | at most 1.5 |
+| trim codes of the three references | 5, 6, 2 | 5, 6, 2 | 2, 2, 3 | 3, 3, 2 | 7, 6, 4 | 6, 5, 4 | |
+
+The after columns come from runs build/r41/model_CORNER (`signoff sim signoff/swavelo.toml model --corner CORNER`), and the before columns from the model analysis note. The logic bench at tt (run build/r41/logic_tt) fails only tap_change_no_runt, as before, with 30 cases.
+
 ### Bench cost
 
 The last CI run spent 9.8, 9.5 and 11.2 CPU-minutes on the vco bench at tt, ss_hot and ff_cold, nearly all of it in 50 points of 9 ns read from 5 ns. Every row reads the 48 band points, and model/trim_table.py needs the two Kvco points when it is given a tuning.csv, so every point was kept and each one was shortened to the short start above. The earlier start read the frequency 5 ns in because the 1 mA kick took about 3 ns to build the swing, and the vctrl offset behind R4 was still decaying.
@@ -200,7 +215,7 @@ The last CI run spent 9.8, 9.5 and 11.2 CPU-minutes on the vco bench at tt, ss_h
 
 The before columns are the last CI run. The after columns are runs build/s3d/vco_tt2 and build/s3d/vco_ss2, made with 11 to 12 ngspice runs on 8 cores. Six points at ss_hot in two decks run side by side took 78.6 CPU-seconds with the earlier start and 33.2 with the short start (run build/s3d/ratio_ss). All frequencies read about 1·10⁻⁴ higher, because the short start still holds a little of its fast settling, and the points near VCM read 2 to 3·10⁻⁴ lower without the vctrl offset. The half span falls by 0.035 band steps at tt and 0.014 at ss_hot. f_low and f_high move by 0.03% or less, range_pct by 0.1%, and the overlap and span by 0.7% or less. At ff_cold (run build/s3d/vco_ff) the bench took 5.14 CPU-minutes against 11.2, and read f_low_ghz 3.7676 against 3.7659, f_high_ghz 4.4952 against 4.4948, overlap 2.102 against 2.139, span 3.115 against 3.149 and half span 1.459 against 1.484 band steps.
 
-The settled points add two runs of band 8 at each of the five control voltages, ten points against the bench's 50. The ngspice CPU time of the bench rose by 18 to 26% at the same corner (cpu.txt of runs build/r41/vco_ss_hot_before and vco_ss_hot_settled: 230 s before, and 59 s of calibration and 231 s of points after). The spur bench's two Kvco points now cost six, the loop bench's tuning runs three each, and each of the model bench's two tuning jobs adds two runs of band 8 at each control voltage of its share.
+The settled points add two runs of band 8 at each of the five control voltages, ten points against the bench's 50. The ngspice CPU time of the bench rose by 18 to 26% at the same corner (cpu.txt of runs build/r41/vco_ss_hot_before and vco_ss_hot_settled: 230 s before, and 59 s of calibration and 231 s of points after). The spur bench's two Kvco points now cost six, the loop bench's tuning runs three each, and each of the model bench's two tuning jobs adds two runs of band 8 at each control voltage of its share. In the model bench at tt the tuning decks took 159 s for the points and 151 s for the calibration (blocks/cpu.txt of run build/r41/model_tt), where the block measurements took 3 to 4 CPU-minutes before. From these runs we estimate that a CI run, with six model runs, three vco and three spur runs, grows by about 20 CPU-minutes, which the last run's margin does not hold. Sharing one calibration between the model bench's two tuning jobs, or calibrating fewer control voltages and interpolating, would cut most of the model's part.
 
 ## Design failures
 
@@ -216,7 +231,6 @@ The settled points add two runs of band 8 at each of the five control voltages, 
 
 ## Open items
 
-- Kvco at VCM is 144 to 161 MHz/V with settled points. The trim table has to be regenerated from the settled curves of the resized bank.
 - The core draws 4.1 mA at tt (7.4 mW), above its 6.3 mW budget.
 - Phase noise is estimated in the noise note. The power-up check holds the tank at its common mode rather than oscillating.
 - The preset reading at ff_cold is 1.1 MHz above a 400 ns run, from load and bank bias nodes that the deck does not preset.
