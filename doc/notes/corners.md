@@ -62,7 +62,7 @@ The vco bench was run at ss_cold and ff_hot_low with `signoff sim benches/crossi
 | gate_correction_max_mhz |  | 3.217 | 2.629 |  | 1.862 | 1.543 |  |
 | CPU time (min) | 3.51 | 5.43 | 5.13 | 3.78 | 5.60 | 5.18 |  |
 
-At ss_cold the early reading already missed the half span (1.080, short above VCM). Settled points raise it to 1.202, and the resized design reads 1.235. The resized bank leaves range_pct at ff_hot_low 1% inside its limit. With the resized bank the core bench gives a start-up gain of 1.79 and 1.26 V of amplitude at ss_cold (run build/r41/a2_core_ss_cold), the bank bench a bit 0 capacitance of 33.7 and 24.2 fF and a switch Q of 71.0 and 66.0 at ss_cold and ff_hot_low, and the varactor bench 146.0 / 45.1 and 137.8 / 45.5 fF at 0.3 / 1.5 V (runs build/r41/a2_bank_CROSSING and a2_varactor_CROSSING). The results table above holds the earlier leaves.
+At ss_cold the early reading already missed the half span (1.080, short above VCM). Settled points raise it to 1.202, and the resized design reads 1.235. The resized bank leaves range_pct at ff_hot_low 1% inside its limit. The CPU times were taken on an Intel Xeon at 2.00 GHz shared with two other workers. With the resized bank the core bench gives a start-up gain of 1.79 and 1.26 V of amplitude at ss_cold (run build/r41/a2_core_ss_cold), the bank bench a bit 0 capacitance of 33.7 and 24.2 fF and a switch Q of 71.0 and 66.0 at ss_cold and ff_hot_low, and the varactor bench 146.0 / 45.1 and 137.8 / 45.5 fF at 0.3 / 1.5 V (runs build/r41/a2_bank_CROSSING and a2_varactor_CROSSING). The results table above holds the earlier leaves.
 
 ## Findings
 
