@@ -28,7 +28,9 @@ SETTLE_TOLERANCE = 50e-12
 
 # Whole-transistor lock runs take 25 to 45 minutes of CPU each, more than CI can give,
 # so by default the settling runs take the phase-domain oscillator and divider of
-# benches/scaffold/phase. SWAVELO_WHOLE_LOCK=1 selects the lock runs instead.
+# benches/scaffold/phase. The divider counts the tank's phase up to div16 and clocks the
+# transistor /32 and /64 stages and tap32 driver with it, so the detector sees the
+# transistor tap32 edge. SWAVELO_WHOLE_LOCK=1 selects the lock runs instead.
 WHOLE_LOCK = os.environ.get("SWAVELO_WHOLE_LOCK", "") == "1"
 
 # Tuning runs
@@ -135,7 +137,16 @@ START_CYCLES = 80  # past the 50 ps settling point at every corner, 60 cycles at
 PHASE_PARAMS = """* PHASE-DOMAIN OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
 .param phase_f0={f0:.6e} phase_kvco={kvco:.6e} phase_vlock={vlock:.5f} phase_cvar={cvar:.4e}
 .param phase_count0={count0:.9f} phase_edge={edge:.4f} phase_window={window:.3e}
+.param phase_before={before:.4e} phase_after={after:.4e} phase_fine={fine:.4e} phase_coarse={coarse:.4e}
 """
+
+# Divider edge guard: from DIV16_REACH div16 rises ahead of each div16 mid-edge to the tap32 edge
+# it makes plus TAP32_REACH tap32 rises, at a sixth of the faster of the two rises around the
+# edges that make tap32 rise and half the tap32 rise around the others.
+DIV16_REACH = 2.0
+TAP32_REACH = 2.0
+FINE_POINTS = 6
+COARSE_POINTS = 2
 
 PHASE_MODELS = ("divider", "reference_guard")
 
@@ -171,7 +182,8 @@ def common(phase_domain=False):
         folder = os.path.join(ROOT, "benches", "scaffold", "phase")
         stand_ins = "\n".join(f".include {folder}/{name}.spice"
                               for name in ("oscillator", "divider_guarded", "outbuf"))
-        parents = ["loop_filter", "swavelo_analog"]
+        # The transistor divider is ignored with a warning, and its divider_output is kept.
+        parents = ["loop_filter", "divider", "swavelo_analog"]
     else:
         stand_ins = ""
         parents = ["loop_filter", "oscillator", "divider", "swavelo_analog"]
@@ -249,8 +261,9 @@ OPEN_NAMES = ["time", "ref", "fb", "main", "out", "up", "dn"]
 # coupled with a time constant of about 25 ns and would otherwise drift for 100 ns.
 Preset = namedtuple("Preset", "band vctrl trim tank_cm")
 
-# Tuning of the phase-domain stand-ins, from the transistor top at this corner
-Fit = namedtuple("Fit", "kvco vlock cvar count0 edge delay")
+# Tuning of the phase-domain stand-ins, from the transistor top at this corner: the divider's
+# div16 edge and the time from it to tap32 at the detector, and the reference buffer's delay
+Fit = namedtuple("Fit", "kvco vlock cvar count0 edge div16_rise latency tap32_rise delay")
 
 # Settled loop from the open-loop runs: static error, op-amp input level, slow pole, and
 # the end of the detector pulses after the reference edge
@@ -263,20 +276,25 @@ def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, ti
 
     first is the reference's first rising edge, which the phase-domain run guards.
     main presets both op-amp inputs, and saves (a pair of ngspice vectors and
-    names) replaces the saved vectors of a phase-domain run. pulse_end, the
+    names) replaces the saved vectors. pulse_end, the
     end of the pump pulses in lock, shortens the pulse guard after the start.
     """
     data = name + ".txt"
     if fit is None:
         tank = TANK_START.format(tank_cm=preset.tank_cm, vdd=VDD, vdd_low=VDD - 0.5)
-        params, saves, names, step, print_step, osdi = "", SAVES, NAMES, STEP, STEP, ""
+        saves, names = saves or (SAVES, NAMES)
+        params, step, print_step, osdi = "", STEP, STEP, ""
     else:
         window = 1.2 * PHASE_STEP
         # The source's mid-edge is half its 60 ps rise after the pulse starts.
         guards = dict(first=first + MID_EDGE, period=T_REF, delay=fit.delay, window=window)
         tank = REFERENCE_GUARD.format(**guards) + pulse_guards(guards, pulse_end)
         params = PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar,
-                                     count0=fit.count0, edge=fit.edge, window=window)
+                                     count0=fit.count0, edge=fit.edge, window=window,
+                                     before=DIV16_REACH * fit.div16_rise,
+                                     after=fit.latency + TAP32_REACH * fit.tap32_rise,
+                                     fine=min(fit.div16_rise, fit.tap32_rise) / FINE_POINTS,
+                                     coarse=fit.tap32_rise / COARSE_POINTS)
         saves, names = saves or (PHASE_SAVES, PHASE_NAMES)
         step, print_step = PHASE_STEP, PHASE_PRINT
         osdi = "\n".join(f"pre_osdi {os.path.join(RUN_DIR, model)}.osdi" for model in PHASE_MODELS)
@@ -329,20 +347,23 @@ def reference_source(first_edge):
     return f"pulse(0 {VDD} {first_edge:.6e} 60p 60p {T_REF / 2 - 60e-12:.6e} {T_REF:.6e})"
 
 
+Edge = namedtuple("Edge", "time rise")
+
+
 def alignment(preset):
-    """First feedback edge after release and its 20 to 80% rise time, reference held low."""
-    run = top_run("align", preset, T_RELEASE + ALIGN_RUN, "0", title="alignment")
-    time, feedback = run["time"], run["fb"]
-    rises = edges.crossings(time, feedback, VDD / 2, "rise")
-    rises = rises[rises > T_RELEASE]
-    if len(rises) == 0:
-        raise RuntimeError("the divider gave no feedback edge after release")
-    low = edges.crossings(time, feedback, 0.2 * VDD, "rise")
-    high = edges.crossings(time, feedback, 0.8 * VDD, "rise")
-    low, high = low[low < rises[0]], high[high > rises[0]]
-    if len(low) == 0 or len(high) == 0:
-        raise RuntimeError("the first feedback edge does not pass 20% and 80% of vdd")
-    return float(rises[0]), float(high[0] - low[-1])
+    """First feedback edge after release and the div16 edge that clocked it, reference held low.
+
+    Each is given by its vdd/2 crossing and its 20 to 80% rise time.
+    """
+    run = top_run("align", preset, T_RELEASE + ALIGN_RUN, "0", title="alignment",
+                  saves=(SAVES + " v(xdut.xdiv.div16)", NAMES + ["div16"]))
+    try:
+        feedback = Edge(*edges.rising_edge(run["time"], run["fb"], VDD, t_start=T_RELEASE))
+        clock = Edge(*edges.rising_edge(run["time"], run["div16"], VDD, t_start=T_RELEASE,
+                                        t_stop=feedback.time, which="last"))
+    except ValueError as error:
+        raise RuntimeError(f"align run: {error}") from error
+    return feedback, clock
 
 
 def reference_delay():
@@ -497,7 +518,7 @@ def open_loop(preset, fit, fb_first, delay, label, error):
     """Phase error, integrator slope, op-amp input level and pulse end over whole cycles, tank frequency frozen."""
     first = fb_first - error - delay - MID_EDGE
     run = top_run(f"open_{label}", preset, first + (OPEN_CYCLES + 0.5) * T_REF, reference_source(first),
-                  title=f"open loop, reference {label}, phase-domain divider at a fixed rate",
+                  title=f"open loop, reference {label}, phase-domain count at a fixed rate",
                   fit=fit._replace(kvco=0.0), first=first, saves=(OPEN_SAVES, OPEN_NAMES))
     time = run["time"]
     ref_edges = edges.crossings(time, run["ref"], VDD / 2, "rise")
@@ -543,13 +564,14 @@ def settling_start(fit, point, fb_first, delay, offset):
     return fb_first + shift + offset - delay, vctrl
 
 
-def phase_fit(preset, slope, fb_first, rise_time, delay):
-    """Stand-in tuning: Kvco and vctrl at 4.000 GHz from the top, its first edge and edge rate."""
-    # tap32 rises where the count is whole, and the first rise after release is count 1.
-    count0 = 1.0 - F_TARGET * fb_first / N
-    # 0.5 (1 + tanh(k sin(2 pi c))) passes 20% and 80% 1.386 T / (2 pi k) apart.
-    edge = np.log(16.0) / 2 * T_REF / (2 * np.pi * rise_time)
-    return Fit(slope, preset.vctrl, varactor_load(preset), float(count0), float(edge), delay)
+def phase_fit(preset, slope, feedback, clock, delay):
+    """Stand-in tuning: Kvco and vctrl at 4.000 GHz from the top, its div16 edge and the path to tap32."""
+    # div16 rises at whole and half counts, and the rise at count 1 clocks the first tap32 rise.
+    count0 = 1.0 - F_TARGET * clock.time / N
+    # 0.5 (1 + tanh(k sin(4 pi c))) passes 20% and 80% 1.386 T / (4 pi k) apart.
+    edge = np.log(16.0) / 2 * T_REF / (4 * np.pi * clock.rise)
+    return Fit(slope, preset.vctrl, varactor_load(preset), float(count0), float(edge), clock.rise,
+               feedback.time - clock.time, feedback.rise, delay)
 
 
 # MAIN
@@ -570,9 +592,11 @@ def main():
         printed("trim_preset", preset.trim, 0)
 
         delay_job = pool.submit(reference_delay)
-        fb_first, rise_time = alignment(preset)
+        feedback, clock = alignment(preset)
+        fb_first = feedback.time
         delay = delay_job.result()
-        print(f"first feedback edge {fb_first * 1e9:.4f} ns, 20 to 80% in {rise_time * 1e12:.1f} ps, "
+        print(f"first feedback edge {fb_first * 1e9:.4f} ns, 20 to 80% in {feedback.rise * 1e12:.1f} ps, "
+              f"{(fb_first - clock.time) * 1e12:.1f} ps after a div16 edge of {clock.rise * 1e12:.1f} ps, "
               f"reference buffer {delay * 1e12:.1f} ps", file=sys.stderr)
 
         # The two short runs share the preset, so its own drift cancels in their difference.
@@ -591,7 +615,7 @@ def main():
                     for label, offset in offsets.items()}
         else:
             compile_models()
-            fit = phase_fit(preset, slope, fb_first, rise_time, delay)
+            fit = phase_fit(preset, slope, feedback, clock, delay)
             print(f"phase-domain fit: {fit}", file=sys.stderr)
             opens = [pool.submit(open_loop, preset, fit, fb_first, delay, label, error)
                      for label, error in (("ahead", OPEN_ERROR), ("behind", -OPEN_ERROR))]

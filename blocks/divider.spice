@@ -8,6 +8,18 @@ xscl inp inn clk2g clk2gb ibias pd vdd vss scl_div2
 xdiv4 clk2g rst clk1g div4b vdd vss tspc_div2
 xdiv8 clk1g rst div8 div8b vdd vss tspc_div2
 xdiv16 div8 rst div16 div16b vdd vss tspc_div2
+xout div16 rst tap32 tap64 vdd vss divider_output
+
+* WIRE LOADS
+cw2g clk2g vss 3f $ wire load estimate, prescaler to first stage
+cw8 div8 vss 2f $ wire load estimate, abutted stages
+cw16 div16 vss 2f $ wire load estimate, abutted stages
+
+.ends divider
+
+* The last two stages and the feedback driver are a subcircuit of their own, so that the loop
+* bench's settling runs can clock them from the phase-domain count and give the detector this edge.
+.subckt divider_output div16 rst tap32 tap64 vdd vss
 xdiv32 div16 rst div32 div32b vdd vss tspc_div2
 xdiv64 div32 rst tap64 tap64b vdd vss tspc_div2
 
@@ -21,10 +33,7 @@ xmn_fb_out tap32 fb_mid vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.3
 xmp_fb_out tap32 fb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ a 70 to 90 ps feedback edge, at which the detector and pumps balance within 8 ps at every corner
 
 * WIRE LOADS
-cw2g clk2g vss 3f $ wire load estimate, prescaler to first stage
-cw8 div8 vss 2f $ wire load estimate, abutted stages
-cw16 div16 vss 2f $ wire load estimate, abutted stages
 cw32 div32 vss 2f $ wire load estimate, abutted stages
 cwfb tap32 vss 2f $ wire load estimate, driver to port
 
-.ends divider
+.ends divider_output

@@ -117,3 +117,24 @@ def missed_cycles(t, v, low, high, frequency, t_start, t_stop):
     uncovered = (max(0, int(round((falls[0] - t_start) * frequency)) - 1)
                  + max(0, int(round((t_stop - falls[-1]) * frequency)) - 1))
     return abs(expected - counted) + uncovered
+
+
+def rising_edge(t, v, supply, t_start=None, t_stop=None, which="first"):
+    """Mid-supply time and 20 to 80% rise time of the first or last full rise in the window."""
+    if which not in ("first", "last"):
+        raise ValueError(f"which must be 'first' or 'last', not {which!r}")
+    if not supply > 0:
+        raise ValueError("supply must be positive")
+    middles = _window(crossings(t, v, 0.5 * supply, "rise"), t_start, t_stop)
+    lows = crossings(t, v, 0.2 * supply, "rise")
+    highs = crossings(t, v, 0.8 * supply, "rise")
+    falls = crossings(t, v, 0.5 * supply, "fall")
+    for middle in (middles if which == "first" else middles[::-1]):
+        # the 20% and 80% points must belong to this rise, not to a neighbour
+        after = falls[falls > middle]
+        before = falls[falls < middle]
+        low = lows[(lows <= middle) & (lows > (before[-1] if len(before) else -np.inf))]
+        high = highs[(highs >= middle) & (highs < (after[0] if len(after) else np.inf))]
+        if len(low) and len(high):
+            return float(middle), float(high[0] - low[-1])
+    raise ValueError("no rise through 20% and 80% of the supply in the window")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.edges import crossings, duty_cycle, full_swing_cycles, missed_cycles
+from measure.edges import crossings, duty_cycle, full_swing_cycles, missed_cycles, rising_edge
 
 
 def square(period=1e-9, high=0.3e-9, cycles=5, edge=20e-12, offset=0.1e-9):
@@ -133,3 +133,56 @@ def test_missed_cycles_bad_window_raises():
         missed_cycles(t, v, 0.36, 1.44, 4e9, 10e-9, 70e-9)
     with pytest.raises(ValueError, match="frequency"):
         missed_cycles(t, v, 0.36, 1.44, 0, 10e-9, 50e-9)
+
+
+def ramp_train(rises, starts, low=0.0, high=1.8, stop=10e-9):
+    """Rising ramps of the given 0 to 100% times, each falling 1 ns later in 10 ps."""
+    points = [(0.0, low)]
+    for rise, start in zip(rises, starts):
+        points += [(start, low), (start + rise, high), (start + 1e-9, high), (start + 1e-9 + 10e-12, low)]
+    points.append((stop, low))
+    t, v = zip(*points)
+    return np.array(t), np.array(v)
+
+
+def test_rising_edge_first_and_last():
+    t, v = ramp_train([100e-12, 40e-12], [2e-9, 5e-9])
+    middle, rise = rising_edge(t, v, 1.8)
+    assert middle == pytest.approx(2.05e-9, abs=1e-15)
+    assert rise == pytest.approx(60e-12, abs=1e-15)
+    middle, rise = rising_edge(t, v, 1.8, which="last")
+    assert middle == pytest.approx(5.02e-9, abs=1e-15)
+    assert rise == pytest.approx(24e-12, abs=1e-15)
+
+
+def test_rising_edge_window():
+    t, v = ramp_train([100e-12, 40e-12, 70e-12], [2e-9, 5e-9, 8e-9])
+    middle, rise = rising_edge(t, v, 1.8, t_start=3e-9)
+    assert (middle, rise) == pytest.approx((5.02e-9, 24e-12), abs=1e-15)
+    middle, rise = rising_edge(t, v, 1.8, t_stop=7e-9, which="last")
+    assert (middle, rise) == pytest.approx((5.02e-9, 24e-12), abs=1e-15)
+
+
+def test_rising_edge_skips_a_runt():
+    t, v = ramp_train([100e-12, 40e-12], [2e-9, 5e-9], high=1.8)
+    v = np.where((t > 1.9e-9) & (t < 3.1e-9), np.minimum(v, 1.2), v)  # first rise stops at 67%
+    middle, rise = rising_edge(t, v, 1.8)
+    assert middle == pytest.approx(5.02e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("kwargs, message", [
+    ({"t_start": 6e-9}, "no rise"),
+    ({"which": "middle"}, "which"),
+    ({"supply": 0.0}, "supply"),
+])
+def test_rising_edge_bad_input_raises(kwargs, message):
+    t, v = ramp_train([100e-12], [2e-9])
+    arguments = {"supply": 1.8, **kwargs}
+    with pytest.raises(ValueError, match=message):
+        rising_edge(t, v, **arguments)
+
+
+def test_rising_edge_garbled_time_raises():
+    t, v = ramp_train([100e-12], [2e-9])
+    with pytest.raises(ValueError, match="time must increase"):
+        rising_edge(t[::-1], v, 1.8)
