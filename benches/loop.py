@@ -141,12 +141,12 @@ PHASE_PARAMS = """* PHASE-DOMAIN OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
 """
 
 # Divider edge guard: from DIV16_REACH div16 rises ahead of each div16 mid-edge to the tap32 edge
-# it makes plus TAP32_REACH tap32 rises, at a sixth of the faster of the two rises around the
-# edges that make tap32 rise and half the tap32 rise around the others.
-DIV16_REACH = 2.0
+# it makes plus TAP32_REACH tap32 rises, at a sixth of the tap32 rise around the edges that make
+# tap32 rise and at the whole tap32 rise around the others.
+DIV16_REACH = 1.5
 TAP32_REACH = 2.0
 FINE_POINTS = 6
-COARSE_POINTS = 2
+COARSE_POINTS = 1
 
 PHASE_MODELS = ("divider", "reference_guard")
 
@@ -293,7 +293,7 @@ def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, ti
                                      count0=fit.count0, edge=fit.edge, window=window,
                                      before=DIV16_REACH * fit.div16_rise,
                                      after=fit.latency + TAP32_REACH * fit.tap32_rise,
-                                     fine=min(fit.div16_rise, fit.tap32_rise) / FINE_POINTS,
+                                     fine=fit.tap32_rise / FINE_POINTS,
                                      coarse=fit.tap32_rise / COARSE_POINTS)
         saves, names = saves or (PHASE_SAVES, PHASE_NAMES)
         step, print_step = PHASE_STEP, PHASE_PRINT
