@@ -29,8 +29,8 @@ xdiv64 div32 rst tap64 tap64b vdd vss tspc_div2
 * against the pump bench's slower edges, otherwise leaves the loop 6 to 23 ps late.
 xmn_fb_mid fb_mid div32 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ taper, light load beside the /64 clock
 xmp_fb_mid fb_mid div32 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ taper, light load beside the /64 clock
-xmn_fb_out tap32 fb_mid vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ a 70 to 90 ps feedback edge, at which the detector and pumps balance within 8 ps at every corner
-xmp_fb_out tap32 fb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ a 70 to 90 ps feedback edge, at which the detector and pumps balance within 8 ps at every corner
+xmn_fb_out tap32 fb_mid vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ feedback edge that centres the loop's static error between ss_hot and ff_cold
+xmp_fb_out tap32 fb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ feedback edge that centres the loop's static error between ss_hot and ff_cold
 
 * WIRE LOADS
 cw32 div32 vss 2f $ wire load estimate, abutted stages

@@ -31,7 +31,7 @@ Chained this way, tap32 first rises on the 16th rising clk2g edge after release.
 
 ## Feedback driver
 
-The fourth TSPC stage output (div32) clocks the /64 stage directly and drives tap32 through two inverters. The first inverter (2/1 µm) is a light load beside the /64 clock, and the second (6/3 µm) drives the 10 fF route estimate of the top, 2 fF inside the divider and the detector's fb input. Its size was chosen so that the tap32 rise at the detector is close to the reference buffer's rise at the detector's ref input, because the detector's two flip-flops are matched only for equal edges. The driver adds two inverter delays to tap32, which the loop bench measures in its align run like any other latency.
+The fourth TSPC stage output (div32) clocks the /64 stage directly and drives tap32 through two inverters. The last two stages, the driver and their wire loads form the subcircuit divider_output inside blocks/divider.spice, which the loop bench's settling runs clock from a phase-domain div16 (loop note). The first inverter (2/1 µm) is a light load beside the /64 clock, and the second (6/3 µm) drives the 10 fF route estimate of the top, 2 fF inside the divider and the detector's fb input. Its size was chosen so that the tap32 rise at the detector is close to the reference buffer's rise at the detector's ref input, because the detector's two flip-flops are matched only for equal edges. The driver adds two inverter delays to tap32, which the loop bench measures in its align run like any other latency.
 
 The table gives the 20 to 80% rise times at the detector inputs and the skew between tap32 and ref at vdd/2 for which the main pump slice delivers no net charge per cycle (negative means tap32 early). The fbedge deck (a scratch deck, build/h13/edge.py, outside CI, run with `signoff sim build/h13/dev.toml fbedge --corner CORNER`) drives the reference buffer from a 50 Ω source with 60 ps edges and the fourth TSPC stage from a 250 MHz clock with 80 ps edges, with the /64 stage as its load. The detector drives the six pump slices with the pump bias and the bias block, and both filter inputs are held at vcm, so the charge of each cycle is read from the current into the held main node. Nine reference cycles with skews spread over about 300 ps give the charge against the measured skew, a straight line whose zero is the figure below. The "stage alone" case connects tap32 to the stage output as before the driver, and the "ideal" case drives fb from a source with 10 ps edges. All figures are from the schematic.
 
