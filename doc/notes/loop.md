@@ -11,14 +11,14 @@ benches/loop.py closes the loop at the corner that signoff gives it. Every step 
 1. The band is chosen from the oscillator's own frequencies at this corner (runs tune_BAND_MV). The oscillator with its real loads (divider, output buffer, bias) is run at vctrl = VCM through the shared oscillator deck (benches/oscillator_deck.py), starting from band 8 and stepping by the measured band spacing until the band nearest 4.000 GHz is bracketed.
 2. The control voltage for 4.000 GHz and Kvco come from the top itself (runs free_MV), free-running with C2 preset by `.ic`, the detector idle and the divider held, at VCM +- 0.1 V in that band.
 3. The pump trim is the code that brings the pump current times Kvco back to its nominal product (24 uA at 150 MHz/V), code = 4 - log(Kvco / 150 MHz/V) / log(1.104), rounded and clipped to 0 to 7, as the logic's trim will.
-4. A run of the top with the reference held low (align) finds the first feedback edge after div_rst falls and its 20 to 80% rise time at the detector, and a short run (refdelay) finds the reference buffer's delay into the detector. The reference's first edge is then placed 0.6 ns before (early) and 0.6 ns after (late) the first feedback edge at the detector.
-5. Two settling runs (settle_early, settle_late) start from the preset band and trim, one from each reference. They keep the reference buffer, detector, pumps, pump bias, bias and filter on transistors and take the phase-domain oscillator and divider of benches/scaffold/phase (see the scaffold note). These are fitted to the transistor top at the same corner: Kvco and the vctrl for 4.000 GHz from step 2, the first feedback edge and its rise time from the align run, and the varactor's load on vctrl from an AC run of the transistor varactor at the lock point (varactor). Two open-loop runs of the same deck (open_ahead, open_behind) set the filter's preset, as described under the settling preset below, and each settling run lasts 176 reference cycles from its first reference edge.
+4. A run of the top with the reference held low (align) finds the first feedback edge after div_rst falls and its 20 to 80% rise time at the detector, and the div16 rise that clocked it, with its own rise time. A short run (refdelay) finds the reference buffer's delay into the detector. The reference's first edge is then placed 0.6 ns before (early) and 0.6 ns after (late) the first feedback edge at the detector.
+5. Two settling runs (settle_early, settle_late) start from the preset band and trim, one from each reference. They keep the reference buffer, detector, pumps, pump bias, bias and filter on transistors and take the phase-domain oscillator and divider of benches/scaffold/phase (see the scaffold note). The phase-domain divider counts the tank's phase up to div16, which clocks the transistor /32 and /64 stages and the tap32 driver (divider_output in blocks/divider.spice), so the detector sees the transistor tap32 edge. The stand-ins are fitted to the transistor top at the same corner: Kvco and the vctrl for 4.000 GHz from step 2, the div16 edge and its rise time from the align run, and the varactor's load on vctrl from an AC run of the transistor varactor at the lock point (varactor). Two open-loop runs of the same deck (open_ahead, open_behind) set the filter's preset, as described under the settling preset below, and each settling run lasts 176 reference cycles from its first reference edge.
 6. At every corner two short runs on transistors alone start in lock from the same preset and run ten reference cycles, one with the reference's first edge 200 ps ahead of the first feedback edge at the detector (short_ahead) and one 200 ps behind it (short_behind).
 7. A last run (hold) counts tap64 with hold high over the 40 ns after div_rst falls.
 
 With `SWAVELO_WHOLE_LOCK=1` in the environment, step 5 runs the whole top on transistors instead (lock_early, lock_late), and the output figures come from those runs. One such run takes 25 to 45 minutes of CPU here and took 42 minutes at tt on CI's slower machine, over the 30 minutes that the specification allows a run, so CI takes the settling runs at every corner. `make lock` runs the lock runs at tt and plots doc/plots/lock_transient.png from them with doc/plots/plot_lock.py, which also plots a folder of settling runs.
 
-The tank starts from `.ic` at its running common mode with a 1 mA, 100 ps kick, the integrator from `.ic` on both plates of C2, and the SCL latches from `.ic` on their outputs. Hold is high only at the operating point and for the first 100 ps, which resets the detector. The transistor runs use a 10 ps maximum step. The settling runs allow 1 ns, and guards cut the step around every tap32 edge, every buffered reference edge and the 1.2 ns of pump activity after it (scaffold note). The whole-transistor lock runs last 1.6 us after release and keep the first preset, with both op-amp inputs at VCM and vctrl at the free-running lock point.
+The tank starts from `.ic` at its running common mode with a 1 mA, 100 ps kick, the integrator from `.ic` on both plates of C2, and the SCL latches from `.ic` on their outputs. Hold is high only at the operating point and for the first 100 ps, which resets the detector. The transistor runs use a 10 ps maximum step. The settling runs allow 1 ns, and guards cut the step around every div16 edge up to the end of the tap32 edge it makes, every buffered reference edge and the 1.2 ns of pump activity after it (scaffold note). The whole-transistor lock runs last 1.6 us after release and keep the first preset, with both op-amp inputs at VCM and vctrl at the free-running lock point.
 
 ## Settling preset
 
@@ -37,7 +37,29 @@ The cancellation is not exact, because the gains come from errors of +-20 ps whi
 
 The settling and open-loop runs also carry a third guard, which steps at 15 ps for 1.2 ns after each reference edge at the detector, where the pump pulses end and the detector and pumps settle. Without it the runs stalled for up to 0.8 us on plateaus several ps from the final error and then jumped within a few cycles, and the open-loop runs read main up to 7.6 mV away and C2's change per cycle up to 26 uV away (see the design failures). The guard adds about half again to the time points of a cycle (175 against 117). The CPU time a cycle fell by 10% at tt and rose by about 14% at ss_hot after allowing for the load.
 
-## Present results and bench cost
+## Transistor tap32 edge
+
+The settling runs used to give the detector tap32 straight from the phase-domain count, as a tanh edge fitted to the 20 to 80% rise of the transistor driver. The detector's offset moves 0.3 to 0.4 ps for every ps of that rise (attempt 5 below), so the shape of the edge matters as well as its rise, and whole-transistor lock runs read the loop 2 to 5 ps more negative than the settling runs (the design review, R4-2). The phase-domain divider now stops at div16. Its div16 is a tanh edge fitted to the transistor div16 of the align run, and it clocks divider_output of blocks/divider.spice, which holds the transistor /32 stage, the /64 stage that it also drives, the tap32 driver and their wire loads (scaffold note). Only the count up to div16 is phase-domain, and the detector sees the driver's own edge.
+
+The /64 stage alternates its state, and with it the load on div32, so tap32 comes 2.1 to 4.4 ps later on every other cycle. The whole transistor top has the same alternation, which the old stand-in did not show. It raises the worst error over the last 32 cycles by 1.2 to 2.4 ps above the mean, and the mean over an even number of cycles takes it out of the static error.
+
+### Settling runs against whole-transistor lock runs
+
+The whole-transistor lock runs (`SWAVELO_WHOLE_LOCK=1`) were made on the tree before the drawn prescaler returned, with the same blocks otherwise and the 1.1/2.2 um driver of attempt 5. We ran the mended settling runs on that tree's schematic prescaler through a scratch configuration, build/r42/schem.toml, which is signoff/swavelo.toml without the prescaler's layout key and with that tree's blocks/scl_div2.spice, each with `signoff sim build/r42/schem.toml loop --corner CORNER --out build/r42/schem_CORNER`. The figures are signed means over the last 32 reference cycles, early / late start, from the schematic (settling runs with the phase-domain tank and count):
+
+| Corner | Whole transistor (ps) | Old settling runs, CI (ps) | Mended settling runs (ps) | Mended minus whole transistor (ps) | Mean of the two starts, whole transistor / mended (ps) |
+|---|---|---|---|---|---|
+| tt | -7.2 / -4.2 | -1.5 / -2.2 | -5.55 / -6.17 | +1.65 / -1.97 | -5.70 / -5.86 |
+| ss_hot | -1.6 / +2.9 | +7.7 / +3.5 | +2.71 / -1.37 | +4.31 / -4.27 | +0.65 / +0.67 |
+| ff_cold | -9.6 / -9.8 | -7.6 / -7.4 | -10.98 / -10.88 | -1.38 / -1.08 | -9.70 / -10.93 |
+
+The mended runs agree with the whole transistor within 2 ps at tt and ff_cold for each start, and the means of the two starts within 0.2 ps at tt and ss_hot and 1.2 ps at ff_cold. At ss_hot the whole-transistor runs were still moving (by 2.2 and 8.6 ps over their last 64 cycles) and the two starts approach their settled error from opposite sides in both decks, so single starts differ by about 4 ps there while the means agree. The open-loop zeros of the mended deck are -6.26 ps at tt, +0.49 ps at ss_hot and -10.41 ps at ff_cold, against -2.07, +5.65 and -5.89 ps with the old stand-in.
+
+The ff_cold run of the table had a finer divider guard than the bench now has (a sixth of the 35 ps div16 rise around the tap32 rise and half the tap32 rise around the other edges, from two div16 rises ahead). The bench now steps at a sixth of the tap32 rise and at the whole rise elsewhere, from 1.5 div16 rises ahead (scaffold note), and the tt and ss_hot runs of the table have that guard. The ff_cold early deck with the bench's guard (build/r42/leanff, a scratch copy with the 1.1/2.2 um driver) read -9.94 ps over the last 32 cycles and -12.16 ps over the 32 before, against -10.98 and -11.56 ps with the finer guard, so the guard moves the figure by about 1 ps at ff_cold. It took 35,281 time points against 44,486.
+
+The mended settling runs cost more than the old ones. On the tt deck of the table the old stand-in took 27,458 time points and 171 s of CPU (build/r42/old) and the mended one 35,014 points and 319 s (build/r42/schem_tt, settle_early). The two ran at different times on the shared machine, so the CPU ratio of 1.9 carries the load as well, while the points rose by 28%. The rest comes from the 34 transistors of the two TSPC stages and the driver, which switch at four div16 edges a reference cycle. Over all the runs in this note the settling runs took 268 to 341 s each with the bench's guard, against about 4.4 minutes in CI before, and the whole bench 18.3 to 25.0 CPU-minutes a corner, against 20 to 25.
+
+## Settling preset results and bench cost
 
 The runs below have the settling preset and the 1.2 ns pulse guard, each with `signoff sim signoff/swavelo.toml loop --corner CORNER --out build/s3b/RUN`. Settling figures come from the settling runs (schematic reference buffer, detector, pumps, bias and filter, with the phase-domain tank and divider), the rest from transistor runs of the schematic. The CI columns are the last CI run, before these changes. Note that other blocks in the working tree changed between the runs (the output buffer's out_en path), which moves power and duty, not the settling figures.
 
@@ -192,7 +214,7 @@ Each ps of extra rise moves the zero by 0.30 to 0.41 ps. With the 1/2 um inverte
 
 ### Result
 
-The 1.1/2.2 um inverter is now in the design. The loop bench with the pulse guard and the settling preset gave these figures (build/lead/a5_loop_tt, a5_loop_ss and a5_loop_ff, schematic with the phase-domain tank and divider):
+The 1.1/2.2 um inverter then went into the design. The loop bench with the pulse guard and the settling preset gave these figures (build/lead/a5_loop_tt, a5_loop_ss and a5_loop_ff, schematic with the phase-domain tank and divider):
 
 | Corner | open-loop zero (ps) | static error, early / late (ps) | settle_drift_ps | worst error, last 32 cycles (ps) |
 |---|---|---|---|---|
@@ -203,6 +225,21 @@ The 1.1/2.2 um inverter is now in the design. The loop bench with the pulse guar
 The row is met at every corner, by 2.3 ps at the nearest (ss_hot). The div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz with the driver (build/lead/a5_div_ss). At ss_hot the two starts are still 4 ps apart after 176 cycles, closing on each other from opposite sides, so settled_loop stays open there. The same bench with 240 settling cycles at ss_hot (`SWAVELO_SETTLE_CYCLES=240`, build/lead/settle240_ss) gave a drift of 0.55 ps and static errors of +6.18 and +5.43 ps, both within 0.6 ps of the open-loop zero (+5.66 ps), so the row is met with 240 cycles. The two longer runs cost about 3 CPU-minutes more a corner (23.75 CPU-minutes for the bench at ss_hot), which CI's budget does not hold yet, so the bench keeps 176 cycles and settled_loop stays open. A preset that leaves less of the slow pole at ss_hot would close it without the longer runs.
 
 The detector now sees unequal edges on purpose, about 32 ps from the reference buffer and 70 to 90 ps on tap32, and its offset follows the driver's rise over the corners. The pump bench still drives fb through a stand-in for the TSPC output stage and the reference through a 20 fF wire, so its static phase error row describes other edges than the loop's. Matching the pump bench's edges to the top's and sizing the DN offset there again would take this dependence out.
+
+### Attempt 6: the tap32 driver on the mended settling runs
+
+On the mended settling runs the 1.1/2.2 um inverter leaves the loop at -10.98 and -10.88 ps at ff_cold, outside the row, and at +2.71 and -1.37 ps at ss_hot (schematic prescaler, table above). A faster output inverter moves every corner toward positive errors. The corners span about 11 ps between ss_hot and ff_cold in the open-loop zeros, and at ss_hot the early start ends about 2.5 ps above the open-loop zero, because it has not settled after 176 cycles. Every run below is `signoff sim signoff/swavelo.toml loop --corner CORNER --out build/r42/RUN` with the drawn prescaler (extracted layout for scl_div2, schematic for the rest, phase-domain tank and count in the settling runs).
+
+| Output inverter (n/p, um), run | Corner | tap32 rise (ps) | open-loop zero (ps) | static error, early / late (ps) | settle_drift_ps |
+|---|---|---|---|---|---|
+| 1.4/2.8, a6w14_ss | ss_hot | 72.4 | +6.76 | +9.17 / +5.35 | 3.03 |
+| 1.3/2.6, a6_ss | ss_hot | 76.9 | +4.91 | SS_EARLY / SS_LATE | SS_DRIFT |
+| 1.3/2.6, a6_ff | ff_cold | 60.0 | -6.89 | -5.32 / -5.68 | 0.57 |
+| 1.3/2.6, a6_tt | tt | TT_RISE | TT_OPEN | TT_EARLY / TT_LATE | TT_DRIFT |
+
+The 1.4/2.8 um inverter met the row at ss_hot by only 0.8 ps, so we took 1.3/2.6 um, which puts ss_hot and ff_cold at about the same distance from the row. Each ps of rise moved the open-loop zero by 0.41 ps at ss_hot between the two sizes, and by about 0.34 ps at ff_cold against the 1.1/2.2 um run of the schematic prescaler above. The first inverter, which loads div32, is unchanged, and the div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz (fmax_ghz = 5.5, release_cycles 35, 36 and 35, divider_ma 1.406, 1.383 and 1.406, `signoff sim signoff/swavelo.toml div --corner ss_hot --out build/r42/div_ss`, schematic TSPC chain with the drawn prescaler).
+
+RESULT_PARAGRAPH
 
 ## Design failures
 
@@ -231,4 +268,5 @@ The detector now sees unequal edges on purpose, about 32 ps from the reference b
 
   These runs had no pulse guard. The integral gain read 12.9 uV a cycle per ps from -18 to 0 ps, 2.6 from 0 to +20 ps and 8.8 from +20 to +40 ps, and main was not monotonic between 0 and +20 ps. With the first pulse guard (0.7 ns, see below) the runs at -18.2 and +19.9 ps gave -207.2 and +51.3 uV a cycle and main at 0.8809 and 0.8916 V (build/s3b/tt3). Their gains, 6.8 uV a cycle per ps on C2 and 0.28 mV per ps on main, are close to those between the unguarded runs at +-100 ps (6.5 and 0.29), so much of the curvature near zero came from the time points at the pulse ends. The runs now hold +20 and -20 ps.
 - With the new preset and 160 cycles (build/s3b/tt2 and build/s3b/ss1, without the pulse guard) the settling runs still ended off their final error. At tt the early start stayed between -10 and +5 ps from 0.35 to 1.05 us and was still rising at the end (+12.6 ps over the last 32 cycles, +1.5 ps over the 32 before), and the late start sat at 26 to 30 ps from 0.43 to 0.91 us. At ss_hot the early start sat at 17 to 21 ps from 0.55 to 1.2 us and then fell to 6 ps within about 0.1 us, while the late start reached 6.3 ps at 0.55 us and stayed there. The same tt decks with the pulse guard (scratch decks g1_early and g1_late in build/s3b/dev) showed no plateau. Both approached about 13 ps smoothly from either side, near the open-loop rest point of +14.0 ps. With that guard in the bench, the open-loop runs put the rest point at +12.3 ps, and the settling runs ended at +12.3 and +12.9 ps (build/s3b/tt3). The plateaus therefore came from the time points at the pump pulse ends, the cause suggested in the entry before last, and the guard is now part of the settling and open-loop runs.
+- The settling runs read the loop's static error 2 to 5 ps more positive than whole-transistor lock runs, and at ff_cold they showed 2.4 ps of margin where the whole transistor loop had 0.2 ps (the design review, R4-2). The phase-domain divider gave the detector a tanh edge fitted only to the 20 to 80% rise of the transistor driver, while the detector's offset depends on the whole shape of the edge. On the same tree and tt preset, the old stand-in's settling deck read -1.45 ps over the last 32 cycles of the early start and the mended deck -5.55 ps, against -7.2 ps for the whole transistor (build/r42/old, a scratch copy of the schem_tt deck with the old stand-in, and build/r42/schem_tt). The settling runs now clock the transistor /32 stage, /64 stage and tap32 driver from a phase-domain div16 (transistor tap32 edge, above).
 - The first pulse guard stepped at 15 ps for only 0.7 ns after each reference edge (build/s3b/tt3 and build/s3b/ss2). A convergence check on the ss_hot open-loop run at +18.8 ps gave these changes of C2 per cycle (scratch decks in build/s3b/dev): 8.0 uV with 15 ps for 0.7 ns, -2.3 uV with 5 ps for 0.7 ns, -17.2 uV with 15 ps for 1.2 ns and -17.9 uV with 5 ps for 1.0 ns. Something in the detector or pumps still switches between 0.7 and 1.2 ns after the edge, and 26 uV a cycle is about 6 ps of error at the integral gain there (4.4 uV a cycle per ps). The guard now runs for 1.2 ns.

@@ -20,7 +20,7 @@ The scaffold closes the Swavelo loop on behavioural stand-ins before the transis
 Some limits of the stand-ins should be kept in mind:
 
 - The behavioural cp_bias encodes the pump current as 48 uA per volt on vbn (and below vdd on vbp). These are not real gate voltages, so cp and cp_bias must be swapped together.
-- The oscillator stand-in replaces coil, vco_core, varactor and cap_bank at once, and the divider stand-in replaces scl_div2 and the five tspc_div2 stages. They are swapped as whole units.
+- The oscillator stand-in replaces coil, vco_core, varactor and cap_bank at once, and the divider stand-in replaces scl_div2 and the five tspc_div2 stages. They are swapped as whole units. (The phase-domain divider below keeps the last two TSPC stages on transistors.)
 - The XSPICE bridges sample at the simulator's time points, so every PFD and divider edge carries up to one time step (5 ps at most) of quantization. This sets the residual error of about 1 ps seen in lock.
 - The mux select is static, so the glitch-free switching of the real outbuf is not modelled.
 
@@ -31,10 +31,12 @@ benches/scaffold/phase/ holds a second oscillator, divider and outbuf, with the 
 | Block | Files | Model |
 |---|---|---|
 | oscillator | oscillator.spice | integrates phase_kvco·(vctrl − phase_vlock) into the excess phase over phase_f0, in tank cycles, and puts it on tank node a (b at vss), with phase_cvar from vctrl to vss for the varactor |
-| divider | divider_guarded.spice, divider.va | tap32 is a tanh-shaped square wave of the count phase_count0 + phase_f0·t/32 + (excess phase)/32, rising at whole counts with an edge set by phase_edge, tap64 at half that rate, both held high by rst and up to count 0.25 after it, and an edge guard on the time step |
+| divider | divider_guarded.spice, divider.va | div16 is a tanh-shaped square wave of the count phase_count0 + phase_f0·t/32 + (excess phase)/32, rising at whole and half counts with an edge set by phase_edge, held high by rst and up to count 0.125 after it, with an edge guard on the time step. div16 clocks divider_output of blocks/divider.spice (the transistor /32 and /64 stages and tap32 driver with their wire loads), which makes tap32 and tap64 |
 | outbuf | outbuf.spice | loads only, output held low |
 
-The settling run also holds a reference edge guard (reference_guard.va), which has a single terminal and contributes no current. The bench compiles both Verilog-A files with OpenVAF into its run folder and loads them with pre_osdi.
+The detector therefore sees the transistor tap32 edge, with the driver's own shape and the load of the /64 stage on div32, and only the count up to div16 is phase-domain. The first transistor /32 stage sees two div16 rises after release, as in the top, and tap32 first rises after the one at count 1. The /64 stage alternates its state, and with it the load on div32, so tap32 comes about 2.7 ps later on every other cycle at ff_cold. The whole transistor top shows the same alternation, and the old stand-in, whose tap32 came from the count alone, did not.
+
+The settling run also holds a reference edge guard (reference_guard.va), which has a single terminal and contributes no current. The bench compiles both Verilog-A files with OpenVAF into its run folder and loads them with pre_osdi. The deck includes blocks/divider.spice after the stand-in, so the transistor divider is ignored with a warning and its divider_output is kept.
 
 With phase_kvco = 0 the same deck opens the loop. The tank stays at phase_f0, tap32 keeps a fixed distance from the reference, and the detector, pumps and filter run at a phase error that the reference sets. The loop bench uses this for the lock point of its settling preset (loop note).
 
@@ -45,15 +47,17 @@ The parameters are global and the bench sets them from its own runs at the corne
 | phase_f0 | 4.000 GHz |
 | phase_kvco, phase_vlock | Kvco and the vctrl for 4.000 GHz from the two free-running runs of the transistor top |
 | phase_cvar | AC run of the transistor varactor at phase_vlock, with its tank nodes at the running common mode |
-| phase_count0 | the first tap32 rise after release in the transistor top's alignment run, which then falls at count 1 |
-| phase_edge | the 20 to 80% rise time of that edge at the detector |
+| phase_count0 | the div16 rise in the transistor top's alignment run that clocks the first tap32 rise after release, which then falls at count 1 |
+| phase_edge | the 20 to 80% rise time of that div16 edge |
+| phase_before, phase_after | 1.5 div16 rise times, and the time from the div16 edge to the tap32 edge at the detector plus two tap32 rise times |
+| phase_fine, phase_coarse | a sixth of the tap32 rise at the detector, and the whole rise |
 | phase_window | 1.2 times the run's largest step, beyond which the guards stay quiet |
 
 ### Edge guards
 
 A settling run allows a 1 ns step, and the guards cut it around the edges that the detector sees and the ends of the pump pulses:
 
-- The divider knows its count, so it predicts each tap32 edge. Away from an edge it limits the step to reach the start of the edge's zone (±2.5 in the tanh argument, about ±190 ps at ss_hot) at a count rate 5% above phase_f0/32, which the loop never reaches. Inside the zone it steps at a sixth of the 20 to 80% rise time for a rising edge and at half of it for a falling edge, which the detector ignores. tap64 edges fall on whole counts, inside the rising zones.
+- The divider knows its count, so it predicts each div16 edge, and every div16 edge lies at a quarter count. Away from an edge it limits the step to reach the start of the edge's zone at a count rate 5% above phase_f0/32, which the loop never reaches. The zone runs from phase_before ahead of the div16 mid-edge to phase_after behind it, through the transistor stage and driver to the end of the tap32 edge. Around the div16 rises at whole counts, which make tap32 rise, it steps at phase_fine, and around the other div16 edges at phase_coarse, since the detector ignores the falling tap32 edge. tap64 edges come from the same div32 edges, inside these zones.
 - The buffered reference edge reaches the detector one buffer delay after the source's edge, where the source gives no breakpoint. reference_guard.va takes the source's first mid-edge, the period and the refdelay run's delay, and steps at 4 ps within ±60 ps of each predicted rising edge at the detector.
 - The pump pulses end a reset delay after the later of the two edges. A second reference guard in the loop bench's settling and open-loop runs steps at 15 ps from each predicted reference edge at the detector to 1.2 ns after it (loop note).
 
@@ -78,9 +82,9 @@ The phase figures agree within 1.1 ps. The settling time of the early start diff
 
 Over the first 110 ns of the early start, a run with the guards at 1 ps and a 5 ps largest step everywhere served as the reference. The guarded deck stayed within 0.95 ps of it in every cycle and the 20 ps deck within 1.8 ps. The proportional extremes depend on where a time point falls near the end of the first pump pulses, where aux turns sharply. For the early start the 5 ps run gave 159.8 mV above VCM, the 20 ps run 158.8 mV and the guarded run 156.6 mV, so the guarded run reads the extremes about 2 to 3 mV low. That is small against the pumps' compliance, which is what the figure is for.
 
-The agreement above holds for the blocks of the build/h2/final2 runs. With the blocks of the loop note's results table (faster detector and pump edits), the guarded tt early run departed from a 20 ps run of the same deck by up to 24.6 ps and ended 14.6 ps more negative, so the guards are not yet a match for the slow run with those blocks (loop note, design failures). The pump pulse guard of the settling runs removed the plateaus that the guarded runs showed, and it has not been compared with a 20 ps run.
+The agreement above holds for the blocks of the build/h2/final2 runs. With the blocks of the loop note's results table (faster detector and pump edits), the guarded tt early run departed from a 20 ps run of the same deck by up to 24.6 ps and ended 14.6 ps more negative, so the guards are not yet a match for the slow run with those blocks (loop note, design failures). The pump pulse guard of the settling runs removed the plateaus that the guarded runs showed, and it has not been compared with a 20 ps run. Since the settling runs take the transistor tap32 edge, they have been compared with whole-transistor lock runs instead, and agree within 2 ps at tt and ff_cold for each start (loop note, transistor tap32 edge). The divider guard's step moves the ff_cold figure by about 1 ps (same section).
 
-Note that ngspice keeps the first definition of a subcircuit, so a deck includes these files before $SIGNOFF_NETLIST, whose transistor outbuf is then ignored with a warning. The oscillator is fitted in one band and ignores its band pins. Kvco is the straight line through the two free-running points at VCM ± 0.1 V, and the divider's delay is held at its value at 4.000 GHz.
+Note that ngspice keeps the first definition of a subcircuit, so a deck includes these files before $SIGNOFF_NETLIST, whose transistor outbuf is then ignored with a warning. The oscillator is fitted in one band and ignores its band pins. Kvco is the straight line through the two free-running points at VCM ± 0.1 V, and the delay from the tank to div16 is held at its value at 4.000 GHz.
 
 ## Loop script
 
