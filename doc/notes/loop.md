@@ -155,7 +155,7 @@ The proportional node stays within the pumps' compliance of VCM +- 0.49 V at ss_
 
 ## Static phase error
 
-The project row static_error_loop holds the settled loop's mean error over the last 32 reference cycles within 10 ps. We made five attempts. The first three, each with its figure:
+The project row static_error_loop holds the settled loop's mean error over the last 32 reference cycles within 10 ps. We made six attempts. The first three, each with its figure:
 
 1. The detector's true and complement outputs were matched within 5 ps (detector note). The pump bench's static phase error did not fall, because the pump switches steer near the rails, not at the outputs' crossing, and a cross-coupled output pair raised it to 41.9 ps at ss_hot.
 2. A small gate capacitor on the detector's DN arm node makes DN end 20 to 40 ps after UP, which balances the main slice's charge at the switches' steering point. The pump bench's static phase error fell to 6.2 to 6.7 ps at the three corners, but the loop still settled about 40 ps early at tt and 48 ps early at ss_hot (runs build/h2/final2/CORNER, before attempt 3).
@@ -233,13 +233,32 @@ On the mended settling runs the 1.1/2.2 um inverter leaves the loop at -10.98 an
 | Output inverter (n/p, um), run | Corner | tap32 rise (ps) | open-loop zero (ps) | static error, early / late (ps) | settle_drift_ps |
 |---|---|---|---|---|---|
 | 1.4/2.8, a6w14_ss | ss_hot | 72.4 | +6.76 | +9.17 / +5.35 | 3.03 |
-| 1.3/2.6, a6_ss | ss_hot | 76.9 | +4.91 | SS_EARLY / SS_LATE | SS_DRIFT |
+| 1.3/2.6, a6_ss | ss_hot | 76.9 | +4.91 | +7.27 / +3.40 | 2.79 |
 | 1.3/2.6, a6_ff | ff_cold | 60.0 | -6.89 | -5.32 / -5.68 | 0.57 |
-| 1.3/2.6, a6_tt | tt | TT_RISE | TT_OPEN | TT_EARLY / TT_LATE | TT_DRIFT |
+| 1.3/2.6, a6_tt | tt | 67.0 | -2.17 | -1.56 / -2.50 | 0.77 |
 
 The 1.4/2.8 um inverter met the row at ss_hot by only 0.8 ps, so we took 1.3/2.6 um, which puts ss_hot and ff_cold at about the same distance from the row. Each ps of rise moved the open-loop zero by 0.41 ps at ss_hot between the two sizes, and by about 0.34 ps at ff_cold against the 1.1/2.2 um run of the schematic prescaler above. The first inverter, which loads div32, is unchanged, and the div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz (fmax_ghz = 5.5, release_cycles 35, 36 and 35, divider_ma 1.406, 1.383 and 1.406, `signoff sim signoff/swavelo.toml div --corner ss_hot --out build/r42/div_ss`, schematic TSPC chain with the drawn prescaler).
 
-RESULT_PARAGRAPH
+The 1.3/2.6 um inverter is now in the design. The loop bench gave these figures with it (build/r42/a6_tt, a6_ss and a6_ff). Settling figures come from the settling runs, the rest from transistor runs of the top.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, trim code | 9, 4 | 12, 3 | 6, 5 |
+| tap32 rise at the detector, 20 to 80% (ps) | 67.0 | 76.9 | 60.0 |
+| open-loop zero (ps) | -2.17 | +4.91 | -6.89 |
+| static error, early / late (ps, signed) | -1.56 / -2.50 | +7.27 / +3.40 | -5.32 / -5.68 |
+| static_error_ps, margin to the 10 ps row (ps) | 2.50, 7.50 | 7.27, 2.73 | 5.68, 4.32 |
+| settle_drift_ps | 0.77 | 2.79 | 0.57 |
+| worst error over the last 32 cycles, early / late (ps) | 3.61 / 5.24 | 10.20 / 6.17 | 7.00 / 6.74 |
+| start error, early / late (ps) | 565.8 / 631.9 | 565.5 / 633.3 | 568.2 / 630.6 |
+| settle_us | 0.368 | 0.456 | 0.288 |
+| count errors, wrong-sign cycles | 0, 0 | 0, 0 | 0, 0 |
+| power (mW), clk_out duty (%) | 18.36, 51.01 | 14.48, 47.99 | 23.27, 52.59 |
+| tap64 edges missed in hold | 0 | 0 | 0 |
+| settle_early, settle_late CPU (s) | 257.8, 266.0 | 307.6, 337.9 | 323.4, 313.1 |
+| bench_cpu_min | 20.90 | 20.59 | 24.99 |
+
+static_error_loop is met at every corner, by 2.7 ps at ss_hot, 4.3 ps at ff_cold and 7.5 ps at tt, so the 3 ps margin is reached at tt and ff_cold and not at ss_hot. The ss_hot figure is the early start, which is still falling onto the open-loop zero (+9.86 ps over the 32 cycles before the last 32, +7.27 over the last), so its settled error lies nearer +5 ps. settled_loop is met at tt and ff_cold and stays open at ss_hot with 2.79 ps. The alternation of the /64 stage puts the worst error 1.1 to 2.9 ps above the mean. From the spread of attempt 6, a 1.25/2.5 um inverter would move ss_hot about 1 ps down and ff_cold about 0.8 ps down, which would give each about 3.5 ps of margin. It has not been run.
 
 ## Design failures
 
