@@ -41,7 +41,7 @@ The settling and open-loop runs also carry a third guard, which steps at 15 ps f
 
 The settling runs used to give the detector tap32 straight from the phase-domain count, as a tanh edge fitted to the 20 to 80% rise of the transistor driver. The detector's offset moves 0.3 to 0.4 ps for every ps of that rise (attempt 5 below), so the shape of the edge matters as well as its rise, and whole-transistor lock runs read the loop 2 to 5 ps more negative than the settling runs (the design review, R4-2). The phase-domain divider now stops at div16. Its div16 is a tanh edge fitted to the transistor div16 of the align run, and it clocks divider_output of blocks/divider.spice, which holds the transistor /32 stage, the /64 stage that it also drives, the tap32 driver and their wire loads (scaffold note). Only the count up to div16 is phase-domain, and the detector sees the driver's own edge.
 
-The /64 stage alternates its state, and with it the load on div32, so tap32 comes 2.1 to 4.4 ps later on every other cycle. The whole transistor top has the same alternation, which the old stand-in did not show. It raises the worst error over the last 32 cycles by 1.2 to 2.4 ps above the mean, and the mean over an even number of cycles takes it out of the static error.
+The /64 stage alternates its state, and with it the load on div32, so tap32 comes 2.7 to 4.4 ps later on every other cycle. The whole transistor top has the same alternation, which the old stand-in did not show. It raises the worst error over the last 32 cycles 1.4 to 3.0 ps above the mean, and the mean over an even number of cycles takes it out of the static error.
 
 ### Settling runs against whole-transistor lock runs
 
@@ -57,7 +57,7 @@ The mended runs agree with the whole transistor within 2 ps at tt and ff_cold fo
 
 The ff_cold run of the table had a finer divider guard than the bench now has (a sixth of the 35 ps div16 rise around the tap32 rise and half the tap32 rise around the other edges, from two div16 rises ahead). The bench now steps at a sixth of the tap32 rise and at the whole rise elsewhere, from 1.5 div16 rises ahead (scaffold note), and the tt and ss_hot runs of the table have that guard. The ff_cold early deck with the bench's guard (build/r42/leanff, a scratch copy with the 1.1/2.2 um driver) read -9.94 ps over the last 32 cycles and -12.16 ps over the 32 before, against -10.98 and -11.56 ps with the finer guard, so the guard moves the figure by about 1 ps at ff_cold. It took 35,281 time points against 44,486.
 
-The mended settling runs cost more than the old ones. On the tt deck of the table the old stand-in took 27,458 time points and 171 s of CPU (build/r42/old) and the mended one 35,014 points and 319 s (build/r42/schem_tt, settle_early). The two ran at different times on the shared machine, so the CPU ratio of 1.9 carries the load as well, while the points rose by 28%. The rest comes from the 34 transistors of the two TSPC stages and the driver, which switch at four div16 edges a reference cycle. Over all the runs in this note the settling runs took 268 to 341 s each with the bench's guard, against about 4.4 minutes in CI before, and the whole bench 18.3 to 25.0 CPU-minutes a corner, against 20 to 25.
+The mended settling runs cost more than the old ones. On the tt deck of the table the old stand-in took 27,458 time points and 171 s of CPU (build/r42/old) and the mended one 35,014 points and 319 s (build/r42/schem_tt, settle_early). The two ran at different times on the shared machine, so the CPU ratio of 1.9 carries the load as well, while the points rose by 28%. The rest comes from the 34 transistors of the two TSPC stages and the driver, which switch at four div16 edges a reference cycle. Over all the runs in this note the settling runs took 258 to 341 s each with the bench's guard, against about 4.4 minutes in CI before, and the whole bench 18.3 to 25.0 CPU-minutes a corner, against 20 to 25.
 
 ## Settling preset results and bench cost
 
