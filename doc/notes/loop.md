@@ -258,7 +258,7 @@ The 1.3/2.6 um inverter is now in the design. The loop bench gave these figures 
 | settle_early, settle_late CPU (s) | 257.8, 266.0 | 307.6, 337.9 | 323.4, 313.1 |
 | bench_cpu_min | 20.90 | 20.59 | 24.99 |
 
-static_error_loop is met at every corner, by 2.7 ps at ss_hot, 4.3 ps at ff_cold and 7.5 ps at tt, so the 3 ps margin is reached at tt and ff_cold and not at ss_hot. The ss_hot figure is the early start, which is still falling onto the open-loop zero (+9.86 ps over the 32 cycles before the last 32, +7.27 over the last), so its settled error lies nearer +5 ps. settled_loop is met at tt and ff_cold and stays open at ss_hot with 2.79 ps. The alternation of the /64 stage puts the worst error 1.1 to 2.9 ps above the mean. A 1.25/2.5 um inverter moves ss_hot about 1 ps down. Run at ss_hot only (build/r42/a7w125_ss), it gave a 79.3 ps rise, an open-loop zero of +3.81 ps and static errors of +6.32 and +2.43 ps (settle_drift_ps 2.75), which meets the row by 3.7 ps there. It is not in the design, because the loop bench has not been run with it at tt and ff_cold. From the figures above ff_cold would move about 0.8 ps toward the row, to about -6.5 ps.
+static_error_loop is met at every corner, by 2.7 ps at ss_hot, 4.3 ps at ff_cold and 7.5 ps at tt, so the 3 ps margin is reached at tt and ff_cold and not at ss_hot. The ss_hot figure is the early start, which is still falling onto the open-loop zero (+9.86 ps over the 32 cycles before the last 32, +7.27 over the last), so its settled error lies nearer +5 ps. settled_loop is met at tt and ff_cold and stays open at ss_hot with 2.79 ps. The alternation of the /64 stage puts the worst error 1.1 to 2.9 ps above the mean. A 1.25/2.5 um inverter moves ss_hot about 1 ps down. Run at ss_hot only (build/r42/a7w125_ss), it gave a 79.3 ps rise, an open-loop zero of +3.81 ps and static errors of +6.32 and +2.43 ps (settle_drift_ps 2.75), which meets the row by 3.7 ps there. At ff_cold (build/r42/a7w125_ff) it gave a 62.2 ps rise, an open-loop zero of -7.94 ps and static errors of -5.92 and -6.11 ps (settle_drift_ps 0.43), which meets the row by 3.9 ps. It is not in the design, because the loop bench has not been run with it at tt, where the 1.3/2.6 um inverter leaves 7.5 ps of margin.
 
 ## Design failures
 
