@@ -40,6 +40,7 @@ def deck_text(freq, data_path):
     return f"""Divide chain at {freq / 1e9:.2f} GHz
 .include {HEADER}
 .include {NETLIST}
+.include {ROOT}/blocks/divider_output.spice
 .include {ROOT}/blocks/divider.spice
 
 * SUPPLIES

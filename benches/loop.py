@@ -182,11 +182,10 @@ def common(phase_domain=False):
         folder = os.path.join(ROOT, "benches", "scaffold", "phase")
         stand_ins = "\n".join(f".include {folder}/{name}.spice"
                               for name in ("oscillator", "divider_guarded", "outbuf"))
-        # The transistor divider is ignored with a warning, and its divider_output is kept.
-        parents = ["loop_filter", "divider", "swavelo_analog"]
+        parents = ["loop_filter", "divider_output", "swavelo_analog"]
     else:
         stand_ins = ""
-        parents = ["loop_filter", "oscillator", "divider", "swavelo_analog"]
+        parents = ["loop_filter", "oscillator", "divider_output", "divider", "swavelo_analog"]
     return COMMON.format(header=HEADER, netlist=NETLIST, stand_ins=stand_ins,
                          parents="\n".join(f".include {ROOT}/blocks/{name}.spice" for name in parents))
 

@@ -10,7 +10,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 from benches import ngspice  # noqa: E402
 from measure import frequency, wave  # noqa: E402
-PARENTS = ("oscillator", "divider")
+PARENTS = ("oscillator", "divider_output", "divider")
 
 TANK_CM = 0.65
 STEP = 5e-12

@@ -815,7 +815,7 @@ wrdata divider.txt v(tankp) v(tankn) v(clk2g) v(clk1g) v(xdiv.div8) v(xdiv.div16
 
 def divider_deck(header, netlist, vdd):
     bits = [vdd * ((DIVIDER_BAND >> k) & 1) for k in range(4)]
-    text = head("divider delay from the tank edge to tap32", header, netlist, ("oscillator", "divider"))
+    text = head("divider delay from the tank edge to tap32", header, netlist, ("oscillator", "divider_output", "divider"))
     return text + DIVIDER_DECK.format(bias=BIAS.format(vdd=vdd), diodes=bias_diodes("ib_cp", "ib_opamp"),
                                       vcm=vdd / 2, b3=bits[3], b2=bits[2], b1=bits[1], b0=bits[0], vdd=vdd,
                                       release=DIVIDER_RELEASE, release_end=DIVIDER_RELEASE + 50e-12,

@@ -26,7 +26,7 @@ UNITS = {
     "opamp": ["opamp"],
     "loop_filter": ["loop_filter"],
     "oscillator": ["oscillator", "coil", "vco_core", "varactor", "cap_bank"],
-    "divider": ["divider", "scl_div2", "tspc_div2"],
+    "divider": ["divider", "divider_output", "scl_div2", "tspc_div2"],
     "outbuf": ["outbuf"],
     "bias": ["bias"],
 }

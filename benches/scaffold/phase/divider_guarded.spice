@@ -8,7 +8,7 @@ rdiode ibias vss 30k $ diode-like 0.6 V at 20 uA
 ndivider inp inn rst pd div16 vdd vss phase_divider_card
 
 * TRANSISTOR STAGES
-* divider_output comes from blocks/divider.spice, so the detector sees the transistor tap32 edge
+* divider_output is the transistor block, so the detector sees the transistor tap32 edge
 * and the /64 stage loads div32 as in the top.
 xout div16 rst tap32 tap64 vdd vss divider_output
 

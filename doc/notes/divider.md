@@ -31,7 +31,7 @@ Chained this way, tap32 first rises on the 16th rising clk2g edge after release.
 
 ## Feedback driver
 
-The fourth TSPC stage output (div32) clocks the /64 stage directly and drives tap32 through two inverters. The last two stages, the driver and their wire loads form the subcircuit divider_output inside blocks/divider.spice, which the loop bench's settling runs clock from a phase-domain div16 (loop note). The first inverter (2/1 µm) is a light load beside the /64 clock, and the second drives the 10 fF route estimate of the top, 2 fF inside the divider and the detector's fb input. The second was first sized (6/3 µm) so that the tap32 rise at the detector matched the reference buffer's rise at the detector's ref input. It is now 1.3/2.6 µm, which gives a 60 to 77 ps rise and sets the loop's static error between ss_hot and ff_cold (see the design failures). The driver adds two inverter delays to tap32, which the loop bench measures in its align run like any other latency.
+The fourth TSPC stage output (div32) clocks the /64 stage directly and drives tap32 through two inverters. The last two stages, the driver and their wire loads form the subcircuit divider_output (blocks/divider_output.spice), which the loop bench's settling runs clock from a phase-domain div16 (loop note). The first inverter (2/1 µm) is a light load beside the /64 clock, and the second drives the 10 fF route estimate of the top, 2 fF inside the divider and the detector's fb input. The second was first sized (6/3 µm) so that the tap32 rise at the detector matched the reference buffer's rise at the detector's ref input. It is now 1.25/2.5 µm, which gives a 62 to 79 ps rise and sets the loop's static error between ss_hot and ff_cold (see the design failures). The driver adds two inverter delays to tap32, which the loop bench measures in its align run like any other latency.
 
 The table gives the 20 to 80% rise times at the detector inputs and the skew between tap32 and ref at vdd/2 for which the main pump slice delivers no net charge per cycle (negative means tap32 early). The fbedge deck (a scratch deck, build/h13/edge.py, outside CI, run with `signoff sim build/h13/dev.toml fbedge --corner CORNER`) drives the reference buffer from a 50 Ω source with 60 ps edges and the fourth TSPC stage from a 250 MHz clock with 80 ps edges, with the /64 stage as its load. The detector drives the six pump slices with the pump bias and the bias block, and both filter inputs are held at vcm, so the charge of each cycle is read from the current into the held main node. Nine reference cycles with skews spread over about 300 ps give the charge against the measured skew, a straight line whose zero is the figure below. The "stage alone" case connects tap32 to the stage output as before the driver, and the "ideal" case drives fb from a source with 10 ps edges. All figures are from the schematic.
 
@@ -116,7 +116,7 @@ The divider current follows the bias block's current, which is VCM over a res_hi
 - In the div bench, counting input edges between tap32 edges failed at tt and 3.5 GHz because the tap32 edges fell within 1 ps of input edges. Each tap period is now timed against the ideal input period.
 - In the loop bench runs of the loop note, the closed loop settled with tap32 about 40 ps early at tt and 48 ps early at ss_hot, against a limit of 10 ps. tap32 came straight from the fourth TSPC stage, whose 2/1 µm output stage also clocks the /64 stage and gave an 85 to 107 ps rise (20 to 80%) into the route and the detector in the loop bench's align runs, against 32 to 40 ps for the reference in the fbedge deck. The detector's fb side then switched later after the vdd/2 crossing than its ref side, and the loop made up for it by moving tap32 earlier. We added the two-inverter feedback driver between the stage and the tap32 port, which brought the ss_hot static error to +6.0 ps (feedback driver section).
 - With the driver sized to the reference edge, open-loop sweeps of the loop bench's settling deck at a 10 ps step balance the main slice with tap32 12.6 ps late at tt, 22.6 ps at ss_hot and 6.0 ps at ff_cold, against the 10 ps row (loop note, static phase error). A weaker output inverter slows the tap32 rise and moves the balance by 0.30 to 0.41 ps per ps of rise. With 1/2 µm the sweeps gave -4.6, +3.0 and -8.5 ps, and with 1.1/2.2 µm -2.5, +5.6 and -6.8 ps. The 1.1/2.2 µm inverter then went into the design, and the loop bench's settling runs gave -2.2, +7.7 and -7.6 ps (loop note). The div bench at ss_hot and its -40 and 125 C points still divided to 5.5 GHz with it (build/lead/a5_div_ss).
-- Once the settling runs took the transistor tap32 edge, the 1.1/2.2 µm inverter left the loop at about -11 ps at ff_cold, outside the 10 ps row, in agreement with whole-transistor lock runs (loop note, transistor tap32 edge). The output inverter is now 1.3/2.6 µm, and the loop's static error is -2.5, +7.3 and -5.7 ps at tt, ss_hot and ff_cold (loop note, attempt 6). The div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz (build/r42/div_ss), since the first inverter, which loads div32, is unchanged.
+- Once the settling runs took the transistor tap32 edge, the 1.1/2.2 µm inverter left the loop at about -11 ps at ff_cold, outside the 10 ps row, in agreement with whole-transistor lock runs (loop note, transistor tap32 edge). The output inverter was first made 1.3/2.6 µm (static error -2.5, +7.3 and -5.7 ps at tt, ss_hot and ff_cold) and then 1.25/2.5 µm, which gave +6.3 ps at ss_hot and -6.1 ps at ff_cold (loop note, attempt 6). The div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz (build/r42/div_ss), since the first inverter, which loads div32, is unchanged.
 - ngspice can end a complete run with "timestep too small" at the stop time. The div bench accepts that case only when the abort is on the last point and the waveform reaches the stop time.
 - The drawn prescaler divided only up to 4.4 GHz at ss, −40 °C and 1.71 V, because the self-biased inverters could not drive their drawn wiring. The self-biased inverters were doubled and the first inverters widened to 4/2 µm (layout note, design failures).
 

@@ -12,7 +12,7 @@ benches/loop.py closes the loop at the corner that signoff gives it. Every step 
 2. The control voltage for 4.000 GHz and Kvco come from the top itself (runs free_MV), free-running with C2 preset by `.ic`, the detector idle and the divider held, at VCM +- 0.1 V in that band.
 3. The pump trim is the code that brings the pump current times Kvco back to its nominal product (24 uA at 150 MHz/V), code = 4 - log(Kvco / 150 MHz/V) / log(1.104), rounded and clipped to 0 to 7, as the logic's trim will.
 4. A run of the top with the reference held low (align) finds the first feedback edge after div_rst falls and its 20 to 80% rise time at the detector, and the div16 rise that clocked it, with its own rise time. A short run (refdelay) finds the reference buffer's delay into the detector. The reference's first edge is then placed 0.6 ns before (early) and 0.6 ns after (late) the first feedback edge at the detector.
-5. Two settling runs (settle_early, settle_late) start from the preset band and trim, one from each reference. They keep the reference buffer, detector, pumps, pump bias, bias and filter on transistors and take the phase-domain oscillator and divider of benches/scaffold/phase (see the scaffold note). The phase-domain divider counts the tank's phase up to div16, which clocks the transistor /32 and /64 stages and the tap32 driver (divider_output in blocks/divider.spice), so the detector sees the transistor tap32 edge. The stand-ins are fitted to the transistor top at the same corner: Kvco and the vctrl for 4.000 GHz from step 2, the div16 edge and its rise time from the align run, and the varactor's load on vctrl from an AC run of the transistor varactor at the lock point (varactor). Two open-loop runs of the same deck (open_ahead, open_behind) set the filter's preset, as described under the settling preset below, and each settling run lasts 176 reference cycles from its first reference edge.
+5. Two settling runs (settle_early, settle_late) start from the preset band and trim, one from each reference. They keep the reference buffer, detector, pumps, pump bias, bias and filter on transistors and take the phase-domain oscillator and divider of benches/scaffold/phase (see the scaffold note). The phase-domain divider counts the tank's phase up to div16, which clocks the transistor /32 and /64 stages and the tap32 driver (divider_output, blocks/divider_output.spice), so the detector sees the transistor tap32 edge. The stand-ins are fitted to the transistor top at the same corner: Kvco and the vctrl for 4.000 GHz from step 2, the div16 edge and its rise time from the align run, and the varactor's load on vctrl from an AC run of the transistor varactor at the lock point (varactor). Two open-loop runs of the same deck (open_ahead, open_behind) set the filter's preset, as described under the settling preset below, and each settling run lasts 176 reference cycles from its first reference edge.
 6. At every corner two short runs on transistors alone start in lock from the same preset and run ten reference cycles, one with the reference's first edge 200 ps ahead of the first feedback edge at the detector (short_ahead) and one 200 ps behind it (short_behind).
 7. A last run (hold) counts tap64 with hold high over the 40 ns after div_rst falls.
 
@@ -39,7 +39,7 @@ The settling and open-loop runs also carry a third guard, which steps at 15 ps f
 
 ## Transistor tap32 edge
 
-The settling runs used to give the detector tap32 straight from the phase-domain count, as a tanh edge fitted to the 20 to 80% rise of the transistor driver. The detector's offset moves 0.3 to 0.4 ps for every ps of that rise (attempt 5 below), so the shape of the edge matters as well as its rise, and whole-transistor lock runs read the loop 2 to 5 ps more negative than the settling runs (the design review, R4-2). The phase-domain divider now stops at div16. Its div16 is a tanh edge fitted to the transistor div16 of the align run, and it clocks divider_output of blocks/divider.spice, which holds the transistor /32 stage, the /64 stage that it also drives, the tap32 driver and their wire loads (scaffold note). Only the count up to div16 is phase-domain, and the detector sees the driver's own edge.
+The settling runs used to give the detector tap32 straight from the phase-domain count, as a tanh edge fitted to the 20 to 80% rise of the transistor driver. The detector's offset moves 0.3 to 0.4 ps for every ps of that rise (attempt 5 below), so the shape of the edge matters as well as its rise, and whole-transistor lock runs read the loop 2 to 5 ps more negative than the settling runs (the design review, R4-2). The phase-domain divider now stops at div16. Its div16 is a tanh edge fitted to the transistor div16 of the align run, and it clocks divider_output (blocks/divider_output.spice), which holds the transistor /32 stage, the /64 stage that it also drives, the tap32 driver and their wire loads (scaffold note). Only the count up to div16 is phase-domain, and the detector sees the driver's own edge.
 
 The /64 stage alternates its state, and with it the load on div32, so tap32 comes 2.7 to 4.4 ps later on every other cycle. The whole transistor top has the same alternation, which the old stand-in did not show. It raises the worst error over the last 32 cycles 1.4 to 3.0 ps above the mean, and the mean over an even number of cycles takes it out of the static error.
 
@@ -239,7 +239,7 @@ On the mended settling runs the 1.1/2.2 um inverter leaves the loop at -10.98 an
 
 The 1.4/2.8 um inverter met the row at ss_hot by only 0.8 ps, so we took 1.3/2.6 um, which puts ss_hot and ff_cold at about the same distance from the row. Each ps of rise moved the open-loop zero by 0.41 ps at ss_hot between the two sizes, and by about 0.34 ps at ff_cold against the 1.1/2.2 um run of the schematic prescaler above. The first inverter, which loads div32, is unchanged, and the div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz (fmax_ghz = 5.5, release_cycles 35, 36 and 35, divider_ma 1.406, 1.383 and 1.406, `signoff sim signoff/swavelo.toml div --corner ss_hot --out build/r42/div_ss`, schematic TSPC chain with the drawn prescaler).
 
-The 1.3/2.6 um inverter is now in the design. The loop bench gave these figures with it (build/r42/a6_tt, a6_ss and a6_ff). Settling figures come from the settling runs, the rest from transistor runs of the top.
+The loop bench gave these figures with the 1.3/2.6 um inverter (build/r42/a6_tt, a6_ss and a6_ff). Settling figures come from the settling runs, the rest from transistor runs of the top.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -258,7 +258,7 @@ The 1.3/2.6 um inverter is now in the design. The loop bench gave these figures 
 | settle_early, settle_late CPU (s) | 257.8, 266.0 | 307.6, 337.9 | 323.4, 313.1 |
 | bench_cpu_min | 20.90 | 20.59 | 24.99 |
 
-static_error_loop is met at every corner, by 2.7 ps at ss_hot, 4.3 ps at ff_cold and 7.5 ps at tt, so the 3 ps margin is reached at tt and ff_cold and not at ss_hot. The ss_hot figure is the early start, which is still falling onto the open-loop zero (+9.86 ps over the 32 cycles before the last 32, +7.27 over the last), so its settled error lies nearer +5 ps. settled_loop is met at tt and ff_cold and stays open at ss_hot with 2.79 ps. The alternation of the /64 stage puts the worst error 1.1 to 2.9 ps above the mean. A 1.25/2.5 um inverter moves ss_hot about 1 ps down. Run at ss_hot only (build/r42/a7w125_ss), it gave a 79.3 ps rise, an open-loop zero of +3.81 ps and static errors of +6.32 and +2.43 ps (settle_drift_ps 2.75), which meets the row by 3.7 ps there. At ff_cold (build/r42/a7w125_ff) it gave a 62.2 ps rise, an open-loop zero of -7.94 ps and static errors of -5.92 and -6.11 ps (settle_drift_ps 0.43), which meets the row by 3.9 ps. It is not in the design, because the loop bench has not been run with it at tt, where the 1.3/2.6 um inverter leaves 7.5 ps of margin.
+static_error_loop is met at every corner, by 2.7 ps at ss_hot, 4.3 ps at ff_cold and 7.5 ps at tt, so the 3 ps margin is reached at tt and ff_cold and not at ss_hot. The ss_hot figure is the early start, which is still falling onto the open-loop zero (+9.86 ps over the 32 cycles before the last 32, +7.27 over the last), so its settled error lies nearer +5 ps. settled_loop is met at tt and ff_cold and stays open at ss_hot with 2.79 ps. The alternation of the /64 stage puts the worst error 1.1 to 2.9 ps above the mean. A 1.25/2.5 um inverter moves ss_hot about 1 ps down. Run at ss_hot only (build/r42/a7w125_ss), it gave a 79.3 ps rise, an open-loop zero of +3.81 ps and static errors of +6.32 and +2.43 ps (settle_drift_ps 2.75), which meets the row by 3.7 ps there. At ff_cold (build/r42/a7w125_ff) it gave a 62.2 ps rise, an open-loop zero of -7.94 ps and static errors of -5.92 and -6.11 ps (settle_drift_ps 0.43), which meets the row by 3.9 ps. We took the 1.25/2.5 um inverter into the design for this margin, since tt lies between the two other corners and the 1.3/2.6 um inverter left 7.5 ps of margin there. Its figures at tt come from the CI run (CI note).
 
 ## Design failures
 

@@ -31,12 +31,12 @@ benches/scaffold/phase/ holds a second oscillator, divider and outbuf, with the 
 | Block | Files | Model |
 |---|---|---|
 | oscillator | oscillator.spice | integrates phase_kvco·(vctrl − phase_vlock) into the excess phase over phase_f0, in tank cycles, and puts it on tank node a (b at vss), with phase_cvar from vctrl to vss for the varactor |
-| divider | divider_guarded.spice, divider.va | div16 is a tanh-shaped square wave of the count phase_count0 + phase_f0·t/32 + (excess phase)/32, rising at whole and half counts with an edge set by phase_edge, held high by rst and up to count 0.125 after it, with an edge guard on the time step. div16 clocks divider_output of blocks/divider.spice (the transistor /32 and /64 stages and tap32 driver with their wire loads), which makes tap32 and tap64 |
+| divider | divider_guarded.spice, divider.va | div16 is a tanh-shaped square wave of the count phase_count0 + phase_f0·t/32 + (excess phase)/32, rising at whole and half counts with an edge set by phase_edge, held high by rst and up to count 0.125 after it, with an edge guard on the time step. div16 clocks divider_output (blocks/divider_output.spice, the transistor /32 and /64 stages and tap32 driver with their wire loads), which makes tap32 and tap64 |
 | outbuf | outbuf.spice | loads only, output held low |
 
 The detector therefore sees the transistor tap32 edge, with the driver's own shape and the load of the /64 stage on div32, and only the count up to div16 is phase-domain. The first transistor /32 stage sees two div16 rises after release, as in the top, and tap32 first rises after the one at count 1. The /64 stage alternates its state, and with it the load on div32, so tap32 comes 2.7 to 4.4 ps later on every other cycle. The whole transistor top shows the same alternation, and the old stand-in, whose tap32 came from the count alone, did not.
 
-The settling run also holds a reference edge guard (reference_guard.va), which has a single terminal and contributes no current. The bench compiles both Verilog-A files with OpenVAF into its run folder and loads them with pre_osdi. The deck includes blocks/divider.spice after the stand-in, so the transistor divider is ignored with a warning and its divider_output is kept.
+The settling run also holds a reference edge guard (reference_guard.va), which has a single terminal and contributes no current. The bench compiles both Verilog-A files with OpenVAF into its run folder and loads them with pre_osdi. The deck includes blocks/divider_output.spice and not blocks/divider.spice, so the stand-in is the only divider.
 
 With phase_kvco = 0 the same deck opens the loop. The tank stays at phase_f0, tap32 keeps a fixed distance from the reference, and the detector, pumps and filter run at a phase error that the reference sets. The loop bench uses this for the lock point of its settling preset (loop note).
 
