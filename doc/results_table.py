@@ -11,7 +11,8 @@ SOURCES = {
     "model": "model, fitted to schematic block runs",
     "agree": "schematic with the phase-domain tank and divider, against the model",
     "logic": "logic in Icarus and the model",
-    "loop": "schematic (settling figures with the phase-domain tank and divider)",
+    "loop": "schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver)",
+    "loop_gain": "model's loop gain, fitted to schematic block runs",
 }
 
 

@@ -8,7 +8,7 @@ blocks/swavelo_analog.spice connects the leaf blocks and the three parents (loop
 
 benches/loop.py closes the loop at the corner that signoff gives it. Every step is its own ngspice run in the run folder, and the deck and log of each run keep the name given below.
 
-1. The band is chosen from the oscillator's own frequencies at this corner (runs tune_BAND_MV). The oscillator with its real loads (divider, output buffer, bias) is run at vctrl = VCM through the shared oscillator deck (benches/oscillator_deck.py), starting from band 8 and stepping by the measured band spacing until the band nearest 4.000 GHz is bracketed.
+1. The band is chosen from the oscillator's own frequencies at this corner (runs tune_BAND_MV). The oscillator with its real loads (divider, output buffer, bias) is run at vctrl = VCM through the shared oscillator deck (benches/oscillator_deck.py), starting from band 8 and stepping by the measured band spacing until the band nearest 4.000 GHz is bracketed. Each point is read with the varactor gates preset at their running bias, as in every use of that deck (oscillator note).
 2. The control voltage for 4.000 GHz and Kvco come from the top itself (runs free_MV), free-running with C2 preset by `.ic`, the detector idle and the divider held, at VCM +- 0.1 V in that band.
 3. The pump trim is the code that brings the pump current times Kvco back to its nominal product (24 uA at 150 MHz/V), code = 4 - log(Kvco / 150 MHz/V) / log(1.104), rounded and clipped to 0 to 7, as the logic's trim will.
 4. A run of the top with the reference held low (align) finds the first feedback edge after div_rst falls and its 20 to 80% rise time at the detector, and the div16 rise that clocked it, with its own rise time. A short run (refdelay) finds the reference buffer's delay into the detector. The reference's first edge is then placed 0.6 ns before (early) and 0.6 ns after (late) the first feedback edge at the detector.

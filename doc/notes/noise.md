@@ -172,7 +172,7 @@ model/blocks.py `measure_blocks()` runs kit-level decks at the corner of the hea
 
 The bands that are measured at VCM alone are placed by the shape band's curve: the varactor adds the same capacitance in every band, so 1/f² of every band moves with vctrl exactly as band 8's does. The measured ends of bands 0 and 15 differ from this mapping by at most 0.07% (ss_hot), and the dictionary carries that figure (tuning.mapping_error_max_pct) and the list of measured points of every band. In the last CI run the 0.3 V ends carried the largest error at every corner (0.02% to 0.06%) and the 1.5 V ends at most 0.025%, so only the 0.3 V ends are still measured.
 
-Short runs read the tank a little fast, because the coupling capacitors of the varactor and the bank still settle. In a run of band 8 every 0.1 V and band 9 at three points at tt (build/h11/probe_tt, 6 ns saved from 0.5 ns), the frequency read from 2.5 to 4 ns was 0.010% to 0.029% above the one read from 3 to 6 ns, and from 2 to 3.5 ns up to 0.067% above it. The 4 ns run is therefore kept. The offset is nearly the same at every point, so Kvco moves by under 1%.
+Short runs read the tank a little fast, because the coupling capacitors of the varactor and the bank still settle. In a run of band 8 every 0.1 V and band 9 at three points at tt (build/h11/probe_tt, 6 ns saved from 0.5 ns), the frequency read from 2.5 to 4 ns was 0.010% to 0.029% above the one read from 3 to 6 ns, and from 2 to 3.5 ns up to 0.067% above it. The 4 ns run is therefore kept. The offset is nearly the same at every point, so Kvco moves by under 1%. The varactor gates settle over about 90 ns, longer than any of these runs, so every point is now read with the gates preset at their running bias (oscillator note, settled tuning points).
 
 Band 8 is measured every 0.1 V around VCM because the trim table and the loop figures read Kvco at the lock point from these points. With band 8 at 0.3, 0.6, 0.9, 1.2 and 1.5 V, a quartic through the points (the model's form) read Kvco at 0.8 V 5% high against the 0.1 V points, and a monotone cubic 9% high. Through the 0.1 V points the monotone cubic reads within 0.5% of the 0.2 V secants from 0.7 to 1.2 V and 3% low at 0.6 V. The other bands follow band 8 through 1/f², so their points stay at VCM. Band 8 is no longer measured at VCM ± 0.4 V (0.5 and 1.3 V), because the loop locks between 0.78 and 1.10 V at every corner and Kvco there is read from the three nearest points. Refitted without those two points, the measurements of the last CI run gave the same bandwidth, margin and -3 dB rows at every corner, and the fitted curve's Kvco at the lock points moved by at most 0.8%.
 
