@@ -82,9 +82,7 @@ def transistor_step(top, first, step_index, stop, stand_ins=None):
         tank += loop.REFERENCE_GUARD.format(first=step_edge + RAMP / 2, period=T_REF, delay=stand_ins.delay,
                                             window=window).replace("reference_guard_card", "reference_guard_after") \
             .replace("nguard ", "nguard_after ")
-        params = loop.PHASE_PARAMS.format(f0=loop.F_TARGET, kvco=stand_ins.kvco, vlock=stand_ins.vlock,
-                                          cvar=stand_ins.cvar, count0=stand_ins.count0, edge=stand_ins.edge,
-                                          window=window)
+        params = loop.phase_params(stand_ins, window)
         step_size, print_step = loop.PHASE_STEP, loop.PHASE_PRINT
         osdi = "\n".join(f"pre_osdi {os.path.join(RUN_DIR, model)}.osdi" for model in loop.PHASE_MODELS)
     name = "transistor_step"
@@ -198,14 +196,14 @@ def main():
     print(f"kvco_mhz_per_v = {slope / 1e6:.2f}")
 
     delay = loop.reference_delay()
-    fb_first, rise_time = loop.alignment(top)
-    first = fb_first - delay
+    feedback, clock = loop.alignment(top)
+    first = feedback.time - delay
     step_time = first + LEAD_CYCLES * T_REF
     stop = step_time + COMPARED + T_REF
     stand_ins = None
     if CORNER not in WHOLE_CORNERS:
         loop.compile_models()
-        stand_ins = loop.phase_fit(top, slope, fb_first, rise_time, delay)
+        stand_ins = loop.phase_fit(top, slope, feedback, clock, delay)
     print(f"first reference edge {first * 1e9:.4f} ns, step at {step_time * 1e9:.4f} ns, "
           f"{'transistor' if stand_ins is None else 'phase-domain'} tank and divider", file=sys.stderr)
 

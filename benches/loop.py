@@ -269,6 +269,14 @@ Fit = namedtuple("Fit", "kvco vlock cvar count0 edge div16_rise latency tap32_ri
 LockPoint = namedtuple("LockPoint", "error main slow pulse_end")
 
 
+def phase_params(fit, window):
+    """Parameter cards of the phase-domain tank and divider for a fit, with the divider's edge guard."""
+    return PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar, count0=fit.count0,
+                               edge=fit.edge, window=window, before=DIV16_REACH * fit.div16_rise,
+                               after=fit.latency + TAP32_REACH * fit.tap32_rise, fine=fit.tap32_rise / FINE_POINTS,
+                               coarse=fit.tap32_rise / COARSE_POINTS)
+
+
 def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run", fit=None,
             first=None, main=VCM, saves=None, pulse_end=None):
     """One run of the top from the preset; fit selects the phase-domain tank and divider.
@@ -288,12 +296,7 @@ def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, ti
         # The source's mid-edge is half its 60 ps rise after the pulse starts.
         guards = dict(first=first + MID_EDGE, period=T_REF, delay=fit.delay, window=window)
         tank = REFERENCE_GUARD.format(**guards) + pulse_guards(guards, pulse_end)
-        params = PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar,
-                                     count0=fit.count0, edge=fit.edge, window=window,
-                                     before=DIV16_REACH * fit.div16_rise,
-                                     after=fit.latency + TAP32_REACH * fit.tap32_rise,
-                                     fine=fit.tap32_rise / FINE_POINTS,
-                                     coarse=fit.tap32_rise / COARSE_POINTS)
+        params = phase_params(fit, window)
         saves, names = saves or (PHASE_SAVES, PHASE_NAMES)
         step, print_step = PHASE_STEP, PHASE_PRINT
         osdi = "\n".join(f"pre_osdi {os.path.join(RUN_DIR, model)}.osdi" for model in PHASE_MODELS)
