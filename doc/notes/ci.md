@@ -1,9 +1,9 @@
 # CI time
 
-CI (`.ci/run` on a clean clone, with an empty HOME) runs pytest, then `signoff run -j 6 signoff/swavelo.toml`, then prints the pending list. signoff runs every bench at every corner and mismatch sample as its own job, six at a time, and then reruns the benches of the two planted faults at every corner. The loop bench runs three simulations side by side and the model, agree and vco benches two, so six jobs already fill the eight cores. The benches were shaped to fit CI's budget of 250 CPU-minutes and 60 minutes on 8 cores, with every bench done in half its time-out:
+CI (`.ci/run` on a clean clone, with an empty HOME) runs pytest, builds the drawn prescaler, then `signoff run -j 6` on signoff/scl_div2.toml and signoff/swavelo.toml, then prints the pending list. signoff runs every bench at every corner and mismatch sample as its own job, six at a time, and then reruns the benches of the planted faults at every corner. The loop bench runs three simulations side by side and the model, agree and vco benches two, so six jobs already fill the eight cores. CI must finish within 60 minutes on the machine where it runs, aiming at 30, with every bench done in half its time-out. CPU time is recorded with the processor's name, because the same tree took 72 CPU-minutes on an 8-core AMD EPYC and 241 on the Intel Xeon of the runs below, and it aims at 250 minutes on the slower machines. The benches are shaped to that:
 
-- The loop bench takes the specification's two runs at every corner: settling runs of 176 reference cycles with the phase-domain tank and divider (transistor reference buffer, detector, pumps, bias and filter), started from a preset that two short open-loop runs find, and two ten-cycle runs of the whole transistor top started in lock. The whole-transistor lock runs are `make lock`, outside CI.
-- The agree bench takes the same phase-domain tank and divider, and measures only its own lock point for the model.
+- The loop bench takes the specification's two runs at every corner: settling runs of 176 reference cycles with the phase-domain tank and count clocking the transistor /32 and /64 stages and tap32 driver (transistor reference buffer, detector, pumps, bias and filter), started from a preset that two short open-loop runs find, and two ten-cycle runs of the whole transistor top started in lock. The whole-transistor lock runs are `make lock`, outside CI.
+- The agree bench takes the same phase-domain tank and count, and measures only its own lock point for the model.
 - The pump bench's mismatch samples skip the 1,056-cycle hold run, which no sampled row reads, and the hold run drives ref through one inverter in place of the reference buffer, whose clock branch rang from point to point under trap.
 - The detector deck steps at up to 100 ps with a 10 ps grid over the edges it reads. The oscillator points start from a kick and are read over 1.5 ns. The divider sweep has five points at 32 steps a cycle, and the output buffer deck steps through its taps in one run.
 - The crossings, the release-phase sweep, the model parameters and the whole-transistor lock runs are make targets.
@@ -13,40 +13,40 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 
 ## Last run
 
-`.ci/run` on a clean clone of commit ea7e8c3 (2026-12-21, 8 cores, empty HOME) passed: SIGNOFF OPEN, with every failed item on the pending list, and both faults caught. It took 37.3 minutes of wall time and 249.8 CPU-minutes (241.4 user and 8.4 system, from `/usr/bin/time`), within the budget of 250 CPU-minutes of user time. The spec check took 31.1 minutes and the two faults 5.3 minutes after it. The wall time is under 60 minutes but over the aim of 30.
+`.ci/run` on a clean clone of commit feeba12 (2026-12-21, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with every failed item on the pending list and both of its faults caught. It took 48.3 minutes of wall time and 276.9 CPU-minutes of user time (6.0 of system time, from `/usr/bin/time`). The spec check of signoff/swavelo.toml took 42.3 minutes and its faults 4.3 minutes after it.
+
+The machine was not left to CI alone. `make lock` (two whole-transistor lock runs at tt, one ngspice process each) ran beside it for its whole length, and one agree bench at tt for its first 11 minutes, so the load stood at 12 to 17 while the loop, model and agree benches ran. The wall time is therefore an upper bound for this machine. An earlier run of commit 6447c1b, alone on the machine, had finished the pump, spur, vco, div and model benches and the loop bench at tt and ss_hot after 27 minutes. It was stopped there, because the agree bench failed on the loop bench's new alignment edges (fixed in feeba12). The user CPU time is 27 minutes over the aim of 250 on this machine.
 
 | Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
 |---|---|---|---|---|
-| loop | 3 | 69.6 | 25.4 (ff_cold) | CPU |
-| pump | 13 | 42.5 | 10.2 (ff_cold) | CPU |
-| agree | 3 | 27.2 | 9.6 (ff_cold) | CPU |
-| model | 3 | 25.7 | 9.8 (ff_cold) | CPU |
-| vco | 3 | 12.8 | 5.0 (ff_cold) | CPU |
-| div | 9 | 10.6 | 1.4 (ff_cold) | CPU |
-| spur | 3 | 9.9 | 3.5 (ff_cold) | CPU |
-| pfd_bench | 3 | 9.8 | 3.5 (ff_cold) | wall |
-| outbuf_bench | 9 | 8.1 | 1.0 (ff_cold_temp_125) | wall |
-| logic | 1 | 2.2 | 2.2 (tt) | wall |
-| vco_core_bench | 3 | 1.2 | 0.4 (tt) | wall |
-| refbuf_bench | 3 | 0.9 | 0.3 (tt) | wall |
-| all benches | 56 | 220.6 | | |
+| loop | 3 | 81.0 | 29.6 (ff_cold) | CPU |
+| agree | 3 | 39.9 | 14.1 (ff_cold) | CPU |
+| pump | 13 | 33.7 | 8.3 (ff_cold) | CPU |
+| model | 3 | 30.8 | 11.7 (ff_cold) | CPU |
+| loop_gain | 3 | 16.8 | 6.2 (ff_cold) | CPU |
+| vco | 3 | 15.4 | 6.1 (ff_cold) | CPU |
+| div | 9 | 12.7 | 1.5 (ff_cold_temp_125) | CPU |
+| pfd_bench | 3 | 10.2 | 3.6 (tt) | wall |
+| spur | 3 | 9.0 | 3.3 (ff_cold) | CPU |
+| outbuf_bench | 9 | 6.8 | 0.8 (tt_temp_125) | wall |
+| logic | 1 | 2.6 | 2.6 (tt) | wall |
+| vco_core_bench | 3 | 1.4 | 0.5 (ff_cold) | wall |
+| refbuf_bench | 3 | 0.8 | 0.3 (ss_hot) | wall |
+| all benches | 59 | 261.1 | | |
 
-The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, which ran six or more to a machine of eight cores, so they overstate their CPU. The faults reran the model bench at three corners (7.8, 7.9 and 8.7 CPU-minutes) and the logic bench once, and they are not in the table.
+The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the table. fault_circuit_model reran the loop_gain bench at three corners (5.59, 4.81 and 6.40 CPU-minutes at tt, ss_hot and ff_cold, 16.8 in all, and 3.2 to 4.2 minutes of wall time each), in place of the model bench's 24 CPU-minutes of earlier runs, and fault_logic reran the logic bench once (2.7 minutes of wall time). fault_layout reran the div2 bench's LVS in the prescaler's configuration (4 s).
 
-Against their time-outs, the longest runs were the loop bench at ff_cold (16.7 minutes of wall time against 90), the pump bench at ff_cold (10.5 against 75) and the agree bench at tt (7.3 against 100), so every bench finished in under a fifth of its time-out and would finish in half of it on a machine twice as slow.
-
-The same benches take 10 to 30% more or less CPU from one run to the next on this machine, with the load of the other jobs. The run of commit db17624, with the same decks but for the loop bench's longer pulse guard, took 37.7 minutes and 242.4 CPU-minutes of user time (pump 50.5 against 42.5 here). The cuts since the run of commit 7a18baf (39.1 minutes, 254.5 CPU-minutes) are in the pump decks, which save only what the bench reads, the model's cold starts and op-amp deck, and the loop bench's hold run and pulse guard (pump, model and loop notes).
+Against their time-outs, the longest runs were the loop bench at ff_cold (23.9 minutes of wall time against 90), the agree bench at tt (13.3 against 100), the model bench at ff_cold (10.8 against 40) and the pump bench at ff_cold (9.9 against 75). Every bench finished in under a third of its time-out on a loaded machine.
 
 ## Where the time goes
 
-- The loop bench, 70 CPU-minutes. A corner takes two settling runs of about 4.4 CPU-minutes each, two ten-cycle transistor runs of 3.3 each, the hold run (1.7), the two free-running tuning runs, the align run and the open-loop runs (3.8 together).
-- The pump bench, 50 CPU-minutes, of which the nominal runs are 12 to 13 each, nearly all the 1,056-cycle hold run, and the ten mismatch samples 1.6 to 2.0 each. The row is defined over 1,056 cycles in hold, so the run keeps them (pump note).
-- The agree and model benches, 28 and 24 CPU-minutes, and 19 more for the model bench in fault_circuit_model. About 3 to 4 minutes of each model run are block measurements (26 oscillator points, the detector, divider, pump and op-amp decks) and 2 to 2.5 the cold starts.
-- The loop_gain bench, which took 1.4 to 2.3 CPU-minutes a corner in `signoff sim` runs at a load of 5 to 7 (build/fault/lg_CORNER, and build/fault/r1_CORNER with the fault's patch). It runs three times in the spec check and three times for fault_circuit_model, about 10 CPU-minutes in all, in place of the 18 to 28 that the model bench's fault reruns took in the CI runs above, so CI should save 8 to 18 CPU-minutes. No CI run has been made with it yet.
+- The loop bench, 81 CPU-minutes. The settling runs now clock the transistor /32 and /64 stages and tap32 driver from the phase-domain count, which takes about 28% more time points and up to 1.9 times the CPU of the earlier settling deck (loop note).
+- The agree bench, 40 CPU-minutes, which takes the same settling deck for its transistor step run.
+- The pump bench, 34 CPU-minutes, nearly all in the three 1,056-cycle hold runs.
+- The model bench, 31 CPU-minutes, and the loop_gain bench, 17 in the spec check and 17 more in fault_circuit_model. Every tuning point now first needs two short calibration runs of the varactor gates at each control voltage (oscillator note). The loop_gain bench calls the oscillator deck once for each step of the band search, so it calibrates once a step.
 
-The margin is small for the drawn prescaler and the flow still to come. The pump's hold run costs most for what it reads: its time points are set by the source edges, and a run of two phase walks reads the same offset at a fifth of the cost, but the row is defined over 1,056 cycles. The other candidates are fewer block points in the model bench, which runs six times, and a settling preset good enough for fewer cycles.
+signoff starts its jobs in the order of the configuration, so the loop, model and agree benches start after the vco, div, pump and spur benches, and the loop bench at ff_cold is the last long job to end. Listing the longest benches first would shorten the wall time, and one gate calibration shared by the loop_gain bench's search steps would cut its CPU time by about half. Neither has been tried yet.
 
-## With the drawn prescaler
+## The drawn prescaler
 
-A CI run of commit 862d75a, which adds the drawn prescaler (its own configuration with DRC, LVS, extraction, the div2 bench at three corners and the planted layout fault, and the extracted block in every bench of the loop that holds it), passed with both configurations as before (scl_div2 SIGNOFF PASS, swavelo SIGNOFF OPEN on the same pending items). It took 38.9 minutes of wall time and 250.5 CPU-minutes of user time (499 s of system time), half a minute over the budget, so main was set back to the tree of the run above (commit 113e956). The prescaler's own configuration costs about 3 CPU-minutes (div2 0.7 to 0.9 a corner, DRC 10 s, LVS and extraction a few seconds). Between the two runs the same benches varied by up to 30% in CPU time: the pump bench took 38.2 CPU-minutes there and 50.5 here, the spur bench 7.7 and 11.2, and the model bench's fault reruns 8.4 to 9.5 and 6.0 to 6.7. The drawn prescaler needs about 15 CPU-minutes of cuts elsewhere to go back in with a margin over that spread.
-
+The drawn prescaler is back on main. Its own configuration (DRC, LVS, extraction, the div2 bench at three corners and fault_layout) takes about 3 CPU-minutes, and the extracted block replaces the schematic in every bench of signoff/swavelo.toml that holds scl_div2. It was first taken out of main because CI with it took 250.5 CPU-minutes of user time against a budget of 250 that no longer applies (design review, R4-5).
