@@ -258,7 +258,28 @@ The loop bench gave these figures with the 1.3/2.6 um inverter (build/r42/a6_tt,
 | settle_early, settle_late CPU (s) | 257.8, 266.0 | 307.6, 337.9 | 323.4, 313.1 |
 | bench_cpu_min | 20.90 | 20.59 | 24.99 |
 
-static_error_loop is met at every corner, by 2.7 ps at ss_hot, 4.3 ps at ff_cold and 7.5 ps at tt, so the 3 ps margin is reached at tt and ff_cold and not at ss_hot. The ss_hot figure is the early start, which is still falling onto the open-loop zero (+9.86 ps over the 32 cycles before the last 32, +7.27 over the last), so its settled error lies nearer +5 ps. settled_loop is met at tt and ff_cold and stays open at ss_hot with 2.79 ps. The alternation of the /64 stage puts the worst error 1.1 to 2.9 ps above the mean. A 1.25/2.5 um inverter moves ss_hot about 1 ps down. Run at ss_hot only (build/r42/a7w125_ss), it gave a 79.3 ps rise, an open-loop zero of +3.81 ps and static errors of +6.32 and +2.43 ps (settle_drift_ps 2.75), which meets the row by 3.7 ps there. At ff_cold (build/r42/a7w125_ff) it gave a 62.2 ps rise, an open-loop zero of -7.94 ps and static errors of -5.92 and -6.11 ps (settle_drift_ps 0.43), which meets the row by 3.9 ps. We took the 1.25/2.5 um inverter into the design for this margin, since tt lies between the two other corners and the 1.3/2.6 um inverter left 7.5 ps of margin there. Its figures at tt come from the CI run (CI note).
+static_error_loop is met at every corner, by 2.7 ps at ss_hot, 4.3 ps at ff_cold and 7.5 ps at tt, so the 3 ps margin is reached at tt and ff_cold and not at ss_hot. The ss_hot figure is the early start, which is still falling onto the open-loop zero (+9.86 ps over the 32 cycles before the last 32, +7.27 over the last), so its settled error lies nearer +5 ps. settled_loop is met at tt and ff_cold and stays open at ss_hot with 2.79 ps. The alternation of the /64 stage puts the worst error 1.1 to 2.9 ps above the mean. A 1.25/2.5 um inverter moves ss_hot about 1 ps down. Run at ss_hot only (build/r42/a7w125_ss), it gave a 79.3 ps rise, an open-loop zero of +3.81 ps and static errors of +6.32 and +2.43 ps (settle_drift_ps 2.75), which meets the row by 3.7 ps there. At ff_cold (build/r42/a7w125_ff) it gave a 62.2 ps rise, an open-loop zero of -7.94 ps and static errors of -5.92 and -6.11 ps (settle_drift_ps 0.43), which meets the row by 3.9 ps. We took the 1.25/2.5 um inverter into the design for this margin, since tt lies between the two other corners and the 1.3/2.6 um inverter left 7.5 ps of margin there.
+
+### Result
+
+With the 1.25/2.5 um inverter and the settled tuning points of the resized bank (oscillator note), the CI run of commit feeba12 gave these figures (schematic with the extracted prescaler, settling runs with the phase-domain tank and count):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, trim code | 9, 4 | 13, 3 | 5, 5 |
+| Kvco in the top (MHz/V), vctrl preset (V) | 152.4, 0.975 | 171.1, 0.789 | 131.4, 1.131 |
+| tap32 rise at the detector, 20 to 80% (ps) | 69.3 | 79.4 | 62.3 |
+| open-loop zero (ps) | -3.13 | +3.77 | -7.86 |
+| static error, early / late (ps, signed) | -2.54 / -3.48 | +6.34 / +2.16 | -5.92 / -6.05 |
+| margin of static_error_loop (ps) | 6.52 | 3.66 | 3.95 |
+| settle_drift_ps | 0.41 | 3.04 | 0.42 |
+| worst error over the last 32 cycles, early / late (ps) | 4.06 / 5.14 | 10.87 / 5.94 | 7.18 / 7.83 |
+| start error, early / late (ps) | 565.7 / 631.7 | 564.2 / 632.6 | 567.1 / 629.0 |
+| settle_us | 0.368 | 0.440 | 0.280 |
+| power (mW), clk_out duty (%) | 18.35, 51.02 | 14.49, 47.98 | 23.26, 52.60 |
+| bench_cpu_min | 26.18 | 25.21 | 29.65 |
+
+The static error is centred between ss_hot and ff_cold with 3.7 to 6.5 ps of margin. At ss_hot the early start is still falling onto the open-loop zero after 176 cycles (+8.81 ps over the 32 cycles before the last 32), so settled_loop stays open there with 3.04 ps, and the settled error lies nearer +4 ps.
 
 ## Design failures
 
