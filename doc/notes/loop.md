@@ -281,6 +281,16 @@ With the 1.25/2.5 um inverter and the settled tuning points of the resized bank 
 
 The static error is centred between ss_hot and ff_cold with 3.7 to 6.5 ps of margin. At ss_hot the early start is still falling onto the open-loop zero after 176 cycles (+8.81 ps over the 32 cycles before the last 32), so settled_loop stays open there with 3.04 ps, and the settled error lies nearer +4 ps.
 
+`make lock` on the same design (whole-transistor lock runs at tt with the extracted prescaler, 1.6 us after release from the first preset, build/signoff/swavelo.sim.loop, 109 CPU-minutes for the bench on the Intel Xeon at 2.00 GHz beside the CI run) gave these signed means over the last 32 reference cycles, against the CI settling runs at tt:
+
+| Start | Whole transistor (ps) | Settling runs, CI (ps) | Settling minus whole transistor (ps) |
+|---|---|---|---|
+| early | -3.97 | -2.54 | +1.43 |
+| late | -2.07 | -3.48 | -1.41 |
+| mean of the two | -3.02 | -3.01 | +0.01 |
+
+The two agree within 1.5 ps for each start at tt. The whole-transistor runs start from the first preset and not from the settling preset, so they overshoot (the late start by about 170 ps) and were still moving by 1.96 ps over their last 64 cycles, from opposite sides, while their mean had settled. settle_us is 0.648 there against 0.368 in the settling runs for the same reason. Power is 18.33 mW. doc/plots/lock_transient.png is drawn from these runs. The whole-transistor runs were not repeated at ss_hot and ff_cold on this design.
+
 ## Design failures
 
 - The first preset of vctrl came from the oscillator deck after 9 ns. The top then locked 0.12 V higher, and the late start overshot to 240 ps. The varactor gates are AC coupled with a time constant of about 25 ns, and the tank had started 30 mV away from its running common mode, so the frequency drifted for about 100 ns. The preset now comes from the top itself, and every run starts the tank at the common mode measured in the oscillator deck.
