@@ -122,7 +122,17 @@ Runs of `signoff sim signoff/swavelo.toml loop_gain --corner CORNER --out build/
 | ss_hot, R1 halved | 12 | 1 | 2 | 0.818 | 184.0 | 13.05 | 1.063 | 55.56 | 1.46 |
 | ff_cold, R1 halved | 5 | −2 | 6 | 1.092 | 114.5 | 9.17 | 1.216 | 46.83 | 1.80 |
 
-The model bench ended its 125 MHz cold start in band 9 with trim code 3 at tt (build/fault/model_tt) and in band 5 with code 6 at ff_cold (build/fault/model_ff_cold), and gave the same Kvco, crossover and margin for that reference as the bench at both corners. It took 5.8 and 7.9 CPU-minutes there. The halved R1 takes the crossover below 1.5 MHz at every corner, so fault_circuit_model reads bandwidth_lock_point. The CPU times were taken with two other benches running on the machine, at a load of 5 to 7.
+The model bench ended its 125 MHz cold start in band 9 with trim code 3 at tt (build/fault/model_tt) and in band 5 with code 6 at ff_cold (build/fault/model_ff_cold), and gave the same Kvco, crossover and margin for that reference as the bench at both corners. It took 5.8 and 7.9 CPU-minutes there. The halved R1 takes the crossover below 1.5 MHz at every corner, so fault_circuit_model reads bandwidth_lock_point. The CPU times were taken with two other benches running on the machine, at a load of 5 to 7. These runs predate the settled tuning points and the resized bank (oscillator note).
+
+In the CI run of commit feeba12, with settled tuning points and the resized bank, the two benches no longer end the 125 MHz search alike at every corner:
+
+| Corner | loop_gain: band, count error, trim, crossover (MHz), margin (deg) | model bench at 125 MHz: band, trim, crossover (MHz), margin (deg) |
+|---|---|---|
+| tt | 9, +2, 4, 2.175, 61.81 | 8, 6, 2.122, 62.07 |
+| ss_hot | 12, −1, 2, 1.821, 61.23 | 12, 3, 1.993, 59.96 |
+| ff_cold | 5, +1, 5, 2.128, 62.94 | 5, 5, 2.129, 62.94 |
+
+At tt bands 8 and 9 lie 2.8 and 2.2 counts from the target at VCM (bench tuning), so a count one lower in band 9 or one higher in band 8 turns the choice, and at ss_hot the trim code follows the count error, which differs by one. The counter's floor or ceiling explains one count, but why the model's search lands on the other side each time has not been looked into. Both choices meet the bandwidth and margin rows. The loop_gain bench took 5.7, 4.8 and 6.2 CPU-minutes there, about three times its earlier cost, because each search step now calibrates the varactor gates (CI note).
 
 ## What the model leaves out
 
