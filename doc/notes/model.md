@@ -132,7 +132,7 @@ In the CI run of commit feeba12, with settled tuning points and the resized bank
 | ss_hot | 12, −1, 2, 1.821, 61.23 | 12, 3, 1.993, 59.96 |
 | ff_cold | 5, +1, 5, 2.128, 62.94 | 5, 5, 2.129, 62.94 |
 
-At tt bands 8 and 9 lie 2.8 and 2.2 counts from the target at VCM (bench tuning), so a count one lower in band 9 or one higher in band 8 turns the choice, and at ss_hot the trim code follows the count error, which differs by one. The counter's floor or ceiling explains one count, but why the model's search lands on the other side each time has not been looked into. Both choices meet the bandwidth and margin rows. The loop_gain bench took 5.7, 4.8 and 6.2 CPU-minutes there, about three times its earlier cost, because each search step now calibrates the varactor gates (CI note).
+At tt bands 8 and 9 lie 2.8 and 2.2 counts from the target at VCM (bench tuning), so a count one lower in band 9 or one higher in band 8 turns the choice, and at ss_hot the trim code follows the count error, which differs by one. The counter's floor or ceiling explains one count, but why the model's search lands on the other side each time has not been looked into. Both choices meet the bandwidth and margin rows. The loop_gain bench took 5.72, 4.89 and 6.15 CPU-minutes there, about three times its earlier cost, because each search step now calibrates the varactor gates (CI note).
 
 ## What the model leaves out
 
