@@ -13,37 +13,37 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 
 ## Last run
 
-`.ci/run` on a clean clone of commit feeba12 (2026-12-21, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with every failed item on the pending list and both of its faults caught. It took 48.3 minutes of wall time and 276.9 CPU-minutes of user time (6.0 of system time, from `/usr/bin/time`). The spec check of signoff/swavelo.toml took 42.3 minutes and its faults 4.3 minutes after it.
-
-The machine was not left to CI alone. `make lock` (two whole-transistor lock runs at tt, one ngspice process each) ran beside it for its whole length, and one agree bench at tt for its first 11 minutes, so the load stood at 12 to 17 while the loop, model and agree benches ran. The wall time is therefore an upper bound for this machine. An earlier run of commit 6447c1b, alone on the machine, had finished the pump, spur, vco, div and model benches and the loop bench at tt and ss_hot after 27 minutes. It was stopped there, because the agree bench failed on the loop bench's new alignment edges (fixed in feeba12). The user CPU time is 27 minutes over the aim of 250 on this machine.
+`.ci/run` on a clean clone of commit 9d702f5 (2026-12-21, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME, nothing else running) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with every failed item on the pending list and both of its faults caught. It took 38.3 minutes of wall time and 253.3 CPU-minutes of user time (5.6 of system time, from `/usr/bin/time`), 3 minutes over the aim of 250 on this machine. The spec check of signoff/swavelo.toml took 33.7 minutes and its faults 3.0 minutes after it. Commits after feeba12 change only documents, plots and the text of a pending row, and every figure of this run equals that of the run of feeba12 below.
 
 | Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
 |---|---|---|---|---|
-| loop | 3 | 81.0 | 29.6 (ff_cold) | CPU |
-| agree | 3 | 39.9 | 14.1 (ff_cold) | CPU |
-| pump | 13 | 33.7 | 8.3 (ff_cold) | CPU |
-| model | 3 | 30.8 | 11.7 (ff_cold) | CPU |
-| loop_gain | 3 | 16.8 | 6.2 (ff_cold) | CPU |
-| vco | 3 | 15.4 | 6.1 (ff_cold) | CPU |
-| div | 9 | 12.7 | 1.5 (ff_cold_temp_125) | CPU |
-| pfd_bench | 3 | 10.2 | 3.6 (tt) | wall |
-| spur | 3 | 9.0 | 3.3 (ff_cold) | CPU |
-| outbuf_bench | 9 | 6.8 | 0.8 (tt_temp_125) | wall |
-| logic | 1 | 2.6 | 2.6 (tt) | wall |
-| vco_core_bench | 3 | 1.4 | 0.5 (ff_cold) | wall |
-| refbuf_bench | 3 | 0.8 | 0.3 (ss_hot) | wall |
-| all benches | 59 | 261.1 | | |
+| loop | 3 | 72.1 | 26.6 (ff_cold) | CPU |
+| agree | 3 | 36.5 | 13.1 (ff_cold) | CPU |
+| pump | 13 | 35.6 | 8.6 (ff_cold) | CPU |
+| model | 3 | 28.2 | 10.4 (ff_cold) | CPU |
+| vco | 3 | 14.4 | 5.7 (ff_cold) | CPU |
+| loop_gain | 3 | 12.5 | 4.8 (ff_cold) | CPU |
+| div | 9 | 11.7 | 1.4 (ff_cold) | CPU |
+| spur | 3 | 9.4 | 3.4 (ff_cold) | CPU |
+| pfd_bench | 3 | 8.6 | 3.1 (tt) | wall |
+| outbuf_bench | 9 | 6.2 | 0.7 (ff_cold) | wall |
+| logic | 1 | 2.1 | 2.1 (tt) | wall |
+| vco_core_bench | 3 | 0.9 | 0.3 (tt) | wall |
+| refbuf_bench | 3 | 0.7 | 0.2 (ss_hot) | wall |
+| all benches | 59 | 238.9 | | |
 
-The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the table. fault_circuit_model reran the loop_gain bench at three corners (5.59, 4.81 and 6.40 CPU-minutes at tt, ss_hot and ff_cold, 16.8 in all, and 3.2 to 4.2 minutes of wall time each), in place of the model bench's 24 CPU-minutes of earlier runs, and fault_logic reran the logic bench once (2.7 minutes of wall time). fault_layout reran the div2 bench's LVS in the prescaler's configuration (4 s).
+The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the table. fault_circuit_model reran the loop_gain bench at three corners (13.6 CPU-minutes in all, 3.9 to 5.3 a corner), in place of the model bench's 24 CPU-minutes of earlier runs, fault_logic reran the logic bench once, and fault_layout reran LVS in the prescaler's configuration (4 s).
 
-Against their time-outs, the longest runs were the loop bench at ff_cold (23.9 minutes of wall time against 90), the agree bench at tt (13.3 against 100), the model bench at ff_cold (10.8 against 40) and the pump bench at ff_cold (9.9 against 75). Every bench finished in under a third of its time-out on a loaded machine.
+Against their time-outs, the longest runs were the loop bench at ff_cold (18.2 minutes of wall time against 90), the agree bench at tt (10.5 against 100) and the model bench at ff_cold (under 10 against 40), so every bench finished in under a quarter of its time-out.
+
+The run of commit feeba12, whose figures the README's table gives, took 48.3 minutes and 276.9 CPU-minutes of user time on the same machine, with `make lock` (two whole-transistor lock runs at tt) running beside it for its whole length and one agree bench for its first 11 minutes, at a load of 12 to 17.
 
 ## Where the time goes
 
-- The loop bench, 81 CPU-minutes. The settling runs now clock the transistor /32 and /64 stages and tap32 driver from the phase-domain count, which takes about 28% more time points and up to 1.9 times the CPU of the earlier settling deck (loop note).
-- The agree bench, 40 CPU-minutes, which takes the same settling deck for its transistor step run.
-- The pump bench, 34 CPU-minutes, nearly all in the three 1,056-cycle hold runs.
-- The model bench, 31 CPU-minutes, and the loop_gain bench, 17 in the spec check and 17 more in fault_circuit_model. Every tuning point now first needs two short calibration runs of the varactor gates at each control voltage (oscillator note). The loop_gain bench calls the oscillator deck once for each step of the band search, so it calibrates once a step.
+- The loop bench, 72 CPU-minutes. The settling runs now clock the transistor /32 and /64 stages and tap32 driver from the phase-domain count, which takes about 28% more time points and up to 1.9 times the CPU of the earlier settling deck (loop note).
+- The agree bench, 37 CPU-minutes, which takes the same settling deck for its transistor step run.
+- The pump bench, 36 CPU-minutes, nearly all in the three 1,056-cycle hold runs.
+- The model bench, 28 CPU-minutes, and the loop_gain bench, 12.5 in the spec check and 13.6 more in fault_circuit_model. Every tuning point now first needs two short calibration runs of the varactor gates at each control voltage (oscillator note). The loop_gain bench calls the oscillator deck once for each step of the band search, so it calibrates once a step.
 
 signoff starts its jobs in the order of the configuration, so the loop, model and agree benches start after the vco, div, pump and spur benches, and the loop bench at ff_cold is the last long job to end. Listing the longest benches first would shorten the wall time, and one gate calibration shared by the loop_gain bench's search steps would cut its CPU time by about half. Neither has been tried yet.
 
