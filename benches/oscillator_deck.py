@@ -270,10 +270,10 @@ def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None,
     With settled, the frequencies are those with the varactor gates at their running bias. One
     band is first run at each control voltage with the gates at their bias node, which gives the
     shift of the gate mean under the swing, and again with the gates preset by that shift (or by
-    10 mV where the shift is under 5 mV). Every
-    point then starts from the preset that a line through these two runs gives, and what remains
-    of the shift is taken out along the slope of frequency against gate mean in that band. Raises RuntimeError if ngspice fails and ValueError if a point does not
-    oscillate or its gates cannot be settled.
+    10 mV where the shift is under 5 mV). Every point then starts from the preset that a line
+    through these two runs gives, and what remains of the shift is taken out along the slope of
+    frequency against gate mean in that band. Raises RuntimeError if ngspice fails and ValueError
+    if a point does not oscillate or its gates cannot be settled.
     """
     run_dir = run_dir or os.environ["SIGNOFF_DIR"]
     header = header or os.environ["SIGNOFF_HEADER"]
