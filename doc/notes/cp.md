@@ -37,6 +37,8 @@ Schematic, block bench `cp_bench` (benches/blocks/cp.sp), trim code 4, ideal 20 
 | up_spread_pct over VCM ± 0.35 V | 0.15 | 0.16 | 0.15 |
 | dn_spread_pct over VCM ± 0.35 V | 0.16 | 0.14 | 0.20 |
 
+The row pump_match holds mismatch_pct under 2%, the pump's share of the static phase error budget, at every corner. It is the row that the planted circuit fault of the pumps is aimed at (tests/faults/cp_bias_replica_inputs_swapped.patch swaps the replica amplifier's inputs in cp_bias). With the patch applied to a copy of commit 5f3f707, `signoff sim signoff/swavelo.toml cp_bench --corner C` gave a mismatch of 13.84% at tt, 13.90% at ss_hot and 13.90% at ff_cold (dn_ua 27.37 to 27.66 against up_ua 23.83 to 24.06), against 0.0013 to 0.0020% without it (run folders /work/scratch/fault/out_C and /work/scratch/cp_C, 2026-12-21, schematic). The bench takes 21 to 32 s a corner.
+
 The pump bench (benches/pump.py, schematic, bias block and cp_bias at code 4, PFD, both pumps and the loop filter) gives the static phase error from a skew sweep with the loop open. The runs below have the present PFD and pump. The ss_hot column is from `signoff sim signoff/swavelo.toml pump --corner ss_hot --samples 0 -j 1 --out build/h1/pump_ss_hot`. The tt and ff_cold columns are from `signoff sim signoff/swavelo.toml pump --corner C --samples 0 -j 1 --out build/s3a/pump_new_C` with the hold run described under Bench cost.
 
 | Figure | tt | ss_hot | ff_cold |
