@@ -44,9 +44,11 @@ lock: $(VENV)/stamp
 	$(PY) doc/plots/plot_lock.py $(LOOP_RUN) doc/plots/lock_transient.png
 
 # TUNING CURVES AT TYPICAL
+# Thirteen points a band, 0.1 V apart, so that the plot shows Kvco along the control range
 tuning: $(VENV)/stamp
-	signoff sim signoff/swavelo.toml vco --corner tt
-	$(PY) doc/plots/plot_tuning.py build/signoff/swavelo.sim.vco/spec/vco/tt/tuning.csv doc/plots/tuning_curves.png tt
+	SWAVELO_TUNING_SWEEP=1 signoff sim signoff/swavelo.toml vco --corner tt --out build/tuning
+	$(PY) doc/plots/plot_tuning.py build/tuning/spec/vco/tt/tuning.csv doc/plots/tuning_curves.png tt \
+	  "make tuning, vco bench"
 
 # LOGIC SYNTHESIS
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

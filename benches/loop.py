@@ -98,7 +98,7 @@ ven out_en 0 {vdd}
 vref refsrc 0 {reference}
 rref refsrc ref_in 50
 
-xdut ref_in hold div_rst pd band3 band2 band1 band0 trim2 trim1 trim0 sel1 sel0 out_en clk_out ref_clk tap32 tap64 lockwin vdd 0 swavelo_analog
+{dut}
 cload clk_out 0 100f
 
 * PRESET
@@ -269,6 +269,37 @@ Fit = namedtuple("Fit", "kvco vlock cvar count0 edge div16_rise latency tap32_ri
 LockPoint = namedtuple("LockPoint", "error main slow pulse_end")
 
 
+DUT = ("xdut ref_in hold div_rst pd band3 band2 band1 band0 trim2 trim1 trim0 sel1 sel0 out_en clk_out ref_clk "
+       "tap32 tap64 lockwin vdd 0 swavelo_analog")
+
+
+def metered_top():
+    """swavelo_analog with the supply of each block brought out to a port of its own, and the block names."""
+    with open(os.path.join(ROOT, "blocks", "swavelo_analog.spice")) as handle:
+        lines = handle.read().splitlines()
+    blocks, body = [], []
+    for line in lines:
+        tokens = line.split("$", 1)[0].split()
+        if not tokens or tokens[0].startswith("*") or tokens[0] in (".subckt", ".ends"):
+            body.append(line)
+            continue
+        if tokens[0].lower().startswith("x") and tokens[-3:-1] == ["vdd", "vss"] and tokens.count("vdd") == 1:
+            block = tokens[0][1:].lower()
+            blocks.append(block)
+            tokens[-3] = f"supply_{block}"
+            body.append(" ".join(tokens))
+        elif "vdd" in tokens:
+            raise RuntimeError(f"cannot meter the supply of {tokens[0]} in the analog top")
+        else:
+            body.append(line)
+    if not blocks:
+        raise RuntimeError("no block of the analog top was metered")
+    header = next(index for index, line in enumerate(body) if line.startswith(".subckt swavelo_analog "))
+    body[header] = body[header].replace(".subckt swavelo_analog ", ".subckt swavelo_analog_metered ", 1) \
+        + " " + " ".join(f"supply_{b}" for b in blocks)
+    return "\n".join(body), blocks
+
+
 def phase_params(fit, window):
     """Parameter cards of the phase-domain tank and divider for a fit, with the divider's edge guard."""
     return PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar, count0=fit.count0,
@@ -278,13 +309,15 @@ def phase_params(fit, window):
 
 
 def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run", fit=None,
-            first=None, main=VCM, saves=None, pulse_end=None):
+            first=None, main=VCM, saves=None, pulse_end=None, metered=False):
     """One run of the top from the preset; fit selects the phase-domain tank and divider.
 
     first is the reference's first rising edge, which the phase-domain run guards.
     main presets both op-amp inputs, and saves (a pair of ngspice vectors and
     names) replaces the saved vectors. pulse_end, the
     end of the pump pulses in lock, shortens the pulse guard after the start.
+    metered gives each block of the transistor top its own supply source,
+    whose currents are saved as supply_BLOCK.
     """
     data = name + ".txt"
     if fit is None:
@@ -300,8 +333,16 @@ def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, ti
         saves, names = saves or (PHASE_SAVES, PHASE_NAMES)
         step, print_step = PHASE_STEP, PHASE_PRINT
         osdi = "\n".join(f"pre_osdi {os.path.join(RUN_DIR, model)}.osdi" for model in PHASE_MODELS)
+    dut = DUT
+    if metered:
+        subckt, blocks = metered_top()
+        dut = subckt + "\n" + DUT.replace(" swavelo_analog", " " + " ".join(f"supply_{b}" for b in blocks)
+                                           + " swavelo_analog_metered") + "\n" \
+            + "\n".join(f"vsupply_{b} vdd supply_{b} 0" for b in blocks)
+        saves = saves + " " + " ".join(f"i(vsupply_{b})" for b in blocks)
+        names = names + [f"supply_{b}" for b in blocks]
     simulate(name, TOP_DECK.format(
-        title=title, common=common(fit is not None), params=params, vdd=VDD, hold_end=100e-12,
+        title=title, common=common(fit is not None), params=params, vdd=VDD, dut=dut, hold_end=100e-12,
         hold_fall=150e-12, hold_after=hold_after, t_release=release, release_fall=release + 50e-12,
         band_sources=band_sources(preset.band), trim_sources=trim_sources(preset.trim), reference=reference,
         vcm=main, vctrl=preset.vctrl, tank_start=tank, osdi=osdi, saves=saves, step=step, print_step=print_step,
@@ -469,6 +510,10 @@ def output_figures(run, start, end):
     window = time >= max(start, end - POWER_WINDOW)
     charge = np.trapezoid(run["supply"][window], time[window])
     figures["power_mw"] = -charge / (time[window][-1] - time[window][0]) * VDD * 1e3
+    for name in run:
+        if name.startswith("supply_"):
+            charge = np.trapezoid(run[name][window], time[window])
+            figures[f"power_{name[7:]}_mw"] = charge / (time[window][-1] - time[window][0]) * VDD * 1e3
     return figures
 
 
@@ -605,7 +650,8 @@ def main():
         firsts = {"ahead": fb_first - ADVANCE - delay, "behind": fb_first + ADVANCE - delay}
         shorts = {label: pool.submit(top_run, f"short_{label}", preset, first + (SHORT_CYCLES + 0.5) * T_REF,
                                      reference_source(first),
-                                     title=f"{SHORT_CYCLES} reference cycles in lock, reference {label}")
+                                     title=f"{SHORT_CYCLES} reference cycles in lock, reference {label}",
+                                     metered=label == "ahead")
                   for label, first in firsts.items()}
         missing = pool.submit(hold_tap64, preset)
 
@@ -678,6 +724,9 @@ def main():
             figures = output_figures(run, firsts["ahead"], run["time"][-1])
             for name in ("out_missed_cycles", "power_mw", "out_duty_pct"):
                 printed(name, figures[name], 0 if name == "out_missed_cycles" else 3)
+            for name in sorted(figures):
+                if name.startswith("power_") and name != "power_mw":
+                    printed(name, figures[name])
     except ValueError as error:
         failures.append(f"clk_out: {error}")
 

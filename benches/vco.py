@@ -18,6 +18,10 @@ WORKERS = 2
 def points():
     todo = [(band, vctrl) for band in BANDS for vctrl in (0.3, VCM, 1.5)]
     todo += [(KVCO_BAND, VCM - KVCO_DELTA), (KVCO_BAND, VCM + KVCO_DELTA)]
+    # Dense curves for the datasheet's Kvco plot, from `make tuning` only
+    if os.environ.get("SWAVELO_TUNING_SWEEP"):
+        dense = [round(0.3 + 0.1 * k, 4) for k in range(13)]
+        todo += [(band, vctrl) for band in BANDS for vctrl in dense if (band, vctrl) not in todo]
     return todo
 
 

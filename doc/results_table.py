@@ -51,7 +51,8 @@ def worst(row, values):
     return values[0]
 
 
-def main(values_path, run_name):
+def table(values_path, run_name):
+    """Lines of the results table."""
     measured = {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
@@ -59,8 +60,7 @@ def main(values_path, run_name):
                                                            record["netlist"]))
     pending = {line.split()[0] for line in Path("signoff/pending").read_text().splitlines() if line.strip()}
 
-    print("| Row | Limit | Figure | Corner | Run | Source | Status |")
-    print("|---|---|---|---|---|---|---|")
+    lines = ["| Row | Limit | Figure | Corner | Run | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows(CONFIG):
         name = row["name"]
         bench = row["figure"].split(".")[0]
@@ -69,7 +69,7 @@ def main(values_path, run_name):
         listed = f"swavelo:spec:{name}" in pending
         if found is None:
             status = "pending, not built" if listed else "not measured"
-            print(f"| {name} | {limit_text(row)} | - | - | - | - | {status} ({kind}) |")
+            lines.append(f"| {name} | {limit_text(row)} | - | - | - | - | {status} ({kind}) |")
             continue
         where, value, netlist = found
         corners = sorted({item[0].split(" ")[0] for item in measured[name]})
@@ -78,11 +78,12 @@ def main(values_path, run_name):
         low, high = row.get("min"), row.get("max")
         met = (low is None or value >= low) and (high is None or value <= high)
         status = ("met" if met else "pending" if listed else "missed") + f" ({kind})"
-        print(f"| {name} | {limit_text(row)} | {value:.4g} {row.get('unit', '')} | {where} | "
-              f"{run_name}, bench {bench} | {SOURCES.get(bench, netlist)} | {status} |")
+        lines.append(f"| {name} | {limit_text(row)} | {value:.4g} {row.get('unit', '')} | {where} | "
+                     f"{run_name}, bench {bench} | {SOURCES.get(bench, netlist)} | {status} |")
+    return lines
 
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         raise SystemExit("usage: results_table.py VALUES_CSV RUN_NAME")
-    main(sys.argv[1], sys.argv[2])
+    print("\n".join(table(sys.argv[1], sys.argv[2])))

@@ -16,6 +16,8 @@ benches/loop.py closes the loop at the corner that signoff gives it. Every step 
 6. At every corner two short runs on transistors alone start in lock from the same preset and run ten reference cycles, one with the reference's first edge 200 ps ahead of the first feedback edge at the detector (short_ahead) and one 200 ps behind it (short_behind).
 7. A last run (hold) counts tap64 with hold high over the 40 ns after div_rst falls.
 
+The short_ahead run gives each block of the top its own supply source (a copy of the top with every instance's vdd brought out to a port), so the bench prints the power of each block beside the total (power_BLOCK_mw, over the same last 200 ns). At tt the blocks add up to the total to 0.001 mW, and the total and every other figure of the bench were unchanged by the ammeters: 18.354 mW, oscillator 7.284, divider 2.947, output buffer 5.934, filter with op-amp 0.691, bias 0.635, pump bias 0.393, detector 0.171, six pump slices 0.043 each, reference buffer 0.042 mW (`signoff sim signoff/swavelo.toml loop --corner tt`, 2026-12-21, schematic, 20.7 CPU-minutes).
+
 With `SWAVELO_WHOLE_LOCK=1` in the environment, step 5 runs the whole top on transistors instead (lock_early, lock_late), and the output figures come from those runs. One such run takes 25 to 45 minutes of CPU here and took 42 minutes at tt on CI's slower machine, over the 30 minutes that the specification allows a run, so CI takes the settling runs at every corner. `make lock` runs the lock runs at tt and plots doc/plots/lock_transient.png from them with doc/plots/plot_lock.py, which also plots a folder of settling runs.
 
 The tank starts from `.ic` at its running common mode with a 1 mA, 100 ps kick, the integrator from `.ic` on both plates of C2, and the SCL latches from `.ic` on their outputs. Hold is high only at the operating point and for the first 100 ps, which resets the detector. The transistor runs use a 10 ps maximum step. The settling runs allow 1 ns, and guards cut the step around every div16 edge up to the end of the tap32 edge it makes, every buffered reference edge and the 1.2 ns of pump activity after it (scaffold note). The whole-transistor lock runs last 1.6 us after release and keep the first preset, with both op-amp inputs at VCM and vctrl at the free-running lock point.
