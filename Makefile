@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= 6
 LOOP_RUN := build/signoff/swavelo.sim.loop/spec/loop/tt
 
-.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth phase_noise release_sweep params check clean
+.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth phase_noise release_sweep params modes model_example check clean
 
 all: check
 
@@ -78,6 +78,11 @@ params: $(VENV)/stamp
 	  signoff sim build/params/params.toml model_params --corner $$corner --out build/params/$$corner && \
 	  cp build/params/$$corner/spec/model_params/$$corner/params.json model/params/$$corner.json || exit 1; \
 	done
+
+# MODES IN THE MODEL AT TYPICAL
+# Outside CI; doc/notes/modes.md records the result.
+modes: $(VENV)/stamp
+	$(PY) model/modes.py --dir build/modes/tt
 
 # BLOCK BENCHES AT THE CROSSINGS
 # Outside CI; doc/notes/corners.md records the results.
