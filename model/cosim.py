@@ -52,7 +52,13 @@ def logic_subckt(run_dir, vdd, digital_only=()):
     unknown = set(digital_only) - set(OUTPUTS)
     if unknown:
         raise ValueError(f"the logic has no outputs {sorted(unknown)}")
-    image = compile_logic(run_dir)
+    return logic_text(compile_logic(run_dir), vdd, digital_only)
+
+
+def logic_text(image, vdd, digital_only=()):
+    """Text of subckt swavelo_logic_cosim for an Icarus image at the path image."""
+    if image != image.lower():
+        raise ValueError(f"d_cosim needs a lower-case path, got {image}")
     bridged = [name for name in OUTPUTS if name not in digital_only]
     return SUBCKT.format(ports=" ".join(INPUTS + OUTPUTS), inputs=" ".join(INPUTS),
                          digital_inputs=" ".join("d_" + n for n in INPUTS),
