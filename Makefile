@@ -84,6 +84,30 @@ params: $(VENV)/stamp
 modes: $(VENV)/stamp
 	$(PY) model/modes.py --dir build/modes/tt
 
+# PACKAGED MODEL EXAMPLE
+# Compiles and runs model/package/ as the chip team receives it, with no Python and no benches/.
+# The Icarus image is named relative to the run folder, because d_cosim lowers the case of its path.
+EXAMPLE_RUN := build/model_example
+model_example:
+	rm -rf $(EXAMPLE_RUN) && mkdir -p $(EXAMPLE_RUN)
+	for source in vco filter reference; do \
+	  openvaf model/$$source.va -o $(EXAMPLE_RUN)/$$source.osdi > $(EXAMPLE_RUN)/openvaf_$$source.log || exit 1; \
+	done
+	iverilog -g2012 -o $(EXAMPLE_RUN)/swavelo_logic_cosim model/swavelo_logic_cosim.sv rtl/*.sv
+	@cd $(EXAMPLE_RUN) && pids=""; \
+	for deck in $(CURDIR)/model/package/example_*.sp; do \
+	  ngspice -b $$deck > $$(basename $$deck .sp).log 2> $$(basename $$deck .sp).err & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for deck in $(CURDIR)/model/package/example_*.sp; do \
+	  name=$$(basename $$deck .sp); reference=$$(echo $$name | sed 's/example_//; s/_/./'); \
+	  lock=$$(awk '$$1 == "lock_time" && $$3 ~ /^[0-9.eE+-]+$$/ {printf "%.3f", $$3 * 1e6; exit}' $$name.log); \
+	  if [ -n "$$lock" ]; then echo "lock from reset at $$reference MHz = $$lock us"; \
+	  else echo "lock from reset at $$reference MHz: no figure, see $(EXAMPLE_RUN)/$$name.log"; status=1; fi; \
+	done; \
+	times > cpu.txt; echo "cpu of the runs (user, system) = $$(tail -1 cpu.txt)"; \
+	exit $$status
+
 # BLOCK BENCHES AT THE CROSSINGS
 # Outside CI; doc/notes/corners.md records the results.
 CROSSINGS := ss_cold ff_hot_low ff_passives_high ss_passives_low
