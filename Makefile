@@ -91,7 +91,7 @@ EXAMPLE_RUN := build/model_example
 model_example:
 	rm -rf $(EXAMPLE_RUN) && mkdir -p $(EXAMPLE_RUN)
 	for source in vco filter reference; do \
-	  openvaf model/$$source.va -o $(EXAMPLE_RUN)/$$source.osdi > $(EXAMPLE_RUN)/openvaf_$$source.log || exit 1; \
+	  openvaf model/$$source.va -o $(EXAMPLE_RUN)/$$source.osdi > $(EXAMPLE_RUN)/openvaf_$$source.log 2>&1 || exit 1; \
 	done
 	iverilog -g2012 -o $(EXAMPLE_RUN)/swavelo_logic_cosim model/swavelo_logic_cosim.sv rtl/*.sv
 	@cd $(EXAMPLE_RUN) && pids=""; \
