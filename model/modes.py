@@ -13,11 +13,12 @@ ROOT = os.path.dirname(MODEL)
 if MODEL not in sys.path:
     sys.path.insert(0, MODEL)
 import macro  # noqa: E402
+from fit import frequency  # noqa: E402
 
 F_REF = 125e6
 LOCK_WITHIN = 45e-6
 RESET_RELEASE = macro.RESET_RELEASE
-OVERRIDE_BAND = 9      # neighbour above band 8, which the search picks at tt
+OVERRIDE_BAND = 9      # the search picks band 8 or 9 at tt, a near tie
 BIAS_CYCLES = 128      # reference cycles
 WINDOW_CYCLES = 1024 + 32
 WORKERS = 3
@@ -107,7 +108,15 @@ def write_time(run, index):
 
 # MODE CHECKS
 
-def check_normal(wave, checks):
+def search_bands(params):
+    """Bands the search can pick at F_REF: the one whose count at VCM is nearest 512, and a
+    neighbour within one count of a tie with it, since a count can read one high or low."""
+    errors = [abs(512 * frequency(params, band, params["vcm_v"]) / (32 * F_REF) - 512) for band in range(16)]
+    best = int(np.argmin(errors))
+    return sorted(band for band in range(16) if abs(band - best) <= 1 and errors[band] - errors[best] < 1)
+
+
+def check_normal(wave, checks, expected):
     locks = wave.rises("lock")
     if len(locks) == 0:
         checks.record("normal_lock_from_reset", False, "lock never rises")
@@ -117,10 +126,10 @@ def check_normal(wave, checks):
     band = wave.code("band", 4, locks[0])
     trim = wave.code("trim", 3, locks[0])
     failed = len(wave.rises("cal_fail")) > 0
-    checks.record("normal_calibration", not failed, f"band {band}, trim {trim}, cal_fail never raised: {not failed}")
+    checks.record("normal_calibration", not failed and band in expected,
+                  f"band {band} (search rule {expected}), trim {trim}, cal_fail raised {failed}")
     status = wave.code("reg_rdata", 4, write_time("normal_bypass", 1) - 20e-9)
     checks.record("normal_status_read", status == STATUS_LOCKED, f"STATUS 0x{status:02x} before the bypass write")
-    return band
 
 
 def check_bypass(wave, checks):
@@ -159,7 +168,7 @@ def check_bypass(wave, checks):
                   f"{len(drops)} falls through the bypass")
 
 
-def check_override(wave, checks, normal_band):
+def check_override(wave, checks, expected):
     written, back = write_time("band_override", 1), write_time("band_override", 2)
     locks = wave.rises("lock", written, back)
     lock = locks[0] if len(locks) else None
@@ -190,9 +199,8 @@ def check_override(wave, checks, normal_band):
     if len(relocks):
         band = wave.code("band", 4, relocks[0])
         delay = relocks[0] - back
-        expected = normal_band if normal_band is not None else "unknown"
-        checks.record("override_back_to_normal", delay <= LOCK_WITHIN and band == normal_band,
-                      f"lock {us(delay)} after the normal write in band {band} (normal start-up found {expected})")
+        checks.record("override_back_to_normal", delay <= LOCK_WITHIN and band in expected,
+                      f"lock {us(delay)} after the normal write in band {band} (search rule {expected})")
     else:
         checks.record("override_back_to_normal", False, "no lock after the return to normal")
 
@@ -281,13 +289,13 @@ def main():
     for name, error in errors.items():
         checks.record(f"{name}_run", False, error)
     vdd = params["vdd"]
-    normal_band = None
+    expected = search_bands(params)
     if "normal_bypass" in results:
         wave = Wave(results["normal_bypass"], vdd)
-        normal_band = check_normal(wave, checks)
+        check_normal(wave, checks, expected)
         check_bypass(wave, checks)
     if "band_override" in results:
-        check_override(Wave(results["band_override"], vdd), checks, normal_band)
+        check_override(Wave(results["band_override"], vdd), checks, expected)
     if "power_down" in results:
         check_power_down(Wave(results["power_down"], vdd), checks)
 
