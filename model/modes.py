@@ -26,7 +26,7 @@ WORKERS = 3
 # REGISTER WRITES
 CTRL, TAP, BAND_OVR, STATUS = 0, 1, 2, 4
 NORMAL, BYPASS, BAND_OVERRIDE = 0, 1, 2
-PD, START = 1 << 2, 1 << 4
+PD, RECAL, START = 1 << 2, 1 << 3, 1 << 4
 STATUS_LOCKED = 0b0101  # lock and cal_done
 
 # Each run starts from reset. A write to STATUS changes nothing, and it leaves
@@ -43,9 +43,11 @@ RUNS = {
                    (16e-6, CTRL, NORMAL | START), (16.2e-6, STATUS, 0)),
         "saves": (),
     },
+    # recal_on_loss is set, so that a power-down read as a loss of lock would start a search.
     "power_down": {
         "stop": 79.5e-6,
-        "writes": ((0.2e-6, STATUS, 0), (38.5e-6, CTRL, PD), (39.5e-6, CTRL, NORMAL), (39.7e-6, STATUS, 0)),
+        "writes": ((0.1e-6, CTRL, RECAL), (0.2e-6, STATUS, 0), (38.5e-6, CTRL, PD | RECAL), (39.5e-6, CTRL, RECAL),
+                   (39.7e-6, STATUS, 0)),
         "saves": ("pd", "cfg_clk", "xmodel.count"),
     },
 }
@@ -206,7 +208,7 @@ def check_override(wave, checks, expected):
 
 
 def check_power_down(wave, checks):
-    entered_write, left_write = write_time("power_down", 1), write_time("power_down", 2)
+    entered_write, left_write = write_time("power_down", 2), write_time("power_down", 3)
     entered = wave.rises("pd", entered_write)
     left = wave.falls("pd", entered_write)
     first = wave.rises("lock")
@@ -221,12 +223,19 @@ def check_power_down(wave, checks):
                   f"pd high {(on - entered_write) * 1e9:.1f} ns after the write request, lock low "
                   f"{(drops[0] - on) * 1e9:.1f} ns after pd" if len(drops) else "lock stays high in pd")
 
-    quiet = on + 20e-9
+    raised = wave.rises("cal_fail")
+    codes = wave.codes("band", 4, first[0], off)
+    checks.record("power_down_no_search", len(raised) == 0 and len(codes) == 1,
+                  f"with recal_on_loss set, cal_fail raised {len(raised)} times, band {codes[0][1]} held "
+                  f"from lock to the end of pd")
+
+    # The oscillator starts again while pd falls, so the window ends 1 ns before pd's mid-point.
+    quiet, wake = on + 20e-9, off - 1e-9
     count = wave.data["xmodel.count"]
-    cycles = float(np.interp(off, wave.time, count) - np.interp(quiet, wave.time, count))
-    taps = wave.edges_in("tap32", quiet, off) + wave.edges_in("tap64", quiet, off)
-    checks.record("power_down_oscillator_stopped", taps == 0 and abs(cycles) < 1,
-                  f"{taps} tap32 and tap64 edges and {cycles:.3f} oscillator cycles in {us(off - quiet)} of pd")
+    cycles = float(np.interp(wake, wave.time, count) - np.interp(quiet, wave.time, count))
+    taps = wave.edges_in("tap32", quiet, wake) + wave.edges_in("tap64", quiet, wake)
+    checks.record("power_down_oscillator_stopped", taps == 0 and abs(cycles) < 0.01,
+                  f"{taps} tap32 and tap64 edges and {cycles:.2e} oscillator cycles in {us(wake - quiet)} of pd")
 
     clocks = len(wave.rises("cfg_clk", on, off))
     expected = (off - on) * F_REF / 2
@@ -285,7 +294,7 @@ def main():
             errors[name] = str(error)
 
     checks = Checks()
-    print(f"runs in {folder} at {params['corner']}, reference {F_REF / 1e6:.1f} MHz")
+    print(f"runs in {os.path.relpath(folder, ROOT)} at {params['corner']}, reference {F_REF / 1e6:.1f} MHz")
     for name, error in errors.items():
         checks.record(f"{name}_run", False, error)
     vdd = params["vdd"]

@@ -48,6 +48,8 @@ We use band 9 at tt. The search at 125 MHz ends between bands 8 and 9 in a near 
 | 1 | 0 (CTRL) | 0x04 | pd: bias, oscillator, divider, pumps and buffer off, sequencer in hold | lock low, 32 ns after pd |
 | 2 | 0 (CTRL) | 0x00 | pd off, the sequence restarts from the bias settle | lock, 36.0 µs after pd falls |
 
+With recal_on_loss set the data are 0x0C and 0x08. pd takes priority over every other transition of the sequencer, so the fall of lock in pd starts no search and raises no cal_fail (design review R4-10). Our power-down run sets recal_on_loss for that reason.
+
 ## Mode runs
 
 model/modes.py (`make modes`) runs three cold starts of the behavioural macro with the logic in d_cosim, at tt from model/params/tt.json, with a 125 MHz reference and rst_n rising at 10 ns. The runs go three at a time, one ngspice thread each, and have no random input. Each run also writes address 4 once, which changes nothing but leaves reg_addr there, so reg_rdata shows STATUS.
@@ -56,7 +58,7 @@ model/modes.py (`make modes`) runs three cold starts of the behavioural macro wi
 |---|---|---|
 | normal_bypass | 0x01 to CTRL at 38.5 µs, 0x00 at 39.5 µs | 40.5 µs |
 | band_override | 0x09 to BAND_OVR and 0x12 to CTRL at 0.1 and 0.2 µs, 0x10 to CTRL at 16 µs | 54 µs |
-| power_down | 0x04 to CTRL at 38.5 µs, 0x00 at 39.5 µs | 79.5 µs |
+| power_down | 0x08 to CTRL at 0.1 µs, 0x0C at 38.5 µs, 0x08 at 39.5 µs | 79.5 µs |
 
 The script prints one line a check with PASS or FAIL and the measured value, and it exits non-zero on any failure or any run that cannot finish.
 
@@ -73,7 +75,8 @@ The script prints one line a check with PASS or FAIL and the measured value, and
 | override_lock | lock rises in the written band before the return to normal |
 | override_back_to_normal | after the normal write, lock within 45 µs in a band the search can pick |
 | power_down_entered | pd follows the write, lock falls once, and hold is high in pd |
-| power_down_oscillator_stopped | from 20 ns after pd rises, no tap32 or tap64 edge and less than one oscillator cycle |
+| power_down_no_search | with recal_on_loss set, cal_fail never rises and the band does not change from lock to the end of pd |
+| power_down_oscillator_stopped | from 20 ns after pd rises to 1 ns before it falls, no tap32 or tap64 edge and less than 0.01 oscillator cycle |
 | power_down_cfg_clk_runs | cfg_clk rises once every two reference periods (within one edge) in pd |
 | power_down_left | pd falls after the write, lock returns within 45 µs, and STATUS reads 0x05 at the end |
 
@@ -89,10 +92,10 @@ Writing the decks showed that vss must be the ground node itself. With vss tied 
 
 Both targets were run on 2026-12-21 at tt, on an Intel Xeon Processor at 2.00 GHz (as /proc/cpuinfo names it), with other jobs on the machine. All figures come from the behavioural model.
 
-`make modes` (run folder build/modes/tt, 21:12 to 21:13 UTC) printed:
+`make modes` (run folder build/modes/tt, 21:17 to 21:19 UTC, 69 s of wall time) printed:
 
 ```
-runs in /work/wt_modes/build/modes/tt at tt, reference 125.0 MHz
+runs in build/modes/tt at tt, reference 125.0 MHz
 PASS normal_lock_from_reset: 36.088 us (limit 45.000 us)
 PASS normal_calibration: band 8 (search rule [8, 9]), trim 6, cal_fail raised False
 PASS normal_status_read: STATUS 0x05 before the bypass write
@@ -104,20 +107,21 @@ PASS override_no_search: hold opens 9.746 us after the write, 1.03 count windows
 PASS override_lock: lock 10.330 us after the write in band 9, trim 4
 PASS override_back_to_normal: lock 35.970 us after the normal write in band 9 (search rule [8, 9])
 PASS power_down_entered: pd high 14.0 ns after the write request, lock low 32.0 ns after pd
-PASS power_down_oscillator_stopped: 0 tap32 and tap64 edges and 0.016 oscillator cycles in 0.972 us of pd
+PASS power_down_no_search: with recal_on_loss set, cal_fail raised 0 times, band 8 held from lock to the end of pd
+PASS power_down_oscillator_stopped: 0 tap32 and tap64 edges and -9.49e-09 oscillator cycles in 0.971 us of pd
 PASS power_down_cfg_clk_runs: 61 cfg_clk rising edges in pd against 62.0 expected
 PASS power_down_left: pd low 6.0 ns after the write request, lock again 35.968 us after pd, STATUS 0x05 at the end
-cpu_s normal_bypass = 25.9
-cpu_s band_override = 35.2
-cpu_s power_down = 55.2
-cpu_s total = 118.0 (ngspice, Icarus, OpenVAF and Python) on Intel(R) Xeon(R) Processor @ 2.00GHz
-wall_s = 57.0
+cpu_s normal_bypass = 25.0
+cpu_s band_override = 35.7
+cpu_s power_down = 56.6
+cpu_s total = 118.8 (ngspice, Icarus, OpenVAF and Python) on Intel(R) Xeon(R) Processor @ 2.00GHz
+wall_s = 69.0
 checks failed = 0
 ```
 
-The 0.016 oscillator cycles in pd are the count's ramp while pd itself rises, since the check window starts 20 ns after pd's mid-point. The write request times are the times given to the deck, and each write is placed at the next falling reference edge, so the delays from them include up to one reference period.
+The write request times are the times given to the deck, and each write is placed at the next falling reference edge, so the delays from them include up to one reference period.
 
-An earlier version of the script, in which override_back_to_normal asked for the band that the normal start-up had found, failed that check: the search after the override picked band 9, the start-up band 8. Both are within one count of the tie, and the check now accepts either.
+Two earlier versions of the script differed from this one. In the first, override_back_to_normal asked for the band that the normal start-up had found and failed: the search after the override picked band 9, the start-up band 8, and both are within one count of the tie, so the check now accepts either. In the second, the power-down window ran to pd's fall and counted 0.016 oscillator cycles, all of them while pd fell at its end.
 
 `make model_example` (run folder build/model_example, 21:13 to 21:14 UTC) printed:
 
