@@ -24,7 +24,7 @@ WINDOW_CYCLES = 1024 + 32
 WORKERS = 3
 
 # REGISTER WRITES
-CTRL, TAP, BAND_OVR, STATUS = 0, 1, 2, 4
+CTRL, BAND_OVR, STATUS = 0, 2, 4
 NORMAL, BYPASS, BAND_OVERRIDE = 0, 1, 2
 PD, RECAL, START = 1 << 2, 1 << 3, 1 << 4
 STATUS_LOCKED = 0b0101  # lock and cal_done
@@ -122,7 +122,7 @@ def check_normal(wave, checks, expected):
     locks = wave.rises("lock")
     if len(locks) == 0:
         checks.record("normal_lock_from_reset", False, "lock never rises")
-        return None
+        return
     lock_time = locks[0] - RESET_RELEASE
     checks.record("normal_lock_from_reset", lock_time <= LOCK_WITHIN, f"{us(lock_time)} (limit {us(LOCK_WITHIN)})")
     band = wave.code("band", 4, locks[0])
