@@ -123,16 +123,16 @@ The write request times are the times given to the deck, and each write is place
 
 Two earlier versions of the script differed from this one. In the first, override_back_to_normal asked for the band that the normal start-up had found and failed: the search after the override picked band 9, the start-up band 8, and both are within one count of the tie, so the check now accepts either. In the second, the power-down window ran to pd's fall and counted 0.016 oscillator cycles, all of them while pd fell at its end.
 
-`make model_example` (run folder build/model_example, 21:13 to 21:14 UTC) printed:
+`make model_example` (run folder build/model_example, 21:19 to 21:21 UTC) printed, after the commands it echoes:
 
 ```
 lock from reset at 121.9 MHz = 36.949 us
 lock from reset at 125.0 MHz = 36.088 us
 lock from reset at 128.1 MHz = 35.168 us
-cpu of the runs (user, system) = 1m21.784s 0m26.521s
+cpu of the runs (user, system) = 1m54.795s 0m34.090s
 ```
 
-The three runs took 108 s of CPU together, and the target 38 s of wall time. The lock times agree with those of the logic bench's cold starts (Logic note, section Results) within 0.08 µs, and the 125 MHz deck locks at the same time as the normal run of `make modes`, as it should with the same parameters and reference.
+The three runs took 149 s of CPU together, and the target 89 s of wall time. An earlier run of the same decks at 21:13, with fewer other jobs on the machine, gave the same lock times in 108 s of CPU and 38 s of wall time, so these CPU figures move by about 40% with the load. The lock times agree with those of the logic bench's cold starts (Logic note, section Results) within 0.08 µs, and the 125 MHz deck locks at the same time as the normal run of `make modes`, as it should with the same parameters and reference.
 
 ## Not covered
 

@@ -49,7 +49,7 @@ The following settings are required:
 - rst_n must be low at t = 0 and rise later. The logic wrapper gives the flip-flops their power-up reset edge in the first picosecond.
 - The register port is synchronous to cfg_clk. A write must be held across one rising cfg_clk edge with reg_we high. The register sequences of each mode are given in the modes note of the design notes.
 
-The three example decks (46 µs each) took 108 s of CPU together on an Intel Xeon Processor at 2.00 GHz (Modes note, section Results).
+The three example decks (46 µs each) took 108 to 149 s of CPU together in two runs on a shared Intel Xeon Processor at 2.00 GHz (Modes note, section Results).
 
 ## Parameters
 
