@@ -86,7 +86,7 @@ In the model clk_out carries only the reference (in bypass), and it stays low on
 
 model/package.py writes model/package/ from the parameter files: one library a corner with subckt swavelo_model and subckt swavelo_logic_cosim, and one example deck a reference at tt, from reset to lock. Its README says how to compile and use it, what each parameter means and what the model leaves out. `make model_example` compiles the Verilog-A and the logic as that README describes and runs the three decks with ngspice alone, without Python or benches/. tests/test_model_package.py regenerates the package and fails when it differs from the committed files.
 
-Writing the decks showed that vss should be the ground node itself. With vss tied to ground by a 0 V source, the time step fell to about 0.1 ps from the first reference edge on, and 30 ns of the 125 MHz deck took over 20 s instead of 0.1 s. Short decks that moved one connection at a time put the cause in the filter model (model/filter.va), and a 1 mΩ resistor from vss to ground ran the same 30 ns in 0.1 s. We have not found the mechanism inside the filter model.
+Writing the decks showed that vss should be the ground node itself. With vss tied to ground by a 0 V source, the time step fell to about 0.1 ps from the first reference edge on, and 30 ns of the 125 MHz deck took over 20 s instead of 0.1 s. Short decks that moved one connection at a time put the cause in the filter model (model/filter.va), and a 1 mΩ resistor from vss to ground ran the same 30 ns in 0.1 s. A whole 125 MHz cold start with that resistor (run build/vss_tie, 29.3 s user and 11.2 s system CPU) locked at 36.088 µs, as the deck with vss on ground does. We have not found the mechanism inside the filter model.
 
 ## Results
 

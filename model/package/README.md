@@ -42,12 +42,12 @@ xlogic ref_clk rst_n tap64 lockwin reg_addr2 reg_addr1 reg_addr0 reg_wdata7 ... 
 
 The following settings are required:
 
-- vss should be the ground node 0 itself. With vss tied to ground through a 0 V source, the time step collapsed to about 0.1 ps from the first reference edge on, and 30 ns of the example took longer than 20 s instead of 0.1 s. The filter model causes it: with only its own vss on node 0 the deck ran at full speed. A 1 mΩ resistor in place of the source ran the same 30 ns in 0.1 s as well, which may serve where vss must be a named net, though we have not run a whole cold start that way.
-- The transient must use a largest step of 1 ns (`tran 10p STOP 0 1n`). The oscillator and the reference place a time point just past each tap32 and reference edge, and they start doing so one largest step before the edge.
+- vss should be the ground node 0 itself. With vss tied to ground through a 0 V source, the time step collapsed to about 0.1 ps from the first reference edge on, and 30 ns of the example took longer than 20 s instead of 0.1 s. The filter model causes it: with only its own vss on node 0 the deck ran at full speed. Where vss must be a named net, a 1 mΩ resistor to ground serves: the 125 MHz example with that tie locked at the same 36.088 µs in 41 s of CPU.
+- The transient must use a largest step of 1 ns (`tran 10p STOP 0 1n`). The oscillator and the reference place a time point just past each tap32 and reference edge, and they start to limit the step 1.2 largest steps before it.
 - `.options method=trap reltol=1e-4` and `set xtrtol=7`, as in the decks. XSPICE otherwise cuts trtol to 1, which costs about a third more time points.
 - `set num_threads=1`.
 - rst_n must be low at t = 0 and rise later. The logic wrapper gives the flip-flops their power-up reset edge in the first picosecond.
-- The register port is synchronous to cfg_clk. A write must be held across one rising cfg_clk edge with reg_we high. The register sequences of each mode are given in the modes note of the design notes.
+- The register port is synchronous to cfg_clk. A write must be held across one rising cfg_clk edge with reg_we high. The register sequences of each mode are in the Modes note, section Register sequences.
 
 The three example decks (46 µs each) took 108 to 149 s of CPU together in two runs on a shared Intel Xeon Processor at 2.00 GHz (Modes note, section Results).
 
