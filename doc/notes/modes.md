@@ -52,7 +52,7 @@ With recal_on_loss set the data are 0x0C and 0x08. pd takes priority over every 
 
 ## Mode runs
 
-model/modes.py (`make modes`) runs three cold starts of the behavioural macro with the logic in d_cosim, at tt from model/params/tt.json, with a 125 MHz reference and rst_n rising at 10 ns. The runs go three at a time, one ngspice thread each, and have no random input. Each run also writes address 4 once, which changes nothing but leaves reg_addr there, so reg_rdata shows STATUS.
+model/modes.py (`make modes`) runs three cold starts of the behavioural macro with the logic in d_cosim, at tt from model/params/tt.json, with a 125 MHz reference and rst_n rising at 10 ns. The runs go three at a time, one ngspice thread each, and have no random input. Each run also writes address 4, which changes nothing but leaves reg_addr there, so reg_rdata shows STATUS.
 
 | Run | Writes | Length |
 |---|---|---|
