@@ -93,6 +93,15 @@ def verdict(run):
 
 # SECTIONS
 
+def modes_section():
+    """The register sequences of the modes note, whose times come from `make modes`."""
+    text = (ROOT / "doc" / "notes" / "modes.md").read_text()
+    match = re.search(r"^## Register sequences\n(.*?)(?=^## )", text, re.S | re.M)
+    if not match or "|" not in match.group(1):
+        raise DatasheetError("the modes note has no section Register sequences with its tables")
+    return match.group(1).strip()
+
+
 def power_table(figures, logic_mw):
     lines = ["| Block | Power (mW) | Plan (mW) |", "|---|---|---|"]
     total = 0.0
@@ -235,6 +244,7 @@ def build(run, run_name, prescaler_run):
         "pushing": f"{pushing:.1f} MHz/V at {pushing_corner}",
         "pushing_run": f"{bench_run} pushing",
         "power_table": power,
+        "modes": modes_section(),
         "pd_table": pd_table(values),
         "margin_table": margin_table(values),
         "area_text": area_text,

@@ -65,3 +65,10 @@ def test_margins_take_the_worst_corner(order):
 def test_missing_row_fails():
     with pytest.raises(datasheet.DatasheetError):
         datasheet.margin_table({"reference_spur": [("tt", -60.0)]})
+
+
+def test_modes_section_has_the_four_modes():
+    text = datasheet.modes_section()
+    for heading in ("### Normal start-up", "### Reference bypass", "### Band override", "### Power-down"):
+        assert heading in text
+    assert "## Mode runs" not in text

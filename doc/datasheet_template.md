@@ -73,6 +73,8 @@ The worst lock time from reset, over the three corners and the references 121.9,
 
 ## Modes
 
+Each mode is set by register writes, taken on a rising edge of cfg_clk with reg_we high. The times below come from the model at tt with a 125 MHz reference (`make modes`, modes note).
+
 {{modes}}
 
 ## Electrical characteristics
