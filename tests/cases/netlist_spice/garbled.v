@@ -1,0 +1,6 @@
+module top(a, y);
+  input a;
+  output y;
+  sky130_fd_sc_hd__nand2_1 _1_ (.A(a), .B(a), .Y(y));
+  sky130_fd_sc_hd__nand2_1 _2_ .A(a) # .B(a);
+endmodule
