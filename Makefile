@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= 6
 LOOP_RUN := build/signoff/swavelo.sim.loop/spec/loop/tt
 
-.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth phase_noise release_sweep params check clean
+.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth logic_netlist macro phase_noise release_sweep params check clean
 
 all: check
 
@@ -57,6 +57,27 @@ logic_synth:
 	  dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); opt_clean; check -assert; \
 	  tee -o build/logic_synth/stat.txt stat -liberty $(HD_LIB)"
 	grep -E "cells$$|Chip area" build/logic_synth/stat.txt
+
+# GATE NETLIST FOR THE MACRO WHILE THE FLOW IS OPEN
+# The flow's own netlist replaces it: make macro LOGIC_NETLIST=build/macro/swavelo_logic.v uses this one.
+logic_netlist:
+	mkdir -p build/macro
+	TMPDIR=/tmp yosys -q -l build/macro/yosys.log -p "read_liberty -lib $(HD_LIB); \
+	  read_slang rtl/*.sv; synth -top swavelo_logic; select -assert-none t:\$$_DLATCH*; \
+	  dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  opt_clean -purge; check -assert; write_verilog -noattr -noexpr build/macro/swavelo_logic.v"
+
+# WHOLE MACRO NETLIST
+LOGIC_NETLIST ?= build/flow/swavelo_logic.v
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice
+HD_CELLS := $(HD_SPICE)/sky130_fd_sc_hd.spice $(wildcard $(HD_SPICE)/sky130_ef_sc_hd__*.spice)
+KIT_MODELS := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+macro: $(VENV)/stamp
+	@test -s $(LOGIC_NETLIST) || { echo "macro: no gate netlist at $(LOGIC_NETLIST)"; exit 1; }
+	$(PY) flow/netlist_spice.py $(LOGIC_NETLIST) build/macro/swavelo_logic.spice $(addprefix --cells ,$(HD_CELLS))
+	$(PY) flow/macro_check.py build/macro/swavelo_logic.spice --cells $(HD_SPICE)/sky130_fd_sc_hd.spice \
+	  --models $(KIT_MODELS) --out build/macro
 
 # PHASE NOISE BY SOURCE AT TYPICAL
 phase_noise: $(VENV)/stamp
