@@ -45,7 +45,11 @@ def main():
     band, v_lock = lock_point(params)
 
     # SUPPLY POINTS
-    # The control voltage is held at the lock point while the whole supply moves.
+    # The control voltage is held at the lock point while the whole supply moves. The
+    # lock point holds at the corner's own supply, which is added where it is not a point.
+    corner_vdd = round(ngspice.VDD, 3)
+    supplies = sorted(set(SUPPLIES) | {corner_vdd})
+
     def run(vdd):
         folder = os.path.join(ngspice.RUN_DIR, f"vdd_{vdd:.2f}")
         found = oscillator_deck.tune([(band, v_lock)], name="push", run_dir=folder, vdd=vdd,
@@ -53,19 +57,22 @@ def main():
                                      measure_from=blocks.TUNE_MEASURE)
         return found[0].f_hz
 
-    with ThreadPoolExecutor(len(SUPPLIES)) as pool:
-        low, nominal, high = pool.map(run, SUPPLIES)
+    with ThreadPoolExecutor(len(supplies)) as pool:
+        frequency = dict(zip(supplies, pool.map(run, supplies)))
+    low, high, nominal = frequency[SUPPLIES[0]], frequency[SUPPLIES[-1]], frequency[corner_vdd]
 
     target = 32 * REFERENCE
     if abs(nominal / target - 1) > MAX_LOCK_MISS:
-        raise ValueError(f"band {band} at {v_lock:.4f} V runs at {nominal / 1e9:.4f} GHz, off the lock point")
+        raise ValueError(f"band {band} at {v_lock:.4f} V runs at {nominal / 1e9:.4f} GHz at {corner_vdd} V, "
+                         "off the lock point")
 
     print(f"band = {band}")
     print(f"vctrl_v = {v_lock:.4f}")
     print(f"f_low_ghz = {low / 1e9:.5f}")
-    print(f"f_nominal_ghz = {nominal / 1e9:.5f}")
+    print(f"f_mid_ghz = {frequency[SUPPLIES[1]] / 1e9:.5f}")
     print(f"f_high_ghz = {high / 1e9:.5f}")
-    print(f"pushing_mhz_per_v = {(high - low) / (SUPPLIES[2] - SUPPLIES[0]) / 1e6:.2f}")
+    print(f"f_nominal_ghz = {nominal / 1e9:.5f}")
+    print(f"pushing_mhz_per_v = {(high - low) / (SUPPLIES[-1] - SUPPLIES[0]) / 1e6:.2f}")
     return 0
 
 
