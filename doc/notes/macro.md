@@ -1,0 +1,81 @@
+# Macro
+
+## Top netlist
+
+The macro is the subckt swavelo in blocks/swavelo.spice. It holds two instances:
+
+- xanalog, the analog top swavelo_analog, with every analog block on transistors.
+- xlogic, the hardened logic swavelo_logic, built from the kit's sky130_fd_sc_hd cells.
+
+They are joined by hold, div_rst, pd, band[3:0], trim[2:0], sel[1:0] and out_en from the logic, and by ref_clk, tap64 and lockwin from the analog top. tap32 stays inside the analog top, where it feeds the PFD. Bus bits are written name2 name1 name0, MSB first, in every SPICE port list.
+
+The logic's SPICE subckt is generated. flow/netlist_spice.py reads the gate-level Verilog netlist of the flow and writes build/macro/swavelo_logic.spice, one instance a cell. The port order of each cell is taken from its .subckt line in the kit's SPICE library, VPWR and VPB are tied to vdd, and VGND and VNB to vss. Fill, tap and decap cells have no logic pins and are left out, so their leakage is not in the SPICE netlist. An assign between two nets merges them, and an assign between two ports (or a port and a constant) becomes a 0 V source, because a subckt cannot give one node two port names. The generator stops with the line number on an unknown cell, an unconnected cell input, a cell with other supply pins (KAPWR, VPWRIN, LOWLVPWR) or a line it cannot read.
+
+`make macro` runs the generator on $(LOGIC_NETLIST), whose default is the flow's build/flow/swavelo_logic.v, and then takes a DC operating point of the whole macro with the kit's typical models. rst_n is held low and every other input is static, so every flip-flop has a defined state. Until the flow has landed, `make logic_netlist` writes a Yosys netlist to build/macro/swavelo_logic.v for the same check.
+
+## Pins
+
+| Port | Direction | Width | Description | Levels and load |
+|---|---|---|---|---|
+| vdd | supply | 1 | analog and logic supply | 1.8 V ±5% |
+| vss | supply | 1 | ground | |
+| ref_in | input | 1 | reference clock, 121.9 to 128.1 MHz | CMOS, about 200 ps edges. Drives one small inverter (0.84 / 1.68 µm) in the reference buffer |
+| rst_n | input | 1 | asynchronous reset, active low | CMOS. Drives the three reset synchronisers of the logic |
+| clk_out | output | 1 | 4.0, 2.0 or 1.0 GHz, or the reference in bypass | full swing into 100 fF, every cycle beyond 20% and 80% of vdd |
+| cfg_clk | output | 1 | reference / 2, the clock of the register port | CMOS, from a logic flip-flop |
+| reg_addr[2:0] | input | 3 | register address | CMOS, sampled on the rising edge of cfg_clk |
+| reg_wdata[7:0] | input | 8 | register write data | CMOS, sampled on the rising edge of cfg_clk |
+| reg_we | input | 1 | register write enable, active high | CMOS, sampled on the rising edge of cfg_clk |
+| reg_rdata[7:0] | output | 8 | register read data of reg_addr | CMOS, registered on the rising edge of cfg_clk |
+| lock | output | 1 | the loop is locked | CMOS, static between logic cycles |
+| cal_fail | output | 1 | the band search cannot reach the target, or the reference was lost during start-up | CMOS, static between logic cycles |
+
+The register map is given in the logic note.
+
+## Whole-macro check
+
+`make macro LOGIC_NETLIST=build/macro/swavelo_logic.v` was run on 2026-12-21 with the Yosys netlist of the logic (1,387 cells, none of them fill, tap or decap, and no assign that needed a 0 V source). The operating point converged through dynamic gmin stepping with every block on its schematic and gave the figures below (run folder build/macro). Note that pd resets to 0, so the analog top is biased and running in reset, and the supply current is that of the running analog top.
+
+| Node | Value |
+|---|---|
+| vdd supply current | 7.727 mA |
+| pd, div_rst, out_en, cal_fail, cfg_clk, lock | below 10 nV |
+| hold | 1.8 V |
+| clk_out | 7.2 mV |
+
+The run took 496 CPU-seconds of ngspice on an Intel Xeon Processor at 2.00 GHz shared with other work (8 cores, load about 10), so `make macro` is kept out of CI. The flow's netlist has not been converted yet.
+
+## Power-down current
+
+power_down_bench (benches/blocks/power_down.sp) takes a DC operating point of swavelo_analog on transistors with pd high. ref_in is low and the control inputs sit at the levels that the logic holds in power-down (hold high, div_rst low, out_en low, band 8, trim 4, tap 0). Each control input has its own source, so the figure is the vdd current of the analog top alone. The logic's leakage comes from the flow. The same bench then clears pd and prints the running current at the same inputs, for comparison only.
+
+The figures come from the schematic, with the drawn prescaler taken from its extracted layout, in runs of `signoff sim signoff/swavelo.toml power_down_bench --corner CORNER --out build/sim_power_down_bench_CORNER` on 2026-12-21. The CPU time is that of the whole command on the machine above.
+
+| Corner | pd high (µA) | pd low (µA) | CPU (s) |
+|---|---|---|---|
+| tt | 60.25 | 7,700 | 24.4 |
+| ss_hot | 52.82 | 6,328 | 13.9 |
+| ff_cold | 437.5 | 10,101 | 57.1 |
+
+At ff_cold the operating point with pd high failed both gmin and source stepping, and ngspice took its transient operating point instead, so that figure is the least certain of the three.
+
+These figures are far above the leakage of about 600 transistors. We split the supply of every block and sub-block with 0 V sources in hand-edited copies of the bench's deck (build/pd_debug) and found two causes:
+
+- The varactor's gate bias is a res_high_po divider from vdd to vss with no power-down switch. It draws 22.08 µA at tt and 17.96 µA at ss_hot whatever pd does.
+- The divide chain is not reset in power-down, because the logic holds div_rst low there. With the tank stopped, the second and fourth TSPC stages (div8 and div32) see their clock held high, and their precharged node is held only by leakage. It settles near mid-supply (0.88 V at tt), so the output stage of each of these stages conducts 19.07 µA at tt and 17.14 µA at ss_hot.
+
+With div_rst held high in the same deck, the operating point converged at once at every corner and gave 22.11 µA at tt, 18.55 µA at ss_hot and 27.04 µA at ff_cold, nearly all of it in the varactor's divider (build/pd_debug/rst_CORNER). Neither cause has been mended yet. The chain needs div_rst high during power-down, which is a change to the sequencer, and a pd switch on the varactor's divider needs a pd port on the varactor and moves its gate bias, which sets the tuning.
+
+## Supply pushing
+
+The pushing bench (benches/pushing.py) runs the oscillator deck at the 125 MHz lock point at 1.71, 1.80 and 1.89 V, with the control voltage held. The lock point is found the cheapest way. The logic's band search and the control voltage of 4.0 GHz are taken from the tuning that model/params holds for the corner, and the bench fails if the oscillator deck misses 4.0 GHz there by more than 0.6% (half a band step), because the parameters would then be stale. Each point is read with the varactor gates settled, as in the model's tuning runs (a 4 ns run read from 2.5 ns). pushing_mhz_per_v is the slope between the 1.71 and 1.89 V points. The whole supply moves, so the bias current, the tail current and the varactor's gate bias all follow it.
+
+The figures come from the schematic, in runs of `signoff sim signoff/swavelo.toml pushing --corner CORNER --out build/sim_pushing2_CORNER` on 2026-12-21. Only tt is a row of the configuration, and the other corners were run once for this note.
+
+| Corner | Band | vctrl (V) | 1.71 V (GHz) | 1.80 V (GHz) | 1.89 V (GHz) | Pushing (MHz/V) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 9 | 0.7934 | 4.0322 | 4.0002 | 3.9694 | −349.0 | 1.39 |
+| ss_hot | 12 | 0.9077 | 3.9998 | 3.9725 | 3.9461 | −298.7 | 1.25 |
+| ff_cold | 5 | 0.9064 | 4.0720 | 4.0355 | 3.9999 | −400.4 | 1.74 |
+
+The frequency falls as the supply rises. The varactor's gate bias is 0.87 vdd, so a rise of the supply acts like a fall of vctrl by 0.87 times as much, which accounts for about 140 MHz/V at tt with the fitted Kvco of 164 MHz/V at the lock point. The rest (the tail current, which follows the supply through the bias block, and the loads) has not been split up. At tt the pushing is about 2.1 times Kvco, so 1 mV of supply ripple moves the oscillator as much as 2.1 mV on vctrl.
