@@ -58,8 +58,8 @@ logic_synth:
 	  tee -o build/logic_synth/stat.txt stat -liberty $(HD_LIB)"
 	grep -E "cells$$|Chip area" build/logic_synth/stat.txt
 
-# GATE NETLIST FOR THE MACRO WHILE THE FLOW IS OPEN
-# The flow's own netlist replaces it: make macro LOGIC_NETLIST=build/macro/swavelo_logic.v uses this one.
+# GATE NETLIST FOR THE MACRO
+# Stands in for the flow's netlist until that lands (make macro LOGIC_NETLIST=build/macro/swavelo_logic.v).
 logic_netlist:
 	mkdir -p build/macro
 	TMPDIR=/tmp yosys -q -l build/macro/yosys.log -p "read_liberty -lib $(HD_LIB); \
