@@ -27,8 +27,8 @@ The logic's SPICE subckt is generated. flow/netlist_spice.py reads the gate-leve
 | reg_wdata[7:0] | input | 8 | register write data | CMOS, sampled on the rising edge of cfg_clk |
 | reg_we | input | 1 | register write enable, active high | CMOS, sampled on the rising edge of cfg_clk |
 | reg_rdata[7:0] | output | 8 | register read data of reg_addr | CMOS, registered on the rising edge of cfg_clk |
-| lock | output | 1 | the loop is locked | CMOS, static between logic cycles |
-| cal_fail | output | 1 | the band search cannot reach the target, or the reference was lost during start-up | CMOS, static between logic cycles |
+| lock | output | 1 | the loop is locked | CMOS status level, from the lock detector and the reference watchdog |
+| cal_fail | output | 1 | the band search cannot reach the target, or the reference was lost during start-up | CMOS status level |
 
 The register map is given in the logic note.
 
