@@ -63,3 +63,10 @@ def test_command_fails_on_unknown_cell(tmp_path):
                                  "--top", "top"])
     assert status == 1
     assert not output.exists()
+
+
+def test_placed_netlist(cells):
+    lines = convert("placed.v", cells).splitlines()
+    assert ".subckt top clk data1 data0 y vdd vss" in lines
+    assert "x_1_ data1 data0 vss vss vdd vdd n_net1 sky130_fd_sc_hd__nand2_1" in lines
+    assert "xcore_state_reg_0___DFF_PN0_ clk n_net1 vdd vss vss vdd vdd y sky130_fd_sc_hd__dfrtp_1" in lines
