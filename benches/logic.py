@@ -269,14 +269,18 @@ def model_cases(bench):
         pd_edges = edges(t, tap_data["pd"], threshold)
         cfg_rises = [w for w, h in edges(t, tap_data["cfg_clk"], threshold) if h and w > 50e-9]
         gap = max(np.diff(cfg_rises)) if len(cfg_rises) > 1 else float("inf")
-        taps = [w for w, h in edges(t, tap_data["tap64"], threshold)]
+        taps = edges(t, tap_data["tap64"], threshold)
         ok = [h for _, h in pd_edges] == [True, False] and gap < 17e-9 and cfg_rises[-1] > t[-1] - 20e-9
         if ok:
             entered, left = pd_edges[0][0], pd_edges[1][0]
-            inside = [w for w in taps if entered + 20e-9 < w < left]
-            after = [w for w in taps if w > left]
-            ok = not inside and bool(after)
-            detail = f"pd {entered * 1e9:.0f} to {left * 1e9:.0f} ns, {len(inside)} tap64 edges in it, " \
+            # div_rst holds the divide chain in reset through pd, so tap64 may rise
+            # once to its reset level and must then stay there.
+            inside = [(w, h) for w, h in taps if entered + 20e-9 < w < left]
+            after = [w for w, _ in taps if w > left]
+            quiet = not inside or (len(inside) == 1 and inside[0][1])
+            ok = quiet and bool(after)
+            detail = f"pd {entered * 1e9:.0f} to {left * 1e9:.0f} ns, {len(inside)} tap64 edges in it " \
+                     f"({', '.join('rise' if h else 'fall' for _, h in inside) or 'none'}), " \
                      f"{len(after)} after, longest cfg_clk period {gap * 1e9:.2f} ns"
         else:
             detail = f"pd edges {[(round(w * 1e9), h) for w, h in pd_edges]}, longest cfg_clk period {gap * 1e9:.2f} ns"
@@ -449,9 +453,11 @@ def icarus_cases(bench):
     left = trace.first("pd", 0, after_ns=entered or 0.0)
     relock = trace.first("lock", 1, after_ns=left or 0.0)
     ok = entered is not None and left is not None and relock is not None and trace.value("hold", entered + 100) == 1 \
-        and trace.value("lock", entered + 100) == 0 and trace.cfg_edges_per_us >= 60
+        and trace.value("div_rst", entered + 100) == 1 and trace.value("lock", entered + 100) == 0 \
+        and trace.cfg_edges_per_us >= 60
     bench.record("power_down_by_writes", ok,
-                 f"pd {entered} to {left} ns, lock again at {relock} ns, cfg_clk {trace.cfg_edges_per_us} edges per us")
+                 f"pd {entered} to {left} ns, div_rst {trace.value('div_rst', (entered or 0.0) + 100)} in pd, "
+                 f"lock again at {relock} ns, cfg_clk {trace.cfg_edges_per_us} edges per us")
 
     # REFERENCE BYPASS
     trace = bench.run("bypass", {"w0": "37000:0:1"})

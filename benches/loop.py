@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare  # noqa: E402
+from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, metered_top, prepare  # noqa: E402
 from oscillator_deck import tune  # noqa: E402
 from measure import edges, frequency, lock, phase, settling, wave  # noqa: E402
 
@@ -273,33 +273,6 @@ DUT = ("xdut ref_in hold div_rst pd band3 band2 band1 band0 trim2 trim1 trim0 se
        "tap32 tap64 lockwin vdd 0 swavelo_analog")
 
 
-def metered_top():
-    """swavelo_analog with the supply of each block brought out to a port of its own, and the block names."""
-    with open(os.path.join(ROOT, "blocks", "swavelo_analog.spice")) as handle:
-        lines = handle.read().splitlines()
-    blocks, body = [], []
-    for line in lines:
-        tokens = line.split("$", 1)[0].split()
-        if not tokens or tokens[0].startswith("*") or tokens[0] in (".subckt", ".ends"):
-            body.append(line)
-            continue
-        if tokens[0].lower().startswith("x") and tokens[-3:-1] == ["vdd", "vss"] and tokens.count("vdd") == 1:
-            block = tokens[0][1:].lower()
-            blocks.append(block)
-            tokens[-3] = f"supply_{block}"
-            body.append(" ".join(tokens))
-        elif "vdd" in tokens:
-            raise RuntimeError(f"cannot meter the supply of {tokens[0]} in the analog top")
-        else:
-            body.append(line)
-    if not blocks:
-        raise RuntimeError("no block of the analog top was metered")
-    header = next(index for index, line in enumerate(body) if line.startswith(".subckt swavelo_analog "))
-    body[header] = body[header].replace(".subckt swavelo_analog ", ".subckt swavelo_analog_metered ", 1) \
-        + " " + " ".join(f"supply_{b}" for b in blocks)
-    return "\n".join(body), blocks
-
-
 def phase_params(fit, window):
     """Parameter cards of the phase-domain tank and divider for a fit, with the divider's edge guard."""
     return PHASE_PARAMS.format(f0=F_TARGET, kvco=fit.kvco, vlock=fit.vlock, cvar=fit.cvar, count0=fit.count0,
@@ -446,7 +419,7 @@ def varactor_load(preset):
 vdd vdd 0 {VDD}
 vtank tank 0 {preset.tank_cm:.4f}
 vctrl vctrl 0 dc {preset.vctrl:.4f} ac 1
-xvaractor tank tank vctrl vdd 0 varactor
+xvaractor tank tank vctrl 0 vdd 0 varactor
 .control
 ac lin 1 1meg 1meg
 let farads = mag(i(vctrl)) / (2 * pi * 1e6)

@@ -89,3 +89,32 @@ def cpu_seconds(name, run_dir=None):
     """CPU time of the last run of NAME.sp in run_dir."""
     run_dir = os.path.abspath(run_dir or __getattr__("RUN_DIR"))
     return CPU_SECONDS[os.path.join(run_dir, name + ".sp")]
+
+
+# ANALOG TOP WITH A SUPPLY FOR EACH BLOCK
+
+def metered_top(path=None):
+    """swavelo_analog with the supply of each block brought out to a port of its own, and the block names."""
+    with open(path or os.path.join(ROOT, "blocks", "swavelo_analog.spice")) as handle:
+        lines = handle.read().splitlines()
+    blocks, body = [], []
+    for line in lines:
+        tokens = line.split("$", 1)[0].split()
+        if not tokens or tokens[0].startswith("*") or tokens[0] in (".subckt", ".ends"):
+            body.append(line)
+            continue
+        if tokens[0].lower().startswith("x") and tokens[-3:-1] == ["vdd", "vss"] and tokens.count("vdd") == 1:
+            block = tokens[0][1:].lower()
+            blocks.append(block)
+            tokens[-3] = f"supply_{block}"
+            body.append(" ".join(tokens))
+        elif "vdd" in tokens:
+            raise RuntimeError(f"cannot meter the supply of {tokens[0]} in the analog top")
+        else:
+            body.append(line)
+    if not blocks:
+        raise RuntimeError("no block of the analog top was metered")
+    header = next(index for index, line in enumerate(body) if line.startswith(".subckt swavelo_analog "))
+    body[header] = body[header].replace(".subckt swavelo_analog ", ".subckt swavelo_analog_metered ", 1) \
+        + " " + " ".join(f"supply_{b}" for b in blocks)
+    return "\n".join(body), blocks

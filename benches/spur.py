@@ -19,7 +19,7 @@ KVCO_DELTA = 0.1
 # The real varactor hangs on vctrl with its tank nodes held at the tank's
 # mean voltage, which is vdd/2 for the complementary core.
 VARACTOR_LOAD = """vtank tank 0 {tank:.4f}
-xvaractor tank tank vctrl vdd 0 varactor"""
+xvaractor tank tank vctrl 0 vdd 0 varactor"""
 
 LOCK_TAIL = """
 .options method=trap klu

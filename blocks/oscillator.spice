@@ -2,7 +2,7 @@
 
 xcoil a b ct vss coil
 xcore a b ibias pd vdd vss vco_core
-xvaractor a b vctrl vdd vss varactor
+xvaractor a b vctrl pd vdd vss varactor
 xbank a b band3 band2 band1 band0 vdd vss cap_bank
 
 * WIRE LOADS

@@ -1,10 +1,11 @@
-.subckt varactor a b vctrl vdd vss
+.subckt varactor a b vctrl pd vdd vss
 
 * GATE BIAS
 * The gates are AC coupled and held near 0.87 vdd, which places the C-V curve
 * so that the settled reach below VCM when hot and above it when cold come out
 * about equal. Tied to the tank at 0.63 V they would sit far below VCM.
-xrtop vdd vb vss sky130_fd_pr__res_high_po w=0.35 l=10
+xmpd top pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 $ power-down switch, about 2 mV of the divider's 22 uA
+xrtop top vb vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrbot vb vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 * SIDE A

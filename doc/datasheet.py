@@ -239,7 +239,7 @@ def build(run, run_name, prescaler_run):
                              "holds the project's own open items: " + ", ".join(pending) + "."),
         "power_run": f"{bench_run} loop",
         "flow_run": f"{bench_run} flow",
-        "pd_run": f"{bench_run} power_down_bench",
+        "pd_run": f"{bench_run} power_down",
         "tuning_run": "`make tuning`, the vco bench with dense points at tt",
         "pushing": f"{pushing:.1f} MHz/V at {pushing_corner}",
         "pushing_run": f"{bench_run} pushing",

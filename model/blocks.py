@@ -532,7 +532,7 @@ chold fout 0 1
 * VARACTOR WITH THE TANK AT ITS COMMON MODE
 va tank_a 0 {tank_cm}
 vb tank_b 0 {tank_cm}
-xvaractor tank_a tank_b vctrl vdd 0 varactor
+xvaractor tank_a tank_b vctrl 0 vdd 0 varactor
 
 vdrive_main drive_main 0 dc 0 ac 0
 cdrive_main drive_main main 1

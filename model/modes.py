@@ -48,7 +48,7 @@ RUNS = {
         "stop": 79.5e-6,
         "writes": ((0.1e-6, CTRL, RECAL), (0.2e-6, STATUS, 0), (38.5e-6, CTRL, PD | RECAL), (39.5e-6, CTRL, RECAL),
                    (39.7e-6, STATUS, 0)),
-        "saves": ("pd", "cfg_clk", "xmodel.count"),
+        "saves": ("pd", "cfg_clk", "xmodel.count", "xmodel.div_rst_r"),
     },
 }
 BASE_SAVES = ("ref_in", "tap32", "tap64", "hold", "xmodel.hold_r", "lock", "cal_fail",
@@ -229,13 +229,21 @@ def check_power_down(wave, checks):
                   f"with recal_on_loss set, cal_fail raised {len(raised)} times, band {codes[0][1]} held "
                   f"from lock to the end of pd")
 
-    # The oscillator starts again while pd falls, so the window ends 1 ns before pd's mid-point.
-    quiet, wake = on + 20e-9, off - 1e-9
-    count = wave.data["xmodel.count"]
-    cycles = float(np.interp(wake, wave.time, count) - np.interp(quiet, wave.time, count))
-    taps = wave.edges_in("tap32", quiet, wake) + wave.edges_in("tap64", quiet, wake)
-    checks.record("power_down_oscillator_stopped", taps == 0 and abs(cycles) < 0.01,
-                  f"{taps} tap32 and tap64 edges and {cycles:.2e} oscillator cycles in {us(wake - quiet)} of pd")
+    # The divide chain is held in reset through pd, so the taps rise once to their
+    # reset level and the count stays at zero from then on. The oscillator starts
+    # again while pd falls, so the window ends 1 ns before pd's mid-point.
+    resets = wave.rises("xmodel.div_rst_r", on, off)
+    if not resets:
+        checks.record("power_down_oscillator_stopped", False, "div_rst does not rise in pd")
+    else:
+        quiet, wake = resets[0] + 20e-9, off - 1e-9
+        count = wave.data["xmodel.count"]
+        cycles = float(np.interp(wake, wave.time, count) - np.interp(quiet, wave.time, count))
+        taps = wave.edges_in("tap32", quiet, wake) + wave.edges_in("tap64", quiet, wake)
+        held = wave.high("xmodel.div_rst_r", wake) and wave.high("tap64", wake)
+        checks.record("power_down_oscillator_stopped", taps == 0 and abs(cycles) < 0.01 and held,
+                      f"div_rst high {(resets[0] - on) * 1e9:.1f} ns after pd, then {taps} tap32 and tap64 edges "
+                      f"and {cycles:.2e} oscillator cycles in {us(wake - quiet)}, tap64 at its reset level")
 
     clocks = len(wave.rises("cfg_clk", on, off))
     expected = (off - on) * F_REF / 2

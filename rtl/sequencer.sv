@@ -47,9 +47,11 @@ module sequencer (
       lost_last    <= lost;
 
       if (pd) begin
+        // The divide chain is held in reset, because its dynamic nodes
+        // drift to mid-supply and draw current once the oscillator stops.
         state        <= OFF;
         hold_request <= 1'b1;
-        div_rst      <= 1'b0;
+        div_rst      <= 1'b1;
         lock_enable  <= 1'b0;
         cal_done     <= 1'b0;
         cal_fail     <= 1'b0;

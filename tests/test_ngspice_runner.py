@@ -1,4 +1,5 @@
 import os
+import pathlib
 
 import pytest
 
@@ -75,3 +76,31 @@ def test_a_deck_with_an_error_fails(tmp_path):
     broken = DIVIDER.replace("r2 out 0 1k", "r2 out 0 1k\nxmissing out 0 nosuchcell")
     with pytest.raises(RuntimeError, match="ngspice failed"):
         ngspice.simulate("broken", broken, str(tmp_path))
+
+
+# METERED TOP
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases" / "metered"
+
+
+def test_metered_top_brings_out_each_block_supply():
+    text, blocks = ngspice.metered_top(CASES / "two_blocks.spice")
+    assert blocks == ["first", "second"]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt swavelo_analog_metered in out vdd vss supply_first supply_second"
+    assert "xfirst in mid supply_first vss inverter" in lines
+    assert "xsecond mid out supply_second vss inverter" in lines
+    assert "cwire mid vss 5f" in lines
+
+
+def test_metered_top_refuses_other_elements_on_vdd():
+    with pytest.raises(RuntimeError):
+        ngspice.metered_top(CASES / "decap_on_vdd.spice")
+
+
+def test_metered_top_of_the_analog_top():
+    text, blocks = ngspice.metered_top(pathlib.Path(ngspice.ROOT) / "blocks" / "swavelo_analog.spice")
+    assert {"osc", "div", "out", "filter", "main", "aux5"} <= set(blocks)
+    instances = [line for line in text.splitlines() if line.startswith("x")]
+    assert len(instances) == len(blocks)
+    assert not any(" vdd " in line for line in instances)

@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 va a 0 dc 0.65 ac 0.5
 vb b 0 dc 0.65 ac -0.5
 vctl vctrl 0 0.3
-xdut a b vctrl vdd 0 varactor
+xdut a b vctrl 0 vdd 0 varactor
 
 .control
 let w = 2 * pi * 4e9

@@ -11,7 +11,7 @@ xbias nc_cp nc_opamp ibias nc_div ibias_ac vcm pd vdd 0 bias
 * OSCILLATING TANK
 * Band 0 has every unit switched in, so it has the most loss and the lowest start-up gain.
 xcoil a b ct 0 coil
-xvar a b vctrl vdd 0 varactor
+xvar a b vctrl 0 vdd 0 varactor
 xbank a b 0 0 0 0 vdd 0 cap_bank
 xdut a b ibias pd vcore 0 vco_core
 ikick a b pulse(0 1m 10p 10p 10p 100p 1)
@@ -22,12 +22,12 @@ ikick a b pulse(0 1m 10p 10p 10p 100p 1)
 * The centre tap of the lone tank is held at the running common mode, since
 * nothing else gives its nodes a DC path.
 xcoil_full fa fb fct 0 coil
-xvar_full fa fb vctrl vdd 0 varactor
+xvar_full fa fb vctrl 0 vdd 0 varactor
 xbank_full fa fb 0 0 0 0 vdd 0 cap_bank
 xdut_full fa fb ibias_ac pd vdd 0 vco_core
 iac_full fb fa dc 0 ac 1
 xcoil_tank ta tb tct 0 coil
-xvar_tank ta tb vctrl vdd 0 varactor
+xvar_tank ta tb vctrl 0 vdd 0 varactor
 xbank_tank ta tb 0 0 0 0 vdd 0 cap_bank
 iac_tank tb ta dc 0 ac 1
 vct tct 0 0.65

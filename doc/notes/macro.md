@@ -47,24 +47,26 @@ The run took 496 CPU-seconds of ngspice on an Intel Xeon Processor at 2.00 GHz s
 
 ## Power-down current
 
-power_down_bench (benches/blocks/power_down.sp) takes a DC operating point of swavelo_analog on transistors with pd high. ref_in is low and the control inputs sit at the levels that the logic holds in power-down (hold high, div_rst low, out_en low, band 8, trim 4, tap 0). Each control input has its own source, so the figure is the vdd current of the analog top alone. The logic's leakage comes from the flow. The same bench then clears pd and prints the running current at the same inputs, for comparison only.
+The power_down bench (benches/power_down.py) takes a DC operating point of swavelo_analog on transistors with pd high. Every block of the top has its own 0 V ammeter in its supply (the same metered copy of the top that the loop bench uses for its power by block), so the bench prints the current of each block beside the total. ref_in is low and the control inputs sit at the levels that the logic holds in power-down: hold high, div_rst high, out_en low, band 8, trim 4, tap 0. Each control input has its own source, so the figure is the vdd current of the analog top alone. The logic's leakage comes from the flow. The bench fails if ngspice falls back to a transient operating point, because that is not a DC solution (see below).
 
-The figures come from the schematic, with the drawn prescaler taken from its extracted layout, in runs of `signoff sim signoff/swavelo.toml power_down_bench --corner CORNER --out build/sim_power_down_bench_CORNER` on 2026-12-21. The CPU time is that of the whole command on the machine above.
+Schematic, with the drawn prescaler from its extracted layout, `signoff sim signoff/swavelo.toml power_down --corner CORNER` on 2026-12-21, 0.07 CPU-minutes a corner:
 
-| Corner | pd high (µA) | pd low (µA) | CPU (s) |
-|---|---|---|---|
-| tt | 60.25 | 7,700 | 24.4 |
-| ss_hot | 52.82 | 6,328 | 13.9 |
-| ff_cold | 437.5 | 10,101 | 57.1 |
+| Corner | Supply current with pd high (µA) | Largest block (µA) |
+|---|---|---|
+| tt | 0.030 | output buffer, 0.011 |
+| ss_hot | 0.62 | output buffer, 0.20 |
+| ff_cold | 0.0061 | output buffer, 0.0025 |
 
-At ff_cold the operating point with pd high failed both gmin and source stepping, and ngspice took its transient operating point instead, so that figure is the least certain of the three.
+The CI run's figures are in the datasheet.
 
-These figures are far above the leakage of about 600 transistors. We split the supply of every block and sub-block with 0 V sources in hand-edited copies of the bench's deck (build/pd_debug) and found two causes:
+### Design failure: power-down leakage
 
-- The varactor's gate bias is a res_high_po divider from vdd to vss with no power-down switch. It draws 22.08 µA at tt and 17.96 µA at ss_hot whatever pd does.
-- The divide chain is not reset in power-down, because the logic holds div_rst low there. With the tank stopped, the second and fourth TSPC stages (div8 and div32) see their clock held high, and their precharged node is held only by leakage. It settles near mid-supply (0.88 V at tt), so the output stage of each of these stages conducts 19.07 µA at tt and 17.14 µA at ss_hot.
+The first power-down run drew 60.25 µA at tt and 52.82 µA at ss_hot, far above the leakage of about 600 transistors. Splitting the supply of every block gave two causes:
 
-With div_rst held high in the same deck, the operating point converged at once at every corner and gave 22.11 µA at tt, 18.55 µA at ss_hot and 27.04 µA at ff_cold, nearly all of it in the varactor's divider (build/pd_debug/rst_CORNER). Neither cause has been mended yet. The chain needs div_rst high during power-down, which is a change to the sequencer, and a pd switch on the varactor's divider needs a pd port on the varactor and moves its gate bias, which sets the tuning.
+- The varactor's gate bias is a res_high_po divider from vdd to vss, which had no power-down switch and drew 22 µA at tt whatever pd did. A pfet switch of 20/0.15 µm now sits between vdd and the divider, with its gate on pd. Its drop at 22 µA is about 2 mV, which moves the gate bias by under 0.2% and the tuning by a fraction of a MHz.
+- The divide chain was not reset in power-down, because the sequencer held div_rst low there. With the tank stopped, the div8 and div32 TSPC stages saw their clock held high, their precharged node drifted to mid-supply on leakage (0.88 V at tt), and each output stage conducted 19 µA. The sequencer now holds div_rst high while pd is set, and the logic bench checks it in its power-down case. In the model, tap64 then rises once to its reset level and stays there, which the model's power-down case allows.
+
+At ff_cold the first deck's operating point failed gmin and source stepping, and ngspice's transient operating point gave 419 µA. The same point with the ammeters in place converged by gmin stepping and gave 0.006 µA, and a forced transient operating point of that deck gave a negative supply current of 3.98 mA, so the transient operating point is no DC solution here and the bench refuses it.
 
 ## Supply pushing
 

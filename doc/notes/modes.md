@@ -45,8 +45,8 @@ We use band 9 at tt. The search at 125 MHz ends between bands 8 and 9 in a near 
 
 | Step | Address | Data | Meaning | Wait for |
 |---|---|---|---|---|
-| 1 | 0 (CTRL) | 0x04 | pd: bias, oscillator, divider, pumps and buffer off, sequencer in hold | lock low, 32 ns after pd |
-| 2 | 0 (CTRL) | 0x00 | pd off, the sequence restarts from the bias settle | lock, 36.0 µs after pd falls |
+| 1 | 0 (CTRL) | 0x04 | pd: bias, oscillator, divider, pumps and buffer off, sequencer in hold, divide chain in reset | lock low, 32 ns after pd |
+| 2 | 0 (CTRL) | 0x00 | pd off, the sequence restarts from the bias settle | lock, 36.1 µs after pd falls |
 
 With recal_on_loss set the data are 0x0C and 0x08. pd takes priority over every other transition of the sequencer, so the fall of lock in pd starts no search and raises no cal_fail (design review R4-10). Our power-down run sets recal_on_loss for that reason.
 
@@ -92,7 +92,7 @@ Writing the decks showed that vss should be the ground node itself. With vss tie
 
 Both targets were run on 2026-12-21 at tt, on an Intel Xeon Processor at 2.00 GHz (as /proc/cpuinfo names it), with other jobs on the machine. All figures come from the behavioural model.
 
-`make modes` (run folder build/modes/tt, 21:17 to 21:19 UTC, 69 s of wall time) printed:
+`make modes` (run folder build/modes/tt, 21:55 UTC, 76 s of wall time, with the sequencer holding div_rst high in power-down) printed:
 
 ```
 runs in build/modes/tt at tt, reference 125.0 MHz
@@ -108,20 +108,20 @@ PASS override_lock: lock 10.330 us after the write in band 9, trim 4
 PASS override_back_to_normal: lock 35.970 us after the normal write in band 9 (search rule [8, 9])
 PASS power_down_entered: pd high 14.0 ns after the write request, lock low 32.0 ns after pd
 PASS power_down_no_search: with recal_on_loss set, cal_fail raised 0 times, band 8 held from lock to the end of pd
-PASS power_down_oscillator_stopped: 0 tap32 and tap64 edges and -9.49e-09 oscillator cycles in 0.971 us of pd
+PASS power_down_oscillator_stopped: div_rst high 24.2 ns after pd, then 0 tap32 and tap64 edges and -1.58e-37 oscillator cycles in 0.947 us, tap64 at its reset level
 PASS power_down_cfg_clk_runs: 61 cfg_clk rising edges in pd against 62.0 expected
-PASS power_down_left: pd low 6.0 ns after the write request, lock again 35.968 us after pd, STATUS 0x05 at the end
-cpu_s normal_bypass = 25.0
-cpu_s band_override = 35.7
-cpu_s power_down = 56.6
-cpu_s total = 118.8 (ngspice, Icarus, OpenVAF and Python) on Intel(R) Xeon(R) Processor @ 2.00GHz
-wall_s = 69.0
+PASS power_down_left: pd low 6.0 ns after the write request, lock again 36.064 us after pd, STATUS 0x05 at the end
+cpu_s normal_bypass = 38.3
+cpu_s band_override = 53.4
+cpu_s power_down = 74.2
+cpu_s total = 168.1 (ngspice, Icarus, OpenVAF and Python) on Intel(R) Xeon(R) Processor @ 2.00GHz
+wall_s = 76.4
 checks failed = 0
 ```
 
 The write request times are the times given to the deck, and each write is placed at the next falling reference edge, so the delays from them include up to one reference period.
 
-Two earlier versions of the script differed from this one. In the first, override_back_to_normal asked for the band that the normal start-up had found and failed: the search after the override picked band 9, the start-up band 8, and both are within one count of the tie, so the check now accepts either. In the second, the power-down window ran to pd's fall and counted 0.016 oscillator cycles, all of them while pd fell at its end.
+Two earlier versions of the script differed from this one. In the first, override_back_to_normal asked for the band that the normal start-up had found and failed: the search after the override picked band 9, the start-up band 8, and both are within one count of the tie, so the check now accepts either. In the second, the power-down window ran to pd's fall and counted 0.016 oscillator cycles, all of them while pd fell at its end. Since the sequencer holds div_rst high in power-down (Macro note, section Power-down current), the window starts 20 ns after div_rst rises, because the reset takes the count to zero and raises tap64 to its reset level once.
 
 `make model_example` (run folder build/model_example, 21:19 to 21:21 UTC) printed, after the commands it echoes:
 
