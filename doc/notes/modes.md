@@ -92,7 +92,7 @@ Writing the decks showed that vss should be the ground node itself. With vss tie
 
 Both targets were run on 2026-12-21 at tt, on an Intel Xeon Processor at 2.00 GHz (as /proc/cpuinfo names it), with other jobs on the machine. All figures come from the behavioural model.
 
-`make modes` (run folder build/modes/tt, 21:55 UTC, 76 s of wall time, with the sequencer holding div_rst high in power-down) printed:
+`make modes` (run folder build/modes/tt, 21:42 to 21:43 UTC, 76 s of wall time, with the sequencer holding div_rst high in power-down) printed:
 
 ```
 runs in build/modes/tt at tt, reference 125.0 MHz
