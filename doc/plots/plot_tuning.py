@@ -16,7 +16,7 @@ def main(tuning_csv, output, corner, run_name):
     if not curves:
         raise SystemExit(f"{tuning_csv} holds no points")
 
-    figure, (axis, slope_axis) = plt.subplots(2, 1, figsize=(6.4, 6.4), dpi=100, sharex=True,
+    figure, (axis, slope_axis) = plt.subplots(2, 1, figsize=(6.4, 6.4), dpi=80, sharex=True,
                                               gridspec_kw={"height_ratios": [3, 2]})
     for band in sorted(curves):
         points = sorted(curves[band])

@@ -41,7 +41,7 @@ The tank common mode is 0.59 to 0.68 V, below vdd/2. The varactor, the bank and 
 
 ## Varactor
 
-Each side has an nfet_01v8 of 87/0.5 in 29 fingers, with its gate on the tank through a 26×26 MIM (about 1.37 pF) and its source and drain on vctrl. The gates are biased through 20 kohm from a res_high_po divider at 0.87 vdd (1.48 V at 1.71 V), which draws about 22 uA. A 20/0.15 µm pfet between vdd and the divider, with its gate on pd, turns the divider off in power-down. Its drop of about 2 mV at 22 uA moves the gate bias by under 0.2% (Macro note, section Power-down current). A higher vctrl leaves less inversion charge under the gate, so the frequency rises with vctrl.
+Each side has an nfet_01v8 of 87/0.5 in 29 fingers, with its gate on the tank through a 26×26 MIM (about 1.37 pF) and its source and drain on vctrl. The gates are biased through 20 kohm from a res_high_po divider at 0.87 vdd (1.48 V at 1.71 V), which draws about 22 uA. A 20/0.15 µm pfet between vdd and the divider, with its gate on pd, turns the divider off in power-down. Its drop of about 2 mV at 22 uA moves the gate bias by under 0.2% (Macro note, section Power-down current). With it the band edges at tt moved by 0.1 MHz and half_span_min_steps from 1.569 to 1.577 (`make tuning` before and after, 2026-12-21, schematic), so model/params were not fitted again. A higher vctrl leaves less inversion charge under the gate, so the frequency rises with vctrl.
 
 With the gates DC coupled to the tank at 0.63 V, the C-V transition would fall below vctrl = 0.3 V at every corner. The divider places it near VCM, and because it scales with vdd it follows VCM = vdd/2 across the supply corners. The transition moves up with temperature, so the settled reach below VCM is shortest at ss_hot and the reach above it at ss, −40 °C. The divider was lowered from 0.89 vdd to balance the two (see the sizing below).
 
