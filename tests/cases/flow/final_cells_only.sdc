@@ -1,0 +1,3 @@
+current_design swavelo_logic
+set_timing_derate -early -cell_delay 0.9500
+set_timing_derate -late -cell_delay 1.0500
