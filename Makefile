@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= 6
 LOOP_RUN := build/signoff/swavelo.sim.loop/spec/loop/tt
 
-.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth phase_noise release_sweep params check clean
+.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth flow phase_noise release_sweep params check clean
 
 all: check
 
@@ -57,6 +57,13 @@ logic_synth:
 	  dfflibmap -liberty $(HD_LIB); abc -liberty $(HD_LIB); opt_clean; check -assert; \
 	  tee -o build/logic_synth/stat.txt stat -liberty $(HD_LIB)"
 	grep -E "cells$$|Chip area" build/logic_synth/stat.txt
+
+# STOCK OPENROAD FLOW OF THE LOGIC
+# Leaves the routed logic in build/flow and its gate netlist, with power pins, in FLOW_NETLIST.
+FLOW_NETLIST := build/flow/swavelo_logic.v
+flow:
+	flow/run.sh build/flow
+	test -s $(FLOW_NETLIST)
 
 # PHASE NOISE BY SOURCE AT TYPICAL
 phase_noise: $(VENV)/stamp
