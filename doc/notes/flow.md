@@ -7,6 +7,7 @@ The logic goes through the stock OpenROAD-flow-scripts flow on sky130hd, from rt
 - Synthesis reads rtl/*.sv with Yosys's built-in read_slang and runs `synth -noabc` before the flow's own abc pass, because without it the adders on sky130hd become ripple chains. Yosys and abc run with TMPDIR=/tmp.
 - The flow repairs and reports at two corners in one session: slow (ss_100C_1v60) and fast (ff_n40C_1v95), both from the PDK's sky130_fd_sc_hd Liberty. Setup and hold are repaired with a margin of 0.1 ns.
 - The core is sized for 25% utilisation with a placement density of 0.40. At 35% and 0.55 (build/exp_a, 2026-12-21) the detailed router started from 868 violations and took 9.7 minutes, against 689 and 6.3 minutes at 25% and 0.40 (build/exp_b, the same day).
+- The clock trees are built from clkbuf_4 and clkbuf_8 rather than the platform's clkbuf_16, which took 12% off the power at tt.
 - OR_SEED = 1 is the flow's only seed, and the flow runs on 2 threads. Two runs of the same tree (build/flow and build/flow_sim) gave the same figures.
 - After the flow's final report, flow/corner_slack.tcl writes the worst setup and hold slack at each corner and the period of each clock (6_corner_slack.rpt), in the same session and with the same extracted parasitics. The flow's own report gives only the worst over both corners, and the bench checks that the two agree to 1 ps.
 - flow/power_tt.tcl reads the final database, its SDC and SPEF with the tt_025C_1v80 Liberty, reports power and writes the gate netlist with power pins.
@@ -43,26 +44,26 @@ Crossings between the reference clocks (ref_clk, cfg_clk) and tap64 are asynchro
 
 ## Results
 
-Every figure below comes from the run `signoff sim signoff/swavelo.toml flow --out build/flow_sim` on 2026-12-21 (flow folder build/flow_sim/spec/flow/tt/flow), on commit 63c4e01 with the pending rows still open. `make flow` on the same tree (build/flow) gave the same figures.
+Every figure below comes from the run `signoff sim signoff/swavelo.toml flow --out build/flow_sim` on 2026-12-21 (flow folder build/flow_sim/spec/flow/tt/flow), on commit 0f967fc with the flow rows still pending. `make flow` on the same tree (build/flow) gave the same figures.
 
 | Figure | Slow | Fast | Bench figure |
 |---|---|---|---|
-| Setup slack (ns) | 0.915 | 2.809 | setup_slack_ns = 0.9146 |
-| Hold slack (ns) | 0.332 | 0.156 | hold_slack_ns = 0.1561 |
+| Setup slack (ns) | 0.868 | 2.790 | setup_slack_ns = 0.8678 |
+| Hold slack (ns) | 0.331 | 0.140 | hold_slack_ns = 0.1399 |
 
 | Figure | Value |
 |---|---|
 | Route violations after detailed routing | 0 |
 | Derate, early and late | 5% |
 | Die area | 61,447 µm² (247.9 µm square) |
-| Cells (without tap and fill cells) | 1,675 |
-| Power at tt | 1.58 mW |
+| Cells (without tap and fill cells) | 1,677 |
+| Power at tt | 1.40 mW |
 
-The worst setup path at the slow corner ends at an output port, and the worst hold check at the fast corner is the removal of a register's asynchronous reset.
+The worst setup path at the slow corner ends at the hold output. The worst hold check at the fast corner is at a register of the register port (registers.pd), and at the slow corner it is the removal of a register's asynchronous reset.
 
-Power at tt assumes 0.1 transitions per logic clock cycle (6.4 million per second at 64 MHz) on every net that is not a clock, while the clocks run at their constrained rates (ref_clk 128.1 MHz, cfg_clk 64.1 MHz, tap64 75.2 MHz). Of the 1.58 mW, the clock tree takes 0.69 mW and the registers 0.67 mW, most of it internal power at their clock pins, and the combinational logic 0.22 mW. This is three times the 0.5 mW that the power budget gives the logic. Note that tap64 runs at 62.5 MHz in lock at 4.0 GHz, so its share here is high by a fifth.
+Power at tt assumes 0.1 transitions per logic clock cycle (6.4 million per second at 64 MHz) on every net that is not a clock, while the clocks run at their constrained rates (ref_clk 128.1 MHz, cfg_clk 64.1 MHz, tap64 75.2 MHz). Of the 1.40 mW, the registers take 0.67 mW, most of it internal power at their clock pins, the clock trees 0.50 mW and the combinational logic 0.22 mW. This is nearly three times the 0.5 mW that the power budget gives the logic. Note that tap64 runs at 62.5 MHz in lock at 4.0 GHz, so its share here is high by a fifth. With the platform's clkbuf_16 trees (build/flow_sim of commit 63c4e01, the same day) the total was 1.58 mW.
 
-The flow took 12.6 minutes of wall time and 15.35 CPU-minutes (bench_cpu_min) on an Intel(R) Xeon(R) Processor @ 2.00GHz shared with other jobs. Global routing took 3.6 minutes, of which 3.2 went to pin access, and detailed routing 7.0 minutes. The slowest run so far, at 35% utilisation, took 14.9 minutes, and the bench allows 40.
+The flow took 12.0 minutes of wall time and 20.08 CPU-minutes (bench_cpu_min) on an Intel(R) Xeon(R) Processor @ 2.00GHz shared with other jobs. The same flow took 15.35 CPU-minutes in the earlier run of 63c4e01, so the CPU time depends on the load. Global routing took 2.9 minutes, of which 2.6 went to pin access, and detailed routing 6.9 minutes. The slowest run so far, at 35% utilisation, took 14.9 minutes, and the bench allows 40.
 
 ## Failures
 
