@@ -12,7 +12,7 @@ The logic goes through the stock OpenROAD-flow-scripts flow on sky130hd, from rt
 - After the flow's final report, flow/corner_slack.tcl writes the worst setup and hold slack at each corner and the period of each clock (6_corner_slack.rpt), in the same session and with the same extracted parasitics. The flow's own report gives only the worst over both corners, and the bench checks that the two agree to 1 ps.
 - flow/power_tt.tcl reads the final database, its SDC and SPEF with the tt_025C_1v80 Liberty, reports power and writes the gate netlist with power pins.
 
-The flow's `make lvs` fails as installed and is not called.
+The flow's `make lvs` fails as installed and is not called. The figures are the flow's own, since the logic has no sign-off configuration of kind block that would extract and time the layout again.
 
 | Output | Path (under build/flow) |
 |---|---|
@@ -34,7 +34,7 @@ A derate of 5% is applied early (0.95) and late (1.05) on every cell and net del
 
 Ports are driven by sky130_fd_sc_hd__buf_4 and every output is loaded with 10 fF.
 
-- The register port (reg_addr, reg_wdata, reg_we, reg_rdata) and the outputs to the analog blocks are timed against cfg_clk with 4.0 ns outside each way and a minimum of 0. cfg_clk itself leaves the block as a clock and has no output delay.
+- The register port (reg_addr, reg_wdata, reg_we, reg_rdata) and the outputs to the analog blocks are timed against cfg_clk, with 4.0 ns of input or output delay outside the block and a minimum of 0. cfg_clk itself leaves the block as a clock and has no output delay.
 - lockwin is timed from the falling edge of ref_clk with 0 to 1.5 ns outside, because the detector changes it just after that edge and one flop on cfg_clk samples it on the next rising edge.
 
 Crossings between the reference clocks (ref_clk, cfg_clk) and tap64 are asynchronous. Rather than cutting them with a false path or clock groups, we keep a bound on each:
@@ -61,9 +61,9 @@ Every figure below comes from the run `signoff sim signoff/swavelo.toml flow --o
 
 The worst setup path at the slow corner ends at the hold output. The worst hold check at the fast corner is at a register of the register port (registers.pd), and at the slow corner it is the removal of a register's asynchronous reset.
 
-Power at tt assumes 0.1 transitions per logic clock cycle (6.4 million per second at 64 MHz) on every net that is not a clock, while the clocks run at their constrained rates (ref_clk 128.1 MHz, cfg_clk 64.1 MHz, tap64 75.2 MHz). Of the 1.40 mW, the registers take 0.67 mW, most of it internal power at their clock pins, the clock trees 0.50 mW and the combinational logic 0.22 mW. This is nearly three times the 0.5 mW that the power budget gives the logic. Note that tap64 runs at 62.5 MHz in lock at 4.0 GHz, so its share here is high by a fifth. With the platform's clkbuf_16 trees (build/flow_sim of commit 63c4e01, the same day) the total was 1.58 mW.
+Power at tt assumes 0.1 transitions per logic clock cycle (6.4 million per second at 64 MHz) on every net that is not a clock, while the clocks run at their constrained rates (ref_clk 128.1 MHz, cfg_clk 64.1 MHz, tap64 75.2 MHz). Of the 1.40 mW, the registers take 0.67 mW, most of it internal power at their clock pins, the clock trees 0.50 mW and the combinational logic 0.22 mW. This is nearly three times the 0.5 mW that the power budget gives the logic. Note that tap64 runs at 62.5 MHz in lock at 4.0 GHz, so its share here is high by a fifth. With the platform's clkbuf_16 trees the total was 1.58 mW (the flow bench's run of 63c4e01 the same day, in a build/flow_sim since replaced).
 
-The flow took 12.0 minutes of wall time and 20.08 CPU-minutes (bench_cpu_min) on an Intel(R) Xeon(R) Processor @ 2.00GHz shared with other jobs. The same flow took 15.35 CPU-minutes in the earlier run of 63c4e01, so the CPU time depends on the load. Global routing took 2.9 minutes, of which 2.6 went to pin access, and detailed routing 6.9 minutes. The slowest run so far, at 35% utilisation, took 14.9 minutes, and the bench allows 40.
+The flow took 12.0 minutes of wall time and 20.08 CPU-minutes (bench_cpu_min) on an Intel(R) Xeon(R) Processor @ 2.00GHz shared with other jobs. The run of 63c4e01, with the larger clock buffers, took 12.6 minutes and 15.35 CPU-minutes, so the CPU time follows the machine's load. Global routing took 2.9 minutes, of which 2.6 went to pin access, and detailed routing 6.9 minutes. The slowest run so far, at 35% utilisation, took 14.9 minutes, and the bench allows 40.
 
 ## Failures
 
