@@ -1,11 +1,9 @@
 #!/usr/bin/env bash
-# Runs the stock OpenROAD flow on the logic, then the typical-corner power
-# report and the gate netlist with power pins.
-# Usage: flow/run.sh [work folder], from anywhere; the default is build/flow.
 set -euo pipefail
 
 PROJECT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+# Work folder, build/flow unless given
 WORK=$(mkdir -p "${1:-$PROJECT/build/flow}" && cd "${1:-$PROJECT/build/flow}" && pwd)
 RESULTS=$WORK/results/sky130hd/swavelo_logic/base
 REPORTS=$WORK/reports/sky130hd/swavelo_logic/base
