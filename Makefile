@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS ?= 6
 LOOP_RUN := build/signoff/swavelo.sim.loop/spec/loop/tt
 
-.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth logic_netlist macro phase_noise release_sweep params modes model_example check clean
+.PHONY: all venv test layout layout_plot lock tuning crossings logic_synth logic_netlist macro flow phase_noise release_sweep params modes model_example check clean
 
 all: check
 
@@ -80,6 +80,13 @@ macro: $(VENV)/stamp
 	$(PY) flow/netlist_spice.py $(LOGIC_NETLIST) build/macro/swavelo_logic.spice $(addprefix --cells ,$(HD_CELLS))
 	$(PY) flow/macro_check.py build/macro/swavelo_logic.spice --cells $(HD_SPICE)/sky130_fd_sc_hd.spice \
 	  --models $(KIT_MODELS) --out build/macro
+
+# STOCK OPENROAD FLOW OF THE LOGIC
+# Leaves the routed logic in build/flow and its gate netlist, with power pins, in FLOW_NETLIST.
+FLOW_NETLIST := build/flow/swavelo_logic.v
+flow:
+	flow/run.sh build/flow
+	test -s $(FLOW_NETLIST)
 
 # PHASE NOISE BY SOURCE AT TYPICAL
 phase_noise: $(VENV)/stamp
