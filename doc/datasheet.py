@@ -186,7 +186,7 @@ def area_section(values, b):
 
 def flow_table(figures, flow_run):
     needed = ("route_violations", "setup_slack_ns", "hold_slack_ns", "period_ns", "tap_period_ns", "derate_pct",
-              "cells", "die_area_um2", "power_tt_mw")
+              "cells", "die_area_um2", "power_tt_uw")
     missing = [name for name in needed if name not in figures]
     if missing:
         raise DatasheetError(f"the flow bench printed no {', '.join(missing)}")
@@ -202,7 +202,8 @@ def flow_table(figures, flow_run):
         f"| Routing violations | {figures['route_violations']:.0f} |",
         f"| Standard cells | {figures['cells']:.0f} |",
         f"| Die area | {figures['die_area_um2']:.0f} µm² |",
-        f"| Power at the typical corner | {figures['power_tt_mw']:.3f} mW |"])
+        f"| Power at the typical corner, 0.1 transitions a logic cycle on every data net | "
+        f"{figures['power_tt_uw'] / 1e3:.2f} mW |"])
 
 
 # DATASHEET
@@ -215,7 +216,10 @@ def build(run, run_name, prescaler_run):
     pump = params["pump"]
     b = sum(aux / main for aux, main in zip(pump["aux_a"], pump["main_a"])) / len(pump["main_a"])
 
-    power, analog_total = power_table(loop_tt, flow["power_tt_mw"])
+    if "power_tt_uw" not in flow:
+        raise DatasheetError("the flow bench printed no power_tt_uw")
+    logic_mw = flow["power_tt_uw"] / 1e3
+    power, analog_total = power_table(loop_tt, logic_mw)
     area_text, area_rows = area_section(values, b)
     lock_corner, lock_time = worst(values, "lock_time", max)
     jitter_corner, jitter = worst(values, "jitter", max)
@@ -230,7 +234,7 @@ def build(run, run_name, prescaler_run):
         "lock_time": f"{lock_time:.1f} µs at {lock_corner} (model)",
         "jitter": f"{jitter:.2f} ps rms at {jitter_corner} (model, an estimate)",
         "spur": f"{spur:.1f} dBc at {spur_corner} (schematic)",
-        "power_total": f"{analog_total:.1f} mW analog with the output buffer, {flow['power_tt_mw']:.2f} mW logic",
+        "power_total": f"{analog_total:.1f} mW analog with the output buffer, {logic_mw:.2f} mW logic",
         "area_ratio": f"{worst(values, 'filter_area_ratio', max)[1]:.2f}",
         "run_sentence": (f"All figures come from one run, {run_name}, whose `signoff run signoff/swavelo.toml` "
                          f"ended SIGNOFF {verdict(run)}."),
