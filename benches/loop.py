@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare  # noqa: E402
-from oscillator_deck import tune  # noqa: E402
+from oscillator_deck import Calibration, tune  # noqa: E402
 from measure import edges, frequency, lock, phase, settling, wave  # noqa: E402
 
 VCM = VDD / 2
@@ -222,10 +222,10 @@ def compile_models():
 
 # OSCILLATOR TUNING AT THIS CORNER
 
-def tuned_frequency(band, vctrl):
+def tuned_frequency(band, vctrl, calibration):
     """Tank frequency and common mode of the oscillator with its loads."""
     point, = tune([(band, vctrl)], name=f"tune_{band}_{vctrl * 1000:.0f}", tank_cm=VCM * 0.75, step=STEP,
-                  measure_from=TUNE_MEASURE)
+                  measure_from=TUNE_MEASURE, calibration=calibration)
     return point.f_hz, point.common_mode_v
 
 
@@ -233,15 +233,18 @@ def choose_band():
     """Band whose frequency at VCM lies nearest the target, and its tank common mode."""
     at_vcm = {}
     band = BAND_GUESS
+
+    # The guess calibrates the varactor gates at VCM, and every later band reuses it.
+    calibration = Calibration()
     while band not in at_vcm:
-        at_vcm[band] = tuned_frequency(band, VCM)
+        at_vcm[band] = tuned_frequency(band, VCM, calibration)
         guess = band + int(round((F_TARGET - at_vcm[band][0]) / (at_vcm[band][0] * 0.01)))
         band = min(15, max(0, guess))
     nearest = min(at_vcm, key=lambda b: abs(at_vcm[b][0] - F_TARGET))
     # The neighbour on the target's side decides between the two.
     neighbour = nearest + (1 if at_vcm[nearest][0] < F_TARGET else -1)
     if 0 <= neighbour <= 15 and neighbour not in at_vcm:
-        at_vcm[neighbour] = tuned_frequency(neighbour, VCM)
+        at_vcm[neighbour] = tuned_frequency(neighbour, VCM, calibration)
     band = min(at_vcm, key=lambda b: abs(at_vcm[b][0] - F_TARGET))
     return band, at_vcm[band][1]
 

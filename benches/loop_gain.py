@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
 sys.path[:] = [ROOT] + [path for path in sys.path if os.path.abspath(path or ".") != BENCHES]
-from benches import ngspice  # noqa: E402
+from benches import ngspice, oscillator_deck  # noqa: E402
 from model import blocks, loopgain, trim_table  # noqa: E402
 
 REFERENCE = 125e6
@@ -66,28 +66,30 @@ def band_search(count_of):
 
 # BLOCK RUNS
 
-def tune(points, folder):
-    """Tank frequency at each (band, vctrl) point, by the model's tuning job, in one ngspice session."""
-    results = {}
-    for job in blocks.tuning_jobs(ngspice.HEADER, ngspice.NETLIST, ngspice.VDD, [], folder, plan=points):
-        results.update(job())
-    return results
+def tune(points, folder, calibration):
+    """Tank frequency at each (band, vctrl) point, by the model's tuning deck, in one ngspice session."""
+    return blocks.tune_points(points, "tuning", folder, ngspice.HEADER, ngspice.NETLIST, ngspice.VDD,
+                              calibration=calibration)
 
 
 def search_and_pump(run_dir, vcm):
     """The logic's search at VCM, one tuning run per trial, then the pump at the trim code it loads."""
     results = {}
 
+    # The first trial calibrates the gates at VCM on band 8, and every later trial reuses it,
+    # as the model bench's tuning does for the bands it runs at VCM.
+    calibration = oscillator_deck.Calibration()
+
     def count_of(band, cycles):
         if (band, vcm) not in results:
-            results.update(tune([(band, vcm)], os.path.join(run_dir, f"search_{band}")))
+            results.update(tune([(band, vcm)], os.path.join(run_dir, f"search_{band}"), calibration))
         return window_count(results[band, vcm], cycles)
 
     band, error, counts = band_search(count_of)
 
     # The model bench also measures the end bands at the mapping check.
     if band in (0, 15):
-        results.update(tune([(band, blocks.MAPPING_CHECK)], os.path.join(run_dir, f"check_{band}")))
+        results.update(tune([(band, blocks.MAPPING_CHECK)], os.path.join(run_dir, f"check_{band}"), calibration))
 
     code = trim_table.table_code(trim_table.read_module(TRIM_TABLE), band, error)
     measured = blocks.measure_blocks(os.path.join(run_dir, "pump"), ngspice.HEADER, ngspice.NETLIST, ngspice.VDD,
@@ -98,7 +100,8 @@ def search_and_pump(run_dir, vcm):
 def shape_and_filter(run_dir, vcm):
     """The shape band's curve away from VCM, then the op-amp and the filter parts."""
     _, plan = blocks.tuning_plan([blocks.SHAPE_BAND], ngspice.VDD)
-    results = tune([point for point in plan if point[1] != vcm], os.path.join(run_dir, "shape"))
+    results = tune([point for point in plan if point[1] != vcm], os.path.join(run_dir, "shape"),
+                   oscillator_deck.Calibration())
     measured = blocks.measure_blocks(os.path.join(run_dir, "parts"), ngspice.HEADER, ngspice.NETLIST, ngspice.VDD,
                                      parts=("opamp", "filter"))
     return results, measured

@@ -1,5 +1,6 @@
 import os
 import sys
+import threading
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 
@@ -255,8 +256,33 @@ def settle(point, slope, reference_hz):
     return point._replace(f_hz=point.f_hz + correction, correction_hz=correction)
 
 
+class Calibration:
+    """Gate presets and frequency slopes of one band at each control voltage, for one deck setup.
+
+    tune fills it for the control voltages it lacks and reuses it on later calls, so a bench that
+    tunes a few points at a time calibrates each control voltage once. Calls from several threads
+    may share one, and wait for each other only while one of them calibrates.
+    """
+
+    def __init__(self):
+        self.band = None
+        self.setup = None
+        self.offsets = {}
+        self.slopes = {}
+        self.lock = threading.Lock()
+
+    def bind(self, setup):
+        if self.setup is None:
+            self.setup = setup
+        elif setup != self.setup:
+            raise ValueError("the gate calibration was made for another deck setup")
+
+    def missing(self, points):
+        return sorted({vctrl for _, vctrl in points} - set(self.offsets))
+
+
 def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None, workers=1,
-         measure_from=MEASURE_FROM, settled=True, **deck_options):
+         measure_from=MEASURE_FROM, settled=True, calibration=None, **deck_options):
     """Run the oscillator deck at each (band, vctrl) of points and return a Tuning for each, in order.
 
     Tuning fields: band, vctrl (V), f_hz (tank frequency from the zero crossings of
@@ -272,8 +298,10 @@ def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None,
     shift of the gate mean under the swing, and again with the gates preset by that shift (or by
     10 mV where the shift is under 5 mV). Every point then starts from the preset that a line
     through these two runs gives, and what remains of the shift is taken out along the slope of
-    frequency against gate mean in that band. Raises RuntimeError if ngspice fails and ValueError
-    if a point does not oscillate or its gates cannot be settled.
+    frequency against gate mean in that band. A Calibration passed as calibration keeps these
+    presets and slopes for later calls with the same deck setup, which then run only their own
+    points at the control voltages already calibrated. Raises RuntimeError if ngspice fails and
+    ValueError if a point does not oscillate or its gates cannot be settled.
     """
     run_dir = run_dir or os.environ["SIGNOFF_DIR"]
     header = header or os.environ["SIGNOFF_HEADER"]
@@ -287,17 +315,38 @@ def tune(points, name="tune", run_dir=None, header=None, netlist=None, vdd=None,
     if not settled:
         return run_points(points, name, **common)
 
+    calibration = calibration if calibration is not None else Calibration()
+    setup = (header, netlist, vdd, measure_from,
+             tuple(sorted((key, value) for key, value in deck_options.items() if key != "title")))
+    calibration.bind(setup)
+    if not calibration.missing(points):
+        return settled_points(points, name, calibration, common)
+    with calibration.lock:
+        return settled_points(points, name, calibration, common)
+
+
+def settled_points(points, name, calibration, common):
+    """Points run from their gate presets and settled, after calibrating the control voltages missing."""
     # GATE SHIFT UNDER THE SWING
-    band = calibration_band(points)
-    calibration = [(band, vctrl) for vctrl in sorted({vctrl for _, vctrl in points})]
-    unset = run_points(calibration, f"{name}_gates", gate_offsets=[0.0] * len(calibration), **common)
-    first = run_points(calibration, f"{name}_gates_preset",
-                       gate_offsets=[trial_offset(point.gate_shift_v) for point in unset], **common)
-    offsets = preset_offsets(unset, first)
+    band = calibration.band if calibration.band is not None else calibration_band(points)
+    missing = [(band, vctrl) for vctrl in calibration.missing(points)]
+    if missing:
+        unset = run_points(missing, f"{name}_gates", gate_offsets=[0.0] * len(missing), **common)
+        first = run_points(missing, f"{name}_gates_preset",
+                           gate_offsets=[trial_offset(point.gate_shift_v) for point in unset], **common)
+        offsets = {**calibration.offsets, **preset_offsets(unset, first)}
+    else:
+        offsets = calibration.offsets
 
     # PRESET RUN
-    todo = points + [point for point in calibration if point not in points]
+    # The calibration's third run goes with the points, so a first call costs no extra deck.
+    todo = points + [point for point in missing if point not in points]
     found = run_points(todo, name, gate_offsets=[offsets[vctrl] for _, vctrl in todo], **common)
     by_point = dict(zip(todo, found))
-    slopes = gate_slopes([unset, first, [by_point[point] for point in calibration]])
-    return [settle(by_point[point], *slopes[point[1]]) for point in points]
+    if missing:
+        slopes = gate_slopes([unset, first, [by_point[point] for point in missing]])
+        # Slopes go in before the offsets, which other threads read to see what is calibrated.
+        calibration.band = band
+        calibration.slopes = {**calibration.slopes, **slopes}
+        calibration.offsets = offsets
+    return [settle(by_point[point], *calibration.slopes[point[1]]) for point in points]

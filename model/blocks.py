@@ -248,17 +248,22 @@ def build_tuning(results, bands, vdd):
             "mapping_error_max_pct": 100 * worst}
 
 
-def tuning_jobs(header, netlist, vdd, bands, run_dir, plan=None):
+def tune_points(points, name, run_dir, header, netlist, vdd, workers=1, calibration=None):
+    """Tank frequency at each (band, vctrl) of points, by (band, vctrl) rounded as in the plan."""
+    found = oscillator_deck.tune(points, name=name, run_dir=run_dir, header=header, netlist=netlist, vdd=vdd,
+                                 workers=workers, stop=TUNE_STOP, save_from=TUNE_MEASURE - 0.5e-9,
+                                 measure_from=TUNE_MEASURE, calibration=calibration)
+    return {(t.band, round(t.vctrl, 4)): t.f_hz for t in found}
+
+
+def tuning_jobs(header, netlist, vdd, bands, run_dir, plan=None, calibration=None):
     """One job for each worker, each running its share of plan (the tuning plan of bands by default) in one session."""
     if plan is None:
         _, plan = tuning_plan(bands, vdd)
 
     def job(part):
-        share = plan[part::WORKERS]
-        found = oscillator_deck.tune(share, name=f"tuning_{part}", run_dir=run_dir, header=header,
-                                     netlist=netlist, vdd=vdd, workers=1, stop=TUNE_STOP,
-                                     save_from=TUNE_MEASURE - 0.5e-9, measure_from=TUNE_MEASURE)
-        return {(t.band, round(t.vctrl, 4)): t.f_hz for t in found}
+        return tune_points(plan[part::WORKERS], f"tuning_{part}", run_dir, header, netlist, vdd,
+                           calibration=calibration)
 
     return [lambda part=part: job(part) for part in range(WORKERS) if plan[part::WORKERS]]
 
@@ -904,12 +909,24 @@ def measure_blocks(run_dir, header, netlist, vdd, bands=range(16), trims=range(8
     if "divider" in parts:
         decks.append(("divider", divider_deck(header, netlist, vdd)))
 
+    # SHAPE BAND AND GATE CALIBRATION
+    # The shape band holds every control voltage of the plan, so its runs calibrate the gates for
+    # the other bands too, and the jobs below share that one calibration.
+    tunings, jobs = {}, []
+    if "tuning" in parts:
+        calibration = oscillator_deck.Calibration()
+        shape, plan = tuning_plan(bands, vdd)
+        first = [point for point in plan if point[0] == shape]
+        tunings = tune_points(first, "tuning_shape", run_dir, header, netlist, vdd, workers=WORKERS,
+                              calibration=calibration)
+        rest = [point for point in plan if point not in first]
+        jobs = tuning_jobs(header, netlist, vdd, bands, run_dir, plan=rest, calibration=calibration)
+
     # Longest jobs first, so the two workers finish together.
-    jobs = tuning_jobs(header, netlist, vdd, bands, run_dir) if "tuning" in parts else []
     jobs += [lambda deck=deck: (deck[0], ngspice.simulate(*deck, run_dir)) for deck in decks]
     with ThreadPoolExecutor(WORKERS) as pool:
         outcomes = list(pool.map(lambda job: job(), jobs))
-    tunings = {key: f for outcome in outcomes if isinstance(outcome, dict) for key, f in outcome.items()}
+    tunings.update({key: f for outcome in outcomes if isinstance(outcome, dict) for key, f in outcome.items()})
     reports = dict(outcome for outcome in outcomes if isinstance(outcome, tuple))
 
     result = {"corner": corner, "vdd": vdd, "temp": temp,

@@ -284,3 +284,35 @@ def test_detector_grid_holds_the_step_over_the_measured_cycles():
     for window, pin in zip(np.split(times, breaks + 1), pins):
         assert window[0] == pytest.approx(pin - 0.4e-9, abs=1e-13)
         assert window[-1] == pytest.approx(pin + 1.0e-9, abs=1e-13)
+
+
+# TUNING JOBS
+
+def test_tuning_calibrates_the_gates_once(monkeypatch, tmp_path):
+    from benches import oscillator_deck
+
+    calls = []
+
+    # The gate mean sits 40 mV low and follows 60% of its preset.
+    def fake_run(points, name, gate_offsets=None, **options):
+        calls.append((name, list(points)))
+        offsets = gate_offsets or [0.0] * len(points)
+        found = []
+        for (band, vctrl), offset in zip(points, offsets):
+            gate = -0.04 + 0.6 * offset
+            f_hz = 3.6e9 * (1 + 0.011 * band) * (1 + 0.05 * vctrl) - 1e8 * gate
+            found.append(oscillator_deck.Tuning(band, vctrl, f_hz, 1.2, 0.63, 4e-3, gate))
+        return found
+
+    monkeypatch.setattr(oscillator_deck, "run_points", fake_run)
+    monkeypatch.setattr(blocks.ngspice, "simulate", lambda name, text, run_dir: "vcm_v = 0.9")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 27\n")
+    measured = blocks.measure_blocks(tmp_path, str(header), "n.spice", 1.8, parts=("tuning",))
+
+    calibrating = [name for name, _ in calls if name.endswith(("_gates", "_gates_preset"))]
+    assert calibrating == ["tuning_shape_gates", "tuning_shape_gates_preset"]
+    _, plan = tuning_plan(list(range(16)), 1.8)
+    run = [point for name, points in calls if name not in calibrating for point in points]
+    assert sorted(run) == sorted(plan)
+    assert set(measured["tuning"]["bands"]) == {str(band) for band in range(16)}

@@ -171,22 +171,25 @@ def test_settle_moves_along_the_slope_scaled_as_f_cubed():
         oscillator_deck.settle(tuning(3, 0.9, 4.0e9, -0.045), slope, 4.0e9)
 
 
-def test_tune_returns_the_frequency_at_the_settled_gate(monkeypatch):
-    # Each band's frequency falls linearly with the gate mean, with a slope that goes as f cubed,
-    # and the swing pulls the gate mean down by an amount that differs between bands.
-    def settled(band, vctrl):
-        return 3.6e9 * (1 + 0.011 * band) * (1 + 0.03 * (vctrl - 0.9))
+# FAKE OSCILLATOR
+# Each band's frequency falls linearly with the gate mean, with a slope that goes as f cubed,
+# and the swing pulls the gate mean down by an amount that differs between bands.
 
-    def slope(band, vctrl):
-        return -(100e6 + 60e6 * vctrl) * (settled(band, vctrl) / 4e9) ** 3
+def settled(band, vctrl):
+    return 3.6e9 * (1 + 0.011 * band) * (1 + 0.03 * (vctrl - 0.9))
 
-    # The gate mean follows only 60% of the preset, as in the oscillator, and at 1.5 V the
-    # calibration band hardly moves at all without one.
-    def shift(band, vctrl, offset):
-        return -0.050 - 0.002 * band + 0.01 * vctrl + 0.048 * (vctrl == 1.5) + 0.6 * offset
 
-    calls = []
+def slope(band, vctrl):
+    return -(100e6 + 60e6 * vctrl) * (settled(band, vctrl) / 4e9) ** 3
 
+
+# The gate mean follows only 60% of the preset, as in the oscillator, and at 1.5 V the
+# calibration band hardly moves at all without one.
+def shift(band, vctrl, offset):
+    return -0.050 - 0.002 * band + 0.01 * vctrl + 0.048 * (vctrl == 1.5) + 0.6 * offset
+
+
+def fake_runner(calls):
     def fake_run(points, name, gate_offsets=None, **options):
         gate_offsets = gate_offsets or [0.0] * len(points)
         calls.append((name, list(points), list(gate_offsets)))
@@ -195,8 +198,12 @@ def test_tune_returns_the_frequency_at_the_settled_gate(monkeypatch):
             gate = shift(band, vctrl, offset)
             found.append(tuning(band, vctrl, settled(band, vctrl) + slope(band, vctrl) * gate, gate))
         return found
+    return fake_run
 
-    monkeypatch.setattr(oscillator_deck, "run_points", fake_run)
+
+def test_tune_returns_the_frequency_at_the_settled_gate(monkeypatch):
+    calls = []
+    monkeypatch.setattr(oscillator_deck, "run_points", fake_runner(calls))
     points = [(0, 0.3), (0, 0.9), (15, 1.5), (8, 0.9), (8, 0.3), (8, 1.5)]
     result = oscillator_deck.tune(points, run_dir="r", header="h", netlist="n", vdd=1.8)
     assert [(p.band, p.vctrl) for p in result] == points
@@ -214,3 +221,44 @@ def test_tune_returns_the_frequency_at_the_settled_gate(monkeypatch):
     calls.clear()
     plain = oscillator_deck.tune(points, run_dir="r", header="h", netlist="n", vdd=1.8, settled=False)
     assert len(calls) == 1 and plain[0].correction_hz == 0.0
+
+
+def test_shared_calibration_runs_once(monkeypatch):
+    calls = []
+    monkeypatch.setattr(oscillator_deck, "run_points", fake_runner(calls))
+    calibration = oscillator_deck.Calibration()
+    setup = dict(run_dir="r", header="h", netlist="n", vdd=1.8, stop=4e-9, calibration=calibration)
+    oscillator_deck.tune([(8, 0.9)], name="first", **setup)
+    assert [name for name, _, _ in calls] == ["first_gates", "first_gates_preset", "first"]
+
+    calls.clear()
+    later = oscillator_deck.tune([(3, 0.9), (12, 0.9)], name="later", **setup)
+    assert [name for name, _, _ in calls] == ["later"]
+    assert calls[0][1] == [(3, 0.9), (12, 0.9)]
+    assert calls[0][2] == [pytest.approx(-shift(8, 0.9, 0) / 0.6)] * 2
+    alone = oscillator_deck.tune([(3, 0.9), (12, 0.9), (8, 0.9)], run_dir="r", header="h", netlist="n", vdd=1.8,
+                                 stop=4e-9)
+    assert [point.f_hz for point in later] == [point.f_hz for point in alone[:2]]
+    for point in later:
+        assert point.f_hz == pytest.approx(settled(point.band, point.vctrl), abs=0.05e6)
+
+    # A new control voltage is calibrated on the same band, and only that one.
+    calls.clear()
+    oscillator_deck.tune([(3, 0.3)], name="low", **setup)
+    assert [(name, points) for name, points, _ in calls] == [("low_gates", [(8, 0.3)]),
+                                                             ("low_gates_preset", [(8, 0.3)]),
+                                                             ("low", [(3, 0.3), (8, 0.3)])]
+
+
+def test_shared_calibration_keeps_its_deck_setup(monkeypatch):
+    monkeypatch.setattr(oscillator_deck, "run_points", fake_runner([]))
+    calibration = oscillator_deck.Calibration()
+    oscillator_deck.tune([(8, 0.9)], run_dir="r", header="h", netlist="n", vdd=1.8, calibration=calibration,
+                         title="first")
+    oscillator_deck.tune([(5, 0.9)], run_dir="other", header="h", netlist="n", vdd=1.8, calibration=calibration,
+                         title="second")
+    with pytest.raises(ValueError, match="another deck setup"):
+        oscillator_deck.tune([(5, 0.9)], run_dir="r", header="h", netlist="n", vdd=1.8, calibration=calibration,
+                             kick=8e-3)
+    with pytest.raises(ValueError, match="another deck setup"):
+        oscillator_deck.tune([(5, 0.9)], run_dir="r", header="h2", netlist="n", vdd=1.8, calibration=calibration)
