@@ -134,6 +134,8 @@ In the CI run of commit feeba12, with settled tuning points and the resized bank
 
 At tt bands 8 and 9 lie 2.8 and 2.2 counts from the target at VCM (bench tuning), so a count one lower in band 9 or one higher in band 8 turns the choice, and at ss_hot the trim code follows the count error, which differs by one. The counter's floor or ceiling explains one count, but why the model's search lands on the other side each time has not been looked into. Both choices meet the bandwidth and margin rows. The loop_gain bench took 5.72, 4.89 and 6.15 CPU-minutes there, about three times its earlier cost, because each search step now calibrates the varactor gates (CI note).
 
+The search now calibrates the gates once, on band 8 at VCM in its first trial, and every later trial reuses that calibration, as the model bench's tuning does for the bands it runs at VCM (oscillator note, settled points). At tt this left the search, band, count error, trim and every printed figure in place, moved band 9's tuning by 1 kHz and bw3db_mhz from 3.7340 to 3.7339, and took the bench from 5.25 to 3.40 CPU-minutes (runs build/cpu_lg_before and build/cpu_lg_after, CI note).
+
 ## What the model leaves out
 
 - Device noise in the transient, and supply and substrate coupling.

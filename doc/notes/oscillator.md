@@ -82,7 +82,8 @@ Each point of the vco bench is a 3.5 ns transient at a 5 ps step, with both pres
 | oscillator_deck.py | Use |
 |---|---|
 | `oscillator_deck(points, name, header, netlist, vdd, title, tank_cm, step, stop, save_from, kick, vctrl_ohms, gate_offsets)` | deck text for a list of (band, vctrl) points, point k writing NAME_k.txt, with the varactor gates started gate_offsets above their bias node if given |
-| `tune(points, name, run_dir, header, netlist, vdd, workers, measure_from, settled, ...)` | runs the decks and returns, for each point, band, vctrl, f_hz, swing_v (peak differential), common_mode_v, current_a, gate_shift_v and correction_hz, settled unless settled is false |
+| `tune(points, name, run_dir, header, netlist, vdd, workers, measure_from, settled, calibration, ...)` | runs the decks and returns, for each point, band, vctrl, f_hz, swing_v (peak differential), common_mode_v, current_a, gate_shift_v and correction_hz, settled unless settled is false, with the gate calibration kept in calibration if one is given |
+| `Calibration()` | the gate presets and slopes of one calibration band by control voltage, for one deck setup, filled and reused by tune |
 | `read_point(path, band, vctrl, measure_from)` | the same figures from one data file as read; a tank under 0.15 V peak or a file without the six signals fails |
 
 The run folder, header, netlist and supply default to the SIGNOFF_ variables of the calling bench. The bench's cell list must hold the oscillator's leaves, scl_div2, tspc_div2, outbuf and bias.
@@ -107,6 +108,8 @@ Every measured frequency is written to tuning.csv in the run folder.
 When the tank starts, the varactor gates keep their charge for the first nanoseconds, and the swing on their nonlinear capacitance pulls the gate mean below the bias node. In the band nearest 4 GHz at VCM it sits 13 mV low at tt, 31 mV at ss_hot and 4 mV at ff_cold over the first 5 ns, and at 1.5 V it can sit above the bias node instead (12 mV at ff_cold). The gates draw no DC current, so the mean returns to the bias node through the 20 kohm resistors with a time constant near 90 ns, and the frequency falls with it. A point read 2 ns after the kick therefore sits up to 7 MHz high near VCM.
 
 `tune` reads every point with the gate mean on its bias node. It first runs one band (the one with the most points, band 8 in the vco bench) at each control voltage of the request, once with the gates started at the bias node and once preset by the shift this gives (or by 10 mV where the shift is under 5 mV). The gate mean moves only about 0.55 V for each volt of preset, because the swing rectifies differently at the new bias, so the preset of each control voltage is taken on the line through the two runs. Every point then starts from that preset above the bias node, whose voltage an operating point at the start of the deck gives. The gates and their bias node are saved with the tank, and what is left of the shift in the read window (up to 12 mV, in the bands whose swing differs most from band 8's) is taken out along the slope of frequency against gate mean through the three runs of band 8, scaled as f³ to the band. A calibration whose runs move the gate mean by under 2 mV, a preset that moves it by less than 0.2 or more than 5 times its size, or a residue over 20 mV fails the bench. The vco bench prints the largest residue and correction as gate_residual_max_mv and gate_correction_max_mhz.
+
+The calibration depends on the corner, the supply, the netlist, the deck's start and read window and the control voltage, and not on the bands run with it. A bench that tunes a few points at a time therefore passes one `Calibration` to every call. The first call calibrates on the band with the most points (or the first band asked for), and later calls calibrate only the control voltages still missing, on the same band, and otherwise run just their own points. A call with another header, netlist, supply, read window or deck option than the first is refused. The loop_gain bench's band search and the loop and agree benches' band choice calibrate band 8 at VCM on their first trial, and the model's block runs calibrate the shape band at every control voltage of the plan before the other bands are run. Calibrations are never kept between benches or runs.
 
 We checked the method against one long run a corner in the band nearest 4 GHz at VCM, on the design before the resizing below. Each was started without a preset and run for 400 ns, and read over 5 ns windows (scratch script build/r41/exp_long.py, runs build/r41/longx9_tt, build/r41/long7_ss_hot and build/r41/longx5_ff_cold, schematic).
 
@@ -215,7 +218,11 @@ The last CI run spent 9.8, 9.5 and 11.2 CPU-minutes on the vco bench at tt, ss_h
 
 The before columns are the last CI run. The after columns are runs build/s3d/vco_tt2 and build/s3d/vco_ss2, made with 11 to 12 ngspice runs on 8 cores. Six points at ss_hot in two decks run side by side took 78.6 CPU-seconds with the earlier start and 33.2 with the short start (run build/s3d/ratio_ss). All frequencies read about 1·10⁻⁴ higher, because the short start still holds a little of its fast settling, and the points near VCM read 2 to 3·10⁻⁴ lower without the vctrl offset. The half span falls by 0.035 band steps at tt and 0.014 at ss_hot. f_low and f_high move by 0.03% or less, range_pct by 0.1%, and the overlap and span by 0.7% or less. At ff_cold (run build/s3d/vco_ff) the bench took 5.14 CPU-minutes against 11.2, and read f_low_ghz 3.7676 against 3.7659, f_high_ghz 4.4952 against 4.4948, overlap 2.102 against 2.139, span 3.115 against 3.149 and half span 1.459 against 1.484 band steps.
 
-The settled points add two runs of band 8 at each of the five control voltages, ten points against the bench's 50. The ngspice CPU time of the bench rose by 18 to 26% at the same corner (cpu.txt of runs build/r41/vco_ss_hot_before and vco_ss_hot_settled: 230 s before, and 59 s of calibration and 231 s of points after). The spur bench's two Kvco points now cost six, the loop bench's tuning runs three each, and each of the model bench's two tuning jobs adds two runs of band 8 at each control voltage of its share. In the model bench at tt the tuning decks took 159 s for the points and 151 s for the calibration (blocks/cpu.txt of run build/r41/model_tt), where the block measurements took 3 to 4 CPU-minutes before. From these runs we estimate that a CI run, with six model runs, three vco and three spur runs, grows by about 20 CPU-minutes, which the last run's margin does not hold. Sharing one calibration between the model bench's two tuning jobs, or calibrating fewer control voltages and interpolating, would cut most of the model's part.
+The settled points add two runs of band 8 at each of the five control voltages, ten points against the bench's 50. The ngspice CPU time of the bench rose by 18 to 26% at the same corner (cpu.txt of runs build/r41/vco_ss_hot_before and vco_ss_hot_settled: 230 s before, and 59 s of calibration and 231 s of points after). The spur bench's two Kvco points now cost six, the loop bench's tuning runs three each, and each of the model bench's two tuning jobs adds two runs of band 8 at each control voltage of its share (before the shared calibration below). In the model bench at tt the tuning decks took 159 s for the points and 151 s for the calibration (blocks/cpu.txt of run build/r41/model_tt), where the block measurements took 3 to 4 CPU-minutes before. From these runs we estimate that a CI run, with six model runs, three vco and three spur runs, grows by about 20 CPU-minutes, which the last run's margin does not hold.
+
+The model's block runs now calibrate once for both tuning jobs. The shape band's nine points run first, in two decks side by side, and calibrate band 8 at every control voltage of the plan, and the other 17 points then run in the two jobs with that calibration. This takes 44 runs in place of 50 (18 calibration runs in place of 22, and no calibration points added to the jobs). At tt every tuning frequency stayed the same to the hertz and every printed figure of the model bench other than its CPU times was unchanged, while the tuning decks took 245 CPU-seconds in place of 344 and the bench 8.38 CPU-minutes in place of 10.08 (blocks/cpu.txt of runs build/cpu_model_before and build/cpu_model_after). Part of that fall is the load on the machine, which moved between the two runs, and the run count gives about 45 s a corner.
+
+The loop and agree benches try two or three bands at VCM for their preset, and the loop_gain bench four in its search. Each now calibrates only its first band and runs one point for each later band. At tt the loop bench's tuning went from nine runs to five (68 to 42 CPU-s) with every printed figure unchanged, and the loop_gain search from twelve runs to six (CI note).
 
 ## Design failures
 
