@@ -43,9 +43,28 @@ The run of commit feeba12, whose figures the README's table gives, took 48.3 min
 - The loop bench, 72 CPU-minutes. The settling runs now clock the transistor /32 and /64 stages and tap32 driver from the phase-domain count, which takes about 28% more time points and up to 1.9 times the CPU of the earlier settling deck (loop note).
 - The agree bench, 37 CPU-minutes, which takes the same settling deck for its transistor step run.
 - The pump bench, 36 CPU-minutes, nearly all in the three 1,056-cycle hold runs.
-- The model bench, 28 CPU-minutes, and the loop_gain bench, 12.5 in the spec check and 13.6 more in fault_circuit_model. Every tuning point now first needs two short calibration runs of the varactor gates at each control voltage (oscillator note). The loop_gain bench calls the oscillator deck once for each step of the band search, so it calibrates once a step.
+- The model bench, 28 CPU-minutes, and the loop_gain bench, 12.5 in the spec check and 13.6 more in fault_circuit_model. Every control voltage at which the oscillator is tuned needs two short calibration runs of the varactor gates (oscillator note).
 
-signoff starts its jobs in the order of the configuration, so the loop, model and agree benches start after the vco, div, pump and spur benches, and the loop bench at ff_cold is the last long job to end. Listing the longest benches first would shorten the wall time, and one gate calibration shared by the loop_gain bench's search steps would cut its CPU time by about half. Neither has been tried yet.
+### Shared gate calibration
+
+The gate calibration depends on the corner, the supply, the netlist, the deck's setup and the control voltage, but not on the band. Before commit 06915f7 every call of the oscillator deck made its own, so the loop_gain bench calibrated once for each step of its band search, the loop and agree benches once for each band they tried at VCM, and the model's two tuning jobs once each. Each bench now makes one calibration and passes it to every later call (oscillator note, settled points). Nothing is shared between benches.
+
+We ran each changed bench at tt before (commit 5f3f707) and after, one bench at a time with `signoff sim signoff/swavelo.toml BENCH --corner tt`, on the Intel Xeon Processor @ 2.00GHz of the CI run above. Other work shared the machine at a load of 3 to 10, which moved the CPU time of unchanged decks by up to 45% between runs (the loop bench's settling decks took 246 and 352 s in the two runs, the agree bench's divider deck 35 and 25 s). The tuning runs are therefore counted as well, and the tuning decks' CPU is taken from the runs' cpu.txt files.
+
+| Bench at tt | Tuning runs | Tuning decks (CPU-s) | bench_cpu_min | Runs |
+|---|---|---|---|---|
+| loop_gain | 36 → 30 (search 12 → 6) | 292.6 → 186.4 | 5.25 → 3.40 | build/cpu_lg_before, build/cpu_lg_after |
+| model | 50 → 44 | 344.3 → 245.3 | 10.08 → 8.38 | build/cpu_model_before, build/cpu_model_after |
+| loop | 9 → 5 | 68.4 → 42.1 | 19.30 → 23.09 | build/cpu_loop_before, build/cpu_loop_after |
+| agree | 9 → 5 at VCM, and the 27 block tuning runs | 76.3 → 40.0 (at VCM) | 12.74 → 11.00 | build/cpu_agree_before, build/cpu_agree_after |
+
+Every printed figure other than the CPU times was the same before and after in the model, loop and agree benches. In the loop_gain bench the search visited the same bands with the same counts, band 9's tuning moved by 1 kHz and bw3db_mhz from 3.7340 to 3.7339 MHz. The search's bands now take band 8's calibration, as the model bench's bands at VCM already did. The loop bench's rise in bench_cpu_min is the load, because its settling and short decks were the same text in both runs.
+
+From the run counts, the saving is about 50 s a corner in the loop_gain bench, 40 s in the model bench and 30 s each in the loop and agree benches, where they try three bands. Over three corners and the three reruns of fault_circuit_model we expect CI to fall by about 10 CPU-minutes on this machine. That does not reach the aim of 225 CPU-minutes. We also looked for runs whose result no row or later run reads, and found none: the pump bench's hold, current, sweep and delay runs, the loop bench's settling, short, hold, free-running, open-loop and alignment runs, and the agree bench's step and block runs each feed a printed figure, and their transients end where their read windows end, but for the loop bench's 12 ns reference delay run, which reads one edge near 2.2 ns and costs 2 to 3 CPU-s.
+
+### Bench order
+
+signoff starts its jobs in the order of the configuration. The loop, agree, model and pump benches, the four longest, are now listed first in signoff/swavelo.toml, so that the loop bench at ff_cold no longer starts after the vco, div, pump and spur benches and ends last. The other benches keep their order. This moves no CPU time, and its effect on the wall time has not been measured in a CI run yet.
 
 ## The drawn prescaler
 
