@@ -58,7 +58,7 @@ We ran each changed bench at tt before (commit 5f3f707) and after, one bench at 
 | loop | 9 → 5 | 68.4 → 42.1 | 19.30 → 23.09 | build/cpu_loop_before, build/cpu_loop_after |
 | agree | 9 → 5 at VCM, and the 27 block tuning runs | 76.3 → 40.0 (at VCM) | 12.74 → 11.00 | build/cpu_agree_before, build/cpu_agree_after |
 
-Every printed figure other than the CPU times was the same before and after in the model, loop and agree benches. In the loop_gain bench the search visited the same bands with the same counts, band 9's tuning moved by 1 kHz and bw3db_mhz from 3.7340 to 3.7339 MHz. The search's bands now take band 8's calibration, as the model bench's bands at VCM already did. The loop bench's rise in bench_cpu_min is the load, because its settling and short decks were the same text in both runs.
+Every printed figure other than the CPU times was the same before and after in the model, loop and agree benches. In the loop_gain bench the search visited the same bands with the same counts, band 9's tuning moved by 1 kHz and bw3db_mhz from 3.7340 to 3.7339 MHz. The search's bands now take band 8's calibration, as the model bench's bands at VCM already did. The loop bench's rise in bench_cpu_min is the load, because its settling and short decks were the same text in both runs. The vco and spur benches, which tune in one call and so calibrate once as before, also printed the same figures before and after (runs build/cpu_vco_before, build/cpu_vco_after, build/cpu_spur_before and build/cpu_spur_after).
 
 From the run counts, the saving is about 50 s a corner in the loop_gain bench, 40 s in the model bench and 30 s each in the loop and agree benches, where they try three bands. Over three corners and the three reruns of fault_circuit_model we expect CI to fall by about 10 CPU-minutes on this machine. That does not reach the aim of 225 CPU-minutes. We also looked for runs whose result no row or later run reads, and found none: the pump bench's hold, current, sweep and delay runs, the loop bench's settling, short, hold, free-running, open-loop and alignment runs, and the agree bench's step and block runs each feed a printed figure, and their transients end where their read windows end, but for the loop bench's 12 ns reference delay run, which reads one edge near 2.2 ns and costs 2 to 3 CPU-s.
 
