@@ -59,7 +59,7 @@ First review of the plan
      - The area claim held only against a passive filter driven at the auxiliary current.
      - medium
      - The datasheet counts C1, C4 and the compensation capacitor and prints both area ratios.
-     - Stretch rows filter_area_ratio and filter_area_ratio_same_current (model bench), with tests/test_area.py against a hand-computed pair. The datasheet that quotes them is not written yet.
+     - Stretch rows filter_area_ratio and filter_area_ratio_same_current (model bench), with tests/test_area.py against a hand-computed pair. The datasheet (section Loop filter area) quotes both from the CI run with the arithmetic's inputs, and doc/datasheet.py checks that the netlists give the run's figures.
 
 Second review of the plan
 -------------------------
@@ -200,7 +200,7 @@ These cases were found by reading the landed logic, model and corners against th
      - With pd set in lock the lock detector would report a loss, and with recal_on_loss set a search on a stopped tap64 would raise cal_fail.
      - low
      - The sequencer gives pd priority over every transition, holds the loop open with cal_fail cleared, and runs the whole start-up when pd is released.
-     - Not built yet (pending row review_r4_10): a logic bench case that sets pd in lock with recal_on_loss set and checks that cal_fail stays low and lock returns within 45 µs. The present power_down_by_writes case runs without recal_on_loss.
+     - Not built yet (pending row review_r4_10): a logic bench case that sets pd in lock with recal_on_loss set and checks that cal_fail stays low and lock returns within 45 µs. The present power_down_by_writes case runs without recal_on_loss. `make modes` runs power-down in the model with recal_on_loss set and checks that cal_fail stays low and lock returns (modes note), which is outside CI.
    * - R4-11
      - With recal_on_loss set, a 0.5 ns phase hit in lock starts a whole new search and costs 35 µs of clock, where the loop alone pulls back in within about 0.6 µs.
      - medium
