@@ -247,6 +247,7 @@ def build(run, run_name, prescaler_run):
         "tuning_run": "`make tuning`, the vco bench with dense points at tt",
         "pushing": f"{pushing:.1f} MHz/V at {pushing_corner}",
         "pushing_run": f"{bench_run} pushing",
+        "noise_run": f"{bench_run} model",
         "power_table": power,
         "modes": modes_section(),
         "pd_table": pd_table(values),

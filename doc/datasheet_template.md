@@ -107,13 +107,13 @@ Supply pushing of the oscillator at the 125 MHz lock point (band and control vol
 
 {{margin_table}}
 
-Phase noise by source at tt, an estimate from the noise analyses of the pumps and op-amp and the oscillator's impulse sensitivity function (`make phase_noise`, schematic block runs):
+Phase noise by source at tt, an estimate from the noise analyses of the pumps and op-amp and the oscillator's impulse sensitivity function ({{noise_run}}, from schematic block runs, drawn by doc/plots/plot_phase_noise.py):
 
 ![Phase noise by source](plots/phase_noise.png)
 
 ## Lock transient
 
-Whole transistor top at tt, locking from an early and a late reference (`make lock`, schematic):
+Whole transistor top at tt with the extracted prescaler, locking from an early and a late reference 1.6 µs after release (`make lock` on 2026-12-21, schematic, drawn by doc/plots/plot_lock.py). The runs precede the varactor's power-down switch, which moves the tuning by 0.1 MHz (oscillator note). Both starts settle to within 2 ps of each other, and the whole-transistor static error agrees with the settling runs' within 1.5 ps (loop note):
 
 ![Lock transient](plots/lock_transient.png)
 
