@@ -31,8 +31,6 @@ export PLACE_DENSITY     = 0.40
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 
 # ROUTING
-# Less of met1 in global routing
-export FASTROUTE_TCL = $(FLOW_PROJECT)/flow/fastroute.tcl
 # Detailed routing reuses the pin access of global routing. These arguments
 # replace the flow's own, which are restated.
 export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
