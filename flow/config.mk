@@ -45,5 +45,5 @@ export TNS_END_PERCENT    = 100
 
 # RUN
 export OR_SEED   = 1
-# One thread took less CPU time than two.
+# One thread: less CPU time a stage than two in build/r3b
 export NUM_CORES = 1
