@@ -73,7 +73,7 @@ CI has room for about 8 CPU-minutes of flow, and the run of 0f967fc took 20.08. 
 
 Almost all of the time goes to routing. In build/r1a, pin access before global routing took 4.4 CPU-minutes (2.2 minutes of wall time), and detailed routing 7.8 CPU-minutes over six passes (851, 477, 435, 158, 2 and 0 violations). The first three passes reroute the whole block and take about 2 CPU-minutes each. Everything else, from synthesis to the power step and with the rest of global routing, took about 3.5 CPU-minutes.
 
-| Run folder | Setting (each on the one above it, unless noted) | Wall (min) | CPU (min) | Rows |
+| Run folder | Setting | Wall (min) | CPU (min) | Rows |
 |---|---|---|---|---|
 | build/flow_sim | before (on 0f967fc), 25% utilisation, 2 threads | 12.0 | 20.08 | met |
 | build/r0 | before, on this branch's base 2defc58 | 11.8 | 19.05 | met |
