@@ -92,7 +92,8 @@ def transistor_step(top, first, step_index, stop, stand_ins=None):
         params=params, vdd=VDD, hold_end=100e-12, hold_fall=150e-12, hold_after=0.0, t_release=loop.T_RELEASE,
         release_fall=loop.T_RELEASE + 50e-12, band_sources=loop.band_sources(top.band),
         trim_sources=loop.trim_sources(top.trim), reference=reference, vcm=loop.VCM, vctrl=top.vctrl,
-        tank_start=tank, osdi=osdi, saves=SAVES, step=step_size, print_step=print_step, stop=stop, data=data)
+        tank_start=tank, osdi=osdi, saves=SAVES, step=step_size, print_step=print_step, stop=stop, data=data,
+        dut=loop.DUT)
     simulate(name, text)
     cpu = cpu_seconds(name)
     columns = wave.read_wrdata(os.path.join(RUN_DIR, data))
