@@ -91,3 +91,4 @@ A whole-top step run over 1.2 µs took 34.9 CPU-minutes at tt (build/h7/tr_tt), 
 - The first tt bench run on this tree failed after its transistor run, because the two model runs, started side by side, both compiled the Verilog-A into the same folder and the linker lost its object files. The bench now compiles once before starting them.
 - model/fit.py needs a tuning curve for every band and a current for every trim code, while the bench measures one of each. The bench copies the measured band and code into the other entries, which a preset run never selects.
 - When the loop bench's settling runs took the transistor tap32 edge, its alignment began to return the first feedback edge and the div16 edge that clocks it, and the phase-domain cards gained the divider's edge guard. The agree bench still unpacked a time and a rise, and it stopped with a TypeError at every corner in the CI run of commit 6447c1b. It now takes the same two edges and builds its cards through the loop bench's phase_params, so both benches write one deck. With that change it read 11.75% at tt in `signoff sim signoff/swavelo.toml agree --corner tt`, and 11.75, 14.66 and 8.20% at tt, ss_hot and ff_cold in the CI run of commit feeba12 (schematic with the phase-domain tank and count, against the model).
+- The loop bench's short run gained a supply per block, which made the top deck's device line a field of the deck text (loop note, step 7). The agree bench formats the same deck text, did not fill that field, and stopped with a KeyError at every corner in a CI run of commit 5b26e07, which was stopped there. It now passes the loop bench's plain device line, so its deck is the one it ran before.
