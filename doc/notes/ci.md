@@ -64,7 +64,7 @@ From the run counts, the saving is about 50 s a corner in the loop_gain bench, 4
 
 ### Bench order
 
-signoff starts its jobs in the order of the configuration. The loop, agree, model and pump benches, the four longest, are now listed first in signoff/swavelo.toml, so that the loop bench at ff_cold no longer starts after the vco, div, pump and spur benches and ends last. The other benches keep their order. This moves no CPU time, and its effect on the wall time has not been measured in a CI run yet.
+The loop, agree, model and pump benches, the four longest, are listed first in signoff/swavelo.toml. In the CI run of commit 5b26e07 this did not change the order in which signoff started them: the vco, div, pump and spur benches started first, then the loop, agree and model benches, then the flow, logic and block benches, which is the order in which the rows of the locked limits name the benches. The configuration's order therefore does not set the start order, and the loop bench still starts about ten minutes into the spec check.
 
 ## The drawn prescaler
 
