@@ -64,7 +64,7 @@ From the run counts, the saving is about 50 s a corner in the loop_gain bench, 4
 
 ### Bench order
 
-The loop, agree, model and pump benches, the four longest, are listed first in signoff/swavelo.toml. In the CI run of commit 5b26e07 this did not change the order in which signoff started them: the vco, div, pump and spur benches started first, then the loop, agree and model benches, then the flow, logic and block benches, which is the order in which the rows of the locked limits name the benches. The configuration's order therefore does not set the start order, and the loop bench still starts about ten minutes into the spec check.
+The loop, agree, model and pump benches, the four longest, are listed first in signoff/swavelo.toml. In the CI run of commit 5b26e07 this did not change the order in which signoff started them: the vco, div, pump and spur benches started first, then the loop, agree and model benches, then the flow, logic and block benches. That order follows the locked limits' rows more closely than the configuration, whose order does not set it, and the loop bench still starts about ten minutes into the spec check.
 
 ## The drawn prescaler
 
