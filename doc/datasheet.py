@@ -1,6 +1,7 @@
 """Write doc/datasheet.md from doc/datasheet_template.md and the figures of one signoff run."""
 import csv
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -240,12 +241,16 @@ def build(run, run_name, prescaler_run):
                          f"ended SIGNOFF {verdict(run)}."),
         "rows_table": "\n".join(results_table.table(run / "spec" / "values.csv", run_name)),
         "pending_sentence": ("Rows marked pending stand in signoff/pending with their reasons. The list also "
-                             "holds the project's own open items: " + ", ".join(pending) + "."),
+                             "holds the project's own open items: "
+                             + ", ".join(key for key in pending if ":" not in key) + "."),
         "power_run": f"{bench_run} loop",
         "flow_run": f"{bench_run} flow",
         "pd_run": f"{bench_run} power_down",
         "tuning_run": "`make tuning`, the vco bench with dense points at tt",
         "pushing": f"{pushing:.1f} MHz/V at {pushing_corner}",
+        "pushing_spur": (f"1 mV of ripple at 10 MHz gives sidebands of "
+                         f"{20 * math.log10(abs(pushing) * 1e6 * 1e-3 / (2 * 10e6)):.0f} dBc "
+                         f"(20 log10 of the deviation over twice the ripple frequency)"),
         "pushing_run": f"{bench_run} pushing",
         "noise_run": f"{bench_run} model",
         "power_table": power,

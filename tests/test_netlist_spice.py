@@ -70,3 +70,9 @@ def test_placed_netlist(cells):
     assert ".subckt top clk data1 data0 y vdd vss" in lines
     assert "x_1_ data1 data0 vss vss vdd vdd n_net1 sky130_fd_sc_hd__nand2_1" in lines
     assert "xcore_state_reg_0___DFF_PN0_ clk n_net1 vdd vss vss vdd vdd y sky130_fd_sc_hd__dfrtp_1" in lines
+
+
+def test_power_ports_become_the_supplies(cells):
+    lines = convert("power_ports.v", cells).splitlines()
+    assert ".subckt top a y vdd vss" in lines
+    assert "x_1_ a vdd vss vss vdd vdd y sky130_fd_sc_hd__nand2_1" in lines

@@ -101,7 +101,7 @@ The oscillator is a complementary cross-coupled LC tank with a 4-bit MIM bank an
 
 ![Tuning curves and Kvco](plots/tuning_curves.png)
 
-Supply pushing of the oscillator at the 125 MHz lock point (band and control voltage of the lock point at tt, supply at 1.71, 1.80 and 1.89 V with the control voltage held): {{pushing}} ({{pushing_run}}, schematic). In lock the loop removes this as a slow error, and the supply ripple within the loop bandwidth is suppressed by the loop gain.
+Supply pushing of the oscillator at the 125 MHz lock point (band and control voltage of the lock point at tt, supply at 1.71, 1.80 and 1.89 V with the control voltage held): {{pushing}} ({{pushing_run}}, schematic). Within the loop bandwidth the loop removes it. Above the bandwidth the supply ripple passes to the output as frequency modulation: {{pushing_spur}}, so the macro needs a regulated supply.
 
 ## Spur and jitter margins
 
