@@ -13,37 +13,42 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 
 ## Last run
 
-`.ci/run` on a clean clone of commit 9d702f5 (2026-12-21, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME, nothing else running) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with every failed item on the pending list and both of its faults caught. It took 38.3 minutes of wall time and 253.3 CPU-minutes of user time (5.6 of system time, from `/usr/bin/time`), 3 minutes over the aim of 250 on this machine. The spec check of signoff/swavelo.toml took 33.7 minutes and its faults 3.0 minutes after it. Commits after feeba12 change only documents, plots and the text of a pending row, and every figure of this run equals that of the run of feeba12 below.
+`.ci/run` on a clean clone of commit 2ce98eb (2026-12-22, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME, nothing else running) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with 55 of its 57 spec items passed, the two failed ones (settled_loop and logic_bench) on the pending list, and all three of its faults caught. It took 48.6 minutes of wall time and 281.6 CPU-minutes of user time (6.2 of system time, from `/usr/bin/time`), over the aim of 30 minutes and 31.6 CPU-minutes over the 250 allowed on this machine, which signoff/pending records (ci_cpu_budget). The spec check of signoff/swavelo.toml took 41.2 minutes and its faults 5.6 minutes after it.
 
 | Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
 |---|---|---|---|---|
-| loop | 3 | 72.1 | 26.6 (ff_cold) | CPU |
-| agree | 3 | 36.5 | 13.1 (ff_cold) | CPU |
-| pump | 13 | 35.6 | 8.6 (ff_cold) | CPU |
-| model | 3 | 28.2 | 10.4 (ff_cold) | CPU |
-| vco | 3 | 14.4 | 5.7 (ff_cold) | CPU |
-| loop_gain | 3 | 12.5 | 4.8 (ff_cold) | CPU |
-| div | 9 | 11.7 | 1.4 (ff_cold) | CPU |
-| spur | 3 | 9.4 | 3.4 (ff_cold) | CPU |
-| pfd_bench | 3 | 8.6 | 3.1 (tt) | wall |
-| outbuf_bench | 9 | 6.2 | 0.7 (ff_cold) | wall |
-| logic | 1 | 2.1 | 2.1 (tt) | wall |
-| vco_core_bench | 3 | 0.9 | 0.3 (tt) | wall |
-| refbuf_bench | 3 | 0.7 | 0.2 (ss_hot) | wall |
-| all benches | 59 | 238.9 | | |
+| loop | 3 | 73.8 | 26.9 (ff_cold) | CPU |
+| pump | 13 | 40.3 | 9.2 (ss_hot) | CPU |
+| agree | 3 | 34.1 | 12.2 (ff_cold) | CPU |
+| model | 3 | 30.4 | 11.4 (ff_cold) | CPU |
+| vco | 3 | 18.1 | 7.2 (ff_cold) | CPU |
+| flow | 1 | 14.1 | 14.1 (tt) | CPU |
+| div | 9 | 12.8 | 1.7 (tt_temp_-40) | CPU |
+| loop_gain | 3 | 10.7 | 4.2 (ff_cold) | CPU |
+| spur | 3 | 9.2 | 3.5 (ff_cold) | CPU |
+| pfd_bench | 3 | 8.5 | 2.9 (ff_cold) | wall |
+| outbuf_bench | 9 | 8.3 | 1.2 (tt_temp_-40) | wall |
+| logic | 1 | 2.3 | 2.3 (tt) | wall |
+| cp_bench | 3 | 1.9 | 0.9 (ff_cold) | wall |
+| pushing | 1 | 1.3 | 1.3 (tt) | CPU |
+| vco_core_bench | 3 | 1.2 | 0.5 (ff_cold) | wall |
+| refbuf_bench | 3 | 0.9 | 0.4 (tt) | wall |
+| power_down | 3 | 0.3 | 0.1 (ff_cold) | CPU |
+| all benches | 67 | 268.1 | | |
 
-The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the table. fault_circuit_model reran the loop_gain bench at three corners (13.6 CPU-minutes in all, 3.9 to 5.3 a corner), in place of the model bench's 24 CPU-minutes of earlier runs, fault_logic reran the logic bench once, and fault_layout reran LVS in the prescaler's configuration (4 s).
+The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the table. fault_circuit_model reran the loop_gain bench at three corners, fault_circuit_pump reran the pump block bench (cp_bench, about 25 s a corner) at three corners, fault_logic reran the logic bench once, and fault_layout reran LVS in the prescaler's configuration.
 
-Against their time-outs, the longest runs were the loop bench at ff_cold (18.2 minutes of wall time against 90), the agree bench at tt (10.5 against 100) and the model bench at ff_cold (under 10 against 40), so every bench finished in under a quarter of its time-out.
+Against their time-outs, the longest runs were the loop bench at ff_cold (18 minutes of wall time against 90), the flow (14.4 against 40), the pump bench at ss_hot and ff_cold (9 against 75) and the model and agree benches at ff_cold (9 against 40 and 100), so every bench finished in under half of its time-out.
 
-The run of commit feeba12, whose figures the README's table gives, took 48.3 minutes and 276.9 CPU-minutes of user time on the same machine, with `make lock` (two whole-transistor lock runs at tt) running beside it for its whole length and one agree bench for its first 11 minutes, at a load of 12 to 17.
+Against the run of 9d702f5 (253.3 CPU-minutes, 38.3 minutes), this run adds the flow (14.1 CPU-minutes on one thread), the pushing, power_down and pump block benches and the pump fault's reruns (about 5 CPU-minutes together). The shared gate calibration took about 10 CPU-minutes out of the loop_gain, model, loop and agree benches. The flow started only when the loop, agree and model benches had ended, about 25 minutes into the spec check, and it was the last bench to end, so it added about 6 minutes to the wall time. Running it on two threads (10 minutes of wall time, flow note) would take some of that back. The first CI run of these changes, of commit 5b26e07, was stopped after 33 minutes, because the agree bench had failed at every corner (agree note).
 
 ## Where the time goes
 
-- The loop bench, 72 CPU-minutes. The settling runs now clock the transistor /32 and /64 stages and tap32 driver from the phase-domain count, which takes about 28% more time points and up to 1.9 times the CPU of the earlier settling deck (loop note).
-- The agree bench, 37 CPU-minutes, which takes the same settling deck for its transistor step run.
-- The pump bench, 36 CPU-minutes, nearly all in the three 1,056-cycle hold runs.
-- The model bench, 28 CPU-minutes, and the loop_gain bench, 12.5 in the spec check and 13.6 more in fault_circuit_model. Every control voltage at which the oscillator is tuned needs two short calibration runs of the varactor gates (oscillator note).
+- The loop bench, 74 CPU-minutes in the run of 2ce98eb. The settling runs clock the transistor /32 and /64 stages and tap32 driver from the phase-domain count, which takes about 28% more time points and up to 1.9 times the CPU of the earlier settling deck (loop note).
+- The pump bench, 40 CPU-minutes, nearly all in the three 1,056-cycle hold runs.
+- The agree bench, 34 CPU-minutes, which takes the same settling deck for its transistor step run.
+- The model bench, 30 CPU-minutes, and the loop_gain bench, 10.7 in the spec check and about as much again in fault_circuit_model. Every control voltage at which the oscillator is tuned needs two short calibration runs of the varactor gates (oscillator note).
+- The flow, 14.1 CPU-minutes on one thread, most of it pin access and detailed routing (flow note).
 
 ### Shared gate calibration
 
