@@ -45,7 +45,7 @@ Crossings between the reference clocks (ref_clk, cfg_clk) and tap64 are asynchro
 
 ## Results
 
-Every figure below comes from the run `signoff sim signoff/swavelo.toml flow --out build/flow_final` on 2026-12-21 (flow folder build/flow_final/spec/flow/tt/flow), on commit 1e758ff. build/r0, the flow before this branch's changes on its base 2defc58, and build/r1a gave the same figures.
+Every figure below comes from the run `signoff sim signoff/swavelo.toml flow --out build/flow_final` on 2026-12-21 (flow folder build/flow_final/spec/flow/tt/flow), on commit 1e758ff. build/r0, the flow before these changes on commit 2defc58, and build/r1a gave the same figures, and so did the flow bench in the CI run of commit 2ce98eb on 2026-12-22 (14.4 minutes of wall time and 14.1 CPU-minutes, the last bench of the run to end).
 
 | Figure | Slow | Fast | Bench figure |
 |---|---|---|---|
