@@ -71,6 +71,11 @@ def main(argv=None):
     except RuntimeError as error:
         print(f"macro_check: {error}", file=sys.stderr)
         return 1
+    # A transient operating point is no DC solution, so it is refused.
+    if "Transient op" in log:
+        print("macro_check: the operating point did not converge and ngspice fell back to a transient op",
+              file=sys.stderr)
+        return 1
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log, flags=re.M))
     expected = ["supply_ma"] + [f"{name}_v" for name in PRINTED]
     missing = [name for name in expected if name not in figures]

@@ -11,7 +11,7 @@ They are joined by hold, div_rst, pd, band[3:0], trim[2:0], sel[1:0] and out_en 
 
 The logic's SPICE subckt is generated. flow/netlist_spice.py reads the gate-level Verilog netlist of the flow and writes build/macro/swavelo_logic.spice, one instance a cell. The port order of each cell is taken from its .subckt line in the kit's SPICE library, VPWR and VPB are tied to vdd, and VGND and VNB to vss. Fill, tap and decap cells have no logic pins and are left out, so their leakage is not in the SPICE netlist. An assign between two nets merges them, and an assign between two ports (or a port and a constant) becomes a 0 V source, because a subckt cannot give one node two port names. The generator stops with the line number on an unknown cell, an unconnected cell input, a cell with other supply pins (KAPWR, VPWRIN, LOWLVPWR) or a line it cannot read.
 
-`make macro` runs the generator on $(LOGIC_NETLIST), whose default is the flow's build/flow/swavelo_logic.v, and then takes a DC operating point of the whole macro with the kit's typical models. rst_n is held low and every other input is static, so every flip-flop has a defined state. Until the flow has landed, `make logic_netlist` writes a Yosys netlist to build/macro/swavelo_logic.v for the same check.
+`make macro` runs the generator on $(LOGIC_NETLIST), whose default is the flow's build/flow/swavelo_logic.v from `make flow`, and then takes a DC operating point of the whole macro with the kit's typical models. rst_n is held low and every other input is static, so every flip-flop has a defined state. The flow writes its netlist with power pins, and the module's own inout VDD and VSS ports become the subckt's vdd and vss. `make logic_netlist` writes a Yosys netlist to build/macro/swavelo_logic.v for the same check without the flow.
 
 ## Pins
 
@@ -43,7 +43,9 @@ The register map is given in the logic note.
 | hold | 1.8 V |
 | clk_out | 7.2 mV |
 
-The run took 496 CPU-seconds of ngspice on an Intel Xeon Processor at 2.00 GHz shared with other work (8 cores, load about 10), so `make macro` is kept out of CI. The flow's netlist has not been converted yet.
+The run took 496 CPU-seconds of ngspice on an Intel Xeon Processor at 2.00 GHz shared with other work (8 cores, load about 10), so `make macro` is kept out of CI.
+
+`make macro LOGIC_NETLIST=...` on the flow's netlist from the CI run of commit 2ce98eb (2026-12-22) first failed, because the netlist carries the module's inout VDD and VSS ports, which the generator wrote into the port list beside its own vdd and vss. The generator now takes them as the supplies, with a test case in that style (tests/cases/netlist_spice/power_ports.v). The conversion then gave 1,718 cells, with 6,881 fill, tap and decap cells left out. ngspice loaded the whole macro, but its operating point failed dynamic gmin, true gmin and source stepping and fell back to a transient operating point, which was stopped after 16 CPU-minutes without a result (run folder build/macro). flow/macro_check.py now refuses a transient operating point, as the power_down bench does. The whole-macro operating point on the flow's netlist is therefore not made, and it stands in signoff/pending (macro_flow_netlist_op).
 
 ## Power-down current
 
