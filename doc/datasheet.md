@@ -192,7 +192,7 @@ Every row of the specification and of the project's own checks, with the worst f
 | power_down_current | reported | 0.03004 uA | tt | the CI run of commit 2ce98eb on 2026-12-22, bench power_down | schematic | met (stretch) |
 | supply_pushing | reported | -349.3 MHz/V | tt | the CI run of commit 2ce98eb on 2026-12-22, bench pushing | schematic | met (stretch) |
 
-Rows marked pending stand in signoff/pending with their reasons. The list also holds the project's own open items: pfd_reset_delay, review_r3_2_analog, noise_sources_not_estimated, noise_opamp_share, crossing_opamp_hot_low, crossing_vco_ss_cold, crossing_pfd_ss_cold, crossing_pfd_ff_hot_low, review_r4_3, review_r4_4, review_r4_6, review_r4_7, review_r4_8, review_r4_9, review_r4_10, review_r4_11, ci_cpu_budget.
+Rows marked pending stand in signoff/pending with their reasons. The list also holds the project's own open items: pfd_reset_delay, review_r3_2_analog, noise_sources_not_estimated, noise_opamp_share, crossing_opamp_hot_low, crossing_vco_ss_cold, crossing_pfd_ss_cold, crossing_pfd_ff_hot_low, review_r4_3, review_r4_4, review_r4_6, review_r4_7, review_r4_8, review_r4_9, review_r4_10, review_r4_11, ci_cpu_budget, macro_flow_netlist_op.
 
 ## Power
 
