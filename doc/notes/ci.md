@@ -40,7 +40,7 @@ The CPU figures are the benches' own, and the wall figures are the deck benches'
 
 Against their time-outs, the longest runs were the loop bench at ff_cold (18 minutes of wall time against 90), the flow (14.4 against 40), the pump bench at ss_hot and ff_cold (9 against 75) and the model and agree benches at ff_cold (9 against 40 and 100), so every bench finished in under half of its time-out.
 
-Against the run of 9d702f5 (253.3 CPU-minutes, 38.3 minutes), this run adds the flow (14.1 CPU-minutes on one thread), the pushing, power_down and pump block benches and the pump fault's reruns (about 5 CPU-minutes together). The shared gate calibration took about 10 CPU-minutes out of the loop_gain, model, loop and agree benches. The flow started only when the loop, agree and model benches had ended, about 25 minutes into the spec check, and it was the last bench to end, so it added about 6 minutes to the wall time. Running it on two threads (10 minutes of wall time, flow note) would take some of that back. The first CI run of these changes, of commit 5b26e07, was stopped after 33 minutes, because the agree bench had failed at every corner (agree note).
+Against the run of 9d702f5 (253.3 CPU-minutes, 38.3 minutes), this run adds the flow (14.1 CPU-minutes on one thread), the pushing, power_down and pump block benches and the pump fault's reruns (about 5 CPU-minutes together). The shared gate calibration took about 10 CPU-minutes out of the loop_gain, model, loop and agree benches. The flow started only when the loop, agree and model benches had ended, about 25 minutes into the spec check, and it was the last bench to end, so it added about 6 minutes to the wall time. Running it on two threads (10 minutes of wall time, flow note) would take some of that back. A second CI run, of commit 61463de (documents, the pending list and the `make macro` scripts changed since 2ce98eb), gave a values.csv equal to this run's, with the same verdicts and faults, in 44.8 minutes and 270.2 CPU-minutes of user time. The first CI run of these changes, of commit 5b26e07, was stopped after 33 minutes, because the agree bench had failed at every corner (agree note).
 
 ## Where the time goes
 
