@@ -2,12 +2,14 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+from benches.ngspice import cpu_minutes  # noqa: E402
 FLOW_SCRIPT = os.path.join(ROOT, "flow", "run.sh")
 DESIGN_PATH = os.path.join("sky130hd", "swavelo_logic", "base")
 CORNERS = ("slow", "fast")
@@ -222,12 +224,6 @@ def run_flow(work, log):
         with open(log, errors="replace") as handle:
             tail = handle.read()[-4000:]
         raise RuntimeError(f"the flow failed with exit code {result.returncode}, see {log}:\n{tail}")
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def main():
