@@ -94,23 +94,15 @@ A cold start ends once lock has stayed high for about 2 us, or at its full lengt
 
 The bench checks fc and the phase margin against a small-signal run of the model itself at the lock point of each of the three references. The loop gain in this check takes the fitted curve's Kvco, which is what the model runs on. The model is preset in lock in the same band and trim code, and the reference is stepped by +100 ps in one run and by -100 ps in another (model/macro.py), half their difference being the step response. The bench takes this sampled step response, times each sample from the first moved reference edge, and transforms its differences into the closed-loop response H. The open loop is H / (1 - H), and its unity-gain frequency and margin are read as above (measure/coldstart.py). The bench fails when fc differs by more than 5% or the margin by more than 4 degrees, and prints the gaps as fc_gap_pct and pm_gap_deg for each reference. The bench runs each step for 2 us after it (macro.small_signal takes 4 us by default). The step response is then within 0.6% of its final value, and cutting the 4 us responses of the last CI run at 2 us moved fc by under 0.05% and the margin by under 0.05 degrees at every corner and reference.
 
-The margin allows for the detector's sampling. The loop gain counts it as a delay of half a reference period (3.0 degrees at 2.1 MHz), while the sampled response of the model shows less. In a trial at tt with the provisional parameters of model/fit.py (run build/h5b/try_small, band 9, trim code 4, 125 MHz, a single 50 ps step), the loop gain gave 2.110 MHz and 61.2 degrees and the model's step response 2.108 MHz and 63.4 degrees. Timing the samples from the nominal step time, 6 ns before the first moved edge, added that delay to the response and gave 1.977 MHz and 61.7 degrees, so the bench times them from the edge.
+The margin allows for the detector's sampling. The loop gain counts it as a delay of half a reference period (3.0 degrees at 2.1 MHz), while the sampled response of the model shows less, so the margin of the loop gain is the lower of the two. The samples are timed from the moved edge, not from the nominal step time (see Design failures).
 
 The bench also fails when a cold start does not assert lock for good, when cal_fail is high at the end, when the phase error has not settled within 50 ps by the end of the run, or when the band 0 case ends in another band. These failures are reported after the figures have been printed.
 
 measure/coldstart.py holds the readings of a cold start. tests/test_coldstart.py checks them on written waveforms: a known exponential settling from 0.6 ns against lock asserted before and after the phase has settled, a lock that falls and rises again, the sign of the first detector comparison for both signs of the error, the bit order of the band and trim buses, and failures for a run that never locks, loses lock at the end, raises cal_fail, sees rst_n rise more than once, lacks a signal or ends unsettled. The small-signal reading is checked on a sampled type-2 loop, with and without a delay, and the transform of a step response on a first-order sampled loop, y[k] = 1 - a^k, whose H(z) is known. A response that does not start at its moved edge, or has uneven, too few or NaN samples, fails.
 
-## Release-phase sweep
-
-The sweep runs the model bench at ss_hot with SWAVELO_MODEL_SWEEP=release (make release_sweep). It takes the band that the fitted curve places nearest 4.0 GHz at VCM, and moves the reference so that the target lies 0.7 band step from that band at VCM, on the side where the varactor reaches least within the op-amp's swing. The band is written to BAND_OVR and CTRL selects band override and starts the sequence, so the logic counts that band, trims from its count error and releases the loop 0.7 step off. rst_n is released at eight points spread over one reference period. For each point the sweep prints the band, the trim code, the lock time, the time from the loop release to lock and the first detector comparison.
-
-In the model the divider restarts exactly on div_rst, so the sweep moves the logic's timing (the reset synchronisers and the parity of cfg_clk) against the reference and the oscillator, but not the tank's phase within one oscillator cycle.
-
-We ran the sweep at ss_hot in build/h5b/sweep_ss_hot (source: model). A development wrapper (build/h5b/bench_dev.py) gave it the block measurement of run build/h5b/r2_ss_hot in place of a new one. The fitted curve puts band 12 nearest 4.0 GHz, and the varactor reaches 1.31 band steps below its VCM frequency within the op-amp's swing, less than above, so the reference was 124.1587 MHz. At all eight phases the logic kept band 12 and chose trim code 4, the first comparison after the loop release was a 994 ps UP pulse, and lock rose 0.938 us after the loop release. The lock time from reset fell from 11.728 us to 11.721 us over the eight phases, which is the shift of the reset release itself, so the lock instant did not move and the release order removes the reset's phase as intended. Because the band is overridden, the logic counts only once, and the lock time is shorter than after a full search. The sweep used 9.4 CPU-minutes.
-
 ## Results
 
-The figures below come from the model (source: model), with every block measured on the schematic at the corner. They were made by benches/model.py as bench "model" in a development configuration (build/h11/dev.toml, which includes signoff/swavelo.toml), with `signoff sim build/h11/dev.toml model --corner CORNER --out build/h11/m_CORNER`. The trim table in the logic was the one generated from the block measurements of runs build/h11/meas_CORNER (see Design failures). Other blocks were being changed in the tree during these runs (the oscillator core, the output buffer, the detector and the pumps), so the runs saw slightly different trees, and `git diff --stat` at the start of each run is kept beside it (build/h11/tree_m_CORNER.txt).
+The figures below come from the model (source: model), with every block measured on the schematic at the corner. They were made by the bench "model" in a development configuration that includes signoff/swavelo.toml (`signoff sim CONFIG model --corner CORNER`), with the trim table generated from the block measurements of the same three corners (see Design failures). The oscillator core, the output buffer, the detector and the pumps were being changed in the tree during these runs, so the three runs saw slightly different trees. The `git diff --stat` at the start of each run is kept beside it (build/h11/tree_m_CORNER.txt).
 
 | Figure | tt | ss_hot | ff_cold | Row |
 |---|---|---|---|---|
@@ -144,121 +136,100 @@ The lock point of each case:
 
 In every start the first comparison after the loop release was an UP pulse about as long as the divider chain's delay, so the feedback edge came after the reference edge as the release order intends. The small-signal check agreed within 0.25% in fc and 1.7 to 2.4 degrees in margin at every reference, the margin of the loop gain being the lower.
 
-The fitted curve and the measured points give Kvco within 5% of each other at tt and ss_hot, but at ff_cold the fitted curve is 8% low at 125 MHz (band 5, 1.035 V) and 6% low at 128.1 MHz. The rows take the measured points, and the small-signal check the fitted curve.
+Kvco at the lock points ranges from 107 to 183 MHz/V over the corners and references (measured points), wider than the 137 to 170 MHz/V of the plan, because the lock point moves along the varactor curve. The trim brings fc to 1.75 to 2.14 MHz. The fitted curve and the measured points give Kvco within 5% of each other at tt and ss_hot, but at ff_cold the fitted curve is 8% low at 125 MHz (band 5, 1.035 V) and 6% low at 128.1 MHz. The rows take the measured points, and the small-signal check the fitted curve.
 
 The band 0 case scales the curves by 1.065 at tt, 1.121 at ss_hot and 1.021 at ff_cold. Its lock time includes the extra 512-cycle count of band 0 and is the longest at every corner, 41.6 to 41.8 us.
 
+The bench as it now stands (cold starts stopped 2 us after lock, the detector deck on its grid, the CPU cuts below) was run at tt and ff_cold with `signoff sim signoff/swavelo.toml model --corner CORNER` (source: model, every block on the schematic):
+
+| Figure | tt | ff_cold |
+|---|---|---|
+| bw_min_mhz | 1.9419 | 2.0058 |
+| bw_max_mhz | 2.1040 | 2.1381 |
+| pm_min_deg | 61.92 | 62.73 |
+| bw3db_max_mhz | 3.5904 | 3.4458 |
+| lock_time_us | 41.666 | 41.592 |
+| jitter_ps | 0.4955 | 0.4004 |
+
+## Release-phase sweep
+
+The sweep runs the model bench at ss_hot with SWAVELO_MODEL_SWEEP=release (make release_sweep). It takes the band that the fitted curve places nearest 4.0 GHz at VCM, and moves the reference so that the target lies 0.7 band step from that band at VCM, on the side where the varactor reaches least within the op-amp's swing. The band is written to BAND_OVR and CTRL selects band override and starts the sequence, so the logic counts that band, trims from its count error and releases the loop 0.7 step off. rst_n is released at eight points spread over one reference period. For each point the sweep prints the band, the trim code, the lock time, the time from the loop release to lock and the first detector comparison.
+
+In the model the divider restarts exactly on div_rst, so the sweep moves the logic's timing (the reset synchronisers and the parity of cfg_clk) against the reference and the oscillator, but not the tank's phase within one oscillator cycle.
+
+We ran the sweep at ss_hot (source: model) on the block measurement of an earlier ss_hot run (build/h5b/r2_ss_hot) in place of a new one. The fitted curve puts band 12 nearest 4.0 GHz, and the varactor reaches 1.31 band steps below its VCM frequency within the op-amp's swing, less than above, so the reference was 124.1587 MHz.
+
+| Figure | All eight phases |
+|---|---|
+| Band, trim code | 12, 4 |
+| First comparison after the loop release | 994 ps UP pulse |
+| Loop release to lock | 0.938 us |
+| Lock time from reset | 11.728 to 11.721 us |
+| CPU time | 9.4 CPU-minutes |
+
+The lock time from reset falls over the eight phases by exactly the shift of the reset release itself, so the lock instant does not move and the release order removes the reset's phase as intended. Because the band is overridden, the logic counts only once, and the lock time is shorter than after a full search.
+
 ## CPU time
 
-CPU time is user and system time, from /usr/bin/time around signoff sim for the whole bench and from the bench's own printed figures (getrusage) for the parts. The machine was shared with other runs, with a load average of 12 to 15 on 8 cores during these runs and 11 to 15 during the earlier ones, so the same deck took up to 1.5 times as long from one run to the next.
+CPU time is user and system time, from /usr/bin/time around signoff sim for the whole bench and from the bench's own printed figures (getrusage) for the parts. The machine is shared, and the same deck took up to 1.5 times as long from one run to the next, so only large differences can be put down to a change.
 
-| Part | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| Block measurement | 4.62 | 4.67 | 4.31 | 4.75 | 7.12 | 9.55 |
-| Cold starts | 3.3 | 2.06 | 4.3 | 2.35 | 4.3 | 2.80 |
-| Small-signal check | | 0.39 | | 0.55 | | 0.56 |
-| Noise budget and the rest | 0.5 | 0.52 | 0.7 | 0.72 | 0.6 | 0.86 |
-| Bench in all | 8.37 | 7.64 | 9.34 | 8.37 | 11.99 | 13.77 |
+| Part | tt | ff_cold |
+|---|---|---|
+| Detector deck (CPU-s) | 33.6 | 40.8 |
+| Tuning (CPU-s) | 171.1 | 262.7 |
+| Block measurement (CPU-min) | 4.64 | 6.38 |
+| Bench in all (CPU-min) | 8.22 | 9.75 |
 
-The earlier runs (build/h5b/final_CORNER) printed only the block measurement and the total, so their cold starts are given with the small-signal check, as the total less the block measurement and the noise decks. Each cold start now ends 4 us after lock rises (about 40 us, 45.5 us for the band 0 case) instead of running to 47 to 48 us, and the small-signal check runs at the three references only (six runs instead of eight). Together these took a quarter to a third off the cold starts and the check, although the band 0 case now runs at 121.9 MHz for 45.5 us instead of at 108 to 119 MHz.
+These are the runs of the table above (load average 2 to 8). The tuning at ff_cold took twice what it took in an earlier run at the same corner (140 s), and its cause was not looked into.
 
-The block measurement did not get cheaper. Its tuning now measures band 8 at 11 points instead of 5 (30 points in all instead of 24), because the trim table and the rows need Kvco at the lock point from close points. Each point runs 4 ns instead of 6 ns, read from 2.5 ns, but a point cost only about 12% less at tt and ss_hot, since its operating point and the start after the kick do not shrink. The tuning took 165 s at tt, 155 s at ss_hot and 375 s at ff_cold, against 150, 143 and 239 s before (the block measurement less its other decks). The ff_cold run met the heaviest load, and its other decks also took up to 1.3 times as long as before. In a side run (build/h11/exp, tt), three points took 1.9 s each when stopped at 0.6 ns and 6.3 s each at 4 ns, so a point costs about 1.1 s of set-up and 1.3 s for each nanosecond it runs. The bench is therefore still above the 5 CPU-minutes a corner that six runs of it in CI call for, by 2.6 to 8.8 minutes.
+The bench takes 7 to 8 CPU-minutes a corner on this machine, against the 4 that the budget asks for. An earlier count, from six runs of the bench in CI, put the budget at 5 CPU-minutes a corner. The tuning (26 points of about 5.5 s each), the four cold starts (30 to 40 s each), the detector deck and the divider deck (about 33 s) are most of it, and none of them has a step, a window or a repeated measurement that could go without moving a figure. A tuning point costs about 1.1 s of set-up and 1.3 s for each nanosecond it runs (three points at tt, 1.9 s each when stopped at 0.6 ns and 6.3 s each at 4 ns).
 
-### Cuts for the CI budget
+The following cuts were made for the CI budget, because the last CI run before them spent 31 CPU-minutes on this bench and as much again on the planted fault:
 
-The last CI run spent 31 CPU-minutes on this bench and as much again on the planted fault, which reruns it at every corner. We cut work that no row reads and sweeps finer than the figures need:
-
-- Band 8 is measured at 9 points instead of 11 (no longer at VCM ± 0.4 V), and bands 0 and 15 only at 0.3 V besides VCM, where the mapping error is largest. The tuning now takes 26 points instead of 30. The reasons are in the Noise budget note (section Block measurements at the corner).
-- A cold start stops about 2 us after lock rises instead of 4 us (see Model bench).
-- The small-signal runs go on for 2 us after the step instead of 4 us.
-- The compliance sweeps step 50 mV instead of 25 mV, and the pump and op-amp decks go straight to gmin stepping.
+- Band 8 is measured at 9 points (no longer at VCM ± 0.4 V), and bands 0 and 15 only at 0.3 V besides VCM, where the mapping error is largest. The tuning takes 26 points. The reasons are in the noise note (section Block measurements at the corner).
+- A cold start stops about 2 us after lock rises (see Model bench).
+- The small-signal runs go on for 2 us after the step.
+- The compliance sweeps step 50 mV, and the pump and op-amp decks go straight to gmin stepping.
 - The impulse sensitivity takes 10 kicks of each kind instead of 20.
 
-The table compares the bench at commit 5487f6f with the same tree carrying these cuts, both run with `signoff sim signoff/swavelo.toml model --corner CORNER` (source: model, with every block on the schematic). The runs are build/s3c/model_before_CORNER and build/s3c/model_after_CORNER. The tt run after the cuts also carried another uncommitted change to model/vco.va (an enable latch on clk_out), which the ff_cold runs did not. The machine's load average was 5 to 9 during the first tt run and 10 to 14 during the others, so the same deck took up to 1.2 times as long from one run to the next. CPU time is in minutes, from the bench's own printed figures.
+With `signoff sim signoff/swavelo.toml model --corner CORNER` before and after these cuts (source: model), every row kept its figure at tt. At ff_cold the bandwidth, margin and -3 dB rows kept theirs, lock_time_us moved from 41.600 to 41.592 us and jitter_ps from 0.4002 to 0.4005 ps. The band 0 case at ff_cold read Kvco 2% higher (106.0 to 108.2 MHz/V), because its scaled band 0 curve no longer has a measured point at 1.5 V. The fitted curve's Kvco at the three lock points moved by 0.3% to 2.1%, and the small-signal check stayed within 0.25% in fc and 2.4 degrees in margin. The compliance above VCM at tt fell from 0.582 to 0.577 V. The bench took 9.30 and 8.37 CPU-minutes at tt and 7.81 and 7.25 at ff_cold, before and after.
 
-| Part | tt before | tt after | ff_cold before | ff_cold after |
-|---|---|---|---|---|
-| Block measurement | 4.98 | 4.93 | 4.60 | 4.48 |
-| Tuning (points) | 2.55 (30) | 2.69 (26) | 2.61 (30) | 2.34 (26) |
-| Pump deck | 0.55 | 0.32 | 0.50 | 0.37 |
-| Cold starts | 2.91 | 2.68 | 2.10 | 2.01 |
-| Small-signal check | 0.53 | 0.32 | 0.44 | 0.32 |
-| Noise budget and the rest | 0.88 | 0.44 | 0.67 | 0.44 |
-| Bench in all | 9.30 | 8.37 | 7.81 | 7.25 |
+### Detector deck
 
-Every row kept its figure at tt. At ff_cold the bandwidth, margin and -3 dB rows kept theirs, lock_time_us moved from 41.600 to 41.592 us and jitter_ps from 0.4002 to 0.4005 ps. The band 0 case at ff_cold read Kvco 2% higher (106.0 to 108.2 MHz/V), because its scaled band 0 curve no longer has a measured point at 1.5 V. The fitted curve's Kvco at the three lock points moved by 0.3% to 2.1%, and the small-signal check stayed within 0.25% in fc and 2.4 degrees in margin. The compliance above VCM at tt fell from 0.582 to 0.577 V.
-
-The bench still takes 7 to 8 CPU-minutes a corner on this machine, against the 4 that the budget asks for. The tuning (26 points of about 5.5 s each), the four cold starts (30 to 40 s each), the detector deck (about 55 s) and the divider deck (about 33 s) are most of it, and none of them has a step, a window or a repeated measurement that could go without moving a figure. Two further cuts were tried and dropped:
-
-- Stopping each tuning point at 3.5 ns instead of 4 ns moved the bandwidth rows of the last CI run by up to 1.6% (ff_cold), because Kvco is read from a parabola through three points 0.1 V apart, which magnifies a small error of each point.
-- Measuring the bands at VCM in one transient, with the band code stepped every 1.5 or 2.5 ns, read the frequencies up to 8% off against separate runs (build/s3c/exp/sweep), since the bank's nodes settle through their bias resistors for tens of nanoseconds after a switch.
-
-### Detector deck grid
-
-The detector deck ran at trtol = 1 through all 17 cycles, although the delays are read in cycles 1 to 3 only and the ramp cycles need no more than each cycle's lockwin decision. It now runs at the default truncation tolerance, and a 1 mV PWL source on a node of its own has a corner every 10 ps from 0.4 ns before to 1 ns after the reference edge at the pins in cycles 1 to 3, which holds the step there as in the detector's block testbench. We ran the deck alone in build/s3g/exp with the header and cells of runs build/s3g/model_before_tt and, for ss_hot, the ss_hot header of the last CI run. CPU time is in seconds and the delays in ps.
+The detector deck runs at the default truncation tolerance. A 1 mV PWL source on a node of its own has a corner every 10 ps from 0.4 ns before to 1 ns after the reference edge at the pins in cycles 1 to 3, where the delays are read, which holds the step there as in the detector's block testbench. The ramp cycles only need each cycle's lockwin decision and run on the coarser step. We ran the deck alone with the tt header and cells of a model bench run and, for ss_hot, the ss_hot header of the last CI run. CPU time is in seconds and the delays in ps.
 
 | Deck | Corner | CPU | Reset delay | Threshold, lag and lead | Reference to UP | Buffer delay |
 |---|---|---|---|---|---|---|
-| trtol = 1, as before | tt | 56.1 | 398.5 | 454.4, 396.1 | 218.5 | 229.7 |
+| trtol = 1 in every cycle | tt | 56.1 | 398.5 | 454.4, 396.1 | 218.5 | 229.7 |
 | default trtol, no grid | tt | 28.7 | 403.1 | 451.5, 396.7 | 221.8 | 231.9 |
 | default trtol, grid in every cycle, 100 ps limit | tt | 154.6 | 397.9 | 454.2, 420.8 | 217.9 | 229.6 |
 | default trtol, grid in cycles 1 to 3 (used) | tt | 36.5 | 398.8 | 451.5, 396.7 | 217.9 | 229.7 |
-| trtol = 1, as before | ss_hot | 42.7 | 508.6 | 545.8, 480.1 | 284.3 | 288.6 |
+| trtol = 1 in every cycle | ss_hot | 42.7 | 508.6 | 545.8, 480.1 | 284.3 | 288.6 |
 | default trtol, no grid | ss_hot | 22.9 | 514.1 | 543.1, 482.2 | 285.2 | 291.5 |
 | default trtol, grid in cycles 1 to 3 (used) | ss_hot | 37.5 | 508.5 | 543.1, 482.2 | 283.3 | 288.5 |
 
-Without the grid the delays came out 1 to 5 ps long. With it they agree within 1 ps with the deck that holds 10 ps in every cycle. The thresholds moved by at most 3 ps, since the errors of the ramp cycles are now read from coarser steps, and every side turned wide in the same cycle as before. The grid in every cycle put the lead side's decision one cycle later (420.8 against 396.1 ps), which shows that the decision in the cycle nearest the threshold follows the time step, as in the detector's block testbench. Every grid corner is a breakpoint, and the simulator takes two to four time points between corners, so the grid costs about 8 s at tt over the deck without it.
-
-In the model bench the deck took 33.6 s at tt (run build/s3g/model_final_tt) against 56.1 s before (run build/s3g/model_before_tt), and 40.8 s at ff_cold (build/s3g/model_final_ff_cold). The row figures are below. The divider delay moved between the two tt runs (843.9 to 847.0 ps) because blocks/divider.spice was edited in the shared tree between them, and the divider deck reads the block from the tree.
-
-| Figure | tt before | tt after | ff_cold before | ff_cold after |
-|---|---|---|---|---|
-| bw_min_mhz | 1.9419 | 1.9419 | 2.0058 | 2.0058 |
-| bw_max_mhz | 2.1040 | 2.1040 | 2.1381 | 2.1381 |
-| pm_min_deg | 61.92 | 61.92 | 62.73 | 62.73 |
-| bw3db_max_mhz | 3.5904 | 3.5904 | 3.4458 | 3.4458 |
-| lock_time_us | 41.666 | 41.666 | 41.592 | 41.592 |
-| jitter_ps | 0.4954 | 0.4955 | 0.4005 | 0.4004 |
-| Detector deck (CPU-s) | 56.1 | 33.6 | 64.3 | 40.8 |
-| Tuning (CPU-s) | 185.5 | 171.1 | 287.3 | 262.7 |
-| Block measurement (CPU-min) | 5.34 | 4.64 | 7.43 | 6.38 |
-| Bench in all (CPU-min) | 9.19 | 8.22 | 11.05 | 9.75 |
-
-The runs were made with `signoff sim signoff/swavelo.toml model --corner CORNER --out build/s3g/RUN` (source: model, with every block on the schematic). The before runs used the same tree with model/blocks.py as committed (ff_cold in a copy, build/s3g/beforecopy). The load average was 2 to 8 during these runs, and the decks that did not change (tuning, pump, op-amp, divider) took up to 1.4 times as long in one run as in the other, so only the detector deck's saving of about 20 s a corner can be put down to the change. At ff_cold the deck read the reset delay 0.3 ps shorter, the lag and lead thresholds 0.5 ps lower and 1.9 ps higher, reference to UP 0.5 ps shorter and the buffer delay 0.3 ps shorter than before. The tuning at ff_cold took twice what it took in run build/s3c/model_after_ff_cold (140 s), in the before and after runs alike, and its cause was not looked into.
-
-### Short start for the tuning
-
-The oscillator deck's short start (an 8 mA kick, vctrl held through 50 ohm, a 3.5 ns run read from 2.0 ns) was tried for the 26 tuning points and dropped. In the full bench at tt (run build/s3g/model_after_tt) the 125 MHz start chose band 9 and trim code 3 instead of band 8 and code 6, and the rows moved further than their readings allow:
-
-| Figure | 4 ns start (build/s3g/model_before_tt) | Short start (build/s3g/model_after_tt) |
-|---|---|---|
-| bw_min_mhz | 1.9419 | 1.8672 |
-| bw_max_mhz | 2.1040 | 2.1876 |
-| pm_min_deg | 61.92 | 61.43 |
-| bw3db_max_mhz | 3.5904 | 3.7884 |
-| lock_time_us | 41.666 | 41.658 |
-| jitter_ps | 0.4954 | 0.5903 |
-
-Without R4 the points near VCM read 460 to 610 ppm lower, because the start no longer holds vctrl about 10 mV high, and the ends of band 8 moved by under 200 ppm. Kvco from the parabola through band 8's points moved by -5.0%, -1.6%, +2.5% and +5.1% at 0.8, 0.9, 1.0 and 1.1 V. The short start holds vctrl at its set value, as the locked loop does, but it moves the lock band at 125 MHz, and with it the jitter figure by 19%. Nine band 8 points took 58.2 CPU-s with the short start and 66.9 s with the 4 ns start in scratch runs at a similar load (build/s3g/exp), so the short start would save only about 13% of the tuning.
-
-Three other ways to cheapen the tuning were tried on the same nine points and dropped:
-
-- A 10 ps step limit read every frequency 0.33% to 0.42% low, which moves the lock points by about 0.1 V, for 30% less CPU time.
-- A 10 ps step limit outside the read window, with a 5 ps grid source over the window, took 122 s against 67 s, because every grid corner adds time points.
-- Setting vctrl and the band code with `alter` instead of `alterparam` and `reset` gave the same frequencies and took 80 s against 58 s.
+With the grid the delays agree within 1 ps with the deck that holds 10 ps in every cycle. The thresholds move by at most 3 ps against trtol = 1, since the errors of the ramp cycles are read from coarser steps, and every side turns wide in the same cycle as before. Every grid corner is a breakpoint, and the simulator takes two to four time points between corners, so the grid costs about 8 s at tt over the deck without it. In the model bench the deck took 33.6 s at tt against 56.1 s at trtol = 1. At ff_cold it read the reset delay 0.3 ps shorter, the lag and lead thresholds 0.5 ps lower and 1.9 ps higher, reference to UP 0.5 ps shorter and the buffer delay 0.3 ps shorter than at trtol = 1. The bench rows did not move, except jitter_ps, from 0.4954 to 0.4955 ps at tt and from 0.4005 to 0.4004 ps at ff_cold.
 
 ## Planted fault
 
-tests/faults/filter_r1_half_length.patch draws R1 in blocks/loop_filter.spice at half its length, a slip in the drawn length of one resistor. The block measurement reads R1 from the device line at the corner, so the model follows it. In a copy of the project with the patch applied (build/h11/faulttree, run build/h11/faulttree/build/h11/fault_tt at tt, source: model), bw_min_mhz was 1.140 and pm_min_deg 51.88, against 1.941 and 61.92 without it (run build/h11/m_tt), while the bench itself ran through and its small-signal check still agreed (gaps under 0.05% and 1.3 degrees). The logic chose the same bands and trim codes as without the fault. The fault is aimed at the bandwidth_low row, and phase_margin fails with it. The run took 10.7 CPU-minutes against 7.6 for the clean run at tt, for the same work, which shows how much the shared machine's load moves these figures.
+tests/faults/filter_r1_half_length.patch draws R1 in blocks/loop_filter.spice at half its length, a slip in the drawn length of one resistor. The block measurement reads R1 from the device line at the corner, so the model follows it. The fault is aimed at the bandwidth_low row, and phase_margin fails with it.
 
-With the detector deck on its grid, a copy of the project with the patch applied (build/s3g/faultcopy, run build/s3g/faultcopy/build/s3g/fault_tt, tt) read bw_min_mhz 1.1405 and pm_min_deg 51.88, and signoff reported bandwidth_low and phase_margin missed. The run took 7.7 CPU-minutes.
+In a copy of the project with the patch applied, at tt (source: model), bw_min_mhz was 1.1405 and pm_min_deg 51.88 against 1.9419 and 61.92 without it, and signoff reported bandwidth_low and phase_margin missed. The run took 7.7 CPU-minutes. An earlier run of the fault, before the detector deck's grid, read 1.140 and 51.88, ran through with the small-signal check still agreeing (gaps under 0.05% and 1.3 degrees), and the logic chose the same bands and trim codes as without the fault.
 
 ## Design failures
 
-- The first cold starts (run build/h5b/try_cold) read the phase error between ref_clk and tap32, which the model offsets by the reference buffer's delay (228 ps), so the error never settled within 50 ps. The readings now take the detector's own view, DN's rise less UP's, since both flip-flops share one clock delay.
-- The first small-signal check timed the step response's samples from the nominal step time, 6 ns before the first moved reference edge. That added 6 ns of delay, and the model read 1.977 MHz against 2.110 MHz from the loop gain. The samples are now timed from the moved edge.
-- A run at tt (build/h5b/bench_tt_dev) gave the model's fc 27% above the loop gain's at every lock point. Its parameters came from model/fit.py as it was before a warped control coordinate was added to the fit and to the oscillator model, while the oscillator model compiled in the run was already the new one, so the two most likely read Kvco differently. With parameters from the new fit the gap was under 0.3% (build/h5b/check_small). The check is what caught it.
-- Kvco at the lock points ranges from 107 to 183 MHz/V over the corners and references (measured points), wider than the 137 to 170 MHz/V of the plan, because the lock point moves along the varactor curve. The trim brings fc to 1.75 to 2.14 MHz.
-- In run build/h5b/final_tt, at 125 MHz, the logic chose trim code 5 in band 9, and fc came to 2.534 MHz against the 2.5 MHz of bandwidth_high. We measured band 8 every 0.1 V and band 9 at 0.75, 0.80 and 0.85 V on the transistors at tt (build/h11/probe_tt). Kvco in band 9 at the lock point (0.78 V) was 167 MHz/V, where the fitted model gave 172 MHz/V (3% high) and the trim table's curve 156 MHz/V (7% low). The code that brings 167 MHz/V to the nominal loop gain is 2.9, so the table's code 5 raised the loop gain 23% above that. Two faults of the table's generator were behind it. Its cubic through three to five points per band, with band 8's shape, read the slope low at the varactor's peak. And each band's entry was the mean of the ideal codes of the corners that use the band, which the flatter curves of ff_cold pulled up for band 9. The generator (model/trim_table.py) now reads Kvco from a monotone cubic through band 8's points, measured every 0.1 V around VCM by the block measurement, moves it to every band through 1/f² as the block measurement does, and takes the code midway between the corners' highest and lowest ideal codes, which keeps the worst corner nearest. rtl/trim_table.sv was generated again from the block measurements of runs build/h11/meas_tt, meas_ss_hot and meas_ff_cold (`python3 model/trim_table.py build/h11/meas_CORNER/spec/h11measure/CORNER/measured.json ... --source "model/blocks.py measure_blocks, schematic"`). Against those curves the table is within -0.5 to +0.8 codes of the ideal for every band that tt and ss_hot use at count errors of -4, 0 and +4, and within -1.7 to +0.4 codes at ff_cold, whose lowest entries come from the bands it shares with tt. In the model bench at tt the 125 MHz start now ended in band 8 with code 6 (the oscillator had moved since run build/h5b/final_tt) and gave fc = 2.104 MHz. The logic bench's cold starts with the committed tt parameters (run build/h11/logic) chose codes 6, 3 and 2 at 121.9, 125 and 128.1 MHz, with the pump current times Kvco 1.049, 1.018 and 0.991 of nominal, and passed.
-- The fitted curve (a quartic in the warped coordinate, the form model/vco.va computes) still reads Kvco up to 8% away from the measured points at a lock point, even through the 11 points of band 8, because a quartic cannot follow the varactor's bend closely. The fit was left as it is, and the rows take Kvco from the measured points (from_loop) instead of from the fitted curve. The small-signal check keeps the fitted curve's Kvco, since the model runs on it.
-- The band 0 case first lowered the reference below the reference range to put the target in band 0 (108.6 to 119.3 MHz), so it could not enter lock_time_us. It now scales the model's curves instead and runs at 121.9 MHz.
+- **Phase error read at the wrong node.** The first cold starts read the phase error between ref_clk and tap32, which the model offsets by the reference buffer's delay (228 ps), so the error never settled within 50 ps. The readings now take the detector's own view, DN's rise less UP's, since both flip-flops share one clock delay.
+- **Step response timed from the nominal step.** The first small-signal check timed the samples from the nominal step time, 6 ns before the first moved reference edge, which added 6 ns of delay. In a trial at tt (band 9, trim code 4, 125 MHz, a single 50 ps step) the model read 1.977 MHz and 61.7 degrees against 2.110 MHz and 61.2 degrees from the loop gain. Timed from the moved edge it read 2.108 MHz and 63.4 degrees.
+- **Fit and oscillator model out of step.** A run at tt gave the model's fc 27% above the loop gain's at every lock point. Its parameters came from model/fit.py as it was before a warped control coordinate was added to the fit and to the oscillator model, while the compiled oscillator model was already the new one, so the two most likely read Kvco differently. With parameters from the new fit the gap was under 0.3%. The small-signal check is what caught it.
+- **Trim table code too high in band 9.** At tt and 125 MHz the logic chose trim code 5 in band 9, and fc came to 2.534 MHz against the 2.5 MHz of bandwidth_high. Measured on the transistors at tt, Kvco in band 9 at the lock point (0.78 V) was 167 MHz/V, where the fitted model gave 172 MHz/V (3% high) and the trim table's curve 156 MHz/V (7% low). The code that brings 167 MHz/V to the nominal loop gain is 2.9, so code 5 raised the loop gain 23% above that. The table's generator had two faults. Its cubic through three to five points per band, with band 8's shape, read the slope low at the varactor's peak, and each band's entry was the mean of the ideal codes of the corners that use the band, which the flatter curves of ff_cold pulled up for band 9. The generator (model/trim_table.py) now reads Kvco from a monotone cubic through band 8's points, measured every 0.1 V around VCM, moves it to every band through 1/f² as the block measurement does, and takes the code midway between the corners' highest and lowest ideal codes, which keeps the worst corner nearest. rtl/trim_table.sv was generated again from the block measurements (schematic) at tt, ss_hot and ff_cold. Against those curves the table is within -0.5 to +0.8 codes of the ideal for every band that tt and ss_hot use at count errors of -4, 0 and +4, and within -1.7 to +0.4 codes at ff_cold, whose lowest entries come from the bands it shares with tt. The model bench's 125 MHz start at tt then ended in band 8 with code 6 (the oscillator had moved in the meantime) and gave fc = 2.104 MHz. The logic bench's cold starts with the tt parameters chose codes 6, 3 and 2 at 121.9, 125 and 128.1 MHz, with the pump current times Kvco 1.049, 1.018 and 0.991 of nominal, and passed.
+- **Fitted curve off at the lock point.** The fitted curve (a quartic in the warped coordinate, the form model/vco.va computes) reads Kvco up to 8% away from the measured points at a lock point, even through the 11 points of band 8, because a quartic cannot follow the varactor's bend closely. The fit was left as it is, and the rows take Kvco from the measured points (from_loop). The small-signal check keeps the fitted curve's Kvco, since the model runs on it.
+- **Band 0 case outside the reference range.** The band 0 case first lowered the reference to 108.6 to 119.3 MHz to put the target in band 0, so it could not enter lock_time_us. It now scales the model's curves instead and runs at 121.9 MHz.
+- **Detector deck without a grid.** At the default truncation tolerance without the grid the delays came out 1 to 5 ps long (reset delay 403.1 against 398.5 ps at tt). With a 10 ps grid in every cycle the lead side's decision came one cycle later (420.8 against 396.1 ps), which shows that the decision in the cycle nearest the threshold follows the time step, and the deck took 154.6 s. The grid now covers cycles 1 to 3 only (see Detector deck).
+
+### Tried and dropped
+
+- **Short start for the tuning.** The oscillator deck's short start (an 8 mA kick, vctrl held through 50 ohm, a 3.5 ns run read from 2.0 ns) was tried for the 26 tuning points. In the full bench at tt the 125 MHz start chose band 9 and trim code 3 instead of band 8 and code 6, bw_min_mhz moved from 1.9419 to 1.8672, bw_max_mhz from 2.1040 to 2.1876 and jitter_ps from 0.4954 to 0.5903 (19%). Without R4 the points near VCM read 460 to 610 ppm lower, because the start no longer holds vctrl about 10 mV high, and Kvco from the parabola through band 8's points moved by -5.0%, -1.6%, +2.5% and +5.1% at 0.8, 0.9, 1.0 and 1.1 V. It would have saved only about 13% of the tuning (58.2 against 66.9 CPU-s for nine band 8 points).
+- **Tuning points stopped at 3.5 ns.** Stopping each tuning point at 3.5 ns instead of 4 ns moved the bandwidth rows of the last CI run by up to 1.6% (ff_cold), because Kvco is read from a parabola through three points 0.1 V apart, which magnifies a small error of each point.
+- **Bands in one transient.** Measuring the bands at VCM in one transient, with the band code stepped every 1.5 or 2.5 ns, read the frequencies up to 8% off against separate runs, since the bank's nodes settle through their bias resistors for tens of nanoseconds after a switch.
+- **Step limit on the tuning.** A 10 ps step limit read every frequency 0.33% to 0.42% low, which moves the lock points by about 0.1 V, for 30% less CPU time. A 10 ps limit outside the read window with a 5 ps grid over it took 122 s against 67 s for nine points, because every grid corner adds time points.
+- **alter for the tuning.** Setting vctrl and the band code with `alter` instead of `alterparam` and `reset` gave the same frequencies and took 80 s against 58 s.
