@@ -115,7 +115,7 @@ The figures below come from the model (source: model), with every block measured
 | filter_area_ratio | 0.272 | 0.272 | 0.272 | stretch |
 | filter_area_ratio_same_current | 1.206 | 1.206 | 1.206 | stretch |
 
-Every row of the bench is met at every corner.
+Every row of the bench is met at every corner. These runs and the ones below predate the resized cap bank and varactor bias. The figures after the resizing are in the oscillator note (section Loop gain).
 
 The lock point of each case:
 
@@ -140,7 +140,7 @@ Kvco at the lock points ranges from 107 to 183 MHz/V over the corners and refere
 
 The band 0 case scales the curves by 1.065 at tt, 1.121 at ss_hot and 1.021 at ff_cold. Its lock time includes the extra 512-cycle count of band 0 and is the longest at every corner, 41.6 to 41.8 us.
 
-The bench as it now stands (cold starts stopped 2 us after lock, the detector deck on its grid, the CPU cuts below) was run at tt and ff_cold with `signoff sim signoff/swavelo.toml model --corner CORNER` (source: model, every block on the schematic):
+The bench with its present run lengths (cold starts stopped 2 us after lock, the detector deck on its grid, the CPU cuts below) was run at tt and ff_cold, also before the resizing, with `signoff sim signoff/swavelo.toml model --corner CORNER` (source: model, every block on the schematic):
 
 | Figure | tt | ff_cold |
 |---|---|---|
