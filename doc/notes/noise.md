@@ -2,7 +2,7 @@
 
 The noise budget estimates the output phase noise and the integrated jitter from 10 kHz to 40 MHz from simulated device noise. It is not a transient noise run. Every source is simulated at the corner on the schematic, then carried to the 4.0 GHz output through the loop's transfer functions (model/loopgain.py) at the lock point that the model bench chooses. model/noise.py holds it, and `noise_budget()` returns the jitter of each source and their spectra, and writes `phase_noise_estimate.csv` into its run folder.
 
-The block figures that the model and the budget use come from model/blocks.py, which is described at the end of this note.
+The block figures that the model and the budget use come from model/blocks.py, which is described at the end of this note. The estimate meets the specification's 1.5 ps at every corner, with the largest total 0.81 ps at ss_hot.
 
 ## Sources
 
@@ -38,85 +38,33 @@ The mean of the common-mode sensitivity was checked on its own. A DC current of 
 
 The spectra are computed on 20 points a decade from 10 kHz to 40 MHz. `integrated_jitter()` takes L(f) in dBc/Hz as a power law between points, counts both sidebands, and returns sqrt(2∫L df)/(2π·f0). tests/test_noise_integration.py checks it on a flat −110 dBc/Hz spectrum (1.125 ps), a 1/f² spectrum on a coarse grid, a 1/f segment, and garbled inputs, and checks the pump window and the impulse sensitivity reading on signals with known answers.
 
+## Oscillator tail filter
+
+The tail gate of vco_core is filtered, because the mirror's noise reached the tank as common-mode current (see Design failures). The 60 µA pfet diode (xmpdiode) drives the tail gate through a 1 MΩ res_xhigh_po (xrfilter), and a 10 pF pfet gate capacitor (xcfilter) holds the tail gate to vdd. With the tail's own 1.8 pF of gate this puts a pole near 13 kHz between the mirror and the 900/0.35 tail. The noise of the bias block's 20 µA, of the nfet mirror and of the diode reaches the tail only below the pole, where the loop removes the oscillator's phase noise. The resistor's own thermal noise on the tail gate is 130 nV/√Hz below the pole, 17 nV/√Hz at 100 kHz and 1.7 nV/√Hz at 1 MHz. The tail's transconductance is 32 mS at tt, so 1 nV/√Hz on its gate is 32 pA/√Hz of tail current.
+
+The filter's time constant is about 12 µs, which would move the frequency through the first windows of the band search. A fast-start switch (xmfast, an nfet across xrfilter) is therefore held on while a ramp rises after pd falls. xmramp charges a 3 pF MIM with about 2 µA, and an inverter on the ramp drives xmfast. Until the ramp crosses the inverter's threshold the tail gate settles through the diode alone. In power-down xmreset empties the ramp, xmfast is on and xmoffp pulls the tail gate to vdd, so the tail is fully off. The filter and fast start draw no static current, and they leave the tail current unchanged.
+
 ## Results
 
-These are estimates from simulated device noise on the schematic, with the loop at the lock point of a 125 MHz reference. The lock point, trim code and loop were chosen as the loop bench does (the trim code that brings the main pump current times Kvco back to 24 µA at 100 MHz/V), so the loop bandwidth is the one at that code. Each run was `signoff sim build/h6/dev.toml try --corner CORNER --out build/h6/final_CORNER`, a development bench that calls `measure_blocks()` and `noise_budget()` as the model bench does. The runs used the blocks of the working tree at the time, which held uncommitted changes to cp, cp_bias, pfd, scl_div2, outbuf and loop_filter.
+These are estimates from simulated device noise on the schematic, with the loop at the lock point of a 125 MHz reference and the filtered core. Each run was `signoff sim CONFIG try --corner CORNER`, a development bench that calls `measure_blocks()` and `noise_budget()` as the model bench does. The lock point, trim code and loop were chosen as the loop bench does (the trim code that brings the main pump current times Kvco back to 24 µA at 100 MHz/V), so the loop bandwidth is the one at that code. The present rule brings the product back to 24 µA at 150 MHz/V (loop filter note), so the loop here runs at a lower bandwidth (1.20 to 1.65 MHz) than in the model bench.
 
-| Figure | tt | ss_hot | ff_cold |
+| Jitter (ps) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Lock band, vctrl (V) | 9, 0.79 | 12, 0.79 | 5, 1.03 |
-| Trim code, main pump (µA) | 0, 16.0 | 1, 14.5 | 0, 20.0 |
-| Kvco at the lock point (MHz/V) | 154.4 | 170.6 | 122.3 |
-| Loop bandwidth (MHz), phase margin (°) | 1.41, 63.8 | 1.63, 62.3 | 1.22, 60.8 |
-| Pump duty (%) | 3.19 | 4.18 | 2.56 |
-| Main pump (ps) | 0.242 | 0.273 | 0.208 |
-| Auxiliary pump (ps) | 0.232 | 0.346 | 0.151 |
-| Op-amp (ps) | 0.409 | 0.491 | 0.304 |
-| R1 (ps) | 0.135 | 0.176 | 0.094 |
-| R4 (ps) | 0.066 | 0.088 | 0.045 |
-| Varactor gate bias (ps) | 0.101 | 0.121 | 0.077 |
-| Oscillator (ps) | 2.216 | 1.883 | 2.860 |
-| Total, 10 kHz to 40 MHz (ps) | 2.286 | 2.008 | 2.890 |
-| L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | −94.6, −91.3, −113.5 | −94.9, −93.2, −113.7 | −93.9, −88.5, −112.6 |
+| Main pump | 0.305 | 0.339 | 0.258 |
+| Auxiliary pump | 0.304 | 0.451 | 0.192 |
+| Op-amp | 0.411 | 0.494 | 0.302 |
+| R1 | 0.136 | 0.178 | 0.093 |
+| R4 | 0.067 | 0.088 | 0.045 |
+| Varactor gate bias | 0.102 | 0.121 | 0.076 |
+| Oscillator | 0.249 | 0.211 | 0.306 |
+| Total, 10 kHz to 40 MHz | 0.671 | 0.813 | 0.552 |
+| Loop bandwidth (MHz) | 1.43 | 1.65 | 1.20 |
+| Kvco at the lock point (MHz/V) | 156.4 | 172.7 | 120.6 |
+| L at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | −101.4, −102.6, −124.2 | −99.7, −101.7, −122.9 | −103.4, −103.6, −126.6 |
 
-At tt the output phase noise is −94.6 dBc/Hz at 100 kHz, −91.3 dBc/Hz at 1 MHz and −113.5 dBc/Hz at 10 MHz. The main pump's flicker noise sets the floor below about 20 kHz, and the oscillator sets it everywhere above. doc/plots/phase_noise.png shows each source at tt from that run (build/h6/final_tt/spec/try/tt/noise/phase_noise_estimate.csv). It is generated by doc/plots/plot_phase_noise.py.
+The estimate meets the 1.5 ps limit and the 1.2 ps stretch figure at every corner, with the largest total 0.81 ps at ss_hot. The reference buffer, the detector and the divider are still outside it (0.43 ps together in the plan's budget). The oscillator is 0.21 to 0.31 ps, inside its 0.45 ps share of the budget. The op-amp is the largest source at tt and ss_hot. The model bench computes the same budget at its own lock point as jitter_ps (model analysis note).
 
-Against the architecture's jitter budget (worst corner):
-
-| Group | Plan (ps) | Estimate, worst corner (ps) | |
-|---|---|---|---|
-| Pumps | 0.55 | 0.44 (ss_hot) | inside |
-| Op-amp, R1, R4 | 0.35 | 0.53 (ss_hot) | over |
-| Oscillator | 0.45 | 2.86 (ff_cold) | over |
-| Varactor gate bias | not in the plan | 0.12 (ss_hot) | |
-| Reference buffer and PFD | 0.35 | not estimated | |
-| Divider | 0.25 | not estimated | |
-| Total, against 1.5 ps | 0.92 | 2.89 (ff_cold) | over |
-
-The groups are root sums of squares of their sources. The estimate fails the 1.5 ps limit at every corner, and the oscillator alone does.
-
-## Design failures
-
-- The oscillator alone exceeds the whole jitter budget. Its differential noise (the tank loss and the core's channel noise) gives about −117 dBc/Hz at 1 MHz free-running and 0.09 ps in the loop at every corner, well inside its 0.45 ps. The common-mode path gives −88 to −90 dBc/Hz at 1 MHz free-running and 1.9 to 2.9 ps. Noise in the tail current enters the tank as common-mode current, and the tank's common mode turns it into frequency, about −36 MHz per mA of common-mode current (the mean sensitivity above). At 1 MHz the common-mode noise current is 0.64 nA/√Hz at tt, and its largest parts are the flicker noise of the 2/1 µm input diode of the vco_core mirror (0.48 nA/√Hz) and of its 3x copy (0.28 nA/√Hz), both multiplied by the mirror ratio into the 4 mA tail (read from the device contributions of one .noise run at the cycle's zero crossing). The fix belongs to the oscillator: an RC filter on the tail mirror gate with its pole well below 10 kHz, or mirror devices of much larger area, and a check of the frequency pushing by the tail current.
-- The op-amp's input-referred noise is flicker-dominated (about 0.84 µV/√Hz at 1 kHz and 0.13 µV/√Hz at 100 kHz at tt), from the small lvt input pairs. The op-amp, R1 and R4 together exceed their 0.35 ps share at tt and ss_hot (0.44 and 0.53 ps), and the op-amp is most of it. Larger input devices would reduce it.
-
-## Oscillator noise
-
-We filter the tail gate of vco_core. The 60 µA pfet diode (xmpdiode) now drives the tail gate through a 1 MΩ res_xhigh_po (xrfilter), and a 10 pF pfet gate capacitor (xcfilter) holds the tail gate to vdd. With the tail's own 1.8 pF of gate this puts a pole near 13 kHz between the mirror and the 900/0.35 tail. The noise of the bias block's 20 µA, of the nfet mirror and of the diode now reaches the tail only below the pole, where the loop removes the oscillator's phase noise. The resistor's own thermal noise on the tail gate is 130 nV/√Hz below the pole, 17 nV/√Hz at 100 kHz and 1.7 nV/√Hz at 1 MHz. The tail's transconductance is 32 mS at tt, so 1 nV/√Hz on its gate is 32 pA/√Hz of tail current.
-
-The filter's time constant is about 12 µs, which would move the frequency through the first windows of the band search. A fast-start switch (xmfast, an nfet across xrfilter) is therefore held on while a ramp rises after pd falls. xmramp charges a 3 pF MIM with about 2 µA, and an inverter on the ramp drives xmfast. Until the ramp crosses the inverter's threshold the tail gate settles through the diode alone, as it did before the filter. In power-down xmreset empties the ramp, xmfast is on and xmoffp pulls the tail gate to vdd, so the tail is fully off. The new parts draw no static current, and the tail current is unchanged.
-
-At the zero crossing of the cycle at tt, the common-mode noise current at 1 MHz fell from 0.64 to 0.03 nA/√Hz, and that of the nfet mirror from 0.59 to 0.008 nA/√Hz (device contributions of one .noise run at that bias point of the tt run below, build/h9/n_tt).
-
-### Results
-
-Each run was `signoff sim build/h9/dev.toml try --corner CORNER --out build/h9/n_CORNER`, the development bench of the results above, on the working tree with the filtered core. Other blocks had changed in the working tree since the runs above, so the pump figures differ too. The figures before are from the Results section.
-
-| Jitter (ps) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
-|---|---|---|---|---|---|---|
-| Main pump | 0.242 | 0.305 | 0.273 | 0.339 | 0.208 | 0.258 |
-| Auxiliary pump | 0.232 | 0.304 | 0.346 | 0.451 | 0.151 | 0.192 |
-| Op-amp | 0.409 | 0.411 | 0.491 | 0.494 | 0.304 | 0.302 |
-| R1 | 0.135 | 0.136 | 0.176 | 0.178 | 0.094 | 0.093 |
-| R4 | 0.066 | 0.067 | 0.088 | 0.088 | 0.045 | 0.045 |
-| Varactor gate bias | 0.101 | 0.102 | 0.121 | 0.121 | 0.076 | 0.076 |
-| Oscillator | 2.216 | 0.249 | 1.883 | 0.211 | 2.860 | 0.306 |
-| Total, 10 kHz to 40 MHz | 2.286 | 0.671 | 2.009 | 0.813 | 2.890 | 0.552 |
-| Loop bandwidth (MHz) | 1.41 | 1.43 | 1.63 | 1.65 | 1.22 | 1.20 |
-| Kvco at the lock point (MHz/V) | 154.4 | 156.4 | 170.6 | 172.7 | 122.3 | 120.6 |
-| L at 100 kHz, 1 MHz, 10 MHz after (dBc/Hz) | | −101.4, −102.6, −124.2 | | −99.7, −101.7, −122.9 | | −103.4, −103.6, −126.6 |
-
-The estimate now meets the 1.5 ps limit and the 1.2 ps stretch figure at every corner, with the largest total 0.81 ps at ss_hot. The reference buffer, the detector and the divider are still outside it (0.43 ps together in the plan's budget). The oscillator is 0.21 to 0.31 ps, inside its 0.45 ps share of the budget. The op-amp is now the largest source at tt and ss_hot.
-
-### Attempts
-
-| Attempt | Change | Oscillator at tt (ps) | Total at tt (ps) |
-|---|---|---|---|
-| 0 | none | 2.22 | 2.29 |
-| 1 | xmin 8/8 and xmcopy 24/8, 32 times the gate area at the same W/L | 1.11 | 1.25 |
-| 2 | tail gate filter with fast start, mirror as before | 0.25 | 0.61 |
-
-Attempts 1 and 2 ran only the oscillator's part of the budget (the charge kicks and the bias points) with the new core, on the block measurements and the other sources of the tt run of the Results section (build/h9/osc.py, runs build/h9/osc_v1_tt and build/h9/osc_v2_tt). Attempt 1 removed most of the mirror's flicker noise, but left the thermal noise of the 20 µA input diode, the pfet diode's noise and the bias block's noise, about 0.25 nA/√Hz at 1 MHz. A lower mirror ratio was not tried, because the bias block's own noise is carried into the tail at any ratio and a larger reference branch costs power that the core already exceeds. Attempt 2 is the design described above. The larger mirror devices of attempt 1 are not kept, because the filter removes their noise.
+At the zero crossing of the cycle at tt, the common-mode noise current at 1 MHz is 0.03 nA/√Hz, and that of the nfet mirror 0.008 nA/√Hz (device contributions of one .noise run at that bias point of the tt run).
 
 ### Start-up
 
@@ -132,19 +80,9 @@ benches/blocks/vco_core.sp powers up a second core with its own bias block and i
 
 The largest deviation comes from the charge that xmfast leaves on the filter as it turns off, 5 to 12 µA, and decays with the filter. At −36 MHz per mA this is at most 0.43 MHz of the tank frequency, far below a band step (1.1%, about 44 MHz).
 
-### Design failures
-
-- The first filter kept the 2/0.15 power-down pull-up of the tail gate (xmoffp). At ss_hot it leaked 2.6 nA through the 1 MΩ filter, which put 3.2 mV on the tail gate. The settled tail current was 2.2% low (3.18 mA instead of 3.25 mA), and after the fast start ended it drifted by 77 µA over 20 µs, during the search. xmoffp is now 1/1, and the drift after the fast start is at most 5 µA at ss_hot (run build/h9/powerup, tank held at 0.63 V).
-
-### Not covered
-
-- The kit's poly resistor model carries no flicker noise, so any 1/f noise of xrfilter is not in the estimate.
-- The start-up check holds the tank at its running common mode rather than letting it oscillate.
-- The fast-start time follows a weak pfet and a MIM, 1.0 to 2.5 µs across the corners. It only has to outlast the bias settle, since the tail gate stays at its settled value when xmfast turns off.
-
 ## Op-amp noise by device
 
-The op-amp is the largest source after the filtered core. We read the device contributions of its follower run in the device deck of the tt run above (build/h9/n_tt), at the output, at 1 kHz and 100 kHz. Most of its noise is the flicker noise of the 5/0.5 nfet mirror under the folded cascode (xmmc and xmmd), not of the input pairs.
+The op-amp is the largest source after the filtered core. We read the device contributions of its follower run in the device deck of the tt run above, at the output, at 1 kHz and 100 kHz. Most of its noise is the flicker noise of the 5/0.5 nfet mirror under the folded cascode (xmmc and xmmd), not of the input pairs.
 
 | Device | 1 kHz (nV/√Hz) | 100 kHz (nV/√Hz) |
 |---|---|---|
@@ -172,15 +110,15 @@ model/blocks.py `measure_blocks()` runs kit-level decks at the corner of the hea
 
 The bands that are measured at VCM alone are placed by the shape band's curve: the varactor adds the same capacitance in every band, so 1/f² of every band moves with vctrl exactly as band 8's does. The measured ends of bands 0 and 15 differ from this mapping by at most 0.07% (ss_hot), and the dictionary carries that figure (tuning.mapping_error_max_pct) and the list of measured points of every band. In the last CI run the 0.3 V ends carried the largest error at every corner (0.02% to 0.06%) and the 1.5 V ends at most 0.025%, so only the 0.3 V ends are still measured.
 
-Short runs read the tank a little fast, because the coupling capacitors of the varactor and the bank still settle. In a run of band 8 every 0.1 V and band 9 at three points at tt (build/h11/probe_tt, 6 ns saved from 0.5 ns), the frequency read from 2.5 to 4 ns was 0.010% to 0.029% above the one read from 3 to 6 ns, and from 2 to 3.5 ns up to 0.067% above it. The 4 ns run is therefore kept. The offset is nearly the same at every point, so Kvco moves by under 1%. The varactor gates settle over about 90 ns, longer than any of these runs, so every point is now read with the gates preset at their running bias (oscillator note, settled tuning points).
+Short runs read the tank a little fast, because the coupling capacitors of the varactor and the bank still settle. In a run of band 8 every 0.1 V and band 9 at three points at tt (6 ns saved from 0.5 ns), the frequency read from 2.5 to 4 ns was 0.010% to 0.029% above the one read from 3 to 6 ns, and from 2 to 3.5 ns up to 0.067% above it. The 4 ns run is therefore kept. The offset is nearly the same at every point, so Kvco moves by under 1%. The varactor gates settle over about 90 ns, longer than any of these runs, so every point is now read with the gates preset at their running bias (oscillator note, settled tuning points).
 
 Band 8 is measured every 0.1 V around VCM because the trim table and the loop figures read Kvco at the lock point from these points. With band 8 at 0.3, 0.6, 0.9, 1.2 and 1.5 V, a quartic through the points (the model's form) read Kvco at 0.8 V 5% high against the 0.1 V points, and a monotone cubic 9% high. Through the 0.1 V points the monotone cubic reads within 0.5% of the 0.2 V secants from 0.7 to 1.2 V and 3% low at 0.6 V. The other bands follow band 8 through 1/f², so their points stay at VCM. Band 8 is no longer measured at VCM ± 0.4 V (0.5 and 1.3 V), because the loop locks between 0.78 and 1.10 V at every corner and Kvco there is read from the three nearest points. Refitted without those two points, the measurements of the last CI run gave the same bandwidth, margin and -3 dB rows at every corner, and the fitted curve's Kvco at the lock points moved by at most 0.8%.
 
 The detector deck runs at the default truncation tolerance with steps of up to 200 ps. A grid source holds the step to 10 ps from 0.4 ns before to 1 ns after the reference edge at the pins in cycles 1 to 3, where the delays are read. The ramp cycles only need each cycle's lockwin decision (see the Loop analysis and model bench note, section CPU time). Its ramp cannot be shorter, because at ss_hot the lag ramp first raises lockwin in cycle 16 (counting from 0) in the last CI run, and a cut at 15 cycles leaves no rise.
 
-The compliance sweeps step 50 mV. Taking every other point of the last CI run's 25 mV sweeps moved the compliance by at most 5 mV (0.582 V to 0.577 V above VCM at tt, 0.521 V to 0.516 V at ss_hot). The pump and op-amp decks skip plain Newton iteration (`noopiter`), because it fails at every operating point and DC point of these decks and gmin stepping finds each one. In a side run at tt (build/s3c/exp) the pump deck printed the same currents with and without it and took 32 s of CPU against 37 s.
+The compliance sweeps step 50 mV. Taking every other point of the last CI run's 25 mV sweeps moved the compliance by at most 5 mV (0.582 V to 0.577 V above VCM at tt, 0.521 V to 0.516 V at ss_hot). The pump and op-amp decks skip plain Newton iteration (`noopiter`), because it fails at every operating point and DC point of these decks and gmin stepping finds each one. In a side run at tt the pump deck printed the same currents with and without it and took 32 s of CPU against 37 s.
 
-The block figures below come from the earlier plan of 24 tuning points of 6 ns (schematic, the filter as it stood at each run):
+The block figures below come from the earlier plan of 24 tuning points of 6 ns (schematic, the filter and the detector as they stood at each run, before the bank was resized):
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -202,28 +140,21 @@ The block figures below come from the earlier plan of 24 tuning points of 6 ns (
 | Reference buffer delay (ps) | 227 | 285 | 180 |
 | tap32 after the tank edge (ps) | 781 | 1060 | 718 |
 
-With the 30 tuning points of 4 ns, measure_blocks took 4.67, 4.75 and 9.55 CPU-minutes at tt, ss_hot and ff_cold inside the model bench (runs build/h11/m_CORNER, load average 12 to 15 on 8 cores), of which the tuning took 165, 155 and 375 s. At tt a point cost about 5.5 s against 6.3 s for a 6 ns point, because the operating point and the kick at the start of every point do not shrink with the run. The ff_cold run met the heaviest load, and its other decks also took up to 1.3 times as long as in the runs below.
+With the 26 tuning points of 4 ns the tuning took 162 s at tt and 140 s at ff_cold inside the model bench, the pump deck 19 s and 22 s, and the charge kicks 18 s at both corners (load average 10 to 14). A point costs about 5.5 s at tt against 6.3 s for a 6 ns point, because the operating point and the kick at the start of every point do not shrink with the run. The model analysis note (section CPU time) gives the bench's CPU time.
 
-With the 26 tuning points the tuning took 162 s at tt and 140 s at ff_cold, the pump deck 19 s and 22 s, and the charge kicks 18 s at both corners (runs build/s3c/model_after_tt and build/s3c/model_after_ff_cold, load average 10 to 14). The Loop analysis and model bench note (section CPU time) compares these runs with the same bench before the cuts.
+## Design failures
 
-CPU time of each deck in seconds with the earlier plan of 24 tuning points of 6 ns (user and system time of ngspice, measured with wait4 on a machine whose load average was 11 to 15 on 8 cores during the runs):
+- **Oscillator over the whole jitter budget.** Before the tail filter the oscillator gave 2.216, 1.883 and 2.860 ps at tt, ss_hot and ff_cold, against its 0.45 ps share, and the total was 2.286, 2.008 and 2.890 ps against 1.5 ps. Its differential noise (the tank loss and the core's channel noise) gave about −117 dBc/Hz at 1 MHz free-running and 0.09 ps in the loop at every corner. The common-mode path gave −88 to −90 dBc/Hz at 1 MHz free-running and 1.9 to 2.9 ps. Noise in the tail current enters the tank as common-mode current, and the tank's common mode turns it into frequency, about −36 MHz per mA of common-mode current (the mean sensitivity above). At 1 MHz the common-mode noise current was 0.64 nA/√Hz at tt, and its largest parts were the flicker noise of the 2/1 µm input diode of the vco_core mirror (0.48 nA/√Hz) and of its 3x copy (0.28 nA/√Hz), both multiplied by the mirror ratio into the 4 mA tail. The output phase noise at tt was −94.6, −91.3 and −113.5 dBc/Hz at 100 kHz, 1 MHz and 10 MHz, with the main pump's flicker noise setting the floor below about 20 kHz and the oscillator everywhere above, and doc/plots/phase_noise.png (doc/plots/plot_phase_noise.py) shows each source at tt from that run (build/h6/final_tt/spec/try/tt/noise/phase_noise_estimate.csv). The fix is the tail gate filter with its fast start, which brought the oscillator to 0.249 ps and the total to 0.671 ps at tt in the full budget (0.25 and 0.61 ps when only the oscillator's part was run again), and the common-mode noise current at 1 MHz from 0.64 to 0.03 nA/√Hz.
+- **Larger tail mirror.** Mirror devices of 32 times the gate area at the same W/L (xmin 8/8, xmcopy 24/8) cut the oscillator at tt from 2.22 to 1.11 ps and the total to 1.25 ps, with only the oscillator's part of the budget run again. It removed most of the mirror's flicker noise but left the thermal noise of the 20 µA input diode, the pfet diode's noise and the bias block's noise, about 0.25 nA/√Hz at 1 MHz. The larger devices were not kept, because the filter removes their noise. A lower mirror ratio was not tried, because the bias block's own noise is carried into the tail at any ratio and a larger reference branch costs power that the core already exceeds.
+- **Pull-up leakage through the filter.** The first filter kept the 2/0.15 power-down pull-up of the tail gate (xmoffp). At ss_hot it leaked 2.6 nA through the 1 MΩ filter, which put 3.2 mV on the tail gate. The settled tail current was 2.2% low (3.18 mA instead of 3.25 mA), and after the fast start ended it drifted by 77 µA over 20 µs, during the search. xmoffp is now 1/1, and the drift after the fast start is at most 5 µA at ss_hot (tank held at 0.63 V).
+- **Op-amp noise put on the input pairs.** The first budget read the op-amp's noise as flicker-dominated (about 0.84 µV/√Hz at 1 kHz and 0.13 µV/√Hz at 100 kHz at tt) and put it down to the small lvt input pairs, with the op-amp, R1 and R4 at 0.44 and 0.53 ps at tt and ss_hot against their 0.35 ps share. The device contributions show that most of it is the nfet mirror under the folded cascode (see Op-amp noise by device).
 
-| Deck | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| Tuning, 24 points in two decks | 208 | 163 | 172 |
-| Detector and reference buffer | 36 | 33 | 45 |
-| Pump | 27 | 21 | 32 |
-| Divider | 24 | 21 | 25 |
-| Op-amp | 18 | 9 | 16 |
-| Filter parts and node capacitances | 3 | 2 | 4 |
-| measure_blocks in all | 317 | 250 | 294 |
-| Device .noise | 6 | 4 | 5 |
-| Charge kicks | 29 | 22 | 30 |
-| Bias points of the cycle | 3 | 1 | 3 |
-| noise_budget in all | 37 | 26 | 38 |
+## Open items
 
-## Not covered
-
+- The op-amp is the largest source. A mirror of larger area would cut most of it, but xmout must follow any change of xmmc, and the gain bandwidth, the output range and the loop's phase margin must then be measured again. This has not been done.
 - The reference buffer, the detector and the divider (0.35 and 0.25 ps in the plan's budget) are not in this estimate.
 - The oscillator's kicks and bias points run without the divider and output buffer on the tank.
 - The pump's switching transients and the charge it shares at each edge are not noise sources here.
+- The kit's poly resistor model carries no flicker noise, so any 1/f noise of xrfilter is not in the estimate.
+- The start-up check holds the tank at its running common mode rather than letting it oscillate.
+- The fast-start time follows a weak pfet and a MIM, 1.0 to 2.5 µs across the corners. It only has to outlast the bias settle, since the tail gate stays at its settled value when xmfast turns off.
