@@ -63,7 +63,9 @@ A settling run allows a 1 ns step, and the guards cut it around the edges that t
 
 The rest of the detector's and pumps' switching is left to the truncation error control, and the source's corners are breakpoints.
 
-We compared the guarded deck with the B-source divider of the first settling runs, which needed a 20 ps largest step everywhere. Both ran the ss_hot settling decks of the loop bench run in build/h2/final2/ss_hot (band 12, trim code 3, the schematic netlist of that run), changing only the divider, the guard and the step (scratch decks in build/h10/dev):
+### Guarded deck against a 20 ps step
+
+We compared the guarded deck with the B-source divider of the first settling runs, which needed a 20 ps largest step everywhere. Both ran the ss_hot settling decks of a loop bench run (band 12, trim code 3, the schematic netlist of that run), changing only the divider, the guard and the step. The B-source figures come from the bench run itself, and the guarded ones from the same decks run apart, both on the shared machine at a load of 13 to 16.
 
 | Figure | B-source divider, 20 ps step, early / late | Guarded divider, 1 ns step, early / late |
 |---|---|---|
@@ -76,13 +78,13 @@ We compared the guarded deck with the B-source divider of the first settling run
 | time points | 103,507 / 103,507 | 29,797 / 29,067 |
 | ngspice CPU, user and system (s) | not counted per run | 259 / 255 |
 
-The old runs come from the bench run itself, and the new ones are scratch decks in build/h10/dev (full_early, full_late). Both were made on the shared machine at a load of 13 to 16. The old settling runs of the ff_cold bench, where the bench did count each run, took 828 and 797 s of CPU, so the guards make a settling run about three times cheaper. They do not reach 3 minutes, because the detector's and pumps' switching still takes about 120 time points and 520 Newton iterations a reference cycle, which the truncation error control sets. A run with trtol raised from 7 to 14 moved the errors by up to 21 ps, so the tolerance stays at its default.
-
 The phase figures agree within 1.1 ps. The settling time of the early start differs by 0.14 us, because its static error lies within 2 ps of the 50 ps band, so the last cycle outside it moves with errors well below a picosecond. Single cycles differ by up to 3.4 ps (early) and 4.5 ps (late) during the overshoot and by 1.2 to 1.5 ps on average in lock.
+
+The old settling runs of the ff_cold bench, where the bench did count each run, took 828 and 797 s of CPU, so the guards make a settling run about three times cheaper. They do not reach 3 minutes, because the detector's and pumps' switching still takes about 120 time points and 520 Newton iterations a reference cycle, which the truncation error control sets. A run with trtol raised from 7 to 14 moved the errors by up to 21 ps, so the tolerance stays at its default.
 
 Over the first 110 ns of the early start, a run with the guards at 1 ps and a 5 ps largest step everywhere served as the reference. The guarded deck stayed within 0.95 ps of it in every cycle and the 20 ps deck within 1.8 ps. The proportional extremes depend on where a time point falls near the end of the first pump pulses, where aux turns sharply. For the early start the 5 ps run gave 159.8 mV above VCM, the 20 ps run 158.8 mV and the guarded run 156.6 mV, so the guarded run reads the extremes about 2 to 3 mV low. That is small against the pumps' compliance, which is what the figure is for.
 
-The agreement above holds for the blocks of the build/h2/final2 runs. With the blocks of the loop note's results table (faster detector and pump edits), the guarded tt early run departed from a 20 ps run of the same deck by up to 24.6 ps and ended 14.6 ps more negative, so the guards are not yet a match for the slow run with those blocks (loop note, design failures). The pump pulse guard of the settling runs removed the plateaus that the guarded runs showed, and it has not been compared with a 20 ps run. Since the settling runs take the transistor tap32 edge, they have been compared with whole-transistor lock runs instead, and agree within 2 ps at tt and ff_cold for each start (loop note, transistor tap32 edge). The divider guard's step moves the ff_cold figure by about 1 ps (same section).
+The pump pulse guard of the settling runs removed the plateaus that the guarded runs showed, and it has not been compared with a 20 ps run. Since the settling runs take the transistor tap32 edge, they have been compared with whole-transistor lock runs instead, and agree within 2 ps at tt and ff_cold for each start (loop note, transistor tap32 edge). The divider guard's step moves the ff_cold figure by about 1 ps (same section).
 
 Note that ngspice keeps the first definition of a subcircuit, so a deck includes these files before $SIGNOFF_NETLIST, whose transistor outbuf is then ignored with a warning. The oscillator is fitted in one band and ignores its band pins. Kvco is the straight line through the two free-running points at VCM ± 0.1 V, and the delay from the tank to div16 is held at its value at 4.000 GHz.
 
@@ -144,48 +146,39 @@ These runs predate the start-up hold pulse and KLU, and their vctrl is the last 
 We moved the loop to transistors one unit at a time at tt (/work/hdr/tt.spice), each run adding one unit to the run before, with the early start and 0.6 us of transient at a 10 ps maximum step:
 
 ```
-python3 benches/scaffold/loop.py --start early --us 0.6 --max-step-ps 10 --transistor UNITS --dir /tmp/swap/FOLDER
+python3 benches/scaffold/loop.py --start early --us 0.6 --max-step-ps 10 --transistor UNITS
 ```
 
-The figures come from the schematic for the units on transistors and from the stand-ins for the rest. The last run has every unit on transistors and adds `--band 9 --vctrl 0.936 --trim 0`. The folders are scratch folders under /tmp/swap/ and are not kept. The CPU time is the loop run plus the probe, on a machine shared with other jobs, so it is only a guide. vctrl at the end is the mean over the last reference cycle. For the first four rows and the cp row it was computed afterwards from the saved waveforms, because those runs predate that change to loop.py.
+The figures come from the schematic for the units on transistors and from the stand-ins for the rest, with the blocks as they stood at the time. The last run has every unit on transistors and adds `--band 9 --vctrl 0.936 --trim 0`. The CPU time is the loop run plus the probe, on a machine shared with other jobs, so it is only a guide. vctrl at the end is the mean over the last reference cycle (for the first four rows and the cp row computed afterwards from the saved waveforms).
 
-| Units on transistors | Start error (ps) | Worst of the last 32 cycles (ps) | settle_us | vctrl at the end (V) | ngspice CPU (s) | Folder |
-|---|---|---|---|---|---|---|
-| none | 599.5 | 70.23 | 0.488 | 0.8958 | 50 + 3 | r0_behavioural |
-| refbuf | 600.1 | 71.29 | 0.496 | 0.8973 | 78 + 4 | r1_refbuf |
-| + bias | 600.5 | 68.28 | 0.496 | 0.8973 | 127 + 5 | r2_bias |
-| + opamp, loop_filter | 600.8 | 73.53 | 0.528 | 0.8954 | 150 + 7 | r3_opamp |
-| + pfd (`--solver sparse`) | 600.0 | 57.56 | 0.376 | 0.8966 | 469 + 16 | r4_pfd_sparse |
-| + cp, cp_bias | 599.9 | 85.69 | 0.560 | 0.8933 | 481 + 19 | r5_cp |
-| + divider | 600.1 | 121.82 | not settled, -81.1 ps at the end | 0.8930 | 424 + 15 | r6_divider_b |
-| + outbuf | 600.3 | 121.97 | not settled, -81.2 ps at the end | 0.8928 | 462 + 17 | r7_outbuf_b |
-| + oscillator (every unit) | 600.4 | 73.43 | not settled, -53.5 ps at the end | 0.9578 | 495 + 33 | r8_all_b |
+| Units on transistors | Start error (ps) | Worst of the last 32 cycles (ps) | settle_us | vctrl at the end (V) | ngspice CPU (s) |
+|---|---|---|---|---|---|
+| none | 599.5 | 70.23 | 0.488 | 0.8958 | 50 + 3 |
+| refbuf | 600.1 | 71.29 | 0.496 | 0.8973 | 78 + 4 |
+| + bias | 600.5 | 68.28 | 0.496 | 0.8973 | 127 + 5 |
+| + opamp, loop_filter | 600.8 | 73.53 | 0.528 | 0.8954 | 150 + 7 |
+| + pfd (`--solver sparse`) | 600.0 | 57.56 | 0.376 | 0.8966 | 469 + 16 |
+| + cp, cp_bias | 599.9 | 85.69 | 0.560 | 0.8933 | 481 + 19 |
+| + divider | 600.1 | 121.82 | not settled, -81.1 ps at the end | 0.8930 | 424 + 15 |
+| + outbuf | 600.3 | 121.97 | not settled, -81.2 ps at the end | 0.8928 | 462 + 17 |
+| + oscillator (every unit) | 600.4 | 73.43 | not settled, -53.5 ps at the end | 0.9578 | 495 + 33 |
 
-The loop stayed locked at every swap. In every run the error crossed zero once, between 0.15 and 0.19 us, overshot to the other sign and then decayed, with no cycle slip. A 0.6 us run ends before the overshoot has died away, so its worst error over the last 32 cycles (0.34 to 0.6 us) measures the overshoot, which peaks at 0.26 to 0.35 us, and not a static error.
-
-- refbuf, bias and the op-amp leave the response of the stand-ins almost unchanged. The transistor refbuf has 169 ps of delay (16 ps for the stand-in), which the probe takes out of the start.
-- The transistor pfd on the stand-in pumps settled fastest of all the runs (0.376 us).
-- With the transistor pumps the overshoot grows to 86 ps and the loop settles at 0.560 us, just inside the run.
-- With the transistor divider the overshoot is 122 ps, and the error is still -81 ps at 0.6 us. From the overshoot on, the error runs about 35 ps more negative than with the stand-in divider (-122 against -86 ps at the peak, -81 against -47 ps at the end), which points to a larger static phase error. The transistor tap32 edge is 94 ps from 20 to 80%, against 18 ps from the stand-in. That is consistent with the detector answering the slow edge later than its vdd/2 crossing, where the error is measured, but we have not isolated it.
-- The outbuf swap moves the error by less than 0.2 ps.
-- With every unit on transistors the overshoot is 74 ps and the error is -53.5 ps at 0.6 us.
+The loop stayed locked at every swap. In every run the error crossed zero once, between 0.15 and 0.19 us, overshot to the other sign and then decayed, with no cycle slip. A 0.6 us run ends before the overshoot has died away, so its worst error over the last 32 cycles (0.34 to 0.6 us) measures the overshoot, which peaks at 0.26 to 0.35 us, and not a static error. refbuf, bias and the op-amp leave the response of the stand-ins almost unchanged. The transistor refbuf has 169 ps of delay (16 ps for the stand-in), which the probe takes out of the start. The outbuf swap moves the error by less than 0.2 ps.
 
 Two of the decks that had not settled were run again for 1.5 us with the same options:
 
-| Units on transistors | Worst of the last 32 cycles (ps) | settle_us | Last error (ps) | vctrl at the end (V) | ngspice CPU (s) | Folder |
-|---|---|---|---|---|---|---|
-| every unit but oscillator and outbuf | 40.03 | 0.848 | -36.5 | 0.8998 | 992 + 21 | r6_long |
-| every unit | 39.61 | 0.624 | -37.4 | 0.9599 | 1197 + 24 | r8_long |
+| Units on transistors | Worst of the last 32 cycles (ps) | settle_us | Last error (ps) | vctrl at the end (V) | ngspice CPU (s) |
+|---|---|---|---|---|---|
+| every unit but oscillator and outbuf | 40.03 | 0.848 | -36.5 | 0.8998 | 992 + 21 |
+| every unit | 39.61 | 0.624 | -37.4 | 0.9599 | 1197 + 24 |
 
-Both settle to a static phase error of about -38 ps at the PFD pins (alternate cycles differ by 2 ps), with the feedback early. The pump note gives 26 ps for the detector and pumps alone. The other 12 ps or so may come from the slower tap32 edge. With every unit on transistors the loop settles at 0.960 V, 24 mV above the 0.936 V preset, so the preset only approximates the lock point in this deck.
-
-### Failures met in the swap
-
-- With the transistor pfd on the stand-in pumps (r4_pfd), ngspice stopped at 169 ns with "timestep too small", reported at an internal source node of an op-amp mirror device. At that time the loop was quiet and near lock (error -6 ps, no edge at the detector). The same deck ran through with the default sparse solver, so we take it as a numerical fault of KLU on this mixed deck. loop.py now has `--solver sparse` for such a deck, and the row above was run with it. KLU stays the default because it is much faster on these decks (the sparse run took 469 s of CPU against 150 s for the KLU run with one unit less). The pfd note records a similar stop in scratch decks with earlier sizings of its lock window. We have not traced it further.
-- From the divider swap on, the 0.6 us runs end before the error is inside 50 ps, so loop.py cannot give settle_us and exits non-zero after printing the other figures. The loop is locked in these runs, and the cause is the static phase error described above added to the overshoot, not a fault in the deck. We left the blocks unchanged. To avoid reading the static error as a failure, judge lock runs of the transistor loop with at least 1.5 us of transient.
+Both settle to a static phase error of about -38 ps at the PFD pins (alternate cycles differ by 2 ps), with the feedback early. With every unit on transistors the loop settles at 0.960 V, 24 mV above the 0.936 V preset, so the preset only approximates the lock point in this deck. Lock runs of the transistor loop should be judged with at least 1.5 us of transient, to avoid reading the static error as a failure.
 
 ## Design failures
 
-- The first lockwin stand-in compared the full UP or DN width with 400 ps. Because every pulse already carries the 250 ps reset pulse, a steady 300 ps error raised lockwin. The delayed copy is now 650 ps, so lockwin rises at 400 ps of phase error.
-- The first 3 us runs stopped in the wrdata reader. ngspice prints time with nine significant digits, and two time points less than 1 fs apart came out equal. The reader now merges repeated time points and refuses only time that goes backwards.
-- The first guarded divider guarded only its own edges, and the first error of the ss_hot early start came out 8 ps below the 20 ps run. Between the source's breakpoints the step through the buffered reference edge had grown to about 45 ps, and the linear interpolation of its vdd/2 crossing misplaced it. The reference guard now steps at 4 ps around each buffered reference edge.
+- **lockwin stand-in raised by the reset pulse.** The first lockwin stand-in compared the full UP or DN width with 400 ps. Because every pulse already carries the 250 ps reset pulse, a steady 300 ps error raised lockwin. The delayed copy is now 650 ps, so lockwin rises at 400 ps of phase error.
+- **Repeated time points in wrdata.** The first 3 us runs stopped in the wrdata reader. ngspice prints time with nine significant digits, and two time points less than 1 fs apart came out equal. The reader now merges repeated time points and refuses only time that goes backwards.
+- **Reference edge misplaced by the guarded divider.** The first guarded divider guarded only its own edges, and the first error of the ss_hot early start came out 8 ps below the 20 ps run. Between the source's breakpoints the step through the buffered reference edge had grown to about 45 ps, and the linear interpolation of its vdd/2 crossing misplaced it. The reference guard now steps at 4 ps around each buffered reference edge.
+- **Guards against the faster detector and pumps.** With the blocks of the loop note's results table (faster detector and pump edits), the guarded tt early run departed from a 20 ps run of the same deck by up to 24.6 ps and ended 14.6 ps more negative (loop note, design failures). The settling runs now carry the pump pulse guard and are checked against whole-transistor lock runs (see Guarded deck against a 20 ps step).
+- **KLU stop with the transistor pfd.** With the transistor pfd on the stand-in pumps, ngspice stopped at 169 ns with "timestep too small", reported at an internal source node of an op-amp mirror device. At that time the loop was quiet and near lock (error -6 ps, no edge at the detector). The same deck ran through with the default sparse solver, so we take it as a numerical fault of KLU on this mixed deck. loop.py has `--solver sparse` for such a deck. KLU stays the default because it is much faster on these decks (the sparse run took 469 s of CPU against 150 s for the KLU run with one unit less). The pfd note records a similar stop in scratch decks with earlier sizings of its lock window. It has not been traced further.
+- **Static phase error with the transistor divider.** With the transistor divider the overshoot was 122 ps, and the error still -81 ps at 0.6 us, so loop.py could not give settle_us and exited non-zero. From the overshoot on, the error ran about 35 ps more negative than with the stand-in divider (-122 against -86 ps at the peak, -81 against -47 ps at the end). In 1.5 us runs the loop settled to about -38 ps, of which the pump note gives 26 ps for the detector and pumps alone. The other 12 ps or so may come from the slower tap32 edge, 94 ps from 20 to 80% against 18 ps from the stand-in, which the detector answers later than its vdd/2 crossing, where the error is measured. This was not isolated, and the blocks were left unchanged.
