@@ -14,14 +14,14 @@ The loop filter is the dual-path active filter of the architecture. The main pum
 
 ## Sizing
 
-The oscillator came out with a Kvco of 137 to 170 MHz/V at the lock point over the three corners, against the 100 MHz/V that the filter was first sized for. With the first filter (R1 = 33.5 kohm, C2 = 2.85 pF, C1 = 0.30 pF) the pump trim had to sit at code 0 at tt and ss_hot to hold the loop bandwidth, with no room left to correct downward. The filter is now sized for a Kvco of 150 MHz/V and a main slice of 24 uA at trim code 4, so that the trim sits mid-range and can move both ways at every corner:
+The filter is sized for a Kvco of 150 MHz/V and a main slice of 24 uA at trim code 4, so that the trim sits mid-range and can move both ways at every corner (see Design failures for the first filter):
 
 - R1 keeps the loop gain. I·B·R1 = 2π·N·fc/Kvco = 2.68 V at fc = 2.0 MHz, which with 24 uA and B = 5 gives 22.3 kohm. The vcm buffer adds about 0.8 kohm, so the resistor itself is 21.5 kohm.
 - C2 sets the zero at fc/6 = 0.33 MHz through R1·(C1 + 5·C2), which gives 4.2 pF.
 - C1 keeps its pole near 8·fc = 16 MHz, which gives 0.45 pF.
 - R4 and C4 are unchanged.
 
-The proportional node now moves about 0.27 V per ns of phase error (120 uA over C1), as before, because the auxiliary current and C1 grew together. The integrating path gains I/C2 = 5.7 mV per ns of error per cycle against 5.6 before, so the loop's response is nearly that of the first filter at code 0.
+The proportional node moves about 0.27 V per ns of phase error (120 uA over C1). The integrating path gains I/C2 = 5.7 mV per ns of error per cycle.
 
 The res_high_po sheet in this PDK is about 330 ohm per square at w = 1 um, and every resistor length was set from a simulated value. R1 uses the same width as the reference resistor in the bias block, so that the pump current times R1 does not follow the resistor corner. The vcm buffer adds its output impedance to R1 in the proportional path, and R1 was shortened until the filter bench read 22.3 kohm at tt.
 
@@ -49,15 +49,16 @@ The expected zero at tt is 1 / (2 pi R1 (C1 + 5 C2)) = 333 kHz with the ideal C1
 
 The op-amp's stability was checked with the new C2 on a copy of the op-amp bench (benches/blocks/opamp.sp with the four C2 units at 22.77 um, run with signoff sim at each corner). The phase margin at unity gain was 89.2, 86.2 and 92.3 degrees and the gain margin 14.4, 16.9 and 12.3 dB at tt, ss_hot and ff_cold, within 0.1 degree and 0.1 dB of the figures with the first C2. The op-amp drives C2 as a follower at high frequency, so the larger C2 barely moves its feedback factor, and C1 sits at the non-inverting input, outside the op-amp's loop. The op-amp bench itself still carries the first C2.
 
-With the first filter we also ran the deck outside signoff at the two crossings of the corners, and these runs have not been repeated with the new sizes. With ss devices at 1.71 V and -40 C the zero was at 262 kHz, the hold offset 0.004 mV and the release step 0.57 mV. With ff devices at 1.71 V and 125 C they were 399 kHz, 0.046 mV and 0.91 mV.
+The crossings of the corners were run outside signoff only with the first filter, and have not been repeated with the present sizes. With ss devices at 1.71 V and -40 C that filter's zero was at 262 kHz, the hold offset 0.004 mV and the release step 0.57 mV, and with ff devices at 1.71 V and 125 C they were 399 kHz, 0.046 mV and 0.91 mV.
 
 ## Design failures
 
-- The first hold switch was 1 / 0.15 um. A DC run showed 22 kohm at ss_hot, which with C2 gives a 72 ns time constant and about 300 ns to settle within 10 mV, longer than the 256 ns before a search window. The switch is now 4 um wide.
-- The first C2 units were sized for half of C2 each, so the four made 5.7 pF and the first tt run read the zero at 131 kHz. The unit is now 18.72 um square.
-- In the first bench the three copies shared one bias block. The AC currents of the other copies returned through vcm and R1 read 58.6 kohm. Every copy now has its own bias.
-- With separate bias blocks the next tt run read R1 as 35.2 kohm against about 33.5 kohm for the resistor alone. The first vcm buffer, a five-transistor amplifier, added about 1.7 kohm, or 5% of R1. The buffer was redesigned (see the bias note) and R1 shortened for the remaining 0.5 kohm.
-- ngspice stopped with "timestep too small" exactly at the end of the release transient whenever a maximum step was given to tran. The bench gives no maximum step and sets method=trap in the deck.
+- **First filter sized for 100 MHz/V.** The oscillator came out with a Kvco of 137 to 170 MHz/V at the lock point over the three corners, against the 100 MHz/V that the filter was first sized for. With the first filter (R1 = 33.5 kohm, C2 = 2.85 pF, C1 = 0.30 pF) the pump trim had to sit at code 0 at tt and ss_hot to hold the loop bandwidth, with no room left to correct downward. The filter was sized again for 150 MHz/V and 24 uA at code 4 (see Sizing). The proportional node moves as before, because the auxiliary current and C1 grew together, and the integrating path gains 5.7 mV per ns of error per cycle against 5.6 before, so the loop's response is nearly that of the first filter at code 0.
+- **Hold switch too weak.** The first hold switch was 1 / 0.15 um. A DC run showed 22 kohm at ss_hot, which with C2 gives a 72 ns time constant and about 300 ns to settle within 10 mV, longer than the 256 ns before a search window. The switch is now 4 um wide.
+- **C2 units twice too large.** The first C2 units were sized for half of C2 each, so the four made 5.7 pF and the first tt run read the zero at 131 kHz. The unit is now 18.72 um square.
+- **Shared bias in the bench.** In the first bench the three copies shared one bias block. The AC currents of the other copies returned through vcm and R1 read 58.6 kohm. Every copy now has its own bias.
+- **vcm buffer in series with R1.** With separate bias blocks the next tt run read R1 as 35.2 kohm against about 33.5 kohm for the resistor alone. The first vcm buffer, a five-transistor amplifier, added about 1.7 kohm, or 5% of R1. The buffer was redesigned (see the bias note) and R1 shortened for the remaining 0.5 kohm.
+- **timestep too small at the end.** ngspice stopped with "timestep too small" exactly at the end of the release transient whenever a maximum step was given to tran. The bench gives no maximum step and sets method=trap in the deck.
 
 ## Open items
 
