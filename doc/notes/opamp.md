@@ -48,9 +48,9 @@ We also ran the deck outside signoff at the two crossings of the corners, with t
 
 ## Design failures
 
-- The first cut used a 1.25 pF compensation capacitor and gave 44.5 MHz of gain bandwidth at ss_hot. We reduced it to 0.66 pF and the zero resistor from 1.4 to 0.68 kohm, which keeps 12 dB or more of gain margin against the rising gain above 300 MHz that R4 and the zero resistor cause.
-- The output swing at ss_hot first ended at 1.28 V because the output pfet left the saturation region. Every pfet in the mirror family was made four times wider. The output nfet and the bottom mirror were widened together, so the offset stayed low.
-- At the fast and hot crossing the gain with the input at 0.15 V fell to 59 dB, because the lvt pfet pair had only 0.11 V across it. The pfet pair was lengthened from 0.35 to 0.5 um to raise its gate voltage, and the cascode diode was narrowed so the bottom mirror keeps about 0.2 V at ss_hot and at the cold crossing.
+- **Gain bandwidth short at ss_hot.** The first cut used a 1.25 pF compensation capacitor and gave 44.5 MHz of gain bandwidth at ss_hot. We reduced it to 0.66 pF and the zero resistor from 1.4 to 0.68 kohm, which keeps 12 dB or more of gain margin against the rising gain above 300 MHz that R4 and the zero resistor cause.
+- **Output swing at ss_hot.** The output swing at ss_hot first ended at 1.28 V because the output pfet left the saturation region. Every pfet in the mirror family was made four times wider. The output nfet and the bottom mirror were widened together, so the offset stayed low.
+- **Gain at low input, fast and hot.** At the fast and hot crossing the gain with the input at 0.15 V fell to 59 dB, because the lvt pfet pair had only 0.11 V across it. The pfet pair was lengthened from 0.35 to 0.5 um to raise its gate voltage, and the cascode diode was narrowed so the bottom mirror keeps about 0.2 V at ss_hot and at the cold crossing.
 
 ## Open items
 
