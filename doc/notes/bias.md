@@ -42,10 +42,10 @@ The outputs follow VCM / R by design, so they are 20% low at ss_hot and 26% high
 
 ## Design failures
 
-- The PDK's res_high_po is about 330 ohm per square at w = 1 um. The unit resistor is 138 um long, found by simulation.
-- A pfet of 0.42 / 20 um for the start-up pull-up failed the BSIM parameter check at ss (negative Pclm). It is now 0.42 / 8 um.
-- The first VCM buffer was a five-transistor amplifier with a 40 uA tail. Its output impedance of about 1.7 kohm at the loop frequencies added 5% to R1 through the auxiliary return current, which the loop filter bench showed. The symmetrical buffer with an eight-times output mirror brought it to about 0.5 kohm for 40 uA more.
-- With 20 ps steps ngspice stopped on "timestep too small" at the last point of the transient at some corners. The bench runs the transient at 10 ps with method=trap set in the deck.
+- **res_high_po sheet resistance.** The PDK's res_high_po is about 330 ohm per square at w = 1 um. The unit resistor is 138 um long, found by simulation.
+- **Start-up pull-up model check.** A pfet of 0.42 / 20 um for the start-up pull-up failed the BSIM parameter check at ss (negative Pclm). It is now 0.42 / 8 um.
+- **VCM buffer output impedance.** The first VCM buffer was a five-transistor amplifier with a 40 uA tail. Its output impedance of about 1.7 kohm at the loop frequencies added 5% to R1 through the auxiliary return current, which the loop filter bench showed. The symmetrical buffer with an eight-times output mirror brought it to about 0.5 kohm for 40 uA more.
+- **timestep too small at the last point.** With 20 ps steps ngspice stopped on "timestep too small" at the last point of the transient at some corners. The bench runs the transient at 10 ps with method=trap set in the deck.
 
 ## Open items
 
