@@ -24,7 +24,7 @@ The slice current at code c is 24 µA × 1.104^(c − 4) as the target, which is
 
 ## Results
 
-Schematic, block bench `cp_bias_bench` (benches/blocks/cp_bias.sp), with an ideal 20 µA into ibias and six slices, two of them held at VCM. The ss_hot column is from `signoff sim signoff/swavelo.toml cp_bench cp_bias_bench --corner ss_hot --samples 0 -j 2 --out build/h1/cpb_ss` with the present sizes. The tt and ff_cold columns are from the first sizes (24/1 µm sources, 8/1 µm sinks) and have not been run again.
+Schematic, block bench `cp_bias_bench` (benches/blocks/cp_bias.sp), with an ideal 20 µA into ibias and six slices, two of them held at VCM. The ss_hot column is from `signoff sim signoff/swavelo.toml cp_bench cp_bias_bench --corner ss_hot --samples 0 -j 2` with the present sizes. The tt and ff_cold columns are from the first sizes (24/1 µm sources, 8/1 µm sinks) and have not been run again.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -46,9 +46,9 @@ supply_ua counts cp_bias and the six slices, without the 20 µA of ibias.
 
 ## Design failures
 
-- The first dump buffer had a 10 µA tail and lost `dump` when six slices steered one half there, which pulled the source and sink currents 9% apart in the DC bench. The tail was raised to 120 units.
-- The first `vbpc` diode (1/4 µm) put `vbpc` at 0.05 V and 0.56 V across the source device. It is now 2/1 µm.
-- The replica's source and sink were as small as the slice's first cut (24/1 and 8/1 µm), and their thresholds counted as much as the main slice's in the static phase error over mismatch. The replica, the PMOS reference, the copy that feeds the sink diode and the sink diode now follow the slice at 48/2 and 16/2 µm, and the quarter copy for `vbnc` is 12/2 µm, so every ratio is kept.
+- **Dump buffer too weak.** The first dump buffer had a 10 µA tail and lost `dump` when six slices steered one half there, which pulled the source and sink currents 9% apart in the DC bench. The tail was raised to 120 units.
+- **vbpc too low.** The first `vbpc` diode (1/4 µm) put `vbpc` at 0.05 V and 0.56 V across the source device. It is now 2/1 µm.
+- **Replica mismatch.** The replica's source and sink were as small as the slice's first cut (24/1 and 8/1 µm), and their thresholds counted as much as the main slice's in the static phase error over mismatch. The replica, the PMOS reference, the copy that feeds the sink diode and the sink diode now follow the slice at 48/2 and 16/2 µm, and the quarter copy for `vbnc` is 12/2 µm, so every ratio is kept.
 
 ## Open issues
 
