@@ -41,4 +41,4 @@ The two branches stay within 3.5 ps of each other at every corner.
 
 ## Design failures
 
-- The first count of edges while pd was high gave 10 edges on ref_clk for 8 input edges. The count window opened and closed while ref_in was high, so the mask itself added two steps. The window now opens and closes while ref_in is low.
+- **Power-down edge count.** The first count of edges while pd was high gave 10 edges on ref_clk for 8 input edges. The count window opened and closed while ref_in was high, so the mask itself added two steps. The window now opens and closes while ref_in is low.
