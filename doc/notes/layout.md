@@ -13,6 +13,22 @@ The block is 49.0 × 59.7 µm (2,925 µm²) and is mirrored about a vertical axi
 - Each CML-to-CMOS converter sits in a bottom corner: the 40 kΩ feedback resistor along the outer edge, the self-biased inverter with its park device, the two inverters and the header in their own n-well with taps, and the 7 × 7 µm coupling capacitor above them.
 - The ports are labelled in the top cell: inp and inn on metal4, outp, outn, pd and vss on metal2, ibias and vdd on metal1.
 
+## Checks
+
+signoff/scl_div2.toml is the block's configuration of kind analog. It includes the locked limits, lists the drawn block with its layout and schematic, and runs the div2 bench (benches/div2.py) on the extracted netlist, which is capacitance only. The bench drives the block from a sine of 0.4 V on each side through 150 Ω per side, takes ibias from the bias block, loads outp with the first TSPC stage, the 3 fF route estimate and the output mux's 2 GHz gate, and sweeps from 3.0 to 8.0 GHz at 32 steps a cycle. A point passes when every outp and outn period is within half an input cycle of two input cycles and every cycle swings below 10% and above 90% of vdd. fmax_ghz is the highest point of the unbroken passing run from 3.0 GHz. tests/test_div2_check.py checks the measurement on made-up signals.
+
+The planted fault fault_layout (tests/faults/scl_div2_missing_sn_via.patch) leaves out the via that brings sn to the master's right track gate. LVS catches it as a floating gate net.
+
+## Results
+
+From `signoff run` with a configuration identical to signoff/scl_div2.toml (`-j 1`), on the extracted layout. DRC is clean in Magic's full rules and in the kit's KLayout deck, and LVS matches 50 devices and 8 ports.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| prescaler_fmax (GHz) | 8.0 (sweep top) | 7.0 | 8.0 (sweep top) |
+
+The area is 2,924.8 µm² and the extracted wiring capacitance (scl_div2.wiring_fF) is 259.1 fF. At ss, −40 °C and 1.71 V the drawn block divides up to 5.5 GHz (`--at temp=-40`). The schematic reaches 8.0 GHz at ss_hot and 6.0 GHz at ss, −40 °C.
+
 ## In the loop
 
 signoff/swavelo.toml gives scl_div2 its layout key, so the vco, div, loop, spur, model and agree benches simulate the extracted block in place of its schematic. The schematic had no estimated loads inside the block, and the parents keep their route estimates from the tank to the prescaler (15 fF on each tank node, shared with the output buffer) and from the prescaler to the first TSPC stage (3 fF), because those routes lie outside the drawn cell.
@@ -38,30 +54,14 @@ The power rose by 0.3 mW with the wider converters. The oscillator reads about 0
 
 In that run signoff/scl_div2.toml ended SIGNOFF PASS: DRC clean, LVS matched, fmax 8.0, 7.0 and 8.0 GHz at tt, ss_hot and ff_cold, 259.1 fF of wiring, 2,924.8 µm², and fault_layout caught. CI took 38.9 minutes and 250.5 CPU-minutes of user time, half a minute over the budget of 250, against 242.4 for the run of db17624 without the drawn block. The same benches varied by up to 30% in CPU time between the two runs (the pump bench took 38.2 CPU-minutes here and 50.5 there with the same decks).
 
-## Checks
-
-signoff/scl_div2.toml is the block's configuration of kind analog. It includes the locked limits, lists the drawn block with its layout and schematic, and runs the div2 bench (benches/div2.py) on the extracted netlist, which is capacitance only. The bench drives the block from a sine of 0.4 V on each side through 150 Ω per side, takes ibias from the bias block, loads outp with the first TSPC stage, the 3 fF route estimate and the output mux's 2 GHz gate, and sweeps from 3.0 to 8.0 GHz at 32 steps a cycle. A point passes when every outp and outn period is within half an input cycle of two input cycles and every cycle swings below 10% and above 90% of vdd. fmax_ghz is the highest point of the unbroken passing run from 3.0 GHz. tests/test_div2_check.py checks the measurement on made-up signals.
-
-The planted fault fault_layout (tests/faults/scl_div2_missing_sn_via.patch) leaves out the via that brings sn to the master's right track gate. LVS catches it as a floating gate net.
-
-## Results
-
-From `signoff run build/s4y/scl_div2.toml -j 1 --out build/s4w/run_v2` on the extracted layout (the same configuration as signoff/scl_div2.toml). DRC is clean in Magic's full rules and in the kit's KLayout deck, and LVS matches 50 devices and 8 ports.
-
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| prescaler_fmax (GHz) | 8.0 (sweep top) | 7.0 | 8.0 (sweep top) |
-
-The area is 2,924.8 µm² and the extracted wiring capacitance (scl_div2.wiring_fF) is 259.1 fF. At ss, −40 °C and 1.71 V the drawn block divides up to 5.5 GHz (build/s4w/v2_ss_cold, `--at temp=-40`). The schematic reaches 8.0 GHz at ss_hot and 6.0 GHz at ss, −40 °C.
-
 ## Design failures
 
-- The first extraction found three shorts and one open: the end of a 40 kΩ resistor touched the bottom vdd rail, a metal2 crossing over the tap vias of a self-biased inverter shorted sbp and sbn to vss, and the clock-bias diode's tap reached vss only through the substrate. Each was redrawn until LVS matched.
-- The first clean drawing divided only up to 5.0 GHz at ss_hot against the 5.0 GHz row, with 274.5 fF of wiring (build/s4y/run_full), while the schematic reached 8.0 GHz. Adding the extracted capacitance of one net group at a time to the schematic showed that the converter nodes (sbp alone, 6 fF, capped the block at 6.0 GHz) and the latch nodes cost the speed, and the clock and tail nets nothing. The latches were turned round so that the master-slave links fell from about 35 to 5 µm, the loads moved beside the quads, metal1 was kept to the wired ends of the device strips, and the converters were rebuilt compactly. The wiring fell to 247.5 fF (sp and sn 25.2 to 18.4 fF, mp and mn 17.7 to 11.0 fF, sbp 6.05 to 2.62 fF) and the block reached 6.0 GHz at ss_hot (build/s4z/run_final).
-- The drawn prescaler was too slow for the cold, slow corner. At ss, 1.71 V and −40 °C the extracted block divided at 4.4 GHz but failed at 4.8 GHz, with outp peaking at 1.34 V, while the schematic divided up to 6.0 GHz there. The limit was sbp and sbn, the outputs of the self-biased inverters in the CML-to-CMOS converters, which drive 2.6 fF of drawn wiring and the first inverter. The whole chain must divide up to 4.8 GHz at −40 °C, so we changed the converters:
+- **Shorts and an open in the first extraction.** The first extraction found three shorts and one open: the end of a 40 kΩ resistor touched the bottom vdd rail, a metal2 crossing over the tap vias of a self-biased inverter shorted sbp and sbn to vss, and the clock-bias diode's tap reached vss only through the substrate. Each was redrawn until LVS matched.
+- **Drawn wiring too slow at ss_hot.** The first clean drawing divided only up to 5.0 GHz at ss_hot against the 5.0 GHz row, with 274.5 fF of wiring, while the schematic reached 8.0 GHz. Adding the extracted capacitance of one net group at a time to the schematic showed that the converter nodes (sbp alone, 6 fF, capped the block at 6.0 GHz) and the latch nodes cost the speed, and the clock and tail nets nothing. The latches were turned round so that the master-slave links fell from about 35 to 5 µm, the loads moved beside the quads, metal1 was kept to the wired ends of the device strips, and the converters were rebuilt compactly. The wiring fell to 247.5 fF (sp and sn 25.2 to 18.4 fF, mp and mn 17.7 to 11.0 fF, sbp 6.05 to 2.62 fF) and the block reached 6.0 GHz at ss_hot.
+- **Drawn converters too slow at ss, −40 °C.** The drawn prescaler was too slow for the cold, slow corner. At ss, 1.71 V and −40 °C the extracted block divided at 4.4 GHz but failed at 4.8 GHz, with outp peaking at 1.34 V, while the schematic divided up to 6.0 GHz there. The limit was sbp and sbn, the outputs of the self-biased inverters in the CML-to-CMOS converters, which drive 2.6 fF of drawn wiring and the first inverter. The whole chain must divide up to 4.8 GHz at −40 °C, so we changed the converters:
   - The self-biased inverter was doubled to a 6 µm pfet and a 3 µm low-Vt nfet. Its header went from 12 µm to 24 µm (four fingers), which keeps it at 4x the inverter pfet.
   - The first inverter was made 4/2 µm like the output inverter, because ivp set the limit once sbp was fast enough. In scratch runs on the old wiring it gave more margin than 3/1.5 µm.
 
-  The drawn block now divides up to 5.5 GHz at ss and −40 °C and fails at 6.0 GHz, where outp peaks at 1.45 V (build/s4w/v2_ss_cold). At ss_hot it divides up to 7.0 GHz, up from 6.0 GHz, and at tt and ff_cold up to 8.0 GHz, the top of the sweep (build/s4w/run_v2). The larger gate loads the coupling capacitor more, so acp keeps 83 to 85% of the latch swing where it kept 88 to 89% before. The extracted wiring grew from 247.5 to 259.1 fF.
+  The drawn block now divides up to 5.5 GHz at ss and −40 °C and fails at 6.0 GHz, where outp peaks at 1.45 V. At ss_hot it divides up to 7.0 GHz, up from 6.0 GHz, and at tt and ff_cold up to 8.0 GHz, the top of the sweep (see Results). The larger gate loads the coupling capacitor more, so acp keeps 83 to 85% of the latch swing where it kept 88 to 89% before. The extracted wiring grew from 247.5 to 259.1 fF.
 
-  On the schematic the whole chain still divides up to 5.5 GHz, the top of the div bench sweep, at ss_hot and at its −40 and 125 °C points (build/s4w/div_ss_hot). The divider current at 4 GHz is 1.365 mA at ss_hot, about 0.1 mA above the 1.267 mA in the Divider note (feedback driver section), because the wider inverters draw more current at their trip points.
+  On the schematic the whole chain still divides up to 5.5 GHz, the top of the div bench sweep, at ss_hot and at its −40 and 125 °C points. The divider current at 4 GHz is 1.365 mA at ss_hot, about 0.1 mA above the 1.267 mA in the divider note (Results, first driver), because the wider inverters draw more current at their trip points.
