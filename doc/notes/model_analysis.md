@@ -167,7 +167,7 @@ We ran the sweep at ss_hot (source: model) on the block measurement of an earlie
 | Lock time from reset | 11.728 to 11.721 us |
 | CPU time | 9.4 CPU-minutes |
 
-The lock time from reset falls over the eight phases by exactly the shift of the reset release itself, so the lock instant does not move and the release order removes the reset's phase as intended. Because the band is overridden, the logic counts only once, and the lock time is shorter than after a full search.
+The lock time from reset falls over the eight phases by the shift of the reset release itself, so the lock instant does not move and the release order removes the reset's phase as intended. Because the band is overridden, the logic counts only once, and the lock time is shorter than after a full search.
 
 ## CPU time
 
