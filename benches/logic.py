@@ -22,6 +22,8 @@ GAIN_TOLERANCE = 0.15
 LOCK_WITHIN_US = 45.0
 STOP_NS = 46000.0
 F_REF_LOWEST = 121.9e6
+REFERENCE_NS = 8.0
+ERROR_AT_NS = 40000.0
 
 BENCH_SOURCES = ["tb/swavelo_logic_tb.sv"]
 RESET_SOURCES = ["tb/reset_tb.sv"]
@@ -157,11 +159,28 @@ def search_choice(freqs, f_ref):
 # MODEL RUNS
 
 RESET_RELEASE_S = 10e-9
-COLD_STARTS = ((121.9e6, 46e-6, None), (125e6, 40.5e-6, 40e-6), (128.1e6, 46e-6, None))
+CTRL, PD, RECAL = 0, 1 << 2, 1 << 3
+LOCK_AGAIN_US = 5.0
+REGAIN_CYCLES = 512
+
+# The 121.9 and 128.1 MHz cold starts go on past lock with recal_on_loss set.
+# At 121.9 MHz the reference then moves to 128.1 MHz, beyond band 6's reach at
+# either end of the control range, so lock cannot return without a search. At
+# 128.1 MHz the reference steps 0.5 ns, and pd is then held for 40 us, longer
+# than a search on a stopped tap64 would take to raise cal_fail.
+MOVE = (38.5e-6, 128.1e6)
+PHASE_STEP = (37e-6, 0.5e-9)
+PD_WRITES = ((0.1e-6, CTRL, RECAL), (43e-6, CTRL, PD | RECAL), (83e-6, CTRL, RECAL))
+COLD_STARTS = (
+    {"f_ref": 121.9e6, "stop": 84e-6, "writes": ((0.1e-6, CTRL, RECAL),), "move": MOVE},
+    {"f_ref": 125e6, "stop": 40.5e-6, "reference_stop": 40e-6},
+    {"f_ref": 128.1e6, "stop": 128.5e-6, "writes": PD_WRITES, "step": PHASE_STEP},
+)
 TAP_WRITES = ((300e-9, 1, 1), (450e-9, 1, 2), (600e-9, 1, 0), (750e-9, 0, 1), (850e-9, 0, 5), (1000e-9, 0, 1))
 RUNT_UNTIL_S = 820e-9
 TAP_STOP_S = 1.15e-6
 WORKERS = 2
+REFERENCE_CARD = ".model swavelo_reference_model swavelo_reference\n"
 
 
 def edges(time_s, wave, threshold):
@@ -182,15 +201,51 @@ def code_at(data, prefix, width, moment, threshold):
     return sum(level_at(data["time"], data[f"{prefix}{k}"], moment, threshold) << k for k in range(width))
 
 
-def cold_start(folder, params, f_ref, stop, reference_stop):
+def step_between_edges(f_ref, near, step, first_edge=2e-9):
+    """A step time after near that leaves every reference edge clear of the step, halfway between two edges."""
+    half = 0.5 / f_ref
+    k = np.ceil((near - first_edge) / half)
+    return float(first_edge + k * half + 0.5 * (half + step))
+
+
+def moved_reference(deck, moment, f_hz, f_ref):
+    """The deck with its reference moved from f_ref to f_hz at moment.
+
+    Register writes after the move would be placed on the old edges, so a run
+    that moves its reference writes nothing after it.
+    """
+    if deck.count(REFERENCE_CARD) != 1:
+        raise RuntimeError("the deck has no single reference card to move")
+    extra = f"+ freq_step={f_hz - f_ref:.9g} freq_step_time={moment:.9g}\n"
+    return deck.replace(REFERENCE_CARD, REFERENCE_CARD + extra)
+
+
+def lock_spans(time_s, lock, hold, start, end, threshold):
+    """After start: the first fall of lock, its next rise, and every rise of hold up to end.
+
+    Returns (fall, rise, hold_rises), with None for an edge that never came.
+    """
+    falls = [w for w, high in edges(time_s, lock, threshold) if not high and start < w < end]
+    fall = falls[0] if falls else None
+    rises = [w for w, high in edges(time_s, lock, threshold) if high and fall is not None and fall < w < end]
+    opened = [w for w, high in edges(time_s, hold, threshold) if high and start < w < end]
+    return fall, rises[0] if rises else None, opened
+
+
+def cold_start(folder, params, f_ref, stop, reference_stop=None, writes=(), step=None, move=None):
     import macro
     reference = {"f_hz": f_ref}
     if reference_stop is not None:
         reference["stop_s"] = reference_stop
+    if step is not None:
+        reference["step_time_s"] = step_between_edges(f_ref, step[0], step[1])
+        reference["step_s"] = step[1]
     name = f"cold_{f_ref / 1e6:.1f}".replace(".", "_")
-    saves = list(macro.SAVES) + list(macro.LOGIC_SAVES)
-    deck = macro.macro_deck(params, os.path.join(folder, name), reference, stop=stop, saves=saves,
-                            reset_release=RESET_RELEASE_S)
+    saves = list(macro.SAVES) + list(macro.LOGIC_SAVES) + (["pd"] if writes else [])
+    deck = macro.macro_deck(params, os.path.join(folder, name), reference, registers=writes, stop=stop,
+                            saves=saves, reset_release=RESET_RELEASE_S)
+    if move is not None:
+        deck = moved_reference(deck, move[0], move[1], f_ref)
     return macro.run(deck, os.path.join(folder, name), name)
 
 
@@ -236,13 +291,15 @@ def model_cases(bench):
     params = bench.params["tt"]
     threshold = params["vdd"] / 2
     freqs = band_frequencies(params)
+    # The longest runs go first, so that the two workers end together.
     with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = {id(case): pool.submit(cold_start, bench.folder, params, **case)
+                for case in sorted(COLD_STARTS, key=lambda case: -case["stop"])}
         tap_job = pool.submit(tap_run, bench.folder, params)
-        jobs = [pool.submit(cold_start, bench.folder, params, *case) for case in COLD_STARTS]
         runs = []
-        for job, case in zip(jobs, COLD_STARTS):
+        for case in COLD_STARTS:
             try:
-                runs.append((case, job.result(), None))
+                runs.append((case, jobs[id(case)].result(), None))
             except Exception as error:  # recorded as a failed case, and the bench exits non-zero
                 runs.append((case, None, error))
                 bench.broken.append(str(error))
@@ -286,10 +343,13 @@ def model_cases(bench):
             detail = f"pd edges {[(round(w * 1e9), h) for w, h in pd_edges]}, longest cfg_clk period {gap * 1e9:.2f} ns"
         bench.record("power_down_in_model", ok, detail)
 
-    for (f_ref, stop, reference_stop), data, error in runs:
+    for case, data, error in runs:
+        f_ref = case["f_ref"]
         label = f"cold_start_{f_ref / 1e6:.1f}_mhz".replace(".", "_")
         if data is None:
             bench.record(label, False, f"model run failed: {error}")
+            for name in recal_cases(case):
+                bench.record(name, False, f"model run failed: {error}")
             continue
         t = data["time"]
         lock_edges = [when for when, high in edges(t, data["lock"], threshold) if high]
@@ -302,7 +362,7 @@ def model_cases(bench):
         gap = abs(abs(counts[band] - TARGET) - abs(counts[expected] - TARGET))
         near_tie = abs(band - expected) == 1 and gap < 1.0
         ratio = loop_gain_ratio(params, band, trim, N * f_ref)
-        failed = any(high for _, high in edges(t, data["cal_fail"], threshold))
+        failed = any(high for when, high in edges(t, data["cal_fail"], threshold) if when <= moment)
         lock_us = None if locked is None else (locked - RESET_RELEASE_S) * 1e6
         ok = lock_us is not None and lock_us <= LOCK_WITHIN_US and (band == expected or near_tie) \
             and abs(ratio - 1) <= GAIN_TOLERANCE and not failed
@@ -328,12 +388,88 @@ def model_cases(bench):
             ok = bool(spans) and inside == 0 and chatter <= 2 and len(search) > 400 and held
             bench.record("taps_obey_div_rst", ok, f"{len(search)} tap64 edges in hold from 2 to 9 us, "
                                                   f"{inside} tap edges inside div_rst, {chatter} at its rise")
-        if reference_stop is not None:
+        if "reference_stop" in case:
             ref_edges = [w for w, h in edges(t, data["ref_in"], threshold) if h]
             drops = [w for w, h in edges(t, data["lock"], threshold) if not h and w > ref_edges[-1] - 1e-9]
             delay = None if not drops or locked is None else (drops[0] - ref_edges[-1]) * 1e9
             bench.record("model_reference_stopped_in_lock", delay is not None and delay < 200.0,
                          f"lock low {delay} ns after the last reference edge")
+
+        # LOSS OF LOCK AND POWER-DOWN WITH recal_on_loss
+        if "step" in case:
+            phase_step_case(bench, case, data, threshold)
+            pd_in_lock_case(bench, case, data, threshold)
+        if "move" in case:
+            loss_case(bench, case, data, threshold, freqs)
+
+
+def recal_cases(case):
+    return (["phase_step_no_search", "pd_in_lock_recal"] if "step" in case else []) + \
+        (["loss_searches_again"] if "move" in case else [])
+
+
+def phase_step_case(bench, case, data, threshold):
+    """A 0.5 ns reference step in lock: lock falls and returns within 5 us, and hold never rises."""
+    t = data["time"]
+    moment = step_between_edges(case["f_ref"], *case["step"])
+    pd_write = case["writes"][1][0]
+    fall, rise, opened = lock_spans(t, data["lock"], data["hold"], moment, pd_write, threshold)
+    before = level_at(t, data["lock"], moment, threshold)
+    failed = any(high for when, high in edges(t, data["cal_fail"], threshold) if moment < when < pd_write)
+    bands = {code_at(data, "band", 4, when, threshold) for when in np.linspace(moment - 1e-7, pd_write, 41)}
+    back_us = None if rise is None else (rise - moment) * 1e6
+    ok = before and fall is not None and back_us is not None and back_us <= LOCK_AGAIN_US and not opened \
+        and not failed and len(bands) == 1
+    fell = "never" if fall is None else f"{(fall - moment) * 1e9:.0f} ns after it"
+    bench.record("phase_step_no_search", ok,
+                 f"{case['step'][1] * 1e9:.1f} ns step at {moment * 1e6:.3f} us with lock {'high' if before else 'low'}, "
+                 f"lock low {fell}, lock again {back_us} us after the step, {len(opened)} hold rises, "
+                 f"bands {sorted(bands)}, cal_fail seen {failed}")
+
+
+def pd_in_lock_case(bench, case, data, threshold):
+    """pd written in lock with recal_on_loss set: no cal_fail, hold high in pd, lock within 45 us of release."""
+    t = data["time"]
+    pd_edges = edges(t, data["pd"], threshold)
+    if [high for _, high in pd_edges] != [True, False]:
+        bench.record("pd_in_lock_recal", False, f"pd edges {[(round(w * 1e9), h) for w, h in pd_edges]}")
+        return
+    entered, left = pd_edges[0][0], pd_edges[1][0]
+    locked = level_at(t, data["lock"], entered, threshold)
+    held = level_at(t, data["hold"], entered + 100e-9, threshold) and level_at(t, data["hold"], left, threshold)
+    dark = not level_at(t, data["lock"], entered + 100e-9, threshold) and \
+        not any(high for when, high in edges(t, data["lock"], threshold) if entered + 100e-9 < when < left)
+    failed = any(high for when, high in edges(t, data["cal_fail"], threshold) if when > entered)
+    relocks = [when for when, high in edges(t, data["lock"], threshold) if high and when > left]
+    back_us = (relocks[0] - left) * 1e6 if relocks else None
+    ok = locked and held and dark and not failed and back_us is not None and back_us <= LOCK_WITHIN_US
+    bench.record("pd_in_lock_recal", ok,
+                 f"pd {entered * 1e6:.3f} to {left * 1e6:.3f} us with lock {'high' if locked else 'low'} at entry, "
+                 f"hold high in pd {held}, lock low in pd {dark}, cal_fail seen {failed}, "
+                 f"lock again {back_us} us after pd falls")
+
+
+def loss_case(bench, case, data, threshold, freqs):
+    """Reference moved beyond the band's reach: lock falls, the search starts 512 cycles later and locks."""
+    t = data["time"]
+    moment, f_new = case["move"]
+    fall, rise, opened = lock_spans(t, data["lock"], data["hold"], moment, t[-1] + 1.0, threshold)
+    before = level_at(t, data["lock"], moment, threshold)
+    wait = None if fall is None or not opened else (opened[0] - fall) * f_new
+    band = code_at(data, "band", 4, rise, threshold) if rise is not None else None
+    expected, _ = search_choice(freqs, f_new)
+    counts = [expected_count(f, f_new) for f in freqs]
+    near_tie = band is not None and abs(band - expected) == 1 and \
+        abs(abs(counts[band] - TARGET) - abs(counts[expected] - TARGET)) < 1.0
+    failed = any(high for when, high in edges(t, data["cal_fail"], threshold) if when > moment)
+    back_us = None if rise is None else (rise - moment) * 1e6
+    ok = before and wait is not None and REGAIN_CYCLES <= wait <= REGAIN_CYCLES + 4 and back_us is not None \
+        and back_us <= LOCK_WITHIN_US and (band == expected or near_tie) and not failed
+    wait_text = "no search" if wait is None else f"search {wait:.1f} reference cycles after lock fell"
+    bench.record("loss_searches_again", ok,
+                 f"reference to {f_new / 1e6:.1f} MHz at {moment * 1e6:.1f} us with lock "
+                 f"{'high' if before else 'low'}, {wait_text}, lock again {back_us} us after the move in band "
+                 f"{band} (rule gives {expected}), cal_fail seen {failed}")
 
 
 # CASES
@@ -480,22 +616,55 @@ def icarus_cases(bench):
     bench.record("tap_change_gated", ok, "out_en low across each sel change, 4 reference cycles after")
 
     # LOSS OF LOCK
+    # With recal_on_loss a loss searches again only when lock has not returned
+    # within 512 reference cycles, and hold rises one reference period after
+    # the search starts.
     for recal in (0, 1):
         ctrl = 8 * recal
-        trace = bench.run(f"loss_recal_{recal}", {"w0": f"100:0:{ctrl}", "error_change_ns": 40000.0,
-                                                "error_after_ps": 1000.0, "stop_ns": 52000.0})
+        trace = bench.run(f"loss_recal_{recal}", {"w0": f"100:0:{ctrl}", "error_change_ns": ERROR_AT_NS,
+                                                "error_after_ps": 1000.0, "stop_ns": 54000.0})
         locked = trace.first("lock", 1)
         lost = trace.first("lock", 0, after_ns=locked or 0.0)
         reopened = trace.first("hold", 1, after_ns=locked or 0.0)
-        delay = None if lost is None else lost - 40000.0
+        delay = None if lost is None else lost - ERROR_AT_NS
+        wait = None if lost is None or reopened is None else (reopened - lost) / REFERENCE_NS
         if recal:
             searched = [when for when in trace.times("band") if reopened is not None and when > reopened]
-            ok = lost is not None and reopened is not None and bool(searched)
+            ok = wait is not None and abs(wait - (REGAIN_CYCLES + 1)) < 0.1 and bool(searched)
         else:
             ok = lost is not None and reopened is None
-        ok = ok and delay is not None and delay < 6 * 8.0 + 16.0
+        ok = ok and delay is not None and delay < 6 * REFERENCE_NS + 16.0
         bench.record(f"loss_of_lock_recal_{'on' if recal else 'off'}", ok,
-                     f"lock low {delay} ns after the error, loop reopened at {reopened}")
+                     f"lock low {delay} ns after the error, loop reopened "
+                     f"{'never' if wait is None else f'{wait:.1f} reference cycles after lock fell'}")
+
+    # LOCK BACK JUST INSIDE AND JUST OUTSIDE THE WAIT
+    for name, length, search in (("regain_at_510_cycles", 3580.0, False), ("regain_at_512_cycles", 3600.0, True)):
+        trace = bench.run(name, {"w0": "100:0:8", "error_change_ns": ERROR_AT_NS, "error_after_ps": 1000.0,
+                                 "error_until_ns": ERROR_AT_NS + length, "stop_ns": 54000.0})
+        locked = trace.first("lock", 1)
+        lost = trace.first("lock", 0, after_ns=locked or 0.0)
+        back = trace.first("lock", 1, after_ns=lost or 0.0)
+        reopened = trace.first("hold", 1, after_ns=locked or 0.0)
+        cycles = None if lost is None or back is None else (back - lost) / REFERENCE_NS
+        expected = REGAIN_CYCLES if search else REGAIN_CYCLES - 2
+        bands = [when for when in trace.times("band") if lost is not None and when > lost]
+        ok = cycles is not None and abs(cycles - expected) < 0.1 and (reopened is not None) == search \
+            and bool(bands) == search
+        bench.record(name, ok, f"lock back {cycles} reference cycles after it fell, "
+                               f"loop reopened at {reopened} ns, {len(bands)} band changes after")
+
+    # LOST REFERENCE IN LOCK
+    trace = bench.run("reference_gap", {"w0": "100:0:8", "ref_gap_ns": ERROR_AT_NS, "ref_gap_length_ns": 400.0,
+                                        "stop_ns": 42000.0})
+    locked = trace.first("lock", 1)
+    resumed = trace.first("ref_gap", 0)
+    reopened = trace.first("hold", 1, after_ns=locked or 0.0)
+    wait = None if resumed is None or reopened is None else (reopened - resumed) / REFERENCE_NS
+    ok = locked is not None and locked < ERROR_AT_NS and wait is not None and wait < 16
+    bench.record("lost_reference_searches_at_once", ok,
+                 f"loop reopened {'never' if wait is None else f'{wait:.1f} reference cycles'} after a 400 ns "
+                 f"gap in the reference")
 
 
 def gated_change(trace):

@@ -5,6 +5,7 @@ module sequencer (
   input  logic pd,
   input  logic restart,       // CTRL.start written
   input  logic recal_on_loss,
+  input  logic lock,
   input  logic loss,          // lock detector saw lock fall
   input  logic lost,          // reference lost, synchronised
   input  logic search_done,
@@ -21,18 +22,19 @@ module sequencer (
   localparam int unsigned BIAS_CYCLES    = 64; // 128 reference cycles
   localparam int unsigned CHOICE_CYCLES  = 4;  // chosen band and trim settle
   localparam int unsigned RELEASE_CYCLES = 2;  // divider reset pulse
+  localparam int unsigned REGAIN_CYCLES  = 256; // 512 reference cycles
 
-  typedef enum logic [2:0] {OFF, BIAS, SEARCH, CHOICE, RELEASE, RUN, FAILED} state_t;
+  typedef enum logic [2:0] {OFF, BIAS, SEARCH, CHOICE, RELEASE, RUN, REGAIN, FAILED} state_t;
 
   state_t     state;
-  logic [6:0] timer;
+  logic [7:0] timer;
   logic       hold_request;
   logic       lost_last;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       state        <= OFF;
-      timer        <= 7'd0;
+      timer        <= 8'd0;
       search_start <= 1'b0;
       trim_load    <= 1'b0;
       hold_request <= 1'b1;
@@ -57,15 +59,16 @@ module sequencer (
         cal_fail     <= 1'b0;
       end else if (state == OFF || restart) begin
         state        <= BIAS;
-        timer        <= 7'd0;
+        timer        <= 8'd0;
         hold_request <= 1'b1;
         div_rst      <= 1'b0;
         lock_enable  <= 1'b0;
         cal_done     <= 1'b0;
         cal_fail     <= 1'b0;
-      end else if ((lost && !lost_last) || (loss && recal_on_loss)) begin
-        // A lost reference or a loss of lock with recal_on_loss set opens
-        // the loop and searches again.
+      end else if ((lost && !lost_last) || (state == REGAIN && !lock && timer == 8'(REGAIN_CYCLES - 1))) begin
+        // A lost reference searches again at once. After a loss of lock the
+        // loop first gets REGAIN_CYCLES to pull back in by itself, which it
+        // does from a phase hit in about 1 us.
         state        <= SEARCH;
         search_start <= 1'b1;
         hold_request <= 1'b1;
@@ -77,18 +80,18 @@ module sequencer (
         case (state)
           // BIAS SETTLE
           BIAS:
-            if (timer == 7'(BIAS_CYCLES - 1)) begin
+            if (timer == 8'(BIAS_CYCLES - 1)) begin
               search_start <= 1'b1;
               state        <= SEARCH;
             end else begin
-              timer <= timer + 7'd1;
+              timer <= timer + 8'd1;
             end
 
           // BAND SEARCH IN HOLD
           SEARCH:
             if (search_done && !search_start) begin
               cal_done <= 1'b1;
-              timer    <= 7'd0;
+              timer    <= 8'd0;
               if (search_fail) begin
                 cal_fail <= 1'b1;
                 state    <= FAILED;
@@ -99,12 +102,12 @@ module sequencer (
             end
 
           CHOICE:
-            if (timer == 7'(CHOICE_CYCLES - 1)) begin
-              timer   <= 7'd0;
+            if (timer == 8'(CHOICE_CYCLES - 1)) begin
+              timer   <= 8'd0;
               div_rst <= 1'b1;
               state   <= RELEASE;
             end else begin
-              timer <= timer + 7'd1;
+              timer <= timer + 8'd1;
             end
 
           // RELEASE
@@ -112,16 +115,30 @@ module sequencer (
           // leaves a falling-edge flop below, so it follows div_rst by one
           // reference period.
           RELEASE:
-            if (timer == 7'(RELEASE_CYCLES - 1)) begin
+            if (timer == 8'(RELEASE_CYCLES - 1)) begin
               div_rst      <= 1'b0;
               hold_request <= 1'b0;
               lock_enable  <= 1'b1;
               state        <= RUN;
             end else begin
-              timer <= timer + 7'd1;
+              timer <= timer + 8'd1;
             end
 
-          RUN: ;
+          // LOCK WATCH
+          // The count starts at 1, because lock fell on the cycle before loss
+          // is seen here, so the search starts 512 reference cycles after it.
+          RUN:
+            if (loss && recal_on_loss) begin
+              timer <= 8'd1;
+              state <= REGAIN;
+            end
+
+          // LOOP LEFT CLOSED FOR LOCK TO RETURN
+          REGAIN:
+            if (lock || !recal_on_loss)
+              state <= RUN;
+            else
+              timer <= timer + 8'd1;
 
           FAILED: ;
 

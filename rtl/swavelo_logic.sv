@@ -74,7 +74,7 @@ module swavelo_logic (
 
   sequencer control (
     .clk(cfg_clk), .rst_n(logic_rst_n), .pd(pd), .restart(restart),
-    .recal_on_loss(recal_on_loss), .loss(loss), .lost(lost),
+    .recal_on_loss(recal_on_loss), .lock(lock_logic), .loss(loss), .lost(lost),
     .search_done(search_done), .search_fail(search_fail), .search_start(search_start),
     .trim_load(trim_load), .hold(hold), .div_rst(div_rst), .lock_enable(lock_enable),
     .cal_done(cal_done), .cal_fail(cal_fail_logic)

@@ -5,10 +5,13 @@ module swavelo_logic_tb;
   // SETTINGS
   real    ref_ps = 8000.0;
   real    ref_stop_ns = -1.0;
+  real    ref_gap_ns = -1.0;
+  real    ref_gap_length_ns = 0.0;
   real    stop_ns = 50000.0;
   real    error_ps = 0.0;
   real    error_change_ns = -1.0;
   real    error_after_ps = 0.0;
+  real    error_until_ns = -1.0;
   real    threshold_ps = 420.0;
   real    rst_ns = 20.0;
   real    band_hz [16];
@@ -31,6 +34,9 @@ module swavelo_logic_tb;
   swavelo_logic dut (.*);
 
   // REFERENCE
+  // A gap holds the reference low for ref_gap_length_ns once, and the edges
+  // resume after it.
+  logic gapped = 1'b0;
   initial begin
     #1;
     if (ref_absent == 0)
@@ -39,6 +45,12 @@ module swavelo_logic_tb;
         #(ref_ps / 2.0) ref_clk = 1'b0;
         if (ref_stop_ns >= 0.0 && $realtime >= ref_stop_ns * 1000.0)
           break;
+        if (!gapped && ref_gap_ns >= 0.0 && $realtime >= ref_gap_ns * 1000.0) begin
+          gapped = 1'b1;
+          $display("trace %0.3f ref_gap 1", $realtime / 1000.0);
+          #(ref_gap_length_ns * 1000.0);
+          $display("trace %0.3f ref_gap 0", $realtime / 1000.0);
+        end
       end
   end
 
@@ -57,14 +69,16 @@ module swavelo_logic_tb;
     end
 
   // LOCK WINDOW
-  // A steady phase error reads wide when it exceeds the threshold. lockwin
+  // A steady phase error reads wide when it exceeds the threshold, and
+  // error_after_ps replaces it from error_change_ns to error_until_ns. lockwin
   // is the OR of the last two reference cycles and changes after the falling
   // reference edge, as the detector's does.
   logic wide_last = 1'b0;
   logic wide;
   real  error;
   always @(negedge ref_clk) begin
-    error = (error_change_ns >= 0.0 && $realtime >= error_change_ns * 1000.0) ? error_after_ps : error_ps;
+    error = (error_change_ns >= 0.0 && $realtime >= error_change_ns * 1000.0 &&
+             (error_until_ns < 0.0 || $realtime < error_until_ns * 1000.0)) ? error_after_ps : error_ps;
     wide = hold === 1'b0 && (error > threshold_ps || -error > threshold_ps);
     #100 lockwin = wide | wide_last;
     wide_last = wide;
@@ -138,6 +152,9 @@ module swavelo_logic_tb;
     void'($value$plusargs("error_ps=%f", error_ps));
     void'($value$plusargs("error_change_ns=%f", error_change_ns));
     void'($value$plusargs("error_after_ps=%f", error_after_ps));
+    void'($value$plusargs("error_until_ns=%f", error_until_ns));
+    void'($value$plusargs("ref_gap_ns=%f", ref_gap_ns));
+    void'($value$plusargs("ref_gap_length_ns=%f", ref_gap_length_ns));
     void'($value$plusargs("threshold_ps=%f", threshold_ps));
 
     // rst_n starts unknown and falls at time 0, as at power-up.

@@ -117,3 +117,56 @@ def test_runt_is_judged_by_the_tap_selected_when_it_starts():
     runts = logic.runt_pulses(t, short, low, high, 0.9, [125e-12, 500e-12, 1e-9, 4e-9])
     assert [width for _, width, _ in runts] == pytest.approx([150e-12] * 3, abs=1e-15)
     assert logic.runt_pulses(t, short, low, low, 0.9, [125e-12, 500e-12, 1e-9, 4e-9]) == []
+
+
+# REFERENCE STEP AND MOVE
+
+def test_step_time_lies_halfway_between_two_edges():
+    assert logic.step_between_edges(125e6, 37e-6, 0.5e-9) == pytest.approx(37e-6 + 2e-9 + 2.25e-9, abs=1e-15)
+    from model import macro
+    for f_ref in (121.9e6, 125e6, 128.1e6):
+        for step in (0.5e-9, -0.5e-9):
+            moment = logic.step_between_edges(f_ref, 37e-6, step)
+            assert 37e-6 < moment < 37e-6 + 1 / f_ref
+            macro.reference_edges({"f_hz": f_ref, "step_s": step, "step_time_s": moment}, 38e-6)
+
+
+def test_moved_reference_needs_exactly_one_card():
+    deck = "title\n" + logic.REFERENCE_CARD + "+ freq=1.219e+08\nnref ref_source 0 swavelo_reference_model\n"
+    moved = logic.moved_reference(deck, 38.5e-6, 128.1e6, 121.9e6)
+    assert "+ freq_step=6200000 freq_step_time=3.85e-05\n" in moved
+    assert moved.index("freq_step=") < moved.index("+ freq=")
+    with pytest.raises(RuntimeError):
+        logic.moved_reference("title\nnref ref_source 0 other\n", 38.5e-6, 128.1e6, 121.9e6)
+    with pytest.raises(RuntimeError):
+        logic.moved_reference(deck + logic.REFERENCE_CARD, 38.5e-6, 128.1e6, 121.9e6)
+
+
+def test_moved_reference_changes_the_period_in_ngspice(tmp_path):
+    from model import macro
+    stop, moment = 400e-9, 200e-9
+    source, _ = macro.reference_source({"f_hz": 125e6}, stop, 1.8)
+    lines = ["reference move", source, ".options method=trap reltol=1e-4", ".control"]
+    lines += [f"pre_osdi {path}" for path in macro.osdi(str(tmp_path))]
+    lines += [f"tran 10p {stop} 0 1n", "set filetype=binary", "write {raw} v(ref_in)", ".endc", ".end"]
+    deck = logic.moved_reference("\n".join(lines) + "\n", moment, 100e6, 125e6)
+    data = macro.run(deck, str(tmp_path), "move")
+    rises = np.array([when for when, high in logic.edges(data["time"], data["ref_in"], 0.9) if high])
+    before, after = np.diff(rises[rises < moment]), np.diff(rises[rises > moment + 10e-9])
+    assert len(before) > 15 and len(after) > 15
+    assert before == pytest.approx(8e-9, abs=5e-12)
+    assert after == pytest.approx(10e-9, abs=5e-12)
+
+
+# LOCK SPANS
+
+def test_lock_spans_give_the_fall_the_return_and_the_hold_rises():
+    t = np.linspace(0.0, 40e-9, 40001)
+    lock = np.where((t < 10e-9) | (t > 22e-9), 1.8, 0.0)
+    hold = np.where((t > 15e-9) & (t < 30e-9), 1.8, 0.0)
+    fall, rise, opened = logic.lock_spans(t, lock, hold, 5e-9, 40e-9, 0.9)
+    assert fall == pytest.approx(10e-9, abs=2e-12)
+    assert rise == pytest.approx(22e-9, abs=2e-12)
+    assert opened == [pytest.approx(15e-9, abs=2e-12)]
+    assert logic.lock_spans(t, lock, hold, 5e-9, 14e-9, 0.9) == (pytest.approx(10e-9, abs=2e-12), None, [])
+    assert logic.lock_spans(t, np.full_like(t, 1.8), hold, 5e-9, 40e-9, 0.9)[:2] == (None, None)

@@ -19,6 +19,8 @@ The registers reset to normal mode, so the sequencer starts by itself when rst_n
 
 STATUS reads 0x05 in lock. cal_fail (bit 3, and the cal_fail pin) means that no band reaches the reference, and the loop then stays in hold. A write of 0x10 (start) to CTRL repeats the calibration at any time.
 
+With recal_on_loss set, a loss of lock starts a new search only when lock has not returned within 512 reference cycles. The loop stays closed meanwhile, because it pulls back in from an ordinary phase hit within about 1 µs by itself (design review R4-11). A lost reference starts a search at once, whether recal_on_loss is set or not.
+
 ### Reference bypass
 
 | Step | Address | Data | Meaning | Wait for |
@@ -37,7 +39,7 @@ The write must keep the recal_on_loss bit as wanted (0x09 and 0x08 with it set).
 | 3 | 0 (CTRL) | 0x12 | band override mode and start | lock, 10.3 µs after the write |
 | 4 | 0 (CTRL) | 0x10 | back to normal mode with start, which runs the search | lock, 36.0 µs after the write |
 
-There is no binary search in band override mode. The sequencer still settles the bias and counts the written band in one window of 1,024 reference cycles, so that the trim table sees its count error, and then releases the loop. The mode is taken only when a search starts, so a write of mode 2 without start leaves a locked loop in its band until the next start, loss of lock with recal_on_loss, or lost reference.
+There is no binary search in band override mode. The sequencer still settles the bias and counts the written band in one window of 1,024 reference cycles, so that the trim table sees its count error, and then releases the loop. The mode is taken only when a search starts, so a write of mode 2 without start leaves a locked loop in its band until the next start, a loss of lock with recal_on_loss that lasts 512 reference cycles, or a lost reference.
 
 We use band 9 at tt. The search at 125 MHz ends between bands 8 and 9 in a near tie (counts of 509.2 and 514.3 against the target of 512 on the model's curves), and it picked band 8 from reset and band 9 after the override in the run below. Band 9 is therefore both a band the search picks and the neighbour of the other.
 
