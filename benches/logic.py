@@ -423,8 +423,8 @@ def phase_step_case(bench, case, data, threshold):
     fell = "never" if fall is None else f"{(fall - moment) * 1e9:.0f} ns after it"
     bench.record("phase_step_no_search", ok,
                  f"{case['step'][1] * 1e9:.1f} ns step at {moment * 1e6:.3f} us with lock {'high' if before else 'low'}, "
-                 f"lock low {fell}, lock again {back_us} us after the step, {len(opened)} hold rises, "
-                 f"bands {sorted(bands)}, cal_fail seen {failed}")
+                 f"lock low {fell}, lock again {'never' if back_us is None else f'{back_us:.3f} us'} after the step, "
+                 f"{len(opened)} hold rises, bands {sorted(bands)}, cal_fail seen {failed}")
 
 
 def pd_in_lock_case(bench, case, data, threshold):
@@ -446,7 +446,7 @@ def pd_in_lock_case(bench, case, data, threshold):
     bench.record("pd_in_lock_recal", ok,
                  f"pd {entered * 1e6:.3f} to {left * 1e6:.3f} us with lock {'high' if locked else 'low'} at entry, "
                  f"hold high in pd {held}, lock low in pd {dark}, cal_fail seen {failed}, "
-                 f"lock again {back_us} us after pd falls")
+                 f"lock again {'never' if back_us is None else f'{back_us:.3f} us'} after pd falls")
 
 
 def loss_case(bench, case, data, threshold, freqs):
@@ -468,7 +468,8 @@ def loss_case(bench, case, data, threshold, freqs):
     wait_text = "no search" if wait is None else f"search {wait:.1f} reference cycles after lock fell"
     bench.record("loss_searches_again", ok,
                  f"reference to {f_new / 1e6:.1f} MHz at {moment * 1e6:.1f} us with lock "
-                 f"{'high' if before else 'low'}, {wait_text}, lock again {back_us} us after the move in band "
+                 f"{'high' if before else 'low'}, {wait_text}, lock again "
+                 f"{'never' if back_us is None else f'{back_us:.3f} us'} after the move in band "
                  f"{band} (rule gives {expected}), cal_fail seen {failed}")
 
 
@@ -651,8 +652,9 @@ def icarus_cases(bench):
         bands = [when for when in trace.times("band") if lost is not None and when > lost]
         ok = cycles is not None and abs(cycles - expected) < 0.1 and (reopened is not None) == search \
             and bool(bands) == search
-        bench.record(name, ok, f"lock back {cycles} reference cycles after it fell, "
-                               f"loop reopened at {reopened} ns, {len(bands)} band changes after")
+        bench.record(name, ok, f"lock back {'never' if cycles is None else f'{cycles:.1f} reference cycles'} "
+                               f"after it fell, loop reopened {'never' if reopened is None else f'at {reopened:.0f} ns'}, "
+                               f"{len(bands)} band changes after")
 
     # LOST REFERENCE IN LOCK
     trace = bench.run("reference_gap", {"w0": "100:0:8", "ref_gap_ns": ERROR_AT_NS, "ref_gap_length_ns": 400.0,

@@ -123,6 +123,8 @@ checks failed = 0
 
 The write request times are the times given to the deck, and each write is placed at the next falling reference edge, so the delays from them include up to one reference period.
 
+We ran the script again on 2026-12-22 after the sequencer began to wait 512 reference cycles for lock to return (run folder build/modes/tt, two runs at a time rather than three, 176.2 s of CPU and 126 s of wall time). All 15 checks passed with the same values as above, as expected, since none of the runs loses lock outside pd.
+
 Two earlier versions of the script differed from this one. In the first, override_back_to_normal asked for the band that the normal start-up had found and failed: the search after the override picked band 9, the start-up band 8, and both are within one count of the tie, so the check now accepts either. In the second, the power-down window ran to pd's fall and counted 0.016 oscillator cycles, all of them while pd fell at its end. Since the sequencer holds div_rst high in power-down (Macro note, section Power-down current), the window starts 20 ns after div_rst rises, because the reset takes the count to zero and raises tap64 to its reset level once.
 
 `make model_example` (run folder build/model_example, 21:19 to 21:21 UTC) printed, after the commands it echoes:
