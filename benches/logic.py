@@ -241,7 +241,8 @@ def cold_start(folder, params, f_ref, stop, reference_stop=None, writes=(), step
         reference["step_time_s"] = step_between_edges(f_ref, step[0], step[1])
         reference["step_s"] = step[1]
     name = f"cold_{f_ref / 1e6:.1f}".replace(".", "_")
-    saves = list(macro.SAVES) + list(macro.LOGIC_SAVES) + (["pd"] if writes else [])
+    # cfg_clk stays unsaved and so without a bridge, whose ramp on every reference edge costs a tenth of the time points.
+    saves = [node for node in macro.SAVES + macro.LOGIC_SAVES if node != "cfg_clk"] + (["pd"] if writes else [])
     deck = macro.macro_deck(params, os.path.join(folder, name), reference, registers=writes, stop=stop,
                             saves=saves, reset_release=RESET_RELEASE_S)
     if move is not None:

@@ -14,16 +14,35 @@ Crossings use a two-flop synchroniser (module synchronizer). The count of tap64 
 
 ### Sequence
 
-The sequencer starts after reset, after power-down is written off, after a CTRL write with start set, and again when a lost reference or (with recal_on_loss set) a loss of lock is seen.
+The sequencer starts after reset, after pd is written off and after a CTRL write with start set.
 
 1. Bias settle, 64 logic cycles (128 reference cycles), with hold high and div_rst low.
 2. Band search (below), still in hold. The divide chain runs, so tap64 counts the oscillator.
 3. The chosen band and its trim settle for 4 logic cycles.
 4. div_rst is pulsed high for 2 logic cycles.
 5. Release. div_rst and the hold request fall on the same logic edge. hold leaves a flop on the falling edge of cfg_clk, so it falls one reference period after div_rst. The analog top retimes div_rst to the next rising reference edge and hold to the falling edge after it, so the first comparison is the next reference edge against the first feedback edge.
-6. Lock wait. lock_detect is enabled from the release on.
+6. Lock wait and lock watch. lock_detect is enabled from the release on.
+
+| State | hold | div_rst | lock_detect | Leaves for |
+|---|---|---|---|---|
+| OFF | high | high | off | BIAS when pd is low |
+| BIAS | high | low | off | SEARCH after 64 logic cycles |
+| SEARCH | high | low | off | CHOICE, or FAILED on cal_fail |
+| CHOICE | high | low | off | RELEASE after 4 logic cycles |
+| RELEASE | high | high | off | RUN after 2 logic cycles |
+| RUN | low | low | on | REGAIN on a loss of lock with recal_on_loss set |
+| REGAIN | low | low | on | RUN when lock returns, SEARCH 512 reference cycles after lock fell |
+| FAILED | high | low | off | only through pd, start or a lost reference |
+
+pd takes priority over every other transition. It sends the sequencer to OFF with cal_done and cal_fail cleared and the divide chain held in reset, because the chain's dynamic nodes drift to mid-supply once the oscillator stops. Leaving pd runs the whole sequence from the bias settle. A start write goes to BIAS from any state. A lost reference (the synchronised watchdog flag, on its rising edge) goes to SEARCH at once.
 
 When the search raises cal_fail the sequencer stops in hold, so the loop is never released and lock cannot assert.
+
+### Loss of lock
+
+With recal_on_loss set, a loss of lock leaves the loop closed and lock_detect running in REGAIN. If lock returns within 512 reference cycles of its fall, the sequencer goes back to RUN and nothing else changes. Otherwise it opens the loop and searches again, which takes about 35 µs to the next lock. The timer counts logic cycles from the cycle on which lock fell, so a search starts exactly 512 reference cycles after the fall, and hold rises one reference period later. Lock can return only on a logic edge, so the last return that avoids a search comes 510 reference cycles after the fall. Clearing recal_on_loss during the wait ends it without a search.
+
+The loop pulls back in from an ordinary phase hit by itself. In the model a 0.5 ns reference step drops lock 49 ns later and lock returns 0.55 µs after the step, which includes the 64 quiet reference cycles that lock_detect needs. 512 cycles (4.1 µs at 125 MHz) is twice the acquisition budget and leaves a wide margin, while a reference that has moved beyond the band's reach still finds a new band about 4 µs later than an immediate search would. Without recal_on_loss the loop is never reopened by a loss of lock.
 
 ### Band search
 
@@ -60,7 +79,7 @@ ref_watchdog runs on tap64 from rst_n alone. It synchronises the reference / 8 t
 - lock (pin) is the detector's lock with lost low.
 - cal_fail (pin) is the search's cal_fail, or lost before calibration has finished. With no reference from reset the logic stays in reset, and cal_fail rises from lost alone.
 
-When the reference comes back, the logic sees lost through a synchroniser, sets STATUS.lost and searches again.
+When the reference comes back, the logic sees lost through a synchroniser, sets STATUS.lost and searches again at once, with or without recal_on_loss.
 
 ### Output tap
 
@@ -83,7 +102,7 @@ The port is synchronous to cfg_clk. A write is taken on the rising cfg_clk edge 
 | 6 | COUNT | [7:0] last count |
 | 7 | COUNT | [1:0] last count [9:8] |
 
-Reset values are zero unless given. pd stops the sequencer in hold with lock low, and cfg_clk keeps running from ref_clk. Leaving pd starts the sequence from the bias settle.
+Reset values are zero unless given. pd stops the sequencer in hold with lock low, and cfg_clk keeps running from ref_clk. Leaving pd starts the sequence from the bias settle. recal_on_loss sets the response to a loss of lock (see Loss of lock).
 
 ## Ports
 
@@ -109,11 +128,18 @@ The reset test (tb/reset_tb.sv) applies rst_n three times, with the reference he
 
 ## Logic bench
 
-benches/logic.py (bench logic) prints every case with pass or fail, then logic.failures, logic.cases and logic.reset_unknowns. Cases that need no loop run in Icarus on tb/swavelo_logic_tb.sv, whose behavioural oscillator takes each band's frequency at VCM from the model's fitted curves (model/params/tt.json). Its tap64 stops high while div_rst or pd is high, and its lockwin marks a steady phase error against the model's detector threshold, ORed over two cycles and changed after the falling reference edge. The cold starts, the first detector pulse, the taps against div_rst, a second reference stop, the tap change and a power-down run in the model (model/macro.py) with the logic in d_cosim. A failed case is counted in logic.failures for its row to judge, and the bench exits non-zero only when a simulation cannot run.
+benches/logic.py (bench logic) prints every case with pass or fail, then logic.failures, logic.cases and logic.reset_unknowns. A failed case is counted in logic.failures for its row to judge, and the bench exits non-zero only when a simulation cannot run.
+
+Cases that need no loop run in Icarus on tb/swavelo_logic_tb.sv, whose behavioural oscillator takes each band's frequency at VCM from the model's fitted curves (model/params). Its tap64 stops high while div_rst or pd is high. Its lockwin marks a steady phase error against the model's detector threshold, ORed over two cycles and changed after the falling reference edge, and a second error can be applied over a set span. The reference can stop, or pause once for a set time.
+
+The cold starts, the first detector pulse, the taps against div_rst, a second reference stop, the tap change, a power-down and the loss-of-lock cases run in the model (model/macro.py) with the logic in d_cosim. The 121.9 and 128.1 MHz cold starts write recal_on_loss at 0.1 µs and go on past lock:
+
+- At 121.9 MHz the reference moves to 128.1 MHz at 38.5 µs. Band 6, in use, reaches 119.8 to 124.0 MHz (reference equivalent, across the op-amp's output range at tt), so lock cannot return without a search. The bench adds freq_step and freq_step_time to the reference model's card for this, and the run writes no register after the move, because macro.py places writes on the unmoved edges.
+- At 128.1 MHz the reference steps 0.5 ns later at 37.0 µs. pd is then written at 43 µs and cleared at 83 µs. 40 µs is longer than a search on a stopped tap64 would take to raise cal_fail.
 
 | Case | What is checked |
 |---|---|
-| search_045_step_from_centre | target 0.45 step above band 7 finds band 7 |
+| search_045_step_from_centre | target 0.45 step above band 7 finds band 7, at each corner's curves |
 | search_just_below_even_band | target 0.1 step below band 8 finds band 8 |
 | search_between_bands_0_and_1 | target 0.4 step above band 0 finds band 0, no cal_fail |
 | search_band_0_within_reach | target 0.5 step below band 0 finds band 0, no cal_fail |
@@ -125,46 +151,48 @@ benches/logic.py (bench logic) prints every case with pass or fail, then logic.f
 | release_order | hold falls one reference period after div_rst |
 | power_down_by_writes | pd follows CTRL, hold high and lock low in pd, lock again after, cfg_clk at least 60 edges in every microsecond |
 | reference_bypass, band_override, trim_override, tap_change_gated | each mode, and out_en low across every sel change for 4 reference cycles after it |
+| loss_of_lock_recal_off | a 1 ns error in lock drops lock within 64 ns, and the loop is never reopened |
+| loss_of_lock_recal_on | the same with recal_on_loss, and hold rises 513 reference cycles after lock fell (the search at 512, hold one period later) with a band change after it |
+| regain_at_510_cycles | with recal_on_loss, an error that ends so that lock returns 510 reference cycles after its fall, and no search |
+| regain_at_512_cycles | the same with lock back at 512 cycles, and the search starts |
+| lost_reference_searches_at_once | with recal_on_loss, a 400 ns gap in the reference in lock reopens the loop within 16 reference cycles of its return |
 | tap_change_no_runt | model clk_out through writes of every tap and bypass, no pulse under 80% of its tap's half period |
 | power_down_in_model | pd written on and off in the model, tap64 still in pd, cfg_clk never longer than 17 ns a period |
-| loss_of_lock_recal_off, loss_of_lock_recal_on | a 1 ns error in lock drops lock within 64 ns, and only with recal_on_loss does the loop reopen and search |
-| cold_start_121_9_mhz, _125_0_, _128_1_ | model lock within 45 µs, band as the search rule gives on the model's curves (or its neighbour within a count of a tie), main pump current times Kvco at the lock point within 15% of nominal, no cal_fail |
+| cold_start_121_9_mhz, _125_0_, _128_1_ | model lock within 45 µs, band as the search rule gives on the model's curves (or its neighbour within a count of a tie), main pump current times Kvco at the lock point within 15% of nominal, no cal_fail before lock |
 | first_pulse_* | the first detector pulse after release, printed |
 | taps_obey_div_rst | model taps run in hold during the search and stay still inside div_rst |
 | model_reference_stopped_in_lock | the model's lock pin low within 200 ns of the last reference edge |
+| phase_step_no_search | model, 0.5 ns step in lock with recal_on_loss: lock falls, returns within 5 µs of the step, hold never rises, the band never changes, no cal_fail |
+| pd_in_lock_recal | model, pd for 40 µs in lock with recal_on_loss: hold high and lock low in pd, no cal_fail from pd to the end, lock within 45 µs of pd falling |
+| loss_searches_again | model, reference moved beyond the band's reach with recal_on_loss: hold rises 512 to 516 reference cycles after lock falls, lock within 45 µs of the move in the band the rule gives for the new reference, no cal_fail |
 
 ## Results
 
-Run build/h4/signoff_logic (`signoff sim` on a development configuration with the logic bench, model parameters model/params/tt.json). The Icarus cases use the model's curves at tt only, because no other corner's parameters existed. The bench took 169 s of CPU (user and system) and 2 minutes of wall time, nearly all of it in the four model runs, which run two at a time.
+Run build/logic_final: `signoff sim signoff/swavelo.toml logic --out build/logic_final` on DATE_FINAL, on commit COMMIT_FINAL. The bench takes no kit corner. The model runs use model/params/tt.json, and the Icarus search cases the curves of tt, ss_hot and ff_cold. The bench took CPU_FINAL s of CPU (user and system, its own count, on an Intel Xeon Processor @ 2.00GHz with other jobs on the machine) and WALL_FINAL minutes of wall time, nearly all of it in the four model runs, two at a time. Before the new cases it took 179.3 s (run build/logic_base, the same day, on the previous logic and bench). The extended 121.9 and 128.1 MHz runs now take CPU_121 and CPU_128 s of ngspice CPU, against 48.5 and 57.1 s.
 
 | Figure | Value |
 |---|---|
-| logic.failures | 1 |
-| logic.cases | 30 |
+| logic.failures | FAILURES_FINAL |
+| logic.cases | CASES_FINAL |
 | logic.reset_unknowns | 0 |
 
-Every Icarus case passed. The search cases placed the reference at 123.424 MHz (0.45 step above band 7), 124.054 MHz (0.1 step below band 8), 114.855 MHz (between bands 0 and 1), 113.875 MHz (0.5 step below band 0), 112.785 MHz (1.5 steps below band 0) and 137.666 MHz (1.5 steps above band 15). Lock fell 168 ns after the last reference edge, cal_fail rose 176 ns after reset with no reference, and a 1 ns error in lock dropped lock 36 ns after it appeared.
+ICARUS_FINAL
 
 Model runs with the logic in d_cosim:
 
 | Case | Result |
 |---|---|
-| cold_start_121_9_mhz | lock 36.96 µs after reset, band 6 as the rule gives, trim 5, pump current times Kvco 1.083 of nominal |
-| cold_start_125_0_mhz | lock 36.01 µs, band 9, trim 4, 1.024 of nominal |
-| cold_start_128_1_mhz | lock 35.15 µs, band 11, trim 3, 0.996 of nominal |
-| first_pulse_121_9_mhz | UP 1,165 ps, 4.26 ns after hold opens |
-| first_pulse_125_0_mhz | UP 1,100 ps, 4.16 ns after hold opens |
-| first_pulse_128_1_mhz | UP 1,112 ps, 4.06 ns after hold opens |
-| taps_obey_div_rst | 435 tap64 edges in hold from 2 to 9 µs, none inside div_rst |
-| model_reference_stopped_in_lock | lock low 163 ns after the last reference edge |
-| power_down_in_model | pd from 866 to 1,010 ns, no tap64 edge in it after the first 20 ns, cfg_clk period 16.0 ns throughout |
-| tap_change_no_runt | fail: a 106 ps high pulse on the 2.0 GHz tap when out_en rose at 370 ns, and a 74 ps pulse on the 4.0 GHz tap when out_en fell at 770 ns |
+MODEL_FINAL
 
 The first pulse is UP (the reference leads), as the release intends, and its width is the chain delay plus the detector's reset delay. The miss in tap_change_no_runt stays listed until the output buffer retimes its enable.
 
+We also ran the bench's three loss-of-lock cases in the model against the previous sequencer, which searched at once (same bench, run in a scratch copy of the tree). phase_step_no_search failed with hold reopened and a new search under way, loss_searches_again failed with the search 3.0 reference cycles after lock fell, and pd_in_lock_recal failed because lock was still low at pd, 6 µs into that search. loss_of_lock_recal_on, regain_at_510_cycles and regain_at_512_cycles failed in Icarus.
+
 ## Synthesis
 
-Yosys (read_slang, synth, dfflibmap and abc on sky130_fd_sc_hd tt_025C_1v80) maps the logic to 1,371 cells with 224 flip-flops and no latches, 12,493 µm² of cell area. check reports no problems. The hold flop on the falling cfg_clk edge maps to a set flop with an inverted clock.
+`make logic_synth` (Yosys read_slang, synth, dfflibmap and abc on sky130_fd_sc_hd tt_025C_1v80) maps the logic to 1,413 cells with 227 flip-flops and no latches, 12,718 µm² of cell area. check reports no problems. The wait added a bit to the sequencer's timer and one state, and the same script gave 1,380 cells, 224 flip-flops and 12,414 µm² before it. The hold flop on the falling cfg_clk edge maps to a set flop with an inverted clock.
+
+FLOW_FINAL
 
 ## Design failures
 
@@ -172,3 +200,4 @@ Yosys (read_slang, synth, dfflibmap and abc on sky130_fd_sc_hd tt_025C_1v80) map
 - The first three-corner trim table kept the band only where each corner put it half a step from its own mean, which no band met, and the error-only table left ss_hot's loop gain about 30% high. The table now lets the chosen band stand for the corners that can choose it.
 - The first model cold starts searched again after every release. The model's taps swept through every cycle while div_rst brought the count back to zero, so tap64 chattered, the watchdog counted 8 cycles without a reference change and flagged lost. The model now holds its taps high in div_rst. The logic was not changed.
 - The reset test first left every output unknown with the reference held low, because rst_n was low from time 0 and gave the flops no falling edge. The testbench now drives rst_n from unknown to low at time 0, as at power-up, and the d_cosim wrapper does the same for the model.
+- With recal_on_loss set, every loss of lock first started a new search at once. A model run at tt outside CI moved the reference 0.5 ns in lock, lock fell four reference cycles later, and lock returned 35 µs later in the same band (design review, R4-11). The loop alone pulls back in within 0.55 µs. The sequencer now waits 512 reference cycles for lock to return, and phase_step_no_search gets lock back 0.549 µs after the step with no search.
