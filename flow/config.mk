@@ -34,6 +34,7 @@ export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
 # Detailed routing reuses the pin access of global routing. These arguments
 # replace the flow's own, which are restated.
 export DETAILED_ROUTE_ARGS = -or_seed 1 -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5 -no_pin_access
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_PROJECT)/flow/detail_route_pre.tcl
 
 # REPORTS
 export POST_FINAL_REPORT_TCL = $(FLOW_PROJECT)/flow/corner_slack.tcl
