@@ -8,7 +8,7 @@ The logic goes through the stock OpenROAD-flow-scripts flow on sky130hd, from rt
 - The flow repairs and reports at two corners in one session: slow (ss_100C_1v60) and fast (ff_n40C_1v95), both from the PDK's sky130_fd_sc_hd Liberty. Setup and hold are repaired with a margin of 0.1 ns.
 - The core is sized for 25% utilisation with a placement density of 0.40. At 35% and 0.55 (build/exp_a, 2026-12-21) the detailed router started from 868 violations and took 9.7 minutes, against 689 and 6.3 minutes at 25% and 0.40 (build/exp_b, the same day).
 - The clock trees are built from clkbuf_4 and clkbuf_8 rather than the platform's clkbuf_16, which took 12% off the power at tt.
-- Detailed routing reuses the pin access that global routing computed (`-no_pin_access` in DETAILED_ROUTE_ARGS, which replaces the flow's default arguments, so these are restated with OR_SEED = 1).
+- Detailed routing reuses the pin access that global routing computed (`-no_pin_access` in DETAILED_ROUTE_ARGS, which replaces the flow's default arguments, so these are restated with OR_SEED = 1). A diode that antenna repair adds after detailed routing has no access points, so flow/detail_route_pre.tcl (PRE_DETAIL_ROUTE_TCL) wraps detailed_route and drops `-no_pin_access` from every pass after the first.
 - OR_SEED = 1 is the flow's only seed, and the flow runs on 1 thread, whose stages took less CPU time than with 2 in build/r3b (see Run time). Two runs of the same tree (build/flow and build/flow_sim) gave the same figures before these two changes.
 - After the flow's final report, flow/corner_slack.tcl writes the worst setup and hold slack at each corner and the period of each clock (6_corner_slack.rpt), in the same session and with the same extracted parasitics. The flow's own report gives only the worst over both corners, and the bench checks that the two agree to 1 ps.
 - flow/power_tt.tcl reads the final database, its SDC and SPEF with the tt_025C_1v80 Liberty, reports power and writes the gate netlist with power pins.
@@ -67,6 +67,8 @@ Power at tt assumes 0.1 transitions per logic clock cycle (6.4 million per secon
 
 The flow took 15.4 minutes of wall time and 15.35 CPU-minutes (bench_cpu_min) on an Intel(R) Xeon(R) Processor @ 2.00GHz shared with other jobs, with build/r0 running beside it. Global routing took 4.1 minutes, of which 3.7 went to pin access, and detailed routing 8.8 minutes. This is still about twice the 8 CPU-minutes that CI has room for (see Run time). This is the slowest run so far, and the bench allows 40 minutes.
 
+The flow bench on the sequencer with the 512-cycle wait for lock (`signoff sim signoff/swavelo.toml flow --out build/logic_flow`, 2026-12-22, one diode added after detailed routing) met every row. Its setup slack was 0.861 ns (slow) and 2.787 ns (fast), its hold slack 0.390 ns (slow) and 0.158 ns (fast, at registers.band_override[3]). There were no route violations. The die was 63,199 µm² with 1,745 cells, and the power at tt 1.434 mW. It took 18.27 CPU-minutes (bench_cpu_min) and 19.0 minutes of wall time, close to half the bench's 40-minute time-out, with other jobs on the machine.
+
 ## Run time
 
 CI has room for about 8 CPU-minutes of flow, and the run of 0f967fc took 20.08. We measured each change with the flow bench (`signoff sim signoff/swavelo.toml flow --out build/NAME`) on 2026-12-21, one or two runs at a time on the shared machine, and read the stage times in the flow's logs. CPU time on this machine moves with its load by some tens of percent, so small differences mean little.
@@ -97,4 +99,4 @@ Almost all of the time goes to routing. In build/r1a, pin access before global r
 
 - **Tree skipped on cfg_clk** (first run, build/flow on 2026-12-21, later deleted). We put a clock buffer after the divider register before the tree was built, to move the generated clock off the register's own output. The tree builder took the buffer as an existing tree and skipped the net (CTS-0105), so 196 registers hung on one clkbuf_4, with 198 slew violations at the end. The flow also named the buffer with a number appended, so the constraints never found it. Fix: the buffer was dropped. With the generated clock on the register's output, this version of the tree builder built the cfg_clk tree (17 buffers) without stopping.
 - **NaN power**. `set_power_activity -activity` against the generated cfg_clk gave NaN, since its period reads zero until the generated clocks are updated. Fix: the power step updates the generated clocks and gives the activity as a density per ns.
-- **Diode without pin access** (build/r4a). With `-no_pin_access`, a diode that antenna repair adds after detailed routing has no access points, and the second detailed routing stops with DRT-0218. None of the runs at the platform's layer adjustment needed a diode. Should a later change need one, `-no_pin_access` has to go from DETAILED_ROUTE_ARGS.
+- **Diode without pin access** (build/r4a, build/logic_flow_failed). With `-no_pin_access`, a diode that antenna repair adds after detailed routing has no access points, and the second detailed routing stops with DRT-0218. The sequencer's 512-cycle wait for lock (2026-12-22) was the first change at the platform's layer adjustment to need such a diode, on one net. Fix: the pre-route hook above keeps `-no_pin_access` for the first pass only. In build/logic_flow the diode's pass found access points for the whole block in 3.8 CPU-minutes and routed in 0.9, and the route step took 12.2 CPU-minutes against about 6 for its first pass alone.

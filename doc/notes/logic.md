@@ -42,7 +42,7 @@ When the search raises cal_fail the sequencer stops in hold, so the loop is neve
 
 With recal_on_loss set, a loss of lock leaves the loop closed and lock_detect running in REGAIN. If lock returns within 512 reference cycles of its fall, the sequencer goes back to RUN and nothing else changes. Otherwise it opens the loop and searches again, which takes about 35 µs to the next lock. The timer counts logic cycles from the cycle on which lock fell, so a search starts exactly 512 reference cycles after the fall, and hold rises one reference period later. Lock can return only on a logic edge, so the last return that avoids a search comes 510 reference cycles after the fall. Clearing recal_on_loss during the wait ends it without a search.
 
-The loop pulls back in from an ordinary phase hit by itself. In the model a 0.5 ns reference step drops lock 49 ns later and lock returns 0.55 µs after the step, which includes the 64 quiet reference cycles that lock_detect needs. 512 cycles (4.1 µs at 125 MHz) is twice the acquisition budget and leaves a wide margin, while a reference that has moved beyond the band's reach still finds a new band about 4 µs later than an immediate search would. Without recal_on_loss the loop is never reopened by a loss of lock.
+The loop pulls back in from an ordinary phase hit by itself. In the model a 0.5 ns reference step drops lock 49 ns later and lock returns 0.55 µs after the step, which includes the 64 quiet reference cycles that lock_detect needs. We chose 512 cycles (4.1 µs at 125 MHz), twice the acquisition budget. A reference that has moved beyond the band's reach then finds a new band about 4 µs later than an immediate search would. Without recal_on_loss the loop is never reopened by a loss of lock.
 
 ### Band search
 
@@ -168,31 +168,51 @@ The cold starts, the first detector pulse, the taps against div_rst, a second re
 
 ## Results
 
-Run build/logic_final: `signoff sim signoff/swavelo.toml logic --out build/logic_final` on DATE_FINAL, on commit COMMIT_FINAL. The bench takes no kit corner. The model runs use model/params/tt.json, and the Icarus search cases the curves of tt, ss_hot and ff_cold. The bench took CPU_FINAL s of CPU (user and system, its own count, on an Intel Xeon Processor @ 2.00GHz with other jobs on the machine) and WALL_FINAL minutes of wall time, nearly all of it in the four model runs, two at a time. Before the new cases it took 179.3 s (run build/logic_base, the same day, on the previous logic and bench). The extended 121.9 and 128.1 MHz runs now take CPU_121 and CPU_128 s of ngspice CPU, against 48.5 and 57.1 s.
+Run build/logic_final: `signoff sim signoff/swavelo.toml logic --out build/logic_final` on 2026-12-22, on commit bb0401a. The bench takes no kit corner. The model runs use model/params/tt.json, and the Icarus search cases the curves of tt, ss_hot and ff_cold. The bench took 262.3 s of CPU (user and system, its own count, on an Intel Xeon Processor @ 2.00GHz with other jobs on the machine) and 2.8 minutes of wall time, nearly all of it in the four model runs, two at a time. Before the new cases it took 179.3 s (run build/logic_base, the same day, on the previous logic and bench). The extended 121.9 and 128.1 MHz runs now take 88.1 and 109.5 s of ngspice CPU, against 48.5 and 57.1 s.
 
 | Figure | Value |
 |---|---|
-| logic.failures | FAILURES_FINAL |
-| logic.cases | CASES_FINAL |
+| logic.failures | 1 |
+| logic.cases | 36 |
 | logic.reset_unknowns | 0 |
 
-ICARUS_FINAL
+Every Icarus case passed. The search cases placed the reference, at tt, at 123.610 MHz (0.45 step above band 7), 124.182 MHz (0.1 step below band 8), 115.860 MHz (between bands 0 and 1), 114.965 MHz (0.5 step below band 0), 113.971 MHz (1.5 steps below band 0) and 136.159 MHz (1.5 steps above band 15), and every corner found the band expected. Lock fell 168 ns after the last reference edge, cal_fail rose 176 ns after reset with no reference, and a 1 ns error in lock dropped lock 36 ns after it appeared.
+
+| Loss-of-lock case (Icarus) | Result |
+|---|---|
+| loss_of_lock_recal_off | loop never reopened |
+| loss_of_lock_recal_on | hold rose 513.0 reference cycles after lock fell, then the search changed the band |
+| regain_at_510_cycles | lock back 510.0 reference cycles after its fall, loop never reopened, no band change |
+| regain_at_512_cycles | lock back 512.0 cycles after its fall, hold rose on the next falling edge and the search ran |
+| lost_reference_searches_at_once | loop reopened 5.5 reference cycles after the reference came back from a 400 ns gap |
 
 Model runs with the logic in d_cosim:
 
 | Case | Result |
 |---|---|
-MODEL_FINAL
+| cold_start_121_9_mhz | lock 36.95 µs after reset, band 6 as the rule gives, trim 5, pump current times Kvco 1.119 of nominal |
+| cold_start_125_0_mhz | lock 36.09 µs, band 8 (the rule gives 9, within a count of the tie), trim 6, 1.050 of nominal |
+| cold_start_128_1_mhz | lock 35.17 µs, band 11, trim 2, 0.950 of nominal |
+| first_pulse_121_9_mhz | UP 1,293 ps, 4.26 ns after hold opens |
+| first_pulse_125_0_mhz | UP 1,336 ps, 4.16 ns after hold opens |
+| first_pulse_128_1_mhz | UP 1,288 ps, 4.07 ns after hold opens |
+| taps_obey_div_rst | 435 tap64 edges in hold from 2 to 9 µs, none inside div_rst |
+| model_reference_stopped_in_lock | lock low 165 ns after the last reference edge |
+| power_down_in_model | pd from 866 to 1,010 ns, one tap64 rise to its reset level in it and no other edge, cfg_clk period 16.0 ns throughout |
+| phase_step_no_search | step at 37.003 µs, lock low 49 ns later, lock again 0.549 µs after the step, hold never rose, band 11 throughout, no cal_fail |
+| pd_in_lock_recal | pd from 43.016 to 83.016 µs with lock high at entry, hold high and lock low in pd, no cal_fail, lock again 35.129 µs after pd fell |
+| loss_searches_again | reference moved to 128.1 MHz at 38.5 µs, hold rose 513.0 reference cycles after lock fell, lock again 38.158 µs after the move in band 11 as the rule gives, no cal_fail |
+| tap_change_no_runt | fail: pulses of 54, 66 and 30 ps on the 4.0 GHz tap (sel 0) at 82, 674 and 770 ns, and of 400 ps on the 1.0 GHz tap (sel 2) at 530 ns |
 
 The first pulse is UP (the reference leads), as the release intends, and its width is the chain delay plus the detector's reset delay. The miss in tap_change_no_runt stays listed until the output buffer retimes its enable.
 
-We also ran the bench's three loss-of-lock cases in the model against the previous sequencer, which searched at once (same bench, run in a scratch copy of the tree). phase_step_no_search failed with hold reopened and a new search under way, loss_searches_again failed with the search 3.0 reference cycles after lock fell, and pd_in_lock_recal failed because lock was still low at pd, 6 µs into that search. loss_of_lock_recal_on, regain_at_510_cycles and regain_at_512_cycles failed in Icarus.
+We also ran the bench's three loss-of-lock cases in the model against the previous sequencer, which searched at once (same bench, run in a scratch copy of the tree). phase_step_no_search failed with hold reopened and a new search under way, loss_searches_again failed with the search 3.0 reference cycles after lock fell, and pd_in_lock_recal failed because lock was still low at pd, 6 µs into that search. In Icarus, loss_of_lock_recal_on, regain_at_510_cycles and regain_at_512_cycles failed against it as well, and lost_reference_searches_at_once passed.
 
 ## Synthesis
 
-`make logic_synth` (Yosys read_slang, synth, dfflibmap and abc on sky130_fd_sc_hd tt_025C_1v80) maps the logic to 1,413 cells with 227 flip-flops and no latches, 12,718 µm² of cell area. check reports no problems. The wait added a bit to the sequencer's timer and one state, and the same script gave 1,380 cells, 224 flip-flops and 12,414 µm² before it. The hold flop on the falling cfg_clk edge maps to a set flop with an inverted clock.
+`make logic_synth` (Yosys read_slang, synth, dfflibmap and abc on sky130_fd_sc_hd tt_025C_1v80) maps the logic to 1,413 cells with 227 flip-flops and no latches, 12,718 µm² of cell area. check reports no problems. Before the wait (one more timer bit and one more state) the same script gave 1,380 cells, 224 flip-flops and 12,414 µm². The hold flop on the falling cfg_clk edge maps to a set flop with an inverted clock.
 
-FLOW_FINAL
+The flow bench on this logic (`signoff sim signoff/swavelo.toml flow --out build/logic_flow`, same commit) met every row: setup slack 0.861 ns at the slow corner and 2.787 ns at the fast one, hold slack 0.390 and 0.158 ns, no route violations, 63,199 µm² of die, 1,745 cells and 1.434 mW at tt. It needed one antenna diode after detailed routing, which the flow now handles (flow note).
 
 ## Design failures
 
@@ -201,3 +221,4 @@ FLOW_FINAL
 - The first model cold starts searched again after every release. The model's taps swept through every cycle while div_rst brought the count back to zero, so tap64 chattered, the watchdog counted 8 cycles without a reference change and flagged lost. The model now holds its taps high in div_rst. The logic was not changed.
 - The reset test first left every output unknown with the reference held low, because rst_n was low from time 0 and gave the flops no falling edge. The testbench now drives rst_n from unknown to low at time 0, as at power-up, and the d_cosim wrapper does the same for the model.
 - With recal_on_loss set, every loss of lock first started a new search at once. A model run at tt outside CI moved the reference 0.5 ns in lock, lock fell four reference cycles later, and lock returned 35 µs later in the same band (design review, R4-11). The loop alone pulls back in within 0.55 µs. The sequencer now waits 512 reference cycles for lock to return, and phase_step_no_search gets lock back 0.549 µs after the step with no search.
+- The first flow run on the sequencer with the wait (build/logic_flow_failed) stopped in detailed routing with DRT-0218. One net needed an antenna diode after the first routing pass, and the second pass, still run with `-no_pin_access`, found no access points for it. A pre-route hook now drops that argument after the first pass (flow note), and build/logic_flow met every row.
