@@ -19,6 +19,8 @@ The registers reset to normal mode, so the sequencer starts by itself when rst_n
 
 STATUS reads 0x05 in lock. cal_fail (bit 3, and the cal_fail pin) means that no band reaches the reference, and the loop then stays in hold. A write of 0x10 (start) to CTRL repeats the calibration at any time.
 
+With recal_on_loss set, a loss of lock starts a new search only when lock has not returned within 512 reference cycles. The loop stays closed meanwhile, because it pulls back in from an ordinary phase hit within about 1 µs by itself (design review R4-11). A lost reference starts a search at once, whether recal_on_loss is set or not.
+
 ### Reference bypass
 
 | Step | Address | Data | Meaning | Wait for |
@@ -37,7 +39,7 @@ The write must keep the recal_on_loss bit as wanted (0x09 and 0x08 with it set).
 | 3 | 0 (CTRL) | 0x12 | band override mode and start | lock, 10.3 µs after the write |
 | 4 | 0 (CTRL) | 0x10 | back to normal mode with start, which runs the search | lock, 36.0 µs after the write |
 
-There is no binary search in band override mode. The sequencer still settles the bias and counts the written band in one window of 1,024 reference cycles, so that the trim table sees its count error, and then releases the loop. The mode is taken only when a search starts, so a write of mode 2 without start leaves a locked loop in its band until the next start, loss of lock with recal_on_loss, or lost reference.
+There is no binary search in band override mode. The sequencer still settles the bias and counts the written band in one window of 1,024 reference cycles, so that the trim table sees its count error, and then releases the loop. The mode is taken only when a search starts, so a write of mode 2 without start leaves a locked loop in its band until the next start, a loss of lock with recal_on_loss that lasts 512 reference cycles, or a lost reference.
 
 We use band 9 at tt. The search at 125 MHz ends between bands 8 and 9 in a near tie (counts of 509.2 and 514.3 against the target of 512 on the model's curves), and it picked band 8 from reset and band 9 after the override in the run below. Band 9 is therefore both a band the search picks and the neighbour of the other.
 
@@ -120,6 +122,8 @@ checks failed = 0
 ```
 
 The write request times are the times given to the deck, and each write is placed at the next falling reference edge, so the delays from them include up to one reference period.
+
+We ran the script again on 2026-12-22 after the sequencer began to wait 512 reference cycles for lock to return (run folder build/modes/tt, two runs at a time rather than three, 176.2 s of CPU and 126 s of wall time). All 15 checks passed with the same values as above, as expected, since none of the runs loses lock outside pd.
 
 Two earlier versions of the script differed from this one. In the first, override_back_to_normal asked for the band that the normal start-up had found and failed: the search after the override picked band 9, the start-up band 8, and both are within one count of the tie, so the check now accepts either. In the second, the power-down window ran to pd's fall and counted 0.016 oscillator cycles, all of them while pd fell at its end. Since the sequencer holds div_rst high in power-down (Macro note, section Power-down current), the window starts 20 ns after div_rst rises, because the reset takes the count to zero and raises tap64 to its reset level once.
 
