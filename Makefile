@@ -103,7 +103,7 @@ release_sweep:
 # Regenerates the committed model/params/CORNER.json from block measurements at each corner.
 params: $(VENV)/stamp
 	mkdir -p build/params
-	printf 'include = ["signoff/swavelo.toml"]\n\n[[bench]]\nname = "model_params"\ncommand = "python3 model/fit.py --measure"\ncell = ["refbuf", "pfd", "cp", "cp_bias", "opamp", "coil", "vco_core", "varactor", "cap_bank", "scl_div2", "tspc_div2", "outbuf", "bias"]\nminutes = 60\n' > build/params/params.toml
+	printf 'include = ["signoff/swavelo.toml"]\n\n[[bench]]\nname = "model_params"\ncommand = "python3 benches/block_figures.py"\ncell = ["refbuf", "pfd", "cp", "cp_bias", "opamp", "coil", "vco_core", "varactor", "cap_bank", "scl_div2", "tspc_div2", "outbuf", "bias"]\nminutes = 60\n' > build/params/params.toml
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim build/params/params.toml model_params --corner $$corner --out build/params/$$corner && \
 	  cp build/params/$$corner/spec/model_params/$$corner/params.json model/params/$$corner.json || exit 1; \

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.getcwd(), "model"))
 import fit  # noqa: E402
 import loop  # noqa: E402
 import macro  # noqa: E402
-import blocks  # noqa: E402
+import block_figures as blocks  # noqa: E402
 from ngspice import HEADER, NETLIST, RUN_DIR, VDD, cpu_seconds, prepare, simulate  # noqa: E402
 from measure import edges, phase, step, wave  # noqa: E402
 
@@ -139,7 +139,7 @@ def lock_point_params(band, trim):
     pump["main_a"] = [pump["main_a"][index]] * TRIMS
     pump["aux_a"] = [pump["aux_a"][index]] * TRIMS
     measured.update(tuning=tuning, pump=pump)
-    return fit.fit(measured, source=f"model/blocks.py at {measured['corner']}, band {band} and trim code {trim}")
+    return fit.fit(measured, source=f"benches/block_figures.py at {measured['corner']}, band {band} and trim code {trim}")
 
 
 def anchored(params, band, state, preset_error=0.0):

@@ -7,8 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 BENCHES = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(BENCHES)
 sys.path[:] = [ROOT] + [path for path in sys.path if os.path.abspath(path or ".") != BENCHES]
-from benches import ngspice, oscillator_deck  # noqa: E402
-from model import blocks, loopgain, trim_table  # noqa: E402
+from benches import block_figures as blocks, ngspice, oscillator_deck  # noqa: E402
+from model import loopgain, trim_table  # noqa: E402
 
 REFERENCE = 125e6
 TRIM_TABLE = os.path.join(ROOT, "rtl", "trim_table.sv")

@@ -11,7 +11,8 @@ BENCHES = os.path.dirname(os.path.abspath(__file__))
 sys.path[:] = [os.getcwd()] + [path for path in sys.path if os.path.abspath(path or ".") != BENCHES]
 from benches.ngspice import HEADER, NETLIST, RUN_DIR, VDD, prepare  # noqa: E402
 from measure.coldstart import acquisition, calibration, crossing_of, sampled_closed_loop  # noqa: E402
-from model import area, blocks, fit, loopgain, macro, noise  # noqa: E402
+from benches import block_figures as blocks, noise_sources as noise  # noqa: E402
+from model import area, fit, loopgain, macro  # noqa: E402
 
 REFERENCES = (121.9e6, 125e6, 128.1e6)
 NOMINAL = 125e6
@@ -172,7 +173,7 @@ def main():
     measured = blocks.measure_blocks(os.path.join(RUN_DIR, "blocks"), HEADER, NETLIST, VDD)
     with open(os.path.join(RUN_DIR, "measured.json"), "w") as handle:
         json.dump(measured, handle, indent=1)
-    params = fit.fit(measured, f"model/blocks.py measure_blocks at {measured['corner']}, model bench")
+    params = fit.fit(measured, f"benches/block_figures.py measure_blocks at {measured['corner']}, model bench")
     with open(os.path.join(RUN_DIR, "params.json"), "w") as handle:
         json.dump(params, handle, indent=1)
     print(f"blocks_cpu_min = {cpu_seconds() / 60:.2f}")

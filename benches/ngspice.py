@@ -1,20 +1,24 @@
 import atexit
 import os
 import resource
-import subprocess
 import sys
 
 ROOT = os.getcwd()
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
+# The runner lives with the model, which runs its own decks. Scripts that put benches/ first on the path
+# would find benches/model.py under the name model, so it is imported from its folder.
+MODEL = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model")
+if MODEL not in sys.path:
+    sys.path.append(MODEL)
+import simulator  # noqa: E402
+from simulator import CPU_SECONDS, SPICEINIT  # noqa: E402,F401
+
 # Run settings from signoff, read when first asked for, so that model scripts
 # can import this module outside a signoff run.
 ENVIRONMENT = {"RUN_DIR": "SIGNOFF_DIR", "HEADER": "SIGNOFF_HEADER", "NETLIST": "SIGNOFF_NETLIST",
                "VDD": "SIGNOFF_VDD"}
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n"
-
-CPU_SECONDS = {}   # user and system time of each deck run, by deck path
 
 
 def __getattr__(name):
@@ -34,15 +38,6 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def spiceinit(folder):
-    """Give folder a .spiceinit with one ngspice thread, unless it has one already."""
-    os.makedirs(folder, exist_ok=True)
-    path = os.path.join(folder, ".spiceinit")
-    if not os.path.exists(path):
-        with open(path, "w") as handle:
-            handle.write(SPICEINIT)
-
-
 def prepare():
     """Run folder with one ngspice thread a run."""
     run_dir = __getattr__("RUN_DIR")
@@ -53,42 +48,13 @@ def prepare():
 
 
 def simulate(name, text, run_dir=None):
-    """Write NAME.sp into run_dir (the bench's run folder by default), run it, and return its log.
-
-    ngspice's notes on stderr go to NAME.err, so they cannot split a printed
-    line of the log. The run's CPU time is kept in CPU_SECONDS and added to
-    cpu.txt in run_dir. A non-zero exit, or Error or aborted in either
-    stream, raises RuntimeError.
-    """
-    run_dir = os.path.abspath(run_dir or __getattr__("RUN_DIR"))
-    spiceinit(run_dir)
-    path = os.path.join(run_dir, name + ".sp")
-    log = os.path.join(run_dir, name + ".log")
-    errors = os.path.join(run_dir, name + ".err")
-    with open(path, "w") as handle:
-        handle.write(text)
-
-    with open(log, "w") as out, open(errors, "w") as err:
-        process = subprocess.Popen(["ngspice", "-b", path], cwd=run_dir, stdout=out, stderr=err)
-        _, status, usage = os.wait4(process.pid, 0)
-    seconds = usage.ru_utime + usage.ru_stime
-    CPU_SECONDS[path] = seconds
-    with open(os.path.join(run_dir, "cpu.txt"), "a") as handle:
-        handle.write(f"{name} {seconds:.2f}\n")
-
-    with open(log, errors="replace") as handle:
-        report = handle.read()
-    with open(errors, errors="replace") as handle:
-        notes = handle.read()
-    if os.waitstatus_to_exitcode(status) != 0 or any("Error" in t or "aborted" in t for t in (report, notes)):
-        raise RuntimeError(f"ngspice failed on {path}, see {log}")
-    return report
+    """Run NAME.sp in run_dir (the bench's run folder by default) and return its log."""
+    return simulator.simulate(name, text, run_dir or __getattr__("RUN_DIR"))
 
 
 def cpu_seconds(name, run_dir=None):
     """CPU time of the last run of NAME.sp in run_dir."""
-    run_dir = os.path.abspath(run_dir or __getattr__("RUN_DIR"))
-    return CPU_SECONDS[os.path.join(run_dir, name + ".sp")]
+    return simulator.cpu_seconds(name, run_dir or __getattr__("RUN_DIR"))
 
 
 # ANALOG TOP WITH A SUPPLY FOR EACH BLOCK

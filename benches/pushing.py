@@ -9,9 +9,9 @@ ROOT = os.path.dirname(BENCHES)
 sys.path[:] = [ROOT] + [path for path in sys.path if os.path.abspath(path or ".") != BENCHES]
 import numpy as np  # noqa: E402
 
-from benches import ngspice, oscillator_deck  # noqa: E402
+from benches import block_figures as blocks, ngspice, oscillator_deck  # noqa: E402
 from benches.loop_gain import REFERENCE, band_search, window_count  # noqa: E402
-from model import blocks, loopgain  # noqa: E402
+from model import loopgain  # noqa: E402
 
 SUPPLIES = (1.71, 1.80, 1.89)
 PARAMS = os.path.join(ROOT, "model", "params")

@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 
 import numpy as np
@@ -178,7 +177,7 @@ def kvco(params, band, vctrl, delta=1e-3):
 # PARAMETERS
 
 def fit(measured, source="the block measurement"):
-    """Model parameters from a block measurement dict (model/blocks.py)."""
+    """Model parameters from a block measurement dict (benches/block_figures.py)."""
     for section in ("tuning", "pump", "opamp", "filter", "pfd", "refbuf", "divider"):
         if section not in measured:
             raise FitError(f"the measurement has no {section} section")
@@ -216,44 +215,14 @@ def write(params, path):
         handle.write("\n")
 
 
-def measure():
-    """Measure the blocks at the corner of a signoff run and write measured.json and params.json there."""
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    if root not in sys.path:
-        sys.path.insert(0, root)
-    from model.blocks import measure_blocks
-    run_dir = os.environ["SIGNOFF_DIR"]
-    os.makedirs(run_dir, exist_ok=True)
-    with open(os.path.join(run_dir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset norefvalue\n")
-    measured = measure_blocks(run_dir, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                              float(os.environ["SIGNOFF_VDD"]))
-    with open(os.path.join(run_dir, "measured.json"), "w") as handle:
-        json.dump(measured, handle, indent=1)
-    params = fit(measured, f"model/blocks.py measure_blocks at {measured['corner']}")
-    write(params, os.path.join(run_dir, "params.json"))
-    band, vctrl = lock_point(params, 4e9)
-    print(f"lock_band = {band}")
-    print(f"lock_vctrl_v = {vctrl:.4f}")
-    print(f"kvco_mhz_per_v = {kvco(params, band, vctrl) / 1e6:.2f}")
-    print(f"fit_error_mhz = {params['vco']['max_error_hz'] / 1e6:.4f}")
-
-
 def main():
     parser = argparse.ArgumentParser(description="Model parameters from block measurements.")
-    parser.add_argument("measured", nargs="?", help="measurement JSON from model/blocks.py")
-    parser.add_argument("out", nargs="?", help="parameter JSON to write")
-    parser.add_argument("--measure", action="store_true",
-                        help="measure the blocks in a signoff command bench (SIGNOFF_* set) and fit them")
+    parser.add_argument("measured", help="measurement JSON from benches/block_figures.py")
+    parser.add_argument("out", help="parameter JSON to write")
     options = parser.parse_args()
-    if options.measure:
-        measure()
-        return
-    if options.measured is None or options.out is None:
-        parser.error("give the measurement and the parameter file, or --measure")
     with open(options.measured) as handle:
         measured = json.load(handle)
-    write(fit(measured, f"model/blocks.py measure_blocks at {measured.get('corner')}"), options.out)
+    write(fit(measured, f"benches/block_figures.py measure_blocks at {measured.get('corner')}"), options.out)
 
 
 if __name__ == "__main__":

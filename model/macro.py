@@ -11,7 +11,7 @@ ROOT = os.path.dirname(MODEL)
 for folder in (MODEL, ROOT):
     if folder not in sys.path:
         sys.path.insert(0, folder)
-from benches import ngspice  # noqa: E402
+import simulator as ngspice  # noqa: E402
 from fit import frequency  # noqa: E402
 
 PORTS = ("ref_in hold div_rst pd band3 band2 band1 band0 trim2 trim1 trim0 sel1 sel0 out_en "

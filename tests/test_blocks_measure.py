@@ -4,8 +4,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from model import blocks
-from model.blocks import (build_tuning, chain_delay, compliance, detector_timing, device_lines, filter_parts,
+from benches import block_figures as blocks
+from benches.block_figures import (build_tuning, chain_delay, compliance, detector_timing, device_lines, filter_parts,
                           filter_without_parts, first_wide_cycle, mapped_curve, printed, tuning_plan)
 
 CASES = pathlib.Path(__file__).parent / "cases" / "blocks"
@@ -216,8 +216,8 @@ def pulses(time, starts, stops, high=1.8, edge=20e-12):
 
 
 def detector_signals(reset=0.22e-9, ref_to_up=0.23e-9, buffer=0.2e-9, lag_threshold=412e-12, lead_threshold=388e-12):
-    time = np.arange(0.0, 145e-9, 1e-12)
-    cycles = np.arange(17)
+    cycles = np.arange(blocks.PFD_CYCLES)
+    time = np.arange(0.0, 8e-9 * (blocks.PFD_CYCLES + 1), 1e-12)
     source = 2e-9 + 8e-9 * cycles
     pin = source + buffer
     error = 250e-12 + 25e-12 * cycles
@@ -316,3 +316,66 @@ def test_tuning_calibrates_the_gates_once(monkeypatch, tmp_path):
     run = [point for name, points in calls if name not in calibrating for point in points]
     assert sorted(run) == sorted(plan)
     assert set(measured["tuning"]["bands"]) == {str(band) for band in range(16)}
+
+
+# DETECTOR RAMP
+
+def pulse_of(deck, name):
+    line = next(line for line in deck.splitlines() if line.startswith(name + " "))
+    values = [float(value.replace("p", "e-12")) for value in line.split("pulse(")[1].rstrip(")").split()]
+    return values[2] + values[3] / 2, values[6]   # mid-rise of the first edge, period
+
+
+def test_detector_lag_ramp_reaches_past_the_slowest_threshold():
+    deck = blocks.pfd_deck("header.spice", "cells.spice", 1.71)
+    reference_mid, period = pulse_of(deck, "vref")
+    lag_mid, lag_period = pulse_of(deck, "vlag")
+    stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+    cycles = int((stop - reference_mid) // period) + 1
+    errors = [lag_mid + k * lag_period - (reference_mid + k * period + blocks.PFD_BUFFER_GUESS) for k in range(cycles)]
+    assert errors[0] == pytest.approx(225e-12, rel=1e-6)
+    assert errors[1] - errors[0] == pytest.approx(25e-12, rel=1e-6)
+    assert errors[-1] > 0.75e-9
+
+
+# OP-AMP OPERATING POINT
+
+def fake_opamp_runs(monkeypatch, notes):
+    runs = []
+
+    def simulate(name, text, run_dir):
+        runs.append((name, text))
+        (pathlib.Path(run_dir) / (name + ".err")).write_text(notes[len(runs) - 1])
+        return f"gain_db = {80 + len(runs)}"
+
+    monkeypatch.setattr(blocks.ngspice, "simulate", simulate)
+    return runs
+
+
+def test_opamp_runs_once_where_source_stepping_converges(monkeypatch, tmp_path):
+    runs = fake_opamp_runs(monkeypatch, ["Note: Starting source stepping\n"])
+    report = blocks.opamp_report("header.spice", "cells.spice", 1.8, str(tmp_path))
+    assert printed(report, "gain_db") == 81
+    assert [name for name, _ in runs] == ["opamp"]
+    assert ".options noopiter gminsteps=0\n" in runs[0][1]
+
+
+def test_opamp_runs_again_with_gmin_stepping_after_a_transient_op(monkeypatch, tmp_path):
+    runs = fake_opamp_runs(monkeypatch, ["Note: Starting source stepping\nNote: Transient op started\n", ""])
+    report = blocks.opamp_report("header.spice", "cells.spice", 1.71, str(tmp_path))
+    assert printed(report, "gain_db") == 82
+    assert [name for name, _ in runs] == ["opamp", "opamp_gmin"]
+    assert ".options noopiter\n" in runs[1][1]
+    assert "gminsteps=0" not in runs[1][1]
+
+
+def test_opamp_fails_when_both_steppings_need_a_transient(monkeypatch, tmp_path):
+    fake_opamp_runs(monkeypatch, ["Note: Transient op started\n"] * 2)
+    with pytest.raises(ValueError, match="transient"):
+        blocks.opamp_report("header.spice", "cells.spice", 1.71, str(tmp_path))
+
+
+def test_opamp_fails_without_the_notes_of_its_run(monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.ngspice, "simulate", lambda name, text, run_dir: "gain_db = 80")
+    with pytest.raises(OSError):
+        blocks.opamp_report("header.spice", "cells.spice", 1.8, str(tmp_path))

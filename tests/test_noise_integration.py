@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from model.noise import integrated_jitter, oscillator_phase_noise, phase_steps, windowed_density
+from benches.noise_sources import phase_steps
+from model.noise import integrated_jitter, oscillator_phase_noise, windowed_density
 
 CARRIER = 4.0e9
 

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import sys
@@ -10,6 +11,10 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 from benches import ngspice, oscillator_deck  # noqa: E402
 from measure import edges, wave  # noqa: E402
+
+# benches.ngspice puts model/ on the path. fit is taken from there, because a script run from benches/
+# finds benches/model.py under the name model.
+import fit  # noqa: E402
 
 PARTS = ("tuning", "pump", "opamp", "filter", "pfd", "refbuf", "divider")
 WORKERS = 2
@@ -414,7 +419,13 @@ def read_pump(run_dir, report, trims):
 # on the 60 dB gain criterion that bench uses, instead of its 25 mV walk. Every
 # operating point starts with source stepping (gminsteps=0), which here takes
 # under a third of the iterations of gmin stepping and gives the same gain to 0.002 dB.
-OPAMP_CONTROL = """.options noopiter gminsteps=0
+# Where source stepping fails (ff at 125 C and 1.71 V), ngspice falls back on a 10 us
+# transient from zero, which leaves the 1 F and 1 Gohm loops of the deck far from their
+# operating point. The deck then runs again with gmin stepping.
+SOURCE_STEPPING = ".options noopiter gminsteps=0"
+GMIN_STEPPING = ".options noopiter"
+
+OPAMP_CONTROL = """{stepping}
 .control
 set units=degrees
 setplot const
@@ -476,7 +487,7 @@ OPAMP_STEPS = 6
 RAIL_MARGIN = 0.05
 
 
-def opamp_deck(header, netlist, vdd):
+def opamp_deck(header, netlist, vdd, stepping=SOURCE_STEPPING):
     with open(os.path.join(ROOT, "benches", "blocks", "opamp.sp")) as handle:
         body = handle.read().split("\n", 1)[1]
     circuit = body[:body.index(".control")]
@@ -485,7 +496,22 @@ def opamp_deck(header, netlist, vdd):
                               ("out_low_v", "out", RAIL_MARGIN), ("out_high_v", "out", vdd - RAIL_MARGIN)):
         searches.append(OPAMP_SEARCH.format(name=name, limit=limit, steps=OPAMP_STEPS, apply=OPAMP_APPLY[kind]))
     return (head("op-amp gain, bandwidth, input range and swing", header, netlist) + circuit
-            + OPAMP_CONTROL.format(searches="\n".join(searches)))
+            + OPAMP_CONTROL.format(stepping=stepping, searches="\n".join(searches)))
+
+
+def transient_op(notes):
+    """True where ngspice's notes say that an operating point was only reached by a transient."""
+    return "Transient op" in notes
+
+
+def opamp_report(header, netlist, vdd, run_dir):
+    """Log of the op-amp deck with source stepping, or with gmin stepping where that needed a transient."""
+    for name, stepping in (("opamp", SOURCE_STEPPING), ("opamp_gmin", GMIN_STEPPING)):
+        report = ngspice.simulate(name, opamp_deck(header, netlist, vdd, stepping), run_dir)
+        with open(os.path.join(run_dir, name + ".err"), errors="replace") as handle:
+            if not transient_op(handle.read()):
+                return report
+    raise ValueError("the op-amp deck reached an operating point only by a transient, with source and gmin stepping")
 
 
 def read_opamp(report):
@@ -616,7 +642,7 @@ PFD_EDGE = 200e-12
 PFD_RAMP_START = 225e-12
 PFD_BUFFER_GUESS = 220e-12
 PFD_RAMP_STEP = 25e-12
-PFD_CYCLES = 17
+PFD_CYCLES = 25   # the lag ramp ends near 0.8 ns, past the 0.66 ns threshold at ss, -40 C and 1.71 V
 PFD_SETTLE_CYCLES = 2
 PFD_STEP = 10e-12
 PFD_MAX_STEP = 200e-12
@@ -892,22 +918,25 @@ def measure_blocks(run_dir, header, netlist, vdd, bands=range(16), trims=range(8
     lines = device_lines()
     run_dir = os.path.abspath(run_dir)
 
-    decks = []
+    def deck_job(name, text):
+        return name, lambda: ngspice.simulate(name, text, run_dir)
+
+    decks = []   # name and a job that returns the log
     if "pump" in parts:
-        decks.append(("pump", pump_deck(header, netlist, vdd, trims)))
+        decks.append(deck_job("pump", pump_deck(header, netlist, vdd, trims)))
     else:
-        decks.append(("vcm", head("vcm at the corner", header, netlist)
-                      + BIAS.format(vdd=vdd) + bias_diodes("ib_cp", "ib_opamp", "ib_vco", "ib_div", "ib_out")
-                      + '.control\nop\necho "vcm_v = $&v(vcm)"\n.endc\n.end\n'))
+        decks.append(deck_job("vcm", head("vcm at the corner", header, netlist)
+                              + BIAS.format(vdd=vdd) + bias_diodes("ib_cp", "ib_opamp", "ib_vco", "ib_div", "ib_out")
+                              + '.control\nop\necho "vcm_v = $&v(vcm)"\n.endc\n.end\n'))
     if "opamp" in parts:
-        decks.append(("opamp", opamp_deck(header, netlist, vdd)))
+        decks.append(("opamp", lambda: opamp_report(header, netlist, vdd, run_dir)))
     if "filter" in parts:
-        decks.append(("filter_parts", parts_deck(header, netlist, vdd, lines)))
-        decks.append(("filter_nodes", node_deck(header, netlist, vdd, lines)))
+        decks.append(deck_job("filter_parts", parts_deck(header, netlist, vdd, lines)))
+        decks.append(deck_job("filter_nodes", node_deck(header, netlist, vdd, lines)))
     if "pfd" in parts or "refbuf" in parts:
-        decks.append(("detector", pfd_deck(header, netlist, vdd)))
+        decks.append(deck_job("detector", pfd_deck(header, netlist, vdd)))
     if "divider" in parts:
-        decks.append(("divider", divider_deck(header, netlist, vdd)))
+        decks.append(deck_job("divider", divider_deck(header, netlist, vdd)))
 
     # SHAPE BAND AND GATE CALIBRATION
     # The shape band holds every control voltage of the plan, so its runs calibrate the gates for
@@ -923,7 +952,7 @@ def measure_blocks(run_dir, header, netlist, vdd, bands=range(16), trims=range(8
         jobs = tuning_jobs(header, netlist, vdd, bands, run_dir, plan=rest, calibration=calibration)
 
     # Longest jobs first, so the two workers finish together.
-    jobs += [lambda deck=deck: (deck[0], ngspice.simulate(*deck, run_dir)) for deck in decks]
+    jobs += [lambda name=name, job=job: (name, job()) for name, job in decks]
     with ThreadPoolExecutor(WORKERS) as pool:
         outcomes = list(pool.map(lambda job: job(), jobs))
     tunings.update({key: f for outcome in outcomes if isinstance(outcome, dict) for key, f in outcome.items()})
@@ -948,3 +977,29 @@ def measure_blocks(run_dir, header, netlist, vdd, bands=range(16), trims=range(8
     if "divider" in parts:
         result["divider"] = read_divider(run_dir)
     return result
+
+
+# PARAMETERS AT A CORNER
+
+def main():
+    """Measure the blocks in a signoff command bench, fit the model, and write measured.json and params.json."""
+    ngspice.prepare()
+    run_dir = ngspice.RUN_DIR
+    measured = measure_blocks(run_dir, ngspice.HEADER, ngspice.NETLIST, ngspice.VDD)
+    with open(os.path.join(run_dir, "measured.json"), "w") as handle:
+        json.dump(measured, handle, indent=1)
+    params = fit.fit(measured, f"benches/block_figures.py measure_blocks at {measured['corner']}")
+    fit.write(params, os.path.join(run_dir, "params.json"))
+    band, vctrl = fit.lock_point(params, 4e9)
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {vctrl:.4f}")
+    print(f"kvco_mhz_per_v = {fit.kvco(params, band, vctrl) / 1e6:.2f}")
+    print(f"fit_error_mhz = {params['vco']['max_error_hz'] / 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (fit.FitError, OSError, KeyError, ValueError, RuntimeError) as error:
+        print(f"block figures failed: {error}", file=sys.stderr)
+        sys.exit(1)
