@@ -507,10 +507,17 @@ def transient_op(notes):
 def opamp_report(header, netlist, vdd, run_dir):
     """Log of the op-amp deck with source stepping, or with gmin stepping where that needed a transient."""
     for name, stepping in (("opamp", SOURCE_STEPPING), ("opamp_gmin", GMIN_STEPPING)):
-        report = ngspice.simulate(name, opamp_deck(header, netlist, vdd, stepping), run_dir)
+        # A run from a transient operating point can also fail its measures, so its error waits for the notes.
+        try:
+            report, failure = ngspice.simulate(name, opamp_deck(header, netlist, vdd, stepping), run_dir), None
+        except RuntimeError as error:
+            report, failure = None, error
         with open(os.path.join(run_dir, name + ".err"), errors="replace") as handle:
-            if not transient_op(handle.read()):
-                return report
+            if transient_op(handle.read()):
+                continue
+        if failure is not None:
+            raise failure
+        return report
     raise ValueError("the op-amp deck reached an operating point only by a transient, with source and gmin stepping")
 
 

@@ -345,7 +345,10 @@ def fake_opamp_runs(monkeypatch, notes):
 
     def simulate(name, text, run_dir):
         runs.append((name, text))
-        (pathlib.Path(run_dir) / (name + ".err")).write_text(notes[len(runs) - 1])
+        note = notes[len(runs) - 1]
+        (pathlib.Path(run_dir) / (name + ".err")).write_text(note)
+        if "Error" in note:
+            raise RuntimeError(f"ngspice failed on {name}.sp")
         return f"gain_db = {80 + len(runs)}"
 
     monkeypatch.setattr(blocks.ngspice, "simulate", simulate)
@@ -367,6 +370,21 @@ def test_opamp_runs_again_with_gmin_stepping_after_a_transient_op(monkeypatch, t
     assert [name for name, _ in runs] == ["opamp", "opamp_gmin"]
     assert ".options noopiter\n" in runs[1][1]
     assert "gminsteps=0" not in runs[1][1]
+
+
+def test_opamp_runs_again_after_a_transient_op_that_failed_its_measures(monkeypatch, tmp_path):
+    failed = "Note: Transient op started\nError: measure  gbw_mhz  find(AT) : out of interval\n"
+    runs = fake_opamp_runs(monkeypatch, [failed, ""])
+    report = blocks.opamp_report("header.spice", "cells.spice", 1.71, str(tmp_path))
+    assert printed(report, "gain_db") == 82
+    assert [name for name, _ in runs] == ["opamp", "opamp_gmin"]
+
+
+def test_opamp_keeps_an_error_of_its_own(monkeypatch, tmp_path):
+    runs = fake_opamp_runs(monkeypatch, ["Error: measure  gbw_mhz  find(AT) : out of interval\n", ""])
+    with pytest.raises(RuntimeError):
+        blocks.opamp_report("header.spice", "cells.spice", 1.8, str(tmp_path))
+    assert [name for name, _ in runs] == ["opamp"]
 
 
 def test_opamp_fails_when_both_steppings_need_a_transient(monkeypatch, tmp_path):

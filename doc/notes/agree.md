@@ -10,7 +10,7 @@ At every corner the step run takes the loop bench's phase-domain oscillator and 
 
 With that configuration at every corner, runs build/lead/agree3_tt and build/lead/agree3_ss_hot (`signoff sim signoff/swavelo.toml agree --corner CORNER`) gave step_error_pct 7.41% at tt and 7.18% at ss_hot, preset_shift_pts 0, the transistor step run taking 2.5 and 2.1 CPU-minutes and the whole bench 8.8 and 8.0. The table below is from the runs made while the bench was built, with the whole top at tt.
 
-The model side takes its parameters from block runs at the same corner (model/blocks.py), limited to the lock point: the chosen band's tuning curve at the nine control voltages of the model bench's shape band (0.3 V, VCM − 0.3 V to VCM + 0.3 V in 0.1 V steps, and 1.5 V), the pump currents at the chosen trim code, the op-amp, the filter parts and node capacitances, the detector, the reference buffer and the divider delay. The fit of model/fit.py needs all 16 bands and 8 codes, so the measured band and code are copied into the other entries, which a preset run never selects. The model runs in preset mode (no logic, hold and div_rst low, band and trim fixed), and its block runs share the machine with the transistor step run, one core each.
+The model side takes its parameters from block runs at the same corner (benches/block_figures.py), limited to the lock point: the chosen band's tuning curve at the nine control voltages of the model bench's shape band (0.3 V, VCM − 0.3 V to VCM + 0.3 V in 0.1 V steps, and 1.5 V), the pump currents at the chosen trim code, the op-amp, the filter parts and node capacitances, the detector, the reference buffer and the divider delay. The fit of model/fit.py needs all 16 bands and 8 codes, so the measured band and code are copied into the other entries, which a preset run never selects. The model runs in preset mode (no logic, hold and div_rst low, band and trim fixed), and its block runs share the machine with the transistor step run, one core each.
 
 ## Preset of the model
 
@@ -36,7 +36,7 @@ Design review R3-3 asks that a 5 MHz error in the model's preset move the figure
 
 ## Results
 
-The table gives the runs of benches/agree.py made while the bench was built, with the blocks' schematics and a 0.8 µs compared window, on the tree with the re-centred filter, the detector's output fix and the loop bench's trim for 24 uA at 150 MHz/V. The transistor side is the whole top at tt and the phase-domain oscillator and divider with the other blocks on transistors at ss_hot and ff_cold. The model side is model/macro.py with parameters from model/blocks.py at the same corner. The runs are build/h7/final2_tt, final_ss and final_ff (`signoff sim CONFIG agree --corner CORNER`, with a configuration that adds the bench to signoff/swavelo.toml).
+The table gives the runs of benches/agree.py made while the bench was built, with the blocks' schematics and a 0.8 µs compared window, on the tree with the re-centred filter, the detector's output fix and the loop bench's trim for 24 uA at 150 MHz/V. The transistor side is the whole top at tt and the phase-domain oscillator and divider with the other blocks on transistors at ss_hot and ff_cold. The model side is model/macro.py with parameters from benches/block_figures.py at the same corner. The runs are build/h7/final2_tt, final_ss and final_ff (`signoff sim CONFIG agree --corner CORNER`, with a configuration that adds the bench to signoff/swavelo.toml).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|

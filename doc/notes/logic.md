@@ -45,7 +45,7 @@ In band override mode the search counts the override band once and takes it, so 
 
 The trim code is looked up in trim_table by the chosen band's count error (count minus 512, clipped to −16..15) and the band, and held until the next search. TRIM_OVR.trim_ovr_en replaces it with TRIM_OVR.trim.
 
-rtl/trim_table.sv is written by model/trim_table.py from the model bench's block measurements (model/blocks.py, measured.json) at tt, ss_hot and ff_cold. For each corner, band and count error it finds where the loop settles on that band's curve (the frequency is the band's VCM frequency times 512 / count) and reads Kvco there. Band 8 is measured at nine points along the control range, and its monotone cubic is mapped onto every other band through 1/f², as the block measurement does. The code is the one that brings the main pump current times Kvco back to 24 µA times 150 MHz/V, with codes 1.104 apart and code 4 at 1.0.
+rtl/trim_table.sv is written by model/trim_table.py from the model bench's block measurements (benches/block_figures.py, measured.json) at tt, ss_hot and ff_cold. For each corner, band and count error it finds where the loop settles on that band's curve (the frequency is the band's VCM frequency times 512 / count) and reads Kvco there. Band 8 is measured at nine points along the control range, and its monotone cubic is mapped onto every other band through 1/f², as the block measurement does. The code is the one that brings the main pump current times Kvco back to 24 µA times 150 MHz/V, with codes 1.104 apart and code 4 at 1.0.
 
 Kvco at 4 GHz differs by about three codes between the corners, so a table of the error alone would leave the loop gain at ss_hot up to about 30% high. The chosen band tells the corners apart, because only bands whose VCM frequency lies within 3.85 to 4.15 GHz can be chosen, and those differ between corners. Where corners share a band, the entry takes the code midway between their highest and lowest ideal codes. A first table took the mean over corners from a cubic fitted to three points a band, which read Kvco 7% low in band 9 at tt and, with ff_cold's flatter curves in the mean, put that band at code 5 where tt needs 2.9, so the model's loop bandwidth reached 2.53 MHz (model analysis note).
 
