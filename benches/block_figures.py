@@ -649,7 +649,8 @@ PFD_EDGE = 200e-12
 PFD_RAMP_START = 225e-12
 PFD_BUFFER_GUESS = 220e-12
 PFD_RAMP_STEP = 25e-12
-PFD_CYCLES = 25   # the lag ramp ends near 0.8 ns, past the 0.66 ns threshold at ss, -40 C and 1.71 V
+PFD_CYCLES = 17   # past the threshold at the three corners, cycle 16 at ss_hot
+PFD_LONG_CYCLES = 25   # about 0.8 ns, past the lag threshold of 0.66 ns at ss, -40 C and 1.71 V
 PFD_SETTLE_CYCLES = 2
 PFD_STEP = 10e-12
 PFD_MAX_STEP = 200e-12
@@ -732,7 +733,7 @@ def grid_source(centres, before=PFD_GRID_BEFORE, after=PFD_GRID_AFTER, step=PFD_
     return "vgrid grid 0 pwl(" + "\n+ ".join(lines) + ")"
 
 
-def pfd_deck(header, netlist, vdd):
+def pfd_deck(header, netlist, vdd, cycles=PFD_CYCLES):
     t0 = 2e-9
     high = PFD_PERIOD / 2 - PFD_EDGE
     pins = [t0 + PFD_EDGE / 2 + PFD_BUFFER_GUESS + k * PFD_PERIOD for k in PFD_GRID_CYCLES]
@@ -741,7 +742,11 @@ def pfd_deck(header, netlist, vdd):
         grid=grid_source(pins), vdd=vdd, start_ps=PFD_RAMP_START * 1e12, step_ps=PFD_RAMP_STEP * 1e12, t0=t0,
         edge=PFD_EDGE, high=high, period=PFD_PERIOD, lag0=t0 + PFD_EDGE / 2 - 25e-12 + PFD_BUFFER_GUESS + PFD_RAMP_START,
         lead0=t0 + PFD_EDGE / 2 - 25e-12 + PFD_BUFFER_GUESS - PFD_RAMP_START, lag_period=PFD_PERIOD + PFD_RAMP_STEP,
-        lead_period=PFD_PERIOD - PFD_RAMP_STEP, step=PFD_STEP, max_step=PFD_MAX_STEP, stop=t0 + (PFD_CYCLES + 0.7) * PFD_PERIOD)
+        lead_period=PFD_PERIOD - PFD_RAMP_STEP, step=PFD_STEP, max_step=PFD_MAX_STEP, stop=t0 + (cycles + 0.7) * PFD_PERIOD)
+
+
+class ShortRamp(ValueError):
+    pass
 
 
 def first_wide_cycle(ref_rises, lockwin_rises, settle=PFD_SETTLE_CYCLES):
@@ -756,6 +761,8 @@ def first_wide_cycle(ref_rises, lockwin_rises, settle=PFD_SETTLE_CYCLES):
         raise ValueError("the ramp is too short to leave its settling cycles")
     rises = np.asarray(lockwin_rises, dtype=float)
     rises = rises[rises > ref_rises[settle]]
+    if len(rises) == 0:
+        raise ShortRamp("lockwin rose 0 times over the rising ramp, once is expected")
     if len(rises) != 1:
         raise ValueError(f"lockwin rose {len(rises)} times over the rising ramp, once is expected")
     cycle = int(np.searchsorted(ref_rises, rises[0])) - 1
@@ -764,14 +771,14 @@ def first_wide_cycle(ref_rises, lockwin_rises, settle=PFD_SETTLE_CYCLES):
     return cycle
 
 
-def detector_timing(time, signals, vdd):
+def detector_timing(time, signals, vdd, cycles=PFD_CYCLES):
     """Reset delay, lockwin threshold, reference to UP delay and reference buffer delay from the ramps."""
     mid = vdd / 2
     cross = {name: (edges.crossings(time, value, mid, "rise"), edges.crossings(time, value, mid, "fall"))
              for name, value in signals.items()}
     ref_pin = cross["lag_ref"][0]
-    if len(ref_pin) < PFD_CYCLES:
-        raise ValueError(f"{len(ref_pin)} reference edges at the detector, {PFD_CYCLES} expected")
+    if len(ref_pin) < cycles:
+        raise ValueError(f"{len(ref_pin)} reference edges at the detector, {cycles} expected")
     buffer_in = cross["buffer_in"][0][:len(ref_pin)]
 
     # Reset delay from the later output's width in the early cycles
@@ -804,14 +811,24 @@ def detector_timing(time, signals, vdd):
             "ref_to_up_s": float(np.mean(ref_to_up))}, float(np.mean(ref_pin[1:4] - buffer_in[1:4]))
 
 
-def read_detector(run_dir, vdd):
+def read_detector(run_dir, vdd, cycles=PFD_CYCLES):
     columns = wave.read_wrdata(os.path.join(run_dir, "detector.txt"))
     names = ["buffer_in", "lag_ref", "lag_fb", "lag_up", "lag_dn", "lag_lockwin",
              "lead_ref", "lead_fb", "lead_up", "lead_dn", "lead_lockwin"]
     if len(columns) != len(names) + 1:
         raise ValueError("detector.txt does not hold the expected columns")
-    pfd, delay = detector_timing(columns[0], dict(zip(names, columns[1:])), vdd)
+    pfd, delay = detector_timing(columns[0], dict(zip(names, columns[1:])), vdd, cycles)
     return pfd, {"delay_s": delay}
+
+
+def detector_figures(header, netlist, vdd, run_dir):
+    """Detector and reference buffer figures, from the long ramp where lockwin has not risen by the short one's end."""
+    try:
+        ngspice.simulate("detector", pfd_deck(header, netlist, vdd), run_dir)
+        return read_detector(run_dir, vdd)
+    except ShortRamp:
+        ngspice.simulate("detector_long", pfd_deck(header, netlist, vdd, PFD_LONG_CYCLES), run_dir)
+        return read_detector(run_dir, vdd, PFD_LONG_CYCLES)
 
 
 # DIVIDER
@@ -928,7 +945,7 @@ def measure_blocks(run_dir, header, netlist, vdd, bands=range(16), trims=range(8
     def deck_job(name, text):
         return name, lambda: ngspice.simulate(name, text, run_dir)
 
-    decks = []   # name and a job that returns the log
+    decks = []   # name and a job that returns the log, or the figures of the detector
     if "pump" in parts:
         decks.append(deck_job("pump", pump_deck(header, netlist, vdd, trims)))
     else:
@@ -941,7 +958,7 @@ def measure_blocks(run_dir, header, netlist, vdd, bands=range(16), trims=range(8
         decks.append(deck_job("filter_parts", parts_deck(header, netlist, vdd, lines)))
         decks.append(deck_job("filter_nodes", node_deck(header, netlist, vdd, lines)))
     if "pfd" in parts or "refbuf" in parts:
-        decks.append(deck_job("detector", pfd_deck(header, netlist, vdd)))
+        decks.append(("detector", lambda: detector_figures(header, netlist, vdd, run_dir)))
     if "divider" in parts:
         decks.append(deck_job("divider", divider_deck(header, netlist, vdd)))
 
@@ -976,7 +993,7 @@ def measure_blocks(run_dir, header, netlist, vdd, bands=range(16), trims=range(8
     if "filter" in parts:
         result["filter"] = read_filter(reports["filter_parts"], reports["filter_nodes"])
     if "pfd" in parts or "refbuf" in parts:
-        pfd, refbuf = read_detector(run_dir, vdd)
+        pfd, refbuf = reports["detector"]
         if "pfd" in parts:
             result["pfd"] = pfd
         if "refbuf" in parts:

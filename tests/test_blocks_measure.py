@@ -327,7 +327,7 @@ def pulse_of(deck, name):
 
 
 def test_detector_lag_ramp_reaches_past_the_slowest_threshold():
-    deck = blocks.pfd_deck("header.spice", "cells.spice", 1.71)
+    deck = blocks.pfd_deck("header.spice", "cells.spice", 1.71, blocks.PFD_LONG_CYCLES)
     reference_mid, period = pulse_of(deck, "vref")
     lag_mid, lag_period = pulse_of(deck, "vlag")
     stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
@@ -336,6 +336,53 @@ def test_detector_lag_ramp_reaches_past_the_slowest_threshold():
     assert errors[0] == pytest.approx(225e-12, rel=1e-6)
     assert errors[1] - errors[0] == pytest.approx(25e-12, rel=1e-6)
     assert errors[-1] > 0.75e-9
+
+
+def test_first_wide_cycle_tells_a_short_ramp_from_a_broken_one():
+    ref_rises = 8e-9 * np.arange(17)
+    with pytest.raises(blocks.ShortRamp):
+        first_wide_cycle(ref_rises, [])
+    with pytest.raises(ValueError) as raised:
+        first_wide_cycle(ref_rises, [50e-9, 90e-9])
+    assert not isinstance(raised.value, blocks.ShortRamp)
+
+
+def fake_detector_runs(monkeypatch, short_at):
+    runs = []
+    monkeypatch.setattr(blocks.ngspice, "simulate", lambda name, text, run_dir: runs.append((name, text)) or "")
+
+    def read(run_dir, vdd, cycles=blocks.PFD_CYCLES):
+        if cycles in short_at:
+            raise blocks.ShortRamp("lockwin rose 0 times over the rising ramp, once is expected")
+        return {"cycles": cycles}, {"delay_s": 2.3e-10}
+
+    monkeypatch.setattr(blocks, "read_detector", read)
+    return runs
+
+
+def stop_of(deck):
+    return float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+
+
+def test_detector_keeps_the_short_ramp_where_lockwin_rises(monkeypatch, tmp_path):
+    runs = fake_detector_runs(monkeypatch, short_at=())
+    pfd, _ = blocks.detector_figures("header.spice", "cells.spice", 1.8, str(tmp_path))
+    assert pfd["cycles"] == 17
+    assert [name for name, _ in runs] == ["detector"]
+
+
+def test_detector_runs_the_long_ramp_after_a_short_one(monkeypatch, tmp_path):
+    runs = fake_detector_runs(monkeypatch, short_at=(17,))
+    pfd, _ = blocks.detector_figures("header.spice", "cells.spice", 1.71, str(tmp_path))
+    assert pfd["cycles"] == 25
+    assert [name for name, _ in runs] == ["detector", "detector_long"]
+    assert stop_of(runs[1][1]) - stop_of(runs[0][1]) == pytest.approx(8 * blocks.PFD_PERIOD, rel=1e-6)
+
+
+def test_detector_fails_when_the_long_ramp_is_short_too(monkeypatch, tmp_path):
+    fake_detector_runs(monkeypatch, short_at=(17, 25))
+    with pytest.raises(ValueError, match="rose 0 times"):
+        blocks.detector_figures("header.spice", "cells.spice", 1.71, str(tmp_path))
 
 
 # OP-AMP OPERATING POINT
