@@ -64,6 +64,23 @@ The vco bench was run at ss_cold and ff_hot_low with `signoff sim benches/crossi
 
 At ss_cold the early reading already missed the half span (1.080, short above VCM). Settled points raise it to 1.202, and the resized design reads 1.235. The resized bank leaves range_pct at ff_hot_low 1% inside its limit. The CPU times were taken on an Intel Xeon at 2.00 GHz shared with two other workers. With the resized bank the core bench gives a start-up gain of 1.79 and 1.26 V of amplitude at ss_cold (run build/r41/a2_core_ss_cold), the bank bench a bit 0 capacitance of 33.7 and 24.2 fF and a switch Q of 71.0 and 66.0 at ss_cold and ff_hot_low, and the varactor bench 146.0 / 45.1 and 137.8 / 45.5 fF at 0.3 / 1.5 V (runs build/r41/a2_bank_CROSSING and a2_varactor_CROSSING). The results table above holds the earlier leaves.
 
+## Model bench at the crossings
+
+The model bench was run once at the two crossings of the design review (R4-9), with `signoff sim signoff/swavelo.toml model --corner ss_hot --at temp=-40` (ss, −40 °C, 1.71 V) and `signoff sim signoff/swavelo.toml model --corner ff_cold --at temp=125 --at vdd=1.71` (ff, 125 °C, 1.71 V). They are ss_cold and ff_hot_low with the coil scale of the corner they start from, which is the same (1.03 and 0.97). Each run measures the schematic blocks at the crossing, fits the model to them and runs the model, so every figure comes from the model. The jitter is an estimate from simulated device noise.
+
+| Model bench | ss, −40 °C, 1.71 V | ff, 125 °C, 1.71 V | Limit |
+|---|---|---|---|
+| bandwidth_low (MHz) | 1.7879 | 2.0783 | at least 1.5 |
+| bandwidth_high (MHz) | 2.0358 | 2.2387 | at most 2.5 |
+| phase_margin (deg) | 61.91 | 61.69 | at least 55 |
+| closed_loop_bandwidth (MHz) | 3.5286 | 3.7740 |  |
+| lock_time (µs) | 41.781 | 41.526 | at most 45 |
+| jitter (ps) | 0.6521 | 0.5489 | at most 1.5 |
+| band and trim at 121.9, 125 and 128.1 MHz | 8/4, 10/3, 12/2 | 3/6, 6/6, 9/4 |  |
+| CPU time (min) | 8.75 | 9.59 |  |
+
+The runs are build/modelbench_ss_cold2 and build/modelbench_ff_hot2, and the CPU times were taken on an Intel Xeon Processor at 2.00 GHz shared with other benches. The crossover spans 1.79 to 2.24 MHz at the crossings, against 1.823 to 2.175 MHz at the three corners in the CI run of commit 2ce98eb. The highest, 2.239 MHz at ff, 125 °C and 1.71 V, stays below the 2.3 MHz under which the design review keeps three trim bits (R4-9). The pump mirrors' mismatch of about 3%, which no corner run holds, would take it to 2.31 MHz, still inside bandwidth_high. The op-amp deck read 84.27 dB and 107.6 MHz at ss, −40 °C and 78.67 dB and 111.9 MHz at ff, 125 °C, as the op-amp bench does at ss_cold and ff_hot_low in the table above.
+
 ## Findings
 
 - vco_core at ss_cold. The start-up gain falls to 1.73, against the 3 budgeted at ss_hot, because the tail current is lowest (3.6 mA) with cold, slow devices at 1.71 V and high resistors. The core still starts and reaches 1.31 V differential, and a transistor lock run at this crossing locked. We kept the core as it is and list the margin.
@@ -72,5 +89,8 @@ At ss_cold the early reading already missed the half span (1.080, short above VC
 - The op-amp's output reaches 1.48 V at ff_hot_low and ss_passives_low, both at 125 °C and 1.71 V, against the planned 1.5 V. Its other figures hold.
 - The loop filter's zero moves from 264 to 415 kHz with the passives, as at the three corners, since R1 and C2 follow the kit's res and cap corners. The loop gain does not move with them, because the pump current follows VCM over a res_high_po resistor.
 - The output buffer's 4 GHz duty is 44.3% at ss_passives_low, just below the 45% of the stretch row output_duty (output buffer note).
+
+- The model bench at ss, −40 °C and 1.71 V gave no figure. Its detector deck ramps the phase error by 25 ps a reference cycle, and 17 cycles ended near 0.6 ns at the detector's pins, below the lag side's lockwin threshold there, so lockwin never rose. The deck now runs again with a ramp of 25 cycles, to about 0.8 ns, where lockwin has not risen by the end of the 17 cycles, which suffice at the three corners. At this crossing it read thresholds of 0.659 ns (lag) and 0.580 ns (lead), and the two runs took 22.4 and 34.0 CPU-seconds.
+- The model bench at ff, 125 °C and 1.71 V gave no figure. The op-amp deck starts every operating point with source stepping, which failed there at every point, and ngspice fell back on a 10 µs transient from zero. That left the deck's 1 F and 1 Gohm DC loop far from its operating point (output at 1.71 V, inverting input at 0.45 V), so the open-loop gain read −124.6 dB with no unity-gain frequency. The deck now runs again with gmin stepping when ngspice notes a transient operating point, and fails when that run needs one too. With gmin stepping it read 78.67 dB, 111.9 MHz and an output swing of 0.251 to 1.484 V, against 78.7 dB, 111.9 MHz and 0.256 to 1.481 V from the op-amp bench at ff_hot_low. The failed source-stepping run costs about 30 CPU-seconds before the gmin run (about 10).
 
 Every other figure above holds the block's rows and budgets at the crossings.

@@ -1,13 +1,34 @@
 # Behavioural model of the analog top
 
-The model replaces blocks/swavelo_analog.spice with a subcircuit that has exactly its ports (swavelo_model), so that a deck can run the real logic in Icarus around a loop whose 45 µs cold start takes under a minute of CPU. It has four parts:
+The chip team receives the model as model/package/. Each corner has one library (swavelo_model_tt.lib, swavelo_model_ss_hot.lib and swavelo_model_ff_cold.lib) with two subcircuits: swavelo_model, which has exactly the ports of blocks/swavelo_analog.spice, and swavelo_logic_cosim, the logic of rtl/ run by d_cosim in Icarus. Three example decks take the macro from reset to lock at tt, one for each reference. The package's README gives the compile steps, the settings that a deck needs and the meaning of every parameter. model/package.py writes the package from model/params/CORNER.json, and tests/test_model_package.py fails when the committed files differ from its output. A 45 µs cold start with the real logic takes under a minute of CPU, and `make model_example` runs the three decks as the package describes them, with no Python.
+
+swavelo_model has four parts:
 
 - model/vco.va integrates the oscillator phase from the tuning curve measured at the corner and forms tap32, tap64 and clk_out from it.
 - model/filter.va holds both pumps, the op-amp and the passives of the dual-path filter.
 - XSPICE elements inside the subcircuit form the reference buffer, the release retiming, the phase detector and the lock window.
 - model/reference.va is the testbench's reference generator, which drives ref_in through 50 ohm.
 
-model/macro.py builds the subcircuit from a parameter file, builds whole decks around it (cold start with the logic, or a preset run without it), runs ngspice and reads the results. model/fit.py turns a block measurement into a parameter file.
+model/macro.py builds the subcircuit from a parameter file, builds whole decks around it (cold start with the logic, or a preset run without it), and runs them with the ngspice runner of model/simulator.py. model/fit.py turns a block measurement into a parameter file, and model/loopgain.py and model/noise.py hold the loop gain and the noise budget's arithmetic. None of them imports from benches/.
+
+## Present results
+
+The model bench (benches/model.py) measures the blocks at the corner, fits the model, runs cold starts from reset at 121.9, 125 and 128.1 MHz and a band 0 case with the real logic, and forms its rows from the loop gain at each lock point, the lock times and the noise budget. Every figure below comes from the model fitted to schematic block runs.
+
+In the CI run of commit 2ce98eb the three corners gave a crossover from 1.823 MHz (ss_hot) to 2.175 MHz (tt). ss_hot had the lowest phase margin (60.86 degrees), the longest lock time (41.72 µs) and the highest jitter (0.8054 ps). We ran the bench once more at tt and at the two crossings of the design review (R4-9), with `signoff sim signoff/swavelo.toml model --corner CORNER --out build/RUN` and the crossings' `--at` settings:
+
+| Corner | Run | bandwidth_low (MHz) | bandwidth_high (MHz) | phase_margin (deg) | lock_time (µs) | jitter (ps) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt | modelbench_final_tt | 2.0166 | 2.1754 | 61.83 | 41.526 | 0.5712 | 6.91 |
+| ss, −40 °C, 1.71 V | modelbench_ss_cold2 | 1.7879 | 2.0358 | 61.91 | 41.781 | 0.6521 | 8.75 |
+| ff, 125 °C, 1.71 V | modelbench_ff_hot2 | 2.0783 | 2.2387 | 61.69 | 41.526 | 0.5489 | 9.59 |
+| Limit (specification) | | at least 1.5 | at most 2.5 | at least 55 | at most 45 | at most 1.5 | |
+
+The jitter is an estimate from simulated device noise (noise note). The CPU times were taken on an Intel Xeon Processor at 2.00 GHz shared with other benches. The tt run printed every figure of a run of the tree before the block measurements moved to benches/ (modelbench_before, 8.94 CPU-minutes), and its measured.json was the same file, so the move changed no result. The CPU times differ with the machine's load. The corners note gives the crossings' bands and trim codes, and the two deck failures that had kept the bench from giving any figure there.
+
+## Block measurements
+
+The block figures that the model is fitted to are measured in benches/, not in model/. benches/block_figures.py (`measure_blocks`) runs small kit-level decks at the corner of the header it is given: the oscillator's tuning points, the pump currents and compliance, the op-amp, the filter parts and node capacitances, the detector and reference buffer, and the divider delay. benches/noise_sources.py runs the device noise and impulse sensitivity decks of the noise budget and hands their sweeps to model/noise.py. The model, agree, loop_gain and pushing benches call them, and `make params` runs benches/block_figures.py through signoff at each corner and copies its params.json to model/params/CORNER.json.
 
 ## Oscillator and divider
 
