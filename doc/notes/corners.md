@@ -89,8 +89,7 @@ The runs are build/modelbench_ss_cold2 and build/modelbench_ff_hot2, and the CPU
 - The op-amp's output reaches 1.48 V at ff_hot_low and ss_passives_low, both at 125 °C and 1.71 V, against the planned 1.5 V. Its other figures hold.
 - The loop filter's zero moves from 264 to 415 kHz with the passives, as at the three corners, since R1 and C2 follow the kit's res and cap corners. The loop gain does not move with them, because the pump current follows VCM over a res_high_po resistor.
 - The output buffer's 4 GHz duty is 44.3% at ss_passives_low, just below the 45% of the stretch row output_duty (output buffer note).
-
-- The model bench at ss, −40 °C and 1.71 V gave no figure. Its detector deck ramps the phase error by 25 ps a reference cycle, and 17 cycles ended near 0.6 ns at the detector's pins, below the lag side's lockwin threshold there, so lockwin never rose. The deck now runs again with a ramp of 25 cycles, to about 0.8 ns, where lockwin has not risen by the end of the 17 cycles, which suffice at the three corners. At this crossing it read thresholds of 0.659 ns (lag) and 0.580 ns (lead), and the two runs took 22.4 and 34.0 CPU-seconds.
-- The model bench at ff, 125 °C and 1.71 V gave no figure. The op-amp deck starts every operating point with source stepping, which failed there at every point, and ngspice fell back on a 10 µs transient from zero. That left the deck's 1 F and 1 Gohm DC loop far from its operating point (output at 1.71 V, inverting input at 0.45 V), so the open-loop gain read −124.6 dB with no unity-gain frequency. The deck now runs again with gmin stepping when ngspice notes a transient operating point, and fails when that run needs one too. With gmin stepping it read 78.67 dB, 111.9 MHz and an output swing of 0.251 to 1.484 V, against 78.7 dB, 111.9 MHz and 0.256 to 1.481 V from the op-amp bench at ff_hot_low. The failed source-stepping run costs about 30 CPU-seconds before the gmin run (about 10).
+- The model bench at ss, −40 °C and 1.71 V gave no figure. Its detector deck ramps the phase error by 25 ps a reference cycle, and 17 cycles ended at 0.56 ns at the detector's pins, below the lag side's lockwin threshold there, so lockwin never rose. The deck now runs again with a ramp of 25 cycles (0.76 ns at the pins there) where lockwin has not risen by the end of the 17 cycles, which suffice at the three corners. At this crossing it read thresholds of 0.659 ns (lag) and 0.580 ns (lead), and the two runs took 22.4 and 34.0 CPU-seconds.
+- The model bench at ff, 125 °C and 1.71 V gave no figure. The op-amp deck starts every operating point with source stepping, which failed there at the first operating point and at 16 later ones, and ngspice fell back on a 10 µs transient from zero at each. That left the deck's 1 F and 1 Gohm DC loop far from its operating point (output at 1.71 V, inverting input at 0.45 V), so the open-loop gain read −124.6 dB with no unity-gain frequency. The deck now runs again with gmin stepping when ngspice notes a transient operating point, and fails when that run needs one too. With gmin stepping it read 78.67 dB, 111.9 MHz and an output swing of 0.251 to 1.484 V, against 78.7 dB, 111.9 MHz and 0.256 to 1.481 V from the op-amp bench at ff_hot_low. The failed source-stepping run costs about 30 CPU-seconds before the gmin run (about 10).
 
 Every other figure above holds the block's rows and budgets at the crossings.

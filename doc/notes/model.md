@@ -26,6 +26,8 @@ In the CI run of commit 2ce98eb the three corners gave a crossover from 1.823 MH
 
 The jitter is an estimate from simulated device noise (noise note). The CPU times were taken on an Intel Xeon Processor at 2.00 GHz shared with other benches. The tt run printed every figure of a run of the tree before the block measurements moved to benches/ (modelbench_before, 8.94 CPU-minutes), and its measured.json was the same file, so the move changed no result. The CPU times differ with the machine's load. The corners note gives the crossings' bands and trim codes, and the two deck failures that had kept the bench from giving any figure there.
 
+The package's three example decks, compiled and run as `make model_example` does but two at a time (build/model_example), locked from reset at 36.949, 36.088 and 35.168 µs with references of 121.9, 125 and 128.1 MHz, in 110 CPU-seconds together. The modes check of model/modes.py at tt passed every check in 137 CPU-seconds (build/modes/tt, run with two workers in place of three).
+
 ## Block measurements
 
 The block figures that the model is fitted to are measured in benches/, not in model/. benches/block_figures.py (`measure_blocks`) runs small kit-level decks at the corner of the header it is given: the oscillator's tuning points, the pump currents and compliance, the op-amp, the filter parts and node capacitances, the detector and reference buffer, and the divider delay. benches/noise_sources.py runs the device noise and impulse sensitivity decks of the noise budget and hands their sweeps to model/noise.py. The model, agree, loop_gain and pushing benches call them, and `make params` runs benches/block_figures.py through signoff at each corner and copies its params.json to model/params/CORNER.json.
@@ -122,7 +124,7 @@ small_signal presets the model in lock, steps the reference by +100 ps and −10
 | ss_hot | 12 | 0.795 | 192.5 | 4.31 | 0.84 | 4.51 | 0.90 |
 | ff_cold | 5 | 1.040 | 112.7 | 2.39 | 1.63 | 2.49 | 1.68 |
 
-Two cuts to the model bench's CPU time left every figure in place at tt and ss_hot (build/lead/model_tt and build/s4m/base_ss_hot against build/s4m/new_tt and new_ss_hot). cfg_clk stays digital in a cold start unless the run saves it, because it feeds no analog part and its bridge ramp on every rising reference edge cost about a tenth of the time points (11 to 12% fewer accepted points in all four cold starts, with the same lock time, band, trim and first pulse). The op-amp deck starts each operating point with source stepping, which took under a third of the Newton iterations of gmin stepping (9,213 against 31,972) and moved the gain by 0.002 dB. The pump deck stays on gmin stepping, where source stepping took twice as long.
+Two cuts to the model bench's CPU time left every figure in place at tt and ss_hot (build/lead/model_tt and build/s4m/base_ss_hot against build/s4m/new_tt and new_ss_hot). cfg_clk stays digital in a cold start unless the run saves it, because it feeds no analog part and its bridge ramp on every rising reference edge cost about a tenth of the time points (11 to 12% fewer accepted points in all four cold starts, with the same lock time, band, trim and first pulse). The op-amp deck starts each operating point with source stepping, which took under a third of the Newton iterations of gmin stepping (9,213 against 31,972) and moved the gain by 0.002 dB. Where source stepping falls back on a transient operating point, the deck runs again with gmin stepping (corners note). The pump deck stays on gmin stepping, where source stepping took twice as long.
 
 ## Loop gain at the lock point
 
