@@ -15,7 +15,7 @@ if MODEL not in sys.path:
 import simulator  # noqa: E402
 from simulator import CPU_SECONDS, SPICEINIT  # noqa: E402,F401
 
-# Run settings from signoff, read when first asked for, so that model scripts
+# Run settings from signoff, read when first asked for, so that scripts
 # can import this module outside a signoff run.
 ENVIRONMENT = {"RUN_DIR": "SIGNOFF_DIR", "HEADER": "SIGNOFF_HEADER", "NETLIST": "SIGNOFF_NETLIST",
                "VDD": "SIGNOFF_VDD"}
