@@ -8,7 +8,7 @@ The transistor side is the analog top preset as the loop bench presets it, throu
 
 At every corner the step run takes the loop bench's phase-domain oscillator and divider (benches/scaffold/phase), fitted to the transistor top at the same corner, with the reference buffer, detector, pumps, pump bias, bias and filter on transistors, because a whole-top step run took 28.5 to 35 CPU-minutes at tt (see Design failures). The divider guards its own tap32 edges, and two guards place the buffered reference edges, one on the edges before the step and one on those after it. The filter state before the step is read on an even grid through a 2 ns window, since the phase-domain run takes steps of up to 1 ns between edges.
 
-The model side takes its parameters from block runs at the same corner (model/blocks.py), limited to the lock point: the chosen band's tuning curve at the nine control voltages of the model bench's shape band (0.3 V, VCM − 0.3 V to VCM + 0.3 V in 0.1 V steps, and 1.5 V), the pump currents at the chosen trim code, the op-amp, the filter parts and node capacitances, the detector, the reference buffer and the divider delay. The fit of model/fit.py needs all 16 bands and 8 codes, so the measured band and code are copied into the other entries, which a preset run never selects. The model runs in preset mode (no logic, hold and div_rst low, band and trim fixed), and its block runs share the machine with the transistor step run, one core each.
+The model side takes its parameters from block runs at the same corner (benches/block_figures.py), limited to the lock point: the chosen band's tuning curve at the nine control voltages of the model bench's shape band (0.3 V, VCM − 0.3 V to VCM + 0.3 V in 0.1 V steps, and 1.5 V), the pump currents at the chosen trim code, the op-amp, the filter parts and node capacitances, the detector, the reference buffer and the divider delay. The fit of model/fit.py needs all 16 bands and 8 codes, so the measured band and code are copied into the other entries, which a preset run never selects. The model runs in preset mode (no logic, hold and div_rst low, band and trim fixed), and its block runs share the machine with the transistor step run, one core each.
 
 ## Preset of the model
 
