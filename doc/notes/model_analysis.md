@@ -75,7 +75,7 @@ tests/test_area.py checks the area on small netlists in tests/cases/area against
 
 ## Model bench
 
-benches/model.py is the command bench "model". At each corner it measures the blocks through the corner's header and netlist (model/blocks.py), fits the behavioural model (model/fit.py), and runs cold starts of the model with the real logic in Icarus from reset at 121.9, 125 and 128.1 MHz. The logic chooses the band and the trim code. The bench reads both at the loop release and builds the Loop there, with Kvco from the measured tuning points where that band runs at 32 times the reference (from_loop), and the pump currents measured at that trim code.
+benches/model.py is the command bench "model". At each corner it measures the blocks through the corner's header and netlist (benches/block_figures.py), fits the behavioural model (model/fit.py), and runs cold starts of the model with the real logic in Icarus from reset at 121.9, 125 and 128.1 MHz. The logic chooses the band and the trim code. The bench reads both at the loop release and builds the Loop there, with Kvco from the measured tuning points where that band runs at 32 times the reference (from_loop), and the pump currents measured at that trim code.
 
 | Figure | Meaning |
 |---|---|
@@ -83,7 +83,7 @@ benches/model.py is the command bench "model". At each corner it measures the bl
 | pm_min_deg | least phase margin over the three references |
 | bw3db_max_mhz | greatest closed-loop -3 dB frequency over the three references |
 | lock_time_us | rst_n rising to the later of lock rising (for good) and the last reference edge with more than 50 ps of phase error, worst over the three references and the band 0 case |
-| jitter_ps | the noise budget (model/noise.py) with the Loop at 125 MHz |
+| jitter_ps | the noise budget (benches/noise_sources.py for the sources, model/noise.py for the arithmetic) with the Loop at 125 MHz |
 | filter_area_ratio, filter_area_ratio_same_current | model/area.py with B read from the measured pump currents |
 
 For each reference the bench also prints the band, the trim code, the control voltage, Kvco from the measured points and from the fitted curve, fc, the phase margin, the closed-loop -3 dB frequency, the lock time and the first detector comparison after the loop release (its length, and whether UP led), under names that begin with the reference (ref_121_9 and so on).

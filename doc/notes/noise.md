@@ -1,8 +1,8 @@
 # Noise budget
 
-The noise budget estimates the output phase noise and the integrated jitter from 10 kHz to 40 MHz from simulated device noise. It is not a transient noise run. Every source is simulated at the corner on the schematic, then carried to the 4.0 GHz output through the loop's transfer functions (model/loopgain.py) at the lock point that the model bench chooses. model/noise.py holds it, and `noise_budget()` returns the jitter of each source and their spectra, and writes `phase_noise_estimate.csv` into its run folder.
+The noise budget estimates the output phase noise and the integrated jitter from 10 kHz to 40 MHz from simulated device noise. It is not a transient noise run. Every source is simulated at the corner on the schematic, then carried to the 4.0 GHz output through the loop's transfer functions (model/loopgain.py) at the lock point that the model bench chooses. benches/noise_sources.py runs the source decks, and its `noise_budget()` returns the jitter of each source and their spectra and writes `phase_noise_estimate.csv` into its run folder. The arithmetic that carries the sources to the output is model/noise.py (`budget()`).
 
-The block figures that the model and the budget use come from model/blocks.py, which is described at the end of this note. The estimate meets the specification's 1.5 ps at every corner, with the largest total 0.81 ps at ss_hot.
+The block figures that the model and the budget use come from benches/block_figures.py, which is described at the end of this note. The estimate meets the specification's 1.5 ps at every corner, with the largest total 0.81 ps at ss_hot.
 
 ## Sources
 
@@ -96,7 +96,7 @@ A mirror of larger area would cut most of it. xmout is sized at the same current
 
 ## Block measurements at the corner
 
-model/blocks.py `measure_blocks()` runs kit-level decks at the corner of the header it is given and returns the dictionary that model/fit.py reads. Each figure comes from a small deck in the run folder. Every deck includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the parents it needs, and at most two run at a time.
+benches/block_figures.py `measure_blocks()` runs kit-level decks at the corner of the header it is given and returns the dictionary that model/fit.py reads. Each figure comes from a small deck in the run folder. Every deck includes $SIGNOFF_HEADER, $SIGNOFF_NETLIST and the parents it needs, and at most two run at a time.
 
 | Part | Deck | Method |
 |---|---|---|
