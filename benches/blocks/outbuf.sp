@@ -3,22 +3,30 @@ outbuf block bench
 * differential through 150 ohm each side, and the taps and the reference are
 * full-swing pulses through 100 ohm. One transient steps the select through the
 * four sources, and the 4 GHz tap runs again at the top band with the largest
-* tank swing.
+* tank swing. en is then toggled on each tap in turn at a period a fraction of
+* a tap period longer than a whole number of periods, so that its edges step
+* through one period of the tap, and pulses cut short are counted.
 
 .param tank_freq=4.1e9
 .param tank_amplitude=0.4
 .param steps=1
 .param enable=1
 .param powerdown=0
+.param pick1=0
+.param pick0=0
+.param sweep=0
+.param en_start=12n
+.param en_high={6 / 4.1e9}
+.param en_period={(16 + 1/25) / 4.1e9}
 
 vsupply vdd_block 0 {vdd}
 
 * CONTROLS AND BIAS
-ven en 0 {enable*vdd}
+ven en 0 pulse({(1-sweep)*enable*vdd} {enable*vdd} {en_start} 20p 20p {en_high} {en_period})
 vpd pd 0 {powerdown*vdd}
 * Select codes 0, 1, 2 and 3 from 0, 19.9, 28.9 and 37.9 ns while steps is 1
-vsel1 sel1 0 pwl(0 0 28.9n 0 28.93n {steps*vdd})
-vsel0 sel0 0 pwl(0 0 19.9n 0 19.93n {steps*vdd} 28.9n {steps*vdd} 28.93n 0 37.9n 0 37.93n {steps*vdd})
+vsel1 sel1 0 pwl(0 {pick1*vdd} 28.9n {pick1*vdd} 28.93n {(steps+pick1)*vdd})
+vsel0 sel0 0 pwl(0 {pick0*vdd} 19.9n {pick0*vdd} 19.93n {(steps+pick0)*vdd} 28.9n {(steps+pick0)*vdd} 28.93n {pick0*vdd} 37.9n {pick0*vdd} 37.93n {(steps+pick0)*vdd})
 ibias 0 ibias 20u
 
 * TANK
@@ -106,9 +114,9 @@ while code < 5
   let falls = ((below_low[1,points-1] - below_low[0,points-2]) gt 0.5) * window_steps
   let rise_count = mean(rises) * (points - 1)
   let fall_count = mean(falls) * (points - 1)
-  let counted = rise_count
+  let counted = floor(rise_count + 0.5)
   if fall_count < rise_count
-    let counted = fall_count
+    let counted = floor(fall_count + 0.5)
   end
   let missed = abs(cycles - counted)
 
@@ -153,6 +161,146 @@ while code < 5
   setplot const
   let code = code + 1
 end
+
+* RUNTS UNDER A SWEPT ENABLE
+* en starts low and is high for a few tap periods in each cycle of its own, which
+* is a fraction of a tap period longer than a whole number of periods, so its
+* edges step through one period of the tap. On the 4 GHz tap en is high for 6
+* periods and low for 10, so that the retiming settles between edges as it does
+* for the logic, which holds en low for at least 40 ns: 25 steps of 9.8 ps on the 4 GHz tap
+* after the 12 ns settle, and 10, 8 and 8 steps on the others, which run with
+* the tank stopped to save CPU time. A runt is a high or low pulse under 40% of
+* the tap period at half supply, or a crossing of half supply that does not go
+* on to 80% (or 20%) of it.
+let sweep_rates = vector(4)
+let sweep_rates[0] = 4.1e9
+let sweep_rates[1] = 2.05e9
+let sweep_rates[2] = 1.025e9
+let sweep_rates[3] = 125e6
+let sweep_steps = vector(4)
+let sweep_steps[0] = 25
+let sweep_steps[1] = 10
+let sweep_steps[2] = 8
+let sweep_steps[3] = 8
+let sweep_highs = vector(4)
+let sweep_highs[0] = 6
+let sweep_highs[1] = 3
+let sweep_highs[2] = 3
+let sweep_highs[3] = 3
+let sweep_lows = vector(4)
+let sweep_lows[0] = 10
+let sweep_lows[1] = 3
+let sweep_lows[2] = 3
+let sweep_lows[3] = 3
+let sweep_grid = vector(4)
+let sweep_grid[0] = 4p
+let sweep_grid[1] = 5p
+let sweep_grid[2] = 10p
+let sweep_grid[3] = 50p
+
+alterparam tank_freq=4.1e9
+alterparam tank_amplitude=0.4
+let runts_total = 0
+let tap = 0
+while tap < 4
+  let rate = sweep_rates[tap]
+  let grid = sweep_grid[tap]
+  let high_periods = sweep_highs[tap]
+  let cycle = (high_periods + sweep_lows[tap] + 1 / sweep_steps[tap]) / rate
+  let en_high = high_periods / rate
+  let en_start = 1n
+  if tap = 0
+    let en_start = settle
+  end
+  let tstart = en_start - 0.5n
+  let sweep_stop = en_start + sweep_steps[tap] * cycle + sweep_lows[tap] / rate
+  alterparam sweep=1
+  alterparam steps=0
+  alterparam en_start=$&en_start
+  alterparam en_high=$&en_high
+  alterparam en_period=$&cycle
+  if tap > 0
+    alterparam tank_amplitude=0
+  end
+  if tap = 1
+    alterparam pick0=1
+  end
+  if tap = 2
+    alterparam pick1=1
+    alterparam pick0=0
+  end
+  if tap = 3
+    alterparam pick0=1
+  end
+  reset
+  tran $&grid $&sweep_stop 0 $&grid
+  linearize out vdd_block
+
+  let supply = v(vdd_block)[0]
+  let low = 0.2 * supply
+  let mid = 0.5 * supply
+  let high = 0.8 * supply
+  let points = length(time)
+  let width = floor(0.4 / rate / grid)
+  let last = points - 1 - width
+  let window = time ge tstart
+  let above = v(out) gt mid
+
+  * SHORT PULSES
+  let stays_high = above[0, last]
+  let stays_low = 1 - above[0, last]
+  let offset = 1
+  while offset <= width
+    let stays_high = stays_high * above[offset, last + offset]
+    let stays_low = stays_low * (1 - above[offset, last + offset])
+    let offset = offset + 1
+  end
+  let counted = window[1, last]
+  let rise = above[1, last] * (1 - above[0, last - 1]) * counted
+  let fall = (1 - above[1, last]) * above[0, last - 1] * counted
+  let short_high = mean(rise * (1 - stays_high[1, last])) * last
+  let short_low = mean(fall * (1 - stays_low[1, last])) * last
+
+  * INCOMPLETE SWINGS
+  let window_steps = window[1, points - 1]
+  let above_high = v(out) gt high
+  let above_low = v(out) gt low
+  let mid_rises = mean(((above[1, points - 1] - above[0, points - 2]) gt 0.5) * window_steps) * (points - 1)
+  let mid_falls = mean(((above[0, points - 2] - above[1, points - 1]) gt 0.5) * window_steps) * (points - 1)
+  let high_rises = mean(((above_high[1, points - 1] - above_high[0, points - 2]) gt 0.5) * window_steps) * (points - 1)
+  let low_falls = mean(((above_low[0, points - 2] - above_low[1, points - 1]) gt 0.5) * window_steps) * (points - 1)
+  let incomplete = abs(mid_rises - high_rises)
+  if abs(mid_falls - low_falls) > incomplete
+    let incomplete = abs(mid_falls - low_falls)
+  end
+  let runts = floor(short_high + short_low + incomplete + 0.5)
+  let pulses = floor(mid_rises + 0.5)
+  let runts_total = runts_total + runts
+
+  if tap = 0
+    echo "runts_4g = $&runts"
+    echo "sweep_pulses_4g = $&pulses"
+  end
+  if tap = 1
+    echo "runts_2g = $&runts"
+    echo "sweep_pulses_2g = $&pulses"
+  end
+  if tap = 2
+    echo "runts_1g = $&runts"
+    echo "sweep_pulses_1g = $&pulses"
+  end
+  if tap = 3
+    echo "runts_ref = $&runts"
+    echo "sweep_pulses_ref = $&pulses"
+  end
+  setplot const
+  let tap = tap + 1
+end
+echo "runts = $&runts_total"
+alterparam sweep=0
+alterparam tank_amplitude=0.4
+alterparam pick1=0
+alterparam pick0=0
 
 * DISABLED AND POWERED DOWN
 alterparam tank_freq=4.1e9
