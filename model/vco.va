@@ -47,16 +47,11 @@ parameter real clk_points = 25 from [4:inf);
 parameter real max_step = 1 from (0:inf);
 parameter real window = 1.2e-9 from (0:inf); // longer than the simulator's largest step
 parameter real r_out = 100 from (0:inf);
-parameter real gate_time = 10e-12 from (0:inf);  // settling of the enable latch
-parameter real gate_margin = 0.5 from [0:1);     // latch open only while the clock's sine is below -gate_margin
 
 real vsupply, threshold, width, x, xc, z, beyond;
 real s3, s2, s1, s0, p, r, bypass, enable;
 real f, rate, leak, u, u64, g32, g64, k32, k64, du, bound;
 real level32, level64, level_clk, phase, k_clk, tap_clk;
-real open, drive, clock_low;
-
-electrical gate;
 
 analog function real tune;
     input z, beyond, c0, c1, c2, c3, c4;
@@ -146,26 +141,7 @@ analog begin
     tap_clk = (1 - s1) * (1 - s0) * 0.5 * (1 + tanh(k_clk * sin(`M_TWO_PI * phase)))
               + (1 - s1) * s0 * 0.5 * (1 + tanh(2 * k_clk * sin(`M_PI * phase)))
               + s1 * (1 - s0) * 0.5 * (1 + tanh(4 * k_clk * sin(`M_PI * phase / 2)));
-
-    // ENABLE LATCH
-    // gate follows enable only while the selected clock is well inside its low
-    // half, and otherwise regenerates to 0 or 1, so that clk_out never starts or
-    // ends a pulse early. The transistor buffer also moves its enable only in the
-    // low phase of the selected clock. With clk_mode 0, which leaves the taps
-    // without a clock, gate is enable itself and the bypassed reference is not
-    // retimed.
-    clock_low = (1 - s1) * (1 - s0) * level(-sin(`M_TWO_PI * phase), gate_margin, 0.05)
-                + (1 - s1) * s0 * level(-sin(`M_PI * phase), gate_margin, 0.05)
-                + s1 * (1 - s0) * level(-sin(`M_PI * phase / 2), gate_margin, 0.05);
-    open = bypass * (1 - level(V(ref_clk, vss), 0.25 * vsupply, width)) + (1 - bypass) * clock_low;
-    if ($abstime == 0)
-        open = 1;
-    drive = open * (enable - V(gate, vss)) + (1 - open) * (level(V(gate, vss), 0.5, 0.05) - V(gate, vss));
-    I(gate, vss) <+ clk_mode * 1e-12 * (ddt(V(gate, vss)) - drive / gate_time)
-                    + (1 - clk_mode) * 1e-3 * (V(gate, vss) - enable);
-
-    level_clk = (1 - p) * V(gate, vss) * (bypass * min(max(V(ref_clk, vss) / vsupply, 0), 1)
-                                          + (1 - bypass) * clk_mode * tap_clk);
+    level_clk = enable * (bypass * min(max(V(ref_clk, vss) / vsupply, 0), 1) + (1 - bypass) * clk_mode * tap_clk);
     I(clk_out, vss) <+ (V(clk_out, vss) - vsupply * level_clk) / r_out;
 
     // TIME STEP

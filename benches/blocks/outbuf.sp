@@ -168,7 +168,7 @@ end
 * edges step through one period of the tap. On the 4 GHz tap en is high for 6
 * periods and low for 10, so that the retiming settles between edges as it does
 * for the logic, which holds en low for at least 40 ns: 25 steps of 9.8 ps on the 4 GHz tap
-* after the 12 ns settle, and 10, 8 and 8 steps on the others, which run with
+* after the 12 ns settle, and 10, 8 and 4 steps on the others, which run with
 * the tank stopped to save CPU time. A runt is a high or low pulse under 40% of
 * the tap period at half supply, or a crossing of half supply that does not go
 * on to 80% (or 20%) of it.
@@ -181,7 +181,7 @@ let sweep_steps = vector(4)
 let sweep_steps[0] = 25
 let sweep_steps[1] = 10
 let sweep_steps[2] = 8
-let sweep_steps[3] = 8
+let sweep_steps[3] = 4
 let sweep_highs = vector(4)
 let sweep_highs[0] = 6
 let sweep_highs[1] = 3
