@@ -4,10 +4,10 @@
 
 The buffer takes the tank at vcop/vcon, squares it, selects one of four clocks and drives clk_out into 100 fF off the macro. The 4 GHz path is kept to four stages after the CML buffer, because at ss_hot every CMOS stage at 4 GHz is slew-limited and each extra stage adds its own duty error.
 
-- Input coupling. The tank common mode sits near vdd/2, which left the CML tail in triode at ss_hot. The pair is therefore AC coupled through 72 fF MIM caps and biased at 0.75 vdd from a switched res_high_po divider (about 120 kohm, 14 uA).
+- Input coupling. The pair is AC coupled through 72 fF MIM caps and biased at 0.75 vdd from a switched res_high_po divider (about 120 kohm, 14 uA), because the tank common mode near vdd/2 left the CML tail in triode at ss_hot.
 - CML buffer. An nfet pair (6 um) with a 0.8 mA tail mirrored 40:1 from the 20 uA at ibias, and 740 ohm res_high_po loads for about 0.6 V of swing.
 - CML to CMOS. Each CML output is AC coupled (130 fF) into an inverter self-biased at its trip point by a 21 kohm feedback resistor. A weak cross-coupled pair ties the two sides together so that their crossings line up. Only the x1p side drives the mux, and x1n carries an equal dummy load.
-- Low-Vt nfets. Every nfet on the 4 GHz path, from the self-biased inverters to the driver, is nfet_01v8_lvt at the same size. At ss and −40 °C the standard nfet is too slow for this path (see the design failures).
+- Low-Vt nfets. Every nfet on the 4 GHz path, from the self-biased inverters to the driver, is nfet_01v8_lvt at the same size, because at ss and −40 °C the standard nfet is too slow for this path.
 - Mux. Static decode gates turn sel1, sel0, en and pd into four select lines (s0 to s3). The 4 GHz signal passes a NAND with s0 and then the merge NAND. The divided taps and the reference pass their own NANDs and a NAND3, and a branch that forces the merge gate high when nothing is selected.
 - Driver. One inverter (14 um nfet, 30 um pfet) into out.
 - DC feedback. An 11 kohm resistor is placed across each of the last three stages (4 GHz NAND, merge NAND, driver). At ss_hot these stages have much more gain at DC than at 4.4 GHz, so without the resistors a trip point offset of a few tens of mV drove y to a rail. The driver resistor goes through a transmission gate that opens in pd.
@@ -28,13 +28,19 @@ The block contains 94 transistors (11 of them low-Vt nfets), 11 res_high_po resi
 
 ## Select and enable
 
-With en low or pd high every select line is low, so out is held low whatever sel does. The mux has no synchronizer. A select change with en high switches between two free-running clocks and can cut a pulse short, so the logic must hold en low across a tap change. en is also taken as it comes, so the first pulse after en rises can be short unless en rises while the new tap is low.
+With en low or pd high every select line is low, so out is held low whatever sel does. The mux has no synchronizer. A select change with en high switches between two free-running clocks and can cut a pulse short, so the logic holds en low across a tap change (at least 40 ns). en itself is taken as it comes, so the last pulse before en falls and the first after it rises can be cut short on every tap. The behavioural model's clk_out gates en the same way.
+
+Three attempts to retime en have failed (see the design failures), so the enable sweep of outbuf_bench and the logic bench's tap_change_no_runt case are listed misses.
 
 The CML buffer and both self-biased inverters keep running at the divided taps, the reference and with en low, so the tank load does not change with the tap. With en low the block still draws 1.5 mA at tt (scratch run, 4.1 GHz tank).
 
 ## Results
 
-Bench outbuf_bench on the schematic, run with `signoff sim signoff/swavelo.toml outbuf_bench --corner CORNER` and, for the other temperatures, `--at temp=-40` or `--at temp=125`. The tank is a 4.1 GHz sine of 0.8 V peak differential through 150 ohm each side. The taps are 2.05 GHz, 1.025 GHz and 125 MHz pulses with 30 ps edges through 100 ohm. One transient selects the 4 GHz tap, lets the self-bias settle for 12 ns and counts 32 cycles. It then steps sel to the 2 GHz tap, the 1 GHz tap and the reference, and counts 16, 8 and 1 cycles of each from 1.1 ns after the change, with en held high. A second transient repeats the 4 GHz tap at 4.5 GHz with the tank at 1.5 V peak differential (missed_top), with its own 12 ns settle and 36 cycles counted. This is about the top of band 15 at ff_cold (4.50 GHz) with the largest swing the tank gives (1.47 V at ff_cold). Each window spans a whole number of cycles, so a clean output gives exactly that many rises and falls whatever its phase. edge_ps is printed only when no cycle is missed, because a failed measure would void the whole run.
+Bench outbuf_bench on the schematic, run with `signoff sim signoff/swavelo.toml outbuf_bench --corner CORNER` and, for the other temperatures, `--at temp=-40` or `--at temp=125`. The tank is a 4.1 GHz sine of 0.8 V peak differential through 150 ohm each side. The taps are 2.05 GHz, 1.025 GHz and 125 MHz pulses with 30 ps edges through 100 ohm.
+
+- Stepped run. One transient selects the 4 GHz tap, lets the self-bias settle for 12 ns and counts 32 cycles. It then steps sel to the 2 GHz tap, the 1 GHz tap and the reference, and counts 16, 8 and 1 cycles of each from 1.1 ns after the change, with en held high. Each window spans a whole number of cycles, so a clean output gives exactly that many rises and falls whatever its phase. edge_ps is printed only when no cycle is missed, because a failed measure would void the whole run.
+- Top band. A second transient repeats the 4 GHz tap at 4.5 GHz with the tank at 1.5 V peak differential (missed_top), with its own 12 ns settle and 36 cycles counted. This is about the top of band 15 at ff_cold (4.50 GHz) with the largest swing the tank gives (1.47 V at ff_cold).
+- Enable sweep. On each tap en starts low and is then toggled with a period a fraction of a tap period longer than a whole number of periods, so that its edges step through one period of the tap. On the 4 GHz tap en is high for 6 periods and low for 10, in 25 steps of 9.8 ps after the 12 ns settle. The 2 GHz tap, the 1 GHz tap and the reference take 10, 8 and 4 steps, with en high and low for 3 periods each, and run with the tank stopped to save CPU time. A runt is a high or low pulse at half supply shorter than 40% of the tap period, or a crossing of half supply that does not go on to 80% (or 20%) of vdd. The bench prints runts for each tap and their sum (runts, rows enable_runts and enable_runts_temps).
 
 | Figure | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, 125 °C | ss_hot, −40 °C | ff_cold, −40 °C | ff_cold, 125 °C |
 |---|---|---|---|---|---|---|---|
@@ -55,11 +61,25 @@ Bench outbuf_bench on the schematic, run with `signoff sim signoff/swavelo.toml 
 | powerdown_ua | 1.45 | 1.44 | 0.01 | 1.06 | 1.25 | 1.63 | 10.2 |
 | CPU time of the run (min) | 2.3 | 2.1 | 2.3 | 2.0 | 2.4 | 2.0 | 2.1 |
 
-The CPU times were taken on a shared machine with about twice as many ngspice runs as cores. The power-down current rises to 10.2 µA at ff and 125 °C. It has no row, and we have not split it by device.
+The CPU times in this table were taken on a shared machine with about twice as many ngspice runs as cores, before the enable sweep was added. The power-down current rises to 10.2 µA at ff and 125 °C. It has no row, and we have not split it by device.
 
-The table comes from the earlier deck, which gave each source its own transient and counted 20 ns of each (40 ns for the reference). CI runs the deck nine times, so we moved the two divided taps and the reference into one transient after the 4 GHz count and shortened the counts to 32, 16, 8, 1 and 36 cycles. Once the self-bias has settled the output repeats every cycle, so a longer count adds no check, and the 12 ns settle stays in both transients. The reference count (missed_ref) has no row.
+The table comes from an earlier deck, which gave each source its own transient and counted 20 ns of each (40 ns for the reference). We moved the two divided taps and the reference into one transient after the 4 GHz count and shortened the counts to 32, 16, 8, 1 and 36 cycles, since once the self-bias has settled the output repeats every cycle. At ss_hot and −40 °C the stepped deck gives every figure of the table to the printed digit except duty_ref_pct (49.43 against 49.45). At tt it gives the same missed counts at 27, −40 and 125 °C, and duty moves by 0.03 points or less, power by 0.03% and edge_ps not at all. At ss_hot and −40 °C, with 11 or 12 ngspice runs on 8 cores, the earlier deck took 101 CPU-seconds and the stepped deck 55 while it still counted two reference cycles, and 44 s with one. A run at tt and its two temperatures took 56 s. The reference count (missed_ref) has no row.
 
-At ss_hot and −40 °C the stepped deck gives every figure of the table to the printed digit except duty_ref_pct (49.4 both ways, 49.43 against 49.45). At tt it gives the same missed counts at 27, −40 and 125 °C, and duty moves by 0.03 points or less, power by 0.03% and edge_ps not at all. At ss_hot and −40 °C, with 11 or 12 ngspice runs on 8 cores, the earlier deck took 101 CPU-seconds and the stepped deck 55, run side by side while it still counted two reference cycles (runs build/s3d/outbuf_before_ssm40 and outbuf_ssm40b). With one reference cycle it took 44 s in a later run (build/s3d/outbuf_ssm40c), and 56 s a run at tt and its two temperatures (build/s3d/outbuf_tt2).
+The enable sweep gives these counts (runs build/tapchange_u_*, schematic, on an Intel Xeon Processor at 2.00 GHz shared with other ngspice runs).
+
+| Figure | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, 125 °C | ss_hot, −40 °C | ff_cold, −40 °C | ff_cold, 125 °C |
+|---|---|---|---|---|---|---|---|
+| runts_4g (25 steps at 4.1 GHz) | 9 | 9 | 9 | 67 | 35 | 9 | 11 |
+| runts_2g (10 steps) | 4 | 3 | 4 | 4 | 5 | 7 | 4 |
+| runts_1g (8 steps) | 6 | 6 | 5 | 5 | 5 | 6 | 6 |
+| runts_ref (4 steps) | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
+| runts, the sum | 24 | 23 | 23 | 81 | 50 | 27 | 26 |
+| sweep_pulses_4g (crossings of half supply upward) | 128 | 128 | 128 | 110 | 27 | 141 | 139 |
+| CPU time of the whole run (min) | 2.0 | 2.1 | 2.0 | 2.2 | 2.1 | 2.3 | 1.4 |
+
+The same runs repeat the stepped and top-band figures of the first table to its printed digit, except power_mw at ss_hot and −40 °C (4.70) and at ff_cold and 125 °C (7.48). A first run at ff_cold and 125 °C counted 31 of 32 cycles at 4.1 GHz and printed no edge_ps, because the en source put a breakpoint at 12 ns, which moved an edge across the start of the 4 GHz window. en now holds its breakpoint beyond every run but the sweep, and the rerun (tapchange_u_ff125b) gives the column above. At ss_hot and −40 °C only 27 pulses crossed half supply in the 4 GHz sweep against 110 to 141 at the other points, so after each 2.4 ns with en low the path there takes several cycles to swing again. We have not traced this further.
+
+The old deck took 2.0 to 2.4 CPU-minutes a run in the first table. With the sweep a run takes BENCH_CPU.
 
 The crossings of benches/crossings.toml were run once outside CI with `signoff sim benches/crossings.toml outbuf_bench --corner CORNER` (ss_cold is the ss_hot column at −40 °C above).
 
@@ -78,7 +98,7 @@ The crossings of benches/crossings.toml were run once outside CI with `signoff s
 
 The slow transistors with low passives give the lowest duty (44.3% at 4.1 GHz), still without a missed cycle.
 
-Scratch runs outside signoff on the same schematic (16 ns transients, counted over the last 6 ns) covered the top band and the large tank swing before the change to low-Vt nfets, and found no missed cycle at ss_hot, tt and ff_cold. After the change, scratch runs with a 10 ns count gave these results.
+Scratch runs outside signoff on the same schematic (10 ns counts) covered the top band and the large tank swing.
 
 | Corner | Tank (peak differential) | Missed | Duty |
 |---|---|---|---|
@@ -91,27 +111,28 @@ Scratch runs outside signoff on the same schematic (16 ns transients, counted ov
 | ff_cold | 4.4 GHz, 1.5 V | 0 | 50.5% |
 | ff, 125 °C | 4.4 GHz, 1.5 V | 0 | 50.0% |
 
+Before the change to low-Vt nfets, 16 ns scratch runs counted over their last 6 ns found no missed cycle at ss_hot, tt and ff_cold for the top band and the large swing.
+
 ## Design failures
 
 - Tail in triode. With the pair's gates at the tank common mode, the tail node sat at 33 mV at ss_hot and the whole block drew 0.44 mA at its operating point. We AC coupled the pair and biased it from the divider, which puts the tail node at 0.23 V at ss_hot.
-- Long CMOS chain. The first cut had six stages after the CML buffer (self-biased inverter, squaring inverter, two NANDs, predriver, driver). At ss_hot each stage shrank the pulse of one polarity, and at 4.4 GHz out stopped switching once the self-bias had settled. We cut the path to four stages at a fanout of about 2.
+- Long CMOS chain. The first cut had six stages after the CML buffer. At ss_hot each stage shrank the pulse of one polarity, and at 4.4 GHz out stopped switching once the self-bias had settled. We cut the path to four stages at a fanout of about 2.
 - Slow self-bias. A 50 kohm feedback resistor with 130 fF settled in about 6.5 ns, so short runs were read before the bias had moved and looked better than the settled circuit. The resistor is now 21 kohm and the bench counts from 12 ns.
 - Disabled level. Removing the predriver left out high with en low and in pd, and in pd the cross-coupled pair fought the parked inputs (394 uA). The slow-tap branch now forces the merge gate high when disabled, and x1inn parks high while x1inp parks low.
-- 2 GHz duty. The NAND that feeds the merge gate from the slow taps had a 2.5 um pfet at a fanout near 6, which gave 43.5% at tt. A 14 um pfet fixed it.
+- 2 GHz duty. A 2.5 um pfet at a fanout near 6 in the NAND that feeds the merge gate from the slow taps gave 43.5% at tt. A 14 um pfet fixed it.
 - Knife edge at the top band. Without DC feedback, ss_hot at 4.4 GHz passed at 0.8 V and failed at 1.5 V (out stuck high), and a 10% change in one pfet width moved it between working and stuck. The DC feedback resistors removed this, and the driver pfet was then cut from 40 to 30 um to centre the duty.
-- Slow and cold corner. In a transistor lock run at ss, −40 °C and 1.71 V, clk_out sat between 1.30 and 1.74 V and missed every cycle of the last 32 reference periods, with the tank at 1.32 V differential. outbuf_bench at ss_hot moved to −40 °C showed the same with the 0.8 V tank (82 of 82 cycles missed, out stuck high). The CML buffer still swung 0.8 V, but the self-biased inverter gave only 0.2 to 1.13 V at 4.1 GHz and each later stage lost more, so every node of the CMOS path ran as a small-signal amplifier with a gain near one and y never reached the driver's trip point. Removing the DC feedback resistors did not help (y then stuck low). We changed the eleven nfets of the 4 GHz path to nfet_01v8_lvt at the same sizes. At ss and −40 °C the duty is then 50.8% at 4.1 GHz and 0.8 V (outbuf_bench) and 51.6% at 4.4 GHz and 1.32 V (scratch run of the same schematic), both full swing. The power at tt rose from 5.65 to 5.91 mW, within the 6.3 mW budget. In a scratch run at 4.8 GHz with the 0.8 V tank the ss, −40 °C case still misses cycles, so the margin above the oscillator's 4.39 GHz there is under 0.4 GHz. The rows clk_out_4g1_temps, clk_out_2g_temps, clk_out_1g_temps and clk_out_top_temps hold outbuf_bench at −40 and 125 °C at every corner. Run with the earlier block at ss and −40 °C, the changed bench reads 82 missed cycles at 4.1 GHz and 90 at the top band.
-- Duty correction that did not work. A stronger cross-coupled pair (1 and 2.5 um) latched at ss_hot at 4.4 GHz. A complementary path with cross-coupled pairs at every node also latched there and raised the power to 8.5 mW at tt. Both were dropped.
-
-- Unretimed enable, still open. First retiming attempt. en reaches the select decode as it comes, so the last pulse before en falls and the first after it rises can be cut short. The logic bench (case tap_change_no_runt) sees pulses of 106 and 74 ps on the model's clk_out, which gates en the same way. We tried retiming en on the selected clock: a clock-gating latch per divided tap and the reference, open while its clock is low, and on the 4 GHz path two latches in a row (one open while out is high, one while it is low) driving the merge gate's second input, with the dummy gate on x1n switching to clock them rail to rail. A case in outbuf_bench toggled en ten times over 20 ns at steps of a tenth of the 4.1 GHz period and counted pulses under 40% of the period. The retimed block gave no runt at tt (27 C) and ff_cold (-40 C), but 9 at ss_hot and 2 at ss_hot and -40 C, where the second latch's output hung at 0.5 to 0.6 V for a cycle. It also raised the block to 170 transistors and 6.43 mW at tt (against 6.3 mW budgeted), moved the 4 GHz duty at ss and -40 C to 53 to 58%, and made each outbuf_bench run cost 5 CPU-minutes against 2. It was not kept, and the model's clk_out was left ungated to match the transistor block (runs build/h12/outbuf2_*, schematic).
-- Second retiming attempt, not kept. en passed two master-slave pairs of clocked inverters, one clocked by g0 (with its inverse and an inverter on x1n) for the 4 GHz tap and one clocked by the selected divided tap or reference, so that the gate moved only while the selected clock was low, and the model's clk_out gated en the same way. A scratch deck (build/s3f/toggle.py, schematic) toggled en 16 times at phases a sixteenth of a tap period apart and counted pulses under 40% of the period. The block gave none at tt and ff_cold at 4.1 GHz, at tt on the 2 GHz tap and at ss and −40 °C on the 1 GHz tap, against 5 at tt with the present block, but 17 at ss_hot at 4.1 GHz (the first pulse after en rises) and 12 at ss and −40 °C with the 4.5 GHz tank, all within its first 5 ns. With the model gated the logic bench passed all 30 cases (runs build/s3f/logic1 and logic2). The block grew from 94 to 155 transistors, its power at tt from 5.91 to 6.21 mW (outbuf_bench) and its 4 GHz duty at ss_hot fell from 48.9 to 46.5%. The latches clocked at 4 GHz also raised the CPU time of every deck that runs the oscillator with its loads: the vco bench at ff_cold took 7.58 against 5.29 CPU-minutes with the same figures (runs build/lead/ob_new_vco and ob_old_vco), and outbuf_bench at ss and −40 °C 116 against 59 CPU-seconds (build/s3f/cpu_new and cpu_old). Since the oscillator runs in the vco, spur, loop, model and agree benches, that would have put CI past its CPU budget while the runts at ss_hot remained, so the block and the model went back to the unretimed enable. Its sizing steps are in the next two entries.
-- Second attempt, latches too slow for the 4 GHz half cycle. Latches written through nfets only, with weak cross-coupled keepers, raised their outputs through the keeper pfet in about 150 ps, so slowb moved while out was high (14 pulses under 40% at tt). Clocked inverters with local inverters on x1p and x1n put 7 to 8 um more gate on each, and at ss and −40 °C out then stuck high at 4.5 GHz. Clocking from x1n alone with high-Vt pfets kept x1p and the duty as before, but the slave came late and left pulses of 37 to 96 ps at tt. A switching copy of g0 on x1n gave clean clocks but 6.55 mW at tt. We now clock the slave from g0 itself, with clk_fastn on its nfets so that slowb rises a gate sooner. The slow taps' latches, written through nfets against 0.42 um keepers, gave 108 to 186 ps pulses on the 2 GHz tap until they too became clocked inverters (scratch runs build/s3f/tog_new*, schematic).
-- Second attempt, slave left on after a tap change. g0 stops high when the 4 GHz tap is not picked, so its slave kept the last state, out stayed high for about 450 ps after a change to the 2 GHz tap with en high, and outbuf_bench at ss and −40 °C missed 16 cycles of that tap. xmp_hold_fast_idle now turns the slave off, with the keeper's pull-down opened by pick0. Clearing the slow master while the 4 GHz tap was picked then delayed the first 2 GHz pulse by 1.4 ns and cost one cycle at ss_hot, so the master follows en there instead, through 2 um pfets that outrun its keeper at ss and −40 °C.
+- Slow and cold corner. In a transistor lock run at ss, −40 °C and 1.71 V, clk_out sat between 1.30 and 1.74 V and missed every cycle of the last 32 reference periods (tank at 1.32 V differential), and outbuf_bench at ss and −40 °C missed 82 of 82 cycles with the 0.8 V tank. The self-biased inverter gave only 0.2 to 1.13 V at 4.1 GHz and every later stage ran as a small-signal amplifier with a gain near one. Removing the DC feedback did not help (y then stuck low). We changed the eleven nfets of the 4 GHz path to nfet_01v8_lvt, which gives 50.8% duty at 4.1 GHz and 0.8 V (outbuf_bench) and 51.6% at 4.4 GHz and 1.32 V (scratch run), both full swing, for 5.91 against 5.65 mW at tt. Run with the earlier block, the bench reads 82 missed cycles at 4.1 GHz and 90 at the top band. The rows clk_out_4g1_temps, clk_out_2g_temps, clk_out_1g_temps and clk_out_top_temps hold outbuf_bench at −40 and 125 °C at every corner.
+- Duty correction. A stronger cross-coupled pair (1 and 2.5 um) latched at ss_hot at 4.4 GHz. A complementary path with cross-coupled pairs at every node also latched there and raised the power to 8.5 mW at tt. Both were dropped.
+- First retiming attempt, not kept. A clock-gating latch per divided tap and the reference, and two latches in a row on the 4 GHz path, clocked rail to rail by a switching dummy gate on x1n. A toggle case gave no runt at tt and ff_cold at −40 °C, but 9 at ss_hot and 2 at ss_hot and −40 °C, where the second latch's output hung at 0.5 to 0.6 V for a cycle. The block grew to 170 transistors and 6.43 mW at tt, its 4 GHz duty at ss and −40 °C moved to 53 to 58%, and outbuf_bench took 5 CPU-minutes against 2 (runs build/h12/outbuf2_*, schematic).
+- Second retiming attempt, not kept. Two master-slave pairs of clocked inverters, one clocked by g0 for the 4 GHz tap and one by the selected divided tap or the reference, with the model's clk_out gated the same way. A scratch toggle deck (16 phases a period) gave no runt at tt and ff_cold at 4.1 GHz, at tt on the 2 GHz tap and at ss and −40 °C on the 1 GHz tap, against 5 at tt with the present block, but 17 at ss_hot at 4.1 GHz (the first pulse after en rises) and 12 at ss and −40 °C with the 4.5 GHz tank. With the model gated the logic bench passed all 30 cases (runs build/s3f/logic1 and logic2). The block grew to 155 transistors and 6.21 mW at tt, its 4 GHz duty at ss_hot fell from 48.9 to 46.5%, the vco bench at ff_cold took 7.58 against 5.29 CPU-minutes (runs build/lead/ob_new_vco and ob_old_vco) and outbuf_bench at ss and −40 °C 116 against 59 CPU-seconds (build/s3f/cpu_new and cpu_old).
+- Second attempt, sizing steps. Latches written through nfets with weak keepers raised their outputs in about 150 ps and left 14 pulses under 40% at tt. Clocked inverters with local inverters on x1p and x1n put 7 to 8 um more gate on each, and out then stuck high at 4.5 GHz at ss and −40 °C. Clocking from x1n alone left pulses of 37 to 96 ps at tt, and a switching copy of g0 on x1n gave clean clocks but 6.55 mW at tt. The slow taps' latches, written through nfets against 0.42 um keepers, gave 108 to 186 ps pulses on the 2 GHz tap until they became clocked inverters. A slave left on after a tap change held out high for about 450 ps and cost 16 cycles of the 2 GHz tap at ss and −40 °C, and clearing the slow master while the 4 GHz tap was picked delayed the first 2 GHz pulse by 1.4 ns and cost a cycle at ss_hot (scratch runs build/s3f/tog_new*, schematic).
+- Third retiming attempt, not kept. en was taken by SCL latches clocked by the tank at the pair gates (a flip-flop on the rising edge of out, one cycle of delay and a gating latch open while out is low), and the gating latch steered the half of the CML pair that conducts while out is high, so the gate sat ahead of the CML-to-CMOS stage. The divided taps and the reference kept the second attempt's clocked inverters with a third latch in front. The enable sweep gave 12 runts at tt, all on the 4 GHz tap (107 pulses), and 33 at ss_hot, 23 of 65 pulses on the 4 GHz tap and 10 of 43 on the 2 GHz tap, against 24 and 81 with the present block. Two causes held on the 4 GHz path. The AC-coupled self-bias follows the mean of cmln, so every state of the gate other than a plain pass moved the bias and shortened the first pulses after en rose, which opening the feedback switches while the gate blocked and passing the clock while en was low reduced but did not remove. The gating latch also drives 20 um of steering gate, about 200 ps of RC at 120 uA against a 122 ps half cycle, so the steering was still moving when the first pulse began (61 ps at tt, scratch run). A driver fast enough would need about the buffer's own 0.8 mA, and only 0.39 mW is left in the budget. The block grew to 234 transistors and 6.35 mW at tt (against 6.3 mW), its 4 GHz duty at ss_hot fell to 45.8%, input_ff at tt rose to 7.27 fF and outbuf_bench at tt took 7.3 against 2.0 CPU-minutes with the same sweep (runs build/tapchange_tt4 and tapchange_r_ss against tapchange_u_tt and tapchange_u_ss, schematic; the retimed runs swept the reference in 8 steps). The vco bench at ff_cold took 7.95 against 4.54 CPU-minutes with the present block, and its range edges moved by under 3 MHz (runs build/tapchange_r_vco and tapchange_u_vco). With the model's clk_out gated by a latch open while the selected clock is low, as for the second attempt, the logic bench passed all 30 cases (run build/tapchange_logic, model). The block and the model went back to the unretimed enable, since the retimed block was over the power budget and still left runts.
 
 ## Open items
 
-- The enable is not retimed (see the design failures), so the logic bench's tap change case is a listed miss.
+- en is not retimed, so the enable sweep (rows enable_runts and enable_runts_temps) and the logic bench's tap_change_no_runt case are listed misses.
 - No mismatch run has been made, and the layout wire loads are estimates.
 - The duty at ss with low passives is 44.3%, just below the 45 to 55% of the stretch row output_duty, which the loop bench reads at the three corners only.
 - At ss and −40 °C the 4 GHz path stops between 4.4 and 4.8 GHz with the smallest tank swing (scratch runs). This is above the 4.39 GHz that the oscillator reaches there, but below the 4.8 GHz that the oscillator_top row allows.
 - Power at tt is 5.9 mW against 6.3 mW in the budget, and the front end keeps its current at the divided taps and with en low.
-- The transistor lock run at ss, −40 °C and 1.71 V that first showed the failure has not been repeated with the changed block.
+- The transistor lock run at ss, −40 °C and 1.71 V that first showed the slow and cold failure has not been repeated with the changed block.
