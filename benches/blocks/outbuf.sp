@@ -16,8 +16,8 @@ outbuf block bench
 .param pick0=0
 .param sweep=0
 .param en_start=1 $ beyond every run but the sweep, since a breakpoint at 12 ns moved an edge across the 4 GHz window at ff_cold and 125 C
-.param en_high={6 / 4.1e9}
-.param en_period={(16 + 1/25) / 4.1e9}
+.param en_high={4 / 4.1e9}
+.param en_period={(12 + 1/25) / 4.1e9}
 
 vsupply vdd_block 0 {vdd}
 
@@ -165,8 +165,8 @@ end
 * RUNTS UNDER A SWEPT ENABLE
 * en starts low and is high for a few tap periods in each cycle of its own, which
 * is a fraction of a tap period longer than a whole number of periods, so its
-* edges step through one period of the tap. On the 4 GHz tap en is high for 6
-* periods and low for 10, so that the retiming settles between edges as it does
+* edges step through one period of the tap. On the 4 GHz tap en is high for 4
+* periods and low for 8, so that the retiming settles between edges as it does
 * for the logic, which holds en low for at least 40 ns: 25 steps of 9.8 ps on the 4 GHz tap
 * after the 12 ns settle, and 10, 8 and 4 steps on the others, which run with
 * the tank stopped to save CPU time. A runt is a high or low pulse under 40% of
@@ -183,17 +183,17 @@ let sweep_steps[1] = 10
 let sweep_steps[2] = 8
 let sweep_steps[3] = 4
 let sweep_highs = vector(4)
-let sweep_highs[0] = 6
+let sweep_highs[0] = 4
 let sweep_highs[1] = 3
 let sweep_highs[2] = 3
 let sweep_highs[3] = 3
 let sweep_lows = vector(4)
-let sweep_lows[0] = 10
+let sweep_lows[0] = 8
 let sweep_lows[1] = 3
 let sweep_lows[2] = 3
 let sweep_lows[3] = 3
 let sweep_grid = vector(4)
-let sweep_grid[0] = 4p
+let sweep_grid[0] = 5p
 let sweep_grid[1] = 5p
 let sweep_grid[2] = 10p
 let sweep_grid[3] = 50p

@@ -30,7 +30,7 @@ The block contains 94 transistors (11 of them low-Vt nfets), 11 res_high_po resi
 
 With en low or pd high every select line is low, so out is held low whatever sel does. The mux has no synchronizer. A select change with en high switches between two free-running clocks and can cut a pulse short, so the logic holds en low across a tap change (at least 40 ns). en itself is taken as it comes, so the last pulse before en falls and the first after it rises can be cut short on every tap. The behavioural model's clk_out gates en the same way.
 
-Three attempts to retime en have failed (see the design failures), so the enable sweep of outbuf_bench and the logic bench's tap_change_no_runt case are listed misses.
+Three attempts to retime en have failed (see the design failures), so the enable sweep of outbuf_bench and the logic bench's tap_change_no_runt case are listed misses. That case sees pulses of 30, 54 and 66 ps on the 4 GHz tap and 400 ps on the 1 GHz tap of the model's clk_out (run build/tapchange_logic_u, model).
 
 The CML buffer and both self-biased inverters keep running at the divided taps, the reference and with en low, so the tank load does not change with the tap. With en low the block still draws 1.5 mA at tt (scratch run, 4.1 GHz tank).
 
@@ -40,7 +40,7 @@ Bench outbuf_bench on the schematic, run with `signoff sim signoff/swavelo.toml 
 
 - Stepped run. One transient selects the 4 GHz tap, lets the self-bias settle for 12 ns and counts 32 cycles. It then steps sel to the 2 GHz tap, the 1 GHz tap and the reference, and counts 16, 8 and 1 cycles of each from 1.1 ns after the change, with en held high. Each window spans a whole number of cycles, so a clean output gives exactly that many rises and falls whatever its phase. edge_ps is printed only when no cycle is missed, because a failed measure would void the whole run.
 - Top band. A second transient repeats the 4 GHz tap at 4.5 GHz with the tank at 1.5 V peak differential (missed_top), with its own 12 ns settle and 36 cycles counted. This is about the top of band 15 at ff_cold (4.50 GHz) with the largest swing the tank gives (1.47 V at ff_cold).
-- Enable sweep. On each tap en starts low and is then toggled with a period a fraction of a tap period longer than a whole number of periods, so that its edges step through one period of the tap. On the 4 GHz tap en is high for 6 periods and low for 10, in 25 steps of 9.8 ps after the 12 ns settle. The 2 GHz tap, the 1 GHz tap and the reference take 10, 8 and 4 steps, with en high and low for 3 periods each, and run with the tank stopped to save CPU time. A runt is a high or low pulse at half supply shorter than 40% of the tap period, or a crossing of half supply that does not go on to 80% (or 20%) of vdd. The bench prints runts for each tap and their sum (runts, rows enable_runts and enable_runts_temps).
+- Enable sweep. On each tap en starts low and is then toggled with a period a fraction of a tap period longer than a whole number of periods, so that its edges step through one period of the tap. On the 4 GHz tap en is high for 4 periods and low for 8, in 25 steps of 9.8 ps after the 12 ns settle, at a 5 ps time step. The 2 GHz tap, the 1 GHz tap and the reference take 10, 8 and 4 steps, with en high and low for 3 periods each, and run with the tank stopped to save CPU time. A runt is a high or low pulse at half supply shorter than 40% of the tap period, or a crossing of half supply that does not go on to 80% (or 20%) of vdd. The bench prints runts for each tap and their sum (runts, rows enable_runts and enable_runts_temps).
 
 | Figure | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, 125 °C | ss_hot, −40 °C | ff_cold, −40 °C | ff_cold, 125 °C |
 |---|---|---|---|---|---|---|---|
@@ -63,23 +63,25 @@ Bench outbuf_bench on the schematic, run with `signoff sim signoff/swavelo.toml 
 
 The CPU times in this table were taken on a shared machine with about twice as many ngspice runs as cores, before the enable sweep was added. The power-down current rises to 10.2 µA at ff and 125 °C. It has no row, and we have not split it by device.
 
-The table comes from an earlier deck, which gave each source its own transient and counted 20 ns of each (40 ns for the reference). We moved the two divided taps and the reference into one transient after the 4 GHz count and shortened the counts to 32, 16, 8, 1 and 36 cycles, since once the self-bias has settled the output repeats every cycle. At ss_hot and −40 °C the stepped deck gives every figure of the table to the printed digit except duty_ref_pct (49.43 against 49.45). At tt it gives the same missed counts at 27, −40 and 125 °C, and duty moves by 0.03 points or less, power by 0.03% and edge_ps not at all. At ss_hot and −40 °C, with 11 or 12 ngspice runs on 8 cores, the earlier deck took 101 CPU-seconds and the stepped deck 55 while it still counted two reference cycles, and 44 s with one. A run at tt and its two temperatures took 56 s. The reference count (missed_ref) has no row.
+The table comes from an earlier deck, which gave each source its own transient and counted 20 ns of each (40 ns for the reference). We moved the two divided taps and the reference into one transient after the 4 GHz count and shortened the counts to 32, 16, 8, 1 and 36 cycles, since once the self-bias has settled the output repeats every cycle. At ss_hot and −40 °C the stepped deck gives every figure of the table to the printed digit except duty_ref_pct (49.43 against 49.45). At tt it gives the same missed counts at 27, −40 and 125 °C, and duty moves by 0.03 points or less, power by 0.03% and edge_ps not at all. At ss_hot and −40 °C, with 11 or 12 ngspice runs on 8 cores, the earlier deck took 101 CPU-seconds and the stepped deck 55 while it still counted two reference cycles (runs build/s3d/outbuf_before_ssm40 and outbuf_ssm40b), and 44 s with one (build/s3d/outbuf_ssm40c). A run at tt and its two temperatures took 56 s (build/s3d/outbuf_tt2). The reference count (missed_ref) has no row.
 
-The enable sweep gives these counts (runs build/tapchange_u_*, schematic, on an Intel Xeon Processor at 2.00 GHz shared with other ngspice runs).
+The enable sweep gives these counts (runs build/tapchange_f_*, schematic, on an Intel Xeon Processor at 2.00 GHz shared with other ngspice runs).
 
 | Figure | tt, 27 °C | tt, −40 °C | tt, 125 °C | ss_hot, 125 °C | ss_hot, −40 °C | ff_cold, −40 °C | ff_cold, 125 °C |
 |---|---|---|---|---|---|---|---|
-| runts_4g (25 steps at 4.1 GHz) | 9 | 9 | 9 | 67 | 35 | 9 | 11 |
+| runts_4g (25 steps at 4.1 GHz) | 9 | 9 | 9 | 29 | 3 | 11 | 11 |
 | runts_2g (10 steps) | 4 | 3 | 4 | 4 | 5 | 7 | 4 |
 | runts_1g (8 steps) | 6 | 6 | 5 | 5 | 5 | 6 | 6 |
 | runts_ref (4 steps) | 5 | 5 | 5 | 5 | 5 | 5 | 5 |
-| runts, the sum | 24 | 23 | 23 | 81 | 50 | 27 | 26 |
-| sweep_pulses_4g (crossings of half supply upward) | 128 | 128 | 128 | 110 | 27 | 141 | 139 |
-| CPU time of the whole run (min) | 2.0 | 2.1 | 2.0 | 2.2 | 2.1 | 2.3 | 1.4 |
+| runts, the sum | 24 | 23 | 23 | 43 | 18 | 29 | 26 |
+| sweep_pulses_4g (upward crossings of half supply) | 76 | 76 | 75 | 56 | 27 | 89 | 86 |
+| CPU time of the whole run (min) | 1.5 | 1.5 | 1.3 | 1.6 | 1.5 | 1.4 | 1.4 |
 
-The same runs repeat the stepped and top-band figures of the first table to its printed digit, except power_mw at ss_hot and −40 °C (4.70) and at ff_cold and 125 °C (7.48). A first run at ff_cold and 125 °C counted 31 of 32 cycles at 4.1 GHz and printed no edge_ps, because the en source put a breakpoint at 12 ns, which moved an edge across the start of the 4 GHz window. en now holds its breakpoint beyond every run but the sweep, and the rerun (tapchange_u_ff125b) gives the column above. At ss_hot and −40 °C only 27 pulses crossed half supply in the 4 GHz sweep against 110 to 141 at the other points, so after each 2.4 ns with en low the path there takes several cycles to swing again. We have not traced this further.
+The same runs repeat the stepped and top-band figures of the first table to its printed digit, except duty_4g_pct at ss_hot (48.96), duty_1g_pct at ss_hot and −40 °C (47.55), and power_mw at ss_hot and −40 °C (4.70) and at ff_cold and 125 °C (7.48). The deck without the sweep also gives 48.96 at ss_hot on this tree (run build/tapchange_o_ss). An earlier version of the sweep put en's breakpoint at 12 ns in every run, which moved an edge across the start of the 4 GHz window, so that run counted 31 of 32 cycles at ff_cold and 125 °C and printed no edge_ps (build/tapchange_u_ff125). en now holds its breakpoint beyond every run but the sweep.
 
-The old deck took 2.0 to 2.4 CPU-minutes a run in the first table. With the sweep a run takes BENCH_CPU.
+At ss_hot and −40 °C only 27 pulses crossed half supply in the 4 GHz sweep, against 56 to 89 at the other points, so after each 2 ns with en low the path there takes several cycles to swing again. We have not traced this further.
+
+Without the sweep the deck took 0.72 CPU-minutes at tt and 0.76 at ss_hot (runs build/tapchange_o_tt and o_ss), and with it 1.5 and 1.6 in the table above, about 0.8 CPU-minutes more a run. A longer sweep, with en high for 6 periods and low for 10 at a 4 ps step, took 2.1 and 1.9 (build/tapchange_n_tt and n_ss) and gave the same counts at tt, and 81 runts at ss_hot and 50 at ss_hot and −40 °C (build/tapchange_u_*), so the count at ss_hot depends on how long en stays low.
 
 The crossings of benches/crossings.toml were run once outside CI with `signoff sim benches/crossings.toml outbuf_bench --corner CORNER` (ss_cold is the ss_hot column at −40 °C above).
 
@@ -126,7 +128,8 @@ Before the change to low-Vt nfets, 16 ns scratch runs counted over their last 6 
 - First retiming attempt, not kept. A clock-gating latch per divided tap and the reference, and two latches in a row on the 4 GHz path, clocked rail to rail by a switching dummy gate on x1n. A toggle case gave no runt at tt and ff_cold at −40 °C, but 9 at ss_hot and 2 at ss_hot and −40 °C, where the second latch's output hung at 0.5 to 0.6 V for a cycle. The block grew to 170 transistors and 6.43 mW at tt, its 4 GHz duty at ss and −40 °C moved to 53 to 58%, and outbuf_bench took 5 CPU-minutes against 2 (runs build/h12/outbuf2_*, schematic).
 - Second retiming attempt, not kept. Two master-slave pairs of clocked inverters, one clocked by g0 for the 4 GHz tap and one by the selected divided tap or the reference, with the model's clk_out gated the same way. A scratch toggle deck (16 phases a period) gave no runt at tt and ff_cold at 4.1 GHz, at tt on the 2 GHz tap and at ss and −40 °C on the 1 GHz tap, against 5 at tt with the present block, but 17 at ss_hot at 4.1 GHz (the first pulse after en rises) and 12 at ss and −40 °C with the 4.5 GHz tank. With the model gated the logic bench passed all 30 cases (runs build/s3f/logic1 and logic2). The block grew to 155 transistors and 6.21 mW at tt, its 4 GHz duty at ss_hot fell from 48.9 to 46.5%, the vco bench at ff_cold took 7.58 against 5.29 CPU-minutes (runs build/lead/ob_new_vco and ob_old_vco) and outbuf_bench at ss and −40 °C 116 against 59 CPU-seconds (build/s3f/cpu_new and cpu_old).
 - Second attempt, sizing steps. Latches written through nfets with weak keepers raised their outputs in about 150 ps and left 14 pulses under 40% at tt. Clocked inverters with local inverters on x1p and x1n put 7 to 8 um more gate on each, and out then stuck high at 4.5 GHz at ss and −40 °C. Clocking from x1n alone left pulses of 37 to 96 ps at tt, and a switching copy of g0 on x1n gave clean clocks but 6.55 mW at tt. The slow taps' latches, written through nfets against 0.42 um keepers, gave 108 to 186 ps pulses on the 2 GHz tap until they became clocked inverters. A slave left on after a tap change held out high for about 450 ps and cost 16 cycles of the 2 GHz tap at ss and −40 °C, and clearing the slow master while the 4 GHz tap was picked delayed the first 2 GHz pulse by 1.4 ns and cost a cycle at ss_hot (scratch runs build/s3f/tog_new*, schematic).
-- Third retiming attempt, not kept. en was taken by SCL latches clocked by the tank at the pair gates (a flip-flop on the rising edge of out, one cycle of delay and a gating latch open while out is low), and the gating latch steered the half of the CML pair that conducts while out is high, so the gate sat ahead of the CML-to-CMOS stage. The divided taps and the reference kept the second attempt's clocked inverters with a third latch in front. The enable sweep gave 12 runts at tt, all on the 4 GHz tap (107 pulses), and 33 at ss_hot, 23 of 65 pulses on the 4 GHz tap and 10 of 43 on the 2 GHz tap, against 24 and 81 with the present block. Two causes held on the 4 GHz path. The AC-coupled self-bias follows the mean of cmln, so every state of the gate other than a plain pass moved the bias and shortened the first pulses after en rose, which opening the feedback switches while the gate blocked and passing the clock while en was low reduced but did not remove. The gating latch also drives 20 um of steering gate, about 200 ps of RC at 120 uA against a 122 ps half cycle, so the steering was still moving when the first pulse began (61 ps at tt, scratch run). A driver fast enough would need about the buffer's own 0.8 mA, and only 0.39 mW is left in the budget. The block grew to 234 transistors and 6.35 mW at tt (against 6.3 mW), its 4 GHz duty at ss_hot fell to 45.8%, input_ff at tt rose to 7.27 fF and outbuf_bench at tt took 7.3 against 2.0 CPU-minutes with the same sweep (runs build/tapchange_tt4 and tapchange_r_ss against tapchange_u_tt and tapchange_u_ss, schematic; the retimed runs swept the reference in 8 steps). The vco bench at ff_cold took 7.95 against 4.54 CPU-minutes with the present block, and its range edges moved by under 3 MHz (runs build/tapchange_r_vco and tapchange_u_vco). With the model's clk_out gated by a latch open while the selected clock is low, as for the second attempt, the logic bench passed all 30 cases (run build/tapchange_logic, model). The block and the model went back to the unretimed enable, since the retimed block was over the power budget and still left runts.
+- Third retiming attempt, not kept. en was taken by SCL latches clocked by the tank at the pair gates (a flip-flop on the rising edge of out, one cycle of delay and a gating latch open while out is low), and the gating latch steered the half of the CML pair that conducts while out is high, so the gate sat ahead of the CML-to-CMOS stage. The divided taps and the reference kept the second attempt's clocked inverters with a third latch in front. The enable sweep in its longer form (en high for 6 periods and low for 10 on the 4 GHz tap, 8 reference steps) gave 12 runts at tt, all on the 4 GHz tap (107 pulses), against 9 on that tap and 24 in all with the present block. At ss_hot it gave 23 runts in 65 pulses on the 4 GHz tap and 10 in 43 on the 2 GHz tap, against 67 and 4. The block grew to 234 transistors and 6.35 mW at tt (against 6.3 mW), its 4 GHz duty at ss_hot fell to 45.8% and input_ff at tt rose to 7.27 fF. outbuf_bench at tt took 7.3 against 2.0 CPU-minutes with the same sweep, and the vco bench at ff_cold 7.95 against 4.54, with range edges within 3 MHz (runs build/tapchange_tt4, tapchange_r_ss and tapchange_r_vco against tapchange_u_tt, tapchange_u_ss and tapchange_u_vco, schematic). With the model's clk_out gated as for the second attempt, the logic bench passed all 30 cases (run build/tapchange_logic, model). The block and the model went back to the unretimed enable, since the retimed block was over the power budget and still left runts.
+- Third attempt, causes. The AC-coupled self-bias follows the mean of cmln, so every state of the gate other than a plain pass moved the bias and shortened the first pulses after en rose. Opening the feedback switches while the gate blocked and passing the clock while en was low reduced this but did not remove it. The gating latch also drove 20 um of steering gate, about 200 ps of RC at 120 uA against a 122 ps half cycle, so the steering was still moving when the first pulse began (61 ps at tt, scratch run). A driver fast enough would need about the buffer's own 0.8 mA, and only 0.39 mW is left in the budget.
 
 ## Open items
 
@@ -136,3 +139,4 @@ Before the change to low-Vt nfets, 16 ns scratch runs counted over their last 6 
 - At ss and −40 °C the 4 GHz path stops between 4.4 and 4.8 GHz with the smallest tank swing (scratch runs). This is above the 4.39 GHz that the oscillator reaches there, but below the 4.8 GHz that the oscillator_top row allows.
 - Power at tt is 5.9 mW against 6.3 mW in the budget, and the front end keeps its current at the divided taps and with en low.
 - The transistor lock run at ss, −40 °C and 1.71 V that first showed the slow and cold failure has not been repeated with the changed block.
+- At ss_hot and −40 °C the 4 GHz path gives only 27 pulses in the enable sweep against 56 to 89 elsewhere, so it seems slow to restart after en has been low. The cause has not been traced.
