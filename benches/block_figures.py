@@ -499,11 +499,6 @@ def opamp_deck(header, netlist, vdd, stepping=SOURCE_STEPPING):
             + OPAMP_CONTROL.format(stepping=stepping, searches="\n".join(searches)))
 
 
-def transient_op(notes):
-    """True where ngspice's notes say that an operating point was only reached by a transient."""
-    return "Transient op" in notes
-
-
 def opamp_report(header, netlist, vdd, run_dir):
     """Log of the op-amp deck with source stepping, or with gmin stepping where that needed a transient."""
     for name, stepping in (("opamp", SOURCE_STEPPING), ("opamp_gmin", GMIN_STEPPING)):
@@ -513,7 +508,7 @@ def opamp_report(header, netlist, vdd, run_dir):
         except RuntimeError as error:
             report, failure = None, error
         with open(os.path.join(run_dir, name + ".err"), errors="replace") as handle:
-            if transient_op(handle.read()):
+            if ngspice.simulator.transient_op(handle.read()):
                 continue
         if failure is not None:
             raise failure

@@ -47,9 +47,9 @@ def prepare():
         handle.write(SPICEINIT)
 
 
-def simulate(name, text, run_dir=None):
+def simulate(name, text, run_dir=None, refuse_transient_op=False):
     """Run NAME.sp in run_dir (the bench's run folder by default) and return its log."""
-    return simulator.simulate(name, text, run_dir or __getattr__("RUN_DIR"))
+    return simulator.simulate(name, text, run_dir or __getattr__("RUN_DIR"), refuse_transient_op)
 
 
 def cpu_seconds(name, run_dir=None):

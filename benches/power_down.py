@@ -58,12 +58,8 @@ def operating_point(name):
                        supplies=" ".join(f"supply_{b}" for b in blocks),
                        prints="\n".join(f'let block_{b} = 1e6 * i(vmeter_{b})\necho "current {b} = $&block_{b}"'
                                         for b in blocks))
-    log = simulate(name, text)
-
-    # A transient operating point is not a DC solution: its capacitor currents
-    # are still flowing, and it gave a negative supply current in power-down.
-    if "Transient op" in log:
-        raise RuntimeError(f"the operating point of {name} did not converge and ngspice fell back to a transient op")
+    # A transient operating point gave a negative supply current in power-down.
+    log = simulate(name, text, refuse_transient_op=True)
     currents = {}
     for match in re.finditer(r"^current (\w+) = (\S+)$", log, re.M):
         currents[match.group(1)] = float(match.group(2))

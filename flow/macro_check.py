@@ -67,14 +67,10 @@ def main(argv=None):
 
     start = time.time()
     try:
-        log = ngspice.simulate("macro_op", deck(args.logic, args.cells, args.models), args.out)
+        log = ngspice.simulate("macro_op", deck(args.logic, args.cells, args.models), args.out,
+                               refuse_transient_op=True)
     except RuntimeError as error:
         print(f"macro_check: {error}", file=sys.stderr)
-        return 1
-    # A transient operating point is no DC solution, so it is refused.
-    if "Transient op" in log:
-        print("macro_check: the operating point did not converge and ngspice fell back to a transient op",
-              file=sys.stderr)
         return 1
     figures = dict(re.findall(r"^(\w+) = (\S+)$", log, flags=re.M))
     expected = ["supply_ma"] + [f"{name}_v" for name in PRINTED]

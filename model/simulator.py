@@ -15,13 +15,19 @@ def spiceinit(folder):
             handle.write(SPICEINIT)
 
 
-def simulate(name, text, run_dir):
+def transient_op(notes):
+    """True where ngspice's notes say that an operating point was only reached by a transient."""
+    return "Transient op" in notes
+
+
+def simulate(name, text, run_dir, refuse_transient_op=False):
     """Write NAME.sp into run_dir, run it, and return its log.
 
     ngspice's notes on stderr go to NAME.err, so they cannot split a printed
     line of the log. The run's CPU time is kept in CPU_SECONDS and added to
     cpu.txt in run_dir. A non-zero exit, or Error or aborted in either
-    stream, raises RuntimeError.
+    stream, raises RuntimeError, and so does an operating point reached only
+    by a transient where refuse_transient_op is set.
     """
     run_dir = os.path.abspath(run_dir)
     spiceinit(run_dir)
@@ -45,6 +51,9 @@ def simulate(name, text, run_dir):
         notes = handle.read()
     if os.waitstatus_to_exitcode(status) != 0 or any("Error" in t or "aborted" in t for t in (report, notes)):
         raise RuntimeError(f"ngspice failed on {path}, see {log}")
+    # A transient operating point is no DC solution, since its capacitor currents still flow.
+    if refuse_transient_op and transient_op(report + notes):
+        raise RuntimeError(f"the operating point of {path} did not converge and ngspice fell back to a transient op")
     return report
 
 

@@ -78,6 +78,36 @@ def test_a_deck_with_an_error_fails(tmp_path):
         ngspice.simulate("broken", broken, str(tmp_path))
 
 
+# An operating point that Newton, gmin and source stepping are all barred from
+# finding, so ngspice reaches it only by its transient fallback.
+DIODES = """diode chain
+vin in 0 1.8
+r1 in a 1
+d1 a b steep
+d2 b 0 steep
+.model steep d is=1e-30 n=0.5
+.options itl1=2 gminsteps=0 srcsteps=0 noopiter
+.control
+op
+echo "a_v = $&v(a)"
+.endc
+.end
+"""
+
+
+def test_a_transient_op_passes_unless_refused(tmp_path):
+    report = ngspice.simulate("diodes", DIODES, str(tmp_path))
+    assert "a_v =" in report
+    assert "Transient op" in (tmp_path / "diodes.err").read_text()
+    with pytest.raises(RuntimeError, match="transient op"):
+        ngspice.simulate("diodes", DIODES, str(tmp_path), refuse_transient_op=True)
+
+
+def test_a_converged_op_is_not_refused(tmp_path):
+    report = ngspice.simulate("divider", DIVIDER, str(tmp_path), refuse_transient_op=True)
+    assert float(report.split("out_v =")[1].split()[0]) == pytest.approx(0.45, rel=1e-6)
+
+
 # METERED TOP
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "metered"
