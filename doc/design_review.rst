@@ -134,7 +134,7 @@ These cases were found by reading the revised plan for the logic, the model and 
      - The added benches did not fit CI's time, and CI failed on a slower machine with loop bench time-outs.
      - medium
      - The loop and agree benches take the specification's two runs at every corner, the pump bench's mismatch samples skip the hold run, the agree bench measures only its lock point, sweeps are make targets, the long decks were cut to what their rows read, and signoff runs six benches at a time.
-     - doc/notes/ci.md keeps each bench's time from the last CI run: 37.3 minutes and 241.4 CPU-minutes of user time, within the 250 CPU-minute budget, with every bench done in under a fifth of its time-out.
+     - the CI note keeps each bench's time from the last CI run: 37.3 minutes and 241.4 CPU-minutes of user time, within the 250 CPU-minute budget, with every bench done in under a fifth of its time-out.
 
 
 Fourth review of the plan
@@ -155,12 +155,12 @@ These cases were found by reading the landed logic, model and corners against th
      - The vco bench, the model's block runs and the loop bench's band choice read the tank 2 to 4 ns after a kick, while the varactor gates and their coupling capacitors settle over about 90 ns. At ss_hot a two-run estimate put the settled half span at 1.077 band steps against the 1.1 of varactor_half_span, which the bench read as 1.200.
      - high
      - The oscillator deck presets the varactor gates at their running mean, found by two short calibration runs of one band at each control voltage, and takes the rest of the gate shift out along the measured slope, so the vco bench, the model's block runs, the spur bench and the loop bench's band choice read settled points. The bank's units went from 6.4 to 6.1 µm with an 11.3 µm fixed MIM, and the varactor's gate bias from 0.89 to 0.87 vdd.
-     - Rows varactor_half_span and the other vco rows from settled points at every corner (1.288 band steps at ss_hot before CI). The crossings ss_cold and ff_hot_low (1.235 and 1.556) are in doc/notes/corners.md with their commands, and the settled, early and 400 ns readings of one point a corner in doc/notes/oscillator.md.
+     - Rows varactor_half_span and the other vco rows from settled points at every corner (1.288 band steps at ss_hot before CI). The crossings ss_cold and ff_hot_low (1.235 and 1.556) are in the corners note with their commands, and the settled, early and 400 ns readings of one point a corner in the oscillator note.
    * - R4-2
      - The settling runs read the loop's static error 2 to 5 ps toward positive against whole-transistor lock runs (tt −7.2 / −4.2 ps against −1.5 / −2.2 ps, ff_cold −9.6 / −9.8 ps against −7.6 / −7.4 ps), because the phase-domain divider gave the detector a tanh edge fitted only to the tap32 driver's 20 to 80% rise. At ff_cold the whole transistor loop sat 0.2 ps inside static_error_loop.
      - high
      - The phase-domain divider stops at div16, which clocks the transistor /32 and /64 stages and tap32 driver (divider_output), so the detector sees the driver's own edge. The settling runs then agree with the whole-transistor runs within 2 ps at tt and ff_cold, and read about −11 ps at ff_cold. The driver's output inverter went from 1.1/2.2 to 1.25/2.5 µm to centre the static error.
-     - Rows static_error_loop, lock_typical and lock_corners from the mended settling runs at every corner, with the comparison table in doc/notes/loop.md, and `make lock` at tt for the lock plot.
+     - Rows static_error_loop, lock_typical and lock_corners from the mended settling runs at every corner, with the comparison table in the loop note, and `make lock` at tt for the lock plot.
    * - R4-3
      - The pump bench drives the detector through a 20 fF wire and a stand-in for the TSPC output stage, while the top gives it the reference buffer's 32 ps edge and the tap32 driver's 70 to 90 ps edge. Their zero-charge skews differ by 12 to 29 ps, so static_phase_error and its mismatch samples describe a detector that the loop never drives.
      - medium
@@ -170,12 +170,12 @@ These cases were found by reading the landed logic, model and corners against th
      - A tap change leaves 56 to 100 ps pulses on the model's clk_out, because out_en reaches the mux unretimed. Two CMOS retiming attempts left runts at ss_hot at 4.1 GHz.
      - medium
      - On the 4 GHz path en is retimed in CML by an SCL latch on the buffered tank clock driving a CML gate, and the divided taps and the reference keep CMOS latches on their own clocks.
-     - Not built yet (pending rows logic_bench and review_r4_4): logic bench case tap_change_no_runt, and runts counted in outbuf_bench at every corner and at −40 °C.
+     - Logic bench case tap_change_no_runt, and outbuf_bench's enable sweep, which counts runts at every corner and at −40 and 125 °C. The third attempt (SCL latches on the tank steering half of the CML pair, CMOS flip-flops and latches on the other taps) left 12 runts at tt and 33 at ss_hot and took the block to 6.35 mW against 6.3 mW, so the block keeps the unretimed enable (24 runts at tt, 43 at ss_hot, 29 at ff_cold). Still missed after three attempts (pending rows logic_bench and review_r4_4, output buffer note).
    * - R4-5
      - A count of CPU-minutes held the drawn prescaler out of main, although the same tree took 72 CPU-minutes on one 8-core machine and 241 on another. The model fault reran the whole model bench at three corners.
      - high
      - CPU time is recorded with the processor's name and no longer gates a part. The drawn prescaler is back on main. fault_circuit_model is aimed at the loop_gain bench, which measures only the 125 MHz lock point's band, pump, op-amp and filter and prints the model's loop gain there (project row bandwidth_lock_point).
-     - doc/notes/ci.md gives CI's wall time, CPU time and processor, with each bench's time and the faults' reruns counted.
+     - the CI note gives CI's wall time, CPU time and processor, with each bench's time and the faults' reruns counted.
    * - R4-6
      - The settling runs start 0.6 ns from lock, while the model's cold starts release with a first error of up to 1.11 ns at ss_hot, so the op-amp's slewing and the detector's first cycles at that error have not been run on transistors.
      - medium
@@ -185,7 +185,7 @@ These cases were found by reading the landed logic, model and corners against th
      - en reaches the gating latch at one fixed phase of the 4 GHz clock for a given die, supply and temperature, and that phase moves by more than a period over the corners, so at some temperature it falls inside the latch's setup window on every tap change.
      - medium
      - en is first taken by a flip-flop on the selected clock's rising edge, so the gating latch has the whole low phase.
-     - Not built yet (pending row review_r4_7): outbuf_bench sweeps the phase of en over one period of each tap, in steps of at most 10 ps on the 4 GHz tap, at every corner and at −40 °C.
+     - outbuf_bench sweeps the phase of en over one period of each tap (25 steps of 9.8 ps on the 4 GHz tap) at every corner and at −40 and 125 °C and prints the runts. en is not taken by a flip-flop on the selected clock, since the third attempt, which did so, was not kept (pending row review_r4_7).
    * - R4-8
      - The prescaler runs through hold and has no reset, so the first TSPC stage after release can toggle up to one 2 GHz period later than the model assumes, and the transistor loop can start about 1.6 ns from lock at ss_hot.
      - medium
@@ -195,14 +195,14 @@ These cases were found by reading the landed logic, model and corners against th
      - The loop gain terms stack to +25% and −21% in the plan's arithmetic, against the ±18% it stated.
      - low
      - The gain budget states the measured spread over the three corners and references (1.75 to 2.14 MHz) and the one term outside it, the mirrors' mismatch of about 3%.
-     - Rows bandwidth_low and bandwidth_high at every corner. The model bench at the crossings is not built yet (pending row review_r4_9): at ss, −40 °C its detector deck's ramp ends before lockwin rises, and at ff, 125 °C and 1.71 V its op-amp deck reads no unity-gain frequency.
+     - Rows bandwidth_low and bandwidth_high at every corner. At the crossings the detector deck reruns with a 25-cycle ramp where lockwin has not risen by the end of the 17-cycle one, and the op-amp deck reruns with gmin stepping where source stepping left a transient operating point (the cause of the −124.6 dB). The model bench then gave 1.788 to 2.036 MHz, 61.91 degrees, 41.78 µs and 0.652 ps at ss, −40 °C, and 2.078 to 2.239 MHz, 61.69 degrees, 41.53 µs and 0.549 ps at ff, 125 °C and 1.71 V (`signoff sim signoff/swavelo.toml model --corner ss_hot --at temp=-40` and `--corner ff_cold --at temp=125 --at vdd=1.71`, corners note). The highest crossover, 2.239 MHz, stays below 2.3 MHz.
    * - R4-10
      - With pd set in lock the lock detector would report a loss, and with recal_on_loss set a search on a stopped tap64 would raise cal_fail.
      - low
      - The sequencer gives pd priority over every transition, holds the loop open with cal_fail cleared, and runs the whole start-up when pd is released.
-     - Not built yet (pending row review_r4_10): a logic bench case that sets pd in lock with recal_on_loss set and checks that cal_fail stays low and lock returns within 45 µs. The present power_down_by_writes case runs without recal_on_loss. `make modes` runs power-down in the model with recal_on_loss set and checks that cal_fail stays low and lock returns (modes note), which is outside CI.
+     - Logic bench case pd_in_lock_recal: in the model at 128.1 MHz with recal_on_loss set, pd is held 40 µs in lock, cal_fail stays low and lock returns 35.13 µs after pd falls.
    * - R4-11
      - With recal_on_loss set, a 0.5 ns phase hit in lock starts a whole new search and costs 35 µs of clock, where the loop alone pulls back in within about 0.6 µs.
      - medium
      - A loss of lock with recal_on_loss set waits 512 reference cycles for lock to return before it searches, and a lost reference still searches at once.
-     - Not built yet (pending row review_r4_11): logic bench cases with recal_on_loss set, a 0.5 ns step in lock that returns lock within 5 µs without a search, and a loss that does not recover and searches again.
+     - Logic bench cases with recal_on_loss set, in the model: phase_step_no_search (a 0.5 ns step in lock, lock again 0.549 µs after it, no search) and loss_searches_again (reference moved from 121.9 to 128.1 MHz, search 513 reference cycles after lock fell, lock 38.16 µs after the move, in band 11). Simulator cases regain_at_510_cycles, regain_at_512_cycles and lost_reference_searches_at_once cover the counter's boundary and a lost reference.
