@@ -134,7 +134,7 @@ These cases were found by reading the revised plan for the logic, the model and 
      - The added benches did not fit CI's time, and CI failed on a slower machine with loop bench time-outs.
      - medium
      - The loop and agree benches take the specification's two runs at every corner, the pump bench's mismatch samples skip the hold run, the agree bench measures only its lock point, sweeps are make targets, the long decks were cut to what their rows read, and signoff runs six benches at a time.
-     - the CI note keeps each bench's time from the last CI run: 37.3 minutes and 241.4 CPU-minutes of user time, within the 250 CPU-minute budget, with every bench done in under a fifth of its time-out.
+     - The CI note keeps each bench's time from the last CI run: 37.3 minutes and 241.4 CPU-minutes of user time, within the 250 CPU-minute budget, with every bench done in under a fifth of its time-out.
 
 
 Fourth review of the plan
@@ -175,7 +175,7 @@ These cases were found by reading the landed logic, model and corners against th
      - A count of CPU-minutes held the drawn prescaler out of main, although the same tree took 72 CPU-minutes on one 8-core machine and 241 on another. The model fault reran the whole model bench at three corners.
      - high
      - CPU time is recorded with the processor's name and no longer gates a part. The drawn prescaler is back on main. fault_circuit_model is aimed at the loop_gain bench, which measures only the 125 MHz lock point's band, pump, op-amp and filter and prints the model's loop gain there (project row bandwidth_lock_point).
-     - the CI note gives CI's wall time, CPU time and processor, with each bench's time and the faults' reruns counted.
+     - The CI note gives CI's wall time, CPU time and processor, with each bench's time and the faults' reruns counted.
    * - R4-6
      - The settling runs start 0.6 ns from lock, while the model's cold starts release with a first error of up to 1.11 ns at ss_hot, so the op-amp's slewing and the detector's first cycles at that error have not been run on transistors.
      - medium
