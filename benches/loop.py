@@ -1,3 +1,5 @@
+import importlib.util
+import json
 import os
 import re
 import resource
@@ -22,7 +24,6 @@ F_TARGET = N * F_REF
 KVCO_NOMINAL = 150e6
 TRIM_NOMINAL = 4
 TRIM_STEP = 1.104
-START_OFFSET = 0.6e-9
 LAST_CYCLES = 32
 SETTLE_TOLERANCE = 50e-12
 
@@ -43,7 +44,7 @@ BAND_GUESS = 8
 # Lock runs
 T_RELEASE = 10e-9
 LOCK_LENGTH = float(os.environ.get("SWAVELO_LOCK_US", "1.6")) * 1e-6
-SETTLE_CYCLES = int(os.environ.get("SWAVELO_SETTLE_CYCLES", "176"))
+SETTLE_CYCLES = int(os.environ.get("SWAVELO_SETTLE_CYCLES", "288"))
 STEP = 10e-12
 PHASE_STEP = 1e-9
 PHASE_PRINT = 20e-12
@@ -56,6 +57,11 @@ DUTY_WINDOW = 100e-9
 # Three runs go side by side. More would load the machine past its cores while signoff
 # runs other benches, which costs CPU time in every run.
 WORKERS = 3
+
+# Release starts
+# The release sweep of the model puts the reference 0.7 band step from the band at VCM, the
+# farthest that its search leaves the tank from the target.
+RELEASE_OFFSET_STEPS = 0.7
 
 # Short runs in lock
 ADVANCE = 200e-12
@@ -132,7 +138,8 @@ n{name} 0 {name}
 """
 PULSE_AFTER = 1.2e-9
 PULSE_MARGIN = 150e-12
-START_CYCLES = 80  # past the 50 ps settling point at every corner, 60 cycles at ss_hot
+PULSE_TAIL = 0.6e-9  # from the later edge to the pulse end and the pumps settled
+START_CYCLES = 120  # past the 50 ps settling point at every corner
 
 PHASE_PARAMS = """* PHASE-DOMAIN OSCILLATOR AND DIVIDER, FITTED AT THIS CORNER
 .param phase_f0={f0:.6e} phase_kvco={kvco:.6e} phase_vlock={vlock:.5f} phase_cvar={cvar:.4e}
@@ -151,17 +158,21 @@ COARSE_POINTS = 1
 PHASE_MODELS = ("divider", "reference_guard")
 
 
-def pulse_guards(guards, pulse_end=None):
-    """Pump pulse guard cards, cut after the start cycles to the pulse in lock when pulse_end is given."""
+def pulse_guards(guards, pulse_end=None, start_error=0.0):
+    """Pump pulse guard cards, cut after the start cycles to the pulse in lock when pulse_end is given.
+
+    start_error, the feedback's lag at the first comparison, widens the window of the start cycles.
+    """
     text = "* PUMP PULSE GUARD\n"
     if pulse_end is None:
         return text + PULSE_GUARD.format(name="pulse_guard", after=PULSE_AFTER, **guards)
 
-    # The start pulses end up to 0.6 ns later than in lock, so each start cycle keeps the full
-    # window through a card of its own, which a period of 1 s fires only once.
+    # The start pulses end up to the start error later than in lock, so each start cycle keeps the
+    # wide window through a card of its own, which a period of 1 s fires only once.
+    after = max(PULSE_AFTER, start_error + PULSE_TAIL)
     for cycle in range(-1, START_CYCLES):
         start = dict(guards, first=guards["first"] + cycle * T_REF, period=1.0)
-        text += PULSE_GUARD.format(name=f"pulse_start{cycle + 1}", after=PULSE_AFTER, **start)
+        text += PULSE_GUARD.format(name=f"pulse_start{cycle + 1}", after=after, **start)
     late = dict(guards, first=guards["first"] + START_CYCLES * T_REF)
     return text + PULSE_GUARD.format(name="pulse_guard", after=min(PULSE_AFTER, pulse_end + PULSE_MARGIN), **late)
 
@@ -220,6 +231,24 @@ def compile_models():
             raise RuntimeError(f"openvaf failed on {source}: {result.stdout}{result.stderr}")
 
 
+# RELEASE ERROR OF THE MODEL
+
+def release_range(corner):
+    """Least and largest first error of the model's release at this corner, prescaler period included."""
+    with open(os.path.join(ROOT, "model", "params", corner + ".json")) as handle:
+        params = json.load(handle)
+    # benches/model.py shadows the model package here, so fit.py is loaded from its path.
+    spec = importlib.util.spec_from_file_location("model_fit", os.path.join(ROOT, "model", "fit.py"))
+    fit = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(fit)
+
+    band, _ = fit.lock_point(params, F_TARGET)
+    centre = fit.frequency(params, band, params["vcm_v"])
+    steps = [abs(fit.frequency(params, neighbour, params["vcm_v"]) - centre) / centre
+             for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 15]
+    return lock.release_errors(params["divider"]["tap32_delay_s"], max(steps), RELEASE_OFFSET_STEPS, F_TARGET, N)
+
+
 # OSCILLATOR TUNING AT THIS CORNER
 
 def tuned_frequency(band, vctrl, calibration):
@@ -253,8 +282,8 @@ def choose_band():
 
 SAVES = "v(xdut.ref) v(tap32) v(tap64) v(clk_out) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp) v(xdut.tankn) i(vdd)"
 NAMES = ["time", "ref", "fb", "tap64", "out", "aux", "vcm", "vctrl", "tankp", "tankn", "supply"]
-PHASE_SAVES = "v(xdut.ref) v(tap32) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp)"
-PHASE_NAMES = ["time", "ref", "fb", "aux", "vcm", "vctrl", "excess"]
+PHASE_SAVES = "v(xdut.ref) v(tap32) v(xdut.aux) v(xdut.vcm) v(xdut.vctrl) v(xdut.tankp) v(xdut.main)"
+PHASE_NAMES = ["time", "ref", "fb", "aux", "vcm", "vctrl", "excess", "main"]
 OPEN_SAVES = "v(xdut.ref) v(tap32) v(xdut.main) v(xdut.xfilter.out) v(xdut.up) v(xdut.dn)"
 OPEN_NAMES = ["time", "ref", "fb", "main", "out", "up", "dn"]
 
@@ -285,13 +314,14 @@ def phase_params(fit, window):
 
 
 def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, title="lock run", fit=None,
-            first=None, main=VCM, saves=None, pulse_end=None, metered=False):
+            first=None, main=VCM, saves=None, pulse_end=None, start_error=0.0, metered=False):
     """One run of the top from the preset; fit selects the phase-domain tank and divider.
 
     first is the reference's first rising edge, which the phase-domain run guards.
     main presets both op-amp inputs, and saves (a pair of ngspice vectors and
     names) replaces the saved vectors. pulse_end, the
-    end of the pump pulses in lock, shortens the pulse guard after the start.
+    end of the pump pulses in lock, shortens the pulse guard after the start, and
+    start_error, the feedback's lag at the start, widens it before.
     metered gives each block of the transistor top its own supply source,
     whose currents are saved as supply_BLOCK.
     """
@@ -304,7 +334,7 @@ def top_run(name, preset, stop, reference, release=T_RELEASE, hold_after=0.0, ti
         window = 1.2 * PHASE_STEP
         # The source's mid-edge is half its 60 ps rise after the pulse starts.
         guards = dict(first=first + MID_EDGE, period=T_REF, delay=fit.delay, window=window)
-        tank = REFERENCE_GUARD.format(**guards) + pulse_guards(guards, pulse_end)
+        tank = REFERENCE_GUARD.format(**guards) + pulse_guards(guards, pulse_end, start_error)
         params = phase_params(fit, window)
         saves, names = saves or (PHASE_SAVES, PHASE_NAMES)
         step, print_step = PHASE_STEP, PHASE_PRINT
@@ -469,9 +499,13 @@ def loop_figures(run, label):
         failed.append(f"{label} run: {len(errors)} cycles, fewer than {2 * LAST_CYCLES}")
     measured("settle_us", lambda: settling.settle_time(times, errors, SETTLE_TOLERANCE, t0=times[0]) * 1e6)
 
-    proportional = (run["aux"] - run["vcm"])[time > T_RELEASE]
+    released = time > T_RELEASE
+    proportional = (run["aux"] - run["vcm"])[released]
     figures["prop_up_mv"] = max(0.0, float(proportional.max())) * 1e3
     figures["prop_down_mv"] = max(0.0, float(-proportional.min())) * 1e3
+    extremes = [f"{name} {float(run[name][released].min()):.3f} to {float(run[name][released].max()):.3f} V"
+                for name in ("aux", "main", "vctrl") if name in run]
+    print(f"{label} run: " + ", ".join(extremes), file=sys.stderr)
     return figures, failed
 
 
@@ -631,7 +665,12 @@ def main():
                   for label, first in firsts.items()}
         missing = pool.submit(hold_tap64, preset)
 
-        offsets = {"early": -START_OFFSET, "late": START_OFFSET}
+        # The release always leaves the feedback late, so the late start has no release of its own and
+        # mirrors the early one, which brackets the settled error from both sides.
+        least, largest = release_range(os.environ["SIGNOFF_CORNER"])
+        printed("release_error_min_ps", least * 1e12, 1)
+        printed("release_error_max_ps", largest * 1e12, 1)
+        offsets = {"early": -largest, "late": largest}
         if whole:
             jobs = {label: pool.submit(top_run, f"lock_{label}", preset, T_RELEASE + LOCK_LENGTH,
                                        reference_source(fb_first + offset - delay),
@@ -655,7 +694,8 @@ def main():
                 jobs[label] = pool.submit(top_run, f"settle_{label}", preset._replace(vctrl=vctrl),
                                           first + (SETTLE_CYCLES + 0.5) * T_REF, reference_source(first),
                                           title=f"settling from a {label} reference, phase-domain tank and divider",
-                                          fit=fit, first=first, main=point.main, pulse_end=point.pulse_end)
+                                          fit=fit, first=first, main=point.main, pulse_end=point.pulse_end,
+                                          start_error=max(0.0, -offset))
         runs = {label: job.result() for label, job in jobs.items()}
         short_runs = {label: job.result() for label, job in shorts.items()}
         printed("hold_tap64_missing", missing.result(), 0)

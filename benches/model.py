@@ -37,6 +37,11 @@ SAVES = {"rst_n": "rst_n", "xmodel.hold_r": "hold", "lock": "lock", "cal_fail": 
 # Release-phase sweep, a make target
 SWEEP = os.environ.get("SWAVELO_MODEL_SWEEP", "")
 SWEEP_PHASES = 8
+SWEEP_WORKERS = 3
+# The prescaler runs through reset, so the first tap32 edge comes 0 to 1 of its periods late. The
+# error grows with the phase, so the sweep takes both ends and the cold starts the late one.
+PRESCALER_PHASES = (0.0, 1.0)
+PRESCALER_WORST = 1.0
 SWEEP_OFFSET = 0.7
 BAND_OVERRIDE = 2
 CTRL = 0
@@ -64,6 +69,13 @@ def band0_params(params, f_ref):
     shifted["vco"]["coefficients"] = {band: [factor * c for c in coefficients]
                                       for band, coefficients in params["vco"]["coefficients"].items()}
     return shifted, factor
+
+
+def prescaled(params, phase):
+    """Parameters whose divider releases its first edge PHASE of a prescaler period late."""
+    late = json.loads(json.dumps(params))
+    late["divider"]["prescaler_phase"] = phase
+    return late
 
 
 def held_lock_stop(deck, vdd):
@@ -133,14 +145,15 @@ def release_sweep(params):
     print(f"sweep_ref_mhz = {f_ref / 1e6:.4f}")
     print(f"sweep_reach_steps = {reach:.3f}")
     registers = [(0.1e-6, BAND_OVERRIDE, band), (0.3e-6, CTRL, CTRL_OVERRIDE_START)]
-    names = [f"phase_{k}" for k in range(SWEEP_PHASES)]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(start_from_reset, params, f_ref, name, held_stop=False, registers=registers,
-                            reset_release=macro.RESET_RELEASE + k / (SWEEP_PHASES * f_ref))
-                for k, name in enumerate(names)]
+    points = [(k, prescaler) for prescaler in PRESCALER_PHASES for k in range(SWEEP_PHASES)]
+    names = [f"phase_{k}_prescaler_{prescaler:.2f}".replace(".", "_") for k, prescaler in points]
+    with ThreadPoolExecutor(SWEEP_WORKERS) as pool:
+        jobs = [pool.submit(start_from_reset, prescaled(params, prescaler), f_ref, name, held_stop=False,
+                            registers=registers, reset_release=macro.RESET_RELEASE + k / (SWEEP_PHASES * f_ref))
+                for (k, prescaler), name in zip(points, names)]
         starts = [job.result() for job in jobs]
 
-    failures, times = [], []
+    failures, times, pulses = [], [], []
     for name, (found, run) in zip(names, starts):
         print(f"{name}_band = {found['band']}")
         print(f"{name}_trim = {found['trim']}")
@@ -149,7 +162,8 @@ def release_sweep(params):
         except ValueError as error:
             failures.append(f"{name}: {error}")
             continue
-        times.append(acquired["lock_time_s"])
+        times.append((acquired["lock_time_s"], name))
+        pulses.append((acquired["first_pulse_s"], name))
         print(f"{name}_lock_time_us = {acquired['lock_time_s'] * 1e6:.3f}")
         print(f"{name}_acquisition_us = {(acquired['lock_s'] - found['loop_release_s']) * 1e6:.3f}")
         print(f"{name}_first_pulse_ps = {abs(acquired['first_pulse_s']) * 1e12:.1f}")
@@ -157,7 +171,15 @@ def release_sweep(params):
         if found["band"] != band:
             failures.append(f"{name} locked in band {found['band']}, not the overridden band {band}")
     if times:
-        print(f"sweep_lock_time_max_us = {max(times) * 1e6:.3f}")
+        worst, name = max(times)
+        print(f"sweep_lock_time_max_us = {worst * 1e6:.3f}")
+        print(f"sweep lock time is longest at {name}", file=sys.stderr)
+    if pulses:
+        # Signed as the detector sees it, positive where UP comes first (feedback late)
+        widest, name = max((abs(pulse), name) for pulse, name in pulses)
+        print(f"sweep_first_pulse_max_ps = {widest * 1e12:.1f}")
+        print(f"sweep_first_pulse_up_runs = {sum(pulse > 0 for pulse, _ in pulses)}")
+        print(f"sweep first comparison is widest at {name}", file=sys.stderr)
     print(f"cpu_min = {cpu_seconds() / 60:.2f}")
     return failures
 
@@ -188,8 +210,9 @@ def main():
     # COLD STARTS
     # The band 0 case runs at the lowest reference with every band's curve scaled by one factor, so that
     # the search ends in band 0 there.
-    cases = {reference_name(f): (params, f) for f in REFERENCES}
-    shifted, factor = band0_params(params, min(REFERENCES))
+    late = prescaled(params, PRESCALER_WORST)
+    cases = {reference_name(f): (late, f) for f in REFERENCES}
+    shifted, factor = band0_params(late, min(REFERENCES))
     cases["band0"] = (shifted, min(REFERENCES))
     print(f"band0_curve_factor = {factor:.5f}")
     with ThreadPoolExecutor(WORKERS) as pool:

@@ -121,3 +121,17 @@ def slow_pole(proportional, integral):
     discriminant = max(proportional ** 2 - 4 * integral, 0.0)
     # This form keeps precision when the integral gain is small.
     return float(-2 * integral / (proportional + np.sqrt(discriminant))) if discriminant > 0 else -proportional / 2
+
+
+def release_errors(chain_delay, band_step, offset_steps, f_target, ratio, prescaler_ratio=2):
+    """Least and largest first detector error after the divider's release, positive with the feedback late.
+
+    div_rst falls on a reference edge, so the first feedback edge lags the next
+    one by the chain delay, by ratio tank cycles of the tank's offset from the
+    target (up to offset_steps relative band steps either way), and by up to one
+    period of the free-running prescaler, prescaler_ratio tank cycles.
+    """
+    if chain_delay < 0 or band_step <= 0 or offset_steps < 0 or f_target <= 0 or ratio <= 0:
+        raise ValueError("release errors need a chain delay, a band step, an offset and a target")
+    drift = ratio / f_target * offset_steps * band_step
+    return chain_delay - drift, chain_delay + drift + prescaler_ratio / f_target

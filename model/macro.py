@@ -73,6 +73,8 @@ def vco_card(params, clk_out, max_step):
     values = {"window": WINDOW * max_step, "v_mid": fit["v_mid"], "v_half": fit["v_half"], "warp": fit["warp"],
               "tap32_delay": divider["tap32_delay_s"], "tap64_delay": divider["tap64_delay_s"],
               "clk_mode": 1 if clk_out else 0}
+    if divider.get("prescaler_phase"):
+        values["prescaler_phase"] = divider["prescaler_phase"]
     for band in range(16):
         for power, coefficient in enumerate(fit["coefficients"][str(band)]):
             values[f"f{band}_{power}"] = coefficient
@@ -311,6 +313,7 @@ def preset_state(params, preset, reference_first):
     if not 0 < first * f0 <= 32:
         raise ModelError("the first feedback edge must come within one feedback period of t = 0")
     count = 32 - f0 * first + f0 * params["divider"]["tap32_delay_s"]
+    count += 2 * params["divider"].get("prescaler_phase", 0.0)
     return {"xmodel.vctrl": vctrl, "xmodel.out": out, "xmodel.main": main, "xmodel.aux": aux,
             "xmodel.count": count}
 

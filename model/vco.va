@@ -36,6 +36,7 @@ parameter real f15_0 = 4e9, f15_1 = 0, f15_2 = 0, f15_3 = 0, f15_4 = 0;
 // DIVIDER
 parameter real tap32_delay = 0.9e-9 from [0:4e-9);   // chain delay after the 32nd tank cycle
 parameter real tap64_delay = 1.1e-9 from [0:4e-9);
+parameter real prescaler_phase = 0 from [0:1];       // first edge late by this part of a prescaler period
 parameter real tap_edge = 30e-12 from (0:inf);       // 10% to 90%
 parameter real landing = 0.2e-12 from (0:inf);       // time point placed this far past each tap32 edge
 parameter real reset_time = 1e-12 from (0:inf);
@@ -120,6 +121,10 @@ analog begin
     // the sine peaks, so the two join smoothly.
     u = V(count, vss) - f * tap32_delay;
     u64 = V(count, vss) - f * tap64_delay;
+    // The prescaler runs through div_rst, so the first stage toggles on its
+    // next edge, up to one 2 GHz period (two tank cycles) after the release.
+    u = u - 2 * prescaler_phase;
+    u64 = u64 - 2 * prescaler_phase;
     g32 = (u < 8) ? 1 : sin(`M_TWO_PI * u / 32);
     g64 = (u64 < 16) ? 1 : sin(`M_TWO_PI * u64 / 64);
     k32 = 2.197 * 32 / (`M_TWO_PI * f * tap_edge);

@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from measure.lock import (corrections, count_errors, cycle_errors, cycle_means, mean_over_last, slow_pole,
-                          static_point)
+from measure.lock import (corrections, count_errors, cycle_errors, cycle_means, mean_over_last, release_errors,
+                          slow_pole, static_point)
 
 PERIOD = 8e-9
 TANK = PERIOD / 32
@@ -179,3 +179,23 @@ def test_slow_pole_refuses_negative_gains():
         slow_pole(-1e7, 1e13)
     with pytest.raises(ValueError):
         slow_pole(1e7, 0.0)
+
+
+# RELEASE ERRORS
+
+def test_release_errors_add_the_offset_and_prescaler_period():
+    least, largest = release_errors(1.0e-9, 0.01, 0.5, 4e9, 32)
+    assert least == pytest.approx(1.0e-9 - 40e-12)
+    assert largest == pytest.approx(1.0e-9 + 40e-12 + 0.5e-9)
+    least, largest = release_errors(0.7e-9, 0.02, 0.7, 4e9, 32, prescaler_ratio=4)
+    assert least == pytest.approx(0.7e-9 - 112e-12)
+    assert largest == pytest.approx(0.7e-9 + 112e-12 + 1.0e-9)
+
+
+def test_release_errors_refuse_missing_inputs():
+    with pytest.raises(ValueError):
+        release_errors(-1e-9, 0.01, 0.5, 4e9, 32)
+    with pytest.raises(ValueError):
+        release_errors(1e-9, 0.0, 0.5, 4e9, 32)
+    with pytest.raises(ValueError):
+        release_errors(1e-9, 0.01, 0.5, 0.0, 32)

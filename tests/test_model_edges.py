@@ -106,3 +106,18 @@ def test_reference_edges_reach_the_detector_on_time(tmp_path):
     expected = np.array([moment for moment, up in edges if up][:len(rising)])
     assert len(rising) >= 20
     assert np.max(np.abs(rising - ADC_DELAY - expected)) < TOLERANCE
+
+
+@pytest.mark.parametrize("prescaler_phase", [0.25, 0.75])
+def test_prescaler_phase_delays_the_first_feedback_edge(tmp_path, prescaler_phase):
+    params = json.load(open(PARAMS))
+    params["divider"]["prescaler_phase"] = prescaler_phase
+    deck, _ = edge_deck(params, str(tmp_path))
+    data = macro.run(deck, str(tmp_path), "edges")
+    rising, _ = event_times(tmp_path / "edges.log")
+    f = fit.frequency(params, BAND, float(data["xmodel.vctrl"][-1]))
+    release = release_time(data["time"], data["xmodel.div_rst_r"], params["vdd"] / 2)
+    late = 2 * prescaler_phase / f
+    assert rising[0] - ADC_DELAY - release == pytest.approx(32 / f + params["divider"]["tap32_delay_s"] + late,
+                                                            abs=TOLERANCE)
+    assert np.diff(rising[:10]) == pytest.approx(np.full(9, 32 / f), abs=TOLERANCE)
