@@ -27,7 +27,7 @@ With u = c − f·d32, where d32 is the measured chain delay, tap32 is
 
     tap32 = vdd·[r + (1 − r)·½(1 + tanh(k32·g(u)))],   g(u) = 1 for u < 8, sin(2πu/32) otherwise
 
-so every tap is high in reset, tap32 falls at count 16 and first rises 32 tank cycles plus d32 after div_rst falls, as the TSPC chain does. The gain k32 = 2.197·32 / (2π·f·30 ps) gives a 30 ps edge from 10% to 90%. tap64 is the same with 64 in place of 32 and its own delay d64. The SCL stage runs through div_rst in the transistor divider, and clk2g is not a port of the model, so the count ignores the SCL phase at release (the transistor divider's first tap32 rise comes 33 to 38 tank cycles after release, as the Divider note says in section tspc_div2). pd stops the count.
+so every tap is high in reset, tap32 falls at count 16 and first rises 32 tank cycles plus d32 after div_rst falls, as the TSPC chain does. The gain k32 = 2.197·32 / (2π·f·30 ps) gives a 30 ps edge from 10% to 90%. tap64 is the same with 64 in place of 32 and its own delay d64. The SCL stage runs through div_rst in the transistor divider, so the first TSPC stage toggles on the prescaler's next rising edge after the release, up to one 2 GHz period later. The parameter prescaler_phase (0 to 1, default 0) takes that fraction of a prescaler period, two tank cycles, off u for both taps, so the first tap32 rise and every later edge come that much later. The model bench's cold starts take prescaler_phase = 1, the largest release error (model analysis note, release-phase sweep). The transistor divider's first tap32 rise comes 33 to 38 tank cycles after release, as the Divider note says in section tspc_div2. pd stops the count.
 
 clk_out at 4, 2 or 1 GHz would need about 25 time points per output cycle and is given only when macro_deck is called with clk_out=True (the model parameter clk_mode). Otherwise clk_out carries the reference when sel is 3 (bypass) and stays low on the other taps. out_en and pd gate it in both cases.
 
@@ -141,7 +141,7 @@ The search now calibrates the gates once, on band 8 at VCM in its first trial, a
 - Device noise in the transient, and supply and substrate coupling.
 - Pump mismatch and the skew between the detector's true and complement outputs, so the model has no static phase error (the pump bench reads 25.7 ps at tt on transistors).
 - The op-amp's slew rate and second pole, and the varactor's second harmonic on vctrl.
-- The SCL phase at release, the difference between the reference buffer's rising and falling delays, and the charge injection of the hold switch.
+- The difference between the reference buffer's rising and falling delays, and the charge injection of the hold switch.
 - The tap64 delay is not measured and is taken as 1.25 times the tap32 delay (one TSPC stage more than four).
 - The reference buffer's delay on ref_clk, so the logic runs a buffer delay early (see Detector and release).
 

@@ -104,9 +104,18 @@ measure/coldstart.py holds the readings of a cold start. tests/test_coldstart.py
 
 The sweep runs the model bench at ss_hot with SWAVELO_MODEL_SWEEP=release (make release_sweep). It takes the band that the fitted curve places nearest 4.0 GHz at VCM, and moves the reference so that the target lies 0.7 band step from that band at VCM, on the side where the varactor reaches least within the op-amp's swing. The band is written to BAND_OVR and CTRL selects band override and starts the sequence, so the logic counts that band, trims from its count error and releases the loop 0.7 step off. rst_n is released at eight points spread over one reference period. For each point the sweep prints the band, the trim code, the lock time, the time from the loop release to lock and the first detector comparison.
 
-In the model the divider restarts exactly on div_rst, so the sweep moves the logic's timing (the reset synchronisers and the parity of cfg_clk) against the reference and the oscillator, but not the tank's phase within one oscillator cycle.
+The transistor prescaler runs through div_rst, so the first TSPC stage toggles on its next rising edge, up to one 2 GHz period after the release. The model's divider takes that delay as prescaler_phase (0 to 1 of a prescaler period, model note), and the sweep runs the eight release phases at prescaler_phase 0 and 1. The first error grows linearly with it, so the two ends bound the phases between them. The sweep prints each run's lock time, acquisition and first detector comparison, and the worst lock time and widest first comparison over all sixteen.
 
-We ran the sweep at ss_hot in build/h5b/sweep_ss_hot (source: model). A development wrapper (build/h5b/bench_dev.py) gave it the block measurement of run build/h5b/r2_ss_hot in place of a new one. The fitted curve puts band 12 nearest 4.0 GHz, and the varactor reaches 1.31 band steps below its VCM frequency within the op-amp's swing, less than above, so the reference was 124.1587 MHz. At all eight phases the logic kept band 12 and chose trim code 4, the first comparison after the loop release was a 994 ps UP pulse, and lock rose 0.938 us after the loop release. The lock time from reset fell from 11.728 us to 11.721 us over the eight phases, which is the shift of the reset release itself, so the lock instant did not move and the release order removes the reset's phase as intended. Because the band is overridden, the logic counts only once, and the lock time is shorter than after a full search. The sweep used 9.4 CPU-minutes.
+We ran the sweep with `make release_sweep` at ss_hot (source: model, with a block measurement of the schematic at ss_hot made by the same run, build/sweep/release_phase). The fitted curve puts band 12 nearest 4.0 GHz, and the varactor reaches 1.42 band steps below its VCM frequency, so the reference was 123.6495 MHz. Every run kept band 12, and every first comparison was an UP pulse, the feedback late.
+
+| Prescaler phase | First comparison (ps, UP) | Loop release to lock (us) | Lock time from reset, eight release phases (us) |
+|---|---|---|---|
+| 0 | 1130.7 | 0.974 | 11.793 to 11.808 |
+| 1 | 1631.9 | 1.039 | 11.850 to 11.865 |
+
+A whole prescaler period adds 501 ps to the first error and 65 ns to the acquisition. From one release phase to the next the lock time falls by about 1 ns, the shift of the reset release itself, except from the first phase to the second, where lock comes one reference cycle earlier as well. The worst lock time is 11.865 us, at prescaler phase 1. The model bench's cold starts therefore all take prescaler phase 1. They cost the same CPU time as before, and no run of the three corners has been made with it yet. The sweep took 27.45 CPU-minutes, of which 5.53 went to the block measurement, on the Intel Xeon at 2.00 GHz with three runs side by side. `make release_sweep` ends with an error, because signoff finds none of the model bench's rows in a sweep, while the sweep itself printed every figure and no failure.
+
+The sweep's band is overridden, so the logic counts only once, and the lock time is shorter than after a full search. An earlier sweep without the prescaler phase (build/h5b/sweep_ss_hot, a block measurement of an older tree at ss_hot) gave a 994 ps first comparison at 124.1587 MHz and lock 0.938 us after the loop release at all eight phases.
 
 ## Results
 
