@@ -2,7 +2,7 @@
 
 CI (`.ci/run` on a clean clone, with an empty HOME) runs pytest, builds the drawn prescaler, then `signoff run -j 6` on signoff/scl_div2.toml and signoff/swavelo.toml, then prints the pending list. signoff runs every bench at every corner and mismatch sample as its own job, six at a time, and then reruns the benches of the planted faults at every corner. The loop bench runs three simulations side by side and the model, agree and vco benches two, so six jobs already fill the eight cores. CI must finish within 60 minutes on the machine where it runs, aiming at 30, with every bench done in half its time-out. CPU time is recorded with the processor's name, because the same tree took 72 CPU-minutes on an 8-core AMD EPYC and 241 on the Intel Xeon of the runs below, and it aims at 250 minutes on the slower machines. The benches are shaped to that:
 
-- The loop bench takes the specification's two runs at every corner: settling runs of 176 reference cycles with the phase-domain tank and count clocking the transistor /32 and /64 stages and tap32 driver (transistor reference buffer, detector, pumps, bias and filter), started from a preset that two short open-loop runs find, and two ten-cycle runs of the whole transistor top started in lock. The whole-transistor lock runs are `make lock`, outside CI.
+- The loop bench takes the specification's two runs at every corner: settling runs of 288 reference cycles with the phase-domain tank and count clocking the transistor /32 and /64 stages and tap32 driver (transistor reference buffer, detector, pumps, bias and filter), started from the model's worst release error of the corner and a preset that two short open-loop runs find, and two ten-cycle runs of the whole transistor top started in lock. The whole-transistor lock runs are `make lock`, outside CI.
 - The agree bench takes the same phase-domain tank and count, and measures only its own lock point for the model.
 - The pump bench's mismatch samples skip the 1,056-cycle hold run, which no sampled row reads, and the hold run drives ref through one inverter in place of the reference buffer, whose clock branch rang from point to point under trap.
 - The detector deck steps at up to 100 ps with a 10 ps grid over the edges it reads. The oscillator points start from a kick and are read over 1.5 ns. The divider sweep has five points at 32 steps a cycle, and the output buffer deck steps through its taps in one run.

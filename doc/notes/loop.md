@@ -56,7 +56,55 @@ The tap32 driver's output inverter is 1.25/2.5 um. The detector sees unequal edg
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the loop bench on this design, one corner at a time, each with `signoff sim signoff/swavelo.toml loop --corner CORNER --out build/release_loop_CORNER` (2026-12-22). The settling figures come from the settling runs (schematic reference buffer, detector, pumps, bias and filter, extracted prescaler, phase-domain tank and count), the rest from transistor runs of the whole top (schematic with the extracted prescaler).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, trim code | 9, 4 | 13, 3 | 5, 5 |
+| Kvco in the top (MHz/V), vctrl preset (V) | 152.3, 0.972 | 171.0, 0.787 | 131.1, 1.129 |
+| tap32 rise at the detector, 20 to 80% (ps) | 69.3 | 79.4 | 62.3 |
+| reference buffer delay (ps) | 179.2 | 231.5 | 140.6 |
+| release error, least / largest (ps) | 822.8 / 1438.1 | 1122.1 / 1758.7 | 618.7 / 1212.4 |
+| start error, early / late (ps, lock_start) | 1402.8 / 1465.5 | 1720.8 / 1788.1 | 1180.1 / 1239.8 |
+| largest error after the start, early / late (ps) | 1444 / 1524 | 1794 / 1884 | 1201 / 1267 |
+| integrator preset, early / late (mV from vlock) | -197.1 / +204.6 | -194.5 / +202.1 | -196.5 / +203.8 |
+| aux above VCM, early start / below VCM, late start (mV) | 471.8 / 480.7 | 437.3 / 452.8 | 521.9 / 524.4 |
+| pumps' compliance above / below VCM, pump bench (mV) | 566 / 600 | 500 / 544 | 600 / 600 |
+| aux, early start / late start (V) | 0.885 to 1.378 / 0.411 to 0.908 | 0.842 to 1.300 / 0.392 to 0.859 | 0.916 to 1.474 / 0.414 to 0.974 |
+| main, early start / late start (V) | 0.887 to 1.292 / 0.489 to 0.910 | 0.841 to 1.232 / 0.455 to 0.861 | 0.921 to 1.364 / 0.511 to 0.957 |
+| vctrl, early start / late start (V) | 0.779 to 1.187 / 0.753 to 1.182 | 0.596 to 1.004 / 0.566 to 0.993 | 0.937 to 1.353 / 0.900 to 1.339 |
+| settle_us (within 50 ps) | 0.472 | 0.696 | 0.312 |
+| open-loop zero (ps) | -3.12 | +3.77 | -7.80 |
+| static error, early / late (ps, signed) | -3.04 / -3.10 | +4.41 / +4.19 | -6.22 / -6.20 |
+| margin of static_error_loop (ps) | 6.90 | 5.59 | 3.78 |
+| settle_drift_ps, margin of settled_loop (ps) | 0.04, 1.96 | 0.80, 1.20 | 0.14, 1.86 |
+| worst error over the last 32 cycles, early / late (ps) | 4.36 / 4.47 | 6.36 / 6.12 | 7.65 / 7.62 |
+| count errors, wrong-sign cycles | 0, 0 | 0, 0 | 0, 0 |
+| correction in the first / tenth cycle (ps) | 1.92 / 12.64 | 0.83 / 12.37 | 4.10 / 12.27 |
+| preset drift (ps a cycle) | -4.29 | -3.89 | -4.87 |
+| power (mW), clk_out duty (%) | 18.354, 51.02 | 14.485, 47.97 | 23.255, 52.60 |
+| clk_out cycles missed, tap64 edges missed in hold | 0, 0 | 0, 0 | 0, 0 |
+
+The loop acquires from both release starts at every corner. After the start the error first grows for one to three cycles, by 21 to 96 ps, while the tank is still off frequency, and then falls. The proportional node rises 437 to 522 mV above VCM on the early start and falls 453 to 524 mV below it on the late start, 63 to 119 mV inside the pumps' compliance from the pump bench, so the pumps are at the knee of their compliance but do not clip. The op-amp cannot hold main at its input level through the first pulses, and main moves up to 0.43 V from its lock level (0.845 V at ss_hot, 0.890 V at tt, 0.934 V at ff_cold), inside the main slice's compliance. Every static error lies within 0.4 ps of the other start's and within 1.6 ps of the open-loop zero, and every row of the bench is met at every corner: lock_start (at least 500 ps), lock_corners (worst error over the last 32 cycles at most 50 ps), static_error_loop (at most 10 ps), settled_loop (at most 2 ps), the count, sign, power and clk_out rows.
+
+The number of settling cycles was set from these runs. Cut after fewer cycles, the same waveforms give a settle_drift_ps of 8.06 ps at ss_hot and 4.35 ps at ff_cold after 176 cycles (the early starts), 1.53 ps at ss_hot after 240 and 1.07 ps after 256, against 0.80 ps after 288. The larger starts leave more of the slow pole behind than the 0.6 ns starts did, because the preset's gains come from +-20 ps and the pull-in now runs near the pumps' compliance.
+
+### Bench cost
+
+The CPU time (user and system) of each ngspice run, in seconds, on the Intel Xeon Processor @ 2.00GHz, with the machine shared with other helpers' runs:
+
+| Run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| free (two runs) | 64.2, 52.2 | 55.0, 52.7 | 60.5, 54.3 |
+| align | 38.0 | 33.6 | 29.7 |
+| open_ahead, open_behind | 27.4, 28.3 | 31.7, 28.5 | 27.5, 37.4 |
+| settle_early, settle_late | 480.9, 520.1 | 408.5, 466.1 | 408.9, 418.1 |
+| short_ahead, short_behind | 181.7, 184.0 | 166.9, 143.0 | 170.1, 154.4 |
+| hold | 80.5 | 67.5 | 87.2 |
+| whole bench, bench_cpu_min (min) | 28.68 | 25.06 | 25.10 |
+| whole bench, wall time (min) | 17.4 | 13.0 | 12.2 |
+
+The CI run of feeba12, with 176 cycles from 0.6 ns starts, gave 26.18, 25.21 and 29.65 CPU-minutes, and the CI run of 2ce98eb 73.8 CPU-minutes over the three corners, with 18 minutes of wall time at ff_cold. Its settling runs took 258 to 338 s each in the runs of attempt 6. The settling runs now take 1.3 to 2.0 times the CPU-seconds of those runs, on a machine less loaded than before (the short runs, the same decks in both, took 143 to 184 s here against 190 to 236 s in earlier runs). They run 288 cycles against 176, and step at 15 ps through up to 2.4 ns after each reference edge in the first 120 cycles. We expect 4 to 8 CPU-minutes more a corner in CI, 15 to 20 in all, and 22 to 25 minutes of wall time at ff_cold, under half the bench's 90-minute time-out.
 
 ### Against whole-transistor lock runs
 
@@ -109,4 +157,3 @@ The pump bench reads -6.2 ps at tt with its 200 ps step and -6.3 ps with a 10 ps
 - At ss_hot the early start was still falling onto the open-loop zero after 176 cycles, and settled_loop stayed open with 3.03 ps (CI run of 2ce98eb; 0.40 ps at tt and 0.80 ps at ff_cold). With 240 cycles on an earlier deck, ss_hot gave 0.55 ps. The settling runs now last 288 cycles.
 - The settling runs started 0.6 ns from lock, while the model releases the loop 0.73 to 1.11 ns from lock and the free-running prescaler adds up to 0.5 ns more (the design review, R4-6 and R4-8). The start error of 566 and 632 ps (lock_start) then kept the proportional node within the pumps' compliance of VCM +- 0.49 V, at 140 to 258 mV above VCM on the early start and 160 to 267 mV below it on the late start. The runs now start from the release starts above.
 
-BENCH_COST
