@@ -175,7 +175,6 @@ def release_sweep(params):
         print(f"sweep_lock_time_max_us = {worst * 1e6:.3f}")
         print(f"sweep lock time is longest at {name}", file=sys.stderr)
     if pulses:
-        # Signed as the detector sees it, positive where UP comes first (feedback late)
         widest, name = max((abs(pulse), name) for pulse, name in pulses)
         print(f"sweep_first_pulse_max_ps = {widest * 1e12:.1f}")
         print(f"sweep_first_pulse_up_runs = {sum(pulse > 0 for pulse, _ in pulses)}")

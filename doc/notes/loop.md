@@ -25,7 +25,7 @@ With `SWAVELO_WHOLE_LOCK=1` in the environment, step 6 runs the whole top on tra
 
 ### Release starts
 
-The bench takes the release error of each corner from the model's committed parameters (model/params/CORNER.json), through measure.lock.release_errors: the chain delay d32, plus or minus 32 reference periods of 0.7 relative band step (the release sweep's reference offset, the farthest the search leaves the tank from the target), plus one prescaler period (two tank cycles) for the largest. The band step is the larger one from the band nearest 4.0 GHz to its neighbours at VCM.
+The bench takes the release error of each corner from the model's committed parameters (model/params/CORNER.json), through measure.lock.release_errors: the chain delay d32, plus or minus 32 reference periods of 0.7 relative band step (the release sweep's reference offset, which the bound takes as the farthest the tank stands from the target at release), plus one prescaler period (two tank cycles) for the largest. The band step is the larger one from the band nearest 4.0 GHz to its neighbours at VCM.
 
 | Corner | d32 (ns) | Band step (%) | Least release error (ps) | Largest release error (ps) | Model's release, prescaler phase 0 / 1 (ps) |
 |---|---|---|---|---|---|
@@ -33,7 +33,7 @@ The bench takes the release error of each corner from the model's committed para
 | ss_hot | 1.190 | 1.24 | 1122.1 | 1758.7 | 1130.7 / 1631.9 (release sweep) |
 | ff_cold | 0.666 | 0.84 | 618.7 | 1212.4 | 730 (cold start) / not run |
 
-The model's figures are the release sweep at 123.65 MHz (model analysis note) and the cold starts of design review R4-6. The bound lies 127 ps above the sweep at ss_hot, because the sweep's reference sits on the side of the band where the tank runs fast. The early start takes the largest error. No release leaves the feedback early, since the least error is positive at every corner, so the late start mirrors the early one with the same magnitude. It tests the loop from the other side with the pumps clipped the other way, as a phase hit in lock can, and the two starts approach the settled error from both sides, which static_error_loop and settled_loop need. The bench prints both bounds (release_error_min_ps, release_error_max_ps), and for each start the extremes of aux (the proportional node), main and vctrl.
+The model's figures are the release sweep at 123.65 MHz (model analysis note) and the cold starts quoted in the design review, R4-6. The bound lies 127 ps above the sweep at ss_hot, because the sweep's reference sits on the side of the band where the tank runs fast. The early start takes the largest error. No release leaves the feedback early, since the least error is positive at every corner, so the late start mirrors the early one with the same magnitude. It drives the proportional node toward the pumps' other compliance limit, as a phase hit in lock can, and the two starts approach the settled error from both sides, which static_error_loop and settled_loop need. The bench prints both bounds (release_error_min_ps, release_error_max_ps), and for each start the extremes of aux (the proportional node), main and vctrl.
 
 ## Settling preset
 
@@ -44,7 +44,7 @@ The loop's slow closed-loop pole lies near its zero, and a phase step from the l
 - Each start presets main and aux at that level, and out and vctrl at vlock + (e0 - e_s) p f0 / Kvco, where e0 is the start error. In a linear type-II loop this removes the slow pole from the response.
 - The phase-domain tank is off frequency from time zero, which moves the first feedback edge. The reference moves with it, so the start errors stay at the release starts less or more half the source's 60 ps rise.
 
-The cancellation is not exact, because the gains come from errors of +-20 ps and the pull-in starts from over 1 ns, where the proportional node leaves the pumps' compliance. The two starts then creep onto the final error from opposite sides, and the larger of the two means over the last 32 cycles lies above the settled error, so static_error_ps errs on the high side. settle_drift_ps, the larger over the two starts of the change in the mean error from the 32 cycles before the last 32 to the last 32, shows a run that has not settled (row settled_loop, at most 2 ps).
+The cancellation is not exact, because the gains come from errors of +-20 ps and the pull-in starts from over 1 ns, where the proportional node nears the pumps' compliance. The two starts then creep onto the final error from opposite sides, and the larger of the two means over the last 32 cycles lies above the settled error, so static_error_ps errs on the high side. settle_drift_ps, the larger over the two starts of the change in the mean error from the 32 cycles before the last 32 to the last 32, shows a run that has not settled (row settled_loop, at most 2 ps).
 
 The settling and open-loop runs step at 15 ps through the pump pulses after each reference edge at the detector. The window is 1.2 ns in the open-loop runs. In the first 120 cycles of a settling run it is the larger of 1.2 ns and the start's feedback lag plus 0.6 ns, through a guard card for each cycle, and after them it ends 150 ps after the pulse end in lock that the open-loop runs measure (519 to 835 ps after the reference, ff_cold to ss_hot). Without the guard the pulse charge moved with the time points and the runs stalled on false plateaus (design failures).
 
@@ -85,7 +85,7 @@ The figures below come from the loop bench on this design, one corner at a time,
 | power (mW), clk_out duty (%) | 18.354, 51.02 | 14.485, 47.97 | 23.255, 52.60 |
 | clk_out cycles missed, tap64 edges missed in hold | 0, 0 | 0, 0 | 0, 0 |
 
-The loop acquires from both release starts at every corner. After the start the error first grows for one to three cycles, by 21 to 96 ps, while the tank is still off frequency, and then falls. The proportional node rises 437 to 522 mV above VCM on the early start and falls 453 to 524 mV below it on the late start, 63 to 119 mV inside the pumps' compliance from the pump bench, so the pumps are at the knee of their compliance but do not clip. The op-amp cannot hold main at its input level through the first pulses, and main moves up to 0.43 V from its lock level (0.845 V at ss_hot, 0.890 V at tt, 0.934 V at ff_cold), inside the main slice's compliance. Every static error lies within 0.4 ps of the other start's and within 1.6 ps of the open-loop zero, and every row of the bench is met at every corner: lock_start (at least 500 ps), lock_corners (worst error over the last 32 cycles at most 50 ps), static_error_loop (at most 10 ps), settled_loop (at most 2 ps), the count, sign, power and clk_out rows.
+The loop acquires from both release starts at every corner. After the start the error first grows for one to three cycles, by 21 to 96 ps, while the tank is still off frequency, and then falls. The proportional node rises 437 to 522 mV above VCM on the early start and falls 453 to 524 mV below it on the late start, 63 to 119 mV inside the pumps' compliance from the pump bench, so the pumps approach their compliance but stay inside it. The op-amp cannot hold main at its input level through the first pulses, and main moves up to 0.43 V from its lock level (0.845 V at ss_hot, 0.890 V at tt, 0.934 V at ff_cold), inside the main slice's compliance. Every static error lies within 0.4 ps of the other start's and within 1.6 ps of the open-loop zero, and every row of the bench is met at every corner: lock_start (at least 500 ps), lock_corners (worst error over the last 32 cycles at most 50 ps), static_error_loop (at most 10 ps), settled_loop (at most 2 ps), the count, sign, power and clk_out rows.
 
 The number of settling cycles was set from these runs. Cut after fewer cycles, the same waveforms give a settle_drift_ps of 8.06 ps at ss_hot and 4.35 ps at ff_cold after 176 cycles (the early starts), 1.53 ps at ss_hot after 240 and 1.07 ps after 256, against 0.80 ps after 288. The larger starts leave more of the slow pole behind than the 0.6 ns starts did, because the preset's gains come from +-20 ps and the pull-in now runs near the pumps' compliance.
 
