@@ -29,11 +29,11 @@ The bench takes the release error of each corner from the model's committed para
 
 | Corner | d32 (ns) | Band step (%) | Least release error (ps) | Largest release error (ps) | Model's release, prescaler phase 0 / 1 (ps) |
 |---|---|---|---|---|---|
-| tt | 0.880 | 1.03 | 822.8 | 1438.1 | 770 (cold start) / not run |
-| ss_hot | 1.190 | 1.24 | 1122.1 | 1758.7 | 1130.7 / 1631.9 (release sweep) |
-| ff_cold | 0.666 | 0.84 | 618.7 | 1212.4 | 730 (cold start) / not run |
+| tt | 0.880 | 1.03 | 822.8 | 1438.1 | 770 / 1351.6 to 1403.8 |
+| ss_hot | 1.190 | 1.24 | 1122.1 | 1758.7 | 1130.7 / 1631.9 (sweep), 1705.3 to 1721.2 |
+| ff_cold | 0.666 | 0.84 | 618.7 | 1212.4 | 730 / 1143.9 to 1187.6 |
 
-The model's figures are the release sweep at 123.65 MHz (model analysis note) and the cold starts quoted in the design review, R4-6. The bound lies 127 ps above the sweep at ss_hot, because the sweep's reference sits on the side of the band where the tank runs fast. The early start takes the largest error. No release leaves the feedback early, since the least error is positive at every corner, so the late start mirrors the early one with the same magnitude. It drives the proportional node toward the pumps' other compliance limit, as a phase hit in lock can, and the two starts approach the settled error from both sides, which static_error_loop and settled_loop need. The bench prints both bounds (release_error_min_ps, release_error_max_ps), and for each start the extremes of aux (the proportional node), main and vctrl.
+The model's figures at prescaler phase 0 are the release sweep at 123.65 MHz (model analysis note) and the cold starts quoted in the design review, R4-6, on an earlier tree. Those at phase 1 are the release sweep and the model bench's four cold starts at each corner on this tree (model analysis note). Every one lies below the bound, by 34 ps at tt, 37 ps at ss_hot and 25 ps at ff_cold at the nearest. The sweep lies 127 ps below it at ss_hot, because its reference sits on the side of the band where the tank runs fast. The early start takes the largest error. No release leaves the feedback early, since the least error is positive at every corner, so the late start mirrors the early one with the same magnitude. It drives the proportional node toward the pumps' other compliance limit, as a phase hit in lock can, and the two starts approach the settled error from both sides, which static_error_loop and settled_loop need. The bench prints both bounds (release_error_min_ps, release_error_max_ps), and for each start the extremes of aux (the proportional node), main and vctrl.
 
 ## Settling preset
 
@@ -104,7 +104,7 @@ The CPU time (user and system) of each ngspice run, in seconds, on the Intel Xeo
 | whole bench, bench_cpu_min (min) | 28.68 | 25.06 | 25.10 |
 | whole bench, wall time (min) | 17.4 | 13.0 | 12.2 |
 
-The CI run of feeba12, with 176 cycles from 0.6 ns starts, gave 26.18, 25.21 and 29.65 CPU-minutes, and the CI run of 2ce98eb 73.8 CPU-minutes over the three corners, with 18 minutes of wall time at ff_cold. Its settling runs took 258 to 338 s each in the runs of attempt 6. The settling runs now take 1.3 to 2.0 times the CPU-seconds of those runs, on a machine less loaded than before (the short runs, the same decks in both, took 143 to 184 s here against 190 to 236 s in earlier runs). They run 288 cycles against 176, and step at 15 ps through up to 2.4 ns after each reference edge in the first 120 cycles. We expect 4 to 8 CPU-minutes more a corner in CI, 15 to 20 in all, and 22 to 25 minutes of wall time at ff_cold, under half the bench's 90-minute time-out.
+The CI run of feeba12, with 176 cycles from 0.6 ns starts, gave 26.18, 25.21 and 29.65 CPU-minutes, and the CI run of 2ce98eb 73.8 CPU-minutes over the three corners, with 18 minutes of wall time at ff_cold. In the runs of attempt 6, with the same deck otherwise, each settling run took 258 to 338 s. The settling runs now take 1.3 to 2.0 times the CPU-seconds of those runs, on a machine less loaded than before (the short runs, the same decks in both, took 143 to 184 s here against 190 to 236 s in earlier runs). They run 288 cycles against 176, and step at 15 ps through up to 2.4 ns after each reference edge in the first 120 cycles. We expect 4 to 8 CPU-minutes more a corner in CI, 15 to 20 in all, and 22 to 25 minutes of wall time at ff_cold, under half the bench's 90-minute time-out.
 
 ### Against whole-transistor lock runs
 
@@ -118,11 +118,11 @@ The CI run of feeba12, with 176 cycles from 0.6 ns starts, gave 26.18, 25.21 and
 
 The whole-transistor runs start from the first preset, not the settling preset, so they overshoot (the late start by about 170 ps) and were still moving by 1.96 ps over their last 64 cycles from opposite sides, while their mean had settled. Power there is 18.33 mW. doc/plots/lock_transient.png is drawn from these runs. The whole-transistor runs have not been repeated at ss_hot and ff_cold on this design, nor from the release starts.
 
-The per-block power at tt, from the metered short run (`signoff sim signoff/swavelo.toml loop --corner tt`, schematic, 20.7 CPU-minutes), adds up to the total within 0.001 mW, and the ammeters changed no figure of the bench: 18.354 mW in all, oscillator 7.284, divider 2.947, output buffer 5.934, filter with op-amp 0.691, bias 0.635, pump bias 0.393, detector 0.171, six pump slices 0.043 each, reference buffer 0.042 mW.
+The per-block power at tt, from the metered short run of the tt run above (schematic with the extracted prescaler), adds up to the total within 0.001 mW, and the ammeters changed no figure of the bench when they were added: 18.354 mW in all, oscillator 7.284, divider 2.947, output buffer 5.934, filter with op-amp 0.691, bias 0.635, pump bias 0.393, detector 0.171, six pump slices 0.043 each, reference buffer 0.042 mW.
 
 ## Static phase error
 
-The project row static_error_loop holds the settled loop's mean error over the last 32 reference cycles within 10 ps. Six attempts led to the present design.
+The project row static_error_loop holds the settled loop's mean error over the last 32 reference cycles within 10 ps. Six attempts led to the present design. Their figures come from the loop bench (`signoff sim signoff/swavelo.toml loop --corner CORNER`), the pump bench or scratch copies of their decks, each on the tree of its time, from the schematic with the phase-domain tank and divider in the settling runs.
 
 1. The detector's true and complement outputs were matched within 5 ps (detector note). The pump bench's static phase error did not fall, because the pump switches steer near the rails, not at the outputs' crossing, and a cross-coupled output pair raised it to 41.9 ps at ss_hot.
 2. A small gate capacitor on the detector's DN arm node makes DN end 20 to 40 ps after UP. The pump bench's static phase error fell to 6.2 to 6.7 ps at the three corners, but the loop still settled about 40 ps early at tt and 48 ps early at ss_hot, with a 85 to 107 ps tap32 edge. A settling run at ss_hot with that edge made five times faster gave -16.9 ps against -50.1 ps, so the slow tap32 edge was the main cause.
@@ -138,6 +138,8 @@ The figures of attempt 3 were checked against the time step on scratch copies of
 The pump bench reads -6.2 ps at tt with its 200 ps step and -6.3 ps with a 10 ps step, so its step is adequate for its own edges. Its edges are slower than the top's (a 62 ps reference rise through its 20 fF wire and a 117 ps fb rise from its stand-in, against 32 and 36 ps in the top of attempt 3), and the top read about 19 ps more than the pump bench at tt, 29 ps more at ss_hot and 12 ps more at ff_cold, which is why the DN offset capacitor over-corrects in the loop.
 
 ## Design failures
+
+The figures of these entries come from runs of the loop bench or scratch copies of its decks on the tree of the time, from the schematic, with the phase-domain tank and divider in the settling and open-loop runs.
 
 - The first preset of vctrl came from the oscillator deck after 9 ns. The top then locked 0.12 V higher, and the late start overshot to 240 ps. The varactor gates are AC coupled with a time constant of about 25 ns, and the tank had started 30 mV away from its running common mode. The preset now comes from the top itself, and every run starts the tank at the common mode measured in the oscillator deck.
 - The first free-running runs lost the C2 preset, because the hold switch equalised both plates of C2 at the operating point. Both plates now get an `.ic`.
