@@ -52,6 +52,16 @@ The settling and open-loop runs step at 15 ps through the pump pulses after each
 
 Only the count up to div16 is phase-domain in the settling runs. Its div16 is a tanh edge fitted to the transistor div16 of the align run, and it clocks divider_output, which holds the transistor /32 stage, the /64 stage that it also drives, the tap32 driver and their wire loads (scaffold note). The /64 stage alternates its state, and with it the load on div32, so tap32 comes 2.7 to 4.4 ps later on every other cycle, as in the whole transistor top. This raises the worst error over the last 32 cycles 1.1 to 3.0 ps above the mean, and the mean over an even number of cycles takes it out of the static error.
 
+We checked this deck against whole-transistor lock runs (`SWAVELO_WHOLE_LOCK=1`) on the tree before the drawn prescaler returned, with its schematic prescaler, the 1.1/2.2 um driver of attempt 5 and 0.6 ns starts. The signed means over the last 32 cycles, early / late start, were:
+
+| Corner | Whole transistor (ps) | Settling runs (ps) | Mean of the two starts, whole transistor / settling (ps) |
+|---|---|---|---|
+| tt | -7.2 / -4.2 | -5.55 / -6.17 | -5.70 / -5.86 |
+| ss_hot | -1.6 / +2.9 | +2.71 / -1.37 | +0.65 / +0.67 |
+| ff_cold | -9.6 / -9.8 | -10.98 / -10.88 | -9.70 / -10.93 |
+
+Each start agrees within 2 ps at tt and ff_cold, and the means of the two starts within 0.2 ps at tt and ss_hot and 1.2 ps at ff_cold. At ss_hot the whole-transistor runs were still moving (by 2.2 and 8.6 ps over their last 64 cycles), so single starts differ by about 4 ps there while the means agree. The ff_cold settling runs of the table had a finer divider guard than the bench now has, and the bench's guard moves the ff_cold figure by about 1 ps (-9.94 against -10.98 ps over the last 32 cycles of the early start, with 35,281 time points against 44,486).
+
 The tap32 driver's output inverter is 1.25/2.5 um. The detector sees unequal edges on purpose, about 32 ps from the reference buffer and 62 to 79 ps on tap32, which centres the loop's static error between ss_hot and ff_cold (attempt 6 below). The pump bench drives fb through a stand-in for the TSPC output stage and the reference through a 20 fF wire, so its static phase error row describes other edges than the loop's (design review R4-3).
 
 ## Results
