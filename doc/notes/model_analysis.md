@@ -100,6 +100,23 @@ The bench also fails when a cold start does not assert lock for good, when cal_f
 
 measure/coldstart.py holds the readings of a cold start. tests/test_coldstart.py checks them on written waveforms: a known exponential settling from 0.6 ns against lock asserted before and after the phase has settled, a lock that falls and rises again, the sign of the first detector comparison for both signs of the error, the bit order of the band and trim buses, and failures for a run that never locks, loses lock at the end, raises cal_fail, sees rst_n rise more than once, lacks a signal or ends unsettled. The small-signal reading is checked on a sampled type-2 loop, with and without a delay, and the transform of a step response on a first-order sampled loop, y[k] = 1 - a^k, whose H(z) is known. A response that does not start at its moved edge, or has uneven, too few or NaN samples, fails.
 
+## Release-phase sweep
+
+The sweep runs the model bench at ss_hot with SWAVELO_MODEL_SWEEP=release (make release_sweep). It takes the band that the fitted curve places nearest 4.0 GHz at VCM, and moves the reference so that the target lies 0.7 band step from that band at VCM, on the side where the varactor reaches least within the op-amp's swing. The band is written to BAND_OVR and CTRL selects band override and starts the sequence, so the logic counts that band, trims from its count error and releases the loop 0.7 step off. rst_n is released at eight points spread over one reference period. For each point the sweep prints the band, the trim code, the lock time, the time from the loop release to lock and the first detector comparison.
+
+The transistor prescaler runs through div_rst, so the first TSPC stage toggles on its next rising edge, up to one 2 GHz period after the release. The model's divider takes that delay as prescaler_phase (0 to 1 of a prescaler period, model note), and the sweep runs the eight release phases at prescaler_phase 0 and 1. The first error grows linearly with it, so the two ends bound the phases between them. The sweep prints each run's lock time, acquisition and first detector comparison, and the worst lock time and widest first comparison over all sixteen.
+
+We ran the sweep with `make release_sweep` at ss_hot (source: model, with a block measurement of the schematic at ss_hot made by the same run, build/sweep/release_phase). The fitted curve puts band 12 nearest 4.0 GHz, and the varactor reaches 1.42 band steps below its VCM frequency, so the reference was 123.6495 MHz. Every run kept band 12, and every first comparison was an UP pulse, the feedback late.
+
+| Prescaler phase | First comparison (ps, UP) | Loop release to lock (us) | Lock time from reset, eight release phases (us) |
+|---|---|---|---|
+| 0 | 1130.7 | 0.974 | 11.793 to 11.808 |
+| 1 | 1631.9 | 1.039 | 11.850 to 11.865 |
+
+A whole prescaler period adds 501 ps to the first error and 65 ns to the acquisition. From one release phase to the next the lock time falls by about 1 ns, the shift of the reset release itself, except from the first phase to the second, where lock comes one reference cycle earlier as well. The worst lock time is 11.865 us, at prescaler phase 1. The model bench's cold starts therefore all take prescaler phase 1, at the same CPU cost. With it the bench gave lock_time_us = 41.764 us at tt, 42.019 us at ss_hot and 41.600 us at ff_cold, each from the band 0 case, and first comparisons of 1351.6 to 1403.8 ps at tt, 1705.3 to 1721.2 ps at ss_hot and 1143.9 to 1187.6 ps at ff_cold, all UP (`signoff sim signoff/swavelo.toml model --corner CORNER --out build/release_model_CORNER`, model with blocks measured on the schematic, 7.14, 6.90 and 6.75 CPU-minutes). The CI run of 2ce98eb, with the divider released at prescaler phase 0, had read 41.72 us at ss_hot. The sweep took 27.45 CPU-minutes, of which 5.53 went to the block measurement, on the Intel Xeon at 2.00 GHz with three runs side by side. `make release_sweep` ends with an error, because signoff finds none of the model bench's rows in a sweep, while the sweep itself printed every figure and no failure.
+
+The sweep's band is overridden, so the logic counts only once, and the lock time is shorter than after a full search. An earlier sweep without the prescaler phase (build/h5b/sweep_ss_hot, a block measurement of an older tree at ss_hot) gave a 994 ps first comparison at 124.1587 MHz and lock 0.938 us after the loop release at all eight phases.
+
 ## Results
 
 The figures below come from the model (source: model), with every block measured on the schematic at the corner. They were made by the bench "model" in a development configuration that includes signoff/swavelo.toml (`signoff sim CONFIG model --corner CORNER`), with the trim table generated from the block measurements of the same three corners (see Design failures). The oscillator core, the output buffer, the detector and the pumps were being changed in the tree during these runs, so the three runs saw slightly different trees. The `git diff --stat` at the start of each run is kept beside it (build/h11/tree_m_CORNER.txt).
@@ -150,24 +167,6 @@ The bench with its present run lengths (cold starts stopped 2 us after lock, the
 | bw3db_max_mhz | 3.5904 | 3.4458 |
 | lock_time_us | 41.666 | 41.592 |
 | jitter_ps | 0.4955 | 0.4004 |
-
-## Release-phase sweep
-
-The sweep runs the model bench at ss_hot with SWAVELO_MODEL_SWEEP=release (make release_sweep). It takes the band that the fitted curve places nearest 4.0 GHz at VCM, and moves the reference so that the target lies 0.7 band step from that band at VCM, on the side where the varactor reaches least within the op-amp's swing. The band is written to BAND_OVR and CTRL selects band override and starts the sequence, so the logic counts that band, trims from its count error and releases the loop 0.7 step off. rst_n is released at eight points spread over one reference period. For each point the sweep prints the band, the trim code, the lock time, the time from the loop release to lock and the first detector comparison.
-
-In the model the divider restarts exactly on div_rst, so the sweep moves the logic's timing (the reset synchronisers and the parity of cfg_clk) against the reference and the oscillator, but not the tank's phase within one oscillator cycle.
-
-We ran the sweep at ss_hot (source: model) on the block measurement of an earlier ss_hot run (build/h5b/r2_ss_hot) in place of a new one. The fitted curve puts band 12 nearest 4.0 GHz, and the varactor reaches 1.31 band steps below its VCM frequency within the op-amp's swing, less than above, so the reference was 124.1587 MHz.
-
-| Figure | All eight phases |
-|---|---|
-| Band, trim code | 12, 4 |
-| First comparison after the loop release | 994 ps UP pulse |
-| Loop release to lock | 0.938 us |
-| Lock time from reset | 11.728 to 11.721 us |
-| CPU time | 9.4 CPU-minutes |
-
-The lock time from reset falls over the eight phases by the shift of the reset release itself, so the lock instant does not move and the release order removes the reset's phase as intended. Because the band is overridden, the logic counts only once, and the lock time is shorter than after a full search.
 
 ## CPU time
 
