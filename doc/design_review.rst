@@ -180,7 +180,7 @@ These cases were found by reading the landed logic, model and corners against th
      - The settling runs start 0.6 ns from lock, while the model's cold starts release with a first error of up to 1.11 ns at ss_hot, so the op-amp's slewing and the detector's first cycles at that error have not been run on transistors.
      - medium
      - The settling runs start from the largest first error that the model's release gives at the corner (at least 1.2 ns), and print the proportional node's extremes.
-     - Not built yet (pending row review_r4_6): rows lock_start, lock_corners and static_error_loop from those starts at every corner.
+     - Rows lock_start, lock_corners and static_error_loop from the release starts (1.44, 1.76 and 1.21 ns at tt, ss_hot and ff_cold, feedback late, and their mirrors) at every corner, with the proportional node's extremes printed for each start (loop note, release starts). The proportional node reached 437 to 524 mV from VCM, inside the pumps' compliance, and the loop acquired from every start.
    * - R4-7
      - en reaches the gating latch at one fixed phase of the 4 GHz clock for a given die, supply and temperature, and that phase moves by more than a period over the corners, so at some temperature it falls inside the latch's setup window on every tap change.
      - medium
@@ -190,7 +190,7 @@ These cases were found by reading the landed logic, model and corners against th
      - The prescaler runs through hold and has no reset, so the first TSPC stage after release can toggle up to one 2 GHz period later than the model assumes, and the transistor loop can start about 1.6 ns from lock at ss_hot.
      - medium
      - The model's divider starts at a chosen prescaler phase, its release sweep covers that phase, and the settling runs start from the worst release error of each sign with the pumps clipped.
-     - Not built yet (pending row review_r4_8): `make release_sweep` with the prescaler phase, lock_time at the worst phase, and the loop rows from the worst starts.
+     - `make release_sweep` at ss_hot with prescaler phases 0 and 1 (first comparison 1130.7 and 1631.9 ps, worst lock time at phase 1), the model bench's cold starts at phase 1 for lock_time, and the loop rows from the worst starts. tests/test_model_edges.py checks the first feedback edge's delay at prescaler phases 0.25 and 0.75, and tests/test_lock.py the release starts.
    * - R4-9
      - The loop gain terms stack to +25% and −21% in the plan's arithmetic, against the ±18% it stated.
      - low
