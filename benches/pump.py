@@ -75,7 +75,7 @@ def current_deck():
               "let offset = v(out0) - v(vcm)", "let sink = 0 - i(vout1)",
               "wrdata compliance.txt offset i(vout0) sink"]
     text = CURRENT_DECK.format(slices="\n".join(slices), steps="\n".join(steps))
-    return bench.header("pump currents at vcm", ()) + text
+    return bench.header("pump currents at vcm", (), cells=False) + text
 
 
 # Nothing integrates in hold and vctrl is quasi-static, so a loose time
@@ -147,9 +147,8 @@ def main():
     high = HOLD_FB_PERIOD / 2 - bench.EDGE
     fb_source = (f"vfb fb_source 0 pulse({{vdd}} 0 {bench.PERIOD - bench.EDGE}s {bench.EDGE}s {bench.EDGE}s "
                  f"{high}s {HOLD_FB_PERIOD}s)")
-    # One inverter drives ref in place of the reference buffer, whose clock branch took half
-    # the Newton iterations of this run. In hold the buffer feeds only the PFD's ref pin.
-    text = bench.header("pump hold") + bench.core(fb_source, "{vdd}", ref_path=bench.REF_INVERTER)
+    text = bench.header("pump hold", ("loop_filter",), cells=False) + bench.core(
+        fb_source, "{vdd}", ref_path=bench.REF_INVERTER, fb_path=bench.FB_INVERTER)
     bench.simulate("hold", text + HOLD_TAIL.format(stop=stop))
     time, vctrl, vcm = bench.data("hold.txt")
     window = time >= bench.PERIOD * (1 + HOLD_SETTLE_CYCLES)

@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -8,8 +9,13 @@ from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare, simulate  # no
 from measure import edges, wave  # noqa: E402
 
 PERIOD = 8e-9
-EDGE = 50e-12
+EDGE = 50e-12  # stand-in sources of the hold run
+REF_EDGE = 60e-12  # reference source, as in the loop bench
+DIV16_EDGE = 60e-12
+RESET_END = 1e-9
 AUX_SLICES = 5
+CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
+                     "sky130_fd_sc_hd.spice")
 
 # SKEW SWEEP
 # The skew ramps up and then down by a few ps a cycle. The charge per cycle
@@ -19,6 +25,16 @@ SETTLE_CYCLES = 6
 SWEEP_STEP = 4e-12
 SWEEP_SPAN = 80e-12
 SAMPLE_LEAD = 1e-9
+
+# PULSE GUARD
+# The step is held to GUARD_STEP from before the earliest detector input edge until the
+# pump pulses have ended and the pumps have settled. Left to the truncation error control
+# at a 200 ps largest step, the zero moved by 6 ps at tt with the loop's edges.
+GUARD_STEP = 20e-12
+GUARD_BEFORE = 0.1e-9
+GUARD_AFTER = 1.6e-9
+MAX_STEP = 1e-9  # between the guard windows, where the pulses have ended
+GUARD_SOURCE = os.path.join(ROOT, "benches", "scaffold", "phase", "reference_guard.va")
 
 # Hold is released before the first reference edge. The operating point is
 # found in hold, where C2 is shorted and the op-amp follows R1, because with
@@ -42,15 +58,9 @@ xpumpbias ib_cp trim2 trim1 trim0 vcm vbp vbpc vbn vbnc dump pd vdd 0 cp_bias
 
 * REFERENCE PATH
 {ref_path}
-cwref ref 0 20f $ wire load estimate, refbuf to PFD
 
 * FEEDBACK PATH
-* The source is inverted because the last TSPC stage, modelled by one inverter, inverts it again.
-{fb_source}
-rfb fb_source fb_in 100
-xmfbn fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the TSPC output stage
-xmfbp fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the TSPC output stage
-cwfb fb 0 20f $ wire load estimate, divider to PFD
+{fb_path}
 
 * DETECTOR
 vhold hold 0 {hold}
@@ -72,17 +82,41 @@ xfilter main aux vcm hold vctrl ib_opamp pd vdd 0 loop_filter
 {vctrl_load}
 """
 
+# The reference buffer and the tap32 driver are the top's own, with the top's loads on every
+# net that they drive, so the detector sees the loop's edges.
 REF_BUFFER = """{ref_source}
-rref ref_source ref_in 100
+rref ref_source ref_in 50
 xrefbuf ref_in ref ref_clk pd vdd 0 refbuf
-xmclkn ref_clk_sink ref_clk 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ logic clock buffer input
-xmclkp ref_clk_sink ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ logic clock buffer input"""
+cwref ref 0 5f $ wire load estimate, as in the top
+xclock_root ref_clk 0 0 vdd vdd ref_clk_tree sky130_fd_sc_hd__clkbuf_8 $ root of the logic's ref_clk tree
+xmp_mux_ref mux_ref ref_clk vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output buffer reference gate
+xmp_mux_sel mux_ref 0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ output buffer reference gate, 4 GHz tap selected
+xmn_mux_ref mux_ref ref_clk mux_stack 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer reference gate
+xmn_mux_sel mux_stack 0 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output buffer reference gate, 4 GHz tap selected"""
 
-# The source is inverted because the inverter inverts it again.
+# rst holds both stages with their outputs high until RESET_END, so tap32 rises on the second,
+# fourth and later div16 rises.
+FB_DIVIDER = """{fb_source}
+vdivrst div_rst 0 pwl(0 {{vdd}} {reset_end:.3e} {{vdd}} {reset_fall:.3e} 0)
+xdivout div16 div_rst fb tap64 vdd 0 divider_output
+cw16 div16 0 2f $ wire load estimate, as in the divider
+cwtap fb 0 10f $ wire load estimate, as in the top
+xtap64_root tap64 0 0 vdd vdd tap64_tree sky130_fd_sc_hd__clkbuf_8 $ root of the logic's tap64 tree"""
+
+# The hold run keeps the detector reset, so its inputs see one inverter each in place of the
+# two drivers, fed by inverted sources with 50 ps edges. The reference buffer's clock branch
+# took half the Newton iterations of that run.
 REF_INVERTER = """{ref_source}
 rref ref_source ref_in 100
 xmrefn ref ref_in 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the refbuf output stage
-xmrefp ref ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the refbuf output stage"""
+xmrefp ref ref_in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the refbuf output stage
+cwref ref 0 20f $ wire load estimate"""
+
+FB_INVERTER = """{fb_source}
+rfb fb_source fb_in 100
+xmfbn fb fb_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as the TSPC output stage
+xmfbp fb fb_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the TSPC output stage
+cwfb fb 0 20f $ wire load estimate"""
 
 # Two nfet_01v8 varactors as in the oscillator, gates held at the oscillator's
 # varactor gate bias (12/13 of vdd), for benches that have no varactor cell.
@@ -96,32 +130,44 @@ def aux_slices(inputs="up upb dn dnb"):
 
 
 def ref_pulse(inverted=False):
-    high = PERIOD / 2 - EDGE
+    edge = EDGE if inverted else REF_EDGE
+    high = PERIOD / 2 - edge
     low, top = ("{vdd}", 0) if inverted else (0, "{vdd}")
-    return f"vref ref_source 0 pulse({low} {top} {PERIOD}s {EDGE}s {EDGE}s {high}s {PERIOD}s)"
+    return f"vref ref_source 0 pulse({low} {top} {PERIOD}s {edge}s {edge}s {high}s {PERIOD}s)"
 
 
 def fb_pwl(rise_times, t_stop):
-    """Inverted feedback source whose inverter output rises at each of rise_times."""
-    points = [(0.0, VDD)]
-    for start in rise_times:
-        points += [(start - EDGE, VDD), (start, 0.0), (start + PERIOD / 2 - EDGE, 0.0), (start + PERIOD / 2, VDD)]
+    """div16 source whose second, fourth and later rises come at rise_times, so tap32 rises on each of them.
+
+    Each time is the mid-edge of a rise. A rise half a period earlier makes tap32 fall.
+    """
+    half = DIV16_EDGE / 2
+    points = [(0.0, 0.0)]
+    for rise in rise_times:
+        for start, up in ((rise - PERIOD / 2, True), (rise - PERIOD / 4, False), (rise, True), (rise + PERIOD / 4, False)):
+            low, high = (0.0, VDD) if up else (VDD, 0.0)
+            points += [(start - half, low), (start + half, high)]
+    if points[1][0] <= RESET_END + half:
+        raise ValueError(f"the first div16 rise at {points[1][0] * 1e9:.3f} ns comes before the divider's reset ends")
     if t_stop > points[-1][0]:
-        points.append((t_stop, VDD))
+        points.append((t_stop, 0.0))
     text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-    return f"vfb fb_source 0 pwl({text})"
+    return f"vdiv16 div16 0 pwl({text})"
 
 
-def core(fb_source, hold, vctrl_load=None, ref_path=REF_BUFFER):
+def core(fb_source, hold, vctrl_load=None, ref_path=REF_BUFFER, fb_path=FB_DIVIDER):
     if vctrl_load is None:
         vctrl_load = VARACTOR_STANDIN.format(gate=VDD * 12 / 13)
     ref = ref_path.format(ref_source=ref_pulse(inverted=ref_path is REF_INVERTER))
-    return CORE.format(ref_path=ref, fb_source=fb_source, hold=hold, aux=aux_slices(), vctrl_load=vctrl_load)
+    fb = fb_path.format(fb_source=fb_source, reset_end=RESET_END, reset_fall=RESET_END + 50e-12)
+    return CORE.format(ref_path=ref, fb_path=fb, hold=hold, aux=aux_slices(), vctrl_load=vctrl_load)
 
 
-def header(title, parents=("loop_filter",)):
+def header(title, parents=("loop_filter", "divider_output"), cells=True):
     lines = [title, f".include {HEADER}", f".include {NETLIST}"]
     lines += [f".include {ROOT}/blocks/{name}.spice" for name in parents]
+    if cells:
+        lines.append(f".include {CELLS}")
     return "\n".join(lines) + "\n"
 
 
@@ -137,7 +183,7 @@ def sweep_skews():
 
 
 def calibration_deck(cycles=4):
-    ref_edges = PERIOD * (1 + np.arange(cycles)) + EDGE / 2
+    ref_edges = PERIOD * (1 + np.arange(cycles)) + REF_EDGE / 2
     t_stop = ref_edges[-1] + PERIOD / 2
     text = header("pump path delays") + core(fb_pwl(ref_edges, t_stop), "{vdd}")
     text += f"""
@@ -162,18 +208,37 @@ def path_offset():
     return float(np.mean(fb_times[1:] - ref_times[1:]))
 
 
+def compile_guard():
+    """Compile the step guard of the loop bench's settling runs into the run folder."""
+    target = os.path.join(RUN_DIR, "reference_guard.osdi")
+    result = subprocess.run(["openvaf", GUARD_SOURCE, "-o", target], capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(target):
+        raise RuntimeError(f"openvaf failed on {GUARD_SOURCE}: {result.stdout}{result.stderr}")
+    return target
+
+
+def pulse_guard(first, step=None):
+    """Guard card that bounds the step around every reference source edge from first on."""
+    step = step or GUARD_STEP
+    return (f"* PULSE GUARD\n.model pulse_guard_card phase_reference_guard first={first:.6e} period={PERIOD:.6e} "
+            f"delay=0 before={GUARD_BEFORE:.4e} after={GUARD_AFTER:.4e} step={step:.4e} window={MAX_STEP:.4e}\n"
+            "npulse_guard 0 pulse_guard_card\n")
+
+
 def sweep_deck(offset, centre=0.0, title="pump skew sweep", vctrl_load=None):
     """Ramp the pin skew around centre, given the pin offset of aligned sources."""
     skews = sweep_skews() + centre - offset
-    ref_edges = PERIOD * (1 + np.arange(len(skews))) + EDGE / 2
+    ref_edges = PERIOD * (1 + np.arange(len(skews))) + REF_EDGE / 2
     t_stop = ref_edges[-1] + PERIOD
     text = header(title) + core(fb_pwl(ref_edges + skews, t_stop), RELEASE, vctrl_load=vctrl_load)
+    text += pulse_guard(ref_edges[0])
     text += f"""
 .options method=trap klu
 .save v(ref) v(fb) v(xfilter.out) v(main)
 .control
+pre_osdi {compile_guard()}
 set wr_singlescale
-tran 200p {t_stop:.6e}
+tran {MAX_STEP:.4e} {t_stop:.6e}
 wrdata sweep.txt v(ref) v(fb) v(xfilter.out) v(main)
 .endc
 .end
