@@ -226,7 +226,7 @@ The 1.1/2.2 um inverter then went into the design. The loop bench with the pulse
 
 The row is met at every corner, by 2.3 ps at the nearest (ss_hot). The div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz with the driver (build/lead/a5_div_ss). At ss_hot the two starts are still 4 ps apart after 176 cycles, closing on each other from opposite sides, so settled_loop stays open there. The same bench with 240 settling cycles at ss_hot (`SWAVELO_SETTLE_CYCLES=240`, build/lead/settle240_ss) gave a drift of 0.55 ps and static errors of +6.18 and +5.43 ps, both within 0.6 ps of the open-loop zero (+5.66 ps), so the row is met with 240 cycles. The two longer runs cost about 3 CPU-minutes more a corner (23.75 CPU-minutes for the bench at ss_hot), which CI's budget does not hold yet, so the bench keeps 176 cycles and settled_loop stays open. A preset that leaves less of the slow pole at ss_hot would close it without the longer runs.
 
-The detector now sees unequal edges on purpose, about 32 ps from the reference buffer and 70 to 90 ps on tap32, and its offset follows the driver's rise over the corners. The pump bench still drives fb through a stand-in for the TSPC output stage and the reference through a 20 fF wire, so its static phase error row describes other edges than the loop's. Matching the pump bench's edges to the top's and sizing the DN offset there again would take this dependence out.
+The detector now sees unequal edges on purpose, about 32 ps from the reference buffer and 70 to 90 ps on tap32, and its offset follows the driver's rise over the corners. The pump bench drove fb through a stand-in for the TSPC output stage and the reference through a 20 fF wire, so its static phase error row described other edges than the loop's. It now drives the detector through the top's reference buffer and tap32 driver, and its zero-charge skew lies within 1.4 ps of the open-loop zero at every corner (pump note).
 
 ### Attempt 6: the tap32 driver on the mended settling runs
 
