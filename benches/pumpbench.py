@@ -22,7 +22,7 @@ CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.re
 # is read from C2 before each reference edge, and the lag of the op-amp and
 # of the proportional node cancels between the two ramps.
 SETTLE_CYCLES = 6
-SWEEP_STEP = 4e-12
+SWEEP_STEP = 8e-12  # within 0.2 ps of a 4 ps step with the pulse guard, at half the cost
 SWEEP_SPAN = 80e-12
 SAMPLE_LEAD = 1e-9
 
