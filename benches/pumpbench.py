@@ -14,8 +14,7 @@ REF_EDGE = 60e-12  # reference source, as in the loop bench
 DIV16_EDGE = 60e-12
 RESET_END = 1e-9
 AUX_SLICES = 5
-CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd", "spice",
-                     "sky130_fd_sc_hd.spice")
+CELLS = os.path.join("sky130A", "libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")  # under $PDK_ROOT
 
 # SKEW SWEEP
 # The skew ramps up and then down by a few ps a cycle. The charge per cycle
@@ -167,7 +166,7 @@ def header(title, parents=("loop_filter", "divider_output"), cells=True):
     lines = [title, f".include {HEADER}", f".include {NETLIST}"]
     lines += [f".include {ROOT}/blocks/{name}.spice" for name in parents]
     if cells:
-        lines.append(f".include {CELLS}")
+        lines.append(f".include {os.path.join(os.environ['PDK_ROOT'], CELLS)}")
     return "\n".join(lines) + "\n"
 
 
