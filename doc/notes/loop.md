@@ -62,7 +62,7 @@ We checked this deck against whole-transistor lock runs (`SWAVELO_WHOLE_LOCK=1`)
 
 Each start agrees within 2 ps at tt and ff_cold, and the means of the two starts within 0.2 ps at tt and ss_hot and 1.2 ps at ff_cold. At ss_hot the whole-transistor runs were still moving (by 2.2 and 8.6 ps over their last 64 cycles), so single starts differ by about 4 ps there while the means agree. The ff_cold settling runs of the table had a finer divider guard than the bench now has, and the bench's guard moves the ff_cold figure by about 1 ps (-9.94 against -10.98 ps over the last 32 cycles of the early start, with 35,281 time points against 44,486).
 
-The tap32 driver's output inverter is 1.25/2.5 um. The detector sees unequal edges on purpose, about 32 ps from the reference buffer and 62 to 79 ps on tap32, which centres the loop's static error between ss_hot and ff_cold (attempt 6 below). The pump bench drives fb through a stand-in for the TSPC output stage and the reference through a 20 fF wire, so its static phase error row describes other edges than the loop's (design review R4-3).
+The tap32 driver's output inverter is 1.25/2.5 um. The detector sees unequal edges on purpose, about 32 ps from the reference buffer and 62 to 79 ps on tap32, which centres the loop's static error between ss_hot and ff_cold (attempt 6 below). The pump bench drives the detector through the top's reference buffer and tap32 driver, loaded as in the top, and its zero-charge skew lies within 1.4 ps of the loop's open-loop zero at every corner (pump note, design review R4-3).
 
 ## Results
 
@@ -101,7 +101,7 @@ The number of settling cycles was set from these runs. Cut after fewer cycles, t
 
 ### Bench cost
 
-The CPU time (user and system) of each ngspice run, in seconds, on the Intel Xeon Processor @ 2.00GHz, with the machine shared with other helpers' runs:
+The CPU time (user and system) of each ngspice run, in seconds, on the Intel Xeon Processor @ 2.00GHz, with the machine shared with other runs:
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -138,14 +138,14 @@ The project row static_error_loop holds the settled loop's mean error over the l
 2. A small gate capacitor on the detector's DN arm node makes DN end 20 to 40 ps after UP. The pump bench's static phase error fell to 6.2 to 6.7 ps at the three corners, but the loop still settled about 40 ps early at tt and 48 ps early at ss_hot, with a 85 to 107 ps tap32 edge. A settling run at ss_hot with that edge made five times faster gave -16.9 ps against -50.1 ps, so the slow tap32 edge was the main cause.
 3. A two-inverter driver on tap32 (3/6 um output inverter) gives the detector a feedback edge as sharp as the reference edge (divider note). Settling runs without the pulse guard read +6.0 ps at ss_hot, +9.8 ps at ff_cold and +16.6 ps at tt. Those runs' pump charge depended on where the time points fell. A 10 ps step sweep of the error (below) put the zero-charge skew at +12.6 ps at tt, +22.6 ps at ss_hot and +6.0 ps at ff_cold, and the pulse-guarded settling runs agreed within 0.3 and 2.0 ps (+12.9 ps at tt, +24.6 ps at ss_hot), so the row was open.
 4. A smaller DN offset capacitor moves every zero negative, but it cannot come down. The pump bench's mismatch row (40 ps at ss_hot) had 7.7 ps left in sample 8 (-32.28 ps), and 20% less capacitor (0.6/0.8 um) took it to -41.49 ps, half (0.6/0.5 um) to -52.11 ps. Four times larger disarm devices brought the half capacitor back only to -42.5 ps. The capacitor stays at 0.6/1 um.
-5. The pump bench does not see the tap32 driver, so a slower driver moves the loop's zero without touching the mismatch row. Each ps of extra rise moved the zero by 0.30 to 0.41 ps in the 10 ps sweeps: with a 1.1/2.2 um output inverter the rises were 77.9, 88.9 and 70.3 ps and the zeros -2.5, +5.6 and -6.8 ps at tt, ss_hot and ff_cold (3/6 um: 36.0, 44.6, 29.4 ps and +12.6, +22.6, +6.0 ps; 2/4 um: +8.4, +18.3, +2.8 ps; 1/2 um: -4.6, +3.0, -8.5 ps). The loop bench then gave -1.45 / -2.22 ps at tt, +7.74 / +3.48 ps at ss_hot and -7.61 / -7.39 ps at ff_cold (early / late), with a phase-domain tap32 edge.
+5. The pump bench did not yet see the tap32 driver, so a slower driver moves the loop's zero without touching the mismatch row. Each ps of extra rise moved the zero by 0.30 to 0.41 ps in the 10 ps sweeps: with a 1.1/2.2 um output inverter the rises were 77.9, 88.9 and 70.3 ps and the zeros -2.5, +5.6 and -6.8 ps at tt, ss_hot and ff_cold (3/6 um: 36.0, 44.6, 29.4 ps and +12.6, +22.6, +6.0 ps; 2/4 um: +8.4, +18.3, +2.8 ps; 1/2 um: -4.6, +3.0, -8.5 ps). The loop bench then gave -1.45 / -2.22 ps at tt, +7.74 / +3.48 ps at ss_hot and -7.61 / -7.39 ps at ff_cold (early / late), with a phase-domain tap32 edge.
 6. With the transistor tap32 edge (below, design failures), the 1.1/2.2 um inverter left ff_cold at -10.98 / -10.88 ps, outside the row, and ss_hot at +2.71 / -1.37 ps. A faster inverter moves every corner positive by 0.34 to 0.41 ps per ps of rise. 1.4/2.8 um gave +9.17 / +5.35 ps at ss_hot, and 1.3/2.6 um gave +7.27 / +3.40 ps at ss_hot, -5.32 / -5.68 ps at ff_cold and -1.56 / -2.50 ps at tt. The 1.25/2.5 um inverter gave +6.32 / +2.43 ps at ss_hot and -5.92 / -6.11 ps at ff_cold (79.3 and 62.2 ps rises), which meets the row by 3.7 and 3.9 ps, and it is in the design. The div bench at ss_hot and its -40 and 125 C points still divides to 5.5 GHz with the smaller driver.
 
 ### Time step
 
 The figures of attempt 3 were checked against the time step on scratch copies of the CI settling deck (no pulse guard). With phase_kvco = 0 the reference was moved by 4 ps a cycle over 160 ps around the feedback edge and back. With a 10 ps step the change of C2 per cycle is a straight line of the error over the whole sweep (6.7 uV a cycle per ps at tt), and it crosses zero at +12.6 ps. With the edge guards alone the zero moved to +3.9 ps and the line broke between -28 and +10 ps, where the change per cycle jumped by 320 uV within 13 ps of error. A 5 ps step stopped with "timestep too small" at 22.6 ns on the pump bias trim node, so 10 ps is the finest step we have. One sweep took 580 s at tt, 713 s at ss_hot and 497 s at ff_cold on the loaded machine.
 
-The pump bench reads -6.2 ps at tt with its 200 ps step and -6.3 ps with a 10 ps step, so its step is adequate for its own edges. Its edges are slower than the top's (a 62 ps reference rise through its 20 fF wire and a 117 ps fb rise from its stand-in, against 32 and 36 ps in the top of attempt 3), and the top read about 19 ps more than the pump bench at tt, 29 ps more at ss_hot and 12 ps more at ff_cold, which is why the DN offset capacitor over-corrects in the loop.
+Before it took the top's edges, the pump bench read -6.2 ps at tt with its 200 ps step and -6.3 ps with a 10 ps step, so its step is adequate for its own edges. Its edges are slower than the top's (a 62 ps reference rise through its 20 fF wire and a 117 ps fb rise from its stand-in, against 32 and 36 ps in the top of attempt 3), and the top read about 19 ps more than the pump bench at tt, 29 ps more at ss_hot and 12 ps more at ff_cold, which is why the DN offset capacitor over-corrects in the loop.
 
 ## Design failures
 
