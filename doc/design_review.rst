@@ -164,8 +164,8 @@ These cases were found by reading the landed logic, model and corners against th
    * - R4-3
      - The pump bench drives the detector through a 20 fF wire and a stand-in for the TSPC output stage, while the top gives it the reference buffer's 32 ps edge and the tap32 driver's 70 to 90 ps edge. Their zero-charge skews differ by 12 to 29 ps, so static_phase_error and its mismatch samples describe a detector that the loop never drives.
      - medium
-     - The pump bench drives the detector through the top's own reference buffer and tap32 driver, loaded as in the top.
-     - Not built yet (pending row review_r4_3): the pump bench's static error within 3 ps of the loop bench's open-loop zero at each corner, and the mismatch samples rerun on those edges.
+     - The pump bench drives the detector through the top's own reference buffer and tap32 driver, loaded as in the top, and its sweep bounds the time step to 20 ps around the pump pulses.
+     - Rows static_phase_error and static_phase_error_mismatch on the loop's edges: zero-charge skew −3.74, +2.42 and −6.82 ps at tt, ss_hot and ff_cold against the loop bench's open-loop zeros of −3.12, +3.77 and −7.80 ps (within 1.4 ps), and the ss_hot mismatch samples rerun, within 20.3 ps (pump note).
    * - R4-4
      - A tap change leaves 56 to 100 ps pulses on the model's clk_out, because out_en reaches the mux unretimed. Two CMOS retiming attempts left runts at ss_hot at 4.1 GHz.
      - medium
