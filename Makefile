@@ -96,8 +96,11 @@ phase_noise: $(VENV)/stamp
 
 # RELEASE-PHASE SWEEP OF THE MODEL AT THE SLOW CORNER
 # Outside CI; doc/notes/model_analysis.md records the result.
-release_sweep:
-	SWAVELO_MODEL_SWEEP=release signoff sim signoff/swavelo.toml model --corner ss_hot --out build/sweep/release_phase
+# The sweep prints none of the model bench's rows, so it runs as a bench of its own.
+release_sweep: $(VENV)/stamp
+	mkdir -p build/sweep
+	printf 'include = ["signoff/swavelo.toml"]\n\n[[bench]]\nname = "release_sweep"\ncommand = "python3 benches/model.py"\ncell = ["refbuf", "pfd", "cp", "cp_bias", "opamp", "coil", "vco_core", "varactor", "cap_bank", "scl_div2", "tspc_div2", "outbuf", "bias"]\nminutes = 60\n' > build/sweep/release.toml
+	SWAVELO_MODEL_SWEEP=release signoff sim build/sweep/release.toml release_sweep --corner ss_hot --out build/sweep/release_phase
 
 # MODEL PARAMETERS FOR THE LOGIC BENCH
 # Regenerates the committed model/params/CORNER.json from block measurements at each corner.
