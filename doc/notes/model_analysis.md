@@ -113,7 +113,7 @@ We ran the sweep with `make release_sweep` at ss_hot (source: model, with a bloc
 | 0 | 1130.7 | 0.974 | 11.793 to 11.808 |
 | 1 | 1631.9 | 1.039 | 11.850 to 11.865 |
 
-A whole prescaler period adds 501 ps to the first error and 65 ns to the acquisition. From one release phase to the next the lock time falls by about 1 ns, the shift of the reset release itself, except from the first phase to the second, where lock comes one reference cycle earlier as well. The worst lock time is 11.865 us, at prescaler phase 1. The model bench's cold starts therefore all take prescaler phase 1, at the same CPU cost. With it the bench gave lock_time_us = 41.764 us at tt, 42.019 us at ss_hot and 41.600 us at ff_cold, each from the band 0 case, and first comparisons of 1351.6 to 1403.8 ps at tt, 1705.3 to 1721.2 ps at ss_hot and 1143.9 to 1187.6 ps at ff_cold, all UP (`signoff sim signoff/swavelo.toml model --corner CORNER --out build/release_model_CORNER`, model with blocks measured on the schematic, 7.14, 6.90 and 6.75 CPU-minutes). The CI run of 2ce98eb, with the divider released at prescaler phase 0, had read 41.72 us at ss_hot. The sweep took 27.45 CPU-minutes, of which 5.53 went to the block measurement, on the Intel Xeon at 2.00 GHz with three runs side by side. `make release_sweep` runs the sweep as a bench of its own, because it prints none of the model bench's rows. Run so on the tree of issue 14's merge, it printed the same figures and no failure (21.23 CPU-minutes, build/sweep/release_phase).
+A whole prescaler period adds 501 ps to the first error and 65 ns to the acquisition. From one release phase to the next the lock time falls by about 1 ns, the shift of the reset release itself, except from the first phase to the second, where lock comes one reference cycle earlier as well. The worst lock time is 11.865 us, at prescaler phase 1. The model bench's cold starts therefore all take prescaler phase 1, at the same CPU cost. With it the bench gave lock_time_us = 41.764 us at tt, 42.019 us at ss_hot and 41.600 us at ff_cold, each from the band 0 case, and first comparisons of 1351.6 to 1403.8 ps at tt, 1705.3 to 1721.2 ps at ss_hot and 1143.9 to 1187.6 ps at ff_cold, all UP (`signoff sim signoff/swavelo.toml model --corner CORNER --out build/release_model_CORNER`, model with blocks measured on the schematic, 7.14, 6.90 and 6.75 CPU-minutes). The CI run of 2ce98eb, with the divider released at prescaler phase 0, had read 41.72 us at ss_hot. The sweep took 27.45 CPU-minutes, of which 5.53 went to the block measurement, on the Intel Xeon at 2.00 GHz with three runs side by side. `make release_sweep` runs the sweep as a bench of its own, because it prints none of the model bench's rows. A run of that target on 2026-12-22 (model, blocks measured on the schematic at ss_hot) printed the same figures and no failure in 21.23 CPU-minutes.
 
 The sweep's band is overridden, so the logic counts only once, and the lock time is shorter than after a full search. An earlier sweep without the prescaler phase (build/h5b/sweep_ss_hot, a block measurement of an older tree at ss_hot) gave a 994 ps first comparison at 124.1587 MHz and lock 0.938 us after the loop release at all eight phases.
 
