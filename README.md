@@ -126,7 +126,7 @@ The project needs these tools on the machine:
 | `make tuning` | the vco bench at tt with 13 points a band, then doc/plots/tuning_curves.png with Kvco along the control range |
 | `make phase_noise` | the model bench at tt, then doc/plots/phase_noise.png |
 | `make crossings` | each block bench at the corner crossings of benches/crossings.toml (doc/notes/corners.md) |
-| `make release_sweep` | the model's cold start at ss_hot at eight release phases (doc/notes/model_analysis.md) |
+| `make release_sweep` | the model's cold start at ss_hot at eight release phases and prescaler phases 0 and 1 (doc/notes/model_analysis.md) |
 | `make params` | regenerates model/params/CORNER.json, the fitted model that the logic bench runs |
 | `make logic_synth` | Yosys synthesis of the logic on sky130_fd_sc_hd, with its cell count and area |
 | `make flow` | the stock OpenROAD flow of the logic on sky130hd into build/flow, with its gate netlist (doc/notes/flow.md) |
