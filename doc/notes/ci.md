@@ -13,7 +13,36 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 
 ## Last run
 
-`.ci/run` on a clean clone of commit 2ce98eb (2026-12-22, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME, nothing else running) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with 55 of its 57 spec items passed, the two failed ones (settled_loop and logic_bench) on the pending list, and all three of its faults caught. It took 48.6 minutes of wall time and 281.6 CPU-minutes of user time (6.2 of system time, from `/usr/bin/time`), over the aim of 30 minutes and 31.6 CPU-minutes over the 250 allowed on this machine, which signoff/pending records (ci_cpu_budget). The spec check of signoff/swavelo.toml took 41.2 minutes and its faults 5.6 minutes after it.
+`.ci/run` on a clean clone of commit 42e269b (2026-12-22, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME, nothing else running) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with 56 of its 57 spec items passed, the failed one (logic_bench) on the pending list, and all three of its faults caught. It took 44.7 minutes of wall time and 265.2 CPU-minutes of user time (5.8 of system time, from `/usr/bin/time`), over the aim of 30 minutes and 15.2 CPU-minutes over the 250 aimed at on this machine, which signoff/pending records (ci_cpu_budget). The spec check of signoff/swavelo.toml took 38.0 minutes and its faults 4.5 minutes after it.
+
+| Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
+|---|---|---|---|---|
+| loop | 3 | 76.5 | 27.6 (ff_cold) | CPU |
+| pump | 13 | 34.0 | 7.7 (ff_cold) | CPU |
+| agree | 3 | 27.7 | 10.0 (ff_cold) | CPU |
+| model | 3 | 23.0 | 8.5 (ff_cold) | CPU |
+| vco | 3 | 17.9 | 6.8 (ff_cold) | CPU |
+| outbuf_bench | 9 | 13.9 | 1.8 (ff_cold_temp_-40) | wall |
+| flow | 1 | 13.5 | 13.5 (tt) | CPU |
+| div | 9 | 12.7 | 1.9 (ff_cold) | CPU |
+| spur | 3 | 8.8 | 3.2 (ff_cold) | CPU |
+| loop_gain | 3 | 8.7 | 3.2 (ff_cold) | CPU |
+| pfd_bench | 3 | 8.2 | 2.9 (ff_cold) | wall |
+| logic | 1 | 2.2 | 2.2 (tt) | wall |
+| cp_bench | 3 | 1.4 | 0.7 (ff_cold) | wall |
+| pushing | 1 | 1.1 | 1.1 (tt) | CPU |
+| vco_core_bench | 3 | 0.8 | 0.3 (ff_cold) | wall |
+| refbuf_bench | 3 | 0.7 | 0.2 (tt) | wall |
+| power_down | 3 | 0.2 | 0.1 (ff_cold) | CPU |
+| all benches | 67 | 251.1 | | |
+
+The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the table. fault_circuit_model reran the loop_gain bench at three corners, fault_circuit_pump reran the pump block bench (cp_bench) at three corners, fault_logic reran the logic bench once, and fault_layout reran LVS in the prescaler's configuration.
+
+Against their time-outs, the longest runs were the loop bench at ff_cold (18.1 minutes of wall time against 90), the flow (14.1 against 50), and the pump and agree benches at ff_cold (7.8 against 75 and 100), so every bench finished in under half of its time-out.
+
+Against the run of 2ce98eb (281.6 CPU-minutes, 48.6 minutes, table below), the settling runs now last 288 reference cycles from the release starts (loop, 76.5 against 73.8 CPU-minutes), the output buffer deck sweeps the enable's phase on every tap (13.9 against 8.3 minutes of its decks), and the logic bench has 36 cases. The pump bench's sweep takes an 8 ps step with a 20 ps step guard on the loop's edges (34.0 against 40.3), and the model, agree and loop_gain benches took less than in that run with the same decks (23.0, 27.7 and 8.7 against 30.4, 34.1 and 10.7), which we put down to the spread between runs on this machine. The flow's time-out went from 40 to 50 minutes after a run of the flow on the logic with the 512-cycle wait took 19.0 minutes of wall time on a shared machine, where antenna repair added a diode that needed its own pin access; in this run it took 14.1.
+
+The run of 2ce98eb, for comparison:
 
 | Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
 |---|---|---|---|---|
@@ -36,11 +65,7 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 | power_down | 3 | 0.3 | 0.1 (ff_cold) | CPU |
 | all benches | 67 | 268.1 | | |
 
-The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the table. fault_circuit_model reran the loop_gain bench at three corners, fault_circuit_pump reran the pump block bench (cp_bench, about 25 s a corner) at three corners, fault_logic reran the logic bench once, and fault_layout reran LVS in the prescaler's configuration.
-
-Against their time-outs, the longest runs were the loop bench at ff_cold (18 minutes of wall time against 90), the flow (14.4 against 40), the pump bench at ss_hot and ff_cold (9 against 75) and the model and agree benches at ff_cold (9 against 40 and 100), so every bench finished in under half of its time-out.
-
-Against the run of 9d702f5 (253.3 CPU-minutes, 38.3 minutes), this run adds the flow (14.1 CPU-minutes on one thread), the pushing, power_down and pump block benches and the pump fault's reruns (about 5 CPU-minutes together). The shared gate calibration took about 10 CPU-minutes out of the loop_gain, model, loop and agree benches. The flow started only when the loop, agree and model benches had ended, about 25 minutes into the spec check, and it was the last bench to end, so it added about 6 minutes to the wall time. Running it on two threads (10 minutes of wall time, flow note) would take some of that back. A second CI run, of commit 61463de (documents, the pending list and the `make macro` scripts changed since 2ce98eb), gave a values.csv equal to this run's, with the same verdicts and faults, in 44.8 minutes and 270.2 CPU-minutes of user time. The first CI run of these changes, of commit 5b26e07, was stopped after 33 minutes, because the agree bench had failed at every corner (agree note).
+That run ended SIGNOFF OPEN with 55 of 57 spec items (settled_loop and logic_bench failed) in 48.6 minutes and 281.6 CPU-minutes. The flow started only when the loop, agree and model benches had ended, about 25 minutes into the spec check, and it was the last bench to end. A second run, of commit 61463de, gave the same values.csv in 44.8 minutes and 270.2 CPU-minutes.
 
 ## Where the time goes
 
