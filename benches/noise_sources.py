@@ -151,7 +151,7 @@ def device_deck(header, netlist, vdd, code, vctrl):
     r4c4 = "\n".join(placed(parts["r4"] + parts["c4"], {"out": "amp_out", "vctrl": "amp_ctrl", "vss": "0"}, "load_"))
     r1 = "\n".join(placed(parts["r1"], {"aux": "r1_a", "vcm": "vcm", "vss": "0"}, "n"))
     r4 = "\n".join(placed(parts["r4"], {"out": "r4_a", "vctrl": "vcm", "vss": "0"}, "n"))
-    mapping = {"a": "var_a", "b": "var_b", "vctrl": "var_ctrl", "vdd": "vdd", "vss": "0"}
+    mapping = {"a": "var_a", "b": "var_b", "vctrl": "var_ctrl", "pd": "pd", "vdd": "vdd", "vss": "0"}
     runs = "\n".join(noise_run(k, output, source, f"noise_{name}.txt")
                      for k, (name, output, source) in enumerate(DEVICE_OUTPUTS))
     varactor = "\n".join(placed(varactor, mapping, "var_", inner="var_"))
@@ -350,14 +350,16 @@ def noise_budget(run_dir, header, netlist, vdd, loop, measured):
     # DEVICE NOISE AND KICKS
     decks = [("device_noise", device_deck(header, netlist, vdd, code, vctrl)),
              ("isf", isf_deck(header, netlist, vdd, band, vctrl, f_carrier))]
+    # A transient operating point hid a floating node in the device deck, so every noise deck refuses one.
     with ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(lambda deck: simulate(*deck, run_dir), decks))
+        list(pool.map(lambda deck: simulate(*deck, run_dir, refuse_transient_op=True), decks))
 
     time, qa, qb = wave.read_wrdata(os.path.join(run_dir, "isf.txt"))[:3]
 
     # BIAS POINTS OF THE CYCLE
     _, points = cycle_points(time, qa, qb, SETTLE - 0.5e-9)
-    simulate("bias_points", bias_point_deck(header, netlist, vdd, band, vctrl, points), run_dir)
+    simulate("bias_points", bias_point_deck(header, netlist, vdd, band, vctrl, points), run_dir,
+             refuse_transient_op=True)
     return budget_from_runs(run_dir, loop, measured)
 
 

@@ -141,3 +141,14 @@ def test_flicker_cancels_on_an_odd_sensitivity():
 
     same_sign = oscillator_phase_noise(f, np.abs(sensitivity), [density] * 4, CARRIER, sweep)
     assert same_sign[0] > 1e3 * result[0]
+
+
+# DEVICE NOISE DECK
+
+def test_device_deck_ties_the_varactor_power_down_to_the_deck_pd():
+    from benches import noise_sources
+    deck = noise_sources.device_deck("header.spice", "cells.spice", 1.8, 4, 0.79)
+    assert "var_pd" not in deck
+    assert "\nvpd pd 0 0\n" in deck
+    switch = [line for line in deck.splitlines() if line.startswith("xvar_mpd ")]
+    assert len(switch) == 1 and switch[0].split()[2] == "pd"

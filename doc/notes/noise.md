@@ -148,6 +148,7 @@ With the 26 tuning points of 4 ns the tuning took 162 s at tt and 140 s at ff_co
 - **Larger tail mirror.** Mirror devices of 32 times the gate area at the same W/L (xmin 8/8, xmcopy 24/8) cut the oscillator at tt from 2.22 to 1.11 ps and the total to 1.25 ps, with only the oscillator's part of the budget run again. It removed most of the mirror's flicker noise but left the thermal noise of the 20 µA input diode, the pfet diode's noise and the bias block's noise, about 0.25 nA/√Hz at 1 MHz. The larger devices were not kept, because the filter removes their noise. A lower mirror ratio was not tried, because the bias block's own noise is carried into the tail at any ratio and a larger reference branch costs power that the core already exceeds.
 - **Pull-up leakage through the filter.** The first filter kept the 2/0.15 power-down pull-up of the tail gate (xmoffp). At ss_hot it leaked 2.6 nA through the 1 MΩ filter, which put 3.2 mV on the tail gate. The settled tail current was 2.2% low (3.18 mA instead of 3.25 mA), and after the fast start ended it drifted by 77 µA over 20 µs, during the search. xmoffp is now 1/1, and the drift after the fast start is at most 5 µA at ss_hot (tank held at 0.63 V).
 - **Op-amp noise put on the input pairs.** The first budget read the op-amp's noise as flicker-dominated (about 0.84 µV/√Hz at 1 kHz and 0.13 µV/√Hz at 100 kHz at tt) and put it down to the small lvt input pairs, with the op-amp, R1 and R4 at 0.44 and 0.53 ps at tt and ss_hot against their 0.35 ps share. The device contributions show that most of it is the nfet mirror under the folded cascode (see Op-amp noise by device).
+- **Floating power-down gate in the device deck.** Since the varactor gained its power-down switch, the device deck left that switch's gate (var_pd) unconnected. Newton, gmin and source stepping all failed on the singular matrix, and ngspice reached the operating point only by its transient fallback at every corner (CI run of 42e269b, model bench). The gate is now tied to the deck's pd source, the operating point converges by gmin stepping, and every noise deck refuses a transient operating point. The total moved from 0.5712 to 0.5700 ps at tt, 0.8055 to 0.8033 ps at ss_hot and 0.4197 to 0.4183 ps at ff_cold (`signoff sim signoff/swavelo.toml model --corner CORNER`, schematic, 2026-12-22).
 
 ## Open items
 
