@@ -13,7 +13,30 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 
 ## Last run
 
-`.ci/run` on a clean clone of commit 42e269b (2026-12-22, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME, nothing else running) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with 56 of its 57 spec items passed, the failed one (logic_bench) on the pending list, and all three of its faults caught. It took 44.7 minutes of wall time and 265.2 CPU-minutes of user time (5.8 of system time, from `/usr/bin/time`), over the aim of 30 minutes and 15.2 CPU-minutes over the 250 aimed at on this machine, which signoff/pending records (ci_cpu_budget). The spec check of signoff/swavelo.toml took 38.0 minutes and its faults 4.5 minutes after it.
+`.ci/run` on a clean clone of commit c285847 (2026-12-22, Intel Xeon Processor @ 2.00GHz, 8 cores, empty HOME, nothing else of ours running) passed. signoff/scl_div2.toml ended SIGNOFF PASS with fault_layout caught, and signoff/swavelo.toml ended SIGNOFF OPEN, with 56 of its 57 spec items passed, the failed one (logic_bench) on the pending list, and all three of its faults caught. It took 59.5 minutes of wall time and 373.5 CPU-minutes of user time (7.4 of system time, from `/usr/bin/time`). The spec check of signoff/swavelo.toml took 52.6 minutes and its faults 4.8 minutes after it.
+
+| Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
+|---|---|---|---|---|
+| loop | 3 | 128.8 | 47.4 (ff_cold) | CPU |
+| agree | 3 | 51.1 | 19.1 (ff_cold) | CPU |
+| pump | 13 | 42.9 | 10.1 (ff_cold) | CPU |
+| model | 3 | 30.8 | 12.1 (ff_cold) | CPU |
+| flow | 1 | 17.4 | 17.4 (tt) | CPU |
+| outbuf_bench | 9 | 16.7 | 2.1 (tt) | wall |
+| vco | 3 | 16.7 | 6.6 (ff_cold) | CPU |
+| spur | 3 | 14.7 | 5.5 (ff_cold) | CPU |
+| div | 9 | 12.7 | 1.6 (ff_cold) | CPU |
+| pfd_bench | 3 | 11.5 | 4.0 (ff_cold) | wall |
+| loop_gain | 3 | 9.9 | 3.7 (ff_cold) | CPU |
+| logic | 1 | 3.7 | 3.7 (tt) | wall |
+| cp_bench | 3 | 1.4 | 0.6 (ff_cold) | wall |
+| pushing | 1 | 1.3 | 1.3 (tt) | CPU |
+| vco_core_bench | 3 | 1.1 | 0.4 (tt) | wall |
+| refbuf_bench | 3 | 0.9 | 0.3 (ff_cold) | wall |
+| power_down | 3 | 0.2 | 0.1 (ff_cold) | CPU |
+| all benches | 67 | 361.8 | | |
+
+The run before it, of commit 42e269b an hour earlier on the same machine, differed only in the noise budget's device deck (noise note), and its values.csv was the same except the jitter rows. It took 44.7 minutes and 265.2 CPU-minutes of user time (5.8 of system time), with the spec check in 38.0 minutes and the faults in 4.5:
 
 | Bench | Runs | Minutes in all | Longest run (minutes) | Measure |
 |---|---|---|---|---|
@@ -36,11 +59,13 @@ Each command bench prints its own CPU time (bench_cpu_min, the bench and every s
 | power_down | 3 | 0.2 | 0.1 (ff_cold) | CPU |
 | all benches | 67 | 251.1 | | |
 
-The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the table. fault_circuit_model reran the loop_gain bench at three corners, fault_circuit_pump reran the pump block bench (cp_bench) at three corners, fault_logic reran the logic bench once, and fault_layout reran LVS in the prescaler's configuration.
+The loop and agree benches, whose decks were the same in both runs, took 128.8 and 51.1 CPU-minutes against 76.5 and 27.7, so we put the difference down to the machine and not to the tree. Both runs are over the aim of 30 minutes and 250 CPU-minutes, which signoff/pending records (ci_cpu_budget), and the second came within half a minute of the 60 minutes that CI may take.
 
-Against their time-outs, the longest runs were the loop bench at ff_cold (18.1 minutes of wall time against 90), the flow (14.1 against 50), and the pump and agree benches at ff_cold (7.8 against 75 and 100), so every bench finished in under half of its time-out.
+The CPU figures are the benches' own, and the wall figures are the deck benches' ngspice processes, timed by their logs, which ran six or more to a machine of eight cores and overstate their CPU. The faults are not in the tables. fault_circuit_model reran the loop_gain bench at three corners, fault_circuit_pump reran the pump block bench (cp_bench) at three corners, fault_logic reran the logic bench once, and fault_layout reran LVS in the prescaler's configuration.
 
-Against the run of 2ce98eb (281.6 CPU-minutes, 48.6 minutes, table below), the settling runs now last 288 reference cycles from the release starts (loop, 76.5 against 73.8 CPU-minutes), the output buffer deck sweeps the enable's phase on every tap (13.9 against 8.3 minutes of its decks), and the logic bench has 36 cases. The pump bench's sweep takes an 8 ps step with a 20 ps step guard on the loop's edges (34.0 against 40.3), and the model, agree and loop_gain benches took less than in that run with the same decks (23.0, 27.7 and 8.7 against 30.4, 34.1 and 10.7), which we put down to the spread between runs on this machine. The flow's time-out went from 40 to 50 minutes after a run of the flow on the logic with the 512-cycle wait took 19.0 minutes of wall time on a shared machine, where antenna repair added a diode that needed its own pin access; in this run it took 14.1.
+Against their time-outs, the longest runs of c285847 were the loop bench at ff_cold (30.9 minutes of wall time against 90), the flow (18.9 against 50), and the agree and pump benches at ff_cold (14.6 against 100 and 10.3 against 75), so every bench finished in under half of its time-out.
+
+Against the run of 2ce98eb (281.6 CPU-minutes, 48.6 minutes, table below), the settling runs now last 288 reference cycles from the release starts, the output buffer deck sweeps the enable's phase on every tap, and the logic bench has 36 cases. The pump bench's sweep takes an 8 ps step with a 20 ps step guard on the loop's edges. The flow's time-out went from 40 to 50 minutes after a run of the flow on the logic with the 512-cycle wait took 19.0 minutes of wall time on a shared machine, where antenna repair added a diode that needed its own pin access.
 
 The run of 2ce98eb, for comparison:
 
