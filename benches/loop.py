@@ -1,4 +1,3 @@
-import importlib.util
 import json
 import os
 import re
@@ -11,7 +10,10 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, metered_top, prepare  # noqa: E402
+from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, compile_verilog_a, metered_top, prepare  # noqa: E402
+# benches.ngspice puts model/ on the path, where fit.py is found without the model package,
+# which benches/model.py shadows here.
+import fit as model_fit  # noqa: E402
 from oscillator_deck import Calibration, tune  # noqa: E402
 from measure import edges, frequency, lock, phase, settling, wave  # noqa: E402
 
@@ -224,11 +226,8 @@ def simulate(name, text):
 def compile_models():
     """Compile the phase-domain Verilog-A into the run folder, before any run loads it."""
     for name in PHASE_MODELS:
-        source = os.path.join(ROOT, "benches", "scaffold", "phase", name + ".va")
-        target = os.path.join(RUN_DIR, name + ".osdi")
-        result = subprocess.run(["openvaf", source, "-o", target], capture_output=True, text=True)
-        if result.returncode != 0 or not os.path.exists(target):
-            raise RuntimeError(f"openvaf failed on {source}: {result.stdout}{result.stderr}")
+        compile_verilog_a(os.path.join(ROOT, "benches", "scaffold", "phase", name + ".va"),
+                          os.path.join(RUN_DIR, name + ".osdi"))
 
 
 # RELEASE ERROR OF THE MODEL
@@ -237,14 +236,9 @@ def release_range(corner):
     """Least and largest first error of the model's release at this corner, prescaler period included."""
     with open(os.path.join(ROOT, "model", "params", corner + ".json")) as handle:
         params = json.load(handle)
-    # benches/model.py shadows the model package here, so fit.py is loaded from its path.
-    spec = importlib.util.spec_from_file_location("model_fit", os.path.join(ROOT, "model", "fit.py"))
-    fit = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(fit)
-
-    band, _ = fit.lock_point(params, F_TARGET)
-    centre = fit.frequency(params, band, params["vcm_v"])
-    steps = [abs(fit.frequency(params, neighbour, params["vcm_v"]) - centre) / centre
+    band, _ = model_fit.lock_point(params, F_TARGET)
+    centre = model_fit.frequency(params, band, params["vcm_v"])
+    steps = [abs(model_fit.frequency(params, neighbour, params["vcm_v"]) - centre) / centre
              for neighbour in (band - 1, band + 1) if 0 <= neighbour <= 15]
     return lock.release_errors(params["divider"]["tap32_delay_s"], max(steps), RELEASE_OFFSET_STEPS, F_TARGET, N)
 

@@ -1,6 +1,7 @@
 import atexit
 import os
 import resource
+import subprocess
 import sys
 
 ROOT = os.getcwd()
@@ -50,6 +51,14 @@ def prepare():
 def simulate(name, text, run_dir=None, refuse_transient_op=False):
     """Run NAME.sp in run_dir (the bench's run folder by default) and return its log."""
     return simulator.simulate(name, text, run_dir or __getattr__("RUN_DIR"), refuse_transient_op)
+
+
+def compile_verilog_a(source, target):
+    """Compile a Verilog-A source with OpenVAF into target and return target."""
+    result = subprocess.run(["openvaf", source, "-o", target], capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.exists(target):
+        raise RuntimeError(f"openvaf failed on {source}: {result.stdout}{result.stderr}")
+    return target
 
 
 def cpu_seconds(name, run_dir=None):

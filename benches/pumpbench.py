@@ -1,11 +1,10 @@
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
-from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, prepare, simulate  # noqa: E402,F401
+from ngspice import HEADER, NETLIST, ROOT, RUN_DIR, VDD, compile_verilog_a, prepare, simulate  # noqa: E402,F401
 from measure import edges, wave  # noqa: E402
 
 PERIOD = 8e-9
@@ -209,11 +208,7 @@ def path_offset():
 
 def compile_guard():
     """Compile the step guard of the loop bench's settling runs into the run folder."""
-    target = os.path.join(RUN_DIR, "reference_guard.osdi")
-    result = subprocess.run(["openvaf", GUARD_SOURCE, "-o", target], capture_output=True, text=True)
-    if result.returncode != 0 or not os.path.exists(target):
-        raise RuntimeError(f"openvaf failed on {GUARD_SOURCE}: {result.stdout}{result.stderr}")
-    return target
+    return compile_verilog_a(GUARD_SOURCE, os.path.join(RUN_DIR, "reference_guard.osdi"))
 
 
 def pulse_guard(first, step=None):

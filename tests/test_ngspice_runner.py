@@ -108,6 +108,20 @@ def test_a_converged_op_is_not_refused(tmp_path):
     assert float(report.split("out_v =")[1].split()[0]) == pytest.approx(0.45, rel=1e-6)
 
 
+# VERILOG-A
+
+def test_verilog_a_compiles_into_the_target(tmp_path):
+    source = pathlib.Path(__file__).resolve().parents[1] / "benches" / "scaffold" / "phase" / "reference_guard.va"
+    target = tmp_path / "guard.osdi"
+    assert ngspice.compile_verilog_a(str(source), str(target)) == str(target)
+    assert target.stat().st_size > 0
+
+
+def test_a_missing_verilog_a_source_fails(tmp_path):
+    with pytest.raises(RuntimeError, match="openvaf failed"):
+        ngspice.compile_verilog_a(str(tmp_path / "missing.va"), str(tmp_path / "missing.osdi"))
+
+
 # METERED TOP
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases" / "metered"
