@@ -659,8 +659,9 @@ def main():
                   for label, first in firsts.items()}
         missing = pool.submit(hold_tap64, preset)
 
-        # The release always leaves the feedback late, so the late start has no release of its own and
-        # mirrors the early one, which brackets the settled error from both sides.
+        # The model's retimed release always leaves the feedback late, so the late start has no release of
+        # its own and mirrors the early one, which brackets the settled error from both sides. The analog top
+        # does not retime the release, and no start here is the chip's release (loop note, section Top).
         least, largest = release_range(os.environ["SIGNOFF_CORNER"])
         printed("release_error_min_ps", least * 1e12, 1)
         printed("release_error_max_ps", largest * 1e12, 1)

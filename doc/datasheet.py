@@ -26,6 +26,13 @@ POWER_GROUPS = [
     ("Bias, reference buffer and detector", ("bias", "refbuf", "pfd"), 1.0),
 ]
 
+# Words after a row's name in the rows table, where the row alone would be read wider than it is
+ROW_LABELS = {
+    "lock_start": "preset start",
+    "settling_transistors": "preset starts",
+    "output_duty": "4.0 GHz tap",
+}
+
 
 class DatasheetError(Exception):
     pass
@@ -239,7 +246,7 @@ def build(run, run_name, prescaler_run):
         "area_ratio": f"{worst(values, 'filter_area_ratio', max)[1]:.2f}",
         "run_sentence": (f"All figures come from one run, {run_name}, whose `signoff run signoff/swavelo.toml` "
                          f"ended SIGNOFF {verdict(run)}."),
-        "rows_table": "\n".join(results_table.table(run / "spec" / "values.csv", run_name)),
+        "rows_table": "\n".join(results_table.table(run / "spec" / "values.csv", run_name, ROW_LABELS)),
         "pending_sentence": ("Rows marked pending stand in signoff/pending with their reasons. The list also "
                              "holds the project's own open items: "
                              + ", ".join(key for key in pending if ":" not in key) + "."),

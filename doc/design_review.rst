@@ -206,3 +206,8 @@ These cases were found by reading the landed logic, model and corners against th
      - medium
      - A loss of lock with recal_on_loss set waits 512 reference cycles for lock to return before it searches, and a lost reference still searches at once.
      - Logic bench cases with recal_on_loss set, in the model: phase_step_no_search (a 0.5 ns step in lock, lock again 0.549 µs after it, no search) and loss_searches_again (reference moved from 121.9 to 128.1 MHz, search 513 reference cycles after lock fell, lock 38.16 µs after the move, in band 11). Simulator cases regain_at_510_cycles, regain_at_512_cycles and lost_reference_searches_at_once cover the counter's boundary and a lost reference.
+   * - R4-12
+     - The documents said the analog top retimes the release. It does not, so the first comparison has the feedback early and drives vctrl toward a rail.
+     - medium
+     - Documents corrected. Retiming pending.
+     - Pending row review_r3_2_analog.

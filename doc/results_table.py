@@ -51,8 +51,9 @@ def worst(row, values):
     return values[0]
 
 
-def table(values_path, run_name):
-    """Lines of the results table."""
+def table(values_path, run_name, labels=None):
+    """Lines of the results table; labels adds a few words after a row's name."""
+    labels = labels or {}
     measured = {}
     with open(values_path) as handle:
         for record in csv.DictReader(handle):
@@ -63,13 +64,14 @@ def table(values_path, run_name):
     lines = ["| Row | Limit | Figure | Corner | Run | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows(CONFIG):
         name = row["name"]
+        label = f"{name}, {labels[name]}" if name in labels else name
         bench = row["figure"].split(".")[0]
         found = worst(row, measured.get(name, []))
         kind = "stretch" if row.get("stretch") else "binding"
         listed = f"swavelo:spec:{name}" in pending
         if found is None:
             status = "pending, not built" if listed else "not measured"
-            lines.append(f"| {name} | {limit_text(row)} | - | - | - | - | {status} ({kind}) |")
+            lines.append(f"| {label} | {limit_text(row)} | - | - | - | - | {status} ({kind}) |")
             continue
         where, value, netlist = found
         corners = sorted({item[0].split(" ")[0] for item in measured[name]})
@@ -78,7 +80,7 @@ def table(values_path, run_name):
         low, high = row.get("min"), row.get("max")
         met = (low is None or value >= low) and (high is None or value <= high)
         status = ("met" if met else "pending" if listed else "missed") + f" ({kind})"
-        lines.append(f"| {name} | {limit_text(row)} | {value:.4g} {row.get('unit', '')} | {where} | "
+        lines.append(f"| {label} | {limit_text(row)} | {value:.4g} {row.get('unit', '')} | {where} | "
                      f"{run_name}, bench {bench} | {SOURCES.get(bench, netlist)} | {status} |")
     return lines
 

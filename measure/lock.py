@@ -126,10 +126,11 @@ def slow_pole(proportional, integral):
 def release_errors(chain_delay, band_step, offset_steps, f_target, ratio, prescaler_ratio=2):
     """Least and largest first detector error after the divider's release, positive with the feedback late.
 
-    div_rst falls on a reference edge, so the first feedback edge lags the next
-    one by the chain delay, by ratio tank cycles of the tank's offset from the
-    target (up to offset_steps relative band steps either way), and by up to one
-    period of the free-running prescaler, prescaler_ratio tank cycles.
+    In the model's retimed release div_rst falls on a reference edge, so the
+    first feedback edge lags the next one by the chain delay, by ratio tank
+    cycles of the tank's offset from the target (up to offset_steps relative
+    band steps either way), and by up to one period of the free-running
+    prescaler, prescaler_ratio tank cycles.
     """
     if chain_delay < 0 or band_step <= 0 or offset_steps < 0 or f_target <= 0 or ratio <= 0:
         raise ValueError("release errors need a chain delay, a band step, an offset and a target")

@@ -72,3 +72,17 @@ def test_modes_section_has_the_four_modes():
     for heading in ("### Normal start-up", "### Reference bypass", "### Band override", "### Power-down"):
         assert heading in text
     assert "## Mode runs" not in text
+
+
+def test_row_labels_follow_the_row_name_only_where_given(tmp_path, monkeypatch):
+    import results_table
+    monkeypatch.chdir(ROOT)
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,netlist\n"
+                      "output_duty,tt,51.0,schematic\noutput_duty,ff_cold,52.6,schematic\n"
+                      "lock_typical,tt,4.4,schematic\n")
+    lines = results_table.table(values, "run X", {"output_duty": "4.0 GHz tap"})
+    duty = [line for line in lines if line.startswith("| output_duty")]
+    assert duty and duty[0].startswith("| output_duty, 4.0 GHz tap | 45 to 55 % | 52.6 % | ff_cold | run X, bench loop")
+    assert any(line.startswith("| lock_typical | <= 50 ps | 4.4 ps | tt |") for line in lines)
+    assert not any(line.startswith("| output_duty |") for line in lines)

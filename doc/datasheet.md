@@ -66,7 +66,7 @@ After rst_n rises, the sequencer runs without any register write:
 1. Bias settle, 128 reference cycles, with the loop in hold (detector reset, pumps to dump, C2 shorted).
 2. Band search, four binary steps from the MSB. Each step counts tap64 over 1,024 reference cycles and sets the bit under test when the count is below 512. The band whose own count lies nearer 512 is chosen. cal_fail is raised when band 0 still reads fast or band 15 still reads slow by more than one band step.
 3. Trim, from a table indexed by the chosen band's count error, so that the loop bandwidth stays near 2 MHz as Kvco changes across bands.
-4. Release. div_rst falls on a rising reference edge and hold on the next falling edge, so the first detector comparison is the next reference edge against the first feedback edge.
+4. Release. div_rst falls on a rising edge of cfg_clk and hold on the next falling edge of cfg_clk, just after a rising reference edge. The analog top does not retime them (pending row review_r3_2_analog), so the detector misses that reference edge and its first comparison has the feedback early. This drives vctrl toward a rail before the loop pulls in. The model retimes both, so its pull-in after release is shorter than the chip's.
 5. Lock. lock rises after 64 reference cycles with the detector's lock window low, and falls after 4 cycles with it high.
 
 The worst lock time from reset, over the three corners and the references 121.9, 125 and 128.1 MHz (band 0 case included), is 42.0 µs at ss_hot (model).
@@ -86,7 +86,7 @@ The registers reset to normal mode, so the sequencer starts by itself when rst_n
 | 3 | 0 (CTRL) | 0x00 or 0x08 | normal mode, 0x08 also sets recal_on_loss, optional | |
 | 4 | 4 (STATUS), read | | lock in bit 0, cal_done in bit 2, cal_fail in bit 3 | cal_done, then lock (the lock pin follows bit 0): 36.1 µs from reset, limit 45 µs |
 
-STATUS reads 0x05 in lock. cal_fail (bit 3, and the cal_fail pin) means that no band reaches the reference, and the loop then stays in hold. A write of 0x10 (start) to CTRL repeats the calibration at any time.
+STATUS reads 0x05 in lock. cal_fail (bit 3, and the cal_fail pin) means that no band reaches the reference, and the loop then stays in hold. A write of 0x10 (start) to CTRL repeats the calibration at any time. The band found by a search is held until the next search. It does not follow a change of die temperature across the whole -40 to 125 C range, and the loop loses lock when the die moves far from the temperature at which the search ran. Write start after a large temperature change, or set recal_on_loss, which searches again once lock has been lost for 512 reference cycles.
 
 With recal_on_loss set, a loss of lock starts a new search only when lock has not returned within 512 reference cycles. The loop stays closed meanwhile, because it pulls back in from an ordinary phase hit within about 1 µs by itself (design review R4-11). A lost reference starts a search at once, whether recal_on_loss is set or not.
 
@@ -140,12 +140,12 @@ Every row of the specification and of the project's own checks, with the worst f
 | hold_offset | <= 10 mV | 0.029 mV | ss_hot | the CI run of commit c285847 on 2026-12-22, bench pump | schematic | met (binding) |
 | reference_spur | <= -42 dBc | -68.98 dBc | ff_cold | the CI run of commit c285847 on 2026-12-22, bench spur | schematic | met (binding) |
 | reference_spur_stretch | <= -45 dBc | -68.98 dBc | ff_cold | the CI run of commit c285847 on 2026-12-22, bench spur | schematic | met (stretch) |
-| lock_start | >= 500 ps | 1180 ps | ff_cold | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (binding) |
+| lock_start, preset start | >= 500 ps | 1180 ps | ff_cold | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (binding) |
 | lock_typical | <= 50 ps | 4.467 ps | tt | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (binding) |
 | lock_corners | <= 50 ps | 7.647 ps | ff_cold | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (binding) |
 | power | <= 35 mW | 18.35 mW | tt | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (binding) |
-| settling_transistors | reported | 0.472 us | tt | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (stretch) |
-| output_duty | 45 to 55 % | 52.6 % | ff_cold | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (stretch) |
+| settling_transistors, preset starts | reported | 0.472 us | tt | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (stretch) |
+| output_duty, 4.0 GHz tap | 45 to 55 % | 52.6 % | ff_cold | the CI run of commit c285847 on 2026-12-22, bench loop | schematic (settling figures with the phase-domain tank and count and the transistor /32 stage and tap32 driver) | met (stretch) |
 | bandwidth_low | >= 1.5 MHz | 1.823 MHz | ss_hot | the CI run of commit c285847 on 2026-12-22, bench model | model, fitted to schematic block runs | met (binding) |
 | bandwidth_high | <= 2.5 MHz | 2.175 MHz | tt | the CI run of commit c285847 on 2026-12-22, bench model | model, fitted to schematic block runs | met (binding) |
 | phase_margin | >= 55 deg | 60.86 deg | ss_hot | the CI run of commit c285847 on 2026-12-22, bench model | model, fitted to schematic block runs | met (binding) |
@@ -193,6 +193,10 @@ Every row of the specification and of the project's own checks, with the worst f
 | phase_margin_lock_point | >= 55 deg | 61.23 deg | ss_hot | the CI run of commit c285847 on 2026-12-22, bench loop_gain | model's loop gain, fitted to schematic block runs | met (binding) |
 | power_down_current | reported | 0.03004 uA | tt | the CI run of commit c285847 on 2026-12-22, bench power_down | schematic | met (stretch) |
 | supply_pushing | reported | -349.3 MHz/V | tt | the CI run of commit c285847 on 2026-12-22, bench pushing | schematic | met (stretch) |
+
+lock_start and settling_transistors are figures of the loop bench's preset starts, not of the release that the logic makes (Start-up sequence, step 4). lock_start is the first error of the start with the feedback late by the largest release error that the model gives at the corner, and settling_transistors is the longer settling of that start and its mirror, with the feedback early by as much.
+
+output_duty is the duty at clk_out on the 4.0 GHz tap. The 2.0 and 1.0 GHz taps come from the TSPC stages, whose outputs are not 50 %, and their duty at clk_out falls below 45 % at some corners.
 
 Rows marked pending stand in signoff/pending with their reasons. The list also holds the project's own open items: pfd_reset_delay, review_r3_2_analog, noise_sources_not_estimated, noise_opamp_share, crossing_opamp_hot_low, crossing_vco_ss_cold, crossing_pfd_ss_cold, crossing_pfd_ff_hot_low, review_r4_4, review_r4_7, ci_cpu_budget, macro_flow_netlist_op.
 

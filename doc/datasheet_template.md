@@ -66,7 +66,7 @@ After rst_n rises, the sequencer runs without any register write:
 1. Bias settle, 128 reference cycles, with the loop in hold (detector reset, pumps to dump, C2 shorted).
 2. Band search, four binary steps from the MSB. Each step counts tap64 over 1,024 reference cycles and sets the bit under test when the count is below 512. The band whose own count lies nearer 512 is chosen. cal_fail is raised when band 0 still reads fast or band 15 still reads slow by more than one band step.
 3. Trim, from a table indexed by the chosen band's count error, so that the loop bandwidth stays near 2 MHz as Kvco changes across bands.
-4. Release. div_rst falls on a rising reference edge and hold on the next falling edge, so the first detector comparison is the next reference edge against the first feedback edge.
+4. Release. div_rst falls on a rising edge of cfg_clk and hold on the next falling edge of cfg_clk, just after a rising reference edge. The analog top does not retime them (pending row review_r3_2_analog), so the detector misses that reference edge and its first comparison has the feedback early. This drives vctrl toward a rail before the loop pulls in. The model retimes both, so its pull-in after release is shorter than the chip's.
 5. Lock. lock rises after 64 reference cycles with the detector's lock window low, and falls after 4 cycles with it high.
 
 The worst lock time from reset, over the three corners and the references 121.9, 125 and 128.1 MHz (band 0 case included), is {{lock_time}}.
@@ -82,6 +82,10 @@ Each mode is set by register writes, taken on a rising edge of cfg_clk with reg_
 Every row of the specification and of the project's own checks, with the worst figure over the three corners (tt, ss_hot, ff_cold), both settling starts and the mismatch samples, and the corner where it was found. {{run_sentence}} The source column says where each figure comes from. The SCL prescaler (scl_div2) is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are schematic with estimated wire loads. Jitter is an estimate from simulated device noise, because ngspice devices are silent in transient.
 
 {{rows_table}}
+
+lock_start and settling_transistors are figures of the loop bench's preset starts, not of the release that the logic makes (Start-up sequence, step 4). lock_start is the first error of the start with the feedback late by the largest release error that the model gives at the corner, and settling_transistors is the longer settling of that start and its mirror, with the feedback early by as much.
+
+output_duty is the duty at clk_out on the 4.0 GHz tap. The 2.0 and 1.0 GHz taps come from the TSPC stages, whose outputs are not 50 %, and their duty at clk_out falls below 45 % at some corners.
 
 {{pending_sentence}}
 

@@ -20,7 +20,7 @@ The sequencer starts after reset, after pd is written off and after a CTRL write
 2. Band search (below), still in hold. The divide chain runs, so tap64 counts the oscillator.
 3. The chosen band and its trim settle for 4 logic cycles.
 4. div_rst is pulsed high for 2 logic cycles.
-5. Release. div_rst and the hold request fall on the same logic edge. hold leaves a flop on the falling edge of cfg_clk, so it falls one reference period after div_rst. The analog top retimes div_rst to the next rising reference edge and hold to the falling edge after it, so the first comparison is the next reference edge against the first feedback edge.
+5. Release. div_rst falls on a rising edge of cfg_clk and hold on the next falling edge of cfg_clk, just after a rising reference edge, one reference period after div_rst. The analog top does not retime them (pending row review_r3_2_analog), so the detector misses that reference edge and its first comparison has the feedback early. This drives vctrl toward a rail before the loop pulls in. The model retimes both, so its pull-in after release is shorter than the chip's.
 6. Lock wait and lock watch. lock_detect is enabled from the release on.
 
 | State | hold | div_rst | lock_detect | Leaves for |
@@ -114,7 +114,7 @@ Reset values are zero unless given. pd stops the sequencer in hold with lock low
 | lockwin | input | detector's wide-error flag |
 | reg_addr[2:0], reg_wdata[7:0], reg_we | input | register write port |
 | cfg_clk | output | reference / 2 |
-| hold, div_rst | output | loop hold and divider reset, retimed by the analog top |
+| hold, div_rst | output | loop hold and divider reset, taken by the analog top as they come (retimed in the model only) |
 | band[3:0], trim[2:0] | output | bank code and pump trim |
 | sel[1:0], out_en, pd | output | output mux, its enable and power-down |
 | reg_rdata[7:0] | output | register read port |
@@ -204,7 +204,7 @@ Model runs with the logic in d_cosim:
 | loss_searches_again | reference moved to 128.1 MHz at 38.5 µs, hold rose 513.0 reference cycles after lock fell, lock again 38.158 µs after the move in band 11 as the rule gives, no cal_fail |
 | tap_change_no_runt | fail: pulses of 54, 66 and 30 ps on the 4.0 GHz tap (sel 0) at 82, 674 and 770 ns, and of 400 ps on the 1.0 GHz tap (sel 2) at 530 ns |
 
-The first pulse is UP (the reference leads), as the release intends, and its width is the chain delay plus the detector's reset delay. The miss in tap_change_no_runt stays listed until the output buffer retimes its enable.
+The first pulse is UP (the reference leads), as the model's retiming of the release makes it, and its width is the chain delay plus the detector's reset delay. The miss in tap_change_no_runt stays listed until the output buffer retimes its enable.
 
 We also ran the bench's three loss-of-lock cases in the model against the previous sequencer, which searched at once (same bench, run in a scratch copy of the tree). phase_step_no_search failed with hold reopened and a new search under way, loss_searches_again failed with the search 3.0 reference cycles after lock fell, and pd_in_lock_recal failed because lock was still low at pd, 6 µs into that search. In Icarus, loss_of_lock_recal_on, regain_at_510_cycles and regain_at_512_cycles failed against it as well, and lost_reference_searches_at_once passed.
 

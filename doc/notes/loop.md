@@ -4,7 +4,7 @@
 
 blocks/swavelo_analog.spice connects the leaf blocks and the three parents (loop_filter, oscillator, divider) and carries the wire load estimates between them. The main pump slice takes the detector's UP on its dn inputs, so a leading reference sinks current from the integrator's inverting input and raises vctrl, while the five auxiliary slices source into R1 || C1. The divider's reset (div_rst) is a port of its own, apart from hold, so tap64 keeps running while the loop is held for the band search. The reference buffer's second output (ref_clk) is a top port for the logic clock and cfg_clk, and pd does not stop it.
 
-At release div_rst falls on a rising reference edge and hold on the next falling one, so the detector first compares the next reference edge with the first feedback edge. That edge lags by the chain delay, by 32 cycles of the tank's offset from the target, and by up to one 2 GHz period of the prescaler, which runs through div_rst and so meets the release at an arbitrary phase. The first error after release therefore always has the feedback late, by 0.6 to 1.8 ns depending on the corner (see Release starts).
+At release div_rst falls on a rising edge of cfg_clk and hold on the next falling edge of cfg_clk, just after a rising reference edge. The analog top does not retime them (pending row review_r3_2_analog), so the detector misses that reference edge and its first comparison has the feedback early. This drives vctrl toward a rail before the loop pulls in. The model retimes both, so its pull-in after release is shorter than the chip's. In the model div_rst falls on a rising reference edge and hold on the next falling one, and the detector first compares the next reference edge with the first feedback edge. That edge lags by the chain delay, by 32 cycles of the tank's offset from the target, and by up to one 2 GHz period of the prescaler, which runs through div_rst and so meets the release at an arbitrary phase, so the model's first error has the feedback late, by 0.6 to 1.8 ns depending on the corner (see Release starts). The loop bench drives hold and div_rst directly and starts from the model's release, not from the chip's.
 
 ## Loop bench
 
@@ -33,7 +33,7 @@ The bench takes the release error of each corner from the model's committed para
 | ss_hot | 1.190 | 1.24 | 1122.1 | 1758.7 | 1130.7 / 1631.9 (sweep), 1705.3 to 1721.2 |
 | ff_cold | 0.666 | 0.84 | 618.7 | 1212.4 | 730 / 1143.9 to 1187.6 |
 
-The model's figures at prescaler phase 0 are the release sweep at 123.65 MHz (model analysis note) and the cold starts quoted in the design review, R4-6, on an earlier tree. Those at phase 1 are the release sweep and the model bench's four cold starts at each corner on this tree (model analysis note). Every one lies below the bound, by 34 ps at tt, 37 ps at ss_hot and 25 ps at ff_cold at the nearest. The sweep lies 127 ps below it at ss_hot, because its reference sits on the side of the band where the tank runs fast. The early start takes the largest error. No release leaves the feedback early, since the least error is positive at every corner, so the late start mirrors the early one with the same magnitude. It drives the proportional node toward the pumps' other compliance limit, as a phase hit in lock can, and the two starts approach the settled error from both sides, which static_error_loop and settled_loop need. The bench prints both bounds (release_error_min_ps, release_error_max_ps), and for each start the extremes of aux (the proportional node), main and vctrl.
+The model's figures at prescaler phase 0 are the release sweep at 123.65 MHz (model analysis note) and the cold starts quoted in the design review, R4-6, on an earlier tree. Those at phase 1 are the release sweep and the model bench's four cold starts at each corner on this tree (model analysis note). Every one lies below the bound, by 34 ps at tt, 37 ps at ss_hot and 25 ps at ff_cold at the nearest. The sweep lies 127 ps below it at ss_hot, because its reference sits on the side of the band where the tank runs fast. The early start takes the largest error. The model's release never leaves the feedback early, since the least error is positive at every corner, so the late start mirrors the early one with the same magnitude. It drives the proportional node toward the pumps' other compliance limit, as a phase hit in lock can, and the two starts approach the settled error from both sides, which static_error_loop and settled_loop need. The bench prints both bounds (release_error_min_ps, release_error_max_ps), and for each start the extremes of aux (the proportional node), main and vctrl. Neither start is the chip's release, whose first comparison has the feedback early (section Top).
 
 ## Settling preset
 

@@ -151,7 +151,7 @@ The lock point of each case:
 | ff_cold | 128.1 MHz | 8 | 4 | 0.908 | 151.4 | 142.7 | 2.138 | 62.73 | 3.446 | 35.28 | 39.07 | 785, yes |
 | ff_cold | band 0 case, 121.9 MHz | 0 | 4 | 0.946 | 106.0 | 106.0 | 1.535 | 62.41 | 2.339 | 41.61 | 45.43 | 795, yes |
 
-In every start the first comparison after the loop release was an UP pulse about as long as the divider chain's delay, so the feedback edge came after the reference edge as the release order intends. The small-signal check agreed within 0.25% in fc and 1.7 to 2.4 degrees in margin at every reference, the margin of the loop gain being the lower.
+In every start the first comparison after the loop release was an UP pulse about as long as the divider chain's delay, so the feedback edge came after the reference edge, as the model's retimed release makes it (the analog top has no such retiming, loop note, section Top). The small-signal check agreed within 0.25% in fc and 1.7 to 2.4 degrees in margin at every reference, the margin of the loop gain being the lower.
 
 Kvco at the lock points ranges from 107 to 183 MHz/V over the corners and references (measured points), wider than the 137 to 170 MHz/V of the plan, because the lock point moves along the varactor curve. The trim brings fc to 1.75 to 2.14 MHz. The fitted curve and the measured points give Kvco within 5% of each other at tt and ss_hot, but at ff_cold the fitted curve is 8% low at 125 MHz (band 5, 1.035 V) and 6% low at 128.1 MHz. The rows take the measured points, and the small-signal check the fitted curve.
 

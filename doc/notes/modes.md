@@ -17,7 +17,7 @@ The registers reset to normal mode, so the sequencer starts by itself when rst_n
 | 3 | 0 (CTRL) | 0x00 or 0x08 | normal mode, 0x08 also sets recal_on_loss, optional | |
 | 4 | 4 (STATUS), read | | lock in bit 0, cal_done in bit 2, cal_fail in bit 3 | cal_done, then lock (the lock pin follows bit 0): 36.1 µs from reset, limit 45 µs |
 
-STATUS reads 0x05 in lock. cal_fail (bit 3, and the cal_fail pin) means that no band reaches the reference, and the loop then stays in hold. A write of 0x10 (start) to CTRL repeats the calibration at any time.
+STATUS reads 0x05 in lock. cal_fail (bit 3, and the cal_fail pin) means that no band reaches the reference, and the loop then stays in hold. A write of 0x10 (start) to CTRL repeats the calibration at any time. The band found by a search is held until the next search. It does not follow a change of die temperature across the whole -40 to 125 C range, and the loop loses lock when the die moves far from the temperature at which the search ran. Write start after a large temperature change, or set recal_on_loss, which searches again once lock has been lost for 512 reference cycles.
 
 With recal_on_loss set, a loss of lock starts a new search only when lock has not returned within 512 reference cycles. The loop stays closed meanwhile, because it pulls back in from an ordinary phase hit within about 1 µs by itself (design review R4-11). A lost reference starts a search at once, whether recal_on_loss is set or not.
 

@@ -36,7 +36,7 @@ The CML buffer and both self-biased inverters keep running at the divided taps, 
 
 ## Results
 
-Bench outbuf_bench on the schematic, run with `signoff sim signoff/swavelo.toml outbuf_bench --corner CORNER` and, for the other temperatures, `--at temp=-40` or `--at temp=125`. The tank is a 4.1 GHz sine of 0.8 V peak differential through 150 ohm each side. The taps are 2.05 GHz, 1.025 GHz and 125 MHz pulses with 30 ps edges through 100 ohm.
+Bench outbuf_bench on the schematic, run with `signoff sim signoff/swavelo.toml outbuf_bench --corner CORNER` and, for the other temperatures, `--at temp=-40` or `--at temp=125`. The tank is a 4.1 GHz sine of 0.8 V peak differential through 150 ohm each side. The taps are 2.05 GHz, 1.025 GHz and 125 MHz pulses with 30 ps edges through 100 ohm. duty_2g_pct and duty_1g_pct are for 50 % pulse sources on clk2g and clk1g, and so leave out the divider's own duty.
 
 - Stepped run. One transient selects the 4 GHz tap, lets the self-bias settle for 12 ns and counts 32 cycles. It then steps sel to the 2 GHz tap, the 1 GHz tap and the reference, and counts 16, 8 and 1 cycles of each from 1.1 ns after the change, with en held high. Each window spans a whole number of cycles, so a clean output gives exactly that many rises and falls whatever its phase. edge_ps is printed only when no cycle is missed, because a failed measure would void the whole run.
 - Top band. A second transient repeats the 4 GHz tap at 4.5 GHz with the tank at 1.5 V peak differential (missed_top), with its own 12 ns settle and 36 cycles counted. This is about the top of band 15 at ff_cold (4.50 GHz) with the largest swing the tank gives (1.47 V at ff_cold).
